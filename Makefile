@@ -1,0 +1,42 @@
+# hibskew
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BUILD := build
+
+.PHONY: check lock logic test signoff pending line plots clean
+
+check: logic test signoff
+
+# build the logic from source
+logic:
+	@mkdir -p $(BUILD)/logic
+	@echo "logic: iverilog"
+	iverilog -g2012 -Wall -o $(BUILD)/logic/hibskew_logic.vvp -s hibskew_logic rtl/*.sv
+	@echo "logic: yosys synthesis"
+	yosys -q -l $(BUILD)/logic/synth.log -p "read_slang rtl/*.sv; synth -top hibskew_logic; stat" >/dev/null
+	@grep -A3 "Number of cells" $(BUILD)/logic/synth.log | head -4
+
+test:
+	$(PYTHON) -m pytest -q
+
+# run every sign-off configuration whole
+signoff: pending
+	@for config in $(CONFIGS); do echo "signoff: $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "signoff/pending (rows not met yet):"
+	@sed 's/^/  /' signoff/pending
+
+# the transistor loop at the typical corner
+lock:
+	signoff sim signoff/hibskew.toml loop --corner tt
+
+line:
+	signoff sim signoff/hibskew.toml line --corner tt
+
+plots:
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf $(BUILD)

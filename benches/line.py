@@ -1,0 +1,39 @@
+#!/usr/bin/env python3
+"""Line bench"""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from hibskew import linesweep, ngspice, skew  # noqa: E402
+
+
+def main():
+    header, netlist, folder = ngspice.environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    vdd, vddl = ngspice.corner_value("vdd"), ngspice.corner_value("vddl")
+
+    # sweep every code in one transient
+    rows = linesweep.sweep(folder, header, netlist, corner, vdd, vddl)
+    table = linesweep.tables(rows, corner)
+    (folder / "tables.json").write_text(json.dumps(table, indent=1))
+
+    # print figures
+    for row in rows:
+        print(f"code C={row['coarse']:2d} m={row['fine']:3d}: line {row['line_ps']:7.1f} ps, "
+              f"tree {row['tree_ps']:6.1f} ps, duty {row['duty_pct']:5.1f} %")
+    for name, value in linesweep.figures(rows, table).items():
+        print(f"{name} = {value:.6g}")
+    for row in rows:
+        print(f"duty_pct = {row['duty_pct']:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, skew.SkewError, ValueError, OSError) as error:
+        print(f"line: error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,208 @@
+* hibskew coarse line
+
+* Select flop, captures on the rising clock edge
+.subckt coarse_line_flop clock d q qb vddl vss
+
+* split clock
+XMPTAP clockb clock vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, one small load on the line node
+XMNTAP clockb clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPCLK clockd clockb vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives four transmission gates
+XMNCLK clockd clockb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* master, open while the clock is low
+XMNM1 d clockb master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum transmission gates and latches, the select has half a period to settle
+XMPM1 d clockd master vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPM2 masterb master vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNM2 masterb master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPM3 masterf masterb vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNM3 masterf masterb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNM4 masterf clockd master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPM4 masterf clockb master vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slave, open while the clock is high
+XMNS1 masterb clockd slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPS1 masterb clockb slave vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPS2 q slave vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNS2 q slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPS3 qb q vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNS3 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNS4 qb clockb slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPS4 qb clockd slave vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire loads
+Cclockb clockb vss 0.5f
+Cclockd clockd vss 0.5f
+Cmaster master vss 0.5f
+Cmasterb masterb vss 0.5f
+Cmasterf masterf vss 0.5f
+Cslave slave vss 0.5f
+Cq q vss 0.5f
+Cqb qb vss 0.5f
+.ends coarse_line_flop
+
+* First cell, sized to drive the fine line
+.subckt coarse_line_head fin fout rin rout sel vddl vss
+
+* register the select on the falling input edge, when the cell input is low
+XMPCK clock fin vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum clock tap
+XMNCK clock fin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xflop clock sel q qb vddl vss coarse_line_flop
+
+* forward gate
+XMPA1 fout fin vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ wider, drives the wider turn gate of the second cell
+XMPA2 fout q vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNA1 fout fin ax vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNA2 ax q vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* turn gate
+XMPT1 turn fin vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, drives the wide output gate
+XMPT2 turn qb vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNT1 turn fin tx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNT2 tx qb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* return gate
+XMPR1 rout turn vddl vddl sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ wide, drives the fine line input within the code 0 delay
+XMPR2 rout rin vddl vddl sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMNR1 rout turn rx vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNR2 rx rin vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* wire loads
+Cclock clock vss 0.5f
+Cturn turn vss 1f
+Cax ax vss 0.5f
+Ctx tx vss 0.5f
+Crx rx vss 0.5f
+.ends coarse_line_head
+
+* One cell: forward, turn and return NAND
+.subckt coarse_line_cell clock fin fout rin rout sel vddl vss
+
+* register the select on the rising edge of the cell before, when the cell input is low
+Xflop clock sel q qb vddl vss coarse_line_flop
+
+* forward gate
+XMPA1 fout fin vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ pmos at 1.2x nmos matches the stacked pull-down, 0.16 um length sets the step
+XMPA2 fout q vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNA1 fout fin ax vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.16 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMNA2 ax q vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.16 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* turn gate
+XMPT1 turn fin vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as the forward gate
+XMPT2 turn qb vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNT1 turn fin tx vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.16 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMNT2 tx qb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.16 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* return gate
+XMPR1 rout turn vddl vddl sky130_fd_pr__pfet_01v8 w=2.2 l=0.16 ad=0.638 as=0.638 pd=4.98 ps=4.98  $ as the forward gate, so rise and fall steps match
+XMPR2 rout rin vddl vddl sky130_fd_pr__pfet_01v8 w=2.2 l=0.16 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMNR1 rout turn rx vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.16 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMNR2 rx rin vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.16 ad=0.522 as=0.522 pd=4.18 ps=4.18
+
+* wire loads
+Cturn turn vss 1f
+Cax ax vss 0.5f
+Ctx tx vss 0.5f
+Crx rx vss 0.5f
+.ends coarse_line_cell
+
+* Second cell, with a wider return gate
+.subckt coarse_line_second clock fin fout rin rout sel vddl vss
+
+* register the select on the rising edge of the cell before, when the cell input is low
+Xflop clock sel q qb vddl vss coarse_line_flop
+
+* forward gate
+XMPA1 fout fin vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ pmos at 1.2x nmos matches the stacked pull-down, 0.16 um length sets the step
+XMPA2 fout q vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNA1 fout fin ax vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.16 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMNA2 ax q vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.16 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* turn gate
+XMPT1 turn fin vddl vddl sky130_fd_pr__pfet_01v8 w=2.4 l=0.16 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ wider, drives the wider return gate
+XMPT2 turn qb vddl vddl sky130_fd_pr__pfet_01v8 w=2.4 l=0.16 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMNT1 turn fin tx vss sky130_fd_pr__nfet_01v8 w=2 l=0.16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNT2 tx qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* return gate
+XMPR1 rout turn vddl vddl sky130_fd_pr__pfet_01v8 w=3.4 l=0.16 ad=0.986 as=0.986 pd=7.38 ps=7.38  $ wider, drives the wide return gate of the first cell
+XMPR2 rout rin vddl vddl sky130_fd_pr__pfet_01v8 w=3.4 l=0.16 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XMNR1 rout turn rx vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.16 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMNR2 rx rin vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.16 ad=0.812 as=0.812 pd=6.18 ps=6.18
+
+* wire loads
+Cturn turn vss 1f
+Cax ax vss 0.5f
+Ctx tx vss 0.5f
+Crx rx vss 0.5f
+.ends coarse_line_second
+
+.subckt coarse_line in out sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vddl vss
+
+* cells, each flop clocked from the forward node of the cell before
+Xcell0 in f1 r1 out sel0 vddl vss coarse_line_head
+Xcell1 in f1 f2 r2 r1 sel1 vddl vss coarse_line_second
+Xcell2 f1 f2 f3 r3 r2 sel2 vddl vss coarse_line_cell
+Xcell3 f2 f3 f4 r4 r3 sel3 vddl vss coarse_line_cell
+Xcell4 f3 f4 f5 r5 r4 sel4 vddl vss coarse_line_cell
+Xcell5 f4 f5 f6 r6 r5 sel5 vddl vss coarse_line_cell
+Xcell6 f5 f6 f7 r7 r6 sel6 vddl vss coarse_line_cell
+Xcell7 f6 f7 f8 r8 r7 sel7 vddl vss coarse_line_cell
+Xcell8 f7 f8 f9 r9 r8 sel8 vddl vss coarse_line_cell
+Xcell9 f8 f9 f10 r10 r9 sel9 vddl vss coarse_line_cell
+Xcell10 f9 f10 f11 r11 r10 sel10 vddl vss coarse_line_cell
+Xcell11 f10 f11 f12 r12 r11 sel11 vddl vss coarse_line_cell
+Xcell12 f11 f12 f13 r13 r12 sel12 vddl vss coarse_line_cell
+Xcell13 f12 f13 f14 r14 r13 sel13 vddl vss coarse_line_cell
+Xcell14 f13 f14 f15 r15 r14 sel14 vddl vss coarse_line_cell
+Xcell15 f14 f15 f16 vddl r15 sel15 vddl vss coarse_line_cell
+
+* dummy load on the spare forward output, as a cell input and a flop tap
+XMPDA1 dummya f16 vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as the forward gate
+XMPDA2 dummya vss vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNDA1 dummya f16 dax vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMNDA2 dax vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMPDT1 dummyt f16 vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as the turn gate
+XMPDT2 dummyt vss vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNDT1 dummyt f16 dtx vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMNDT2 dtx vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMPDCK dummyc f16 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flop tap
+XMNDCK dummyc f16 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire loads
+Cf1 f1 vss 2f
+Cf2 f2 vss 2f
+Cf3 f3 vss 2f
+Cf4 f4 vss 2f
+Cf5 f5 vss 2f
+Cf6 f6 vss 2f
+Cf7 f7 vss 2f
+Cf8 f8 vss 2f
+Cf9 f9 vss 2f
+Cf10 f10 vss 2f
+Cf11 f11 vss 2f
+Cf12 f12 vss 2f
+Cf13 f13 vss 2f
+Cf14 f14 vss 2f
+Cf15 f15 vss 2f
+Cf16 f16 vss 2f
+Cr1 r1 vss 2f
+Cr2 r2 vss 2f
+Cr3 r3 vss 2f
+Cr4 r4 vss 2f
+Cr5 r5 vss 2f
+Cr6 r6 vss 2f
+Cr7 r7 vss 2f
+Cr8 r8 vss 2f
+Cr9 r9 vss 2f
+Cr10 r10 vss 2f
+Cr11 r11 vss 2f
+Cr12 r12 vss 2f
+Cr13 r13 vss 2f
+Cr14 r14 vss 2f
+Cr15 r15 vss 2f
+Cdummya dummya vss 0.5f
+Cdummyt dummyt vss 0.5f
+Cdummyc dummyc vss 0.5f
+Cdax dax vss 0.5f
+Cdtx dtx vss 0.5f
+.ends coarse_line

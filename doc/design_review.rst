@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and got only the
+requirements and the plan. Each failing case below was worked through by hand at the worst corner.
+A second reading of the plan and the specification added cases R1 to R4. The plan carries every fix.
+The last column names the test or run that covers the case, and says plainly where that test is not
+built yet. Each such test is listed in ``signoff/pending`` until it runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Handover thresholds at F = 3 and 28 with one H taken at the tt ratio span at most one coarse
+       step of fine delay, because the top cells are 2.5 times the mean. A lock point near a
+       boundary toggles C every 12 to 40 updates and ``locked`` never asserts.
+     - high
+     - Fine over coarse designed to 1.6 nominal and 1.5 worst. Thresholds at F = 1 and 30. One H
+       for each direction (see R1).
+     - Model test ``test_ramp_across_two_boundaries`` on a synthetic nonuniform table at ratio 1.5.
+       The cocotb case with a ramp across a boundary. Ramps with each corner's tables are not built
+       yet.
+   * - 2
+     - Tracking bandwidth quoted where slewing starts. A slewing bang-bang loop falls to -3 dB at
+       0.287 S/A, so Ki = 16/128 gives 1.1 MHz at tt and up to 1.6 MHz at ss.
+     - high
+     - Two gain sets. Acquisition Ki = 16, Kp = 8. Tracking Ki = 3, Kp = 2.
+     - ``model`` bench at every corner with the lock point on the largest cell. Not built yet.
+   * - 3
+     - At ss the shortest delay is past the lock point, so the first decision is late and a search
+       that stops at the first late after an early never leaves C = 0.
+     - high
+     - Step while late until the first early, then step while early and stop at the first late.
+     - Model test of lock from reset with the shortest delay 0.05, 0.45, 0.55 and 0.95 T past a lock
+       point on slow tables. The cocotb lock-from-reset case.
+   * - 4
+     - The 40 ps tree step scales with corner (27 ps at ff, 58 ps at ss) while the model would be
+       given 40 ps, so model and transistors differ by about 33 %.
+     - high
+     - The ``agreement`` bench measures the step open-loop at its corner and gives that step to the
+       model. Time to correct uses the skew averaged over eight updates.
+     - ``agreement`` bench. Not built yet. The model's spread for codes 1/128 cell apart is printed
+       by ``test_step_response_spread``.
+   * - 5
+     - Coarse and fine codes change on one clk100 edge, so one leaf period is about 1110 ps and the
+       next 1390 ps.
+     - medium
+     - Each line registers its code with the clock at its own input.
+     - Handover bench at 16 phases. Not built yet (see R2).
+   * - 6
+     - At ss the shortest delay exceeds T, the loop locks two periods out and ripple gives 58 to 79 ps
+       peak to peak.
+     - high
+     - Shortest line and buffer delay at most 0.25 ns at tt.
+     - ``line`` prints ``lock_multiple`` at each corner. ``ripple`` bench not built yet.
+   * - 7
+     - Offsets taken at their worst corners add to 18 ps against the 15 ps static phase error.
+     - high
+     - Detector with matched leaf and mesh inputs, offset within 3 ps and sigma at most 1.2 ps.
+     - ``detector`` bench at every corner with mismatch samples, and ``loop``.
+   * - 8
+     - ``lock_lost`` after 32 equal decisions trips on the 40 ps step, and ``locked`` after eight sign
+       changes in 32 updates can come after update 60 at ff.
+     - medium
+     - ``lock_lost`` on one sign while the integral moves more than H cells, or F at an end with C at
+       its limit for 32 updates. ``locked`` on four sign changes in 16 tracking updates with F within
+       3. ``loop`` starts within two cells of lock.
+     - Model test ``test_step_leaves_lock_lost_low``, the cocotb step case, and ``loop``.
+   * - 9
+     - Whole CI on paper took 40 to 65 minutes.
+     - medium
+     - Faults aim at short rows, sampled runs sweep only what their rows need.
+     - One whole ``signoff run``, with each run's time in the README.
+   * - R1
+     - Handover calibration at start-up changes C by one and needs a fresh lock there. At about half of
+       all lock points (for example C = 3 needing 100 ps of fine delay at tt) the neighbouring code
+       needs fine delay outside the range, so H is missing or wrong. One H for both directions is
+       off by 7 cells from the 1/(b + n) law.
+     - high
+     - No start-up measurement. H_up and H_down are register presets taken from the line tables at
+       F = 30 and F = 1, and each is corrected from the code re-acquired after a real handover in
+       its direction.
+     - cocotb ramp case (handover, relock, H corrected) and the model's ramp test.
+   * - R2
+     - The coarse and fine registers are clocked by the same mesh edge at different places. New codes
+       that arrive between the two can meet one edge with the new fine and the old coarse code, so a
+       leaf period is 125 ps short. The arrival phase of the codes is not constrained against the
+       mesh.
+     - high
+     - Still open. One load pulse for both registers, made from the divider state and delayed with
+       the clock edge, is the planned fix.
+     - Transistor handover bench at every corner. Not built yet, listed in ``signoff/pending``.
+   * - R3
+     - With dither, a bang-bang loop balances at the mean of the two codes beside the crossing, so
+       the mean error reaches half a cell wherever the crossing lies. At F = 29 the cell is about 11
+       ps at tt and 18 ps at ss, which breaks 15 ps with the detector's terms.
+     - high
+     - The fine line is graded so every usable cell is at most 14 ps at ss. Half a cell is budgeted.
+     - ``line`` prints the largest fine step at each corner. A ``loop`` run with the crossing beside
+       a code in the largest usable cell is not built yet.
+   * - R4
+     - ``early`` is retimed to the mesh and can change after any mesh edge, while the logic samples it
+       on clk100, which lags the mesh by the divider delay. Bits of the accumulator can capture
+       different values and F can jump from 16 to 31 or 0.
+     - high
+     - The detector holds its decision in a mesh-clocked flip-flop that loads once per update, at
+       the mesh edge that ends divider state 5, so ``early`` is stable for two mesh cycles either
+       side of every clk100 rising edge.
+     - ``divider`` bench prints the hold position. ``loop`` runs with the hold in place. A flow
+       constraint on the path is not built yet.

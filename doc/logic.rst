@@ -1,0 +1,186 @@
+Deskew logic
+============
+
+``hibskew_logic`` (``rtl/hibskew_logic.sv``) closes the deskew loop. It takes the bang-bang
+decision ``early`` from the detector once per 100 MHz clock, searches the coarse line, runs a
+12-bit proportional-integral filter on the fine line with MASH-1-1 dither, and hands over between
+coarse codes. ``hibskew.logic.HibskewLogic`` is its cycle model and agrees with the RTL to the bit
+on every edge. One clock edge is one update.
+
+Ports
+-----
+
+================================ ===== ===== ==================================================
+Port                             Dir   Width Meaning
+================================ ===== ===== ==================================================
+``clk``                          in    1     100 MHz from the divider
+``rst_n``                        in    1     Reset, active low, asynchronous assertion
+``early``                        in    1     1 when the leaf was already high at the mesh edge
+``coarse_sel``                   out   16    Thermometer of C on bits 0 to 14, bit 15 always 0
+``fine_en``                      out   35    Thermometer of n = 34 − m enabled cells
+``locked``                       out   1     Lock detected in tracking
+``lock_lost``                    out   1     Sticky loss of lock
+``search_failed``                out   1     Coarse search ran off the end of the line
+``reg_addr``                     in    3     Register address
+``reg_wdata``                    in    16    Write data
+``reg_write``                    in    1     Write on this clock edge
+``reg_rdata``                    out   16    Combinational read of ``reg_addr``
+================================ ===== ===== ==================================================
+
+A larger coarse code C (0 to 15) or fine code m (−1 to 34) gives a longer delay. Every register
+resets asynchronously. The release passes a two-flop synchroniser, so the logic makes its first
+update on the third rising edge after ``rst_n`` rises.
+
+Pipeline
+--------
+
+A decision takes two edges to reach the pins:
+
+* At edge k, ``early`` is sampled into ``early_q``.
+* At edge k+1, the sequencer, integral I, accumulator A, coarse code C and status update from
+  ``early_q``, with e = +1 for early and −1 for late.
+* At edge k+2, ``coarse_sel``, ``fine_en`` and the modulator update from the A, C and state
+  written at edge k+1.
+
+I and A are 12-bit and saturate at 0 and 4095. A normal update sets I to I + e·Ki and then A to
+the new I + e·Kp. The top five bits of A are F and the low seven bits are the fraction that feeds
+the modulator. The fine code is m = F + 1 + d, where d (−1 to +2) is the modulator output, so m
+stays within 0 to 34. With the dither off, d is 0 and the modulator state is held at zero.
+
+States
+------
+
+========= ============================================================================
+State     Behaviour
+========= ============================================================================
+SEARCH    Fine code m = 0, dither off. Each coarse code costs 7 updates: 4 to wait and 3
+          decisions, judged by majority. Phase 1 steps C up while late. The first early
+          majority starts phase 2 with a step up. Phase 2 steps up while early and, at the
+          first late majority, sets C one lower, I = A = 2048 (F = 16) and goes to ACQUIRE.
+ACQUIRE   Gains Ki_acq and Kp_acq. Windows of 8 updates. A window with at least 4 sign
+          changes moves the loop to TRACK, with the tracking gains from the next update.
+TRACK     Gains Ki_trk and Kp_trk, lock detection and loss-of-lock checks.
+FAILED    A step up was due at C = 15. ``search_failed`` is set and the codes are held
+          until a restart or reset.
+========= ============================================================================
+
+In ACQUIRE and TRACK a handover is checked before the normal update, with F as it was before the
+update. When F ≥ 30, the leaf is early and C < 15, C steps up and I drops by H_up·128. When F ≤ 1,
+the leaf is late and C > 0, C steps down and I rises by H_down·128. On a handover A is set to the
+new I with no proportional term. At C = 0 and 15 the blocked direction runs the normal update.
+
+The handover remembers the integral before the step. When ``locked`` next rises, the step is
+measured from the integral after that update, rounded half up to whole cells and clamped to 1 to
+31, and written to H_up or H_down. H_up and H_down start from their register presets (19 and 26
+cells, from the line tables at F = 30 and F = 1), so you can load presets for another corner
+through register 3.
+
+``locked`` is judged over non-overlapping windows of 16 tracking updates. It is asserted when a
+window has at least 4 sign changes and F spans at most 3 codes. ``lock_lost`` is asserted in TRACK
+when a run of equal decisions moves I by more than H·128 from the start of the run (H_up for early,
+H_down for late), or when C and F sit at either end of the range (C = 15 and F = 31, or C = 0 and
+F = 0) for 32 updates in a row. It stays asserted until reset, a restart or a clear-status write.
+
+Registers
+---------
+
+Unused bits read 0. A write takes effect at the edge where ``reg_write`` is 1, and the update at
+that edge still uses the old register values.
+
+==== ================= ========================================================================
+Addr Name              Fields (reset value)
+==== ================= ========================================================================
+0    control           [0] dither_enable (1), [1] preset_mode (0), [2] restart (pulse, reads
+                       0), [3] clear_status (pulse, reads 0)
+1    acquisition gains [5:0] Ki_acq (16), [11:6] Kp_acq (8)
+2    tracking gains    [5:0] Ki_trk (3), [11:6] Kp_trk (2)
+3    handover          [4:0] H_up (19), [9:5] H_down (26)
+4    preset            [3:0] preset C (0), [8:4] preset F (16)
+5    fine override     [5:0] n (0), [6] enable (0)
+6    status            [0] locked, [1] lock_lost, [2] search_failed, [4:3] state (0 SEARCH,
+                       1 ACQUIRE, 2 TRACK, 3 FAILED), [8:5] C, [13:9] F (read-only)
+7    code              [5:0] m as driven, two's complement, [12:6] fraction (read-only)
+==== ================= ========================================================================
+
+A restart clears the status, the pending handover, every window and the modulator. With
+``preset_mode`` set in the same write, the loop starts in ACQUIRE at the preset C and F
+(I = A = F·128). Otherwise it starts a new search at C = 0. A clear-status write clears
+``lock_lost`` and ``search_failed`` only, so a failed search stays in FAILED until a restart.
+
+The fine override drives n from register 5 in every state while the modulator keeps running
+underneath. A value above 35 reads back as written and drives 35 cells.
+
+Ordering within one update
+--------------------------
+
+The following rules settle cases that the state description leaves open. The RTL and the model
+follow them alike.
+
+* The previous decision, used for the sign changes, is stored on every edge in every state.
+* The start of a run follows I in every state. A handover or a restart starts a new run at the
+  new I, and the run check is skipped on a handover update.
+* A handover clears the pending flag of the other direction, because both directions share one
+  remembered integral. A handover on the update that raises ``locked`` corrects the earlier
+  pending H and then sets its own pending flag.
+* A write to register 3 wins over an H correction on the same edge. A new ``lock_lost`` or
+  ``search_failed`` event wins over a clear-status write on the same edge. A restart overrides
+  the whole update.
+* On a restart edge the outputs still update from the state before the restart, and only the
+  modulator state is cleared.
+* The end counter saturates at 32, so ``lock_lost`` returns on the next update after a clear
+  while the code still sits at the end.
+* In FAILED the fine override still drives ``fine_en``.
+
+The architecture plans a start-up measurement of H by one handover in each direction. The logic
+has no such measurement. It starts from the register presets and corrects each direction after a
+real handover, as described under States.
+
+Verification
+------------
+
+``benches/logic.sh`` runs the cocotb testbench (``tests/logic/test_logic.py``, started by
+``tests/logic/run_logic.py`` on Icarus) and the Icarus reset test (``tests/logic/reset_test.sv``),
+and prints ``failures`` (failed cocotb cases) and ``reset_unknowns`` (unknown output bits). It
+builds into ``build/logic/`` and exits with status 2 when either run cannot complete.
+
+The testbench closes the RTL around the line tables of the model (``hibskew.tables``) with the
+detector as a sign function. At each edge the decision is computed from the codes on the pins
+after the previous edge. After every edge it compares ``coarse_sel``, ``fine_en``, the three
+status outputs, ``reg_rdata`` (the address steps through all eight registers) and the internal I
+and A with ``HibskewLogic``, and stops the case at the first difference.
+
+===================== ==========================================================================
+Case                  What it checks
+===================== ==========================================================================
+lock_from_reset       Lock from reset with synthetic tt and slow tables, shortest delay 0.05,
+                      0.45, 0.55 and 0.95 T past a lock point. SEARCH, ACQUIRE and TRACK in
+                      order, lock within 1000 updates (10 µs), mean skew within ±15 ps.
+pipeline              On scripted decisions, the search steps C every 7 updates and the fine
+                      code follows ``early`` two edges later with the right sign.
+short_range           Lines of 0.66 T and 0.40 T range. ``search_failed`` asserted, codes held
+                      for 100 updates, clear-status and a second failed search after restart.
+preset_and_track      Preset codes through registers 4 and 0. Lock with no search.
+dither                Dither on, off and on while locked. d is 0 with the dither off and takes
+                      other values with it on.
+tree_ramp             1 ps/µs tree ramps across one boundary upwards (fine over coarse 1.6) and
+                      one downwards (1.5), started with a wrong H preset. Exactly one handover,
+                      locked again, corrected H within 2 cells of the table's value.
+tree_step             ±40 ps tree steps from lock. ``lock_lost`` stays low and lock returns.
+random_writes         6000 updates of random register writes, tree jumps and random decisions,
+                      with one forced failed search. Reports the paths reached.
+===================== ==========================================================================
+
+The reset test holds ``rst_n`` low for four cycles, releases it and runs 300 cycles on
+pseudo-random decisions while the read address steps through every register. It counts every
+output bit that is not 0 or 1, during reset and after every edge.
+
+Synthesis
+---------
+
+The RTL compiles without warnings in Icarus (``iverilog -g2012 -Wall``) and through Yosys with
+``read_slang``. The combinational blocks use ``always @*`` instead of ``always_comb``, because
+Icarus warns for every constant bit select inside ``always_comb``. One message remains from
+Yosys's ``synth``: ``ABC: Warning: The network is combinational``. ABC prints it from its
+sequential sweep when Yosys hands it the logic between flip-flops without the flip-flops, and it
+has no effect on the netlist. The netlist from ``synth`` passes the same eight cocotb cases and the
+reset test, which was run once outside the bench.

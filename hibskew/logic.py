@@ -1,0 +1,355 @@
+"""Cycle model of hibskew_logic"""
+
+import copy
+
+SEARCH, ACQUIRE, TRACK, FAILED = 0, 1, 2, 3
+STATE_NAMES = ("SEARCH", "ACQUIRE", "TRACK", "FAILED")
+
+ACCUMULATOR_MAX = 4095
+ACCUMULATOR_CENTRE = 2048
+COARSE_MAX = 15
+FINE_CELLS = 35
+SEARCH_WAIT = 4
+ACQUIRE_WINDOW = 8
+LOCK_WINDOW = 16
+END_LIMIT = 32
+
+
+def saturate(value):
+    return min(max(value, 0), ACCUMULATOR_MAX)
+
+
+def thermometer(count):
+    return (1 << count) - 1
+
+
+def handover_estimate(difference):
+    # Round half up in cells, then keep H within its 5-bit field and above zero
+    return min(max((difference + 64) >> 7, 1), 31)
+
+
+class HibskewLogic:
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        # Register block
+        self.dither_enable = True
+        self.preset_mode = False
+        self.ki_acquire, self.kp_acquire = 16, 8
+        self.ki_track, self.kp_track = 3, 2
+        self.H_up, self.H_down = 19, 26
+        self.preset_coarse, self.preset_fine = 0, 16
+        self.override_n, self.override_enable = 0, False
+
+        # Sample stage
+        self.early_q = False
+        self.early_previous = False
+
+        # Sequencer and fine filter
+        self.state_code = SEARCH
+        self.search_phase = 1
+        self.search_count = 0
+        self.search_votes = 0
+        self.coarse = 0
+        self.integral = ACCUMULATOR_CENTRE
+        self.accumulator = ACCUMULATOR_CENTRE
+        self.acquire_count = 0
+        self.acquire_changes = 0
+        self._clear_lock_window()
+        self.run_start = ACCUMULATOR_CENTRE
+        self.end_count = 0
+        self.pending_up = self.pending_down = False
+        self.reference = 0
+
+        # Status
+        self.locked = self.lock_lost = self.search_failed = False
+
+        # Modulator and output registers
+        self.s1 = self.s2 = self.c2_previous = 0
+        self.coarse_sel = 0
+        self.fine_n = FINE_CELLS - 1
+        self.fine_en = thermometer(self.fine_n)
+
+        self._write = None
+
+    def _clear_lock_window(self):
+        self.lock_count = 0
+        self.lock_changes = 0
+        self.f_min, self.f_max = 31, 0
+
+    # Outputs and status views
+
+    @property
+    def coarse_code(self):
+        return bin(self.coarse_sel).count("1")
+
+    @property
+    def fine_m(self):
+        return FINE_CELLS - 1 - self.fine_n
+
+    @property
+    def state(self):
+        return STATE_NAMES[self.state_code]
+
+    @property
+    def F(self):
+        return self.accumulator >> 7
+
+    @property
+    def frac(self):
+        return self.accumulator & 0x7F
+
+    # Register port
+
+    def write(self, addr, data):
+        self._write = (addr & 7, data & 0xFFFF)
+
+    def read(self, addr):
+        addr &= 7
+        if addr == 0:
+            return int(self.dither_enable) | int(self.preset_mode) << 1
+        if addr == 1:
+            return self.ki_acquire | self.kp_acquire << 6
+        if addr == 2:
+            return self.ki_track | self.kp_track << 6
+        if addr == 3:
+            return self.H_up | self.H_down << 5
+        if addr == 4:
+            return self.preset_coarse | self.preset_fine << 4
+        if addr == 5:
+            return self.override_n | int(self.override_enable) << 6
+        if addr == 6:
+            return (int(self.locked) | int(self.lock_lost) << 1
+                    | int(self.search_failed) << 2 | self.state_code << 3
+                    | self.coarse << 5 | self.F << 9)
+        return (self.fine_m & 0x3F) | self.frac << 6
+
+    # One clk edge
+
+    def step(self, early):
+        old = copy.copy(self)
+        write, self._write = self._write, None
+        restart = clear_status = False
+        if write is not None and write[0] == 0:
+            restart = bool(write[1] & 4)
+            clear_status = bool(write[1] & 8)
+
+        self._output(old)
+        self._update(old, clear_status)
+        self.early_q = bool(early)
+
+        if write is not None:
+            self._write_register(*write)
+        if restart:
+            self._restart()
+
+    def _output(self, old):
+        active = old.state_code in (ACQUIRE, TRACK)
+
+        # Run the MASH-1-1 on the fraction
+        d = 0
+        if active and old.dither_enable:
+            sum1 = old.s1 + old.frac
+            c1 = sum1 >> 7
+            self.s1 = sum1 & 0x7F
+            sum2 = old.s2 + self.s1
+            c2 = sum2 >> 7
+            self.s2 = sum2 & 0x7F
+            d = c1 + c2 - old.c2_previous
+            self.c2_previous = c2
+        else:
+            self.s1 = self.s2 = self.c2_previous = 0
+
+        # Select the fine code
+        if old.state_code == SEARCH:
+            n = FINE_CELLS - 1
+        elif active:
+            n = FINE_CELLS - 1 - (old.F + 1 + d)
+        else:
+            n = old.fine_n
+        if old.override_enable:
+            n = min(old.override_n, FINE_CELLS)
+        self.fine_n = n
+        self.fine_en = thermometer(n)
+
+        # Drive the coarse select
+        if old.state_code != FAILED:
+            self.coarse_sel = thermometer(old.coarse)
+
+    def _update(self, old, clear_status):
+        e = 1 if old.early_q else -1
+        change = old.early_q != old.early_previous
+        self.early_previous = old.early_q
+
+        # Clear status before new events can set it
+        if clear_status:
+            self.lock_lost = self.search_failed = False
+
+        # Follow runs of equal decisions
+        if change:
+            self.run_start = old.integral
+
+        if old.state_code == SEARCH:
+            self._search(old)
+        elif old.state_code in (ACQUIRE, TRACK):
+            self._filter(old, e, change)
+
+        # Clear windows outside their states
+        if old.state_code != ACQUIRE:
+            self.acquire_count = self.acquire_changes = 0
+        if old.state_code != TRACK:
+            self._clear_lock_window()
+            self.locked = False
+            self.end_count = 0
+
+    def _step_up(self, old):
+        if old.coarse == COARSE_MAX:
+            self.search_failed = True
+            self.state_code = FAILED
+        else:
+            self.coarse = old.coarse + 1
+
+    def _search(self, old):
+        if old.search_count < SEARCH_WAIT:
+            self.search_count = old.search_count + 1
+            return
+        votes = old.search_votes + int(old.early_q)
+        if old.search_count < SEARCH_WAIT + 2:
+            self.search_count = old.search_count + 1
+            self.search_votes = votes
+            return
+
+        # Decide on the third decision
+        early_majority = votes >= 2
+        self.search_count = 0
+        self.search_votes = 0
+        if old.search_phase == 1:
+            if early_majority:
+                self.search_phase = 2
+            self._step_up(old)
+        elif early_majority:
+            self._step_up(old)
+        else:
+            self.coarse = old.coarse - 1
+            self.integral = self.accumulator = ACCUMULATOR_CENTRE
+            self.search_phase = 1
+            self.state_code = ACQUIRE
+
+    def _filter(self, old, e, change):
+        tracking = old.state_code == TRACK
+        ki, kp = ((old.ki_track, old.kp_track) if tracking
+                  else (old.ki_acquire, old.kp_acquire))
+
+        # Hand over or update the fine filter
+        handover = False
+        if old.F >= 30 and e > 0 and old.coarse < COARSE_MAX:
+            handover = True
+            self.coarse = old.coarse + 1
+            self.integral = saturate(old.integral - old.H_up * 128)
+        elif old.F <= 1 and e < 0 and old.coarse > 0:
+            handover = True
+            self.coarse = old.coarse - 1
+            self.integral = saturate(old.integral + old.H_down * 128)
+        else:
+            self.integral = saturate(old.integral + e * ki)
+            self.accumulator = saturate(self.integral + e * kp)
+        if handover:
+            self.accumulator = self.integral
+            self.run_start = self.integral
+
+        # Check the run of equal decisions
+        if tracking and not handover and not change:
+            h = old.H_up if e > 0 else old.H_down
+            if abs(self.integral - old.run_start) > h * 128:
+                self.lock_lost = True
+
+        # Check for the end of the range
+        at_end = ((self.coarse == COARSE_MAX and self.F == 31)
+                  or (self.coarse == 0 and self.F == 0))
+        if tracking and at_end:
+            self.end_count = min(old.end_count + 1, END_LIMIT)
+            if self.end_count == END_LIMIT:
+                self.lock_lost = True
+        else:
+            self.end_count = 0
+
+        if tracking:
+            self._lock_window(old, change)
+        else:
+            self._acquire_window(old, change)
+
+        # Remember the handover for the H correction
+        if handover:
+            self.reference = old.integral
+            self.pending_up = e > 0
+            self.pending_down = e < 0
+
+    def _acquire_window(self, old, change):
+        changes = old.acquire_changes + int(change)
+        if old.acquire_count == ACQUIRE_WINDOW - 1:
+            if changes >= 4:
+                self.state_code = TRACK
+            self.acquire_count = self.acquire_changes = 0
+        else:
+            self.acquire_count = old.acquire_count + 1
+            self.acquire_changes = changes
+
+    def _lock_window(self, old, change):
+        changes = old.lock_changes + int(change)
+        f_min = min(old.f_min, self.F)
+        f_max = max(old.f_max, self.F)
+        if old.lock_count < LOCK_WINDOW - 1:
+            self.lock_count = old.lock_count + 1
+            self.lock_changes = changes
+            self.f_min, self.f_max = f_min, f_max
+            return
+
+        # Judge the window and correct H on a rising lock
+        locked = changes >= 4 and f_max - f_min <= 3
+        if locked and not old.locked:
+            if old.pending_up:
+                self.H_up = handover_estimate(old.reference - self.integral)
+                self.pending_up = False
+            if old.pending_down:
+                self.H_down = handover_estimate(self.integral - old.reference)
+                self.pending_down = False
+        self.locked = locked
+        self._clear_lock_window()
+
+    def _write_register(self, addr, data):
+        if addr == 0:
+            self.dither_enable = bool(data & 1)
+            self.preset_mode = bool(data & 2)
+        elif addr == 1:
+            self.ki_acquire, self.kp_acquire = data & 0x3F, data >> 6 & 0x3F
+        elif addr == 2:
+            self.ki_track, self.kp_track = data & 0x3F, data >> 6 & 0x3F
+        elif addr == 3:
+            self.H_up, self.H_down = data & 0x1F, data >> 5 & 0x1F
+        elif addr == 4:
+            self.preset_coarse = data & 0xF
+            self.preset_fine = data >> 4 & 0x1F
+        elif addr == 5:
+            self.override_n = data & 0x3F
+            self.override_enable = bool(data & 0x40)
+
+    def _restart(self):
+        self.locked = self.lock_lost = self.search_failed = False
+        self.pending_up = self.pending_down = False
+        self.s1 = self.s2 = self.c2_previous = 0
+        self.search_phase = 1
+        self.search_count = self.search_votes = 0
+        self.acquire_count = self.acquire_changes = 0
+        self._clear_lock_window()
+        self.end_count = 0
+        if self.preset_mode:
+            self.coarse = self.preset_coarse
+            self.integral = self.accumulator = self.preset_fine * 128
+            self.state_code = ACQUIRE
+        else:
+            self.coarse = 0
+            self.integral = self.accumulator = ACCUMULATOR_CENTRE
+            self.state_code = SEARCH
+        self.run_start = self.integral

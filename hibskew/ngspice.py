@@ -1,0 +1,58 @@
+"""ngspice runs for the project's command benches"""
+
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Unable to open|Too (few|many) parameters|could not find a valid modelname", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """The signoff header and netlist of this run, which every deck must load."""
+    try:
+        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise SimulationError(f"{path} does not exist")
+    return Path(header), Path(netlist), Path(folder)
+
+
+def corner_value(name, default=None):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}", default)
+    if value is None:
+        raise SimulationError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def run(deck_text, folder, name, minutes=30):
+    """Run one deck in batch mode and return its log; any ngspice error raises."""
+    folder = Path(folder)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(deck_text)
+    print(f"{name}: ngspice started", flush=True)
+    start = time.process_time()
+    begun = time.time()
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    children = os.times()
+    print(f"{name}: ngspice done in {time.time() - begun:.0f} s wall, {children.children_user:.0f} s cpu so far", flush=True)
+    if done.returncode != 0 or ERROR.search(text):
+        found = ERROR.search(text)
+        raise SimulationError(f"{name}: ngspice failed ({found.group(0).strip() if found else f'exit {done.returncode}'}); see {log}")
+    if "failed!" in text:
+        raise SimulationError(f"{name}: a measure failed; see {log}")
+    return text

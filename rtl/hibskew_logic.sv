@@ -1,0 +1,552 @@
+// hibskew deskew logic
+
+module hibskew_logic (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        early,
+    output logic [15:0] coarse_sel,
+    output logic [34:0] fine_en,
+    output logic        locked,
+    output logic        lock_lost,
+    output logic        search_failed,
+    input  logic [2:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_write,
+    output logic [15:0] reg_rdata
+);
+
+  localparam logic [1:0] SEARCH  = 2'd0;
+  localparam logic [1:0] ACQUIRE = 2'd1;
+  localparam logic [1:0] TRACK   = 2'd2;
+  localparam logic [1:0] FAILED  = 2'd3;
+
+  localparam logic [11:0] CENTRE = 12'd2048;
+  localparam logic [5:0] FINE_CELLS = 6'd35;
+
+  // Step a 12-bit value by amount, saturating at 0 and 4095
+  function automatic logic [11:0] saturating_step(input logic [11:0] value,
+                                                  input logic [11:0] amount,
+                                                  input logic up);
+    logic [12:0] sum;
+    sum = {1'b0, value} + {1'b0, amount};
+    if (up)
+      saturating_step = sum[12] ? 12'd4095 : sum[11:0];
+    else
+      saturating_step = (value > amount) ? value - amount : 12'd0;
+  endfunction
+
+  // Round (from - to) / 128 half up, clamped to 1..31
+  function automatic logic [4:0] handover_estimate(input logic [11:0] from_value,
+                                                   input logic [11:0] to_value);
+    logic signed [13:0] difference;
+    logic signed [13:0] cells;
+    difference = $signed({2'b00, from_value}) - $signed({2'b00, to_value}) + 14'sd64;
+    cells = difference >>> 7;
+    if (cells < 14'sd1)
+      handover_estimate = 5'd1;
+    else if (cells > 14'sd31)
+      handover_estimate = 5'd31;
+    else
+      handover_estimate = cells[4:0];
+  endfunction
+
+  function automatic logic [34:0] fine_thermometer(input logic [5:0] count);
+    for (int i = 0; i < 35; i++)
+      fine_thermometer[i] = (i < count);
+  endfunction
+
+  function automatic logic [15:0] coarse_thermometer(input logic [3:0] code);
+    for (int i = 0; i < 16; i++)
+      coarse_thermometer[i] = (i < code);
+    coarse_thermometer[15] = 1'b0;
+  endfunction
+
+  // Synchronise the reset release
+  logic [1:0] reset_pipe;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      reset_pipe <= 2'b00;
+    else
+      reset_pipe <= {reset_pipe[0], 1'b1};
+
+  assign reset_n = reset_pipe[1];
+
+  // Register block
+  logic       dither_enable, preset_mode;
+  logic [5:0] ki_acquire, kp_acquire, ki_track, kp_track;
+  logic [4:0] h_up, h_down;
+  logic [3:0] preset_coarse;
+  logic [4:0] preset_fine;
+  logic [5:0] override_n;
+  logic       override_enable;
+
+  // Sequencer, filter and status
+  logic        early_q, early_previous;
+  logic [1:0]  state;
+  logic        search_phase2;
+  logic [2:0]  search_count;
+  logic [1:0]  search_votes;
+  logic [3:0]  coarse;
+  logic [11:0] integral, accumulator;
+  logic [2:0]  acquire_count;
+  logic [3:0]  acquire_changes;
+  logic [3:0]  lock_count;
+  logic [4:0]  lock_changes;
+  logic [4:0]  f_min, f_max;
+  logic [11:0] run_start;
+  logic [5:0]  end_count;
+  logic        pending_up, pending_down;
+  logic [11:0] reference;
+
+  // Modulator and output stage
+  logic [6:0] s1, s2;
+  logic       c2_previous;
+  logic [5:0] fine_n;
+
+  // Next-state values
+  logic        dither_enable_next, preset_mode_next;
+  logic [5:0]  ki_acquire_next, kp_acquire_next, ki_track_next, kp_track_next;
+  logic [4:0]  h_up_next, h_down_next;
+  logic [3:0]  preset_coarse_next;
+  logic [4:0]  preset_fine_next;
+  logic [5:0]  override_n_next;
+  logic        override_enable_next;
+  logic        early_previous_next;
+  logic [1:0]  state_next;
+  logic        search_phase2_next;
+  logic [2:0]  search_count_next;
+  logic [1:0]  search_votes_next;
+  logic [3:0]  coarse_next;
+  logic [11:0] integral_next, accumulator_next;
+  logic [2:0]  acquire_count_next;
+  logic [3:0]  acquire_changes_next;
+  logic [3:0]  lock_count_next;
+  logic [4:0]  lock_changes_next;
+  logic [4:0]  f_min_next, f_max_next;
+  logic [11:0] run_start_next;
+  logic [5:0]  end_count_next;
+  logic        pending_up_next, pending_down_next;
+  logic [11:0] reference_next;
+  logic        locked_next, lock_lost_next, search_failed_next;
+  logic [6:0]  s1_next, s2_next;
+  logic        c2_previous_next;
+  logic [5:0]  fine_n_next;
+  logic [15:0] coarse_sel_next;
+
+  // Update stage intermediates
+  logic        restart, clear_status, change, tracking, handover, lock_now;
+  logic [4:0]  f_now, f_after, f_low, f_high;
+  logic [1:0]  votes;
+  logic [5:0]  ki, kp;
+  logic [4:0]  h_run;
+  logic [11:0] run_distance;
+  logic [3:0]  acquire_total;
+  logic [4:0]  lock_total;
+
+  // Output stage intermediates
+  logic [7:0] sum1, sum2;
+  logic [5:0] fine_m;
+
+  assign f_now = accumulator[11:7];
+  assign change = early_q != early_previous;
+  assign restart = reg_write && reg_addr == 3'd0 && reg_wdata[2];
+  assign clear_status = reg_write && reg_addr == 3'd0 && reg_wdata[3];
+
+  // Update stage
+  always @* begin
+    dither_enable_next = dither_enable;
+    preset_mode_next = preset_mode;
+    ki_acquire_next = ki_acquire;
+    kp_acquire_next = kp_acquire;
+    ki_track_next = ki_track;
+    kp_track_next = kp_track;
+    h_up_next = h_up;
+    h_down_next = h_down;
+    preset_coarse_next = preset_coarse;
+    preset_fine_next = preset_fine;
+    override_n_next = override_n;
+    override_enable_next = override_enable;
+    state_next = state;
+    search_phase2_next = search_phase2;
+    search_count_next = search_count;
+    search_votes_next = search_votes;
+    coarse_next = coarse;
+    integral_next = integral;
+    accumulator_next = accumulator;
+    acquire_count_next = acquire_count;
+    acquire_changes_next = acquire_changes;
+    lock_count_next = lock_count;
+    lock_changes_next = lock_changes;
+    f_min_next = f_min;
+    f_max_next = f_max;
+    run_start_next = run_start;
+    end_count_next = end_count;
+    pending_up_next = pending_up;
+    pending_down_next = pending_down;
+    reference_next = reference;
+    locked_next = locked;
+    lock_lost_next = lock_lost;
+    search_failed_next = search_failed;
+
+    tracking = state == TRACK;
+    handover = 1'b0;
+    lock_now = 1'b0;
+    votes = search_votes + {1'b0, early_q};
+    ki = tracking ? ki_track : ki_acquire;
+    kp = tracking ? kp_track : kp_acquire;
+    h_run = early_q ? h_up : h_down;
+    run_distance = 12'd0;
+    f_after = f_now;
+    f_low = f_min;
+    f_high = f_max;
+    acquire_total = acquire_changes + {3'b000, change};
+    lock_total = lock_changes + {4'b0000, change};
+
+    early_previous_next = early_q;
+
+    // Clear status before new events can set it
+    if (clear_status) begin
+      lock_lost_next = 1'b0;
+      search_failed_next = 1'b0;
+    end
+
+    // Follow runs of equal decisions
+    if (change)
+      run_start_next = integral;
+
+    case (state)
+      SEARCH: begin
+        if (search_count < 3'd4) begin
+          search_count_next = search_count + 3'd1;
+        end else if (search_count < 3'd6) begin
+          search_count_next = search_count + 3'd1;
+          search_votes_next = votes;
+        end else begin
+          search_count_next = 3'd0;
+          search_votes_next = 2'd0;
+          if (!search_phase2 || votes >= 2'd2) begin
+            if (votes >= 2'd2)
+              search_phase2_next = 1'b1;
+            if (coarse == 4'd15) begin
+              search_failed_next = 1'b1;
+              state_next = FAILED;
+            end else begin
+              coarse_next = coarse + 4'd1;
+            end
+          end else begin
+            coarse_next = coarse - 4'd1;
+            integral_next = CENTRE;
+            accumulator_next = CENTRE;
+            search_phase2_next = 1'b0;
+            state_next = ACQUIRE;
+          end
+        end
+      end
+
+      ACQUIRE, TRACK: begin
+        // Hand over or update the fine filter
+        if (f_now >= 5'd30 && early_q && coarse != 4'd15) begin
+          handover = 1'b1;
+          coarse_next = coarse + 4'd1;
+          integral_next = saturating_step(integral, {h_up, 7'd0}, 1'b0);
+        end else if (f_now <= 5'd1 && !early_q && coarse != 4'd0) begin
+          handover = 1'b1;
+          coarse_next = coarse - 4'd1;
+          integral_next = saturating_step(integral, {h_down, 7'd0}, 1'b1);
+        end else begin
+          integral_next = saturating_step(integral, {6'd0, ki}, early_q);
+          accumulator_next = saturating_step(integral_next, {6'd0, kp}, early_q);
+        end
+        if (handover) begin
+          accumulator_next = integral_next;
+          run_start_next = integral_next;
+        end
+        f_after = accumulator_next[11:7];
+
+        // Check the run of equal decisions
+        run_distance = (integral_next >= run_start) ? integral_next - run_start
+                                                    : run_start - integral_next;
+        if (tracking && !handover && !change && run_distance > {h_run, 7'd0})
+          lock_lost_next = 1'b1;
+
+        // Check for the end of the range
+        if (tracking && ((coarse_next == 4'd15 && f_after == 5'd31) ||
+                         (coarse_next == 4'd0 && f_after == 5'd0))) begin
+          end_count_next = (end_count == 6'd32) ? 6'd32 : end_count + 6'd1;
+          if (end_count_next == 6'd32)
+            lock_lost_next = 1'b1;
+        end else begin
+          end_count_next = 6'd0;
+        end
+
+        if (tracking) begin
+          // Judge the lock window
+          f_low = (f_after < f_min) ? f_after : f_min;
+          f_high = (f_after > f_max) ? f_after : f_max;
+          if (lock_count != 4'd15) begin
+            lock_count_next = lock_count + 4'd1;
+            lock_changes_next = lock_total;
+            f_min_next = f_low;
+            f_max_next = f_high;
+          end else begin
+            lock_now = lock_total >= 5'd4 && (f_high - f_low) <= 5'd3;
+            if (lock_now && !locked) begin
+              if (pending_up) begin
+                h_up_next = handover_estimate(reference, integral_next);
+                pending_up_next = 1'b0;
+              end
+              if (pending_down) begin
+                h_down_next = handover_estimate(integral_next, reference);
+                pending_down_next = 1'b0;
+              end
+            end
+            locked_next = lock_now;
+            lock_count_next = 4'd0;
+            lock_changes_next = 5'd0;
+            f_min_next = 5'd31;
+            f_max_next = 5'd0;
+          end
+        end else begin
+          // Judge the acquisition window
+          if (acquire_count == 3'd7) begin
+            if (acquire_total >= 4'd4)
+              state_next = TRACK;
+            acquire_count_next = 3'd0;
+            acquire_changes_next = 4'd0;
+          end else begin
+            acquire_count_next = acquire_count + 3'd1;
+            acquire_changes_next = acquire_total;
+          end
+        end
+
+        // Remember the handover for the H correction
+        if (handover) begin
+          reference_next = integral;
+          pending_up_next = early_q;
+          pending_down_next = !early_q;
+        end
+      end
+
+      default: ;
+    endcase
+
+    // Clear windows outside their states
+    if (state != ACQUIRE) begin
+      acquire_count_next = 3'd0;
+      acquire_changes_next = 4'd0;
+    end
+    if (state != TRACK) begin
+      lock_count_next = 4'd0;
+      lock_changes_next = 5'd0;
+      f_min_next = 5'd31;
+      f_max_next = 5'd0;
+      locked_next = 1'b0;
+      end_count_next = 6'd0;
+    end
+
+    // Write registers
+    if (reg_write) begin
+      case (reg_addr)
+        3'd0: begin
+          dither_enable_next = reg_wdata[0];
+          preset_mode_next = reg_wdata[1];
+        end
+        3'd1: begin
+          ki_acquire_next = reg_wdata[5:0];
+          kp_acquire_next = reg_wdata[11:6];
+        end
+        3'd2: begin
+          ki_track_next = reg_wdata[5:0];
+          kp_track_next = reg_wdata[11:6];
+        end
+        3'd3: begin
+          h_up_next = reg_wdata[4:0];
+          h_down_next = reg_wdata[9:5];
+        end
+        3'd4: begin
+          preset_coarse_next = reg_wdata[3:0];
+          preset_fine_next = reg_wdata[8:4];
+        end
+        3'd5: begin
+          override_n_next = reg_wdata[5:0];
+          override_enable_next = reg_wdata[6];
+        end
+        default: ;
+      endcase
+    end
+
+    // Restart the sequencer
+    if (restart) begin
+      locked_next = 1'b0;
+      lock_lost_next = 1'b0;
+      search_failed_next = 1'b0;
+      pending_up_next = 1'b0;
+      pending_down_next = 1'b0;
+      search_phase2_next = 1'b0;
+      search_count_next = 3'd0;
+      search_votes_next = 2'd0;
+      acquire_count_next = 3'd0;
+      acquire_changes_next = 4'd0;
+      lock_count_next = 4'd0;
+      lock_changes_next = 5'd0;
+      f_min_next = 5'd31;
+      f_max_next = 5'd0;
+      end_count_next = 6'd0;
+      if (reg_wdata[1]) begin
+        coarse_next = preset_coarse;
+        integral_next = {preset_fine, 7'd0};
+        accumulator_next = {preset_fine, 7'd0};
+        state_next = ACQUIRE;
+      end else begin
+        coarse_next = 4'd0;
+        integral_next = CENTRE;
+        accumulator_next = CENTRE;
+        state_next = SEARCH;
+      end
+      run_start_next = integral_next;
+    end
+  end
+
+  // Output stage
+  always @* begin
+    sum1 = {1'b0, s1} + {1'b0, accumulator[6:0]};
+    sum2 = {1'b0, s2} + {1'b0, sum1[6:0]};
+    s1_next = 7'd0;
+    s2_next = 7'd0;
+    c2_previous_next = 1'b0;
+    fine_m = {1'b0, f_now} + 6'd1;
+
+    // Run the MASH-1-1 on the fraction
+    if ((state == ACQUIRE || state == TRACK) && dither_enable) begin
+      s1_next = sum1[6:0];
+      s2_next = sum2[6:0];
+      c2_previous_next = sum2[7];
+      fine_m = {1'b0, f_now} + 6'd1 + {5'd0, sum1[7]} + {5'd0, sum2[7]}
+               - {5'd0, c2_previous};
+    end
+
+    // Select the fine code
+    case (state)
+      SEARCH:  fine_n_next = FINE_CELLS - 6'd1;
+      FAILED:  fine_n_next = fine_n;
+      default: fine_n_next = FINE_CELLS - 6'd1 - fine_m;
+    endcase
+    if (override_enable)
+      fine_n_next = (override_n > FINE_CELLS) ? FINE_CELLS : override_n;
+
+    coarse_sel_next = (state == FAILED) ? coarse_sel : coarse_thermometer(coarse);
+
+    // Restart clears the modulator
+    if (restart) begin
+      s1_next = 7'd0;
+      s2_next = 7'd0;
+      c2_previous_next = 1'b0;
+    end
+  end
+
+  // State registers
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      dither_enable <= 1'b1;
+      preset_mode <= 1'b0;
+      ki_acquire <= 6'd16;
+      kp_acquire <= 6'd8;
+      ki_track <= 6'd3;
+      kp_track <= 6'd2;
+      h_up <= 5'd19;
+      h_down <= 5'd26;
+      preset_coarse <= 4'd0;
+      preset_fine <= 5'd16;
+      override_n <= 6'd0;
+      override_enable <= 1'b0;
+      early_q <= 1'b0;
+      early_previous <= 1'b0;
+      state <= SEARCH;
+      search_phase2 <= 1'b0;
+      search_count <= 3'd0;
+      search_votes <= 2'd0;
+      coarse <= 4'd0;
+      integral <= CENTRE;
+      accumulator <= CENTRE;
+      acquire_count <= 3'd0;
+      acquire_changes <= 4'd0;
+      lock_count <= 4'd0;
+      lock_changes <= 5'd0;
+      f_min <= 5'd31;
+      f_max <= 5'd0;
+      run_start <= CENTRE;
+      end_count <= 6'd0;
+      pending_up <= 1'b0;
+      pending_down <= 1'b0;
+      reference <= 12'd0;
+      locked <= 1'b0;
+      lock_lost <= 1'b0;
+      search_failed <= 1'b0;
+      s1 <= 7'd0;
+      s2 <= 7'd0;
+      c2_previous <= 1'b0;
+      fine_n <= FINE_CELLS - 6'd1;
+      fine_en <= {1'b0, {34{1'b1}}};
+      coarse_sel <= 16'd0;
+    end else begin
+      dither_enable <= dither_enable_next;
+      preset_mode <= preset_mode_next;
+      ki_acquire <= ki_acquire_next;
+      kp_acquire <= kp_acquire_next;
+      ki_track <= ki_track_next;
+      kp_track <= kp_track_next;
+      h_up <= h_up_next;
+      h_down <= h_down_next;
+      preset_coarse <= preset_coarse_next;
+      preset_fine <= preset_fine_next;
+      override_n <= override_n_next;
+      override_enable <= override_enable_next;
+      early_q <= early;
+      early_previous <= early_previous_next;
+      state <= state_next;
+      search_phase2 <= search_phase2_next;
+      search_count <= search_count_next;
+      search_votes <= search_votes_next;
+      coarse <= coarse_next;
+      integral <= integral_next;
+      accumulator <= accumulator_next;
+      acquire_count <= acquire_count_next;
+      acquire_changes <= acquire_changes_next;
+      lock_count <= lock_count_next;
+      lock_changes <= lock_changes_next;
+      f_min <= f_min_next;
+      f_max <= f_max_next;
+      run_start <= run_start_next;
+      end_count <= end_count_next;
+      pending_up <= pending_up_next;
+      pending_down <= pending_down_next;
+      reference <= reference_next;
+      locked <= locked_next;
+      lock_lost <= lock_lost_next;
+      search_failed <= search_failed_next;
+      s1 <= s1_next;
+      s2 <= s2_next;
+      c2_previous <= c2_previous_next;
+      fine_n <= fine_n_next;
+      fine_en <= fine_thermometer(fine_n_next);
+      coarse_sel <= coarse_sel_next;
+    end
+  end
+
+  // Register read port
+  always @* begin
+    case (reg_addr)
+      3'd0: reg_rdata = {14'd0, preset_mode, dither_enable};
+      3'd1: reg_rdata = {4'd0, kp_acquire, ki_acquire};
+      3'd2: reg_rdata = {4'd0, kp_track, ki_track};
+      3'd3: reg_rdata = {6'd0, h_down, h_up};
+      3'd4: reg_rdata = {7'd0, preset_fine, preset_coarse};
+      3'd5: reg_rdata = {9'd0, override_enable, override_n};
+      3'd6: reg_rdata = {2'd0, f_now, coarse, state, search_failed, lock_lost, locked};
+      default: reg_rdata = {3'd0, accumulator[6:0], FINE_CELLS - 6'd1 - fine_n};
+    endcase
+  end
+
+endmodule

@@ -1,0 +1,454 @@
+# Closed-loop testbench of hibskew_logic
+
+import copy
+import random
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from hibskew.logic import HibskewLogic  # noqa: E402
+from hibskew.tables import LineTables, leaf_skew_ps  # noqa: E402
+
+CLOCK_NS = 10
+PERIOD_PS = 1250.0
+LOCK_LIMIT = 1000
+RAMP_PS_PER_UPDATE = 0.01
+
+
+class Mismatch(AssertionError):
+    pass
+
+
+def thermometer_count(value, name):
+    count = bin(value).count("1")
+    if value != (1 << count) - 1:
+        raise AssertionError(f"{name} = {value:#x} is not a thermometer code")
+    return count
+
+
+def tables_with_lock_at(coarse, fine_f, **synthetic):
+    """Synthetic tables whose lock point sits at (coarse, F) with d = 0."""
+    tables = LineTables.synthetic(**synthetic)
+    line_ps = tables.coarse_ps[coarse] + tables.fine_at(fine_f + 1)
+    tables.tree_ps = 2 * PERIOD_PS - line_ps
+    return tables
+
+
+def tables_with_start(fraction, **synthetic):
+    """Synthetic tables whose shortest delay lies fraction * T past a lock point."""
+    tables = LineTables.synthetic(**synthetic)
+    tables.tree_ps = (1.0 + fraction) * PERIOD_PS - tables.coarse_ps[0]
+    return tables
+
+
+class Loop:
+    """The logic under test, its cycle model and the line plant."""
+
+    def __init__(self, dut, tables, offset_ps=0.0, label="loop"):
+        self.dut = dut
+        self.tables = tables
+        self.tree_ps = tables.tree_ps
+        self.offset_ps = offset_ps
+        self.label = label
+        self.model = HibskewLogic()
+        self.edges = 0
+        self.history = []
+
+    def log(self, text):
+        self.dut._log.info(f"{self.label}: {text}")
+
+    async def reset(self):
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        dut.rst_n.value = 0
+        dut.early.value = 0
+        dut.reg_write.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        await Timer(3 * CLOCK_NS, unit="ns")
+        await FallingEdge(dut.clk)
+        dut.rst_n.value = 1
+
+        # Let the release pass the two-flop synchroniser
+        for _ in range(2):
+            await RisingEdge(dut.clk)
+        await ReadOnly()
+        self.model.reset()
+        self.edges = 0
+        self.history = []
+        self.compare(0)
+
+    def codes(self):
+        coarse = thermometer_count(int(self.dut.coarse_sel.value), "coarse_sel")
+        cells = thermometer_count(int(self.dut.fine_en.value), "fine_en")
+        return coarse, 34 - cells
+
+    def skew_ps(self):
+        coarse, fine_m = self.codes()
+        delay = self.tables.delay_ps(coarse, fine_m, self.tree_ps)
+        return leaf_skew_ps(delay, self.tables.period_ps)
+
+    def compare(self, address):
+        dut, model = self.dut, self.model
+        checks = (
+            ("coarse_sel", dut.coarse_sel, model.coarse_sel),
+            ("fine_en", dut.fine_en, model.fine_en),
+            ("locked", dut.locked, int(model.locked)),
+            ("lock_lost", dut.lock_lost, int(model.lock_lost)),
+            ("search_failed", dut.search_failed, int(model.search_failed)),
+            (f"reg_rdata[{address}]", dut.reg_rdata, model.read(address)),
+            ("integral", dut.integral, model.integral),
+            ("accumulator", dut.accumulator, model.accumulator),
+        )
+        for name, handle, expected in checks:
+            value = handle.value
+            if not value.is_resolvable:
+                raise Mismatch(f"{self.label}, edge {self.edges}: {name} = {value} is unknown")
+            if int(value) != expected:
+                raise Mismatch(f"{self.label}, edge {self.edges}: {name} is {int(value):#x} "
+                               f"in RTL and {expected:#x} in the model (state {model.state})")
+
+    async def step(self, write=None, early=None):
+        dut = self.dut
+        skew = self.skew_ps()
+        if early is None:
+            early = skew + self.offset_ps < 0
+
+        # Drive the inputs half a cycle ahead of the edge
+        await FallingEdge(dut.clk)
+        dut.early.value = int(early)
+        if write is None:
+            address = self.edges % 8
+            dut.reg_write.value = 0
+        else:
+            address, data = write
+            dut.reg_write.value = 1
+            dut.reg_wdata.value = data
+            self.model.write(address, data)
+        dut.reg_addr.value = address
+
+        await RisingEdge(dut.clk)
+        self.model.step(early)
+        await ReadOnly()
+        self.edges += 1
+        self.compare(address)
+        self.history.append((self.model.state, self.model.coarse_code, self.model.fine_m,
+                             self.model.locked, self.model.lock_lost, skew))
+
+    async def run(self, count, until=None, ramp_ps=0.0):
+        for index in range(count):
+            self.tree_ps += ramp_ps
+            await self.step()
+            if (index + 1) % 2000 == 0:
+                self.log(f"{index + 1} updates, state {self.model.state}, "
+                         f"C {self.model.coarse_code}, m {self.model.fine_m}")
+            if until is not None and until(self.model):
+                return index + 1
+        return None
+
+    async def write(self, address, data):
+        await self.step((address, data))
+
+    def mean_skew_ps(self, count):
+        recent = [entry[5] for entry in self.history[-count:]]
+        return sum(recent) / len(recent)
+
+
+async def start(dut):
+    cocotb.start_soon(Clock(dut.clk, CLOCK_NS, unit="ns").start())
+
+
+def is_locked(model):
+    return model.locked
+
+
+@cocotb.test()
+async def test_lock_from_reset(dut):
+    """Search, acquisition and tracking to lock from reset."""
+    await start(dut)
+    cases = []
+    for corner, step_ps, code0_ps in (("tt", 125.0, 250.0), ("ss", 160.0, 330.0)):
+        for fraction in (0.05, 0.45, 0.55, 0.95):
+            tables = tables_with_start(fraction, corner=corner, coarse_step_ps=step_ps,
+                                       code0_ps=code0_ps)
+            cases.append((f"{corner} start {fraction:.2f} T", tables))
+
+    for label, tables in cases:
+        loop = Loop(dut, tables, label=f"lock {label}")
+        await loop.reset()
+        updates = await loop.run(LOCK_LIMIT, until=is_locked)
+        states = []
+        for entry in loop.history:
+            if not states or states[-1] != entry[0]:
+                states.append(entry[0])
+        assert updates is not None, f"{label}: no lock within {LOCK_LIMIT} updates ({states})"
+        assert states == ["SEARCH", "ACQUIRE", "TRACK"], f"{label}: states {states}"
+        await loop.run(64)
+        assert loop.model.locked and not loop.model.lock_lost, f"{label}: lock not held"
+        mean = loop.mean_skew_ps(32)
+        assert abs(mean) < 15.0, f"{label}: mean skew {mean:.1f} ps"
+        loop.log(f"locked after {updates} updates at C {loop.model.coarse_code}, "
+                 f"mean skew {mean:+.1f} ps")
+
+
+@cocotb.test()
+async def test_pipeline(dut):
+    """Search timing, decision latency and sign on scripted decisions."""
+    await start(dut)
+    loop = Loop(dut, LineTables.synthetic(), label="pipeline")
+    await loop.reset()
+
+    # Step the search once every 7 updates while late
+    for edge in range(1, 37):
+        await loop.step(early=False)
+        coarse = loop.codes()[0]
+        assert coarse == (edge - 1) // 7, f"edge {edge}: C {coarse} on the pins"
+    loop.log("search steps C every 7 updates, 2 edges after the decision")
+
+    # Swing the fine code by Kp alone with the dither off
+    await loop.write(1, 63 << 6)
+    await loop.write(2, 63 << 6)
+    await loop.write(4, 3 | 16 << 4)
+    generator = random.Random(7)
+    decisions = [True]
+    codes = []
+    await loop.step(write=(0, 0x6), early=True)
+    for _ in range(48):
+        decisions.append(generator.random() < 0.5)
+        await loop.step(early=decisions[-1])
+        codes.append(loop.codes())
+    for index in range(1, len(codes)):
+        expected = 17 if decisions[index - 1] else 16
+        assert codes[index] == (3, expected), \
+            f"{index + 1} edges after restart: codes {codes[index]}, expected (3, {expected})"
+    loop.log("fine code follows early 2 edges later, early gives the longer delay")
+
+
+@cocotb.test()
+async def test_short_range(dut):
+    """A line shorter than one period sets search_failed and holds its codes."""
+    await start(dut)
+    cases = (
+        ("range 0.66 T, fails while early", tables_with_start(0.1, coarse_step_ps=50.0)),
+        ("range 0.40 T, fails while late", tables_with_start(0.05, coarse_step_ps=30.0)),
+    )
+    for label, tables in cases:
+        assert tables.range_ps() < PERIOD_PS
+        loop = Loop(dut, tables, label=f"short {label}")
+        await loop.reset()
+        updates = await loop.run(200, until=lambda model: model.search_failed)
+        assert updates is not None, f"{label}: search_failed never asserted"
+        assert loop.model.state == "FAILED"
+        loop.log(f"search_failed after {updates} updates at C {loop.model.coarse_code}")
+
+        # Hold the codes while failed
+        held = (int(dut.coarse_sel.value), int(dut.fine_en.value))
+        await loop.run(100)
+        assert (int(dut.coarse_sel.value), int(dut.fine_en.value)) == held, "codes moved"
+        assert loop.model.search_failed and not loop.model.locked
+
+        # Clear the status, then restart into a second failed search
+        await loop.write(0, 0x9)
+        assert not loop.model.search_failed and loop.model.state == "FAILED"
+        await loop.write(0, 0x5)
+        assert loop.model.state == "SEARCH"
+        updates = await loop.run(200, until=lambda model: model.search_failed)
+        assert updates is not None, f"{label}: no failure after restart"
+        loop.log("failed again after restart")
+
+
+@cocotb.test()
+async def test_preset_and_track(dut):
+    """Preset codes through the register port, then acquisition and tracking."""
+    await start(dut)
+    tables = tables_with_lock_at(6, 18)
+    loop = Loop(dut, tables, label="preset")
+    await loop.reset()
+    await loop.write(4, 6 | 21 << 4)
+    await loop.write(0, 0x7)
+    assert loop.model.state == "ACQUIRE" and loop.model.accumulator == 21 * 128
+    assert loop.model.read(0) == 0x3 and loop.model.read(4) == 6 | 21 << 4
+
+    updates = await loop.run(400, until=is_locked)
+    states = {entry[0] for entry in loop.history[-(updates or 1):]}
+    assert updates is not None, "no lock after preset"
+    assert "SEARCH" not in states, "preset start ran the search"
+    assert loop.model.coarse_code == 6
+    loop.log(f"locked {updates} updates after restart, F {loop.model.F}")
+
+
+@cocotb.test()
+async def test_dither(dut):
+    """Dither on, off and on again while tracking."""
+    await start(dut)
+    tables = tables_with_lock_at(5, 14)
+    tables.tree_ps += 3.0
+    loop = Loop(dut, tables, label="dither")
+    await loop.reset()
+    assert await loop.run(LOCK_LIMIT, until=is_locked) is not None, "no lock"
+
+    async def offsets(count):
+        seen = []
+        for _ in range(count):
+            fine_f = loop.model.F
+            await loop.step()
+            seen.append(loop.model.fine_m - fine_f - 1)
+        return seen
+
+    seen = await offsets(256)
+    assert set(seen) <= {-1, 0, 1, 2} and set(seen) != {0}, f"dither on: d in {set(seen)}"
+    loop.log(f"dither on: d takes {sorted(set(seen))}, mean skew {loop.mean_skew_ps(32):+.1f} ps")
+
+    await loop.write(0, 0x0)
+    await loop.step()
+    seen = await offsets(256)
+    assert set(seen) == {0}, f"dither off: d in {set(seen)}"
+    assert loop.model.s1 == loop.model.s2 == 0
+    assert loop.model.locked, "lock lost with dither off"
+    loop.log(f"dither off: d = 0, mean skew {loop.mean_skew_ps(32):+.1f} ps")
+
+    await loop.write(0, 0x1)
+    seen = await offsets(256)
+    assert set(seen) != {0}, "dither did not resume"
+    assert loop.model.locked and not loop.model.lock_lost
+    loop.log("dither on again")
+
+
+@cocotb.test()
+async def test_tree_ramp(dut):
+    """A slow tree-delay ramp across a coarse boundary hands over once."""
+    await start(dut)
+    cases = (
+        ("up, ratio 1.6", 6, 28, 1.6, -RAMP_PS_PER_UPDATE, 14, 26),
+        ("down, ratio 1.5", 8, 3, 1.5, RAMP_PS_PER_UPDATE, 19, 20),
+    )
+    for label, coarse, fine_f, ratio, ramp, h_up, h_down in cases:
+        tables = tables_with_lock_at(coarse, fine_f, fine_range_ratio=ratio)
+        loop = Loop(dut, tables, label=f"ramp {label}")
+        await loop.reset()
+        await loop.write(3, h_up | h_down << 5)
+        await loop.write(4, coarse | fine_f << 4)
+        await loop.write(0, 0x7)
+        assert await loop.run(LOCK_LIMIT, until=is_locked) is not None, "no lock at preset"
+        loop.log(f"locked at C {coarse}, F {loop.model.F}, H presets {h_up}, {h_down}")
+
+        # Ramp until the handover has relocked
+        start_index = len(loop.history)
+        target = coarse + (1 if ramp < 0 else -1)
+
+        # Locked stays asserted until the window after the handover ends
+        unlocked = []
+
+        def relocked(model):
+            if model.coarse_code == target and not model.locked:
+                unlocked.append(True)
+            return bool(unlocked) and model.locked
+
+        updates = await loop.run(8000, until=relocked, ramp_ps=ramp)
+        assert updates is not None, f"{label}: no relock after a handover"
+        await loop.run(1500, ramp_ps=ramp)
+        coarse_trace = [entry[1] for entry in loop.history[start_index:]]
+        moves = sum(1 for a, b in zip(coarse_trace, coarse_trace[1:]) if a != b)
+        assert moves == 1, f"{label}: {moves} coarse changes"
+        assert loop.model.locked and not loop.model.lock_lost, f"{label}: lock not held"
+
+        # Compare the corrected H with the cells of one coarse step
+        expected_up, expected_down = tables.handover_cells(coarse)
+        if ramp < 0:
+            measured, expected, preset = loop.model.H_up, expected_up, h_up
+        else:
+            measured, expected, preset = loop.model.H_down, expected_down, h_down
+        loop.log(f"handover after {updates} updates, H {preset} -> {measured}, "
+                 f"table {expected}, tree moved {ramp * len(coarse_trace):+.1f} ps")
+        assert abs(measured - expected) <= 2, f"{label}: H {measured}, table {expected}"
+
+
+@cocotb.test()
+async def test_tree_step(dut):
+    """A 40 ps tree step is tracked without lock_lost."""
+    await start(dut)
+    for step_ps in (40.0, -40.0):
+        tables = tables_with_lock_at(7, 16)
+        loop = Loop(dut, tables, label=f"step {step_ps:+.0f} ps")
+        await loop.reset()
+        await loop.write(4, 7 | 16 << 4)
+        await loop.write(0, 0x7)
+        assert await loop.run(LOCK_LIMIT, until=is_locked) is not None, "no lock"
+        await loop.run(64)
+
+        loop.tree_ps += step_ps
+        start_index = len(loop.history)
+        await loop.run(600)
+        skews = [entry[5] for entry in loop.history[start_index:]]
+        settle = next((i for i, skew in enumerate(skews) if abs(skew) < 5.0), None)
+        assert not any(entry[4] for entry in loop.history[start_index:]), "lock_lost asserted"
+        assert settle is not None, "step not corrected"
+        assert loop.model.locked, "no lock after the step"
+        loop.log(f"corrected within 5 ps after {settle} updates, locked again")
+
+
+@cocotb.test()
+async def test_random_writes(dut):
+    """Random register writes, tree jumps and decisions against the model."""
+    await start(dut)
+    generator = random.Random(20261220)
+    tables = tables_with_lock_at(4, 12)
+    loop = Loop(dut, tables, label="random")
+    await loop.reset()
+    seen = {"writes": 0, "handovers": 0, "lock rises": 0, "lock_lost rises": 0,
+            "H corrections": 0, "restarts": 0, "overrides": 0}
+    states = set()
+    bias = None
+    for index in range(6000):
+        # Switch between the plant and random decisions
+        if index % 250 == 0:
+            bias = generator.choice((None, None, 0.5, 0.2, 0.8))
+            loop.tree_ps = tables.tree_ps + generator.uniform(-PERIOD_PS / 2, PERIOD_PS / 2)
+        early = None if bias is None else generator.random() < bias
+        before = copy.copy(loop.model)
+
+        # Restart into a search that sees only late decisions, so it fails
+        failing = 1500 <= index < 1630
+        if failing:
+            early = False
+        if index in (1500, 1630):
+            await loop.step((0, 0x5 if failing else 0x7), early)
+            written = 0
+        elif not failing and generator.random() < 0.03:
+            address = generator.randrange(8)
+            data = generator.randrange(1 << 16)
+            if address == 0 and generator.random() < 0.7:
+                data &= ~0x4
+            await loop.step((address, data), early)
+            seen["writes"] += 1
+            written = address
+        else:
+            await loop.step(early=early)
+            written = None
+
+        # Count the paths taken
+        model = loop.model
+        states.add(model.state)
+        if before.state in ("ACQUIRE", "TRACK") and model.coarse != before.coarse:
+            seen["handovers"] += 1
+        seen["lock rises"] += model.locked and not before.locked
+        seen["lock_lost rises"] += model.lock_lost and not before.lock_lost
+        if written != 3 and (model.H_up, model.H_down) != (before.H_up, before.H_down):
+            seen["H corrections"] += 1
+        seen["restarts"] += written == 0 and model.state != before.state
+        seen["overrides"] += model.override_enable
+        if (index + 1) % 1000 == 0:
+            loop.log(f"{index + 1} updates, state {model.state}")
+
+    loop.log(", ".join(f"{count} {name}" for name, count in seen.items())
+             + f", states {sorted(states)}")
+    missing = [name for name, count in seen.items() if count == 0]
+    assert not missing, f"random run never reached: {missing}"
+    assert len(states) == 4, f"states visited: {sorted(states)}"

@@ -1,0 +1,84 @@
+"""Line sweep measurement on synthetic edges"""
+
+import numpy as np
+import pytest
+
+from hibskew import linesweep
+from hibskew.spicegen import PERIOD
+
+START = PERIOD / 4 + linesweep.SETTLE_CYCLES * PERIOD
+
+
+def line_delay(code):
+    coarse, fine = code
+    return 250e-12 + 125e-12 * coarse + 6e-12 * fine
+
+
+def edges(codes, tree=505e-12, duty=0.48, drop=None):
+    """Mesh edges, and output and leaf edges as a line with these codes would give them."""
+    starts = linesweep.window_starts(codes, START)
+    mesh = START - 3 * PERIOD + PERIOD * np.arange(int((starts[-1] - START) / PERIOD) + 8)
+    out_rise, out_fall = [], []
+    for launch in mesh:
+        # the code in force is the one whose change came before this edge
+        k = max([index for index, begin in enumerate(starts[:-1]) if begin + PERIOD / 4 <= launch] or [0])
+        delay = line_delay(codes[k][0])
+        out_rise.append(launch + delay)
+        out_fall.append(launch + delay + duty * PERIOD)
+    out_rise, out_fall = np.array(out_rise), np.array(out_fall)
+    if drop is not None:
+        out_rise = np.delete(out_rise, drop)
+    return mesh, out_rise, out_fall, out_rise + tree
+
+
+def test_delays_recovered_past_one_period():
+    print("line sweep: synthetic delays up to 2.2 ns")
+    codes = linesweep.schedule()
+    rows = linesweep.measure(codes, *edges(codes), START)
+    for row, (code, _) in zip(rows, codes):
+        assert row["line_ps"] == pytest.approx(line_delay(code) * 1e12, abs=0.1)
+        assert row["tree_ps"] == pytest.approx(505, abs=0.1)
+        assert row["duty_pct"] == pytest.approx(48, abs=0.1)
+
+
+def test_tables_and_figures():
+    print("line sweep: tables and figures")
+    codes = linesweep.schedule()
+    rows = linesweep.measure(codes, *edges(codes), START)
+    table = linesweep.tables(rows, "tt")
+    assert table["coarse_ps"][3] == pytest.approx(625, abs=0.1)
+    assert table["fine_ps"][0] == pytest.approx(-6, abs=0.1)
+    assert table["fine_ps"][35] == pytest.approx(204, abs=0.1)
+    figures = linesweep.figures(rows, table)
+    assert figures["fine_over_coarse"] == pytest.approx(204 / 125, abs=1e-3)
+    assert figures["range_ns"] == pytest.approx((15 * 125 + 34 * 6) / 1000, abs=1e-3)
+    assert figures["lock_multiple"] == 1
+
+
+def test_strided_fine_sweep_is_interpolated():
+    print("line sweep: every third fine code")
+    codes = linesweep.schedule(fine_stride=3)
+    rows = linesweep.measure(codes, *edges(codes), START)
+    table = linesweep.tables(rows, "tt")
+    assert table["fine_ps"][11] == pytest.approx(60, abs=0.1)
+
+
+def test_lost_edge_fails():
+    print("line sweep: a lost output edge must fail")
+    codes = linesweep.schedule()
+    mesh, out_rise, out_fall, leaf = edges(codes)
+    lost = int(np.argmin(np.abs(out_rise - (linesweep.window_starts(codes, START)[5] + PERIOD + line_delay((5, 0))))))
+    mesh, out_rise, out_fall, leaf = edges(codes, drop=lost)
+    with pytest.raises(ValueError):
+        linesweep.measure(codes, mesh, out_rise, out_fall, leaf, START)
+
+
+def test_preset_sweep():
+    print("line sweep: preset sweep, fine at C = 0 then low coarse codes")
+    codes = linesweep.preset_schedule()
+    rows = linesweep.measure(codes, *edges(codes), START)
+    table = linesweep.preset_tables(rows, "tt")
+    assert len(table["coarse_ps"]) == 11
+    assert table["coarse_ps"][4] == pytest.approx(750, abs=0.1)
+    assert table["fine_ps"][1] == 0
+    assert table["fine_ps"][21] == pytest.approx(120, abs=0.1)

@@ -1,0 +1,84 @@
+# hibskew
+
+hibskew is a deskew delay-locked loop for the 800 MHz fabric clock of a network-on-chip switch, on
+SKY130 at 1.8 V ±5 % over −40 to 125 °C. It delays the mesh clock through a coarse and a fine
+digitally controlled line and a clock buffer into a tile's clock tree, and a bang-bang detector
+compares the tree's leaf with the mesh clock. The logic moves the line until the leaf's rising edge
+coincides with a mesh edge, so router-to-router links stay synchronous while the tile logic next
+door pounds the supply. A MASH-1-1 modulator dithers the fine code below one unit cell. With the
+dither disabled the fine code is truncated, which is the fallback mode.
+
+```
+mesh ──┬─► coarse_line ─► fine_line ─► clock_buffer ─► tree_load ─► leaf
+       │     ▲ sel[15:0]    ▲ en[34:0]     (vddl, line_decap)         │
+       │     │              │                                          │
+       ├─► divider ─ clk100 ─► hibskew_logic ◄── early ◄── detector ◄─┘
+       │        └── hold ─────────────────────────────────► detector
+       └──────────────────────────────────────────────────► detector (clock)
+```
+
+Every analog block is a hand-written SPICE subcircuit on the PDK's devices under `blocks/`, with
+the reason for each size beside the device. The logic is synthesisable SystemVerilog under `rtl/`,
+the loop model and the measurements are Python under `hibskew/`, and the benches are under
+`benches/`.
+
+## Results
+
+Every figure is from the schematic (no block is drawn yet) or from the model, as the table says.
+A figure that is not listed has not been measured yet, and its row stands in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Blocks
+
+| Block | Ports | Supply | Content |
+|---|---|---|---|
+| `detector` | `mesh leaf hold early vdd vss` | vdd | Symmetric NAND race latch fed directly by mesh and leaf, a sampler clocked by a delayed mesh, a retiming flip-flop and a holding flip-flop that loads when `hold` is high |
+| `coarse_line` | `in out sel0..sel15 vddl vss` | vddl | 16 NAND-steered cells, each select registered by the edge passing the cell before |
+| `fine_line` | `in out en0..en34 vddl vss` | vddl | Four inverting stages, each driven by a base tri-state inverter and its share of 35 tri-state cells, enables registered at the line input |
+| `clock_buffer` | `in out vddl vss` | vddl | Two inverters into the tree input |
+| `divider` | `mesh clk100 hold vdd vss` | vdd | Synchronous divide-by-8 of static master-slave flip-flops, `hold` decoded from state 5 |
+| `tree_load` | `in leaf step vdd vss` | vdd | Clock-tree stand-in of kit inverters, `res_high_po` and `cap_mim_m3_1`, 0.5 ns at tt, with a switched MIM load on `step` |
+| `line_decap` | `vddl vss` | vddl | About 20 pF of `cap_mim_m3_1` |
+
+The detector holds its decision for one update. The holding flip-flop loads at the mesh edge that
+ends divider state 5, so `early` changes about six mesh cycles after a clk100 rising edge and is
+stable for two cycles on either side of the next one. The logic can therefore sample it on clk100
+without a synchroniser. This adds the `hold` port to the detector and the divider.
+
+The logic is described in `doc/logic.rst`.
+
+## Using the project
+
+You need the tools of a `chip` machine: ngspice 45 with its XSPICE code models (`d_cosim` and
+Icarus's `ivlng`), Icarus Verilog, Yosys with `read_slang`, OpenROAD-flow-scripts in `$FLOW_HOME`,
+the SKY130 PDK in `$PDK_ROOT`, Python 3 with NumPy, pytest and cocotb, and the sign-off command
+`signoff`. The project's sign-off is `signoff`: only a run that ends in SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make lock` | Runs the closed transistor loop at the typical corner and prints its result |
+| `make check` | Builds the logic, runs the tests, then `signoff run` on every configuration in `signoff/` (what CI runs) |
+| `make line` | Runs the line bench at the typical corner |
+| `make plots` | Redraws the plots in `doc/` from the last runs |
+
+`signoff sim signoff/hibskew.toml BENCH --corner tt --samples 0` runs one bench at one corner
+while you work. Its output lands in `build/signoff/`.
+
+## Verification
+
+`signoff/hibskew.toml` (kind models) includes the locked limits in `signoff/hibskew.limits.toml`
+and defines the benches.
+
+| Bench | Kind | What it measures |
+|---|---|---|
+| `line` | command, `benches/line.py` | Line delay at every code in one swept transient, the delay range, fine range over the largest coarse step, duty cycle at every code, lock multiple |
+| `detector` | deck | Detector offset by bisection of the leaf skew |
+| `loop` | command, `benches/loop.py` | Closed loop on transistors with the logic co-simulated through `d_cosim`, 60 updates from preset codes two cells below lock |
+| `logic` | command, `benches/logic.sh` | cocotb testbench that closes the logic around the model, and the Icarus reset test |
+| `coarse`, `fine`, `buffer`, `tree`, `divider` | deck | Block benches used while designing |
+
+The `loop` bench first sweeps the line open-loop to find the lock codes, then builds the logic with
+those preset codes into `loop.vvp` and runs the whole deck. The leaf skew of every mesh cycle is
+taken from the waveforms by `hibskew.skew`.
