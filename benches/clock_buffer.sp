@@ -75,7 +75,12 @@ end
 * supply power over four whole cycles
 let tstart = 5 * period
 let tstop = 9 * period
+let current = 1
 meas tran current avg i(Vbuffer) from=$&tstart to=$&tstop
+if current > 0
+  echo "error: the supply current is missing"
+  let failures = failures + 1
+end
 
 * figures
 let rise = (tout - tin) * 1e12
@@ -93,16 +98,22 @@ end
 let duty = (toutf - tout) / (tnext - tout) * 100
 let dutyin = (tinf - tin) / period * 100
 let power = -current * v(vbuffer)[0] * 1e3
-echo "delay_rise_ps = $&rise"
-echo "delay_fall_ps = $&fall"
-echo "delay_ps = $&delay"
-echo "slew_rise_ps = $&slewrise"
-echo "slew_fall_ps = $&slewfall"
-echo "slew_ps = $&slew"
-echo "duty_in_pct = $&dutyin"
-echo "duty_pct = $&duty"
-echo "power_mw = $&power"
+
+* print figures only when every measure succeeded
 echo "measure_failures = $&failures"
+if failures = 0
+  echo "delay_rise_ps = $&rise"
+  echo "delay_fall_ps = $&fall"
+  echo "delay_ps = $&delay"
+  echo "slew_rise_ps = $&slewrise"
+  echo "slew_fall_ps = $&slewfall"
+  echo "slew_ps = $&slew"
+  echo "duty_in_pct = $&dutyin"
+  echo "duty_pct = $&duty"
+  echo "power_mw = $&power"
+else
+  echo "error: figures withheld, $&failures measures failed"
+end
 .endc
 
 .end

@@ -144,10 +144,18 @@ let stepmax = maximum(steps)
 * supply power and ripple over the sweep
 let tstart = first - window
 let tstop = first + 15 * window
+let current = 1
+let vlow = -1
+let vhigh = -1
+let vmean = -1
 meas tran current avg i(Vline) from=$&tstart to=$&tstop
 meas tran vlow min v(vline) from=$&tstart to=$&tstop
 meas tran vhigh max v(vline) from=$&tstart to=$&tstop
 meas tran vmean avg v(vline) from=$&tstart to=$&tstop
+if current > 0 | vlow < 0 | vhigh < 0 | vmean < 0
+  echo "error: a supply measure is missing"
+  let failures = failures + 1
+end
 
 * figures
 let delay0 = delay[0] * 1e12
@@ -167,24 +175,30 @@ let inmax = maximum(dutyin) * 100
 let power = -current * v(vsup)[0] * 1e3
 let droop = (vmean - vlow) * 1e3
 let rise = (vhigh - vmean) * 1e3
-echo "delay0_ps = $&delay0"
-echo "delay1_ps = $&delay1"
-echo "delay7_ps = $&delay7"
-echo "delay14_ps = $&delay14"
-echo "delay15_ps = $&delay15"
-echo "range_ps = $&range"
-echo "step_min_ps = $&stepminps"
-echo "step_max_ps = $&stepmaxps"
-echo "duty_pct = $&dutymin"
-echo "duty_pct = $&dutymax"
-echo "duty_buffer_pct = $&treemin"
-echo "duty_buffer_pct = $&treemax"
-echo "duty_in_pct = $&inmin"
-echo "duty_in_pct = $&inmax"
-echo "power_mw = $&power"
-echo "vddl_droop_mv = $&droop"
-echo "vddl_rise_mv = $&rise"
+
+* print figures only when every measure succeeded
 echo "measure_failures = $&failures"
+if failures = 0
+  echo "delay0_ps = $&delay0"
+  echo "delay1_ps = $&delay1"
+  echo "delay7_ps = $&delay7"
+  echo "delay14_ps = $&delay14"
+  echo "delay15_ps = $&delay15"
+  echo "range_ps = $&range"
+  echo "step_min_ps = $&stepminps"
+  echo "step_max_ps = $&stepmaxps"
+  echo "duty_pct = $&dutymin"
+  echo "duty_pct = $&dutymax"
+  echo "duty_buffer_pct = $&treemin"
+  echo "duty_buffer_pct = $&treemax"
+  echo "duty_in_pct = $&inmin"
+  echo "duty_in_pct = $&inmax"
+  echo "power_mw = $&power"
+  echo "vddl_droop_mv = $&droop"
+  echo "vddl_rise_mv = $&rise"
+else
+  echo "error: figures withheld, $&failures measures failed"
+end
 .endc
 
 .end

@@ -33,7 +33,7 @@ def main():
 
     # close the loop
     closedloop.compile_logic(folder, coarse, preset_fine)
-    stop = (UPDATES + 11) * closedloop.UPDATE
+    stop = (UPDATES + 10) * closedloop.UPDATE
     text = ngspice.run(closedloop.deck(header, netlist, vdd, stop), folder, "loop")
     trace = closedloop.read_trace(folder / "trace.txt")
     power = -(closedloop.printed_value(text, "vdd_current") * vdd +

@@ -41,24 +41,24 @@ module loop_top #(
         reg_addr <= 3'd6;
         case (edge_count)
             1: rst_n <= 1'b1;
-            5: begin
+            4: begin
                 reg_addr <= 3'd4;
                 reg_wdata <= 16'((PRESET_FINE << 4) | PRESET_COARSE);
                 reg_write <= 1'b1;
             end
-            6: if (TRACKING_GAINS != 0) begin
+            5: if (TRACKING_GAINS != 0) begin
                 reg_addr <= 3'd2;
                 reg_wdata <= 16'(TRACKING_GAINS);
                 reg_write <= 1'b1;
             end
-            7: begin
+            6: begin
                 reg_addr <= 3'd0;
                 reg_wdata <= 16'(DITHER | 2 | 4);
                 reg_write <= 1'b1;
             end
             default: ;
         endcase
-        if (edge_count == 7) update <= 0;
+        if (edge_count == 6) update <= 0;
         else if (update >= 0) update <= update + 1;
     end
 

@@ -110,7 +110,10 @@ built yet. Each such test is listed in ``signoff/pending`` until it runs.
        different values and F can jump from 16 to 31 or 0.
      - high
      - The detector holds its decision in a mesh-clocked flip-flop that loads once per update, at
-       the mesh edge that ends divider state 5, so ``early`` is stable for two mesh cycles either
-       side of every clk100 rising edge.
+       the mesh edge that ends divider state 6. ``early`` then changes about 6.9 mesh cycles after a
+       clk100 rising edge, and the flow constrains it there (input delay 8.0 to 9.0 ns against clk).
+       The held decision comes from the fifth mesh edge, whose leaf edge was launched with the codes
+       that the lines registered at the third, so the codes must settle within 3 ns of clk100
+       (output delay 7 ns). This adds the ``hold`` port to the detector and the divider.
      - ``divider`` bench prints the hold position. ``loop`` runs with the hold in place. A flow
        constraint on the path is not built yet.

@@ -18,7 +18,44 @@ Line sweep took edges that saw two codes
 The first line sweep changed the codes exactly at a mesh edge and measured the last edge of each
 window. With coarse delays above two periods, the measured edge met the next window's fine code at
 the fine line's register, and the unwrapped delay jumped by a period where the sweep went from the
-far corner (C = 15, m = 34) back to C = 1. The codes now change a quarter period after a window's
-first mesh edge, the second edge is measured, coarse windows are five periods long, and the
-unwrap starts afresh with a four-period window wherever the coarse code goes down. The synthetic
-cases in ``tests/test_linesweep.py`` cover both.
+far corner (C = 15, m = 34) back to C = 1. A second cut measured the second edge of each window, but
+the lines register a new code with the edge that passes and apply it to the next edge, so at low
+coarse codes the second edge still saw the old code (the tt tables showed C = 1 equal to C = 2 and
+C = 3 equal to C = 4, and a negative fine step). The codes now change a quarter period after a
+window's first mesh edge, the third edge is measured, coarse windows are five periods long, and the
+unwrap starts afresh with a six-period window wherever the coarse code goes down, after every
+stale rising and falling edge has left the line. The synthetic cases in
+``tests/test_linesweep.py`` model the one-edge register latency and cover each case.
+
+Co-simulated loop twice as slow as the line alone
+-------------------------------------------------
+
+The first closed-loop run at tt took 5.7 s of CPU for each ns and was stopped at 30 minutes after
+9 of the 60 updates. With the logic in ``d_cosim``, ngspice cuts the transient truncation
+tolerance (``trtol``) from 7 to 1 for XSPICE devices, which gave 68 time points a ns against 38
+with the same analog deck and fixed codes. The loop deck now sets ``xtrtol=7``, which restores 38
+points a ns (30 ns in 82 s against 171 s).
+
+Co-simulated loop stalls at the first code change
+-------------------------------------------------
+
+With ``xtrtol`` set, the loop at tt runs at about 2.8 s of CPU a ns until the first update that
+moves the line codes after the preset restart, and then ngspice makes no further progress. The same
+stall appears in a deck with no analog block at all (the logic's outputs into resistors), and with
+the outputs delayed by 1 ns in the Verilog wrapper, so it is in the ``d_cosim`` and Icarus
+interface, not in the circuit. A dummy module that toggles up to 20 output bits together runs, one
+that toggles 32 stalls, and the loop stalls already when one update moves six fine-enable bits, so
+the trigger is not yet understood. A run whose first change is a single bit (preset m = 0) runs
+through 200 ns. A second co-simulator (Verilator through ``vlnggen``) aborted with a double free.
+Until this is mended, the ``loop`` bench cannot reach update 60, and its rows stay open.
+
+Leaner code registers not taken
+-------------------------------
+
+The closed loop costs about 73 ms of CPU for every time point with about 1870 transistors, at about
+38 points a ns, so the 0.7 us run needs about 32 minutes at tt against a budget of 12. Most
+transistors are in the 51 code registers. A fine line with 35 pulsed static latches (443 in place of
+786 transistors) passed its tt bench but opened its write window after the falling edge had entered
+at long codes at ss, which broke monotonicity (a step of -8.6 ps). A coarse line with 16-transistor
+flops (458 in place of 524) captured one select a clock late at tt. Both blocks keep their
+flip-flops until a window that tracks each stage is designed.

@@ -42,10 +42,43 @@ A decision takes two edges to reach the pins:
 * At edge k+2, ``coarse_sel``, ``fine_en`` and the modulator update from the A, C and state
   written at edge k+1.
 
-I and A are 12-bit and saturate at 0 and 4095. A normal update sets I to I + e·Ki and then A to
-the new I + e·Kp. The top five bits of A are F and the low seven bits are the fraction that feeds
-the modulator. The fine code is m = F + 1 + d, where d (−1 to +2) is the modulator output, so m
-stays within 0 to 34. With the dither off, d is 0 and the modulator state is held at zero.
+I and A are 12-bit and saturate at 0 and 4095. A normal update sets I to I + e·Ki and A to
+I + e·(Ki + Kp), both from the I before the update. This gives exactly the A of a second
+saturating step of e·Kp from the new I, and it keeps the two additions side by side. The top five
+bits of A are F and the low seven bits are the fraction that feeds the modulator. The fine code is
+m = F + 1 + d, where d (−1 to +2) is the modulator output, so m stays within 0 to 34. With the
+dither off, d is 0 and the modulator state is held at zero.
+
+Status takes one update more than the codes. The lock window, the run check and the end check read
+the registered I, A and C, and the window verdict passes a register before it reaches ``locked``.
+No status or H path therefore starts at the I and A being written. Take edge j as the 16th update
+of a lock window:
+
+======== ==================================================================================
+Edge     Update
+======== ==================================================================================
+j        The window is judged on F as it was before each of its 16 updates, that is on the A
+         written at edges j−16 to j−1. The verdict is stored in ``window_locked``.
+j+1      ``locked`` takes the verdict. When it rises, a pending H is corrected from the
+         remembered integral and the I written at edge j.
+======== ==================================================================================
+
+The run check and the end check also act one update late. At edge j+1 the run check judges the
+update made at edge j. It compares the I written at edge j with the run start, against the H
+register (as it stands after edge j) for the direction of the decision used at edge j. An update in
+TRACK counts toward the end limit when C and F, as they were before the update, sit at either end
+of the range.
+
+The pipeline adds four internal registers:
+
+===================== =============================================================================
+Register              Content
+===================== =============================================================================
+``window_done``       Set for one update after the last update of a lock window
+``window_locked``     Verdict of the last lock window
+``run_check``         The previous update was in TRACK with neither a handover nor a sign change
+``handover_previous`` The previous update was a handover
+===================== =============================================================================
 
 States
 ------
@@ -70,16 +103,18 @@ the leaf is late and C > 0, C steps down and I rises by H_down·128. On a handov
 new I with no proportional term. At C = 0 and 15 the blocked direction runs the normal update.
 
 The handover remembers the integral before the step. When ``locked`` next rises, the step is
-measured from the integral after that update, rounded half up to whole cells and clamped to 1 to
-31, and written to H_up or H_down. H_up and H_down start from their register presets (19 and 26
-cells, from the line tables at F = 30 and F = 1), so you can load presets for another corner
-through register 3.
+measured from the I written at the last update of the window that raised it, rounded half up to
+whole cells and clamped to 1 to 31, and written to H_up or H_down. H_up and H_down start from their
+register presets (19 and 26 cells, from the line tables at F = 30 and F = 1), so you can load
+presets for another corner through register 3.
 
-``locked`` is judged over non-overlapping windows of 16 tracking updates. It is asserted when a
-window has at least 4 sign changes and F spans at most 3 codes. ``lock_lost`` is asserted in TRACK
-when a run of equal decisions moves I by more than H·128 from the start of the run (H_up for early,
-H_down for late), or when C and F sit at either end of the range (C = 15 and F = 31, or C = 0 and
-F = 0) for 32 updates in a row. It stays asserted until reset, a restart or a clear-status write.
+``locked`` is judged over non-overlapping windows of 16 tracking updates. It is asserted one update
+after a window with at least 4 sign changes in which F spans at most 3 codes, and it is deasserted
+one update after a window that fails. ``lock_lost`` is asserted in TRACK when a run of equal
+decisions moves I by more than H·128 from the start of the run (H_up for early, H_down for late),
+or when C and F sit at either end of the range (C = 15 and F = 31, or C = 0 and F = 0) for 32
+updates in a row. Both checks act one update late, as described under Pipeline. ``lock_lost`` stays
+asserted until reset, a restart or a clear-status write.
 
 Registers
 ---------
@@ -118,10 +153,13 @@ follow them alike.
 
 * The previous decision, used for the sign changes, is stored on every edge in every state.
 * The start of a run follows I in every state. A handover or a restart starts a new run at the
-  new I, and the run check is skipped on a handover update.
+  new I, and no run check is made for a handover update.
 * A handover clears the pending flag of the other direction, because both directions share one
   remembered integral. A handover on the update that raises ``locked`` corrects the earlier
   pending H and then sets its own pending flag.
+* A handover on the last update of a lock window replaces the remembered integral before the
+  verdict reaches ``locked``. When ``locked`` rises on the next update, no H is corrected, and the
+  new pending flag waits for the next rise.
 * A write to register 3 wins over an H correction on the same edge. A new ``lock_lost`` or
   ``search_failed`` event wins over a clear-status write on the same edge. A restart overrides
   the whole update.
@@ -157,6 +195,10 @@ lock_from_reset       Lock from reset with synthetic tt and slow tables, shortes
                       order, lock within 1000 updates (10 µs), mean skew within ±15 ps.
 pipeline              On scripted decisions, the search steps C every 7 updates and the fine
                       code follows ``early`` two edges later with the right sign.
+status_pipeline       Scripted decisions from a preset at C = 5, F = 29 with H_up = 1 and a
+                      handover in ACQUIRE. ``locked`` rises exactly one update after the first
+                      locked window ends and H_up is corrected on the same edge. With a handover
+                      on the last update of that window, H_up is left for the next rise.
 short_range           Lines of 0.66 T and 0.40 T range. ``search_failed`` asserted, codes held
                       for 100 updates, clear-status and a second failed search after restart.
 preset_and_track      Preset codes through registers 4 and 0. Lock with no search.
@@ -182,5 +224,14 @@ The RTL compiles without warnings in Icarus (``iverilog -g2012 -Wall``) and thro
 Icarus warns for every constant bit select inside ``always_comb``. One message remains from
 Yosys's ``synth``: ``ABC: Warning: The network is combinational``. ABC prints it from its
 sequential sweep when Yosys hands it the logic between flip-flops without the flip-flops, and it
-has no effect on the netlist. The netlist from ``synth`` passes the same eight cocotb cases and the
+has no effect on the netlist. The netlist from ``synth`` passes the same nine cocotb cases and the
 reset test, which was run once outside the bench.
+
+The status pipeline exists for the slow corner. After the stock OpenROAD flow
+(``bash flow/run.sh``), the worst register-to-register path at ss_100C_1v60 with a 5 % derate and
+0.2 ns setup uncertainty runs from ``kp_track`` through the A adder to ``accumulator`` and has
+0.59 ns of slack. Hold at ff_n40C_1v95 has 0.15 ns, and the route has no violation. The slow corner as a
+whole still misses by 0.97 ns at ``fine_en`` and 0.66 ns at ``coarse_sel``. These are paths from
+the output flip-flops straight to the ports. The constraints count the 2 ns code budget from the
+edge at the ``clk`` port, so the 1.2 to 1.4 ns clock tree is charged against it, and no change to
+the logic can recover that.

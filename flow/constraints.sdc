@@ -17,8 +17,8 @@ set_load 0.005 [all_outputs]
 
 # Detector output
 # This window is the timing rule that keeps early away from the clk edge.
-set_input_delay -max 7.7 -clock clk [get_ports early]
-set_input_delay -min 6.5 -clock clk [get_ports early]
+set_input_delay -max 9.0 -clock clk [get_ports early]
+set_input_delay -min 8.0 -clock clk [get_ports early]
 
 # Reset
 # rst_n is asynchronous and its release is retimed inside by two flip-flops.
@@ -29,8 +29,10 @@ set_input_delay 5 -clock clk [get_ports rst_n]
 set_input_delay 2 -clock clk [get_ports {reg_addr[*] reg_wdata[*] reg_write}]
 set_output_delay 2 -clock clk [get_ports {reg_rdata[*]}]
 
-# Line codes settle within 2 ns of the edge
-set_output_delay -max 8 -clock clk [get_ports {coarse_sel[*] fine_en[*]}]
+# Line codes settle within 3 ns of the edge
+# The detector's held decision comes from the fifth mesh edge after clk100 rises, whose leaf edge
+# was launched with the codes that the lines registered at the third.
+set_output_delay -max 7 -clock clk [get_ports {coarse_sel[*] fine_en[*]}]
 set_output_delay -min 0 -clock clk [get_ports {coarse_sel[*] fine_en[*]}]
 
 # Status outputs

@@ -7,9 +7,9 @@ from hibskew.spicegen import PERIOD
 
 SETTLE_CYCLES = 4
 COARSE_CYCLES = 5
-ANCHOR_CYCLES = 4
+ANCHOR_CYCLES = 6
 PRESET_COARSE_CYCLES = 3
-FINE_CYCLES = 2
+FINE_CYCLES = 3
 MAX_STEP = 40e-12
 
 
@@ -63,16 +63,17 @@ def nearest(edges, target):
 def measure(codes, mesh_rise, out_rise, out_fall, leaf_rise, start):
     """Line delay, tree delay and duty for each window.
 
-    The code changes a quarter period after a window's first mesh edge, so the second edge is the first
-    that sees the new code in every cell, and its output edge is taken. Where the coarse code goes down the
-    window's fourth edge is taken instead, after every edge of the longer code has left the line.
+    The code changes a quarter period after a window's first mesh edge. The lines register a code with the
+    edge that passes and apply it to the edges after it, so the third edge is the first that sees the new
+    code in every cell, and its output edge is taken. Where the coarse code goes down the window's last
+    edge is taken instead, after every edge of the longer code, rising and falling, has left the line.
     The line delay is unwrapped from window to window. Where the coarse code goes down it starts afresh, and
     there the delay must lie within one period."""
     rows, line_delay, tree_delay = [], None, None
     starts = window_starts(codes, start)
     for k, (code, _) in enumerate(codes):
         anchor = k == 0 or code[0] < codes[k - 1][0][0]
-        launch = nearest(mesh_rise, starts[k] + (3 if anchor else 1) * PERIOD)
+        launch = nearest(mesh_rise, starts[k] + ((ANCHOR_CYCLES - 1) if anchor else 2) * PERIOD)
         if launch is None:
             raise ValueError(f"no mesh edge in window {k} ({code})")
 
@@ -114,15 +115,13 @@ def measure(codes, mesh_rise, out_rise, out_fall, leaf_rise, start):
 def tables(rows, corner):
     """The model's tables (hibskew.tables.LineTables fields) from the measured rows."""
     coarse = [next(r["line_ps"] for r in rows if r["coarse"] == c and r["fine"] == 0) for c in range(16)]
-    fine_coarse = rows[-1]["coarse"]
     swept = rows[17:]
     base = next(r["line_ps"] for r in swept if r["fine"] == 0)
     # codes left out of a strided sweep are interpolated
     fine = [float(value) for value in np.interp(range(-1, 35), [r["fine"] for r in swept],
                                                  [r["line_ps"] - base for r in swept])]
     tree = float(np.mean([r["tree_ps"] for r in rows]))
-    return {"corner": corner, "coarse_ps": coarse, "fine_ps": fine, "tree_ps": tree, "period_ps": PERIOD * 1e12,
-            "fine_coarse": fine_coarse}
+    return {"corner": corner, "coarse_ps": coarse, "fine_ps": fine, "tree_ps": tree, "period_ps": PERIOD * 1e12}
 
 
 def figures(rows, table):
@@ -152,7 +151,7 @@ def deck(header, netlist, codes, start, stop):
         f'.include "{netlist}"',
         spicegen.supplies(),
         spicegen.mesh_driver(),
-        spicegen.chain(),
+        spicegen.chain(divider=False),
         spicegen.code_sources([code for code, _ in codes], [t + PERIOD / 4 for t in window_starts(codes, start)]),
         ".option klu",
         f".tran 10p {stop:.6g} 0 {MAX_STEP:.3g}",
@@ -179,3 +178,14 @@ def sweep(folder, header, netlist, corner, vdd, vddl, codes=None, name="line"):
     out_fall = skew.crossings(t, out, vddl / 2, rising=False)
     leaf_rise = skew.crossings(t, leaf, vdd / 2, rising=True)
     return measure(codes, mesh_rise, out_rise, out_fall, leaf_rise, start)
+
+
+def edge_delays(mesh_rise, out_rise, start):
+    """Delay from each mesh edge after start to the first output edge after it."""
+    delays = []
+    for edge in mesh_rise[mesh_rise >= start]:
+        later = out_rise[out_rise > edge]
+        if len(later) == 0:
+            break
+        delays.append(later[0] - edge)
+    return np.array(delays)

@@ -63,8 +63,10 @@ class HibskewLogic:
         self.pending_up = self.pending_down = False
         self.reference = 0
 
-        # Status
+        # Status and its pipeline
         self.locked = self.lock_lost = self.search_failed = False
+        self._clear_status_pipeline()
+        self.run_check = self.handover_previous = False
 
         # Modulator and output registers
         self.s1 = self.s2 = self.c2_previous = 0
@@ -78,6 +80,9 @@ class HibskewLogic:
         self.lock_count = 0
         self.lock_changes = 0
         self.f_min, self.f_max = 31, 0
+
+    def _clear_status_pipeline(self):
+        self.window_done = self.window_locked = False
 
     # Outputs and status views
 
@@ -182,6 +187,8 @@ class HibskewLogic:
         e = 1 if old.early_q else -1
         change = old.early_q != old.early_previous
         self.early_previous = old.early_q
+        self.window_done = False
+        self.run_check = self.handover_previous = False
 
         # Clear status before new events can set it
         if clear_status:
@@ -201,6 +208,7 @@ class HibskewLogic:
             self.acquire_count = self.acquire_changes = 0
         if old.state_code != TRACK:
             self._clear_lock_window()
+            self._clear_status_pipeline()
             self.locked = False
             self.end_count = 0
 
@@ -254,20 +262,22 @@ class HibskewLogic:
             self.integral = saturate(old.integral + old.H_down * 128)
         else:
             self.integral = saturate(old.integral + e * ki)
-            self.accumulator = saturate(self.integral + e * kp)
+            self.accumulator = saturate(old.integral + e * (ki + kp))
         if handover:
             self.accumulator = self.integral
             self.run_start = self.integral
+        self.handover_previous = handover
 
-        # Check the run of equal decisions
-        if tracking and not handover and not change:
-            h = old.H_up if e > 0 else old.H_down
-            if abs(self.integral - old.run_start) > h * 128:
+        # Check the run of equal decisions up to the previous update
+        if old.run_check:
+            h = old.H_up if old.early_previous else old.H_down
+            if abs(old.integral - old.run_start) > h * 128:
                 self.lock_lost = True
+        self.run_check = tracking and not handover and not change
 
         # Check for the end of the range
-        at_end = ((self.coarse == COARSE_MAX and self.F == 31)
-                  or (self.coarse == 0 and self.F == 0))
+        at_end = ((old.coarse == COARSE_MAX and old.F == 31)
+                  or (old.coarse == 0 and old.F == 0))
         if tracking and at_end:
             self.end_count = min(old.end_count + 1, END_LIMIT)
             if self.end_count == END_LIMIT:
@@ -297,25 +307,28 @@ class HibskewLogic:
             self.acquire_changes = changes
 
     def _lock_window(self, old, change):
+        # Apply the verdict of the window that ended at the previous update
+        if old.window_done:
+            if old.window_locked and not old.locked and not old.handover_previous:
+                if old.pending_up:
+                    self.H_up = handover_estimate(old.reference - old.integral)
+                    self.pending_up = False
+                if old.pending_down:
+                    self.H_down = handover_estimate(old.integral - old.reference)
+                    self.pending_down = False
+            self.locked = old.window_locked
+
+        # Judge the window on F as it was before each update
         changes = old.lock_changes + int(change)
-        f_min = min(old.f_min, self.F)
-        f_max = max(old.f_max, self.F)
+        f_min = min(old.f_min, old.F)
+        f_max = max(old.f_max, old.F)
         if old.lock_count < LOCK_WINDOW - 1:
             self.lock_count = old.lock_count + 1
             self.lock_changes = changes
             self.f_min, self.f_max = f_min, f_max
             return
-
-        # Judge the window and correct H on a rising lock
-        locked = changes >= 4 and f_max - f_min <= 3
-        if locked and not old.locked:
-            if old.pending_up:
-                self.H_up = handover_estimate(old.reference - self.integral)
-                self.pending_up = False
-            if old.pending_down:
-                self.H_down = handover_estimate(self.integral - old.reference)
-                self.pending_down = False
-        self.locked = locked
+        self.window_done = True
+        self.window_locked = changes >= 4 and f_max - f_min <= 3
         self._clear_lock_window()
 
     def _write_register(self, addr, data):
@@ -343,6 +356,8 @@ class HibskewLogic:
         self.search_count = self.search_votes = 0
         self.acquire_count = self.acquire_changes = 0
         self._clear_lock_window()
+        self._clear_status_pipeline()
+        self.run_check = self.handover_previous = False
         self.end_count = 0
         if self.preset_mode:
             self.coarse = self.preset_coarse

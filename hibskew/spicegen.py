@@ -42,20 +42,26 @@ def mesh_driver(period=PERIOD, edge=40e-12):
     ])
 
 
-def chain(step="0"):
-    """Line, buffer, tree stand-in, detector and divider as in the product."""
+def chain(step="0", divider=True):
+    """Line, buffer, tree stand-in, detector and divider as in the product.
+
+    Without the divider the detector loads every mesh edge, as it does with hold tied high."""
     sel, en = " ".join(COARSE_PINS), " ".join(FINE_PINS)
-    return "\n".join([
+    lines = [
         "* deskew chain",
         f"Xcoarse mesh coarse_out {sel} vddl 0 coarse_line",
         f"Xfine coarse_out fine_out {en} vddl 0 fine_line",
         "Xbuffer fine_out tree_in vddl 0 clock_buffer",
         f"Xtree tree_in leaf {step} vtree 0 tree_load",
         "Xdetector mesh leaf hold early vdd 0 detector",
-        "Xdivider mesh clk100 hold vdd 0 divider",
         f"Xearlyload early 0 0 vdd vdd early_load {KIT_BUFFER}",
         "Cearlyload early_load 0 2f",
-    ])
+    ]
+    if divider:
+        lines.append("Xdivider mesh clk100 hold vdd 0 divider")
+    else:
+        lines.append("Vhold hold 0 {vdd}")
+    return "\n".join(lines)
 
 
 def pwl(times_values, name, node):

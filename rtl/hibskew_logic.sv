@@ -100,6 +100,10 @@ module hibskew_logic (
   logic        pending_up, pending_down;
   logic [11:0] reference;
 
+  // Status pipeline
+  logic        window_done, window_locked;
+  logic        run_check, handover_previous;
+
   // Modulator and output stage
   logic [6:0] s1, s2;
   logic       c2_previous;
@@ -130,16 +134,19 @@ module hibskew_logic (
   logic        pending_up_next, pending_down_next;
   logic [11:0] reference_next;
   logic        locked_next, lock_lost_next, search_failed_next;
+  logic        window_done_next, window_locked_next;
+  logic        run_check_next, handover_previous_next;
   logic [6:0]  s1_next, s2_next;
   logic        c2_previous_next;
   logic [5:0]  fine_n_next;
   logic [15:0] coarse_sel_next;
 
   // Update stage intermediates
-  logic        restart, clear_status, change, tracking, handover, lock_now;
-  logic [4:0]  f_now, f_after, f_low, f_high;
+  logic        restart, clear_status, change, tracking, handover;
+  logic [4:0]  f_now, f_low, f_high;
   logic [1:0]  votes;
   logic [5:0]  ki, kp;
+  logic [6:0]  gain_sum;
   logic [4:0]  h_run;
   logic [11:0] run_distance;
   logic [3:0]  acquire_total;
@@ -189,18 +196,21 @@ module hibskew_logic (
     locked_next = locked;
     lock_lost_next = lock_lost;
     search_failed_next = search_failed;
+    window_done_next = 1'b0;
+    window_locked_next = window_locked;
+    run_check_next = 1'b0;
+    handover_previous_next = 1'b0;
 
     tracking = state == TRACK;
     handover = 1'b0;
-    lock_now = 1'b0;
     votes = search_votes + {1'b0, early_q};
     ki = tracking ? ki_track : ki_acquire;
     kp = tracking ? kp_track : kp_acquire;
-    h_run = early_q ? h_up : h_down;
-    run_distance = 12'd0;
-    f_after = f_now;
-    f_low = f_min;
-    f_high = f_max;
+    gain_sum = {1'b0, ki} + {1'b0, kp};
+    h_run = early_previous ? h_up : h_down;
+    run_distance = (integral >= run_start) ? integral - run_start : run_start - integral;
+    f_low = (f_now < f_min) ? f_now : f_min;
+    f_high = (f_now > f_max) ? f_now : f_max;
     acquire_total = acquire_changes + {3'b000, change};
     lock_total = lock_changes + {4'b0000, change};
 
@@ -256,24 +266,24 @@ module hibskew_logic (
           coarse_next = coarse - 4'd1;
           integral_next = saturating_step(integral, {h_down, 7'd0}, 1'b1);
         end else begin
+          // Take both steps from the registered I, so A does not wait for the new I
           integral_next = saturating_step(integral, {6'd0, ki}, early_q);
-          accumulator_next = saturating_step(integral_next, {6'd0, kp}, early_q);
+          accumulator_next = saturating_step(integral, {5'd0, gain_sum}, early_q);
         end
         if (handover) begin
           accumulator_next = integral_next;
           run_start_next = integral_next;
         end
-        f_after = accumulator_next[11:7];
+        handover_previous_next = handover;
 
-        // Check the run of equal decisions
-        run_distance = (integral_next >= run_start) ? integral_next - run_start
-                                                    : run_start - integral_next;
-        if (tracking && !handover && !change && run_distance > {h_run, 7'd0})
+        // Check the run of equal decisions up to the previous update
+        if (run_check && run_distance > {h_run, 7'd0})
           lock_lost_next = 1'b1;
+        run_check_next = tracking && !handover && !change;
 
         // Check for the end of the range
-        if (tracking && ((coarse_next == 4'd15 && f_after == 5'd31) ||
-                         (coarse_next == 4'd0 && f_after == 5'd0))) begin
+        if (tracking && ((coarse == 4'd15 && f_now == 5'd31) ||
+                         (coarse == 4'd0 && f_now == 5'd0))) begin
           end_count_next = (end_count == 6'd32) ? 6'd32 : end_count + 6'd1;
           if (end_count_next == 6'd32)
             lock_lost_next = 1'b1;
@@ -282,27 +292,32 @@ module hibskew_logic (
         end
 
         if (tracking) begin
+          // Apply the verdict of the window that ended at the previous update
+          // A handover on that update has already replaced the remembered integral, so its
+          // own pending flag waits for the next rise of locked.
+          if (window_done) begin
+            if (window_locked && !locked && !handover_previous) begin
+              if (pending_up) begin
+                h_up_next = handover_estimate(reference, integral);
+                pending_up_next = 1'b0;
+              end
+              if (pending_down) begin
+                h_down_next = handover_estimate(integral, reference);
+                pending_down_next = 1'b0;
+              end
+            end
+            locked_next = window_locked;
+          end
+
           // Judge the lock window
-          f_low = (f_after < f_min) ? f_after : f_min;
-          f_high = (f_after > f_max) ? f_after : f_max;
           if (lock_count != 4'd15) begin
             lock_count_next = lock_count + 4'd1;
             lock_changes_next = lock_total;
             f_min_next = f_low;
             f_max_next = f_high;
           end else begin
-            lock_now = lock_total >= 5'd4 && (f_high - f_low) <= 5'd3;
-            if (lock_now && !locked) begin
-              if (pending_up) begin
-                h_up_next = handover_estimate(reference, integral_next);
-                pending_up_next = 1'b0;
-              end
-              if (pending_down) begin
-                h_down_next = handover_estimate(integral_next, reference);
-                pending_down_next = 1'b0;
-              end
-            end
-            locked_next = lock_now;
+            window_done_next = 1'b1;
+            window_locked_next = lock_total >= 5'd4 && (f_high - f_low) <= 5'd3;
             lock_count_next = 4'd0;
             lock_changes_next = 5'd0;
             f_min_next = 5'd31;
@@ -343,6 +358,8 @@ module hibskew_logic (
       f_min_next = 5'd31;
       f_max_next = 5'd0;
       locked_next = 1'b0;
+      window_done_next = 1'b0;
+      window_locked_next = 1'b0;
       end_count_next = 6'd0;
     end
 
@@ -394,6 +411,10 @@ module hibskew_logic (
       f_min_next = 5'd31;
       f_max_next = 5'd0;
       end_count_next = 6'd0;
+      window_done_next = 1'b0;
+      window_locked_next = 1'b0;
+      run_check_next = 1'b0;
+      handover_previous_next = 1'b0;
       if (reg_wdata[1]) begin
         coarse_next = preset_coarse;
         integral_next = {preset_fine, 7'd0};
@@ -484,6 +505,10 @@ module hibskew_logic (
       locked <= 1'b0;
       lock_lost <= 1'b0;
       search_failed <= 1'b0;
+      window_done <= 1'b0;
+      window_locked <= 1'b0;
+      run_check <= 1'b0;
+      handover_previous <= 1'b0;
       s1 <= 7'd0;
       s2 <= 7'd0;
       c2_previous <= 1'b0;
@@ -526,6 +551,10 @@ module hibskew_logic (
       locked <= locked_next;
       lock_lost <= lock_lost_next;
       search_failed <= search_failed_next;
+      window_done <= window_done_next;
+      window_locked <= window_locked_next;
+      run_check <= run_check_next;
+      handover_previous <= handover_previous_next;
       s1 <= s1_next;
       s2 <= s2_next;
       c2_previous <= c2_previous_next;

@@ -20,8 +20,8 @@ def edges(codes, tree=505e-12, duty=0.48, drop=None):
     mesh = START - 3 * PERIOD + PERIOD * np.arange(int((starts[-1] - START) / PERIOD) + 8)
     out_rise, out_fall = [], []
     for launch in mesh:
-        # the code in force is the one whose change came before this edge
-        k = max([index for index, begin in enumerate(starts[:-1]) if begin + PERIOD / 4 <= launch] or [0])
+        # the code in force is the one registered by the edge before this one
+        k = max([index for index, begin in enumerate(starts[:-1]) if begin + PERIOD / 4 <= launch - PERIOD] or [0])
         delay = line_delay(codes[k][0])
         out_rise.append(launch + delay)
         out_fall.append(launch + delay + duty * PERIOD)
@@ -67,7 +67,7 @@ def test_lost_edge_fails():
     print("line sweep: a lost output edge must fail")
     codes = linesweep.schedule()
     mesh, out_rise, out_fall, leaf = edges(codes)
-    lost = int(np.argmin(np.abs(out_rise - (linesweep.window_starts(codes, START)[5] + PERIOD + line_delay((5, 0))))))
+    lost = int(np.argmin(np.abs(out_rise - (linesweep.window_starts(codes, START)[5] + 2 * PERIOD + line_delay((5, 0))))))
     mesh, out_rise, out_fall, leaf = edges(codes, drop=lost)
     with pytest.raises(ValueError):
         linesweep.measure(codes, mesh, out_rise, out_fall, leaf, START)
@@ -82,3 +82,21 @@ def test_preset_sweep():
     assert table["coarse_ps"][4] == pytest.approx(750, abs=0.1)
     assert table["fine_ps"][1] == 0
     assert table["fine_ps"][21] == pytest.approx(120, abs=0.1)
+
+
+def test_edge_delays_track_a_moving_delay():
+    print("line sweep: edge delays under a ripple of known size")
+    mesh = 1e-9 + PERIOD * np.arange(40)
+    ripple = 15e-12 * np.sin(2 * np.pi * np.arange(40) / 16)
+    out = mesh + 700e-12 + ripple
+    delays = linesweep.edge_delays(mesh, out, 3e-9)
+    assert len(delays) == 38
+    assert (delays.max() - delays.min()) * 1e12 == pytest.approx(30, abs=0.5)
+    assert delays.mean() * 1e12 == pytest.approx(700, abs=2)
+
+
+def test_edge_delays_stop_at_the_record_end():
+    print("line sweep: a mesh edge with no output edge after it ends the list")
+    mesh = PERIOD * np.arange(10)
+    delays = linesweep.edge_delays(mesh, mesh[:6] + 300e-12, 0)
+    assert len(delays) == 6

@@ -1,6 +1,7 @@
 # Closed-loop testbench of hibskew_logic
 
 import copy
+import itertools
 import random
 import sys
 from pathlib import Path
@@ -229,6 +230,75 @@ async def test_pipeline(dut):
         assert codes[index] == (3, expected), \
             f"{index + 1} edges after restart: codes {codes[index]}, expected (3, {expected})"
     loop.log("fine code follows early 2 edges later, early gives the longer delay")
+
+
+def window_tail(model, length, handover_at_end):
+    """Decisions that end the lock window locked, on a handover when asked."""
+    for tail in itertools.product((True, False), repeat=length):
+        if handover_at_end and not tail[-1]:
+            continue
+        trial = copy.deepcopy(model)
+        for index, early in enumerate(tail):
+            trial.step(early)
+            last = index == length - 1
+            if (trial.coarse != model.coarse) != (last and handover_at_end):
+                break
+        else:
+            if trial.window_done and trial.window_locked:
+                return tail
+    return None
+
+
+@cocotb.test()
+async def test_status_pipeline(dut):
+    """Locked and the H correction one update after the lock window ends."""
+    await start(dut)
+    for handover_at_end, drift in ((False, 24), (True, 0)):
+        label = "handover at window end" if handover_at_end else "plain window end"
+        loop = Loop(dut, LineTables.synthetic(), label=f"status, {label}")
+        await loop.reset()
+
+        # Start at C 5, F 29 with H_up of one cell and fast tracking gains
+        await loop.write(3, 1 | 26 << 5)
+        await loop.write(2, 40 | 20 << 6)
+        await loop.write(4, 5 | 29 << 4)
+        await loop.step((0, 0x7), early=True)
+
+        # Hand over upwards in ACQUIRE, drift down, then alternate into TRACK
+        while loop.model.coarse == 5:
+            await loop.step(early=True)
+        assert loop.model.coarse == 6 and loop.model.pending_up
+        for _ in range(drift):
+            await loop.step(early=False)
+        early = False
+        while loop.model.state != "TRACK":
+            early = not early
+            await loop.step(early=early)
+        while loop.model.lock_count < 11:
+            early = not early
+            await loop.step(early=early)
+
+        # Plan the end of the first tracking window on a copy of the model
+        tail = window_tail(loop.model, 5, handover_at_end)
+        assert tail is not None, f"{label}: no decisions end the window as planned"
+        for early in tail:
+            await loop.step(early=early)
+        model = loop.model
+        assert not model.locked and model.handover_previous == handover_at_end
+        reference, integral, h_up = model.reference, model.integral, model.H_up
+
+        # Expect locked one update later, with H_up corrected on the same edge
+        await loop.step(early=not tail[-1])
+        assert loop.model.locked, f"{label}: locked did not rise"
+        if handover_at_end:
+            assert loop.model.H_up == h_up and loop.model.pending_up, \
+                f"{label}: H_up {loop.model.H_up}, pending {loop.model.pending_up}"
+            loop.log(f"locked rose, H_up stays {h_up} and waits for the next rise")
+        else:
+            expected = min(max((reference - integral + 64) >> 7, 1), 31)
+            assert loop.model.H_up == expected != h_up and not loop.model.pending_up, \
+                f"{label}: H_up {loop.model.H_up}, expected {expected}"
+            loop.log(f"locked rose, H_up corrected from {h_up} to {expected}")
 
 
 @cocotb.test()

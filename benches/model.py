@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+"""Model bench: the corner's line tables from transistors, then the loop model"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from hibskew import linesweep, model, ngspice, skew  # noqa: E402
+from hibskew.tables import LineTables, TablesError  # noqa: E402
+
+LOCK_UPDATES = 2000
+
+
+def main():
+    header, netlist, folder = ngspice.environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    vdd, vddl = ngspice.corner_value("vdd"), ngspice.corner_value("vddl")
+
+    # measure the delay tables on transistors at this corner
+    rows = linesweep.sweep(folder, header, netlist, corner, vdd, vddl, name="model_sweep")
+    tables = LineTables.from_dict(linesweep.tables(rows, corner), source=f"{corner} sweep")
+    tables.save(folder / "tables.json")
+    print(f"model: tables {corner}: C=0 {tables.coarse_ps[0]:.1f} ps, C=15 {tables.coarse_ps[15]:.1f} ps, "
+          f"fine range {tables.fine_range_ps():.1f} ps, tree {tables.tree_ps:.1f} ps", flush=True)
+
+    # run the model on them
+    try:
+        lock = model.lock_time_us(tables, updates=LOCK_UPDATES, progress=lambda text: print(f"model: {text}", flush=True))
+    except model.ModelError as error:
+        # a loop that never locks is printed as the whole run, so its row fails as a miss
+        print(f"model: no lock within the {LOCK_UPDATES / 100:g} us run ({error})", flush=True)
+        print(f"lock_time_us = {LOCK_UPDATES / 100:g}", flush=True)
+        return
+    print(f"lock_time_us = {lock:.4g}", flush=True)
+    bandwidth = model.bandwidth_mhz(tables, progress=lambda text: print(f"model: {text}", flush=True))
+    print(f"bandwidth_mhz = {bandwidth:.4g}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, skew.SkewError, TablesError, model.ModelError, ValueError, OSError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -37,14 +37,17 @@ RESULTS_TABLE
 | `coarse_line` | `in out sel0..sel15 vddl vss` | vddl | 16 NAND-steered cells, each select registered by the edge passing the cell before |
 | `fine_line` | `in out en0..en34 vddl vss` | vddl | Four inverting stages, each driven by a base tri-state inverter and its share of 35 tri-state cells, enables registered at the line input |
 | `clock_buffer` | `in out vddl vss` | vddl | Two inverters into the tree input |
-| `divider` | `mesh clk100 hold vdd vss` | vdd | Synchronous divide-by-8 of static master-slave flip-flops, `hold` decoded from state 5 |
+| `divider` | `mesh clk100 hold vdd vss` | vdd | Synchronous divide-by-8 of static master-slave flip-flops, `hold` decoded from state 6 |
 | `tree_load` | `in leaf step vdd vss` | vdd | Clock-tree stand-in of kit inverters, `res_high_po` and `cap_mim_m3_1`, 0.5 ns at tt, with a switched MIM load on `step` |
 | `line_decap` | `vddl vss` | vddl | About 20 pF of `cap_mim_m3_1` |
 
 The detector holds its decision for one update. The holding flip-flop loads at the mesh edge that
-ends divider state 5, so `early` changes about six mesh cycles after a clk100 rising edge and is
-stable for two cycles on either side of the next one. The logic can therefore sample it on clk100
-without a synchroniser. This adds the `hold` port to the detector and the divider.
+ends divider state 6 (state 0 starts with the clk100 rising edge), so `early` changes about 6.9 mesh
+cycles after a clk100 rising edge and stays put across the next one. The logic samples it on clk100
+without a synchroniser, and the flow constrains the path (`flow/constraints.sdc`). The held decision
+comes from the fifth mesh edge of the update, whose leaf edge was launched with the codes that the
+lines registered at the third, so the codes must reach the lines within 3 ns of clk100. This adds
+the `hold` port to the detector and the divider.
 
 The logic is described in `doc/logic.rst`.
 
