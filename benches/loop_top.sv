@@ -8,7 +8,7 @@ module loop_top #(
     parameter int TRACKING_GAINS = 0
 ) (
     input  logic [1:0]  pins_in,
-    output logic [53:0] pins_out
+    output logic [63:0] pins_out
 );
     // ngspice hands vector bits over most significant first
     logic clk, early;
@@ -30,7 +30,9 @@ module loop_top #(
     );
 
     // code bits leave inverted because kit inverters drive the line pins
-    assign pins_out = {~coarse_sel, ~fine_en, locked, lock_lost, search_failed};
+    // The vector is padded to 64 bits: with 54, d_cosim stalled ngspice whenever several upper bits
+    // changed on one edge.
+    assign pins_out = {10'b0, ~coarse_sel, ~fine_en, locked, lock_lost, search_failed};
 
     // reset, then preset and restart through the register port
     int edge_count = 0;

@@ -39,15 +39,15 @@ points a ns (30 ns in 82 s against 171 s).
 Co-simulated loop stalls at the first code change
 -------------------------------------------------
 
-With ``xtrtol`` set, the loop at tt runs at about 2.8 s of CPU a ns until the first update that
-moves the line codes after the preset restart, and then ngspice makes no further progress. The same
-stall appears in a deck with no analog block at all (the logic's outputs into resistors), and with
-the outputs delayed by 1 ns in the Verilog wrapper, so it is in the ``d_cosim`` and Icarus
-interface, not in the circuit. A dummy module that toggles up to 20 output bits together runs, one
-that toggles 32 stalls, and the loop stalls already when one update moves six fine-enable bits, so
-the trigger is not yet understood. A run whose first change is a single bit (preset m = 0) runs
-through 200 ns. A second co-simulator (Verilator through ``vlnggen``) aborted with a double free.
-Until this is mended, the ``loop`` bench cannot reach update 60, and its rows stay open.
+With ``xtrtol`` set, the loop at tt ran at about 2.8 s of CPU a ns until the first update that moved
+the line codes after the preset restart, and then ngspice made no further progress. The same stall
+appeared in a deck with no analog block at all (the logic's outputs into resistors) and with the
+outputs delayed by 1 ns in the Verilog wrapper. Small decks narrowed it down: with the 54-bit output
+vector of the wrapper, a change of several bits in the upper part of the vector stalled the
+``d_cosim`` and Icarus interface, while single bits and the low bits passed, and the same changes
+on a 64-bit vector passed. The wrapper now pads its output vector to 64 bits, and the logic with
+the preset jump runs through 200 ns in the small deck. A second co-simulator (Verilator through
+``vlnggen``) aborted with a double free and was not pursued.
 
 Leaner code registers not taken
 -------------------------------

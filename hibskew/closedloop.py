@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 UPDATE = 10e-9
 OUTPUTS = [f"sel{i}" for i in reversed(range(16))] + [f"en{i}" for i in reversed(range(35))] + \
           ["locked", "lock_lost", "search_failed"]
+PADDING = [f"spare{i}" for i in reversed(range(10))]
 TRACE_FIELDS = 11
 
 
@@ -59,7 +60,7 @@ def deck(header, netlist, vdd, stop, step_at=None):
         "* logic through bridges",
         "abridge_in [clk100 early] [d_clk d_early] bridge_in",
         f".model bridge_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
-        f"alogic [d_clk d_early] [{digital}] null logic",
+        f"alogic [d_clk d_early] [{' '.join(f'd_{name}' for name in PADDING)} {digital}] null logic",
         '.model logic d_cosim simulation="ivlng" sim_args=["loop.vvp"]',
         f"abridge_out [{digital}] [{analog}] bridge_out",
         f".model bridge_out dac_bridge(out_low=0 out_high={vdd:.4g} t_rise=60p t_fall=60p)",
