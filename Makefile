@@ -36,7 +36,7 @@ line:
 	signoff sim signoff/hibskew.toml line --corner tt
 
 plots:
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py $(RUNS)
 
 clean:
 	rm -rf $(BUILD)

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from hibskew import closedloop  # noqa: E402
 
-RUNS = ROOT / "build/signoff"
+RUNS = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff"
 
 
 def newest(pattern):
@@ -30,7 +30,7 @@ def tuning_curves():
     """Line delay against code at each corner that has a line run."""
     figure, (coarse_axis, fine_axis) = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner in ("tt", "ss", "ff"):
-        found = sorted(RUNS.glob(f"*/spec/line/{corner}/tables.json"))
+        found = sorted(RUNS.glob(f"*/spec/line/{corner}/tables.json"), key=lambda path: path.stat().st_mtime)
         if not found:
             continue
         table = json.loads(found[-1].read_text())

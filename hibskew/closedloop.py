@@ -15,15 +15,22 @@ PADDING = [f"spare{i}" for i in reversed(range(10))]
 TRACE_FIELDS = 11
 
 
-def lock_codes(table):
-    """The coarse code the search settles on, and the fine code nearest the lock point."""
+def lock_codes(table, centre=17):
+    """The coarse code whose lock point lies nearest the middle of the fine range, and that fine code.
+
+    Starting in the middle keeps the first updates clear of the handover thresholds."""
     tree, period = table["tree_ps"], table["period_ps"]
     target = np.ceil((table["coarse_ps"][0] + tree) / period) * period
-    coarse = max(c for c, delay in enumerate(table["coarse_ps"]) if delay + tree < target)
-    if coarse == len(table["coarse_ps"]) - 1:
-        raise ValueError(f"the lock point lies past the last swept coarse code {coarse}")
     fine = np.array(table["fine_ps"][1:])
-    m = int(np.argmin(np.abs(table["coarse_ps"][coarse] + fine + tree - target)))
+    choices = []
+    for coarse, delay in enumerate(table["coarse_ps"]):
+        needed = target - delay - tree
+        if 0 <= needed <= fine[-1]:
+            m = int(np.argmin(np.abs(fine - needed)))
+            choices.append((abs(m - centre), coarse, m))
+    if not choices:
+        raise ValueError(f"no swept coarse code reaches the lock point at {target:.0f} ps")
+    _, coarse, m = min(choices)
     return coarse, m, target
 
 

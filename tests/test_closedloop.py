@@ -14,7 +14,7 @@ def test_lock_codes_one_period():
     print("closed loop: lock codes at one period")
     coarse, m, target = closedloop.lock_codes(table())
     assert (coarse, target) == (3, 1250.0)
-    assert m == 21  # 250 + 375 + 6 * 21 + 500 = 1251
+    assert m == 21  # 250 + 375 + 6 * 21 + 500 = 1251, C = 2 would need m 42
 
 
 def test_lock_codes_two_periods():
@@ -22,6 +22,12 @@ def test_lock_codes_two_periods():
     coarse, m, target = closedloop.lock_codes(table(code0=801.0))
     assert target == 2500.0
     assert coarse == 9 and m == 12  # 801 + 1125 + 72 + 500 = 2498, m 13 gives 2504
+
+
+def test_lock_codes_prefer_the_middle_of_the_fine_range():
+    print("closed loop: a lock point at the bottom of one coarse code is taken from the code below")
+    coarse, m, _ = closedloop.lock_codes(table(code0=590.0, step=160.0, cell=7.0, codes=11))
+    assert (coarse, m) == (0, 23)  # C = 1 would need m 0 (590 + 160 + 500 = 1250), C = 0 m 23 gives 1251
 
 
 def test_lock_codes_past_the_sweep_fails():

@@ -80,7 +80,16 @@ and defines the benches.
 | `detector` | deck | Detector offset by bisection of the leaf skew |
 | `loop` | command, `benches/loop.py` | Closed loop on transistors with the logic co-simulated through `d_cosim`, 60 updates from preset codes two cells below lock |
 | `logic` | command, `benches/logic.sh` | cocotb testbench that closes the logic around the model, and the Icarus reset test |
+| `model` | command, `benches/model.py` | The corner's delay tables from a transistor line sweep, then the model's lock time from reset and tracking bandwidth |
+| `ripple` | command, `benches/ripple.py` | Line and buffer delay at the locked codes with 20 mV peak at 10 MHz on vddl, peak-to-peak |
+| `flow` | command, `flow/run.sh` | The logic through the stock OpenROAD flow for sky130hd, slack at the slow and fast corners with a 5 % derate, violations and power |
 | `coarse`, `fine`, `buffer`, `tree`, `divider` | deck | Block benches used while designing |
+
+Three planted faults are listed as `[[fault]]` entries, each a patch under `tests/faults/` that
+signoff applies to a copy: a downward handover threshold off by one in the logic (the `logic` bench
+must fail), minimum-size input devices in the detector's race latch (the detector's offset sigma
+must exceed 5 ps), and a coarse select bus declared in reverse order (the model's lock time must
+fail). The layout fault waits for the drawn fine line.
 
 The `loop` bench first sweeps the line open-loop to find the lock codes, then builds the logic with
 those preset codes into `loop.vvp` and runs the whole deck. The leaf skew of every mesh cycle is
