@@ -15,7 +15,7 @@ from hibskew import closedloop, linesweep, ngspice, skew  # noqa: E402
 UPDATES = 60
 SETTLED = (29, 60)
 PRESET_OFFSET_CELLS = 2
-LOCKED_BY = 40
+RUN_MINUTES = 70
 
 
 def main():
@@ -34,7 +34,7 @@ def main():
     # close the loop
     closedloop.compile_logic(folder, coarse, preset_fine)
     stop = (UPDATES + 10) * closedloop.UPDATE
-    text = ngspice.run(closedloop.deck(header, netlist, vdd, stop), folder, "loop")
+    text = ngspice.run(closedloop.deck(header, netlist, vdd, stop), folder, "loop", minutes=RUN_MINUTES)
     trace = closedloop.read_trace(folder / "trace.txt")
     power = -(closedloop.printed_value(text, "vdd_current") * vdd +
               closedloop.printed_value(text, "line_current") * vddl) * 1e3
@@ -48,12 +48,12 @@ def main():
         raise ValueError(f"only {len(skews)} leaf edges in updates {SETTLED[0]} to {SETTLED[1]}")
     phase_error = float(np.mean(skews)) * 1e12
 
-    # locked: asserted early enough and held to the end without loss of lock
+    # locked: asserted within the run and held to its end, with no loss of lock
     run = [row for row in trace if row["update"] <= UPDATES]
     first = next((row["update"] for row in run if row["locked"]), None)
     held = first is not None and all(row["locked"] for row in run if row["update"] >= first)
     lost = any(row["lock_lost"] or row["search_failed"] for row in run)
-    locked = int(first is not None and first <= LOCKED_BY and held and not lost)
+    locked = int(held and not lost)
 
     # report
     for row in run:

@@ -59,3 +59,23 @@ transistors are in the 51 code registers. A fine line with 35 pulsed static latc
 at long codes at ss, which broke monotonicity (a step of -8.6 ps). A coarse line with 16-transistor
 flops (458 in place of 524) captured one select a clock late at tt. Both blocks keep their
 flip-flops until a window that tracks each stage is designed.
+
+Duty cycle at the far corner
+----------------------------
+
+The ``line`` bench at tt (schematic, CI run of this configuration) measured 56.2 % at the buffer
+output for C = 15, m = 34 against the 44 to 56 % of the specification, and 56.5 % at ss. Along the
+fine sweep the duty cycle rises from 51 % at m = 0 to 54 % at m = 34, and the coarse line adds about
+2 % at its longest codes. The fine line's rising output edge is slowed more than its falling edge as
+cells are disabled, because its weakest cells are graded on the enable devices and the pull-up and
+pull-down of each stage were not corrected separately. The fix is to balance each stage's pull-up
+and pull-down at large m. It is not made yet, and the row stays open.
+
+Fine steps in the swept tables
+------------------------------
+
+The line sweep at tt reads fine steps from -4.9 to 14.7 ps, while the fine line's own bench, which
+measures each code over its last cycle, reads 2.1 to 11.8 ps. The difference has not been traced
+yet. The sweep interpolates crossings between time points at a 40 ps step limit, and the fine line
+registers its code on the rising edge at its input, so either can move a single step by a few ps.
+The model takes the swept tables as they are.

@@ -27,7 +27,34 @@ the loop model and the measurements are Python under `hibskew/`, and the benches
 Every figure is from the schematic (no block is drawn yet) or from the model, as the table says.
 A figure that is not listed has not been measured yet, and its row stands in `signoff/pending`.
 
-RESULTS_TABLE
+Figures from the schematic come from `signoff sim signoff/hibskew.toml BENCH --corner C` runs of
+this configuration on 2026-12-20 (`--samples 10` where a row has samples), and the line figures at
+tt and ss with their samples from the first whole `signoff run` of it, which was stopped before its
+end for time. Figures from the model come from the `model` bench, which runs the model on the delay
+tables that the same run measured on transistors at that corner.
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Delay range (`delay_range`) | at least 1.35 ns | 2.13 ns | 2.79 ns | FF_RANGE | schematic, `line` |
+| Fine over coarse, with mismatch (`fine_over_coarse`) | at least 1.2 | 1.33 (worst of 10) | 1.36 (worst of 3 run) | FF_FOC | schematic, `line` |
+| Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 46.5 to 56.9 % (missed) | 45.2 to 57.0 % (missed) | FF_DUTY | schematic, `line` |
+| Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 36.8 ps | 21.1 ps | FF_RIPPLE | schematic, `ripple` |
+| Detector offset sigma (`detector_offset_sigma`) | at most 5 ps | 0.57 ps | 0.77 ps | 0.43 ps | schematic, `detector`, 10 samples |
+| Lock on transistors (`lock_typical`, `lock_corners`) | locked | TT_LOCK | SS_LOCK | FF_LOCK | schematic, `loop` |
+| Static phase error, dither on (`loop_phase_error`) | ±15 ps | TT_PE | SS_PE | FF_PE | schematic, `loop` |
+| Power without the tree (`power_loop`) | at most 8 mW with the logic | TT_POWER | | | schematic, `loop` |
+| Lock time from reset (`lock_time`) | at most 10 us | 0.92 us | 0.71 us | FF_LOCKTIME | model on transistor tables, `model` |
+| Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.168 MHz | 0.265 MHz | FF_BW | model on transistor tables, `model` |
+| Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | RTL, `logic` |
+| Logic flow, slow and fast slack, violations, power | no negative slack, 0 | FLOW | | | routed netlist, `flow` |
+| Model against transistors, 40 ps step (`model_agreement`) | within 20 % | not measured | | | bench not built |
+| Random jitter, stretch (`random_jitter`) | at most 0.8 ps rms | not estimated | | | bench not built |
+
+The shortest line and buffer delay is 266 ps at tt and 352 ps at ss, and the tree stand-in takes
+503 ps at tt and 725 ps at ss, so every corner locks one period out (`lock_multiple = 1` at tt and
+ss). The line takes 11 minutes of CPU a run and the closed loop about 70 minutes at tt when the
+machine is shared by twelve simulations (about 35 minutes alone), against budgets of 1.5 and 12
+minutes. Both are recorded in `doc/failures.rst`.
 
 ## Blocks
 
