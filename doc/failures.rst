@@ -79,3 +79,32 @@ measures each code over its last cycle, reads 2.1 to 11.8 ps. The difference has
 yet. The sweep interpolates crossings between time points at a 40 ps step limit, and the fine line
 registers its code on the rising edge at its input, so either can move a single step by a few ps.
 The model takes the swept tables as they are.
+
+Ripple jitter at ff
+-------------------
+
+The ``ripple`` bench (schematic) gives 36.8 ps peak to peak at tt and 21.1 ps at ss, but 44.8 ps at
+ff against 40 ps. At ff the tree stand-in is fast (355 ps), so the loop locks at C = 6, m = 19 with
+about 0.9 ns in line and buffer, and their delay moves with the 20 mV on vddl. The plan's budget
+took ss as the worst case. A shorter tree at ff puts more of the period in the line, so the line's
+supply sensitivity must come down (longer-channel, less supply-sensitive stages in the coarse cells)
+or the line's own supply must be regulated. Not mended yet, and the row stays open.
+
+Loop runs cut short by the bench's own time limit
+-------------------------------------------------
+
+The first complete loop runs at tt, ss and ff were cut at 30 minutes by the default time limit of
+``hibskew.ngspice.run``, below the 75 minutes that the configuration gives the bench, after 44, 52
+and 21 of the 60 updates (the ss run had asserted ``locked`` at update 49). The bench now passes its
+own limit of 70 minutes to ngspice.
+
+Leaf locked with inverted polarity
+----------------------------------
+
+The first complete loop run at ss (schematic, ``loop``) asserted ``locked`` from update 42 and held
+it to update 60, but its leaf's falling edges sat on the mesh rising edges (600.498 against
+600.500 ns) and its rising edges half a period later, so the measured static phase error was
+527 ps. The loop aligns the edge that the mesh rising edge launches, which comes out of the chain
+as a falling edge, so one block of the line, the buffer or the tree stand-in inverts. The line
+sweep measures rising edge to rising edge modulo the period, so its tables were self-consistent
+and did not show it. The inversion is not found yet. The row ``loop_phase_error`` stays open.

@@ -20,6 +20,7 @@ RUNS = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff"
 
 
 def newest(pattern):
+    """The newest run folder file that matches, over every configuration's runs."""
     found = sorted(RUNS.glob(pattern), key=lambda path: path.stat().st_mtime)
     if not found:
         raise SystemExit(f"plots: no {pattern} under {RUNS}; run the bench first")
@@ -57,19 +58,22 @@ def lock_transient(corner="tt"):
     figure, (skew_axis, code_axis) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     skew_axis.plot(updates, skews, "o-", markersize=3)
     skew_axis.axhline(0, color="k", linewidth=0.5)
-    skew_axis.set(ylabel="leaf skew (ps)")
+    skew_axis.set(ylabel="leaf rising-edge skew (ps)")
     code_axis.step([row["update"] for row in trace], [row["m"] for row in trace], where="post", label="m")
     code_axis.step([row["update"] for row in trace], [row["fine"] for row in trace], where="post", label="F")
     code_axis.set(xlabel="update (10 ns)", ylabel="fine code")
     code_axis.legend()
     for axis in (skew_axis, code_axis):
         axis.grid(alpha=0.3)
-    figure.suptitle(f"Lock transient, schematic, bench loop at {corner}", fontsize=9)
+    figure.suptitle(f"Lock transient, schematic, bench loop at {corner} (leaf inverted, rising edges half a period off)", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/lock_transient.png", dpi=90)
     print("plots: doc/lock_transient.png")
 
 
 if __name__ == "__main__":
-    tuning_curves()
-    lock_transient()
+    wanted = sys.argv[2:] or ["tuning", "lock"]
+    if "tuning" in wanted:
+        tuning_curves()
+    if "lock" in wanted:
+        lock_transient()

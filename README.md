@@ -30,25 +30,30 @@ A figure that is not listed has not been measured yet, and its row stands in `si
 Figures from the schematic come from `signoff sim signoff/hibskew.toml BENCH --corner C` runs of
 this configuration on 2026-12-20 (`--samples 10` where a row has samples), and the line figures at
 tt and ss with their samples from the first whole `signoff run` of it, which was stopped before its
-end for time. Figures from the model come from the `model` bench, which runs the model on the delay
+end for time. The flow figures come from one run of `flow/run.sh` on the same RTL and constraints. Figures from the model come from the `model` bench, which runs the model on the delay
 tables that the same run measured on transistors at that corner.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Delay range (`delay_range`) | at least 1.35 ns | 2.13 ns | 2.79 ns | FF_RANGE | schematic, `line` |
-| Fine over coarse, with mismatch (`fine_over_coarse`) | at least 1.2 | 1.33 (worst of 10) | 1.36 (worst of 3 run) | FF_FOC | schematic, `line` |
-| Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 46.5 to 56.9 % (missed) | 45.2 to 57.0 % (missed) | FF_DUTY | schematic, `line` |
-| Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 36.8 ps | 21.1 ps | FF_RIPPLE | schematic, `ripple` |
+| Delay range (`delay_range`) | at least 1.35 ns | 2.13 ns | 2.79 ns | not run | schematic, `line` |
+| Fine over coarse, with mismatch (`fine_over_coarse`) | at least 1.2 | 1.33 (worst of 10 samples) | 1.36 (nominal and 2 samples) | not run | schematic, `line` |
+| Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 46.5 to 56.9 % (missed) | 45.2 to 57.0 % (missed, nominal and 2 samples) | not run | schematic, `line` |
+| Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 36.8 ps | 21.1 ps | 44.8 ps (missed) | schematic, `ripple` |
 | Detector offset sigma (`detector_offset_sigma`) | at most 5 ps | 0.57 ps | 0.77 ps | 0.43 ps | schematic, `detector`, 10 samples |
-| Lock on transistors (`lock_typical`, `lock_corners`) | locked | TT_LOCK | SS_LOCK | FF_LOCK | schematic, `loop` |
-| Static phase error, dither on (`loop_phase_error`) | ±15 ps | TT_PE | SS_PE | FF_PE | schematic, `loop` |
-| Power without the tree (`power_loop`) | at most 8 mW with the logic | TT_POWER | | | schematic, `loop` |
-| Lock time from reset (`lock_time`) | at most 10 us | 0.92 us | 0.71 us | FF_LOCKTIME | model on transistor tables, `model` |
-| Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.168 MHz | 0.265 MHz | FF_BW | model on transistor tables, `model` |
+| Lock on transistors (`lock_typical`, `lock_corners`) | locked | `locked` from update 59, bench stopped (leaf inverted) | locked from update 42 to 60 | not run to its end | schematic, `loop` |
+| Static phase error, dither on (`loop_phase_error`) | ±15 ps | not measured (leaf inverted) | 527 ps (missed, leaf inverted) | not run to its end | schematic, `loop` |
+| Power without the tree (`power_loop`) | at most 8 mW with the logic | not measured | 2.43 mW | | schematic, `loop` |
+| Lock time from reset (`lock_time`) | at most 10 us | 0.92 us | 0.71 us | 1.05 us | model on transistor tables, `model` |
+| Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.168 MHz | 0.265 MHz | 0.189 MHz | model on transistor tables, `model` |
 | Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | RTL, `logic` |
-| Logic flow, slow and fast slack, violations, power | no negative slack, 0 | FLOW | | | routed netlist, `flow` |
+| Logic flow: slow and fast slack, violations | no negative slack, 0 | +0.004 ns, +0.146 ns, 0 | | | routed netlist, `flow` |
+| Logic power at 100 MHz (`power_logic`) | at most 8 mW with the loop | 2.46 mW | | | routed netlist, vectorless (10 % toggle), `flow` |
 | Model against transistors, 40 ps step (`model_agreement`) | within 20 % | not measured | | | bench not built |
 | Random jitter, stretch (`random_jitter`) | at most 0.8 ps rms | not estimated | | | bench not built |
+
+The closed loop reaches lock, but its leaf comes out inverted: the edge that a mesh rising edge
+launches leaves the chain as a falling edge, so the loop aligns the leaf's falling edge with the
+mesh rising edge. This is open and is described in `doc/failures.rst`.
 
 The shortest line and buffer delay is 266 ps at tt and 352 ps at ss, and the tree stand-in takes
 503 ps at tt and 725 ps at ss, so every corner locks one period out (`lock_multiple = 1` at tt and
@@ -117,6 +122,12 @@ signoff applies to a copy: a downward handover threshold off by one in the logic
 must fail), minimum-size input devices in the detector's race latch (the detector's offset sigma
 must exceed 5 ps), and a coarse select bus declared in reverse order (the model's lock time must
 fail). The layout fault waits for the drawn fine line.
+
+Each run's time, read from its log on this 8-core machine with every core busy: `line` 9 to 11
+minutes (one of 33 runs), `model` about 11 minutes, `ripple` about 10 minutes, `detector` about
+20 s (one of 33 runs), `logic` 12 s, `flow` about 25 minutes on two cores, and `loop` about 40
+minutes alone (one of 3 runs). A whole `signoff run` with its faults is estimated at 100 minutes on
+8 cores and has not been timed to its end yet.
 
 The `loop` bench first sweeps the line open-loop to find the lock codes, then builds the logic with
 those preset codes into `loop.vvp` and runs the whole deck. The leaf skew of every mesh cycle is
