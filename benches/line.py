@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from hibskew import linesweep, ngspice, skew  # noqa: E402
+from hibskew import linesweep, ngspice  # noqa: E402
 
 
 def main():
@@ -32,8 +32,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, skew.SkewError, ValueError, OSError) as error:
-        print(f"line: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench_main("line", main)

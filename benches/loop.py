@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from hibskew import closedloop, linesweep, ngspice, skew  # noqa: E402
+from hibskew import closedloop, linesweep, ngspice  # noqa: E402
 
 UPDATES = 60
 SETTLED = (29, 60)
@@ -68,8 +68,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, skew.SkewError, ValueError, OSError) as error:
-        print(f"loop: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench_main("loop", main)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from hibskew import linesweep, model, ngspice, skew  # noqa: E402
+from hibskew import linesweep, model, ngspice  # noqa: E402
 from hibskew.tables import LineTables, TablesError  # noqa: E402
 
 LOCK_UPDATES = 2000
@@ -39,8 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, skew.SkewError, TablesError, model.ModelError, ValueError, OSError) as error:
-        print(f"model: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench_main("model", main, errors=(TablesError, model.ModelError))

@@ -63,8 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, skew.SkewError, ValueError, OSError) as error:
-        print(f"ripple: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench_main("ripple", main)

@@ -3,8 +3,11 @@
 import os
 import re
 import subprocess
+import sys
 import time
 from pathlib import Path
+
+from hibskew import skew
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open|Too (few|many) parameters|could not find a valid modelname", re.M)
@@ -56,3 +59,12 @@ def run(deck_text, folder, name, minutes=30):
     if "failed!" in text:
         raise SimulationError(f"{name}: a measure failed; see {log}")
     return text
+
+
+def bench_main(name, main, errors=()):
+    """Run a command bench, and end a run that measured nothing with one error line and exit 1."""
+    try:
+        main()
+    except (SimulationError, skew.SkewError, ValueError, OSError, *errors) as error:
+        print(f"{name}: error: {error}", file=sys.stderr)
+        sys.exit(1)
