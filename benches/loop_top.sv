@@ -8,7 +8,8 @@ module loop_top #(
     parameter int TRACKING_GAINS = 0
 ) (
     input  logic [1:0]  pins_in,
-    output logic [63:0] pins_out
+    output logic [31:0] codes_high,
+    output logic [31:0] codes_low
 );
     // ngspice hands vector bits over most significant first
     logic clk, early;
@@ -30,9 +31,10 @@ module loop_top #(
     );
 
     // code bits leave inverted because kit inverters drive the line pins
-    // The vector is padded to 64 bits: with 54, d_cosim stalled ngspice whenever several upper bits
-    // changed on one edge.
-    assign pins_out = {10'b0, ~coarse_sel, ~fine_en, locked, lock_lost, search_failed};
+    // d_cosim passes only the low 32 bits of a port to ngspice, so the outputs go out as two full
+    // 32-bit words, each most significant bit first.
+    assign codes_high = {~coarse_sel, ~fine_en[34:19]};
+    assign codes_low = {~fine_en[18:0], locked, lock_lost, search_failed, 10'b0};
 
     // reset, then preset and restart through the register port
     int edge_count = 0;

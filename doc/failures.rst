@@ -45,9 +45,9 @@ appeared in a deck with no analog block at all (the logic's outputs into resisto
 outputs delayed by 1 ns in the Verilog wrapper. Small decks narrowed it down: with the 54-bit output
 vector of the wrapper, a change of several bits in the upper part of the vector stalled the
 ``d_cosim`` and Icarus interface, while single bits and the low bits passed, and the same changes
-on a 64-bit vector passed. The wrapper now pads its output vector to 64 bits, and the logic with
-the preset jump runs through 200 ns in the small deck. A second co-simulator (Verilator through
-``vlnggen``) aborted with a double free and was not pursued.
+on a 64-bit vector passed. The wrapper was padded to 64 bits, which ended the stall but not the
+fault behind it (see "Line codes scrambled between the logic and the line"). A second co-simulator (Verilator
+through ``vlnggen``) aborted with a double free and was not pursued.
 
 Leaner code registers not taken
 -------------------------------
@@ -98,13 +98,18 @@ The first complete loop runs at tt, ss and ff were cut at 30 minutes by the defa
 and 21 of the 60 updates (the ss run had asserted ``locked`` at update 49). The bench now passes its
 own limit of 70 minutes to ngspice.
 
-Leaf locked with inverted polarity
-----------------------------------
+Line codes scrambled between the logic and the line
+----------------------------------------------------
 
-The first complete loop run at ss (schematic, ``loop``) asserted ``locked`` from update 42 and held
-it to update 60, but its leaf's falling edges sat on the mesh rising edges (600.498 against
-600.500 ns) and its rising edges half a period later, so the measured static phase error was
-527 ps. The loop aligns the edge that the mesh rising edge launches, which comes out of the chain
-as a falling edge, so one block of the line, the buffer or the tree stand-in inverts. The line
-sweep measures rising edge to rising edge modulo the period, so its tables were self-consistent
-and did not show it. The inversion is not found yet. The row ``loop_phase_error`` stays open.
+The first complete loop runs at ss (schematic, ``loop``) asserted ``locked`` from update 42 while
+the leaf's rising edges sat about half a period from the mesh edges (527 ps mean skew), and at tt
+the leaf toggled only 90 times in 560 mesh cycles. Saving the code pins of a 40 ns piece of the tt
+run showed every select and enable pin high from the start, so the coarse line's last cell was
+selected and its output stopped. A small deck with a counter in Icarus showed the cause:
+``d_cosim`` with Icarus hands ngspice only the low 32 bits of a port, mapped to the first 32 names
+of the output list, and leaves the other names at 0. The 64-bit padded vector of the wrapper thus
+put the 10 padding bits and the 16 selects and 6 of the enables on the low word, all scrambled, and
+the logic's own trace looked right because Icarus wrote it. The stall with the 54-bit vector had
+the same cause. The wrapper now drives two 32-bit ports (``codes_high`` and ``codes_low``), and
+``tests/test_cosim_wiring.py`` runs the logic through ``d_cosim`` into resistors and compares every
+code pin with the logic's trace at each update. That test fails on the old wrapper.

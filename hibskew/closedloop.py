@@ -12,6 +12,8 @@ UPDATE = 10e-9
 OUTPUTS = [f"sel{i}" for i in reversed(range(16))] + [f"en{i}" for i in reversed(range(35))] + \
           ["locked", "lock_lost", "search_failed"]
 PADDING = [f"spare{i}" for i in reversed(range(10))]
+# the two output words of loop_top, as d_cosim hands them over
+WORDS = OUTPUTS + PADDING
 TRACE_FIELDS = 11
 
 
@@ -45,10 +47,23 @@ def compile_logic(folder, coarse, fine, tracking_gains=0):
         raise ngspice.SimulationError(f"iverilog failed: {done.stderr.strip()[:400]}")
 
 
-def deck(header, netlist, vdd, stop, step_at=None):
-    """The whole loop: transistor blocks, the logic through d_cosim, kit buffers on the codes."""
+def cosim(vdd, program="loop.vvp"):
+    """The logic through d_cosim, between bridges on clk100, early and the code outputs."""
     digital = " ".join(f"d_{name}" for name in OUTPUTS)
     analog = " ".join(f"a_{name}" for name in OUTPUTS)
+    return "\n".join([
+        "* logic through bridges",
+        "abridge_in [clk100 early] [d_clk d_early] bridge_in",
+        f".model bridge_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
+        f"alogic [d_clk d_early] [{' '.join(f'd_{name}' for name in WORDS)}] null logic",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{program}"]',
+        f"abridge_out [{digital}] [{analog}] bridge_out",
+        f".model bridge_out dac_bridge(out_low=0 out_high={vdd:.4g} t_rise=60p t_fall=60p)",
+    ])
+
+
+def deck(header, netlist, vdd, stop, step_at=None):
+    """The whole loop: transistor blocks, the logic through d_cosim, kit buffers on the codes."""
     pins = spicegen.COARSE_PINS + spicegen.FINE_PINS
     if step_at is None:
         step = ["Vstep step_source 0 0"]
@@ -64,13 +79,7 @@ def deck(header, netlist, vdd, stop, step_at=None):
         spicegen.chain(step="step"),
         "* tree step input",
         *step,
-        "* logic through bridges",
-        "abridge_in [clk100 early] [d_clk d_early] bridge_in",
-        f".model bridge_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
-        f"alogic [d_clk d_early] [{' '.join(f'd_{name}' for name in PADDING)} {digital}] null logic",
-        '.model logic d_cosim simulation="ivlng" sim_args=["loop.vvp"]',
-        f"abridge_out [{digital}] [{analog}] bridge_out",
-        f".model bridge_out dac_bridge(out_low=0 out_high={vdd:.4g} t_rise=60p t_fall=60p)",
+        cosim(vdd),
         "* kit inverters drive the line codes from the inverted logic outputs",
         *(f"Xdrive_{pin} a_{pin} 0 0 vdd vdd {pin} {spicegen.KIT_INVERTER}" for pin in pins),
         *(f"Cwire_{pin} {pin} 0 3f" for pin in pins),
