@@ -19,8 +19,10 @@ def main():
     vdd, vddl = ngspice.corner_value("vdd"), ngspice.corner_value("vddl")
 
     # measure the delay tables on transistors at this corner
-    rows = linesweep.sweep(folder, header, netlist, corner, vdd, vddl, name="model_sweep")
-    tables = LineTables.from_dict(linesweep.tables(rows, corner), source=f"{corner} sweep")
+    # Every third fine code is swept and the rest interpolated, which the model's figures do not feel.
+    codes = linesweep.preset_schedule(coarse_codes=16, fine_stride=3)
+    rows = linesweep.sweep(folder, header, netlist, corner, vdd, vddl, codes, name="model_sweep")
+    tables = LineTables.from_dict(linesweep.preset_tables(rows, corner), source=f"{corner} sweep")
     tables.save(folder / "tables.json")
     print(f"model: tables {corner}: C=0 {tables.coarse_ps[0]:.1f} ps, C=15 {tables.coarse_ps[15]:.1f} ps, "
           f"fine range {tables.fine_range_ps():.1f} ps, tree {tables.tree_ps:.1f} ps", flush=True)

@@ -6,7 +6,8 @@ from hibskew import ngspice, skew, spicegen
 from hibskew.spicegen import PERIOD
 
 SETTLE_CYCLES = 4
-COARSE_CYCLES = 5
+COARSE_CYCLES = 4
+FAR_CYCLES = 5
 ANCHOR_CYCLES = 6
 PRESET_COARSE_CYCLES = 3
 FINE_CYCLES = 3
@@ -16,10 +17,12 @@ MAX_STEP = 40e-12
 def schedule(fine_coarse=1, fine_stride=1):
     """Codes and their window lengths: coarse at m = 0, the far corner, then fine.
 
-    The coarse windows are long because an edge can spend up to three periods in the line, and its code must
-    not change before it leaves."""
+    The third edge of a window is measured, and its duty cycle needs the fourth edge on the same code. In the
+    coarse line the fourth edge takes the selects that the third edge's falling edge registered on its way
+    out, so a coarse window lasts four periods. At the far corner the third edge reaches the fine line's
+    register more than four periods after the window starts at ss, so that window lasts five."""
     codes = [((c, 0), COARSE_CYCLES) for c in range(16)]
-    codes.append(((15, 34), COARSE_CYCLES))
+    codes.append(((15, 34), FAR_CYCLES))
     fine = [m for m in range(-1, 35) if m <= 0 or m % fine_stride == 0 or m == 34]
     codes += [((fine_coarse, m), ANCHOR_CYCLES if m == fine[0] else FINE_CYCLES) for m in fine]
     return codes
@@ -72,8 +75,10 @@ def measure(codes, mesh_rise, out_rise, out_fall, leaf_rise, start):
     rows, line_delay, tree_delay = [], None, None
     starts = window_starts(codes, start)
     for k, (code, _) in enumerate(codes):
-        anchor = k == 0 or code[0] < codes[k - 1][0][0]
-        launch = nearest(mesh_rise, starts[k] + ((ANCHOR_CYCLES - 1) if anchor else 2) * PERIOD)
+        # the first window's code holds from the start, so its third edge serves
+        down = k > 0 and code[0] < codes[k - 1][0][0]
+        anchor = k == 0 or down
+        launch = nearest(mesh_rise, starts[k] + ((ANCHOR_CYCLES - 1) if down else 2) * PERIOD)
         if launch is None:
             raise ValueError(f"no mesh edge in window {k} ({code})")
 

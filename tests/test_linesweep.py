@@ -100,3 +100,14 @@ def test_edge_delays_stop_at_the_record_end():
     mesh = PERIOD * np.arange(10)
     delays = linesweep.edge_delays(mesh, mesh[:6] + 300e-12, 0)
     assert len(delays) == 6
+
+
+def test_model_sweep_covers_every_coarse_code():
+    print("line sweep: the model's sweep, every third fine code and all sixteen coarse codes")
+    codes = linesweep.preset_schedule(coarse_codes=16, fine_stride=3)
+    rows = linesweep.measure(codes, *edges(codes), START)
+    table = linesweep.preset_tables(rows, "tt")
+    assert len(table["coarse_ps"]) == 16 and len(table["fine_ps"]) == 36
+    assert table["coarse_ps"][15] == pytest.approx(250 + 15 * 125, abs=0.1)
+    assert table["fine_ps"][35] == pytest.approx(204, abs=0.1)
+    assert table["fine_ps"][17] == pytest.approx(96, abs=0.1)
