@@ -65,7 +65,7 @@ def lock_transient(corner="tt"):
     code_axis.legend()
     for axis in (skew_axis, code_axis):
         axis.grid(alpha=0.3)
-    figure.suptitle(f"Lock transient, schematic, bench loop at {corner} (leaf inverted, rising edges half a period off)", fontsize=9)
+    figure.suptitle(f"Lock transient, schematic, bench loop at {corner}", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/lock_transient.png", dpi=90)
     print("plots: doc/lock_transient.png")

@@ -19,10 +19,11 @@ def schedule(fine_coarse=1, fine_stride=1):
 
     The third edge of a window is measured, and its duty cycle needs the fourth edge on the same code. In the
     coarse line the fourth edge takes the selects that the third edge's falling edge registered on its way
-    out, so a coarse window lasts four periods. At the far corner the third edge reaches the fine line's
-    register more than four periods after the window starts at ss, so that window lasts five."""
-    codes = [((c, 0), COARSE_CYCLES) for c in range(16)]
-    codes.append(((15, 34), FAR_CYCLES))
+    out, so a coarse window lasts four periods. At C = 15 the third edge reaches the fine line's register more
+    than four periods after its window starts at ss, and the next window changes the fine code, so the last
+    coarse window and the far corner last five."""
+    codes = [((c, 0), COARSE_CYCLES) for c in range(15)]
+    codes += [((15, 0), FAR_CYCLES), ((15, 34), FAR_CYCLES)]
     fine = [m for m in range(-1, 35) if m <= 0 or m % fine_stride == 0 or m == 34]
     codes += [((fine_coarse, m), ANCHOR_CYCLES if m == fine[0] else FINE_CYCLES) for m in fine]
     return codes

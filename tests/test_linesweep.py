@@ -111,3 +111,40 @@ def test_model_sweep_covers_every_coarse_code():
     assert table["coarse_ps"][15] == pytest.approx(250 + 15 * 125, abs=0.1)
     assert table["fine_ps"][35] == pytest.approx(204, abs=0.1)
     assert table["fine_ps"][17] == pytest.approx(96, abs=0.1)
+
+
+def slow_edges(codes, duty=0.48):
+    """Edges of an ss-like line whose fine code is registered where each edge reaches the fine line.
+
+    The coarse code in force is the one present at the falling edge before the launch, and the fine code the
+    one present when the edge before reached the fine line, after its own coarse delay."""
+    starts = linesweep.window_starts(codes, START)
+    changes = [begin + PERIOD / 4 for begin in starts[:-1]]
+
+    def code_at(time):
+        return codes[max([k for k, change in enumerate(changes) if change <= time] or [0])][0]
+
+    def coarse_part(coarse):
+        return 355e-12 + 169e-12 * coarse
+
+    mesh = START - 3 * PERIOD + PERIOD * np.arange(int((starts[-1] - START) / PERIOD) + 8)
+    out_rise, out_fall = [], []
+    for launch in mesh:
+        coarse = code_at(launch - PERIOD / 2)[0]
+        previous = launch - PERIOD
+        fine = code_at(previous + coarse_part(code_at(previous - PERIOD / 2)[0]))[1]
+        delay = coarse_part(coarse) + 7e-12 * fine
+        out_rise.append(launch + delay)
+        out_fall.append(launch + delay + duty * PERIOD)
+    out_rise = np.array(out_rise)
+    return mesh, out_rise, np.array(out_fall), out_rise + 725e-12
+
+
+def test_duty_at_long_coarse_delays():
+    print("line sweep: every window's measured pulse sees one code with ss-like delays up to 3.1 ns")
+    codes = linesweep.schedule()
+    rows = linesweep.measure(codes, *slow_edges(codes), START)
+    for row in rows:
+        expected = 355 + 169 * row["coarse"] + 7 * row["fine"]
+        assert row["line_ps"] == pytest.approx(expected, abs=0.1), (row["coarse"], row["fine"])
+        assert row["duty_pct"] == pytest.approx(48, abs=0.1), (row["coarse"], row["fine"])
