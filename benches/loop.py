@@ -15,7 +15,7 @@ from hibskew import closedloop, linesweep, ngspice  # noqa: E402
 UPDATES = 60
 SETTLED = (29, 60)
 PRESET_OFFSET_CELLS = 2
-RUN_MINUTES = 70
+RUN_MINUTES = 105
 
 
 def main():

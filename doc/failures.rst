@@ -44,21 +44,26 @@ the line codes after the preset restart, and then ngspice made no further progre
 appeared in a deck with no analog block at all (the logic's outputs into resistors) and with the
 outputs delayed by 1 ns in the Verilog wrapper. Small decks narrowed it down: with the 54-bit output
 vector of the wrapper, a change of several bits in the upper part of the vector stalled the
-``d_cosim`` and Icarus interface, while single bits and the low bits passed, and the same changes
-on a 64-bit vector passed. The wrapper was padded to 64 bits, which ended the stall but not the
-fault behind it (see "Line codes scrambled between the logic and the line"). A second co-simulator (Verilator
-through ``vlnggen``) aborted with a double free and was not pursued.
+``d_cosim`` and Icarus interface, while single bits and the low bits passed, and the same changes on
+a 64-bit vector passed. The wrapper was padded to 64 bits, which ended the stall but not the fault
+behind it (see "Line codes scrambled between the logic and the line"). A second co-simulator
+(Verilator through ``vlnggen``) aborted with a double free and was not pursued.
 
-Leaner code registers not taken
--------------------------------
+Leaner code registers
+---------------------
 
 The closed loop costs about 73 ms of CPU for every time point with about 1870 transistors, at about
 38 points a ns, so the 0.7 us run needs about 32 minutes at tt against a budget of 12. Most
-transistors are in the 51 code registers. A fine line with 35 pulsed static latches (443 in place of
+transistors are in the 51 code registers. On a 20 ns line deck at tt, putting plain buffers in place
+of the fine line's 35 flip-flops (only as a measurement) cut ngspice's subcircuit expansion from 56
+to 23 s and the transient by 42 %. A first fine line with 35 pulsed static latches (443 in place of
 786 transistors) passed its tt bench but opened its write window after the falling edge had entered
-at long codes at ss, which broke monotonicity (a step of -8.6 ps). A coarse line with 16-transistor
-flops (458 in place of 524) captured one select a clock late at tt. Both blocks keep their
-flip-flops until a window that tracks each stage is designed.
+at long codes at ss, which broke monotonicity (a step of -8.6 ps). The fine line now has a strobe
+that opens after the rising edge has left the line at m = 34 at every corner and closes about 0.5 ns
+before the next rising edge, and 35 static latches with their enable drivers (604 in place of 786
+transistors). Its bench (schematic, fine) gives the same delays within 0.4 ps at tt, ss and ff, and
+takes 10 to 25 % less CPU. A coarse line with 16-transistor flops (458 in place of 524) captured one
+select a clock late at tt and was not taken.
 
 Duty cycle at the far corner
 ----------------------------
@@ -113,3 +118,17 @@ the logic's own trace looked right because Icarus wrote it. The stall with the 5
 the same cause. The wrapper now drives two 32-bit ports (``codes_high`` and ``codes_low``), and
 ``tests/test_cosim_wiring.py`` runs the logic through ``d_cosim`` into resistors and compares every
 code pin with the logic's trace at each update. That test fails on the old wrapper.
+
+Loop at ss still acquiring after 60 updates
+-------------------------------------------
+
+With the codes reaching the line, the ``loop`` bench (schematic) locks at tt and ff from update 34,
+but at ss it stays in acquisition to update 60. Its mean skew over updates 29 to 60 is +1.4 ps, so
+the phase error row holds, but ``locked`` stays low. The detector's decisions at ss trail the leaf
+skew: ``early`` stays high while the skew rises from -8 to +4 ps and low while it falls from +9 to
+-8 ps, so the acquisition gains swing the fine code over about two cells and never give four sign
+changes within eight updates. The preset codes start about three cells below the lock point at ss,
+one more than intended, because the preset sweep's tables put the lock point at m = 23. The cause of
+the trailing decisions is not traced yet. The leaf's slow edge at ss (kit ``clkinv_2`` into the
+detector) meets a latch whose reset pmos devices are weak on purpose, and the detector bench drives
+both of its inputs with equal edges, so it does not see this. The row ``lock_corners`` stays open.

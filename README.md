@@ -40,9 +40,9 @@ tables that the same run measured on transistors at that corner.
 | Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 46.5 to 56.9 % (missed) | 45.2 to 57.0 % (missed, nominal and 2 samples) | not run | schematic, `line` |
 | Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 36.8 ps | 21.1 ps | 44.8 ps (missed) | schematic, `ripple` |
 | Detector offset sigma (`detector_offset_sigma`) | at most 5 ps | 0.57 ps | 0.77 ps | 0.43 ps | schematic, `detector`, 10 samples |
-| Lock on transistors (`lock_typical`, `lock_corners`) | locked | `locked` from update 59, bench stopped (leaf inverted) | locked from update 42 to 60 | not run to its end | schematic, `loop` |
-| Static phase error, dither on (`loop_phase_error`) | ±15 ps | not measured (leaf inverted) | 527 ps (missed, leaf inverted) | not run to its end | schematic, `loop` |
-| Power without the tree (`power_loop`) | at most 8 mW with the logic | not measured | 2.43 mW | | schematic, `loop` |
+| Lock on transistors (`lock_typical`, `lock_corners`) | locked | locked from update 34 | not locked by update 60 (missed) | locked from update 34 | schematic, `loop` |
+| Static phase error, dither on (`loop_phase_error`) | ±15 ps | −2.2 ps | +1.4 ps | −0.2 ps | schematic, `loop` |
+| Power without the tree (`power_loop`) | at most 8 mW with the logic | 2.02 mW | 1.59 mW | 2.47 mW | schematic, `loop` |
 | Lock time from reset (`lock_time`) | at most 10 us | 0.92 us | 0.71 us | 1.05 us | model on transistor tables, `model` |
 | Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.168 MHz | 0.265 MHz | 0.189 MHz | model on transistor tables, `model` |
 | Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | RTL, `logic` |
@@ -51,9 +51,9 @@ tables that the same run measured on transistors at that corner.
 | Model against transistors, 40 ps step (`model_agreement`) | within 20 % | not measured | | | bench not built |
 | Random jitter, stretch (`random_jitter`) | at most 0.8 ps rms | not estimated | | | bench not built |
 
-The closed loop reaches lock, but its leaf comes out inverted: the edge that a mesh rising edge
-launches leaves the chain as a falling edge, so the loop aligns the leaf's falling edge with the
-mesh rising edge. This is open and is described in `doc/failures.rst`.
+The closed loop locks at tt and ff from update 34 and holds lock to update 60. At ss it is still
+in acquisition at update 60, although its mean skew over updates 29 to 60 is +1.4 ps, because the
+detector's decisions trail the skew by several updates there (see `doc/failures.rst`).
 
 The shortest line and buffer delay is 266 ps at tt and 352 ps at ss, and the tree stand-in takes
 503 ps at tt and 725 ps at ss, so every corner locks one period out (`lock_multiple = 1` at tt and
@@ -67,7 +67,7 @@ minutes. Both are recorded in `doc/failures.rst`.
 |---|---|---|---|
 | `detector` | `mesh leaf hold early vdd vss` | vdd | Symmetric NAND race latch fed directly by mesh and leaf, a sampler clocked by a delayed mesh, a retiming flip-flop and a holding flip-flop that loads when `hold` is high |
 | `coarse_line` | `in out sel0..sel15 vddl vss` | vddl | 16 NAND-steered cells, each select registered by the edge passing the cell before |
-| `fine_line` | `in out en0..en34 vddl vss` | vddl | Four inverting stages, each driven by a base tri-state inverter and its share of 35 tri-state cells, enables registered at the line input |
+| `fine_line` | `in out en0..en34 vddl vss` | vddl | Four inverting stages, each driven by a base tri-state inverter and its share of 35 tri-state cells, enables held in static latches strobed from the line input |
 | `clock_buffer` | `in out vddl vss` | vddl | Two inverters into the tree input |
 | `divider` | `mesh clk100 hold vdd vss` | vdd | Synchronous divide-by-8 of static master-slave flip-flops, `hold` decoded from state 6 |
 | `tree_load` | `in leaf step vdd vss` | vdd | Clock-tree stand-in of kit inverters, `res_high_po` and `cap_mim_m3_1`, 0.5 ns at tt, with a switched MIM load on `step` |
