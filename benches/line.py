@@ -17,7 +17,10 @@ def main():
     vdd, vddl = ngspice.corner_value("vdd"), ngspice.corner_value("vddl")
 
     # sweep every code in one transient
-    rows = linesweep.sweep(folder, header, netlist, corner, vdd, vddl)
+    # A mismatch sample takes every other fine code, which holds the whole run within its share of CI time.
+    sample = ngspice.mismatch(header)
+    codes = linesweep.schedule(fine_stride=2 if sample else 1)
+    rows = linesweep.sweep(folder, header, netlist, corner, vdd, vddl, codes)
     table = linesweep.tables(rows, corner)
     (folder / "tables.json").write_text(json.dumps(table, indent=1))
 

@@ -33,7 +33,7 @@ def main():
 
     # close the loop
     closedloop.compile_logic(folder, coarse, preset_fine)
-    stop = (UPDATES + 10) * closedloop.UPDATE
+    stop = (UPDATES + 8.5) * closedloop.UPDATE
     text = ngspice.run(closedloop.deck(header, netlist, vdd, stop), folder, "loop", minutes=RUN_MINUTES)
     trace = closedloop.read_trace(folder / "trace.txt")
     power = -(closedloop.printed_value(text, "vdd_current") * vdd +

@@ -29,6 +29,14 @@ def environment():
     return Path(header), Path(netlist), Path(folder)
 
 
+def mismatch(header):
+    """Whether the signoff header switches device mismatch on, as it does for a sample run."""
+    switch = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", Path(header).read_text(), re.M | re.I)
+    if switch is None or switch.group(1) not in ("0", "1"):
+        raise SimulationError(f"{header} sets no MC_MM_SWITCH of 0 or 1")
+    return switch.group(1) == "1"
+
+
 def corner_value(name, default=None):
     value = os.environ.get(f"SIGNOFF_{name.upper()}", default)
     if value is None:

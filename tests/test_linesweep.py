@@ -148,3 +148,14 @@ def test_duty_at_long_coarse_delays():
         expected = 355 + 169 * row["coarse"] + 7 * row["fine"]
         assert row["line_ps"] == pytest.approx(expected, abs=0.1), (row["coarse"], row["fine"])
         assert row["duty_pct"] == pytest.approx(48, abs=0.1), (row["coarse"], row["fine"])
+
+
+def test_sample_sweep_takes_every_other_fine_code():
+    print("line sweep: a mismatch sample's sweep, every other fine code, with ss-like delays")
+    codes = linesweep.schedule(fine_stride=2)
+    fine = [code[1] for code, _ in codes[17:]]
+    assert fine == [-1, 0] + list(range(2, 35, 2))
+    rows = linesweep.measure(codes, *slow_edges(codes), START)
+    assert all(row["duty_pct"] == pytest.approx(48, abs=0.1) for row in rows)
+    figures = linesweep.figures(rows, linesweep.tables(rows, "ss"))
+    assert figures["fine_over_coarse"] == pytest.approx(7 * 34 / 169, abs=1e-3)
