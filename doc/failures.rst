@@ -58,12 +58,17 @@ transistors are in the 51 code registers. On a 20 ns line deck at tt, putting pl
 of the fine line's 35 flip-flops (only as a measurement) cut ngspice's subcircuit expansion from 56
 to 23 s and the transient by 42 %. A first fine line with 35 pulsed static latches (443 in place of
 786 transistors) passed its tt bench but opened its write window after the falling edge had entered
-at long codes at ss, which broke monotonicity (a step of -8.6 ps). The fine line now has a strobe
-that opens after the rising edge has left the line at m = 34 at every corner and closes about 0.5 ns
-before the next rising edge, and 35 static latches with their enable drivers (604 in place of 786
-transistors). Its bench (schematic, fine) gives the same delays within 0.4 ps at tt, ss and ff, and
-takes 10 to 25 % less CPU. A coarse line with 16-transistor flops (458 in place of 524) captured one
-select a clock late at tt and was not taken.
+at long codes at ss, which broke monotonicity (a step of -8.6 ps). A second cut with 8-transistor
+latches ran its loop through the heavy enable nodes, so the strobe had to stay open to about 0.9 ns
+at ss, and code changes that met its closing edge left three enables glitching until 1.22 ns. The
+fine line now has a strobe that opens two stages after the rising edge at its input, after that edge
+has left the line at m = 34 at every corner, and closes at least 0.6 ns before the next rising edge,
+and 35 static latches whose light loop drives the graded enable drivers (600 in place of 786
+transistors). On the fine bench (schematic) every code moves by at most 0.7 ps at ss and ff, and by
+up to 4.5 ps at tt, where the bench's 25 ps time step alone moves a fall by about 4 ps. The bench
+deck at tt takes 29 % less CPU (129 against 182 s). The latches leave about 0.6 ns for a late code
+change to settle before the next edge, against 0.87 ns for the flip-flops. A coarse line with
+16-transistor flops (458 in place of 524) captured one select a clock late at tt and was not taken.
 
 Duty cycle at the far corner
 ----------------------------

@@ -108,7 +108,7 @@ and defines the benches.
 
 | Bench | Kind | What it measures |
 |---|---|---|
-| `line` | command, `benches/line.py` | Line delay at every code in one swept transient, the delay range, fine range over the largest coarse step, duty cycle at every code, lock multiple |
+| `line` | command, `benches/line.py` | Line delay in one swept transient at every coarse code (m = 0), the far corner and every fine code (C = 1), with every other fine code in a mismatch sample; the delay range, fine range over the largest coarse step, duty cycle at each swept code, lock multiple |
 | `detector` | deck | Detector offset by bisection of the leaf skew |
 | `loop` | command, `benches/loop.py` | Closed loop on transistors with the logic co-simulated through `d_cosim`, 60 updates from preset codes two cells below lock |
 | `logic` | command, `benches/logic.sh` | cocotb testbench that closes the logic around the model, and the Icarus reset test |
