@@ -173,7 +173,8 @@ def sweep(folder, header, netlist, corner, vdd, vddl, codes=None, name="line"):
     """Run the swept transient and return its rows."""
     codes = codes or schedule()
     start = PERIOD / 4 + SETTLE_CYCLES * PERIOD
-    stop = window_starts(codes, start)[-1] + 2 * PERIOD
+    # run on until the last window's measured edge has passed a 3 ns line and the tree
+    stop = window_starts(codes, start)[-1] + 5 * PERIOD
     print(f"{name}: {len(codes)} codes at {corner}, {stop * 1e9:.0f} ns", flush=True)
     ngspice.run(deck(header, netlist, codes, start, stop), folder, name)
 
