@@ -12,7 +12,7 @@ from hibskew import closedloop, linesweep, ngspice, skew, spicegen  # noqa: E402
 RIPPLE_V = 0.020
 RIPPLE_HZ = 10e6
 SETTLE = 30e-9
-RIPPLE_PERIODS = 1
+RIPPLE_PERIODS = 2
 
 
 def deck(header, netlist, code, stop):
