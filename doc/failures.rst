@@ -93,12 +93,14 @@ The model takes the swept tables as they are.
 Ripple jitter at ff
 -------------------
 
-The ``ripple`` bench (schematic) gives 36.8 ps peak to peak at tt and 21.1 ps at ss, but 44.8 ps at
-ff against 40 ps. At ff the tree stand-in is fast (355 ps), so the loop locks at C = 6, m = 19 with
-about 0.9 ns in line and buffer, and their delay moves with the 20 mV on vddl. The plan's budget
-took ss as the worst case. A shorter tree at ff puts more of the period in the line, so the line's
-supply sensitivity must come down (longer-channel, less supply-sensitive stages in the coarse cells)
-or the line's own supply must be regulated. Not mended yet, and the row stays open.
+The ``ripple`` bench (schematic) gave 36.8 ps peak to peak at tt and 21.1 ps at ss, but 44.8 ps at
+ff against 40 ps, with the fine line's flip-flops. At ff the tree stand-in is fast (357 ps), so the
+loop locks at C = 6 with about 0.9 ns in line and buffer, and their delay moves with the 20 mV on
+vddl. With the strobed latches in the fine line the same bench over two ripple periods gives 39.3 ps
+at ff (``signoff sim``, schematic), which meets the row by 0.7 ps. Over one ripple period it gives
+37.5 ps, and the old line gave 42.3 ps over its first period, so a shorter run reads a few ps low
+and the bench keeps two periods. The margin at ff is thin. Longer-channel, less supply-sensitive
+stages in the coarse cells or a regulated line supply would widen it.
 
 Loop runs cut short by the bench's own time limit
 -------------------------------------------------
@@ -136,4 +138,25 @@ changes within eight updates. The preset codes start about three cells below the
 one more than intended, because the preset sweep's tables put the lock point at m = 23. The cause of
 the trailing decisions is not traced yet. The leaf's slow edge at ss (kit ``clkinv_2`` into the
 detector) meets a latch whose reset pmos devices are weak on purpose, and the detector bench drives
-both of its inputs with equal edges, so it does not see this. The row ``lock_corners`` stays open.
+both of its inputs with equal edges, so it does not see this. The whole CI run with the strobed
+fine-line latches shows the same at ss (-1.3 ps, no lock). The row ``lock_corners`` stays open.
+
+Model sweep ended before its last leaf edge
+-------------------------------------------
+
+The whole ``signoff run`` on a fresh clone stopped the ``model`` bench at ss with "leaf edge lost in
+window 27 ((15, 0))". The model's sweep ends at C = 15, where at ss the line takes 2.9 ns and the
+tree 0.72 ns, and the transient stopped two periods after the last window, before that window's
+measured edge reached the leaf. Every sweep now runs five periods past its last window.
+
+CI ran past its time limit
+--------------------------
+
+The first whole CI run of the closed loop did not finish within its 7200 s. The line bench's 33 runs
+took about 11.5 minutes each and ran before the loop's, whose ff run took 65 minutes. The model now
+sweeps every third fine code and all 16 coarse codes, coarse windows of the line sweep last four
+periods (five at C = 15 and the far corner), a mismatch sample of the line bench sweeps every other
+fine code, the loop stops 15 ns after update 60, and the fine line has strobed latches in place of
+flip-flops. On this 8-core machine the whole run then took about 110 minutes, close to the limit,
+because signoff starts the loop's runs after the line's and the ff loop alone takes 57 minutes. The
+loop's cost per time point is the next thing to cut.

@@ -27,39 +27,40 @@ the loop model and the measurements are Python under `hibskew/`, and the benches
 Every figure is from the schematic (no block is drawn yet) or from the model, as the table says.
 A figure that is not listed has not been measured yet, and its row stands in `signoff/pending`.
 
-Figures from the schematic come from `signoff sim signoff/hibskew.toml BENCH --corner C` runs of
-this configuration on 2026-12-20 (`--samples 10` where a row has samples), and the line figures at
-tt and ss with their samples from the first whole `signoff run` of it, which was stopped before its
-end for time. The flow figures come from one run of `flow/run.sh` on the same RTL and constraints. Figures from the model come from the `model` bench, which runs the model on the delay
-tables that the same run measured on transistors at that corner.
+Figures from the schematic and the model come from one whole `signoff run` of this configuration on
+a fresh clone (`.ci/run`, 2026-12-20), except the ripple figures, which come from the same run with
+one ripple period at tt and ss and from a `signoff sim` run with two periods at ff, and the model
+figures at ss, which come from a `signoff sim` run after the sweep's end was moved. The flow figures
+come from one run of `flow/run.sh` on the same RTL and constraints. The `model` bench runs the model
+on the delay tables that the same run measured on transistors at that corner.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Delay range (`delay_range`) | at least 1.35 ns | 2.13 ns | 2.79 ns | not run | schematic, `line` |
-| Fine over coarse, with mismatch (`fine_over_coarse`) | at least 1.2 | 1.33 (worst of 10 samples) | 1.36 (nominal and 2 samples) | not run | schematic, `line` |
-| Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 46.5 to 56.9 % (missed) | 45.2 to 57.0 % (missed, nominal and 2 samples) | not run | schematic, `line` |
-| Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 36.8 ps | 21.1 ps | 44.8 ps (missed) | schematic, `ripple` |
+| Delay range (`delay_range`) | at least 1.35 ns | 2.12 ns | 2.78 ns | 1.66 ns | schematic, `line` |
+| Fine over coarse, with mismatch (`fine_over_coarse`) | at least 1.2 | 1.33 (worst of 10 samples) | 1.32 (worst of 10 samples) | 1.37 (worst of 10 samples) | schematic, `line` |
+| Duty cycle at the swept codes, with mismatch (`duty_cycle`) | 44 to 56 % | 49.1 to 57.2 % (missed) | 47.3 to 60.4 % (missed) | 49.3 to 54.5 % | schematic, `line`, nominal and 10 samples |
+| Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 28.2 ps (one period) | 18.9 ps (one period) | 39.3 ps | schematic, `ripple` |
 | Detector offset sigma (`detector_offset_sigma`) | at most 5 ps | 0.57 ps | 0.77 ps | 0.43 ps | schematic, `detector`, 10 samples |
-| Lock on transistors (`lock_typical`, `lock_corners`) | locked | locked from update 34 | not locked by update 60 (missed) | locked from update 34 | schematic, `loop` |
-| Static phase error, dither on (`loop_phase_error`) | ±15 ps | −2.2 ps | +1.4 ps | −0.2 ps | schematic, `loop` |
-| Power without the tree (`power_loop`) | at most 8 mW with the logic | 2.02 mW | 1.59 mW | 2.47 mW | schematic, `loop` |
-| Lock time from reset (`lock_time`) | at most 10 us | 0.92 us | 0.71 us | 1.05 us | model on transistor tables, `model` |
-| Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.168 MHz | 0.265 MHz | 0.189 MHz | model on transistor tables, `model` |
+| Lock on transistors (`lock_typical`, `lock_corners`) | locked | locked from update 42 | not locked by update 60 (missed) | locked from update 42 | schematic, `loop` |
+| Static phase error, dither on (`loop_phase_error`) | ±15 ps | −2.8 ps | −1.3 ps | +0.9 ps | schematic, `loop` |
+| Power without the tree (`power_loop`) | at most 8 mW with the logic | 1.95 mW | 1.54 mW | 2.40 mW | schematic, `loop` |
+| Lock time from reset (`lock_time`) | at most 10 us | 0.76 us | 2.06 us | 1.13 us | model on transistor tables, `model` |
+| Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.236 MHz | 0.265 MHz | 0.154 MHz | model on transistor tables, `model` |
 | Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | RTL, `logic` |
 | Logic flow: slow and fast slack, violations | no negative slack, 0 | +0.004 ns, +0.146 ns, 0 | | | routed netlist, `flow` |
 | Logic power at 100 MHz (`power_logic`) | at most 8 mW with the loop | 2.46 mW | | | routed netlist, vectorless (10 % toggle), `flow` |
 | Model against transistors, 40 ps step (`model_agreement`) | within 20 % | not measured | | | bench not built |
 | Random jitter, stretch (`random_jitter`) | at most 0.8 ps rms | not estimated | | | bench not built |
 
-The closed loop locks at tt and ff from update 34 and holds lock to update 60. At ss it is still
-in acquisition at update 60, although its mean skew over updates 29 to 60 is +1.4 ps, because the
-detector's decisions trail the skew by several updates there (see `doc/failures.rst`).
+The closed loop locks at tt from update 42 and at ff from update 42, and holds lock to update
+60. At ss it is still in acquisition at update 60, although its mean skew over updates 29 to 60 is
+-1.3 ps, because the detector's decisions trail the skew by several updates there (see
+`doc/failures.rst`).
 
-The shortest line and buffer delay is 266 ps at tt and 352 ps at ss, and the tree stand-in takes
-503 ps at tt and 725 ps at ss, so every corner locks one period out (`lock_multiple = 1` at tt and
-ss). The line takes 11 minutes of CPU a run and the closed loop about 70 minutes at tt when the
-machine is shared by twelve simulations (about 35 minutes alone), against budgets of 1.5 and 12
-minutes. Both are recorded in `doc/failures.rst`.
+The shortest line and buffer delay is 281 ps at tt, 361 ps at ss and 203 ps at ff, and the tree
+stand-in takes 503, 724 and 357 ps, so every corner locks one period out (`lock_multiple = 1`). A
+line run takes 9 to 12 minutes of CPU and the closed loop about 33 minutes at tt and 57 at ff,
+against budgets of 1.5 and 12 minutes. Both are recorded in `doc/failures.rst`.
 
 ## Blocks
 
@@ -123,11 +124,12 @@ must fail), minimum-size input devices in the detector's race latch (the detecto
 must exceed 5 ps), and a coarse select bus declared in reverse order (the model's lock time must
 fail). The layout fault waits for the drawn fine line.
 
-Each run's time, read from its log on this 8-core machine with every core busy: `line` 9 to 11
-minutes (one of 33 runs), `model` about 11 minutes, `ripple` about 10 minutes, `detector` about
-20 s (one of 33 runs), `logic` 12 s, `flow` about 25 minutes on two cores, and `loop` about 40
-minutes alone (one of 3 runs). A whole `signoff run` with its faults is estimated at 100 minutes on
-8 cores and has not been timed to its end yet.
+Each run's wall time in the whole run on this 8-core machine with every core busy: `line` about 12
+minutes nominal and 9 minutes for a mismatch sample (33 runs), `model` 4 to 8 minutes, `ripple`
+about 9 to 14 minutes with one ripple period (two are about half as long again), `detector` about
+20 s (33 runs), `logic` 12 s, `flow` about 15 minutes on two cores, and `loop` 25 minutes at ss,
+34 at tt and 57 at ff. signoff starts the runs in the order of the specification's rows, so the
+loop starts after the line, and the whole run takes about 110 minutes.
 
 The `loop` bench first sweeps the line open-loop to find the lock codes, then builds the logic with
 those preset codes into `loop.vvp` and runs the whole deck. The leaf skew of every mesh cycle is
