@@ -14,10 +14,15 @@ def line_delay(code):
     return 250e-12 + 125e-12 * coarse + 6e-12 * fine
 
 
+def mesh_edges(starts):
+    """Mesh rising edges from before the sweep to past its last window."""
+    return START - 3 * PERIOD + PERIOD * np.arange(int((starts[-1] - START) / PERIOD) + 8)
+
+
 def edges(codes, tree=505e-12, duty=0.48, drop=None):
     """Mesh edges, and output and leaf edges as a line with these codes would give them."""
     starts = linesweep.window_starts(codes, START)
-    mesh = START - 3 * PERIOD + PERIOD * np.arange(int((starts[-1] - START) / PERIOD) + 8)
+    mesh = mesh_edges(starts)
     out_rise, out_fall = [], []
     for launch in mesh:
         # the code in force is the one registered by the edge before this one
@@ -127,7 +132,7 @@ def slow_edges(codes, duty=0.48):
     def coarse_part(coarse):
         return 355e-12 + 169e-12 * coarse
 
-    mesh = START - 3 * PERIOD + PERIOD * np.arange(int((starts[-1] - START) / PERIOD) + 8)
+    mesh = mesh_edges(starts)
     out_rise, out_fall = [], []
     for launch in mesh:
         coarse = code_at(launch - PERIOD / 2)[0]
