@@ -28,7 +28,7 @@ def deck(header, netlist, code, stop):
         spicegen.chain(divider=False),
         spicegen.code_sources([code], [0.0]),
         ".option klu",
-        f".tran 10p {stop:.6g} 0 {linesweep.MAX_STEP:.3g}",
+        f".tran 10p {stop:.6g} 0 {ngspice.max_step():.3g}",
         ".control",
         "run",
         "wrdata waves.txt v(mesh) v(tree_in) v(vddl)",

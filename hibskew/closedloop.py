@@ -85,7 +85,7 @@ def deck(header, netlist, vdd, stop, step_at=None):
         *(f"Cwire_{pin} {pin} 0 3f" for pin in pins),
         "* XSPICE would cut trtol to 1, which doubles the time points, so keep the analog value",
         ".option klu xtrtol=7",
-        f".tran 10p {stop:.6g} 0 {linesweep.MAX_STEP:.3g}",
+        f".tran 10p {stop:.6g} 0 {ngspice.max_step():.3g}",
         ".control",
         "run",
         "wrdata waves.txt v(mesh) v(leaf)",

@@ -11,7 +11,6 @@ FAR_CYCLES = 5
 ANCHOR_CYCLES = 6
 PRESET_COARSE_CYCLES = 3
 FINE_CYCLES = 3
-MAX_STEP = 40e-12
 
 
 def schedule(fine_coarse=1, fine_stride=1):
@@ -160,7 +159,7 @@ def deck(header, netlist, codes, start, stop):
         spicegen.chain(divider=False),
         spicegen.code_sources([code for code, _ in codes], [t + PERIOD / 4 for t in window_starts(codes, start)]),
         ".option klu",
-        f".tran 10p {stop:.6g} 0 {MAX_STEP:.3g}",
+        f".tran 10p {stop:.6g} 0 {ngspice.max_step():.3g}",
         ".control",
         "run",
         "wrdata waves.txt v(mesh) v(tree_in) v(leaf)",

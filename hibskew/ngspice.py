@@ -44,6 +44,24 @@ def corner_value(name, default=None):
     return float(value)
 
 
+STEP_LIMIT = 15e-12
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def max_step():
+    """Transient step limit in seconds, SIGNOFF_MAX_STEP where signoff sets it (--at max_step=7.5p)."""
+    text = os.environ.get("SIGNOFF_MAX_STEP")
+    if text is None:
+        return STEP_LIMIT
+    found = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)\s*([fpnum]?)s?\s*", text, re.I)
+    if found is None:
+        raise SimulationError(f"SIGNOFF_MAX_STEP={text!r} is not a time")
+    value = float(found.group(1)) * SCALES.get(found.group(2).lower(), 1.0)
+    if not 1e-13 <= value <= 1e-10:
+        raise SimulationError(f"SIGNOFF_MAX_STEP={text!r} lies outside 0.1 to 100 ps")
+    return value
+
+
 def run(deck_text, folder, name, minutes=30):
     """Run one deck in batch mode and return its log; any ngspice error raises."""
     folder = Path(folder)

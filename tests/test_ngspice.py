@@ -24,3 +24,20 @@ def test_mismatch_switch_missing_or_garbled_fails(tmp_path):
             ngspice.mismatch(header(tmp_path, text))
     with pytest.raises(OSError):
         ngspice.mismatch(tmp_path / "absent.spice")
+
+
+def test_step_limit_default_and_half(monkeypatch):
+    print("ngspice: the step limit is 15 ps unless signoff sets max_step")
+    monkeypatch.delenv("SIGNOFF_MAX_STEP", raising=False)
+    assert ngspice.max_step() == pytest.approx(15e-12)
+    for text, value in (("7.5p", 7.5e-12), ("7.5e-12", 7.5e-12), ("30ps", 30e-12), ("0.0075n", 7.5e-12)):
+        monkeypatch.setenv("SIGNOFF_MAX_STEP", text)
+        assert ngspice.max_step() == pytest.approx(value)
+
+
+def test_step_limit_garbled_fails(monkeypatch):
+    print("ngspice: a garbled or absurd step limit must fail")
+    for text in ("", "fast", "7.5x", "1", "1f"):
+        monkeypatch.setenv("SIGNOFF_MAX_STEP", text)
+        with pytest.raises(ngspice.SimulationError):
+            ngspice.max_step()
