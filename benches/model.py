@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from hibskew import linesweep, model, ngspice  # noqa: E402
 from hibskew.tables import LineTables, TablesError  # noqa: E402
 
-LOCK_UPDATES = 2000
+LOCK_UPDATES = 1300
+PHASES = 16
 
 
 def main():
@@ -28,15 +29,21 @@ def main():
           f"fine range {tables.fine_range_ps():.1f} ps, tree {tables.tree_ps:.1f} ps", flush=True)
 
     # run the model on them
+    def progress(text):
+        print(f"model: {text}", flush=True)
+
+    progress(f"lock from reset at {PHASES} tree phases over one period")
     try:
-        lock = model.lock_time_us(tables, updates=LOCK_UPDATES, progress=lambda text: print(f"model: {text}", flush=True))
+        lock, _ = model.worst_lock_time_us(tables, phases=PHASES, updates=LOCK_UPDATES, progress=progress)
     except model.ModelError as error:
         # a loop that never locks is printed as the whole run, so its row fails as a miss
-        print(f"model: no lock within the {LOCK_UPDATES / 100:g} us run ({error})", flush=True)
+        progress(f"no lock within the {LOCK_UPDATES / 100:g} us run ({error})")
         print(f"lock_time_us = {LOCK_UPDATES / 100:g}", flush=True)
         return
     print(f"lock_time_us = {lock:.4g}", flush=True)
-    bandwidth = model.bandwidth_mhz(tables, progress=lambda text: print(f"model: {text}", flush=True))
+
+    progress("tracking bandwidth on the largest usable cell")
+    bandwidth = model.bandwidth_mhz(tables, progress=progress)
     print(f"bandwidth_mhz = {bandwidth:.4g}", flush=True)
 
 

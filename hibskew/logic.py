@@ -13,6 +13,9 @@ SEARCH_WAIT = 4
 ACQUIRE_WINDOW = 8
 LOCK_WINDOW = 16
 END_LIMIT = 32
+DWELL = 64
+RUN_LIMIT = 48
+LANDING_MARGIN = 2
 
 
 def saturate(value):
@@ -28,6 +31,10 @@ def handover_estimate(difference):
     return min(max((difference + 64) >> 7, 1), 31)
 
 
+def limited_correction(present, estimate):
+    return min(max(estimate, present - 2), present + 2)
+
+
 class HibskewLogic:
 
     def __init__(self):
@@ -41,11 +48,13 @@ class HibskewLogic:
         self.ki_track, self.kp_track = 3, 2
         self.H_up, self.H_down = 19, 26
         self.preset_coarse, self.preset_fine = 0, 16
+        self.preset_fraction = 0
         self.override_n, self.override_enable = 0, False
 
         # Sample stage
         self.early_q = False
         self.early_previous = False
+        self.run_length = 0
 
         # Sequencer and fine filter
         self.state_code = SEARCH
@@ -62,6 +71,9 @@ class HibskewLogic:
         self.end_count = 0
         self.pending_up = self.pending_down = False
         self.reference = 0
+        self.dwell = DWELL
+        self.last_up = False
+        self.search_trial = False
 
         # Status and its pipeline
         self.locked = self.lock_lost = self.search_failed = False
@@ -79,10 +91,11 @@ class HibskewLogic:
     def _clear_lock_window(self):
         self.lock_count = 0
         self.lock_changes = 0
+        self.window_long = False
         self.f_min, self.f_max = 31, 0
 
     def _clear_status_pipeline(self):
-        self.window_done = self.window_locked = False
+        self.window_done = self.window_locked = self.window_missed = False
 
     # Outputs and status views
 
@@ -122,7 +135,7 @@ class HibskewLogic:
         if addr == 3:
             return self.H_up | self.H_down << 5
         if addr == 4:
-            return self.preset_coarse | self.preset_fine << 4
+            return self.preset_coarse | self.preset_fine << 4 | self.preset_fraction << 9
         if addr == 5:
             return self.override_n | int(self.override_enable) << 6
         if addr == 6:
@@ -197,8 +210,10 @@ class HibskewLogic:
         # Follow runs of equal decisions
         if change:
             self.run_start = old.integral
+        self.run_length = 0 if change else min(old.run_length + 1, 63)
 
         if old.state_code == SEARCH:
+            self.dwell = DWELL
             self._search(old)
         elif old.state_code in (ACQUIRE, TRACK):
             self._filter(old, e, change)
@@ -213,11 +228,17 @@ class HibskewLogic:
             self.end_count = 0
 
     def _step_up(self, old):
-        if old.coarse == COARSE_MAX:
+        if old.coarse < COARSE_MAX:
+            self.coarse = old.coarse + 1
+        elif old.search_phase == 2:
+            # Still early at C = 15, so the lock point may lie within its fine range
+            self.integral = self.accumulator = ACCUMULATOR_CENTRE
+            self.search_phase = 1
+            self.search_trial = True
+            self.state_code = ACQUIRE
+        else:
             self.search_failed = True
             self.state_code = FAILED
-        else:
-            self.coarse = old.coarse + 1
 
     def _search(self, old):
         if old.search_count < SEARCH_WAIT:
@@ -250,13 +271,24 @@ class HibskewLogic:
         ki, kp = ((old.ki_track, old.kp_track) if tracking
                   else (old.ki_acquire, old.kp_acquire))
 
+        # Hand over only where the new code lands inside the thresholds or F sits at its end,
+        # and never back within the dwell
+        up_allowed = ((old.last_up or old.dwell == DWELL)
+                      and (old.F >= old.H_up + LANDING_MARGIN or old.F == 31))
+        down_allowed = ((not old.last_up or old.dwell == DWELL)
+                        and (old.F + old.H_down <= 31 - LANDING_MARGIN or old.F == 0))
+
         # Hand over or update the fine filter
         handover = False
-        if old.F >= 30 and e > 0 and old.coarse < COARSE_MAX:
+        if old.search_trial and old.F == 31 and e > 0:
+            self.search_failed = True
+            self.search_trial = False
+            self.state_code = FAILED
+        elif old.F >= 30 and e > 0 and old.coarse < COARSE_MAX and up_allowed:
             handover = True
             self.coarse = old.coarse + 1
             self.integral = saturate(old.integral - old.H_up * 128)
-        elif old.F <= 1 and e < 0 and old.coarse > 0:
+        elif old.F <= 1 and e < 0 and old.coarse > 0 and down_allowed:
             handover = True
             self.coarse = old.coarse - 1
             self.integral = saturate(old.integral + old.H_down * 128)
@@ -266,6 +298,11 @@ class HibskewLogic:
         if handover:
             self.accumulator = self.integral
             self.run_start = self.integral
+            self.dwell = 0
+            self.last_up = e > 0
+            self.search_trial = False
+        elif old.dwell != DWELL:
+            self.dwell = old.dwell + 1
         self.handover_previous = handover
 
         # Check the run of equal decisions up to the previous update
@@ -290,17 +327,19 @@ class HibskewLogic:
         else:
             self._acquire_window(old, change)
 
-        # Remember the handover for the H correction
+        # Remember a handover made in lock for the H correction
         if handover:
+            counted = old.locked and old.window_locked
             self.reference = old.integral
-            self.pending_up = e > 0
-            self.pending_down = e < 0
+            self.pending_up = counted and e > 0
+            self.pending_down = counted and e < 0
 
     def _acquire_window(self, old, change):
         changes = old.acquire_changes + int(change)
         if old.acquire_count == ACQUIRE_WINDOW - 1:
-            if changes >= 4:
+            if changes >= 4 and self.state_code == ACQUIRE:
                 self.state_code = TRACK
+                self.search_trial = False
             self.acquire_count = self.acquire_changes = 0
         else:
             self.acquire_count = old.acquire_count + 1
@@ -309,26 +348,42 @@ class HibskewLogic:
     def _lock_window(self, old, change):
         # Apply the verdict of the window that ended at the previous update
         if old.window_done:
-            if old.window_locked and not old.locked and not old.handover_previous:
+            if old.window_locked and not old.handover_previous:
                 if old.pending_up:
-                    self.H_up = handover_estimate(old.reference - old.integral)
+                    estimate = handover_estimate(old.reference - old.integral)
+                    self.H_up = limited_correction(old.H_up, estimate)
                     self.pending_up = False
                 if old.pending_down:
-                    self.H_down = handover_estimate(old.integral - old.reference)
+                    estimate = handover_estimate(old.integral - old.reference)
+                    self.H_down = limited_correction(old.H_down, estimate)
                     self.pending_down = False
-            self.locked = old.window_locked
+
+            # Drop locked on the second failing window in a row
+            if old.window_locked:
+                self.locked = True
+                self.window_missed = False
+            elif old.locked and not old.window_missed:
+                self.window_missed = True
+            else:
+                self.locked = False
+                self.window_missed = False
 
         # Judge the window on F as it was before each update
         changes = old.lock_changes + int(change)
+        long_run = old.window_long or old.run_length >= RUN_LIMIT
         f_min = min(old.f_min, old.F)
         f_max = max(old.f_max, old.F)
         if old.lock_count < LOCK_WINDOW - 1:
             self.lock_count = old.lock_count + 1
             self.lock_changes = changes
+            self.window_long = long_run
             self.f_min, self.f_max = f_min, f_max
             return
         self.window_done = True
-        self.window_locked = changes >= 4 and f_max - f_min <= 3
+
+        # Few sign changes pass unless a run has lasted too long, because the dither can sit on
+        # one code for tens of updates while the lock point crosses that code
+        self.window_locked = (changes >= 4 or not long_run) and f_max - f_min <= 3
         self._clear_lock_window()
 
     def _write_register(self, addr, data):
@@ -344,6 +399,7 @@ class HibskewLogic:
         elif addr == 4:
             self.preset_coarse = data & 0xF
             self.preset_fine = data >> 4 & 0x1F
+            self.preset_fraction = data >> 9 & 0x7F
         elif addr == 5:
             self.override_n = data & 0x3F
             self.override_enable = bool(data & 0x40)
@@ -359,9 +415,11 @@ class HibskewLogic:
         self._clear_status_pipeline()
         self.run_check = self.handover_previous = False
         self.end_count = 0
+        self.dwell = DWELL
+        self.last_up = self.search_trial = False
         if self.preset_mode:
             self.coarse = self.preset_coarse
-            self.integral = self.accumulator = self.preset_fine * 128
+            self.integral = self.accumulator = self.preset_fine * 128 + self.preset_fraction
             self.state_code = ACQUIRE
         else:
             self.coarse = 0

@@ -147,6 +147,29 @@ def lock_time_us(tables, updates=2000, offset_ps=0.0, tree_ps=None, hold=200, pr
     return trace.time_us(index)
 
 
+def tree_phases(tables, phases=16):
+    """Tree delays that put the tables' own tree at phases evenly spaced over one period."""
+    if phases < 1:
+        raise ModelError(f"{tables.corner}: {phases} tree phases asked")
+    return [tables.tree_ps + index * tables.period_ps / phases for index in range(phases)]
+
+
+def worst_lock_time_us(tables, phases=16, updates=1300, offset_ps=0.0, hold=200, progress=None):
+    """Longest lock time from reset over tree delays spread across one period.
+
+    Returns the worst time and the list of (tree_ps, time) pairs. A phase
+    that fails to lock raises ModelError.
+    """
+    results = []
+    for tree in tree_phases(tables, phases):
+        time = lock_time_us(tables, updates=updates, offset_ps=offset_ps, tree_ps=tree, hold=hold)
+        results.append((tree, time))
+        if progress:
+            progress(f"  tree {tree:.1f} ps: locked after {time:.2f} us")
+    worst = max(time for _, time in results)
+    return worst, results
+
+
 def largest_cell_point(tables, amplitude_ps=20.0):
     """Coarse code, fine code and tree delay that put the lock point on the largest cell.
 
@@ -179,9 +202,12 @@ def largest_cell_point(tables, amplitude_ps=20.0):
     return best
 
 
-def preset_writes(coarse, fine_f, dither=True):
+def preset_writes(coarse, fine_f, dither=True, fraction=0):
+    """Register writes that restart the logic in ACQUIRE at I = A = F*128 + fraction."""
+    if not 0 <= fraction <= 127:
+        raise ModelError(f"preset fraction {fraction} outside 0 to 127")
     control = CONTROL_PRESET | CONTROL_RESTART | (CONTROL_DITHER if dither else 0)
-    return [(0, REGISTER_PRESET, coarse | fine_f << 4), (1, REGISTER_CONTROL, control)]
+    return [(0, REGISTER_PRESET, coarse | fine_f << 4 | fraction << 9), (1, REGISTER_CONTROL, control)]
 
 
 def sine_gain(line_ps, start, frequency_mhz, amplitude_ps):
@@ -334,8 +360,8 @@ def main(argv=None):
             min(p[0] for p in presets), max(p[0] for p in presets),
             min(p[1] for p in presets), max(p[1] for p in presets)))
 
-        progress("lock from reset")
-        lock = lock_time_us(tables, offset_ps=args.offset_ps, progress=progress)
+        progress("lock from reset over one period of tree phases")
+        lock, _ = worst_lock_time_us(tables, offset_ps=args.offset_ps, progress=progress)
         print(f"lock_time_us = {lock:.3f}", flush=True)
 
         if not args.no_bandwidth:

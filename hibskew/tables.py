@@ -34,8 +34,9 @@ class LineTables:
     the delay that fine code m adds, for m = -1..34, so fine_ps[1] is 0.
     """
 
-    def __init__(self, corner, coarse_ps, fine_ps, tree_ps, period_ps=1250.0):
+    def __init__(self, corner, coarse_ps, fine_ps, tree_ps, period_ps=1250.0, generated=None):
         self.corner = str(corner)
+        self.generated = None if generated is None else str(generated)
         self.coarse_ps = [float(value) for value in coarse_ps]
         self.fine_ps = [float(value) for value in fine_ps]
         self.tree_ps = float(tree_ps)
@@ -95,13 +96,16 @@ class LineTables:
         return h_up, h_down
 
     def to_dict(self):
-        return {
+        data = {
             "corner": self.corner,
             "coarse_ps": self.coarse_ps,
             "fine_ps": self.fine_ps,
             "tree_ps": self.tree_ps,
             "period_ps": self.period_ps,
         }
+        if self.generated is not None:
+            data["generated"] = self.generated
+        return data
 
     def save(self, path):
         with open(path, "w") as handle:
@@ -115,12 +119,12 @@ class LineTables:
         missing = [key for key in ("corner", "coarse_ps", "fine_ps", "tree_ps") if key not in data]
         if missing:
             raise TablesError(f"{source}: missing key {', '.join(missing)}")
-        unknown = sorted(set(data) - {"corner", "coarse_ps", "fine_ps", "tree_ps", "period_ps"})
+        unknown = sorted(set(data) - {"corner", "coarse_ps", "fine_ps", "tree_ps", "period_ps", "generated"})
         if unknown:
             raise TablesError(f"{source}: unknown key {', '.join(unknown)}")
         try:
             return cls(data["corner"], data["coarse_ps"], data["fine_ps"], data["tree_ps"],
-                       data.get("period_ps", 1250.0))
+                       data.get("period_ps", 1250.0), data.get("generated"))
         except TablesError as error:
             raise TablesError(f"{source}: {error}") from None
         except (TypeError, ValueError) as error:

@@ -22,6 +22,8 @@ module hibskew_logic (
 
   localparam logic [11:0] CENTRE = 12'd2048;
   localparam logic [5:0] FINE_CELLS = 6'd35;
+  localparam logic [6:0] DWELL = 7'd64;
+  localparam logic [5:0] RUN_LIMIT = 6'd48;
 
   // Step a 12-bit value by amount, saturating at 0 and 4095
   function automatic logic [11:0] saturating_step(input logic [11:0] value,
@@ -48,6 +50,20 @@ module hibskew_logic (
       handover_estimate = 5'd31;
     else
       handover_estimate = cells[4:0];
+  endfunction
+
+  // Move H towards the estimate by at most 2 cells
+  function automatic logic [4:0] limited_correction(input logic [4:0] present,
+                                                    input logic [4:0] estimate);
+    logic [5:0] wide_present, wide_estimate;
+    wide_present = {1'b0, present};
+    wide_estimate = {1'b0, estimate};
+    if (wide_estimate > wide_present + 6'd2)
+      limited_correction = present + 5'd2;
+    else if (wide_estimate + 6'd2 < wide_present)
+      limited_correction = present - 5'd2;
+    else
+      limited_correction = estimate;
   endfunction
 
   function automatic logic [34:0] fine_thermometer(input logic [5:0] count);
@@ -79,6 +95,7 @@ module hibskew_logic (
   logic [4:0] h_up, h_down;
   logic [3:0] preset_coarse;
   logic [4:0] preset_fine;
+  logic [6:0] preset_fraction;
   logic [5:0] override_n;
   logic       override_enable;
 
@@ -94,14 +111,19 @@ module hibskew_logic (
   logic [3:0]  acquire_changes;
   logic [3:0]  lock_count;
   logic [4:0]  lock_changes;
+  logic [5:0]  run_length;
+  logic        window_long;
   logic [4:0]  f_min, f_max;
   logic [11:0] run_start;
   logic [5:0]  end_count;
   logic        pending_up, pending_down;
   logic [11:0] reference;
+  logic [6:0]  dwell;
+  logic        last_up;
+  logic        search_trial;
 
   // Status pipeline
-  logic        window_done, window_locked;
+  logic        window_done, window_locked, window_missed;
   logic        run_check, handover_previous;
 
   // Modulator and output stage
@@ -115,6 +137,7 @@ module hibskew_logic (
   logic [4:0]  h_up_next, h_down_next;
   logic [3:0]  preset_coarse_next;
   logic [4:0]  preset_fine_next;
+  logic [6:0]  preset_fraction_next;
   logic [5:0]  override_n_next;
   logic        override_enable_next;
   logic        early_previous_next;
@@ -128,13 +151,18 @@ module hibskew_logic (
   logic [3:0]  acquire_changes_next;
   logic [3:0]  lock_count_next;
   logic [4:0]  lock_changes_next;
+  logic [5:0]  run_length_next;
+  logic        window_long_next;
   logic [4:0]  f_min_next, f_max_next;
   logic [11:0] run_start_next;
   logic [5:0]  end_count_next;
   logic        pending_up_next, pending_down_next;
   logic [11:0] reference_next;
+  logic [6:0]  dwell_next;
+  logic        last_up_next;
+  logic        search_trial_next;
   logic        locked_next, lock_lost_next, search_failed_next;
-  logic        window_done_next, window_locked_next;
+  logic        window_done_next, window_locked_next, window_missed_next;
   logic        run_check_next, handover_previous_next;
   logic [6:0]  s1_next, s2_next;
   logic        c2_previous_next;
@@ -143,6 +171,7 @@ module hibskew_logic (
 
   // Update stage intermediates
   logic        restart, clear_status, change, tracking, handover;
+  logic        up_allowed, down_allowed, counted;
   logic [4:0]  f_now, f_low, f_high;
   logic [1:0]  votes;
   logic [5:0]  ki, kp;
@@ -151,6 +180,7 @@ module hibskew_logic (
   logic [11:0] run_distance;
   logic [3:0]  acquire_total;
   logic [4:0]  lock_total;
+  logic        long_total;
 
   // Output stage intermediates
   logic [7:0] sum1, sum2;
@@ -173,6 +203,7 @@ module hibskew_logic (
     h_down_next = h_down;
     preset_coarse_next = preset_coarse;
     preset_fine_next = preset_fine;
+    preset_fraction_next = preset_fraction;
     override_n_next = override_n;
     override_enable_next = override_enable;
     state_next = state;
@@ -186,6 +217,7 @@ module hibskew_logic (
     acquire_changes_next = acquire_changes;
     lock_count_next = lock_count;
     lock_changes_next = lock_changes;
+    window_long_next = window_long;
     f_min_next = f_min;
     f_max_next = f_max;
     run_start_next = run_start;
@@ -193,16 +225,23 @@ module hibskew_logic (
     pending_up_next = pending_up;
     pending_down_next = pending_down;
     reference_next = reference;
+    dwell_next = dwell;
+    last_up_next = last_up;
+    search_trial_next = search_trial;
     locked_next = locked;
     lock_lost_next = lock_lost;
     search_failed_next = search_failed;
     window_done_next = 1'b0;
     window_locked_next = window_locked;
+    window_missed_next = window_missed;
     run_check_next = 1'b0;
     handover_previous_next = 1'b0;
 
     tracking = state == TRACK;
     handover = 1'b0;
+    up_allowed = 1'b0;
+    down_allowed = 1'b0;
+    counted = 1'b0;
     votes = search_votes + {1'b0, early_q};
     ki = tracking ? ki_track : ki_acquire;
     kp = tracking ? kp_track : kp_acquire;
@@ -213,6 +252,7 @@ module hibskew_logic (
     f_high = (f_now > f_max) ? f_now : f_max;
     acquire_total = acquire_changes + {3'b000, change};
     lock_total = lock_changes + {4'b0000, change};
+    long_total = window_long || run_length >= RUN_LIMIT;
 
     early_previous_next = early_q;
 
@@ -225,6 +265,12 @@ module hibskew_logic (
     // Follow runs of equal decisions
     if (change)
       run_start_next = integral;
+    if (change)
+      run_length_next = 6'd0;
+    else if (run_length != 6'd63)
+      run_length_next = run_length + 6'd1;
+    else
+      run_length_next = run_length;
 
     case (state)
       SEARCH: begin
@@ -239,11 +285,18 @@ module hibskew_logic (
           if (!search_phase2 || votes >= 2'd2) begin
             if (votes >= 2'd2)
               search_phase2_next = 1'b1;
-            if (coarse == 4'd15) begin
+            if (coarse != 4'd15) begin
+              coarse_next = coarse + 4'd1;
+            end else if (search_phase2) begin
+              // Still early at C = 15, so the lock point may lie within its fine range
+              integral_next = CENTRE;
+              accumulator_next = CENTRE;
+              search_phase2_next = 1'b0;
+              search_trial_next = 1'b1;
+              state_next = ACQUIRE;
+            end else begin
               search_failed_next = 1'b1;
               state_next = FAILED;
-            end else begin
-              coarse_next = coarse + 4'd1;
             end
           end else begin
             coarse_next = coarse - 4'd1;
@@ -256,12 +309,23 @@ module hibskew_logic (
       end
 
       ACQUIRE, TRACK: begin
+        // Hand over only where the new code lands inside the thresholds or F sits at its end,
+        // and never back within the dwell
+        up_allowed = (last_up || dwell == DWELL) &&
+                     ({1'b0, f_now} >= {1'b0, h_up} + 6'd2 || f_now == 5'd31);
+        down_allowed = (!last_up || dwell == DWELL) &&
+                       ({1'b0, f_now} + {1'b0, h_down} <= 6'd29 || f_now == 5'd0);
+
         // Hand over or update the fine filter
-        if (f_now >= 5'd30 && early_q && coarse != 4'd15) begin
+        if (search_trial && f_now == 5'd31 && early_q) begin
+          search_failed_next = 1'b1;
+          search_trial_next = 1'b0;
+          state_next = FAILED;
+        end else if (f_now >= 5'd30 && early_q && coarse != 4'd15 && up_allowed) begin
           handover = 1'b1;
           coarse_next = coarse + 4'd1;
           integral_next = saturating_step(integral, {h_up, 7'd0}, 1'b0);
-        end else if (f_now <= 5'd1 && !early_q && coarse != 4'd0) begin
+        end else if (f_now <= 5'd1 && !early_q && coarse != 4'd0 && down_allowed) begin
           handover = 1'b1;
           coarse_next = coarse - 4'd1;
           integral_next = saturating_step(integral, {h_down, 7'd0}, 1'b1);
@@ -273,6 +337,11 @@ module hibskew_logic (
         if (handover) begin
           accumulator_next = integral_next;
           run_start_next = integral_next;
+          dwell_next = 7'd0;
+          last_up_next = early_q;
+          search_trial_next = 1'b0;
+        end else if (dwell != DWELL) begin
+          dwell_next = dwell + 7'd1;
         end
         handover_previous_next = handover;
 
@@ -294,40 +363,56 @@ module hibskew_logic (
         if (tracking) begin
           // Apply the verdict of the window that ended at the previous update
           // A handover on that update has already replaced the remembered integral, so its
-          // own pending flag waits for the next rise of locked.
+          // own pending flag waits for the next locked window.
           if (window_done) begin
-            if (window_locked && !locked && !handover_previous) begin
+            if (window_locked && !handover_previous) begin
               if (pending_up) begin
-                h_up_next = handover_estimate(reference, integral);
+                h_up_next = limited_correction(h_up, handover_estimate(reference, integral));
                 pending_up_next = 1'b0;
               end
               if (pending_down) begin
-                h_down_next = handover_estimate(integral, reference);
+                h_down_next = limited_correction(h_down, handover_estimate(integral, reference));
                 pending_down_next = 1'b0;
               end
             end
-            locked_next = window_locked;
+
+            // Drop locked on the second failing window in a row
+            if (window_locked) begin
+              locked_next = 1'b1;
+              window_missed_next = 1'b0;
+            end else if (locked && !window_missed) begin
+              window_missed_next = 1'b1;
+            end else begin
+              locked_next = 1'b0;
+              window_missed_next = 1'b0;
+            end
           end
 
           // Judge the lock window
           if (lock_count != 4'd15) begin
             lock_count_next = lock_count + 4'd1;
             lock_changes_next = lock_total;
+            window_long_next = long_total;
             f_min_next = f_low;
             f_max_next = f_high;
           end else begin
             window_done_next = 1'b1;
-            window_locked_next = lock_total >= 5'd4 && (f_high - f_low) <= 5'd3;
+            // Few sign changes pass unless a run has lasted too long, because the dither
+            // can sit on one code for tens of updates while the lock point crosses that code
+            window_locked_next = (lock_total >= 5'd4 || !long_total) && (f_high - f_low) <= 5'd3;
             lock_count_next = 4'd0;
             lock_changes_next = 5'd0;
+            window_long_next = 1'b0;
             f_min_next = 5'd31;
             f_max_next = 5'd0;
           end
         end else begin
           // Judge the acquisition window
           if (acquire_count == 3'd7) begin
-            if (acquire_total >= 4'd4)
+            if (acquire_total >= 4'd4 && state_next == ACQUIRE) begin
               state_next = TRACK;
+              search_trial_next = 1'b0;
+            end
             acquire_count_next = 3'd0;
             acquire_changes_next = 4'd0;
           end else begin
@@ -336,11 +421,12 @@ module hibskew_logic (
           end
         end
 
-        // Remember the handover for the H correction
+        // Remember a handover made in lock for the H correction
+        counted = locked && window_locked;
         if (handover) begin
           reference_next = integral;
-          pending_up_next = early_q;
-          pending_down_next = !early_q;
+          pending_up_next = counted && early_q;
+          pending_down_next = counted && !early_q;
         end
       end
 
@@ -355,13 +441,17 @@ module hibskew_logic (
     if (state != TRACK) begin
       lock_count_next = 4'd0;
       lock_changes_next = 5'd0;
+      window_long_next = 1'b0;
       f_min_next = 5'd31;
       f_max_next = 5'd0;
       locked_next = 1'b0;
       window_done_next = 1'b0;
       window_locked_next = 1'b0;
+      window_missed_next = 1'b0;
       end_count_next = 6'd0;
     end
+    if (state == SEARCH)
+      dwell_next = DWELL;
 
     // Write registers
     if (reg_write) begin
@@ -385,6 +475,7 @@ module hibskew_logic (
         3'd4: begin
           preset_coarse_next = reg_wdata[3:0];
           preset_fine_next = reg_wdata[8:4];
+          preset_fraction_next = reg_wdata[15:9];
         end
         3'd5: begin
           override_n_next = reg_wdata[5:0];
@@ -408,17 +499,22 @@ module hibskew_logic (
       acquire_changes_next = 4'd0;
       lock_count_next = 4'd0;
       lock_changes_next = 5'd0;
+      window_long_next = 1'b0;
       f_min_next = 5'd31;
       f_max_next = 5'd0;
       end_count_next = 6'd0;
       window_done_next = 1'b0;
       window_locked_next = 1'b0;
+      window_missed_next = 1'b0;
       run_check_next = 1'b0;
       handover_previous_next = 1'b0;
+      dwell_next = DWELL;
+      last_up_next = 1'b0;
+      search_trial_next = 1'b0;
       if (reg_wdata[1]) begin
         coarse_next = preset_coarse;
-        integral_next = {preset_fine, 7'd0};
-        accumulator_next = {preset_fine, 7'd0};
+        integral_next = {preset_fine, preset_fraction};
+        accumulator_next = {preset_fine, preset_fraction};
         state_next = ACQUIRE;
       end else begin
         coarse_next = 4'd0;
@@ -480,6 +576,7 @@ module hibskew_logic (
       h_down <= 5'd26;
       preset_coarse <= 4'd0;
       preset_fine <= 5'd16;
+      preset_fraction <= 7'd0;
       override_n <= 6'd0;
       override_enable <= 1'b0;
       early_q <= 1'b0;
@@ -495,6 +592,8 @@ module hibskew_logic (
       acquire_changes <= 4'd0;
       lock_count <= 4'd0;
       lock_changes <= 5'd0;
+      run_length <= 6'd0;
+      window_long <= 1'b0;
       f_min <= 5'd31;
       f_max <= 5'd0;
       run_start <= CENTRE;
@@ -502,11 +601,15 @@ module hibskew_logic (
       pending_up <= 1'b0;
       pending_down <= 1'b0;
       reference <= 12'd0;
+      dwell <= DWELL;
+      last_up <= 1'b0;
+      search_trial <= 1'b0;
       locked <= 1'b0;
       lock_lost <= 1'b0;
       search_failed <= 1'b0;
       window_done <= 1'b0;
       window_locked <= 1'b0;
+      window_missed <= 1'b0;
       run_check <= 1'b0;
       handover_previous <= 1'b0;
       s1 <= 7'd0;
@@ -526,6 +629,7 @@ module hibskew_logic (
       h_down <= h_down_next;
       preset_coarse <= preset_coarse_next;
       preset_fine <= preset_fine_next;
+      preset_fraction <= preset_fraction_next;
       override_n <= override_n_next;
       override_enable <= override_enable_next;
       early_q <= early;
@@ -541,6 +645,8 @@ module hibskew_logic (
       acquire_changes <= acquire_changes_next;
       lock_count <= lock_count_next;
       lock_changes <= lock_changes_next;
+      run_length <= run_length_next;
+      window_long <= window_long_next;
       f_min <= f_min_next;
       f_max <= f_max_next;
       run_start <= run_start_next;
@@ -548,11 +654,15 @@ module hibskew_logic (
       pending_up <= pending_up_next;
       pending_down <= pending_down_next;
       reference <= reference_next;
+      dwell <= dwell_next;
+      last_up <= last_up_next;
+      search_trial <= search_trial_next;
       locked <= locked_next;
       lock_lost <= lock_lost_next;
       search_failed <= search_failed_next;
       window_done <= window_done_next;
       window_locked <= window_locked_next;
+      window_missed <= window_missed_next;
       run_check <= run_check_next;
       handover_previous <= handover_previous_next;
       s1 <= s1_next;
@@ -571,7 +681,7 @@ module hibskew_logic (
       3'd1: reg_rdata = {4'd0, kp_acquire, ki_acquire};
       3'd2: reg_rdata = {4'd0, kp_track, ki_track};
       3'd3: reg_rdata = {6'd0, h_down, h_up};
-      3'd4: reg_rdata = {7'd0, preset_fine, preset_coarse};
+      3'd4: reg_rdata = {preset_fraction, preset_fine, preset_coarse};
       3'd5: reg_rdata = {9'd0, override_enable, override_n};
       3'd6: reg_rdata = {2'd0, f_now, coarse, state, search_failed, lock_lost, locked};
       default: reg_rdata = {3'd0, accumulator[6:0], FINE_CELLS - 6'd1 - fine_n};

@@ -1,15 +1,48 @@
 # Loop model tests on synthetic tables
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from hibskew import model
+from hibskew.logic import HibskewLogic
 from hibskew.tables import LineTables
 
 PERIOD = 1250.0
 UPDATES_PER_US = 100
+CASES = Path(__file__).resolve().parent / "cases" / "tables"
+CORNERS = ("tt", "ss", "ff")
+
+
+def corner_tables(corner):
+    return LineTables.load(CASES / f"{corner}.json")
+
+
+def negative_cell_tables():
+    """The tt tables with the cell from m = 16 to 17 stepping back by 3 ps."""
+    tables = corner_tables("tt")
+    tables.fine_ps[18] = tables.fine_ps[17] - 3.0
+    return tables
+
+
+def place_lock(tables, coarse, fine_f):
+    """Move the tree so that the lock point sits at (coarse, F) with d = 0."""
+    line = tables.coarse_ps[coarse] + tables.fine_at(fine_f + 1)
+    tables.tree_ps = math.ceil((line + tables.tree_ps) / PERIOD) * PERIOD - line
+    return tables
+
+
+def lock_at_preset(tables, coarse, fine_f, updates=400):
+    """Lock from a preset at (coarse, F) with the tables' own handover presets."""
+    h_up, h_down = (min(h, 31) for h in tables.handover_cells(coarse))
+    writes = [(0, 3, h_up | h_down << 5)]
+    writes += [(update + 1, address, data)
+               for update, address, data in model.preset_writes(coarse, fine_f)]
+    trace = model.run(tables, updates, writes=writes)
+    assert trace.locked[-1], f"no lock at the preset C {coarse} F {fine_f}"
+    return trace.logic
 
 
 def tt_tables():
@@ -143,10 +176,6 @@ def test_ramp_1ps_per_us_across_two_coarse_boundaries(slope):
     assert trace.locked[-1]
 
 
-@pytest.mark.xfail(strict=True, reason="the lock detector needs four sign changes in 16 updates, "
-                   "and while the lock point sits within a few percent of a cell of one code "
-                   "the dither leaves that code rarely, so locked drops for single windows "
-                   "during a slow ramp (also after each handover, when F jumps)")
 def test_ramp_1ps_per_us_keeps_locked_asserted():
     tables = LineTables.synthetic(fine_range_ratio=1.5)
     locked = model.lock_from_reset(tables)
@@ -248,3 +277,249 @@ def test_command_line_fails_on_missing_tables(tmp_path, capsys):
     print("command line on a missing tables file")
     assert model.main(["--tables", str(tmp_path / "absent.json")]) == 1
     assert "cannot read tables" in capsys.readouterr().err
+
+
+class LockAt:
+    """Stand-in logic whose locked output rises at one update and stays."""
+
+    def __init__(self, update):
+        self.update = update
+        self.reset()
+
+    def reset(self):
+        self.edges = 0
+        self.coarse_code, self.fine_m = 3, 17
+        self.locked = self.lock_lost = self.search_failed = False
+        self.state = "TRACK"
+
+    def write(self, address, data):
+        pass
+
+    def step(self, early):
+        self.edges += 1
+        self.locked = self.edges > self.update
+
+
+@pytest.mark.parametrize("update", [37, 450])
+def test_lock_time_known_answer(update, monkeypatch):
+    # Locked first seen after the edge that ends update k is (k + 1) * 10 ns from reset
+    print(f"stand-in logic locked from update {update}")
+    monkeypatch.setattr(model, "HibskewLogic", lambda: LockAt(update))
+    time = model.lock_time_us(tt_tables(), updates=1000)
+    print(f"lock_time_us = {time}")
+    assert time == pytest.approx((update + 1) / UPDATES_PER_US)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_worst_lock_time_takes_the_longest_phase(order, monkeypatch):
+    print(f"stand-in lock times {order} over the tree phases")
+    tables = tt_tables()
+    phases = model.tree_phases(tables, 4)
+    times = [1.5, 2.5, 7.25, 4.0] if order == "rising" else [7.25, 4.0, 2.5, 1.5]
+    lookup = dict(zip(phases, times))
+    monkeypatch.setattr(model, "lock_time_us", lambda tables, **options: lookup[options["tree_ps"]])
+    worst, results = model.worst_lock_time_us(tables, phases=4)
+    print(f"worst {worst} of {results}")
+    assert worst == 7.25
+    assert [tree for tree, _ in results] == phases
+    assert phases[1] - phases[0] == pytest.approx(PERIOD / 4)
+
+
+def test_worst_lock_time_fails_on_a_phase_without_lock():
+    # Range of 15 steps of 30 ps holds no lock point at any phase
+    tables = LineTables.synthetic(coarse_step_ps=30.0)
+    with pytest.raises(model.ModelError):
+        model.worst_lock_time_us(tables, phases=2)
+
+
+@pytest.mark.parametrize("corner", CORNERS + ("-3 ps cell",))
+def test_lock_from_reset_at_every_tree_phase(corner):
+    # hibskew design review of the first closed loop, fault L6
+    tables = negative_cell_tables() if corner == "-3 ps cell" else corner_tables(corner)
+    if corner == "-3 ps cell":
+        assert tables.cell_ps(16) == pytest.approx(-3.0)
+    print(f"lock from reset over 16 tree phases on the {corner} tables")
+    worst, results = model.worst_lock_time_us(tables, phases=16, updates=1300, hold=200,
+                                              progress=print)
+    print(f"{corner}: worst lock time {worst:.2f} us")
+    assert worst < 10.0
+
+
+def ramp_case(tables, coarse, fine_f, slope, updates):
+    logic = lock_at_preset(place_lock(tables, coarse, fine_f), coarse, fine_f)
+    trace = model.run(tables, updates, logic=logic,
+                      tree_ps=lambda k: tables.tree_ps + slope * k / UPDATES_PER_US)
+    points = handovers(trace)
+    print(f"C {trace.C[0]} to {trace.C[-1]}, handovers at {list(points)}, "
+          f"unlocked for {np.count_nonzero(~trace.locked)} updates, H {logic.H_up} {logic.H_down}")
+    return trace, points
+
+
+@pytest.mark.parametrize("ratio", [1.33, 1.2])
+@pytest.mark.parametrize("slope, coarse, fine_f", [(-1.0, 6, 28), (1.0, 8, 3)],
+                         ids=["upwards", "downwards"])
+def test_ramp_at_low_fine_over_coarse(ratio, slope, coarse, fine_f):
+    # hibskew design review of the first closed loop, fault L4
+    print(f"1 ps/us ramp at fine over coarse {ratio}, slope {slope:+}")
+    tables = LineTables.synthetic(fine_range_ratio=ratio)
+    trace, points = ramp_case(tables, coarse, fine_f, slope, 5000)
+    assert len(points) == 1
+    assert trace.locked.all() and not trace.lock_lost.any()
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("slope", [-1.0, 1.0])
+def test_ramp_with_corner_tables(corner, slope):
+    # Start three cells short of the threshold the ramp drives towards
+    tables = corner_tables(corner)
+    coarse, fine_f = (5, 27) if slope < 0 else (8, 4)
+    print(f"1 ps/us ramp on the {corner} tables, slope {slope:+}")
+    trace, points = ramp_case(tables, coarse, fine_f, slope, 6000)
+    assert len(points) == 1
+    assert trace.locked.all() and not trace.lock_lost.any()
+
+
+@pytest.mark.parametrize("step", [-40.0, -150.0])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_step_at_top_then_ramp(corner, step):
+    # hibskew design review of the first closed loop, fault L5
+    tables = place_lock(corner_tables(corner), 6, 29)
+    table_h = {coarse: tables.handover_cells(coarse) for coarse in range(16)}
+    logic = lock_at_preset(tables, 6, 29)
+    settle = 1500
+
+    def tree(k):
+        return tables.tree_ps + step - max(k - settle, 0) / UPDATES_PER_US
+
+    print(f"{step:+} ps tree step at C 6 F 29 on the {corner} tables, then -1 ps/us")
+    trace = model.run(tables, 16000, logic=logic, tree_ps=tree)
+    points = handovers(trace)
+    late = points[points > settle]
+    print(f"handovers at {list(points)}, H {logic.H_up} {logic.H_down}")
+    assert len(late), "no handover during the ramp"
+    for name, value, index in (("H_up", logic.H_up, 0), ("H_down", logic.H_down, 1)):
+        table = min(table_h[int(trace.C[late[0] - 1])][index], 31)
+        print(f"{name} {value}, table {table}")
+        assert abs(value - table) <= 2
+    mean = np.convolve(trace.skew[late[0]:], np.ones(8) / 8, "valid")
+    print(f"worst 8-update mean skew after the ramp's handover {np.abs(mean).max():.1f} ps")
+    assert np.abs(mean).max() < 20.0
+
+
+def test_range_of_1_35_ns_locks_at_the_last_coarse_code():
+    # hibskew design review of the first closed loop, fault L12
+    tables = LineTables.synthetic(coarse_step_ps=1350.0 / 16.5, fine_range_ratio=1.5)
+    tables.tree_ps = 1.01 * PERIOD - tables.coarse_ps[0]
+    print(f"range {tables.range_ps():.1f} ps, shortest delay 0.01 T past a lock point")
+    trace = model.run(tables, 1300)
+    index = model.lock_index(trace)
+    print(f"search_failed {trace.search_failed.any()}, locked from update {index} at "
+          f"C {trace.C[-1]} m {trace.m[-1]}")
+    assert tables.range_ps() == pytest.approx(1350.0)
+    assert not trace.search_failed.any()
+    assert index is not None and trace.time_us(index) < 10.0
+    assert trace.C[-1] == 15
+
+
+def test_locked_drops_only_after_two_failing_windows():
+    print("cycle model locked on alternating decisions, then one and two windows of early")
+    logic = HibskewLogic()
+    for address, data in ((2, 40 | 20 << 6), (4, 5 | 16 << 4), (0, 0x7)):
+        logic.write(address, data)
+        logic.step(False)
+    for index in range(200):
+        logic.step(index % 2 == 0)
+    assert logic.locked
+
+    # Push F up by more than 3 codes within one window, then alternate again
+    while logic.lock_count != 0:
+        logic.step(logic.lock_count % 2 == 0)
+    for _ in range(16):
+        logic.step(True)
+    verdicts = [logic.window_locked]
+    for index in range(17):
+        logic.step(index % 2 == 0)
+    print(f"after one failing window: verdict {verdicts[0]}, locked {logic.locked}")
+    assert verdicts == [False] and logic.locked
+
+    # Two failing windows in a row drop it
+    while logic.lock_count != 0:
+        logic.step(logic.lock_count % 2 == 0)
+    for _ in range(33):
+        logic.step(False)
+    print(f"after two failing windows: locked {logic.locked}")
+    assert not logic.locked
+
+
+def test_bandwidth_at_the_slewing_limit():
+    # A slewing bang-bang loop falls to -3 dB at 0.287 S/A, with S the integral's slew
+    tables = LineTables.synthetic(nonuniform=False)
+    cell = tables.cell_ps(10)
+    slew = 3 / 128 * cell * UPDATES_PER_US
+    expected = 0.287 * slew / 20.0
+    bandwidth = model.bandwidth_mhz(tables, frequencies=(0.1, 0.2, 0.4), progress=print)
+    print(f"uniform {cell:.2f} ps cells, slew {slew:.2f} ps/us: bandwidth {bandwidth:.3f} MHz, "
+          f"slewing limit {expected:.3f} MHz")
+    assert bandwidth == pytest.approx(expected, rel=0.15)
+
+
+@pytest.mark.parametrize("corner_mhz", [0.3, 1.2])
+def test_bandwidth_finds_the_3_db_point(corner_mhz, monkeypatch):
+    print(f"first-order stand-in response with its corner at {corner_mhz} MHz")
+
+    def response(tables, frequency, *args, **options):
+        return 1 / math.sqrt(1 + (frequency / corner_mhz) ** 2)
+
+    monkeypatch.setattr(model, "sine_response", response)
+    bandwidth = model.bandwidth_mhz(tt_tables())
+    print(f"bandwidth {bandwidth:.4f} MHz")
+    assert bandwidth == pytest.approx(corner_mhz, rel=0.05)
+
+
+@pytest.mark.parametrize("order", ["growing", "shrinking"])
+def test_largest_cell_point_takes_the_largest_cell(order):
+    tables = LineTables.synthetic()
+    if order == "shrinking":
+        steps = [tables.fine_ps[m + 1] - tables.fine_ps[m] for m in range(1, 35)]
+        fine = [tables.fine_ps[0], 0.0]
+        for step in reversed(steps):
+            fine.append(fine[-1] + step)
+        tables = LineTables("tt", tables.coarse_ps, fine, tables.tree_ps)
+    coarse, fine_m, tree = model.largest_cell_point(tables)
+    usable = [m for m in range(3, 29)
+              if tables.fine_at(3) + 20 <= (tables.fine_at(m) + tables.fine_at(m + 1)) / 2
+              <= tables.fine_at(29) - 20]
+    largest = max(usable, key=tables.cell_ps)
+    print(f"{order} cells: picked m {fine_m} ({tables.cell_ps(fine_m):.2f} ps), "
+          f"usable m {usable[0]} to {usable[-1]}")
+    assert fine_m == largest
+    assert tables.cell_ps(fine_m) > tables.cell_ps(usable[0] if order == "growing" else usable[-1])
+    skew = model.leaf_skew_ps(tables.delay_ps(coarse, fine_m, tree)
+                              + tables.cell_ps(fine_m) / 2)
+    assert skew == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset", [10.0, -10.0])
+def test_detector_offset_moves_the_mean_skew(offset):
+    # A detector that reads early below -offset moves the leaf by -offset
+    tables = LineTables.synthetic(nonuniform=False)
+    means = []
+    for applied in (0.0, offset):
+        logic = model.lock_from_reset(tables, offset_ps=applied).logic
+        means.append(model.run(tables, 512, offset_ps=applied, logic=logic).skew.mean())
+    print(f"mean skew {means[0]:+.2f} ps without offset, {means[1]:+.2f} ps with {offset:+} ps")
+    assert math.copysign(1, means[1]) == -math.copysign(1, offset)
+    assert means[1] - means[0] == pytest.approx(-offset, abs=3.0)
+
+
+def test_preset_fraction():
+    print("preset restart at C 4, F 20 and fraction 127 with the dither off")
+    tables = tt_tables()
+    writes = model.preset_writes(4, 20, dither=False, fraction=127)
+    trace = model.run(tables, 2, writes=writes)
+    logic = trace.logic
+    assert logic.read(4) == 4 | 20 << 4 | 127 << 9
+    assert logic.state == "ACQUIRE" and logic.coarse == 4
+    assert logic.integral == logic.accumulator == 20 * 128 + 127
+    with pytest.raises(model.ModelError):
+        model.preset_writes(4, 20, fraction=128)

@@ -2,6 +2,7 @@
 
 import copy
 import itertools
+import math
 import random
 import sys
 from pathlib import Path
@@ -14,13 +15,15 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from hibskew.logic import HibskewLogic  # noqa: E402
+from hibskew.logic import HibskewLogic, handover_estimate, limited_correction  # noqa: E402
 from hibskew.tables import LineTables, leaf_skew_ps  # noqa: E402
 
 CLOCK_NS = 10
 PERIOD_PS = 1250.0
 LOCK_LIMIT = 1000
 RAMP_PS_PER_UPDATE = 0.01
+CASES = ROOT / "tests" / "cases" / "tables"
+CORNERS = ("tt", "ss", "ff")
 
 
 class Mismatch(AssertionError):
@@ -47,6 +50,31 @@ def tables_with_start(fraction, **synthetic):
     tables = LineTables.synthetic(**synthetic)
     tables.tree_ps = (1.0 + fraction) * PERIOD_PS - tables.coarse_ps[0]
     return tables
+
+
+def corner_tables(corner):
+    return LineTables.load(CASES / f"{corner}.json")
+
+
+def negative_cell_tables():
+    """The tt tables with the cell from m = 16 to 17 stepping back by 3 ps."""
+    tables = corner_tables("tt")
+    tables.fine_ps[18] = tables.fine_ps[17] - 3.0
+    tables.corner = "tt, -3 ps cell"
+    return tables
+
+
+def place_lock(tables, coarse, fine_f):
+    """Move the tree so that the lock point sits at (coarse, F) with d = 0."""
+    line_ps = tables.coarse_ps[coarse] + tables.fine_at(fine_f + 1)
+    multiple = math.ceil((line_ps + tables.tree_ps) / PERIOD_PS)
+    tables.tree_ps = multiple * PERIOD_PS - line_ps
+    return tables
+
+
+def table_presets(tables, coarse):
+    h_up, h_down = tables.handover_cells(coarse)
+    return min(h_up, 31), min(h_down, 31)
 
 
 class Loop:
@@ -251,54 +279,80 @@ def window_tail(model, length, handover_at_end):
 
 @cocotb.test()
 async def test_status_pipeline(dut):
-    """Locked and the H correction one update after the lock window ends."""
+    """The H correction one update after the first locked window that follows a handover in lock."""
     await start(dut)
     for handover_at_end, drift in ((False, 24), (True, 0)):
         label = "handover at window end" if handover_at_end else "plain window end"
         loop = Loop(dut, LineTables.synthetic(), label=f"status, {label}")
         await loop.reset()
 
-        # Start at C 5, F 29 with H_up of one cell and fast tracking gains
+        # Start at C 5, F 27 with H_up of one cell and fast tracking gains
         await loop.write(3, 1 | 26 << 5)
         await loop.write(2, 40 | 20 << 6)
-        await loop.write(4, 5 | 29 << 4)
+        await loop.write(4, 5 | 27 << 4)
         await loop.step((0, 0x7), early=True)
 
-        # Hand over upwards in ACQUIRE, drift down, then alternate into TRACK
+        # Alternate into lock, then hand over upwards
+        early = False
+        while not loop.model.locked:
+            early = not early
+            await loop.step(early=early)
+            assert len(loop.history) < 400, f"{label}: no lock on alternating decisions"
         while loop.model.coarse == 5:
             await loop.step(early=True)
-        assert loop.model.coarse == 6 and loop.model.pending_up
+        assert loop.model.coarse == 6 and loop.model.pending_up, f"{label}: handover not counted"
+        h_up = loop.model.H_up
+
+        # Drift down, then alternate to just before a window end
         for _ in range(drift):
             await loop.step(early=False)
         early = False
-        while loop.model.state != "TRACK":
+        if handover_at_end:
+            # Let a locked window take the first correction, so the next handover counts
+            while not (loop.model.window_done and loop.model.window_locked):
+                early = not early
+                await loop.step(early=early)
             early = not early
             await loop.step(early=early)
-        while loop.model.lock_count < 11:
+        while loop.model.lock_count != 11:
             early = not early
             await loop.step(early=early)
 
-        # Plan the end of the first tracking window on a copy of the model
+        # Plan the end of the window on a copy of the model
         tail = window_tail(loop.model, 5, handover_at_end)
         assert tail is not None, f"{label}: no decisions end the window as planned"
-        for early in tail:
+        for early in tail[:-1]:
             await loop.step(early=early)
+        counted = loop.model.locked and loop.model.window_locked
+        await loop.step(early=tail[-1])
         model = loop.model
-        assert not model.locked and model.handover_previous == handover_at_end
+        assert model.window_done and model.window_locked
+        assert model.handover_previous == handover_at_end
         reference, integral, h_up = model.reference, model.integral, model.H_up
 
-        # Expect locked one update later, with H_up corrected on the same edge
+        # Expect the correction on the next edge, or none after a handover on the last update
         await loop.step(early=not tail[-1])
-        assert loop.model.locked, f"{label}: locked did not rise"
         if handover_at_end:
-            assert loop.model.H_up == h_up and loop.model.pending_up, \
+            assert counted and loop.model.H_up == h_up and loop.model.pending_up, \
                 f"{label}: H_up {loop.model.H_up}, pending {loop.model.pending_up}"
-            loop.log(f"locked rose, H_up stays {h_up} and waits for the next rise")
+            loop.log(f"H_up stays {h_up} and waits for the next locked window")
         else:
-            expected = min(max((reference - integral + 64) >> 7, 1), 31)
-            assert loop.model.H_up == expected != h_up and not loop.model.pending_up, \
+            estimate = handover_estimate(reference - integral)
+            expected = limited_correction(h_up, estimate)
+            assert loop.model.H_up == expected == h_up + 2 and not loop.model.pending_up, \
                 f"{label}: H_up {loop.model.H_up}, expected {expected}"
-            loop.log(f"locked rose, H_up corrected from {h_up} to {expected}")
+            loop.log(f"H_up moved from {h_up} to {expected} towards the estimate {estimate}")
+
+    # A handover in ACQUIRE leaves H alone
+    loop = Loop(dut, LineTables.synthetic(), label="status, handover in ACQUIRE")
+    await loop.reset()
+    await loop.write(3, 1 | 26 << 5)
+    await loop.write(4, 5 | 29 << 4)
+    await loop.step((0, 0x7), early=True)
+    while loop.model.coarse == 5:
+        await loop.step(early=True)
+    assert loop.model.state == "ACQUIRE" and not loop.model.pending_up
+    loop.log("handover in ACQUIRE leaves no H correction pending")
 
 
 @cocotb.test()
@@ -313,7 +367,7 @@ async def test_short_range(dut):
         assert tables.range_ps() < PERIOD_PS
         loop = Loop(dut, tables, label=f"short {label}")
         await loop.reset()
-        updates = await loop.run(200, until=lambda model: model.search_failed)
+        updates = await loop.run(400, until=lambda model: model.search_failed)
         assert updates is not None, f"{label}: search_failed never asserted"
         assert loop.model.state == "FAILED"
         loop.log(f"search_failed after {updates} updates at C {loop.model.coarse_code}")
@@ -329,7 +383,7 @@ async def test_short_range(dut):
         assert not loop.model.search_failed and loop.model.state == "FAILED"
         await loop.write(0, 0x5)
         assert loop.model.state == "SEARCH"
-        updates = await loop.run(200, until=lambda model: model.search_failed)
+        updates = await loop.run(400, until=lambda model: model.search_failed)
         assert updates is not None, f"{label}: no failure after restart"
         loop.log("failed again after restart")
 
@@ -391,53 +445,138 @@ async def test_dither(dut):
     loop.log("dither on again")
 
 
+def ramp_cases():
+    """Label, tables, start C and F, ramp, H presets and whether locked must hold."""
+    cases = [("up, ratio 1.6, H_up 5 cells short",
+              place_lock(LineTables.synthetic(), 6, 28), 6, 28, -RAMP_PS_PER_UPDATE, (14, 26), False)]
+    for ratio in (1.33, 1.2):
+        for coarse, fine_f, ramp, direction in ((6, 29, -RAMP_PS_PER_UPDATE, "up"),
+                                                (8, 3, RAMP_PS_PER_UPDATE, "down")):
+            tables = place_lock(LineTables.synthetic(fine_range_ratio=ratio), coarse, fine_f)
+            cases.append((f"{direction}, ratio {ratio}", tables, coarse, fine_f, ramp,
+                          table_presets(tables, coarse), True))
+    for corner, coarse, fine_f, ramp, direction in (("tt", 6, 29, -RAMP_PS_PER_UPDATE, "up"),
+                                                    ("ss", 4, 3, RAMP_PS_PER_UPDATE, "down"),
+                                                    ("ff", 8, 29, -RAMP_PS_PER_UPDATE, "up")):
+        tables = place_lock(corner_tables(corner), coarse, fine_f)
+        cases.append((f"{direction}, {corner} tables", tables, coarse, fine_f, ramp,
+                      table_presets(tables, coarse), True))
+    return cases
+
+
 @cocotb.test()
 async def test_tree_ramp(dut):
-    """A slow tree-delay ramp across a coarse boundary hands over once."""
+    """A 1 ps/us tree-delay ramp across a coarse boundary hands over once."""
     await start(dut)
-    cases = (
-        ("up, ratio 1.6", 6, 28, 1.6, -RAMP_PS_PER_UPDATE, 14, 26),
-        ("down, ratio 1.5", 8, 3, 1.5, RAMP_PS_PER_UPDATE, 19, 20),
-    )
-    for label, coarse, fine_f, ratio, ramp, h_up, h_down in cases:
-        tables = tables_with_lock_at(coarse, fine_f, fine_range_ratio=ratio)
+    for label, tables, coarse, fine_f, ramp, presets, hold in ramp_cases():
+        h_up, h_down = presets
         loop = Loop(dut, tables, label=f"ramp {label}")
         await loop.reset()
         await loop.write(3, h_up | h_down << 5)
         await loop.write(4, coarse | fine_f << 4)
         await loop.write(0, 0x7)
-        assert await loop.run(LOCK_LIMIT, until=is_locked) is not None, "no lock at preset"
+        assert await loop.run(LOCK_LIMIT, until=is_locked) is not None, f"{label}: no lock at preset"
         loop.log(f"locked at C {coarse}, F {loop.model.F}, H presets {h_up}, {h_down}")
 
-        # Ramp until the handover has relocked
+        # Ramp to the handover, then on for 6 us
         start_index = len(loop.history)
         target = coarse + (1 if ramp < 0 else -1)
-
-        # Locked stays asserted until the window after the handover ends
-        unlocked = []
-
-        def relocked(model):
-            if model.coarse_code == target and not model.locked:
-                unlocked.append(True)
-            return bool(unlocked) and model.locked
-
-        updates = await loop.run(8000, until=relocked, ramp_ps=ramp)
-        assert updates is not None, f"{label}: no relock after a handover"
-        await loop.run(1500, ramp_ps=ramp)
-        coarse_trace = [entry[1] for entry in loop.history[start_index:]]
+        updates = await loop.run(6000, until=lambda model: model.coarse_code == target, ramp_ps=ramp)
+        assert updates is not None, f"{label}: no handover within 6000 updates"
+        await loop.run(600, ramp_ps=ramp)
+        after = loop.history[start_index:]
+        coarse_trace = [entry[1] for entry in after]
         moves = sum(1 for a, b in zip(coarse_trace, coarse_trace[1:]) if a != b)
-        assert moves == 1, f"{label}: {moves} coarse changes"
+        unlocked = sum(1 for entry in after if not entry[3])
+        loop.log(f"handover after {updates} updates, {moves} coarse moves, unlocked for "
+                 f"{unlocked} updates, H {loop.model.H_up}, {loop.model.H_down}")
+        assert moves == 1, f"{label}: {moves} coarse moves"
         assert loop.model.locked and not loop.model.lock_lost, f"{label}: lock not held"
+        if hold:
+            assert unlocked == 0, f"{label}: locked low for {unlocked} updates"
 
-        # Compare the corrected H with the cells of one coarse step
+        # Expect H moved by at most 2 cells towards the table's value
         expected_up, expected_down = tables.handover_cells(coarse)
         if ramp < 0:
-            measured, expected, preset = loop.model.H_up, expected_up, h_up
+            measured, expected, preset = loop.model.H_up, min(expected_up, 31), h_up
         else:
-            measured, expected, preset = loop.model.H_down, expected_down, h_down
-        loop.log(f"handover after {updates} updates, H {preset} -> {measured}, "
-                 f"table {expected}, tree moved {ramp * len(coarse_trace):+.1f} ps")
-        assert abs(measured - expected) <= 2, f"{label}: H {measured}, table {expected}"
+            measured, expected, preset = loop.model.H_down, min(expected_down, 31), h_down
+        assert abs(measured - preset) <= 2, f"{label}: H {preset} -> {measured}"
+        assert abs(measured - expected) <= max(abs(preset - expected) - 2, 2), \
+            f"{label}: H {measured}, table {expected}"
+        if preset != expected:
+            assert abs(measured - expected) < abs(preset - expected), f"{label}: H not corrected"
+
+
+@cocotb.test()
+async def test_step_then_ramp(dut):
+    """Tree steps at F = 29, then a ramp, leave H near the table and the skew small."""
+    await start(dut)
+    for step_ps in (-40.0, -150.0):
+        tables = place_lock(corner_tables("tt"), 6, 29)
+        h_up, h_down = table_presets(tables, 6)
+        loop = Loop(dut, tables, label=f"step {step_ps:+.0f} ps then ramp")
+        await loop.reset()
+        await loop.write(3, h_up | h_down << 5)
+        await loop.write(4, 6 | 29 << 4)
+        await loop.write(0, 0x7)
+        assert await loop.run(LOCK_LIMIT, until=is_locked) is not None, "no lock at preset"
+
+        # Step, settle, then ramp 4 ps/us until the next upward handover
+        loop.tree_ps += step_ps
+        await loop.run(1500)
+        coarse = loop.model.coarse_code
+        start_index = len(loop.history)
+        updates = await loop.run(8000, until=lambda model: model.coarse_code == coarse + 1,
+                                 ramp_ps=-4 * RAMP_PS_PER_UPDATE)
+        assert updates is not None, "no handover during the ramp"
+        handover = len(loop.history)
+        await loop.run(500, ramp_ps=-4 * RAMP_PS_PER_UPDATE)
+        skews = [entry[5] for entry in loop.history[handover:]]
+        worst = max(abs(sum(skews[i:i + 8]) / 8) for i in range(len(skews) - 7))
+        table_up = min(tables.handover_cells(coarse)[0], 31)
+        loop.log(f"ramp handover at C {coarse} after {updates} updates, H_up {loop.model.H_up} "
+                 f"(table {table_up}), worst 8-update mean skew after it {worst:.1f} ps")
+        assert abs(loop.model.H_up - table_up) <= 2, f"H_up {loop.model.H_up}, table {table_up}"
+        assert worst < 20.0, f"mean skew reached {worst:.1f} ps after the handover"
+        assert start_index < handover
+
+
+@cocotb.test()
+async def test_lock_corner_tables(dut):
+    """Lock from reset at several tree phases with the corners' tables and a -3 ps cell."""
+    await start(dut)
+    cases = []
+    for corner in CORNERS:
+        for phase in (0, 5, 11):
+            cases.append((f"{corner} phase {phase}/16", corner_tables(corner), phase))
+    for phase in (3, 9):
+        cases.append((f"-3 ps cell phase {phase}/16", negative_cell_tables(), phase))
+    for label, tables, phase in cases:
+        tables.tree_ps += phase * PERIOD_PS / 16
+        loop = Loop(dut, tables, label=f"lock {label}")
+        await loop.reset()
+        updates = await loop.run(LOCK_LIMIT, until=is_locked)
+        assert updates is not None, f"{label}: no lock within {LOCK_LIMIT} updates"
+        await loop.run(200)
+        held = all(entry[3] for entry in loop.history[-200:])
+        loop.log(f"locked after {updates} updates at C {loop.model.coarse_code}, held {held}")
+        assert held and not loop.model.lock_lost, f"{label}: lock not held for 200 updates"
+
+
+@cocotb.test()
+async def test_range_limit(dut):
+    """A 1.35 ns line started 0.01 T past a lock point locks at C = 15."""
+    await start(dut)
+    tables = LineTables.synthetic(coarse_step_ps=1350.0 / 16.5, fine_range_ratio=1.5)
+    assert abs(tables.range_ps() - 1350.0) < 1e-6
+    tables.tree_ps = 1.01 * PERIOD_PS - tables.coarse_ps[0]
+    loop = Loop(dut, tables, label="range 1.35 ns")
+    await loop.reset()
+    updates = await loop.run(LOCK_LIMIT, until=is_locked)
+    assert not loop.model.search_failed, "search_failed set"
+    assert updates is not None, "no lock within 10 us"
+    loop.log(f"locked after {updates} updates at C {loop.model.coarse_code}, F {loop.model.F}")
 
 
 @cocotb.test()
