@@ -69,13 +69,15 @@ register (as it stands after edge j) for the direction of the decision used at e
 TRACK counts toward the end limit when C and F, as they were before the update, sit at either end
 of the range.
 
-The pipeline adds four internal registers:
+The pipeline adds these internal registers. A bench can trace ``window_done`` and
+``window_locked`` hierarchically to see every failing window, also while ``locked`` holds.
 
 ===================== =============================================================================
 Register              Content
 ===================== =============================================================================
 ``window_done``       Set for one update after the last update of a lock window
 ``window_locked``     Verdict of the last lock window
+``window_missed``     The last verdict failed while ``locked`` stayed asserted
 ``run_check``         The previous update was in TRACK with neither a handover nor a sign change
 ``handover_previous`` The previous update was a handover
 ===================== =============================================================================
@@ -90,10 +92,13 @@ SEARCH    Fine code m = 0, dither off. Each coarse code costs 7 updates: 4 to wa
           decisions, judged by majority. Phase 1 steps C up while late. The first early
           majority starts phase 2 with a step up. Phase 2 steps up while early and, at the
           first late majority, sets C one lower, I = A = 2048 (F = 16) and goes to ACQUIRE.
+          An early majority in phase 2 at C = 15 starts a trial acquisition at C = 15 with
+          F = 16, because the lock point can still lie within that code's fine range.
 ACQUIRE   Gains Ki_acq and Kp_acq. Windows of 8 updates. A window with at least 4 sign
           changes moves the loop to TRACK, with the tracking gains from the next update.
 TRACK     Gains Ki_trk and Kp_trk, lock detection and loss-of-lock checks.
-FAILED    A step up was due at C = 15. ``search_failed`` is set and the codes are held
+FAILED    A step up was due at C = 15 in phase 1, or the trial acquisition at C = 15 saw
+          an early decision with F = 31. ``search_failed`` is set and the codes are held
           until a restart or reset.
 ========= ============================================================================
 
@@ -102,15 +107,29 @@ update. When F ≥ 30, the leaf is early and C < 15, C steps up and I drops by H
 the leaf is late and C > 0, C steps down and I rises by H_down·128. On a handover A is set to the
 new I with no proportional term. At C = 0 and 15 the blocked direction runs the normal update.
 
-The handover remembers the integral before the step. When ``locked`` next rises, the step is
-measured from the I written at the last update of the window that raised it, rounded half up to
-whole cells and clamped to 1 to 31, and written to H_up or H_down. H_up and H_down start from their
-register presets (19 and 26 cells, from the line tables at F = 30 and F = 1), so you can load
-presets for another corner through register 3.
+Two conditions hold a handover back, and while one does, the normal update runs:
 
-``locked`` is judged over non-overlapping windows of 16 tracking updates. It is asserted one update
-after a window with at least 4 sign changes in which F spans at most 3 codes, and it is deasserted
-one update after a window that fails. ``lock_lost`` is asserted in TRACK when a run of equal
+* A handover opposite to the last one waits until 64 updates have passed since that one.
+* The new F must land at least 2 codes inside the other threshold (F − H_up ≥ 2 upwards,
+  F + H_down ≤ 29 downwards), unless F already sits at its end (31 upwards, 0 downwards). With a
+  fine range of less than about 1.3 coarse steps, part of every step is held only by the lower
+  code at F = 30 or 31, and a handover there would land below the downward threshold and return.
+
+A handover made while ``locked`` is asserted and the last window passed remembers the integral
+before the step. At the end of the next window that passes, the step is measured from the I
+written at the last update of that window, rounded half up to whole cells and clamped to 1 to 31.
+H_up or H_down then moves towards this estimate by at most 2 cells. A handover made out of lock,
+for example while the tree delay is still stepping, leaves both H registers alone. H_up and
+H_down start from their register presets (19 and 26 cells, from the line tables at F = 30 and
+F = 1), so you can load presets for another corner through register 3.
+
+``locked`` is judged over non-overlapping windows of 16 tracking updates. A window passes when F
+spans at most 3 codes and either it holds at least 4 sign changes or no run of equal decisions
+in it has lasted 48 updates. The second condition keeps the verdict in steady dithered tracking
+while the lock point crosses the delay of one code, also beside a very small or negative cell,
+because the dither can then sit on one code for up to about 45 updates at the tracking gains.
+``locked`` is asserted one update after a window that passes, and deasserted one update after the
+second failing window in a row. ``lock_lost`` is asserted in TRACK when a run of equal
 decisions moves I by more than H·128 from the start of the run (H_up for early, H_down for late),
 or when C and F sit at either end of the range (C = 15 and F = 31, or C = 0 and F = 0) for 32
 updates in a row. Both checks act one update late, as described under Pipeline. ``lock_lost`` stays
@@ -130,7 +149,7 @@ Addr Name              Fields (reset value)
 1    acquisition gains [5:0] Ki_acq (16), [11:6] Kp_acq (8)
 2    tracking gains    [5:0] Ki_trk (3), [11:6] Kp_trk (2)
 3    handover          [4:0] H_up (19), [9:5] H_down (26)
-4    preset            [3:0] preset C (0), [8:4] preset F (16)
+4    preset            [3:0] preset C (0), [8:4] preset F (16), [15:9] preset fraction (0)
 5    fine override     [5:0] n (0), [6] enable (0)
 6    status            [0] locked, [1] lock_lost, [2] search_failed, [4:3] state (0 SEARCH,
                        1 ACQUIRE, 2 TRACK, 3 FAILED), [8:5] C, [13:9] F (read-only)
@@ -138,8 +157,9 @@ Addr Name              Fields (reset value)
 ==== ================= ========================================================================
 
 A restart clears the status, the pending handover, every window and the modulator. With
-``preset_mode`` set in the same write, the loop starts in ACQUIRE at the preset C and F
-(I = A = F·128). Otherwise it starts a new search at C = 0. A clear-status write clears
+``preset_mode`` set in the same write, the loop starts in ACQUIRE at the preset C, F and
+fraction (I = A = F·128 + fraction). Otherwise it starts a new search at C = 0. With the dither
+off and the fraction at 127, the fine code sits at m = F + 1 and one late decision moves it to F. A clear-status write clears
 ``lock_lost`` and ``search_failed`` only, so a failed search stays in FAILED until a restart.
 
 The fine override drives n from register 5 in every state while the modulator keeps running
@@ -155,11 +175,13 @@ follow them alike.
 * The start of a run follows I in every state. A handover or a restart starts a new run at the
   new I, and no run check is made for a handover update.
 * A handover clears the pending flag of the other direction, because both directions share one
-  remembered integral. A handover on the update that raises ``locked`` corrects the earlier
-  pending H and then sets its own pending flag.
+  remembered integral. A handover that does not count clears both. A handover on the update that
+  applies a passing verdict corrects the earlier pending H and then sets its own pending flag.
 * A handover on the last update of a lock window replaces the remembered integral before the
-  verdict reaches ``locked``. When ``locked`` rises on the next update, no H is corrected, and the
-  new pending flag waits for the next rise.
+  verdict is applied. On the next update no H is corrected, and the new pending flag waits for
+  the next passing window.
+* The dwell counts every update in ACQUIRE and TRACK and saturates at 64. SEARCH and a restart
+  set it to 64, so the first handover never waits.
 * A write to register 3 wins over an H correction on the same edge. A new ``lock_lost`` or
   ``search_failed`` event wins over a clear-status write on the same edge. A restart overrides
   the whole update.
@@ -195,22 +217,36 @@ lock_from_reset       Lock from reset with synthetic tt and slow tables, shortes
                       order, lock within 1000 updates (10 µs), mean skew within ±15 ps.
 pipeline              On scripted decisions, the search steps C every 7 updates and the fine
                       code follows ``early`` two edges later with the right sign.
-status_pipeline       Scripted decisions from a preset at C = 5, F = 29 with H_up = 1 and a
-                      handover in ACQUIRE. ``locked`` rises exactly one update after the first
-                      locked window ends and H_up is corrected on the same edge. With a handover
-                      on the last update of that window, H_up is left for the next rise.
+status_pipeline       Scripted decisions from a preset at C = 5, F = 27 with H_up = 1 and a
+                      handover in lock. H_up moves by exactly 2 cells towards the estimate one
+                      update after the next passing window. With a handover on the last update
+                      of that window, H_up is left for the next passing window. A handover in
+                      ACQUIRE leaves nothing pending.
 short_range           Lines of 0.66 T and 0.40 T range. ``search_failed`` asserted, codes held
                       for 100 updates, clear-status and a second failed search after restart.
+range_limit           A range of exactly 1.35 ns with the shortest delay 0.01 T past a lock
+                      point. Lock at C = 15 within 1000 updates, no ``search_failed``.
+lock_corner_tables    Lock from reset within 1000 updates with the tt, ss and ff tables at three
+                      tree phases each, and with a −3 ps cell at two, held for 200 updates.
 preset_and_track      Preset codes through registers 4 and 0. Lock with no search.
 dither                Dither on, off and on while locked. d is 0 with the dither off and takes
                       other values with it on.
-tree_ramp             1 ps/µs tree ramps across one boundary upwards (fine over coarse 1.6) and
-                      one downwards (1.5), started with a wrong H preset. Exactly one handover,
-                      locked again, corrected H within 2 cells of the table's value.
+tree_ramp             1 ps/µs tree ramps across one boundary: upwards at fine over coarse 1.6
+                      with H_up 5 cells short, both ways at 1.33 and 1.2 (1/(b + n) cells) and
+                      with the tt, ss and ff tables. Exactly one coarse move and ``locked`` held
+                      throughout (the short H_up case relocks). H moves by at most 2 cells and
+                      towards the table's value.
+step_then_ramp        −40 and −150 ps tree steps at C = 6, F = 29 on the tt tables, 1500 updates
+                      to settle, then a 4 ps/µs ramp to the next upward handover. H_up within 2
+                      cells of the table's value, 8-update mean skew within 20 ps after it.
 tree_step             ±40 ps tree steps from lock. ``lock_lost`` stays low and lock returns.
 random_writes         6000 updates of random register writes, tree jumps and random decisions,
                       with one forced failed search. Reports the paths reached.
 ===================== ==========================================================================
+
+The cases with the tt, ss and ff tables read them from ``tests/cases/tables/``. Each was made
+once by the ``model`` bench's own transistor sweep of the schematic at its corner, and its
+``generated`` field names the command. They are test inputs, not figures of the design.
 
 The reset test holds ``rst_n`` low for four cycles, releases it and runs 300 cycles on
 pseudo-random decisions while the read address steps through every register. It counts every

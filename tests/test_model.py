@@ -501,8 +501,8 @@ def test_largest_cell_point_takes_the_largest_cell(order):
 
 @pytest.mark.parametrize("offset", [10.0, -10.0])
 def test_detector_offset_moves_the_mean_skew(offset):
-    # A detector that reads early below -offset moves the leaf by -offset
-    tables = LineTables.synthetic(nonuniform=False)
+    # A detector that reads early below -offset moves the leaf by -offset, within one 2.8 ps cell
+    tables = LineTables.synthetic(nonuniform=False, coarse_step_ps=60.0)
     means = []
     for applied in (0.0, offset):
         logic = model.lock_from_reset(tables, offset_ps=applied).logic

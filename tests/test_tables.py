@@ -1,6 +1,7 @@
 # Delay table tests
 
 import json
+from pathlib import Path
 
 import pytest
 
@@ -120,3 +121,25 @@ def test_bad_values_fail(tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(TablesError, match="m = 0"):
         LineTables.load(path)
+
+
+def test_generated_field_round_trip(tmp_path):
+    print("tables that name their generator")
+    tables = LineTables.synthetic()
+    tables.generated = "synthetic, ratio 1.6"
+    path = tmp_path / "named.json"
+    tables.save(path)
+    assert LineTables.load(path).generated == "synthetic, ratio 1.6"
+    assert "generated" not in LineTables.synthetic().to_dict()
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_case_tables_name_their_corner_and_command(corner):
+    path = Path(__file__).resolve().parent / "cases" / "tables" / f"{corner}.json"
+    tables = LineTables.load(path)
+    cells = [tables.cell_ps(m) for m in range(0, 34)]
+    print(f"{corner}: fine range {tables.fine_range_ps():.1f} ps over coarse step "
+          f"{tables.coarse_step_ps(7):.1f} ps, cells {min(cells):.2f} to {max(cells):.2f} ps")
+    assert tables.corner == corner
+    assert f"--corner {corner}" in tables.generated and "model" in tables.generated
+    assert all(later > earlier for earlier, later in zip(tables.coarse_ps, tables.coarse_ps[1:]))
