@@ -96,6 +96,7 @@ class HibskewLogic:
 
     def _clear_status_pipeline(self):
         self.window_done = self.window_locked = self.window_missed = False
+        self.window_dithered = False
 
     # Outputs and status views
 
@@ -348,7 +349,7 @@ class HibskewLogic:
     def _lock_window(self, old, change):
         # Apply the verdict of the window that ended at the previous update
         if old.window_done:
-            if old.window_locked and not old.handover_previous:
+            if old.window_dithered and not old.handover_previous:
                 if old.pending_up:
                     estimate = handover_estimate(old.reference - old.integral)
                     self.H_up = limited_correction(old.H_up, estimate)
@@ -384,6 +385,7 @@ class HibskewLogic:
         # Few sign changes pass unless a run has lasted too long, because the dither can sit on
         # one code for tens of updates while the lock point crosses that code
         self.window_locked = (changes >= 4 or not long_run) and f_max - f_min <= 3
+        self.window_dithered = changes >= 4 and f_max - f_min <= 3
         self._clear_lock_window()
 
     def _write_register(self, addr, data):

@@ -123,7 +123,7 @@ module hibskew_logic (
   logic        search_trial;
 
   // Status pipeline
-  logic        window_done, window_locked, window_missed;
+  logic        window_done, window_locked, window_missed, window_dithered;
   logic        run_check, handover_previous;
 
   // Modulator and output stage
@@ -163,6 +163,7 @@ module hibskew_logic (
   logic        search_trial_next;
   logic        locked_next, lock_lost_next, search_failed_next;
   logic        window_done_next, window_locked_next, window_missed_next;
+  logic        window_dithered_next;
   logic        run_check_next, handover_previous_next;
   logic [6:0]  s1_next, s2_next;
   logic        c2_previous_next;
@@ -234,6 +235,7 @@ module hibskew_logic (
     window_done_next = 1'b0;
     window_locked_next = window_locked;
     window_missed_next = window_missed;
+    window_dithered_next = window_dithered;
     run_check_next = 1'b0;
     handover_previous_next = 1'b0;
 
@@ -365,7 +367,7 @@ module hibskew_logic (
           // A handover on that update has already replaced the remembered integral, so its
           // own pending flag waits for the next locked window.
           if (window_done) begin
-            if (window_locked && !handover_previous) begin
+            if (window_dithered && !handover_previous) begin
               if (pending_up) begin
                 h_up_next = limited_correction(h_up, handover_estimate(reference, integral));
                 pending_up_next = 1'b0;
@@ -400,6 +402,7 @@ module hibskew_logic (
             // Few sign changes pass unless a run has lasted too long, because the dither
             // can sit on one code for tens of updates while the lock point crosses that code
             window_locked_next = (lock_total >= 5'd4 || !long_total) && (f_high - f_low) <= 5'd3;
+            window_dithered_next = lock_total >= 5'd4 && (f_high - f_low) <= 5'd3;
             lock_count_next = 4'd0;
             lock_changes_next = 5'd0;
             window_long_next = 1'b0;
@@ -448,6 +451,7 @@ module hibskew_logic (
       window_done_next = 1'b0;
       window_locked_next = 1'b0;
       window_missed_next = 1'b0;
+      window_dithered_next = 1'b0;
       end_count_next = 6'd0;
     end
     if (state == SEARCH)
@@ -506,6 +510,7 @@ module hibskew_logic (
       window_done_next = 1'b0;
       window_locked_next = 1'b0;
       window_missed_next = 1'b0;
+      window_dithered_next = 1'b0;
       run_check_next = 1'b0;
       handover_previous_next = 1'b0;
       dwell_next = DWELL;
@@ -610,6 +615,7 @@ module hibskew_logic (
       window_done <= 1'b0;
       window_locked <= 1'b0;
       window_missed <= 1'b0;
+      window_dithered <= 1'b0;
       run_check <= 1'b0;
       handover_previous <= 1'b0;
       s1 <= 7'd0;
@@ -663,6 +669,7 @@ module hibskew_logic (
       window_done <= window_done_next;
       window_locked <= window_locked_next;
       window_missed <= window_missed_next;
+      window_dithered <= window_dithered_next;
       run_check <= run_check_next;
       handover_previous <= handover_previous_next;
       s1 <= s1_next;

@@ -612,7 +612,8 @@ async def test_random_writes(dut):
     loop = Loop(dut, tables, label="random")
     await loop.reset()
     seen = {"writes": 0, "handovers": 0, "lock rises": 0, "lock_lost rises": 0,
-            "H corrections": 0, "restarts": 0, "overrides": 0}
+            "H corrections": 0, "restarts": 0, "overrides": 0, "held windows": 0,
+            "dwell waits": 0}
     states = set()
     bias = None
     for index in range(6000):
@@ -653,6 +654,10 @@ async def test_random_writes(dut):
             seen["H corrections"] += 1
         seen["restarts"] += written == 0 and model.state != before.state
         seen["overrides"] += model.override_enable
+        seen["held windows"] += model.window_missed and not before.window_missed
+        seen["dwell waits"] += (before.state in ("ACQUIRE", "TRACK") and before.dwell < 64
+                                and (before.F >= 30 and before.early_q and not before.last_up
+                                     or before.F <= 1 and not before.early_q and before.last_up))
         if (index + 1) % 1000 == 0:
             loop.log(f"{index + 1} updates, state {model.state}")
 
