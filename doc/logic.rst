@@ -78,6 +78,7 @@ Register              Content
 ``window_done``       Set for one update after the last update of a lock window
 ``window_locked``     Verdict of the last lock window
 ``window_missed``     The last verdict failed while ``locked`` stayed asserted
+``window_dithered``   The last lock window passed with at least 4 sign changes
 ``run_check``         The previous update was in TRACK with neither a handover nor a sign change
 ``handover_previous`` The previous update was a handover
 ===================== =============================================================================
@@ -116,8 +117,8 @@ Two conditions hold a handover back, and while one does, the normal update runs:
   code at F = 30 or 31, and a handover there would land below the downward threshold and return.
 
 A handover made while ``locked`` is asserted and the last window passed remembers the integral
-before the step. At the end of the next window that passes, the step is measured from the I
-written at the last update of that window, rounded half up to whole cells and clamped to 1 to 31.
+before the step. At the end of the next window that passes with at least 4 sign changes, the step
+is measured from the I written at the last update of that window, rounded half up to whole cells and clamped to 1 to 31.
 H_up or H_down then moves towards this estimate by at most 2 cells. A handover made out of lock,
 for example while the tree delay is still stepping, leaves both H registers alone. H_up and
 H_down start from their register presets (19 and 26 cells, from the line tables at F = 30 and
@@ -179,7 +180,9 @@ follow them alike.
   applies a passing verdict corrects the earlier pending H and then sets its own pending flag.
 * A handover on the last update of a lock window replaces the remembered integral before the
   verdict is applied. On the next update no H is corrected, and the new pending flag waits for
-  the next passing window.
+  the next window with 4 sign changes.
+* The first windows of a re-acquisition can pass on the run rule alone, so the H correction
+  waits for a window with 4 sign changes, where the loop dithers around the lock point again.
 * The dwell counts every update in ACQUIRE and TRACK and saturates at 64. SEARCH and a restart
   set it to 64, so the first handover never waits.
 * A write to register 3 wins over an H correction on the same edge. A new ``lock_lost`` or
@@ -219,9 +222,9 @@ pipeline              On scripted decisions, the search steps C every 7 updates 
                       code follows ``early`` two edges later with the right sign.
 status_pipeline       Scripted decisions from a preset at C = 5, F = 27 with H_up = 1 and a
                       handover in lock. H_up moves by exactly 2 cells towards the estimate one
-                      update after the next passing window. With a handover on the last update
-                      of that window, H_up is left for the next passing window. A handover in
-                      ACQUIRE leaves nothing pending.
+                      update after the next window with 4 sign changes. With a handover on the
+                      last update of that window, H_up is left for the next such window. A
+                      handover in ACQUIRE leaves nothing pending.
 short_range           Lines of 0.66 T and 0.40 T range. ``search_failed`` asserted, codes held
                       for 100 updates, clear-status and a second failed search after restart.
 range_limit           A range of exactly 1.35 ns with the shortest delay 0.01 T past a lock
