@@ -131,6 +131,13 @@ module hibskew_logic (
   logic       c2_previous;
   logic [5:0] fine_n;
 
+  // Hold enables 0 to 33 as their complement, so their output flip-flops reset to 0. The kit's
+  // set flip-flop is about 0.4 ns slower from clock to Q at the slow corner, which the code
+  // outputs cannot spare.
+  logic [33:0] fine_off;
+  logic        fine_top;
+  assign fine_en = {fine_top, ~fine_off};
+
   // Next-state values
   logic        dither_enable_next, preset_mode_next;
   logic [5:0]  ki_acquire_next, kp_acquire_next, ki_track_next, kp_track_next;
@@ -622,7 +629,8 @@ module hibskew_logic (
       s2 <= 7'd0;
       c2_previous <= 1'b0;
       fine_n <= FINE_CELLS - 6'd1;
-      fine_en <= {1'b0, {34{1'b1}}};
+      fine_off <= 34'd0;
+      fine_top <= 1'b0;
       coarse_sel <= 16'd0;
     end else begin
       dither_enable <= dither_enable_next;
@@ -676,7 +684,7 @@ module hibskew_logic (
       s2 <= s2_next;
       c2_previous <= c2_previous_next;
       fine_n <= fine_n_next;
-      fine_en <= fine_thermometer(fine_n_next);
+      {fine_top, fine_off} <= fine_thermometer(fine_n_next) ^ {1'b0, {34{1'b1}}};
       coarse_sel <= coarse_sel_next;
     end
   end
