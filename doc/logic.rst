@@ -121,8 +121,10 @@ before the step. At the end of the next window that passes with at least 4 sign 
 is measured from the I written at the last update of that window, rounded half up to whole cells and clamped to 1 to 31.
 H_up or H_down then moves towards this estimate by at most 2 cells. A handover made out of lock,
 for example while the tree delay is still stepping, leaves both H registers alone. H_up and
-H_down start from their register presets (19 and 26 cells, from the line tables at F = 30 and
-F = 1), so you can load presets for another corner through register 3.
+H_down start from their register presets (23 and 22 cells). The tt, ss and ff tables in
+``tests/cases/tables/`` give 20 to 25 cells for H_up and 20 to 24 for H_down over every coarse
+code, so a preset is at most 3 cells off at any corner. You can load presets for other tables
+through register 3.
 
 ``locked`` is judged over non-overlapping windows of 16 tracking updates. A window passes when F
 spans at most 3 codes and either it holds at least 4 sign changes or no run of equal decisions
@@ -149,7 +151,7 @@ Addr Name              Fields (reset value)
                        0), [3] clear_status (pulse, reads 0)
 1    acquisition gains [5:0] Ki_acq (16), [11:6] Kp_acq (8)
 2    tracking gains    [5:0] Ki_trk (3), [11:6] Kp_trk (2)
-3    handover          [4:0] H_up (19), [9:5] H_down (26)
+3    handover          [4:0] H_up (23), [9:5] H_down (22)
 4    preset            [3:0] preset C (0), [8:4] preset F (16), [15:9] preset fraction (0)
 5    fine override     [5:0] n (0), [6] enable (0)
 6    status            [0] locked, [1] lock_lost, [2] search_failed, [4:3] state (0 SEARCH,

@@ -46,7 +46,7 @@ class HibskewLogic:
         self.preset_mode = False
         self.ki_acquire, self.kp_acquire = 16, 8
         self.ki_track, self.kp_track = 3, 2
-        self.H_up, self.H_down = 19, 26
+        self.H_up, self.H_down = 23, 22
         self.preset_coarse, self.preset_fine = 0, 16
         self.preset_fraction = 0
         self.override_n, self.override_enable = 0, False

@@ -584,8 +584,8 @@ module hibskew_logic (
       kp_acquire <= 6'd8;
       ki_track <= 6'd3;
       kp_track <= 6'd2;
-      h_up <= 5'd19;
-      h_down <= 5'd26;
+      h_up <= 5'd23;
+      h_down <= 5'd22;
       preset_coarse <= 4'd0;
       preset_fine <= 5'd16;
       preset_fraction <= 7'd0;

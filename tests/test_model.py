@@ -177,9 +177,11 @@ def test_ramp_1ps_per_us_across_two_coarse_boundaries(slope):
 
 
 def test_ramp_1ps_per_us_keeps_locked_asserted():
+    # Load the tables' handover presets, as for a corner other than the reset presets'
     tables = LineTables.synthetic(fine_range_ratio=1.5)
+    h_up, h_down = tables.handover_cells(3)
     locked = model.lock_from_reset(tables)
-    trace = model.run(tables, 28000, logic=locked.logic,
+    trace = model.run(tables, 28000, logic=locked.logic, writes=[(0, 3, h_up | h_down << 5)],
                       tree_ps=lambda k: tables.tree_ps + k / UPDATES_PER_US)
     drops = np.count_nonzero(np.diff(trace.locked.astype(int)) < 0)
     print(f"locked deasserted {drops} times in 280 us, "
