@@ -112,14 +112,15 @@ Two conditions hold a handover back, and while one does, the normal update runs:
 
 * A handover opposite to the last one waits until 64 updates have passed since that one.
 * The new F must land at least 2 codes inside the other threshold (F − H_up ≥ 2 upwards,
-  F + H_down ≤ 29 downwards), unless F already sits at its end (31 upwards, 0 downwards). With a
-  fine range of less than about 1.3 coarse steps, part of every step is held only by the lower
-  code at F = 30 or 31, and a handover there would land below the downward threshold and return.
+  F + H_down ≤ 29 downwards), unless F already sits at its end (31 upwards, 0 downwards). On
+  1/(b + n) cells with a fine range of about 1.2 coarse steps, part of every step is held only
+  by the lower code at F = 30 or 31, and a handover there would land below the downward
+  threshold and return.
 
 A handover made while ``locked`` is asserted and the last window passed remembers the integral
-before the step. At the end of the next window that passes with at least 4 sign changes, the step
-is measured from the I written at the last update of that window, rounded half up to whole cells and clamped to 1 to 31.
-H_up or H_down then moves towards this estimate by at most 2 cells. A handover made out of lock,
+before the step. At the end of the next window that passes with at least 4 sign changes, the
+step is measured from the I written at the last update of that window, rounded half up to whole
+cells and clamped to 1 to 31. H_up or H_down then moves towards this estimate by at most 2 cells. A handover made out of lock,
 for example while the tree delay is still stepping, leaves both H registers alone. H_up and
 H_down start from their register presets (23 and 22 cells). The tt, ss and ff tables in
 ``tests/cases/tables/`` give 20 to 25 cells for H_up and 20 to 24 for H_down over every coarse
@@ -130,7 +131,8 @@ through register 3.
 spans at most 3 codes and either it holds at least 4 sign changes or no run of equal decisions
 in it has lasted 48 updates. The second condition keeps the verdict in steady dithered tracking
 while the lock point crosses the delay of one code, also beside a very small or negative cell,
-because the dither can then sit on one code for up to about 45 updates at the tracking gains.
+because the dither can then sit on one code for tens of updates at the tracking gains. A slew
+after a real error of more than a cell or two runs longer and fails its windows.
 ``locked`` is asserted one update after a window that passes, and deasserted one update after the
 second failing window in a row. ``lock_lost`` is asserted in TRACK when a run of equal
 decisions moves I by more than H·128 from the start of the run (H_up for early, H_down for late),
