@@ -267,14 +267,15 @@ The RTL compiles without warnings in Icarus (``iverilog -g2012 -Wall``) and thro
 Icarus warns for every constant bit select inside ``always_comb``. One message remains from
 Yosys's ``synth``: ``ABC: Warning: The network is combinational``. ABC prints it from its
 sequential sweep when Yosys hands it the logic between flip-flops without the flip-flops, and it
-has no effect on the netlist. The netlist from ``synth`` passes the same nine cocotb cases and the
-reset test, which was run once outside the bench.
+has no effect on the netlist. The netlist from ``synth`` of an earlier version passed the cocotb
+cases of that time and the reset test in one run outside the bench. The netlist of this version has
+not been simulated.
 
-The status pipeline exists for the slow corner. After the stock OpenROAD flow
-(``bash flow/run.sh``), the worst register-to-register path at ss_100C_1v60 with a 5 % derate and
-0.2 ns setup uncertainty runs from ``kp_track`` through the A adder to ``accumulator`` and has
-0.59 ns of slack. Hold at ff_n40C_1v95 has 0.15 ns, and the route has no violation. The slow corner as a
-whole still misses by 0.97 ns at ``fine_en`` and 0.66 ns at ``coarse_sel``. These are paths from
-the output flip-flops straight to the ports. The constraints count the 2 ns code budget from the
-edge at the ``clk`` port, so the 1.2 to 1.4 ns clock tree is charged against it, and no change to
-the logic can recover that.
+The status pipeline exists for the slow corner. In one run of the stock OpenROAD flow through
+``signoff sim signoff/hibskew.toml flow`` on this RTL, the routed design has no violation. At
+ss_100C_1v60 with a 5 % derate and 0.2 ns setup uncertainty, the worst path runs from the flip-flop
+of ``fine_en[24]`` to its port and has 0.10 ns of slack. The clock tree takes 1.5 ns of the 3 ns
+code budget before the flip-flop launches. Enables 0 to 33 are therefore held as their complement
+in flip-flops that reset to 0 (0.83 ns from clock to Q there). With the set flip-flops that a
+reset value of 1 needs, the same path missed by 0.16 ns. The worst hold slack at ff_n40C_1v95
+is 0.15 ns, and the vectorless power estimate at tt_025C_1v80 (10 % toggle rate) is 3.01 mW.
