@@ -267,9 +267,8 @@ The RTL compiles without warnings in Icarus (``iverilog -g2012 -Wall``) and thro
 Icarus warns for every constant bit select inside ``always_comb``. One message remains from
 Yosys's ``synth``: ``ABC: Warning: The network is combinational``. ABC prints it from its
 sequential sweep when Yosys hands it the logic between flip-flops without the flip-flops, and it
-has no effect on the netlist. The netlist from ``synth`` of an earlier version passed the cocotb
-cases of that time and the reset test in one run outside the bench. The netlist of this version has
-not been simulated.
+has no effect on the netlist. The netlist from ``synth`` (Yosys's generic cells, simulated with
+its ``simcells.v``) passed the twelve cocotb cases and the reset test in one run outside the bench.
 
 The status pipeline exists for the slow corner. In one run of the stock OpenROAD flow through
 ``signoff sim signoff/hibskew.toml flow`` on this RTL, the routed design has no violation. At
