@@ -164,7 +164,8 @@ Addr Name              Fields (reset value)
 A restart clears the status, the pending handover, every window and the modulator. With
 ``preset_mode`` set in the same write, the loop starts in ACQUIRE at the preset C, F and
 fraction (I = A = F·128 + fraction). Otherwise it starts a new search at C = 0. With the dither
-off and the fraction at 127, the fine code sits at m = F + 1 and one late decision moves it to F. A clear-status write clears
+off and the fraction at 127, the fine code sits at m = F + 1, one LSB below the next code, so one
+early decision moves it to F + 2. A clear-status write clears
 ``lock_lost`` and ``search_failed`` only, so a failed search stays in FAILED until a restart.
 
 The fine override drives n from register 5 in every state while the modulator keeps running
@@ -235,7 +236,9 @@ range_limit           A range of exactly 1.35 ns with the shortest delay 0.01 T 
                       point. Lock at C = 15 within 1000 updates, no ``search_failed``.
 lock_corner_tables    Lock from reset within 1000 updates with the tt, ss and ff tables at three
                       tree phases each, and with a −3 ps cell at two, held for 200 updates.
-preset_and_track      Preset codes through registers 4 and 0. Lock with no search.
+preset_and_track      Preset codes through registers 4 and 0. With the fraction at 127 and the
+                      dither off, one early decision raises m by one two edges later. Lock
+                      with no search.
 dither                Dither on, off and on while locked. d is 0 with the dither off and takes
                       other values with it on.
 tree_ramp             1 ps/µs tree ramps across one boundary: upwards at fine over coarse 1.6

@@ -395,6 +395,18 @@ async def test_preset_and_track(dut):
     tables = tables_with_lock_at(6, 18)
     loop = Loop(dut, tables, label="preset")
     await loop.reset()
+
+    # Start with the fraction at 127 and the dither off, then one early decision raises m
+    await loop.write(4, 6 | 21 << 4 | 127 << 9)
+    await loop.write(0, 0x6)
+    assert loop.model.accumulator == 21 * 128 + 127 and loop.model.read(4) == 6 | 21 << 4 | 127 << 9
+    codes = []
+    for early in (True, False, False):
+        await loop.step(early=early)
+        codes.append(loop.codes())
+    assert codes == [(6, 22), (6, 22), (6, 23)], f"codes {codes} after the fraction preset"
+    loop.log("fraction 127 gives m = F + 1, and one early decision gives m = F + 2")
+
     await loop.write(4, 6 | 21 << 4)
     await loop.write(0, 0x7)
     assert loop.model.state == "ACQUIRE" and loop.model.accumulator == 21 * 128
