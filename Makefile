@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: check lock logic test signoff pending line plots clean
+.PHONY: check lock logic test signoff pending line converge plots clean
 
 check: logic test signoff
 
@@ -34,6 +34,11 @@ lock:
 
 line:
 	signoff sim signoff/hibskew.toml line --corner tt
+
+# every transient bench at tt, again at half the step limit, compared and recorded
+CONVERGE_BENCHES := line ripple model loop detector fine coarse buffer tree divider
+converge:
+	$(PYTHON) -m hibskew.converge $(CONVERGE_BENCHES)
 
 plots:
 	$(PYTHON) doc/plots.py $(RUNS)

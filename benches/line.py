@@ -17,17 +17,17 @@ def main():
     vdd, vddl = ngspice.corner_value("vdd"), ngspice.corner_value("vddl")
 
     # sweep every code in one transient
-    # A mismatch sample takes every other fine code, which holds the whole run within its share of CI time.
+    # A mismatch sample reads only the fine range and the duty, so its deck ends at the buffer.
     sample = ngspice.mismatch(header)
-    codes = linesweep.schedule(fine_stride=2 if sample else 1)
-    rows = linesweep.sweep(folder, header, netlist, corner, vdd, vddl, codes)
+    rows = linesweep.sweep(folder, header, netlist, corner, vdd, vddl, linesweep.schedule(), lean=sample)
     table = linesweep.tables(rows, corner)
     (folder / "tables.json").write_text(json.dumps(table, indent=1))
 
     # print figures
     for row in rows:
-        print(f"code C={row['coarse']:2d} m={row['fine']:3d}: line {row['line_ps']:7.1f} ps, "
-              f"tree {row['tree_ps']:6.1f} ps, duty {row['duty_pct']:5.1f} %")
+        tree = "" if row["tree_ps"] is None else f"tree {row['tree_ps']:6.1f} ps, "
+        print(f"code C={row['coarse']:2d} m={row['fine']:3d}: line {row['line_ps']:7.1f} ps, {tree}"
+              f"duty {row['duty_pct']:5.1f} %")
     for name, value in linesweep.figures(rows, table).items():
         print(f"{name} = {value:.6g}")
     for row in rows:

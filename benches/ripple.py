@@ -11,8 +11,9 @@ from hibskew import closedloop, linesweep, ngspice, skew, spicegen  # noqa: E402
 
 RIPPLE_V = 0.020
 RIPPLE_HZ = 10e6
-SETTLE = 30e-9
-RIPPLE_PERIODS = 2
+# The thermometer reaches C = 15 within eight periods, so 10 ns settles every code the loop can lock at.
+SETTLE = 10e-9
+RIPPLE_PERIODS = 1
 
 
 def deck(header, netlist, code, stop):
@@ -44,18 +45,22 @@ def main():
 
     # find the locked codes with a short sweep
     rows = linesweep.sweep(folder, header, netlist, corner, vdd, vddl, linesweep.preset_schedule(), name="ripple_sweep")
-    coarse, m, target = closedloop.lock_codes(linesweep.preset_tables(rows, corner))
-    print(f"ripple: locked codes C={coarse} m={m}", flush=True)
+    table = linesweep.preset_tables(rows, corner)
+    coarse, m, target = closedloop.lock_codes(table)
+    expected = (table["coarse_ps"][coarse] + table["fine_ps"][m + 1]) * 1e-12
+    print(f"ripple: locked codes C={coarse} m={m}, line and buffer {expected * 1e12:.0f} ps", flush=True)
 
-    # run the ripple
-    stop = SETTLE + RIPPLE_PERIODS / RIPPLE_HZ
+    # run the ripple, on past its last period until that period's last edge has left the buffer
+    end = SETTLE + RIPPLE_PERIODS / RIPPLE_HZ
+    stop = end + expected + spicegen.PERIOD
     ngspice.run(deck(header, netlist, (coarse, m), stop), folder, "ripple")
     t, (mesh, out, rail) = skew.read_wrdata(folder / "waves.txt", 3)
-    window = t >= SETTLE
+    window = (t >= SETTLE) & (t <= end)
     mesh_rise = skew.crossings(t, mesh, vdd / 2)
+    mesh_rise = mesh_rise[mesh_rise < end]
     out_rise = skew.crossings(t, out, vddl / 2)
-    delays = linesweep.edge_delays(mesh_rise, out_rise, SETTLE)
-    if len(delays) < 0.9 * RIPPLE_PERIODS / RIPPLE_HZ / spicegen.PERIOD:
+    delays = linesweep.edge_delays(mesh_rise, out_rise, SETTLE, expected)
+    if len(delays) < int((end - SETTLE) / spicegen.PERIOD):
         raise ValueError(f"only {len(delays)} output edges in the ripple window")
     print(f"ripple_pp_mv = {(rail[window].max() - rail[window].min()) * 1e3:.4g}")
     print(f"delay_mean_ps = {delays.mean() * 1e12:.4g}")

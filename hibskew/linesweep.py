@@ -1,38 +1,44 @@
 """Delay tables from one swept line transient"""
 
+import math
+from pathlib import Path
+
 import numpy as np
 
 from hibskew import ngspice, skew, spicegen
-from hibskew.spicegen import PERIOD
+from hibskew.spicegen import COARSE_PINS, FINE_PINS, PERIOD
 
-SETTLE_CYCLES = 4
-COARSE_CYCLES = 4
-FAR_CYCLES = 5
-ANCHOR_CYCLES = 6
-PRESET_COARSE_CYCLES = 3
-FINE_CYCLES = 3
+DELAY_PERIODS = 1
+DUTY_PERIODS = 2
+# The fine latches are open from just after a rising edge at the line input to at least 0.6 ns before the
+# next one, so their enables change 0.3 periods before that next edge, as the fine line's own bench does.
+FINE_CHANGE_LEAD = 0.3 * PERIOD
+PROBE_EDGE = 9
+PROBE_TAIL = 4.5e-9
+FINE_INPUT_LOAD = "30f"
+FINE_AND_BUFFER = 0.7e-9
+TREE_ALLOWANCE = 0.9e-9
 
 
-def schedule(fine_coarse=1, fine_stride=1):
-    """Codes and their window lengths: coarse at m = 0, the far corner, then fine.
+def schedule(fine_coarse=15, fine_stride=1):
+    """Codes and their periods: every coarse code at m = 0, then every fine code at C = fine_coarse.
 
-    The third edge of a window is measured, and its duty cycle needs the fourth edge on the same code. In the
-    coarse line the fourth edge takes the selects that the third edge's falling edge registered on its way
-    out, so a coarse window lasts four periods. At C = 15 the third edge reaches the fine line's register more
-    than four periods after its window starts at ss, and the next window changes the fine code, so the last
-    coarse window and the far corner last five."""
-    codes = [((c, 0), COARSE_CYCLES) for c in range(15)]
-    codes += [((15, 0), FAR_CYCLES), ((15, 34), FAR_CYCLES)]
-    fine = [m for m in range(-1, 35) if m <= 0 or m % fine_stride == 0 or m == 34]
-    codes += [((fine_coarse, m), ANCHOR_CYCLES if m == fine[0] else FINE_CYCLES) for m in fine]
+    Each code holds two periods, so the pulse at its first edge gives the duty cycle. Sweeping the fine codes
+    at the longest coarse code keeps the coarse code from ever going down and reaches the far corner
+    (C = 15, m = 34) last."""
+    codes = [((coarse, 0), DUTY_PERIODS) for coarse in range(16)]
+    fine = [m for m in range(-1, 35) if m != 0 and (m < 0 or m % fine_stride == 0 or m == 34)]
+    codes += [((fine_coarse, m), DUTY_PERIODS) for m in fine]
     return codes
 
 
 def preset_schedule(coarse_codes=11, fine_stride=6):
-    """A short sweep for the loop's preset codes: fine codes at C = 0, then the low coarse codes at m = 0."""
+    """A short sweep for the loop's preset codes: fine codes at C = 0, then the low coarse codes at m = 0.
+
+    Only delay is read, so each code holds one period."""
     fine = [m for m in range(0, 35) if m % fine_stride == 0 or m == 34]
-    codes = [((0, m), ANCHOR_CYCLES if m == fine[0] else FINE_CYCLES) for m in fine]
-    codes += [((c, 0), PRESET_COARSE_CYCLES) for c in range(1, coarse_codes)]
+    codes = [((0, m), DELAY_PERIODS) for m in fine]
+    codes += [((coarse, 0), DELAY_PERIODS) for coarse in range(1, coarse_codes)]
     return codes
 
 
@@ -47,12 +53,63 @@ def preset_tables(rows, corner):
             "period_ps": PERIOD * 1e12}
 
 
-def window_starts(codes, start):
-    """Start of each window, then the end of the last."""
-    starts = [start]
-    for _, cycles in codes:
-        starts.append(starts[-1] + cycles * PERIOD)
-    return starts
+def plan(codes, expected=None):
+    """Each code's first edge, measured edge, lead periods and periods, counted in mesh periods.
+
+    Where the coarse code goes down, the code is applied early by the old code's delay in whole periods and one
+    more, so that every edge of the longer code has left the line before the measured edge enters."""
+    blocks, edge = [], 0
+    for k, (code, periods) in enumerate(codes):
+        if periods not in (DELAY_PERIODS, DUTY_PERIODS):
+            raise ValueError(f"code {code} holds {periods} periods, not {DELAY_PERIODS} or {DUTY_PERIODS}")
+        lead = 0
+        if k and code[0] < codes[k - 1][0][0]:
+            old = expected["coarse"][codes[k - 1][0][0]] if expected else 3 * PERIOD
+            lead = math.ceil(old / PERIOD) + 1
+        blocks.append({"code": code, "periods": periods, "lead": lead, "first": edge, "edge": edge + lead})
+        edge += lead + periods
+    return blocks, edge
+
+
+def window_starts(codes, start, expected=None):
+    """Nominal time of each code's measured mesh edge, then the end of the last code."""
+    blocks, end = plan(codes, expected)
+    return [start + block["edge"] * PERIOD for block in blocks] + [start + end * PERIOD]
+
+
+def settle_periods(code):
+    """Periods before the first measured edge, enough for the first code to reach every select it uses."""
+    return 3 + code[0] // 2
+
+
+def pin_changes(codes, expected, start):
+    """Time of each pin's change into each code, by pin name, from the expected delays.
+
+    A select is registered by the rising edge at the cell before, which follows the rising mesh edge in odd
+    cells and the falling one in even cells, and a fine enable by the strobe after a rising edge at the fine
+    line's input. Code j must be registered by the edge before its first edge, and the old code by the one
+    before that, so each pin changes half a period after that earlier register edge."""
+    blocks, _ = plan(codes, expected)
+
+    def coarse_at(edge):
+        for block in reversed(blocks):
+            if block["first"] <= edge:
+                return block["code"][0]
+        return blocks[0]["code"][0]
+
+    changes = [0.0]
+    for block in blocks[1:]:
+        last_old = block["first"] - 2
+        mesh = start + expected["mesh_offset"] + last_old * PERIOD
+        times = {}
+        for i, pin in enumerate(COARSE_PINS):
+            polarity = PERIOD / 2 if i % 2 == 0 else 0.0
+            latency = expected["forward"][i - 1] if i else 0.0
+            times[pin] = mesh + polarity + latency + PERIOD / 2
+        fine_input = mesh + PERIOD + expected["coarse"][coarse_at(last_old + 1)]
+        times.update({pin: fine_input - FINE_CHANGE_LEAD for pin in FINE_PINS})
+        changes.append(times)
+    return changes
 
 
 def nearest(edges, target):
@@ -63,135 +120,236 @@ def nearest(edges, target):
     return edges[index] if abs(edges[index] - target) < PERIOD / 2 else None
 
 
-def measure(codes, mesh_rise, out_rise, out_fall, leaf_rise, start):
-    """Line delay, tree delay and duty for each window.
+def measure(codes, mesh_rise, out_rise, out_fall, leaf_rise, start, expected=None):
+    """Line delay, tree delay and duty for each code.
 
-    The code changes a quarter period after a window's first mesh edge. The lines register a code with the
-    edge that passes and apply it to the edges after it, so the third edge is the first that sees the new
-    code in every cell, and its output edge is taken. Where the coarse code goes down the window's last
-    edge is taken instead, after every edge of the longer code, rising and falling, has left the line.
-    The line delay is unwrapped from window to window. Where the coarse code goes down it starts afresh, and
-    there the delay must lie within one period."""
+    The first code's output edge is the first after its launch. Later ones are unwrapped from the last delay,
+    less the expected coarse difference where the coarse code went down. A code held two periods gives the
+    duty of the pulse at its measured edge. Without leaf edges (a lean deck) the tree is not measured."""
+    blocks, _ = plan(codes, expected)
     rows, line_delay, tree_delay = [], None, None
-    starts = window_starts(codes, start)
-    for k, (code, _) in enumerate(codes):
-        # the first window's code holds from the start, so its third edge serves
-        down = k > 0 and code[0] < codes[k - 1][0][0]
-        anchor = k == 0 or down
-        launch = nearest(mesh_rise, starts[k] + ((ANCHOR_CYCLES - 1) if down else 2) * PERIOD)
+    for k, block in enumerate(blocks):
+        code = block["code"]
+        launch = nearest(mesh_rise, start + block["edge"] * PERIOD)
         if launch is None:
-            raise ValueError(f"no mesh edge in window {k} ({code})")
+            raise ValueError(f"no mesh edge for code {code}")
 
-        # take the output edge, unwrapping from the last delay unless the coarse code went down
-        if anchor:
+        # take the output edge
+        if k == 0:
             later = out_rise[out_rise > launch]
             if len(later) == 0 or later[0] - launch >= PERIOD:
                 raise ValueError(f"no output edge within a period of the first launch ({code})")
             out = later[0]
         else:
-            out = nearest(out_rise, launch + line_delay)
+            guess = line_delay
+            before = blocks[k - 1]["code"][0]
+            if code[0] < before:
+                if expected is None:
+                    raise ValueError(f"the coarse code goes down at {code} and no delays are expected")
+                guess -= expected["coarse"][before] - expected["coarse"][code[0]]
+            out = nearest(out_rise, launch + guess)
             if out is None:
-                raise ValueError(f"output edge lost in window {k} ({code})")
+                raise ValueError(f"output edge lost at code {code}")
         line_delay = out - launch
 
         # take the leaf edge after the buffer output
-        if tree_delay is None:
-            later = leaf_rise[leaf_rise > out]
-            if len(later) == 0 or later[0] - out >= PERIOD:
-                raise ValueError("no leaf edge within a period of the buffer output")
-            leaf = later[0]
-        else:
-            leaf = nearest(leaf_rise, out + tree_delay)
-            if leaf is None:
-                raise ValueError(f"leaf edge lost in window {k} ({code})")
-        tree_delay = leaf - out
+        tree = None
+        if leaf_rise is not None:
+            if tree_delay is None:
+                later = leaf_rise[leaf_rise > out]
+                if len(later) == 0 or later[0] - out >= PERIOD:
+                    raise ValueError("no leaf edge within a period of the buffer output")
+                leaf = later[0]
+            else:
+                leaf = nearest(leaf_rise, out + tree_delay)
+                if leaf is None:
+                    raise ValueError(f"leaf edge lost at code {code}")
+            tree_delay = leaf - out
+            tree = tree_delay * 1e12
 
-        # duty of the output pulse that starts here
-        falls = out_fall[out_fall > out]
-        rises = out_rise[out_rise > out]
-        if len(falls) == 0 or len(rises) == 0:
-            raise ValueError(f"output pulse cut off in window {k} ({code})")
-        duty = 100 * (falls[0] - out) / (rises[0] - out)
-        rows.append({"coarse": code[0], "fine": code[1], "line_ps": line_delay * 1e12,
-                     "tree_ps": tree_delay * 1e12, "duty_pct": duty})
+        # duty of the pulse at the measured edge
+        duty = None
+        if block["periods"] == DUTY_PERIODS:
+            following = nearest(out_rise, out + PERIOD)
+            falls = out_fall[out_fall > out]
+            if following is None or len(falls) == 0 or falls[0] >= following:
+                raise ValueError(f"output pulse cut off at code {code}")
+            duty = 100 * (falls[0] - out) / (following - out)
+        rows.append({"coarse": code[0], "fine": code[1], "line_ps": line_delay * 1e12, "tree_ps": tree,
+                     "duty_pct": duty})
     return rows
 
 
 def tables(rows, corner):
-    """The model's tables (hibskew.tables.LineTables fields) from the measured rows."""
-    coarse = [next(r["line_ps"] for r in rows if r["coarse"] == c and r["fine"] == 0) for c in range(16)]
-    swept = rows[17:]
-    base = next(r["line_ps"] for r in swept if r["fine"] == 0)
+    """The model's tables (hibskew.tables.LineTables fields) from the measured rows.
+
+    The coarse table is the line at m = 0, and the fine table is taken at the coarse code of the fine sweep,
+    relative to its m = 0. A lean run has no tree delay."""
+    def line(coarse, fine):
+        found = [r["line_ps"] for r in rows if (r["coarse"], r["fine"]) == (coarse, fine)]
+        if not found:
+            raise ValueError(f"code C={coarse} m={fine} was not swept")
+        return found[0]
+
+    coarse = [line(c, 0) for c in range(16)]
+    if len(rows) <= 16:
+        raise ValueError("no fine code was swept")
+    fine_coarse = rows[16]["coarse"]
+    swept = {r["fine"]: r["line_ps"] for r in reversed(rows) if r["coarse"] == fine_coarse}
+    base = line(fine_coarse, 0)
+    codes = sorted(swept)
     # codes left out of a strided sweep are interpolated
-    fine = [float(value) for value in np.interp(range(-1, 35), [r["fine"] for r in swept],
-                                                 [r["line_ps"] - base for r in swept])]
-    tree = float(np.mean([r["tree_ps"] for r in rows]))
+    fine = [float(value) for value in np.interp(range(-1, 35), codes, [swept[m] - base for m in codes])]
+    trees = [r["tree_ps"] for r in rows if r["tree_ps"] is not None]
+    tree = float(np.mean(trees)) if trees else None
     return {"corner": corner, "coarse_ps": coarse, "fine_ps": fine, "tree_ps": tree, "period_ps": PERIOD * 1e12}
 
 
 def figures(rows, table):
     coarse, fine = table["coarse_ps"], table["fine_ps"]
     steps = np.diff(coarse)
+    # fine steps over the codes that the loop uses, m = 0 to 34
+    fine_steps = np.diff(fine[1:])
     far = next(r["line_ps"] for r in rows if (r["coarse"], r["fine"]) == (15, 34))
     fine_range = fine[35] - fine[1]
-    shortest = coarse[0] + table["tree_ps"]
-    return {
+    result = {
         "range_ns": (far - coarse[0]) / 1000,
         "fine_over_coarse": fine_range / steps.max(),
-        "coarse_step_min_ps": steps.min(),
-        "coarse_step_max_ps": steps.max(),
+        "coarse_step_min_ps": float(steps.min()),
+        "coarse_step_max_ps": float(steps.max()),
         "fine_range_ps": fine_range,
-        "fine_step_max_ps": float(np.diff(fine[1:]).max()),
-        "fine_step_min_ps": float(np.diff(fine[1:]).min()),
+        "fine_step_max_ps": float(fine_steps.max()),
+        "fine_step_min_ps": float(fine_steps.min()),
         "shortest_ps": coarse[0],
-        "tree_ps": table["tree_ps"],
-        "lock_multiple": int(np.ceil(shortest / table["period_ps"])),
     }
+    if table["tree_ps"] is not None:
+        result["tree_ps"] = table["tree_ps"]
+        result["lock_multiple"] = int(np.ceil((coarse[0] + table["tree_ps"]) / table["period_ps"]))
+    return result
 
 
-def deck(header, netlist, codes, start, stop):
+def probe_deck(header, netlist, stop):
+    nodes = [f"xcoarse.f{i}" for i in range(1, 16)] + [f"xcoarse.r{i}" for i in range(15, 0, -1)]
+    return "\n".join([
+        "line probe",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        spicegen.supplies(),
+        spicegen.mesh_driver(),
+        "* coarse line alone at C = 15, its output loaded as by the fine line's input",
+        f"Xcoarse mesh coarse_out {' '.join(COARSE_PINS)} vddl 0 coarse_line",
+        f"Cfineinput coarse_out 0 {FINE_INPUT_LOAD}",
+        spicegen.code_sources([(15, 0)], [0.0], pins=COARSE_PINS),
+        ".option klu",
+        f".tran 10p {stop:.6g} 0 {ngspice.max_step():.3g}",
+        ".control",
+        "run",
+        f"wrdata probe.txt v(mesh) {' '.join(f'v({node})' for node in nodes)} v(coarse_out)",
+        ".endc",
+        ".end",
+    ])
+
+
+def probe_delays(t, mesh, forward, returns, out, vdd, vddl, edge_time):
+    """Forward and coarse output delays from one mesh edge through the coarse line at C = 15.
+
+    Each node's edge is the first crossing after the node before it, so delays may run past a period."""
+    mesh_rise = skew.crossings(t, mesh, vdd / 2, rising=True)
+    launch = nearest(mesh_rise, edge_time)
+    if launch is None:
+        raise ValueError(f"probe: no mesh edge near {edge_time * 1e9:.2f} ns")
+
+    def after(values, time, label):
+        both = np.sort(np.concatenate([skew.crossings(t, values, vddl / 2, rising=True),
+                                       skew.crossings(t, values, vddl / 2, rising=False)]))
+        later = both[both > time]
+        if len(later) == 0 or later[0] - time >= PERIOD / 2:
+            raise ValueError(f"probe: {label} made no edge within half a period of the node before it")
+        return later[0]
+
+    times = [launch]
+    for index, values in enumerate(forward, 1):
+        times.append(after(values, times[-1], f"f{index}"))
+    returned = {}
+    time = times[-1]
+    for index, values in zip(range(15, 0, -1), returns):
+        time = returned[index] = after(values, time, f"r{index}")
+    returned[0] = after(out, time, "the coarse output")
+    forward_delays = [time - launch for time in times]
+    turn = returned[15] - times[15]
+    coarse = [forward_delays[c] + turn + returned[0] - returned[c] for c in range(16)]
+    return {"forward": forward_delays, "coarse": coarse, "mesh_offset": launch - edge_time}
+
+
+def probe(folder, header, netlist, vdd, vddl, name="probe"):
+    """Expected register and output delays of the coarse line, from a short run of the coarse line alone."""
+    folder = Path(folder)
+    edge_time = PERIOD / 4 + PROBE_EDGE * PERIOD
+    ngspice.run(probe_deck(header, netlist, edge_time + PROBE_TAIL), folder, name)
+    t, values = skew.read_wrdata(folder / "probe.txt", 32)
+    expected = probe_delays(t, values[0], values[1:16], values[16:31], values[31], vdd, vddl, edge_time)
+    print(f"{name}: forward {expected['forward'][15] * 1e12:.0f} ps to cell 15, coarse output "
+          f"{expected['coarse'][0] * 1e12:.0f} to {expected['coarse'][15] * 1e12:.0f} ps", flush=True)
+    return expected
+
+
+def deck(header, netlist, codes, start, stop, expected, lean=False):
+    probes = "v(mesh) v(tree_in)" if lean else "v(mesh) v(tree_in) v(leaf)"
     return "\n".join([
         "line sweep",
         f'.include "{header}"',
         f'.include "{netlist}"',
         spicegen.supplies(),
         spicegen.mesh_driver(),
-        spicegen.chain(divider=False),
-        spicegen.code_sources([code for code, _ in codes], [t + PERIOD / 4 for t in window_starts(codes, start)]),
+        spicegen.chain(divider=False, lean=lean),
+        spicegen.code_sources([code for code, _ in codes], pin_changes(codes, expected, start)),
         ".option klu",
         f".tran 10p {stop:.6g} 0 {ngspice.max_step():.3g}",
         ".control",
         "run",
-        "wrdata waves.txt v(mesh) v(tree_in) v(leaf)",
+        f"wrdata waves.txt {probes}",
         ".endc",
         ".end",
     ])
 
 
-def sweep(folder, header, netlist, corner, vdd, vddl, codes=None, name="line"):
-    """Run the swept transient and return its rows."""
+def sweep(folder, header, netlist, corner, vdd, vddl, codes=None, name="line", lean=False):
+    """Probe the coarse line, then run the swept transient and return its rows."""
+    folder = Path(folder)
     codes = codes or schedule()
-    start = PERIOD / 4 + SETTLE_CYCLES * PERIOD
-    # run on until the last window's measured edge has passed a 3 ns line and the tree
-    stop = window_starts(codes, start)[-1] + 5 * PERIOD
-    print(f"{name}: {len(codes)} codes at {corner}, {stop * 1e9:.0f} ns", flush=True)
-    ngspice.run(deck(header, netlist, codes, start, stop), folder, name)
+    expected = probe(folder, header, netlist, vdd, vddl, f"{name}_probe")
+    start = PERIOD / 4 + settle_periods(codes[0][0]) * PERIOD
+    _, end = plan(codes, expected)
+    # run on until the last code's second output edge, and its leaf edge, have passed
+    stop = start + end * PERIOD + expected["coarse"][codes[-1][0][0]] + FINE_AND_BUFFER + (0 if lean else TREE_ALLOWANCE)
+    print(f"{name}: {len(codes)} codes at {corner}{' (lean deck)' if lean else ''}, {stop * 1e9:.0f} ns", flush=True)
+    ngspice.run(deck(header, netlist, codes, start, stop, expected, lean), folder, name)
 
     # measure edges
-    t, (mesh, out, leaf) = skew.read_wrdata(folder / "waves.txt", 3)
-    mesh_rise = skew.crossings(t, mesh, vdd / 2, rising=True)
-    out_rise = skew.crossings(t, out, vddl / 2, rising=True)
-    out_fall = skew.crossings(t, out, vddl / 2, rising=False)
-    leaf_rise = skew.crossings(t, leaf, vdd / 2, rising=True)
-    return measure(codes, mesh_rise, out_rise, out_fall, leaf_rise, start)
+    t, values = skew.read_wrdata(folder / "waves.txt", 2 if lean else 3)
+    mesh_rise = skew.crossings(t, values[0], vdd / 2, rising=True)
+    out_rise = skew.crossings(t, values[1], vddl / 2, rising=True)
+    out_fall = skew.crossings(t, values[1], vddl / 2, rising=False)
+    leaf_rise = None if lean else skew.crossings(t, values[2], vdd / 2, rising=True)
+    return measure(codes, mesh_rise, out_rise, out_fall, leaf_rise, start + expected["mesh_offset"], expected)
 
 
-def edge_delays(mesh_rise, out_rise, start):
-    """Delay from each mesh edge after start to the first output edge after it."""
+def edge_delays(mesh_rise, out_rise, start, delay=None):
+    """Delay from each mesh edge after start to its output edge.
+
+    Without an expected delay the output edge is the first after the mesh edge, which holds for delays under
+    a period. With one, it is the edge nearest the mesh edge plus the last delay, starting from the expected
+    one, so delays past a period are followed. The list ends at the first mesh edge without its output edge."""
     delays = []
     for edge in mesh_rise[mesh_rise >= start]:
-        later = out_rise[out_rise > edge]
-        if len(later) == 0:
-            break
-        delays.append(later[0] - edge)
+        if delay is None:
+            later = out_rise[out_rise > edge]
+            if len(later) == 0:
+                break
+            out = later[0]
+        else:
+            out = nearest(out_rise, edge + (delays[-1] if delays else delay))
+            if out is None:
+                break
+        delays.append(out - edge)
     return np.array(delays)

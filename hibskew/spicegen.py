@@ -3,9 +3,17 @@
 PERIOD = 1250e-12
 COARSE_PINS = [f"sel{i}" for i in range(16)]
 FINE_PINS = [f"en{i}" for i in range(35)]
+IP_PINS = COARSE_PINS + FINE_PINS + ["hold"]
 KIT_BUFFER = "sky130_fd_sc_hd__buf_1"
 KIT_INVERTER = "sky130_fd_sc_hd__inv_1"
+KIT_TREE_ROOT = "sky130_fd_sc_hd__clkinv_4"
 MESH_DRIVER = "sky130_fd_sc_hd__clkbuf_8"
+
+# The kit's cell netlists carry no junction areas, so every kit-cell output gets its drains as a lumped
+# capacitor (about 1 fF for an inv_1 or buf_1, 6 fF for the clkbuf_8 and clkinv_4 outputs) beside its wire.
+# A code pin or hold wire runs about 20 um from the logic to its register, about 4 fF.
+KIT_DRAIN = {KIT_BUFFER: "1f", KIT_INVERTER: "1f", KIT_TREE_ROOT: "6f", MESH_DRIVER: "6f"}
+PIN_WIRE = "4f"
 
 
 def coarse_bits(code):
@@ -16,6 +24,20 @@ def coarse_bits(code):
 def fine_bits(m):
     """Thermometer enable of n = 34 - m cells."""
     return [int(i < 34 - m) for i in range(35)]
+
+
+def code_bits(code):
+    """Pin levels of one (C, m) code, by pin name."""
+    return dict(zip(COARSE_PINS + FINE_PINS, coarse_bits(code[0]) + fine_bits(code[1])))
+
+
+def kit_cell(name, cell, source, output, supply="vdd", wire=PIN_WIRE):
+    """One kit cell with its drain and wire capacitance."""
+    return "\n".join([
+        f"X{name} {source} 0 0 {supply} {supply} {output} {cell}",
+        f"Cdrain_{name} {output} 0 {KIT_DRAIN[cell]}",
+        f"Cwire_{name} {output} 0 {wire}",
+    ])
 
 
 def supplies():
@@ -37,30 +59,40 @@ def mesh_driver(period=PERIOD, edge=40e-12):
     return "\n".join([
         "* mesh clock",
         f"Vmeshsource mesh_source 0 pulse(0 {{vdd}} {period / 4:.4g} {edge:.4g} {edge:.4g} {high:.4g} {period:.4g})",
-        f"Xmeshdriver mesh_source 0 0 vmesh vmesh mesh {MESH_DRIVER}",
-        "Cmeshwire mesh 0 20f",
+        kit_cell("meshdriver", MESH_DRIVER, "mesh_source", "mesh", supply="vmesh", wire="20f"),
     ])
 
 
-def chain(step="0", divider=True):
+def chain(step="0", divider=True, lean=False):
     """Line, buffer, tree stand-in, detector and divider as in the product.
 
-    Without the divider the detector loads every mesh edge, as it does with hold tied high."""
+    Without the divider the detector loads every mesh edge, as it does with hold tied high. A lean chain ends
+    at the buffer, loaded by the tree's kit root cell, for runs that read neither the tree nor the detector."""
     sel, en = " ".join(COARSE_PINS), " ".join(FINE_PINS)
     lines = [
         "* deskew chain",
         f"Xcoarse mesh coarse_out {sel} vddl 0 coarse_line",
         f"Xfine coarse_out fine_out {en} vddl 0 fine_line",
         "Xbuffer fine_out tree_in vddl 0 clock_buffer",
+    ]
+    if lean:
+        lines += ["* kit cells stand in for the tree's root and the detector's mesh input",
+                  kit_cell("treeroot", KIT_TREE_ROOT, "tree_in", "root", supply="vtree", wire="32f"),
+                  kit_cell("detectorload", KIT_INVERTER, "mesh", "mesh_load", wire="2f")]
+        return "\n".join(lines)
+    lines += [
         f"Xtree tree_in leaf {step} vtree 0 tree_load",
         "Xdetector mesh leaf hold early vdd 0 detector",
-        f"Xearlyload early 0 0 vdd vdd early_load {KIT_BUFFER}",
-        "Cearlyload early_load 0 2f",
+        kit_cell("earlyload", KIT_BUFFER, "early", "early_load", wire="2f"),
     ]
     if divider:
-        lines.append("Xdivider mesh clk100 hold vdd 0 divider")
+        lines += ["Xdivider mesh clk100 hold vdd 0 divider",
+                  "* the logic's clock buffer and 20 fF of wire load clk100",
+                  kit_cell("clkload", KIT_BUFFER, "clk100", "clk_logic", wire="20f"),
+                  "Cclk100wire clk100 0 20f"]
     else:
-        lines.append("Vhold hold 0 {vdd}")
+        lines += ["Vholdsource hold_source 0 {vdd}",
+                  kit_cell("holddriver", KIT_BUFFER, "hold_source", "hold")]
     return "\n".join(lines)
 
 
@@ -69,18 +101,25 @@ def pwl(times_values, name, node):
     return f"V{name} {node} 0 pwl({points})"
 
 
-def code_sources(schedule, changes, edge=100e-12):
-    """Bench sources that set the line codes, one (C, m) per window, changing at the given times."""
-    lines = ["* code sources"]
-    for pin_index, pin in enumerate(COARSE_PINS + FINE_PINS):
+def code_sources(schedule, changes, edge=100e-12, pins=None):
+    """Kit inverters that set the line codes, one (C, m) per window.
+
+    changes[k] is the time at which window k's code is applied, either one time for every pin or a dict of
+    times by pin name (a pin left out changes at the earliest time given)."""
+    lines = ["* code pins, each driven by a kit inverter from an inverted source"]
+    for pin in pins or COARSE_PINS + FINE_PINS:
         def level(code):
-            bits = coarse_bits(code[0]) + fine_bits(code[1])
-            return "{vdd}" if bits[pin_index] else "0"
+            return "0" if code_bits(code)[pin] else "{vdd}"
         points = [(0, level(schedule[0]))]
         for k in range(1, len(schedule)):
             before, after = level(schedule[k - 1]), level(schedule[k])
             if before != after:
-                t = changes[k]
-                points += [(t, before), (t + edge, after)]
-        lines.append(pwl(points, f"code{pin}", pin))
+                change = changes[k]
+                if isinstance(change, dict):
+                    change = change.get(pin, min(change.values()))
+                if change <= points[-1][0]:
+                    raise ValueError(f"{pin}: code change at {change:.4g} s is not after the last at {points[-1][0]:.4g} s")
+                points += [(change, before), (change + edge, after)]
+        lines.append(pwl(points, f"code_{pin}", f"code_{pin}"))
+        lines.append(kit_cell(f"drive_{pin}", KIT_INVERTER, f"code_{pin}", pin))
     return "\n".join(lines)

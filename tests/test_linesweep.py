@@ -3,10 +3,15 @@
 import numpy as np
 import pytest
 
-from hibskew import linesweep
-from hibskew.spicegen import PERIOD
+from hibskew import linesweep, spicegen
+from hibskew.spicegen import COARSE_PINS, FINE_PINS, PERIOD
 
-START = PERIOD / 4 + linesweep.SETTLE_CYCLES * PERIOD
+START = PERIOD / 4 + 3 * PERIOD
+
+
+def expected_delays(forward=60e-12, base=200e-12, step=125e-12, offset=80e-12):
+    return {"forward": [i * forward for i in range(16)], "coarse": [base + step * c for c in range(16)],
+            "mesh_offset": offset}
 
 
 def line_delay(code):
@@ -14,50 +19,126 @@ def line_delay(code):
     return 250e-12 + 125e-12 * coarse + 6e-12 * fine
 
 
-def mesh_edges(starts):
-    """Mesh rising edges from before the sweep to past its last window."""
-    return START - 3 * PERIOD + PERIOD * np.arange(int((starts[-1] - START) / PERIOD) + 8)
+def edges(codes, delay=line_delay, tree=505e-12, duty=0.48, fall_shift=None, expected=None):
+    """Mesh, output and leaf edges of a line that sees each code on the edges that the plan gives it.
 
-
-def edges(codes, tree=505e-12, duty=0.48, drop=None):
-    """Mesh edges, and output and leaf edges as a line with these codes would give them."""
-    starts = linesweep.window_starts(codes, START)
-    mesh = mesh_edges(starts)
+    The lead edges of a code that steps the coarse code down come out half a period late, as an edge that met
+    the old code's last edges would."""
+    blocks, end = linesweep.plan(codes, expected)
+    mesh = START + PERIOD * np.arange(-3, end + 6)
     out_rise, out_fall = [], []
     for launch in mesh:
-        # the code in force is the one registered by the edge before this one
-        k = max([index for index, begin in enumerate(starts[:-1]) if begin + PERIOD / 4 <= launch - PERIOD] or [0])
-        delay = line_delay(codes[k][0])
-        out_rise.append(launch + delay)
-        out_fall.append(launch + delay + duty * PERIOD)
+        index = int(round((launch - START) / PERIOD))
+        block = max([b for b in blocks if b["first"] <= index] or [blocks[0]], key=lambda b: b["first"])
+        value = delay(block["code"]) + (PERIOD / 2 if index < block["edge"] else 0)
+        out_rise.append(launch + value)
+        out_fall.append(launch + value + duty * PERIOD + (fall_shift or 0))
     out_rise, out_fall = np.array(out_rise), np.array(out_fall)
-    if drop is not None:
-        out_rise = np.delete(out_rise, drop)
     return mesh, out_rise, out_fall, out_rise + tree
 
 
 def test_delays_recovered_past_one_period():
-    print("line sweep: synthetic delays up to 2.2 ns")
+    print("line sweep: synthetic delays up to 2.2 ns, every code")
     codes = linesweep.schedule()
     rows = linesweep.measure(codes, *edges(codes), START)
+    assert len(rows) == 51
     for row, (code, _) in zip(rows, codes):
         assert row["line_ps"] == pytest.approx(line_delay(code) * 1e12, abs=0.1)
         assert row["tree_ps"] == pytest.approx(505, abs=0.1)
         assert row["duty_pct"] == pytest.approx(48, abs=0.1)
 
 
+def test_duty_known_answer_catches_a_swapped_edge():
+    print("line sweep: a 40 % pulse reads 40 %, not 60 %")
+    codes = linesweep.schedule()
+    rows = linesweep.measure(codes, *edges(codes, duty=0.40), START)
+    assert all(row["duty_pct"] == pytest.approx(40, abs=0.1) for row in rows)
+    mesh, out_rise, out_fall, leaf = edges(codes, duty=0.40)
+    try:
+        swapped = linesweep.measure(codes, mesh, out_fall, out_rise, leaf, START)
+    except ValueError:
+        return
+    assert all(abs(row["duty_pct"] - 40) > 5 for row in swapped)
+
+
 def test_tables_and_figures():
-    print("line sweep: tables and figures")
+    print("line sweep: tables and figures, fine table at C = 15")
     codes = linesweep.schedule()
     rows = linesweep.measure(codes, *edges(codes), START)
     table = linesweep.tables(rows, "tt")
     assert table["coarse_ps"][3] == pytest.approx(625, abs=0.1)
     assert table["fine_ps"][0] == pytest.approx(-6, abs=0.1)
+    assert table["fine_ps"][1] == 0
     assert table["fine_ps"][35] == pytest.approx(204, abs=0.1)
     figures = linesweep.figures(rows, table)
     assert figures["fine_over_coarse"] == pytest.approx(204 / 125, abs=1e-3)
     assert figures["range_ns"] == pytest.approx((15 * 125 + 34 * 6) / 1000, abs=1e-3)
+    assert figures["shortest_ps"] == pytest.approx(250, abs=0.1)
+    assert figures["tree_ps"] == pytest.approx(505, abs=0.1)
     assert figures["lock_multiple"] == 1
+    assert figures["fine_step_min_ps"] == pytest.approx(6, abs=0.01)
+    assert figures["fine_step_max_ps"] == pytest.approx(6, abs=0.01)
+
+
+def uneven(coarse_steps=None, fine_steps=None):
+    """A line with the given coarse steps (15) and fine steps (m = -1 to 34, 35 steps)."""
+    coarse_steps = coarse_steps if coarse_steps is not None else [125.0] * 15
+    fine_steps = fine_steps if fine_steps is not None else [6.0] * 35
+    coarse = np.concatenate([[250.0], 250 + np.cumsum(coarse_steps)])
+    fine = np.concatenate([[0.0], np.cumsum(fine_steps)])
+
+    def delay(code):
+        return (coarse[code[0]] + fine[code[1] + 1] - fine[1]) * 1e-12
+    return delay
+
+
+@pytest.mark.parametrize("where", [2, 12])
+def test_largest_and_smallest_coarse_step_both_orders(where):
+    print(f"line sweep: one long (160 ps) and one short (100 ps) coarse step, long one at C = {where}")
+    steps = [125.0] * 15
+    steps[where] = 160.0
+    steps[14 - where] = 100.0
+    codes = linesweep.schedule()
+    rows = linesweep.measure(codes, *edges(codes, delay=uneven(coarse_steps=steps)), START)
+    figures = linesweep.figures(rows, linesweep.tables(rows, "tt"))
+    assert figures["coarse_step_max_ps"] == pytest.approx(160, abs=0.1)
+    assert figures["coarse_step_min_ps"] == pytest.approx(100, abs=0.1)
+    assert figures["fine_over_coarse"] == pytest.approx(204 / 160, abs=1e-3)
+
+
+@pytest.mark.parametrize("where", [3, 30])
+def test_largest_and_smallest_fine_step_both_orders(where):
+    print(f"line sweep: one 11 ps and one -2 ps fine step, the large one from m = {where}")
+    steps = [6.0] * 35
+    steps[where + 1] = 11.0
+    steps[34 - where] = -2.0
+    codes = linesweep.schedule()
+    rows = linesweep.measure(codes, *edges(codes, delay=uneven(fine_steps=steps)), START)
+    figures = linesweep.figures(rows, linesweep.tables(rows, "tt"))
+    assert figures["fine_step_max_ps"] == pytest.approx(11, abs=0.01)
+    assert figures["fine_step_min_ps"] == pytest.approx(-2, abs=0.01)
+
+
+def test_fine_step_below_zero_code_is_not_counted():
+    print("line sweep: the step from m = -1 to 0 lies outside the loop's codes")
+    steps = [6.0] * 35
+    steps[0] = 20.0
+    codes = linesweep.schedule()
+    rows = linesweep.measure(codes, *edges(codes, delay=uneven(fine_steps=steps)), START)
+    figures = linesweep.figures(rows, linesweep.tables(rows, "tt"))
+    assert figures["fine_step_max_ps"] == pytest.approx(6, abs=0.01)
+
+
+def test_lean_rows_have_no_tree():
+    print("line sweep: a lean deck's rows carry no tree delay and print no lock multiple")
+    codes = linesweep.schedule()
+    mesh, out_rise, out_fall, _ = edges(codes)
+    rows = linesweep.measure(codes, mesh, out_rise, out_fall, None, START)
+    table = linesweep.tables(rows, "tt")
+    assert table["tree_ps"] is None
+    figures = linesweep.figures(rows, table)
+    assert "lock_multiple" not in figures and "tree_ps" not in figures
+    assert figures["fine_over_coarse"] == pytest.approx(204 / 125, abs=1e-3)
 
 
 def test_strided_fine_sweep_is_interpolated():
@@ -72,21 +153,55 @@ def test_lost_edge_fails():
     print("line sweep: a lost output edge must fail")
     codes = linesweep.schedule()
     mesh, out_rise, out_fall, leaf = edges(codes)
-    lost = int(np.argmin(np.abs(out_rise - (linesweep.window_starts(codes, START)[5] + 2 * PERIOD + line_delay((5, 0))))))
-    mesh, out_rise, out_fall, leaf = edges(codes, drop=lost)
+    target = linesweep.window_starts(codes, START)[5] + line_delay((5, 0))
+    lost = int(np.argmin(np.abs(out_rise - target)))
     with pytest.raises(ValueError):
-        linesweep.measure(codes, mesh, out_rise, out_fall, leaf, START)
+        linesweep.measure(codes, mesh, np.delete(out_rise, lost), out_fall, leaf, START)
+
+
+def test_cut_off_pulse_fails():
+    print("line sweep: a record that ends before the last pulse must fail")
+    codes = linesweep.schedule()
+    mesh, out_rise, out_fall, leaf = edges(codes)
+    end = linesweep.window_starts(codes, START)[-1]
+    with pytest.raises(ValueError):
+        linesweep.measure(codes, mesh, out_rise[out_rise < end], out_fall, leaf, START)
 
 
 def test_preset_sweep():
-    print("line sweep: preset sweep, fine at C = 0 then low coarse codes")
+    print("line sweep: preset sweep, one period a code, fine at C = 0 then low coarse codes")
     codes = linesweep.preset_schedule()
+    assert all(periods == 1 for _, periods in codes)
     rows = linesweep.measure(codes, *edges(codes), START)
+    assert all(row["duty_pct"] is None for row in rows)
     table = linesweep.preset_tables(rows, "tt")
     assert len(table["coarse_ps"]) == 11
     assert table["coarse_ps"][4] == pytest.approx(750, abs=0.1)
     assert table["fine_ps"][1] == 0
     assert table["fine_ps"][21] == pytest.approx(120, abs=0.1)
+
+
+def test_model_sweep_covers_every_coarse_code():
+    print("line sweep: the model's sweep, every third fine code and all sixteen coarse codes")
+    codes = linesweep.preset_schedule(coarse_codes=16, fine_stride=3)
+    rows = linesweep.measure(codes, *edges(codes), START)
+    table = linesweep.preset_tables(rows, "tt")
+    assert len(table["coarse_ps"]) == 16 and len(table["fine_ps"]) == 36
+    assert table["coarse_ps"][15] == pytest.approx(250 + 15 * 125, abs=0.1)
+    assert table["fine_ps"][35] == pytest.approx(204, abs=0.1)
+    assert table["fine_ps"][17] == pytest.approx(96, abs=0.1)
+
+
+def test_coarse_step_down_waits_for_the_old_edges():
+    print("line sweep: a step down from C = 15 to C = 1 is applied early and unwrapped by the expected delays")
+    codes = [((c, 0), 1) for c in range(16)] + [((1, 0), 2), ((1, 5), 1)]
+    expected = expected_delays()
+    blocks, _ = linesweep.plan(codes, expected)
+    assert blocks[16]["lead"] == int(np.ceil(expected["coarse"][15] / PERIOD)) + 1
+    rows = linesweep.measure(codes, *edges(codes, expected=expected), START, expected)
+    assert [round(row["line_ps"], 1) for row in rows[-3:]] == [2125.0, 375.0, 405.0]
+    with pytest.raises(ValueError):
+        linesweep.measure(codes, *edges(codes, expected=expected), START)
 
 
 def test_edge_delays_track_a_moving_delay():
@@ -107,60 +222,79 @@ def test_edge_delays_stop_at_the_record_end():
     assert len(delays) == 6
 
 
-def test_model_sweep_covers_every_coarse_code():
-    print("line sweep: the model's sweep, every third fine code and all sixteen coarse codes")
-    codes = linesweep.preset_schedule(coarse_codes=16, fine_stride=3)
-    rows = linesweep.measure(codes, *edges(codes), START)
-    table = linesweep.preset_tables(rows, "tt")
-    assert len(table["coarse_ps"]) == 16 and len(table["fine_ps"]) == 36
-    assert table["coarse_ps"][15] == pytest.approx(250 + 15 * 125, abs=0.1)
-    assert table["fine_ps"][35] == pytest.approx(204, abs=0.1)
-    assert table["fine_ps"][17] == pytest.approx(96, abs=0.1)
+def registered(codes, expected, forward_error=0.0, coarse_error=0.0):
+    """The code that each rising and falling mesh edge sees, with the pin changes that the sweep gives.
+
+    A select is taken at the rising edge of the cell before (odd cells on the rising mesh edge, even cells on
+    the falling one) and holds from the next half period, and the fine enables are taken from the strobe
+    after the rising edge at the fine line and hold from the falling edge. The registers here sit where the
+    expected delays put them, moved by the given errors."""
+    changes = linesweep.pin_changes(codes, expected, START)
+    blocks, end = linesweep.plan(codes, expected)
+    sequence = [code for code, _ in codes]
+
+    def level(pin, time):
+        value = spicegen.code_bits(sequence[0])[pin]
+        for k in range(1, len(sequence)):
+            if changes[k][pin] <= time:
+                value = spicegen.code_bits(sequence[k])[pin]
+        return value
+
+    def coarse_seen(edge):
+        return max([b for b in blocks if b["first"] <= edge] or [blocks[0]], key=lambda b: b["first"])["code"][0]
+
+    seen = {}
+    margins = []
+    for edge in range(0, end):
+        for half in (0, 1):
+            bits = {}
+            for i, pin in enumerate(COARSE_PINS):
+                parity = 1 if i % 2 == 0 else 0
+                # capture on the latest register edge of this pin before this half edge
+                capture_edge = edge - 1 if parity == 1 or half == 0 else edge
+                latency = (expected["forward"][i - 1] if i else 0.0) * (1 + forward_error)
+                time = START + expected["mesh_offset"] + capture_edge * PERIOD + parity * PERIOD / 2 + latency
+                bits[pin] = level(pin, time)
+                margins.append(min(abs(time - changes[k][pin]) for k in range(1, len(sequence))))
+            capture_edge = edge - 1 if half == 0 else edge
+            strobe = START + expected["mesh_offset"] + capture_edge * PERIOD + \
+                expected["coarse"][coarse_seen(capture_edge)] * (1 + coarse_error) + 0.25e-9
+            for pin in FINE_PINS:
+                bits[pin] = level(pin, strobe)
+            seen[(edge, half)] = bits
+    return seen, blocks
 
 
-def slow_edges(codes, duty=0.48):
-    """Edges of an ss-like line whose fine code is registered where each edge reaches the fine line.
-
-    The coarse code in force is the one present at the falling edge before the launch, and the fine code the
-    one present when the edge before reached the fine line, after its own coarse delay."""
-    starts = linesweep.window_starts(codes, START)
-    changes = [begin + PERIOD / 4 for begin in starts[:-1]]
-
-    def code_at(time):
-        return codes[max([k for k, change in enumerate(changes) if change <= time] or [0])][0]
-
-    def coarse_part(coarse):
-        return 355e-12 + 169e-12 * coarse
-
-    mesh = mesh_edges(starts)
-    out_rise, out_fall = [], []
-    for launch in mesh:
-        coarse = code_at(launch - PERIOD / 2)[0]
-        previous = launch - PERIOD
-        fine = code_at(previous + coarse_part(code_at(previous - PERIOD / 2)[0]))[1]
-        delay = coarse_part(coarse) + 7e-12 * fine
-        out_rise.append(launch + delay)
-        out_fall.append(launch + delay + duty * PERIOD)
-    out_rise = np.array(out_rise)
-    return mesh, out_rise, np.array(out_fall), out_rise + 725e-12
+@pytest.mark.parametrize("forward_error,coarse_error", [(0, 0), (0.25, 0.1), (-0.25, -0.1)])
+def test_every_measured_edge_sees_its_own_code(forward_error, coarse_error):
+    print(f"line sweep: pin changes against registers off by {forward_error:+.0%} and {coarse_error:+.0%}")
+    codes = linesweep.schedule() + [((3, 10), 1), ((4, 20), 1), ((4, 2), 2)]
+    expected = expected_delays()
+    seen, blocks = registered(codes, expected, forward_error, coarse_error)
+    for block in blocks:
+        bits = spicegen.code_bits(block["code"])
+        halves = [(block["edge"], 0)]
+        if block["periods"] == 2:
+            halves += [(block["edge"], 1), (block["edge"] + 1, 0)]
+        for half in halves:
+            assert seen[half] == bits, (block["code"], half)
 
 
-def test_duty_at_long_coarse_delays():
-    print("line sweep: every window's measured pulse sees one code with ss-like delays up to 3.1 ns")
+def test_one_pin_changes_at_each_thermometer_step():
+    print("line sweep: a coarse step changes one select, half a period after its register edge")
+    codes = [((4, 0), 1), ((5, 0), 1)]
+    expected = expected_delays()
+    text = spicegen.code_sources([code for code, _ in codes], linesweep.pin_changes(codes, expected, START))
+    moving = [line for line in text.splitlines() if line.startswith("V") and line.count(" ") > 6]
+    assert len(moving) == 1 and moving[0].startswith("Vcode_sel4 ")
+    change = linesweep.pin_changes(codes, expected, START)[1]["sel4"]
+    capture = START + expected["mesh_offset"] - PERIOD + PERIOD / 2 + expected["forward"][3]
+    assert change == pytest.approx(capture + PERIOD / 2)
+
+
+def test_sample_sweeps_every_code_at_two_periods():
+    print("line sweep: the sweep takes every coarse and fine code, two periods each")
     codes = linesweep.schedule()
-    rows = linesweep.measure(codes, *slow_edges(codes), START)
-    for row in rows:
-        expected = 355 + 169 * row["coarse"] + 7 * row["fine"]
-        assert row["line_ps"] == pytest.approx(expected, abs=0.1), (row["coarse"], row["fine"])
-        assert row["duty_pct"] == pytest.approx(48, abs=0.1), (row["coarse"], row["fine"])
-
-
-def test_sample_sweep_takes_every_other_fine_code():
-    print("line sweep: a mismatch sample's sweep, every other fine code, with ss-like delays")
-    codes = linesweep.schedule(fine_stride=2)
-    fine = [code[1] for code, _ in codes[17:]]
-    assert fine == [-1, 0] + list(range(2, 35, 2))
-    rows = linesweep.measure(codes, *slow_edges(codes), START)
-    assert all(row["duty_pct"] == pytest.approx(48, abs=0.1) for row in rows)
-    figures = linesweep.figures(rows, linesweep.tables(rows, "ss"))
-    assert figures["fine_over_coarse"] == pytest.approx(7 * 34 / 169, abs=1e-3)
+    assert [code for code, _ in codes[:16]] == [(c, 0) for c in range(16)]
+    assert [code[1] for code, _ in codes[16:]] == [-1] + list(range(1, 35))
+    assert all(periods == 2 for _, periods in codes)

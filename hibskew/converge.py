@@ -1,0 +1,219 @@
+"""Half-step convergence check of the transient benches"""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/hibskew.toml"
+BENCH_CONFIGS = {"fine": "signoff/fine_line.toml"}
+HALF_STEP = "7.5p"
+CORNER = "tt"
+
+# Tolerance classes: (kind, limit, what they hold)
+CLASSES = {
+    "step": ("abs", 1.0, "fine and coarse steps, skews, offsets and peak-to-peak jitter, within 1 ps"),
+    "duty": ("abs", 0.2, "duty cycles and shares in per cent, within 0.2 points"),
+    "absolute": ("rel", 0.01, "absolute delays, slews, ranges, ratios, power and supply figures, within 1 %"),
+    "exact": ("abs", 0.0, "counts, flags and code results, equal"),
+    "model": ("rel", 0.05, "figures of the loop model or the loop run on swept tables, within 5 %, because a "
+                           "table that moves by the allowed 1 ps can move a result by one update"),
+    "run": ("none", None, "run statistics, printed and not compared"),
+}
+
+# Tolerance class of every figure, by BENCH.NAME where a bench gives a name its own meaning, else by NAME
+FIGURES = {
+    # line
+    "range_ns": "absolute", "fine_over_coarse": "absolute", "coarse_step_min_ps": "step",
+    "coarse_step_max_ps": "step", "fine_range_ps": "step", "fine_step_max_ps": "step", "fine_step_min_ps": "step",
+    "shortest_ps": "absolute", "tree_ps": "absolute", "lock_multiple": "exact", "duty_pct": "duty",
+    # ripple
+    "ripple_pp_mv": "absolute", "delay_mean_ps": "absolute", "jitter_pp_ps": "step",
+    # model and loop
+    "lock_time_us": "model", "bandwidth_mhz": "model", "first_locked_update": "exact", "locked": "exact",
+    "phase_error_ps": "step", "power_mw": "absolute", "step_time_error_pct": "model", "wall_minutes": "run",
+    # detector
+    "offset_ps": "step", "kickback_ps": "step", "early_when_leaf_early": "exact", "early_when_leaf_late": "exact",
+    # block benches
+    "measure_failures": "exact", "delay_ps": "absolute", "delay_rise_ps": "absolute", "delay_fall_ps": "absolute",
+    "slew_ps": "absolute", "slew_rise_ps": "absolute", "slew_fall_ps": "absolute", "duty_in_pct": "duty",
+    "duty_buffer_pct": "duty", "duty_min_pct": "duty", "duty_max_pct": "duty", "delay0_ps": "absolute",
+    "delay1_ps": "absolute", "delay7_ps": "absolute", "delay14_ps": "absolute", "delay15_ps": "absolute",
+    "range_ps": "absolute", "fine.range_ps": "step", "step_min_ps": "step", "step_max_ps": "step",
+    "override_ps": "step", "vddl_droop_mv": "absolute", "vddl_rise_mv": "absolute", "ratio": "exact",
+    "ratio_1g2": "exact", "duty_1g2_pct": "duty", "hold_pos_cycles": "exact", "hold_width_cycles": "exact",
+    "early_pos_cycles": "exact", "delay_step_ps": "step", "step_ps": "step", "input_slew_ps": "absolute",
+    "input_cap_ff": "absolute", "gate_share_pct": "duty",
+}
+
+FIGURE = re.compile(r"^\s*(?:[\w.\-]+(?: [\w.=\-]+)*: )?([A-Za-z_]\w*) = (\S+)\s*$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class ConvergeError(ValueError):
+    pass
+
+
+def parse(text, label="output"):
+    """Every printed figure, in order, as name: [values]; a figure line whose value is not a number fails."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        found = FIGURE.match(line)
+        if found is None:
+            continue
+        name, value = found.groups()
+        if not NUMBER.match(value):
+            raise ConvergeError(f"{label}:{number}: figure {name} has no number ({line.strip()!r})")
+        figures.setdefault(name, []).append(float(value))
+    if not figures:
+        raise ConvergeError(f"{label}: no figure was printed")
+    return figures
+
+
+def tolerance_class(bench, name):
+    found = FIGURES.get(f"{bench}.{name}", FIGURES.get(name))
+    if found is None:
+        raise ConvergeError(f"{bench}.{name} has no tolerance class")
+    return found
+
+
+def compare(bench, nominal, half):
+    """One row per figure value: (name, index, class, value, half-step value, difference, passed).
+
+    A figure missing from either run, printed a different number of times, or without a class fails."""
+    rows, failures = [], []
+    for name in sorted(set(nominal) | set(half)):
+        if name not in nominal or name not in half:
+            failures.append(f"{bench}.{name} is missing from the {'half-step' if name in nominal else 'nominal'} run")
+            continue
+        if len(nominal[name]) != len(half[name]):
+            failures.append(f"{bench}.{name} was printed {len(nominal[name])} times at the nominal step and "
+                            f"{len(half[name])} at half")
+            continue
+        try:
+            kind, limit, _ = CLASSES[tolerance_class(bench, name)]
+        except ConvergeError as error:
+            failures.append(str(error))
+            continue
+        for index, (value, reference) in enumerate(zip(nominal[name], half[name])):
+            difference = value - reference
+            if kind == "abs":
+                passed = abs(difference) <= limit + 1e-9
+            elif kind == "rel":
+                passed = abs(difference) <= limit * abs(reference) + 1e-12
+            else:
+                passed = True
+            if not math.isfinite(value) or not math.isfinite(reference):
+                passed = False
+            rows.append((name, index, tolerance_class(bench, name), value, reference, difference, passed))
+            if not passed:
+                failures.append(f"{bench}.{name}[{index}] = {value:.6g} against {reference:.6g} at half the step")
+    return rows, failures
+
+
+def summary(rows):
+    """Worst difference of each figure name."""
+    worst = {}
+    for name, index, figure_class, value, reference, difference, passed in rows:
+        kind = CLASSES[figure_class][0]
+        measure = abs(difference) / abs(reference) * 100 if kind == "rel" and reference else abs(difference)
+        if name not in worst or measure > worst[name][4] or not passed:
+            count = sum(1 for row in rows if row[0] == name)
+            previous_pass = worst[name][5] if name in worst else True
+            worst[name] = (figure_class, value, reference, difference, measure, passed and previous_pass, count)
+    return worst
+
+
+def run_bench(bench, folder, half, corner=CORNER):
+    """Run one bench through signoff sim at the nominal or half step and keep its output."""
+    config = BENCH_CONFIGS.get(bench, CONFIG)
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
+    if half:
+        command += ["--at", f"max_step={HALF_STEP}"]
+    print(f"converge: {' '.join(command)}", flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    path = folder / f"{bench}_{'half' if half else 'nominal'}.txt"
+    path.write_text(text)
+    if done.returncode != 0:
+        raise ConvergeError(f"{bench}: signoff sim exited {done.returncode}; see {path}")
+    return text
+
+
+def record(results, path):
+    """The convergence record, one table per bench."""
+    lines = [f".. Generated by hibskew/converge.py (make converge); do not edit.", "",
+             "Convergence at half the step limit", "==================================", "",
+             f"Each bench was run at the {CORNER} corner through ``signoff sim`` at the step limit of its deck "
+             f"(15 ps) and again with ``--at max_step={HALF_STEP}``. The table gives, for every figure, the "
+             "worst difference between the two runs over every time it was printed, against its tolerance "
+             "class. Every figure is from the schematic.", "",
+             "Tolerance classes", "-----------------", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Class", "     - Holds"]
+    for name, (_, _, what) in CLASSES.items():
+        lines += [f"   * - {name}", f"     - {what}"]
+    lines.append("")
+    for bench, (rows, failures) in results.items():
+        title = f"Bench ``{bench}``"
+        lines += [title, "-" * len(title), ""]
+        if not rows:
+            lines += ["No figure was compared.", ""]
+        else:
+            lines += [".. list-table::", "   :header-rows: 1", "",
+                      "   * - Figure", "     - Class", "     - Values", "     - 15 ps", f"     - {HALF_STEP}s",
+                      "     - Worst difference", "     - Within"]
+            for name, (figure_class, value, reference, difference, measure, passed, count) in sorted(summary(rows).items()):
+                kind = CLASSES[figure_class][0]
+                shown = f"{measure:.2f} %" if kind == "rel" else f"{difference:+.3g}"
+                lines += [f"   * - ``{name}``", f"     - {figure_class}", f"     - {count}", f"     - {value:.6g}",
+                          f"     - {reference:.6g}", f"     - {shown}", f"     - {'yes' if passed else 'no'}"]
+            lines.append("")
+        for failure in failures:
+            lines.append(f"- Failed: {failure}")
+        if failures:
+            lines.append("")
+    path.write_text("\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hibskew.converge",
+                                     description="Rerun benches at half the step limit and compare their figures.")
+    parser.add_argument("benches", nargs="+")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "converge"), help="where the outputs are kept")
+    parser.add_argument("--record", default=str(ROOT / "doc" / "convergence.rst"))
+    parser.add_argument("--reuse", action="store_true", help="compare outputs already in the folder")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    results, failed = {}, False
+    for bench in args.benches:
+        try:
+            texts = []
+            for half in (False, True):
+                path = folder / f"{bench}_{'half' if half else 'nominal'}.txt"
+                if args.reuse:
+                    print(f"converge: reading {path}", flush=True)
+                    texts.append(path.read_text())
+                else:
+                    texts.append(run_bench(bench, folder, half))
+            nominal, half = parse(texts[0], f"{bench} at 15 ps"), parse(texts[1], f"{bench} at {HALF_STEP}")
+            rows, failures = compare(bench, nominal, half)
+        except (ConvergeError, OSError) as error:
+            rows, failures = [], [str(error)]
+        results[bench] = (rows, failures)
+        for failure in failures:
+            print(f"converge: FAIL {failure}", flush=True)
+        print(f"converge: {bench}: {len(rows)} values compared, {len(failures)} failures", flush=True)
+        failed = failed or bool(failures)
+
+    record(results, Path(args.record))
+    print(f"converge: record written to {args.record}", flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+"""Half-step comparison of bench figures"""
+
+import pytest
+
+from hibskew import converge
+
+NOMINAL = """line tt: line_probe: ngspice started
+code C= 1 m=  0: line   400.0 ps, duty  50.1 %
+range_ns = 2.1
+fine_step_max_ps = 10.4
+duty_pct = 50.1
+duty_pct = 52.3
+lock_multiple = 1
+"""
+
+
+def half(**changes):
+    values = {"range_ns": 2.1, "fine_step_max_ps": 10.4, "duty_pct": [50.1, 52.3], "lock_multiple": 1}
+    values.update(changes)
+    lines = []
+    for name, value in values.items():
+        for item in value if isinstance(value, list) else [value]:
+            lines.append(f"{name} = {item}")
+    return "\n".join(lines)
+
+
+def failures(text):
+    return converge.compare("line", converge.parse(NOMINAL), converge.parse(text))[1]
+
+
+def test_parse_known_answer():
+    print("converge: figures parsed in order, progress lines left out")
+    figures = converge.parse(NOMINAL)
+    assert figures == {"range_ns": [2.1], "fine_step_max_ps": [10.4], "duty_pct": [50.1, 52.3],
+                       "lock_multiple": [1.0]}
+
+
+def test_equal_runs_pass():
+    print("converge: identical runs pass")
+    rows, found = converge.compare("line", converge.parse(NOMINAL), converge.parse(half()))
+    assert found == [] and len(rows) == 5 and all(row[-1] for row in rows)
+
+
+@pytest.mark.parametrize("changes,fails", [
+    ({"fine_step_max_ps": 11.3}, False), ({"fine_step_max_ps": 11.5}, True), ({"fine_step_max_ps": 9.3}, True),
+    ({"duty_pct": [50.25, 52.3]}, False), ({"duty_pct": [50.1, 52.55]}, True), ({"duty_pct": [49.8, 52.3]}, True),
+    ({"range_ns": 2.12}, False), ({"range_ns": 2.13}, True), ({"range_ns": 2.07}, True),
+    ({"lock_multiple": 2}, True),
+])
+def test_tolerance_classes_both_ways(changes, fails):
+    print(f"converge: half-step run with {changes}, {'fails' if fails else 'passes'}")
+    assert bool(failures(half(**changes))) == fails
+
+
+def test_factor_of_two_fails():
+    print("converge: a figure doubled at half the step fails")
+    assert failures(half(fine_step_max_ps=20.8))
+    assert failures(half(range_ns=4.2))
+
+
+def test_missing_figure_fails():
+    print("converge: a figure missing from either run fails")
+    text = "\n".join(line for line in half().splitlines() if not line.startswith("range_ns"))
+    assert any("missing from the half-step run" in failure for failure in failures(text))
+    assert converge.compare("line", converge.parse(text), converge.parse(NOMINAL))[1]
+
+
+def test_repeated_figure_count_must_match():
+    print("converge: a duty printed once less fails")
+    assert failures(half(duty_pct=[50.1]))
+
+
+def test_figure_without_class_fails():
+    print("converge: a figure with no tolerance class fails")
+    assert failures(half() + "\nsurprise_ps = 3")
+    with pytest.raises(converge.ConvergeError):
+        converge.tolerance_class("line", "surprise_ps")
+
+
+def test_garbled_or_empty_output_fails():
+    print("converge: a figure line without a number, or no figure at all, fails")
+    with pytest.raises(converge.ConvergeError):
+        converge.parse("range_ns = 2.1\nfine_step_max_ps = nan-ish\n")
+    with pytest.raises(converge.ConvergeError):
+        converge.parse("line tt: ngspice started\n")
+
+
+def test_bench_qualified_class_wins():
+    print("converge: the fine bench's range is a fine range, held to 1 ps")
+    assert converge.tolerance_class("fine", "range_ps") == "step"
+    assert converge.tolerance_class("coarse", "range_ps") == "absolute"
+
+
+def test_every_transient_bench_is_in_the_make_target():
+    print("converge: the make target lists every transient bench")
+    text = (converge.ROOT / "Makefile").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("CONVERGE_BENCHES"))
+    assert set(line.split(":=")[1].split()) == {"line", "ripple", "model", "loop", "detector", "fine", "coarse",
+                                                  "buffer", "tree", "divider"}
