@@ -115,31 +115,68 @@ def compare(bench, nominal, half):
 
 
 def summary(rows):
-    """Worst difference of each figure name."""
+    """Worst difference of each figure name, whether every value of it passed, and how many were compared."""
     worst = {}
-    for name, index, figure_class, value, reference, difference, passed in rows:
-        kind = CLASSES[figure_class][0]
-        measure = abs(difference) / abs(reference) * 100 if kind == "rel" and reference else abs(difference)
-        if name not in worst or measure > worst[name][4] or not passed:
-            count = sum(1 for row in rows if row[0] == name)
-            previous_pass = worst[name][5] if name in worst else True
-            worst[name] = (figure_class, value, reference, difference, measure, passed and previous_pass, count)
+    for name in dict.fromkeys(row[0] for row in rows):
+        chosen = [row for row in rows if row[0] == name]
+
+        def size(row):
+            kind = CLASSES[row[2]][0]
+            return abs(row[5]) / abs(row[4]) * 100 if kind == "rel" and row[4] else abs(row[5])
+        top = max(chosen, key=size)
+        worst[name] = (top[2], top[3], top[4], top[5], size(top), all(row[6] for row in chosen), len(chosen))
     return worst
 
 
+def run_folder(bench, half, corner=CORNER):
+    """Where signoff sim leaves one bench run's logs."""
+    config = Path(BENCH_CONFIGS.get(bench, CONFIG)).stem
+    suffix = f"_max_step_{HALF_STEP}" if half else ""
+    return ROOT / "build" / "signoff" / f"{config}.sim.{bench}" / "spec" / bench / f"{corner}{suffix}"
+
+
+def bench_output(bench, folder, summary):
+    """The bench's own printed lines from its run folder, checked against the figures signoff summarised.
+
+    A command bench prints into command.log and a deck into run.log and post.log. signoff sim empties its
+    folder on the next run, so the caller keeps what this returns."""
+    logs = [folder / name for name in ("command.log", "run.log", "post.log") if (folder / name).is_file()]
+    if not logs:
+        raise ConvergeError(f"{bench}: no bench log in {folder}")
+    text = "\n".join(path.read_text(errors="replace") for path in logs)
+    names = summary_names(summary, bench)
+    if not names:
+        raise ConvergeError(f"{bench}: signoff printed no figure summary")
+    printed = parse(text, str(folder))
+    missing = sorted(names - set(printed))
+    if missing:
+        raise ConvergeError(f"{bench}: {', '.join(missing)} summarised by signoff but not read from {folder}")
+    return text
+
+
+def summary_names(summary, bench):
+    """Figure names on signoff's summary line of a bench run ('BENCH CORNER: name=value, ...')."""
+    for line in summary.splitlines():
+        if line.startswith(f"{bench} ") and ": " in line and "=" in line.split(": ", 1)[1]:
+            fields = line.split(": ", 1)[1].split(", ")
+            return {field.split("=", 1)[0] for field in fields if "=" in field}
+    return set()
+
+
 def run_bench(bench, folder, half, corner=CORNER):
-    """Run one bench through signoff sim at the nominal or half step and keep its output."""
+    """Run one bench through signoff sim at the nominal or half step, and keep its output."""
     config = BENCH_CONFIGS.get(bench, CONFIG)
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
     if half:
         command += ["--at", f"max_step={HALF_STEP}"]
     print(f"converge: {' '.join(command)}", flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    path = folder / f"{bench}_{'half' if half else 'nominal'}.txt"
-    path.write_text(text)
+    summary = done.stdout + done.stderr
+    (folder / f"{bench}_{'half' if half else 'nominal'}_summary.txt").write_text(summary)
     if done.returncode != 0:
-        raise ConvergeError(f"{bench}: signoff sim exited {done.returncode}; see {path}")
+        raise ConvergeError(f"{bench}: signoff sim exited {done.returncode}")
+    text = bench_output(bench, run_folder(bench, half, corner), summary)
+    (folder / f"{bench}_{'half' if half else 'nominal'}.txt").write_text(text)
     return text
 
 

@@ -97,3 +97,40 @@ def test_every_transient_bench_is_in_the_make_target():
     line = next(line for line in text.splitlines() if line.startswith("CONVERGE_BENCHES"))
     assert set(line.split(":=")[1].split()) == {"line", "ripple", "model", "loop", "detector", "fine", "coarse",
                                                   "buffer", "tree", "divider"}
+
+
+@pytest.mark.parametrize("values", [[50.4, 52.4], [50.2, 52.7]])
+def test_record_keeps_the_worst_difference_both_orders(values):
+    print(f"converge: the record keeps the larger of two duty differences, {values}")
+    rows, _ = converge.compare("line", converge.parse(NOMINAL), converge.parse(half(duty_pct=values)))
+    worst = converge.summary(rows)["duty_pct"]
+    expected = max(abs(50.1 - values[0]), abs(52.3 - values[1]))
+    assert abs(worst[3]) == pytest.approx(expected)
+    assert worst[5] is False and worst[6] == 2
+
+
+SUMMARY = "line tt: range_ns=2.1, fine_step_max_ps=10.4, duty_pct=50.1..52.3, lock_multiple=1\nNot a sign-off.\n"
+
+
+def test_bench_output_from_the_run_folder(tmp_path):
+    print("converge: the bench log is read from its run folder and matched to signoff's summary")
+    (tmp_path / "command.log").write_text(NOMINAL)
+    text = converge.bench_output("line", tmp_path, SUMMARY)
+    assert converge.parse(text)["duty_pct"] == [50.1, 52.3]
+
+
+def test_bench_output_missing_log_or_figure_fails(tmp_path):
+    print("converge: no log, no summary, or a summarised figure absent from the log fails")
+    with pytest.raises(converge.ConvergeError):
+        converge.bench_output("line", tmp_path, SUMMARY)
+    (tmp_path / "command.log").write_text(NOMINAL)
+    with pytest.raises(converge.ConvergeError):
+        converge.bench_output("line", tmp_path, "Not a sign-off.\n")
+    with pytest.raises(converge.ConvergeError):
+        converge.bench_output("line", tmp_path, SUMMARY.replace("lock_multiple=1", "lock_multiple=1, tree_ps=500"))
+
+
+def test_run_folder_names():
+    print("converge: run folders of the nominal and half-step runs, and the fine line's own configuration")
+    assert converge.run_folder("line", False).parts[-4:] == ("hibskew.sim.line", "spec", "line", "tt")
+    assert converge.run_folder("fine", True).parts[-4:] == ("fine_line.sim.fine", "spec", "fine", "tt_max_step_7.5p")
