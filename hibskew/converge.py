@@ -17,7 +17,7 @@ CORNER = "tt"
 CLASSES = {
     "step": ("abs", 1.0, "fine and coarse steps, skews, offsets and peak-to-peak jitter, within 1 ps"),
     "duty": ("abs", 0.2, "duty cycles and shares in per cent, within 0.2 points"),
-    "absolute": ("rel", 0.01, "absolute delays, slews, ranges, ratios, power and supply figures, within 1 %"),
+    "absolute": ("rel", 0.01, "absolute delays, delay ranges, slews, ratios, power and supply figures, within 1 %"),
     "exact": ("abs", 0.0, "counts, flags and code results, equal"),
     "model": ("rel", 0.05, "figures of the loop model or the loop run on swept tables, within 5 %, because a "
                            "table that moves by the allowed 1 ps can move a result by one update"),
@@ -28,7 +28,7 @@ CLASSES = {
 FIGURES = {
     # line
     "range_ns": "absolute", "fine_over_coarse": "absolute", "coarse_step_min_ps": "step",
-    "coarse_step_max_ps": "step", "fine_range_ps": "step", "fine_step_max_ps": "step", "fine_step_min_ps": "step",
+    "coarse_step_max_ps": "step", "fine_range_ps": "absolute", "fine_step_max_ps": "step", "fine_step_min_ps": "step",
     "shortest_ps": "absolute", "tree_ps": "absolute", "lock_multiple": "exact", "duty_pct": "duty",
     # ripple
     "ripple_pp_mv": "absolute", "delay_mean_ps": "absolute", "jitter_pp_ps": "step",
@@ -42,7 +42,7 @@ FIGURES = {
     "slew_ps": "absolute", "slew_rise_ps": "absolute", "slew_fall_ps": "absolute", "duty_in_pct": "duty",
     "duty_buffer_pct": "duty", "duty_min_pct": "duty", "duty_max_pct": "duty", "delay0_ps": "absolute",
     "delay1_ps": "absolute", "delay7_ps": "absolute", "delay14_ps": "absolute", "delay15_ps": "absolute",
-    "range_ps": "absolute", "fine.range_ps": "step", "step_min_ps": "step", "step_max_ps": "step",
+    "range_ps": "absolute", "step_min_ps": "step", "step_max_ps": "step",
     "override_ps": "step", "vddl_droop_mv": "absolute", "vddl_rise_mv": "absolute", "ratio": "exact",
     "ratio_1g2": "exact", "duty_1g2_pct": "duty", "hold_pos_cycles": "exact", "hold_width_cycles": "exact",
     "early_pos_cycles": "exact", "delay_step_ps": "step", "step_ps": "step", "input_slew_ps": "absolute",

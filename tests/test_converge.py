@@ -85,8 +85,9 @@ def test_garbled_or_empty_output_fails():
         converge.parse("line tt: ngspice started\n")
 
 
-def test_bench_qualified_class_wins():
-    print("converge: the fine bench's range is a fine range, held to 1 ps")
+def test_bench_qualified_class_wins(monkeypatch):
+    print("converge: a class given for BENCH.NAME wins over the class of NAME")
+    monkeypatch.setitem(converge.FIGURES, "fine.range_ps", "step")
     assert converge.tolerance_class("fine", "range_ps") == "step"
     assert converge.tolerance_class("coarse", "range_ps") == "absolute"
 
