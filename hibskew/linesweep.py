@@ -320,8 +320,9 @@ def sweep(folder, header, netlist, corner, vdd, vddl, codes=None, name="line", l
     expected = probe(folder, header, netlist, vdd, vddl, f"{name}_probe")
     start = PERIOD / 4 + settle_periods(codes[0][0]) * PERIOD
     _, end = plan(codes, expected)
-    # run on until the last code's second output edge, and its leaf edge, have passed
-    stop = start + end * PERIOD + expected["coarse"][codes[-1][0][0]] + FINE_AND_BUFFER + (0 if lean else TREE_ALLOWANCE)
+    # run on until the last edge that the last code needs has left the buffer and the tree
+    stop = start + (end - 1) * PERIOD + expected["coarse"][codes[-1][0][0]] + FINE_AND_BUFFER + \
+        (0 if lean else TREE_ALLOWANCE)
     print(f"{name}: {len(codes)} codes at {corner}{' (lean deck)' if lean else ''}, {stop * 1e9:.0f} ns", flush=True)
     ngspice.run(deck(header, netlist, codes, start, stop, expected, lean), folder, name)
 
