@@ -27,7 +27,7 @@ def deck(header, netlist, code, stop):
         supplies,
         spicegen.mesh_driver(),
         spicegen.chain(divider=False),
-        spicegen.code_sources([code], [0.0]),
+        spicegen.code_sources([code], [0.0], cell=spicegen.driver_cell(netlist)),
         ".option klu",
         f".tran 10p {stop:.6g} 0 {ngspice.max_step():.3g}",
         ".control",

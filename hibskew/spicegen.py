@@ -1,5 +1,7 @@
 """Netlist pieces shared by the command benches"""
 
+from pathlib import Path
+
 PERIOD = 1250e-12
 COARSE_PINS = [f"sel{i}" for i in range(16)]
 FINE_PINS = [f"en{i}" for i in range(35)]
@@ -101,15 +103,23 @@ def pwl(times_values, name, node):
     return f"V{name} {node} 0 pwl({points})"
 
 
-def code_sources(schedule, changes, edge=100e-12, pins=None):
-    """Kit inverters that set the line codes, one (C, m) per window.
+def driver_cell(netlist):
+    """The kit inverter where the run's netlist holds it, else the kit buffer, to drive the code pins."""
+    text = Path(netlist).read_text(errors="replace").lower() if Path(netlist).is_file() else ""
+    return KIT_INVERTER if f".subckt {KIT_INVERTER}" in text else KIT_BUFFER
+
+
+def code_sources(schedule, changes, edge=100e-12, pins=None, cell=KIT_INVERTER):
+    """Kit cells that set the line codes, one (C, m) per window.
 
     changes[k] is the time at which window k's code is applied, either one time for every pin or a dict of
-    times by pin name (a pin left out changes at the earliest time given)."""
-    lines = ["* code pins, each driven by a kit inverter from an inverted source"]
+    times by pin name (a pin left out changes at the earliest time given). An inverter is fed the inverted
+    code."""
+    lines = [f"* code pins, each driven by a {cell}"]
+    inverted = cell == KIT_INVERTER
     for pin in pins or COARSE_PINS + FINE_PINS:
         def level(code):
-            return "0" if code_bits(code)[pin] else "{vdd}"
+            return "0" if bool(code_bits(code)[pin]) == inverted else "{vdd}"
         points = [(0, level(schedule[0]))]
         for k in range(1, len(schedule)):
             before, after = level(schedule[k - 1]), level(schedule[k])
@@ -121,5 +131,5 @@ def code_sources(schedule, changes, edge=100e-12, pins=None):
                     raise ValueError(f"{pin}: code change at {change:.4g} s is not after the last at {points[-1][0]:.4g} s")
                 points += [(change, before), (change + edge, after)]
         lines.append(pwl(points, f"code_{pin}", f"code_{pin}"))
-        lines.append(kit_cell(f"drive_{pin}", KIT_INVERTER, f"code_{pin}", pin))
+        lines.append(kit_cell(f"drive_{pin}", cell, f"code_{pin}", pin))
     return "\n".join(lines)

@@ -62,3 +62,22 @@ def test_every_ip_pin_and_kit_output_is_driven_and_loaded(name, text):
     for output in kit_outputs:
         assert any(fields[1] == output and fields[0].startswith("Cdrain_") for fields in capacitors), output
         assert any(fields[1] == output and fields[0].startswith("Cwire_") for fields in capacitors), output
+
+
+def test_driver_follows_the_netlist(tmp_path):
+    print("bench hygiene: the kit inverter drives the pins where the netlist holds it, else the kit buffer")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".SUBCKT sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ENDS\n")
+    assert spicegen.driver_cell(netlist) == spicegen.KIT_INVERTER
+    netlist.write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n")
+    assert spicegen.driver_cell(netlist) == spicegen.KIT_BUFFER
+    assert spicegen.driver_cell(tmp_path / "absent.spice") == spicegen.KIT_BUFFER
+
+
+@pytest.mark.parametrize("cell,source", [(spicegen.KIT_INVERTER, "0"), (spicegen.KIT_BUFFER, "{vdd}")])
+def test_source_level_matches_the_driver(cell, source):
+    print(f"bench hygiene: sel2 high at C = 5 through a {cell} needs a source at {source}")
+    text = spicegen.code_sources([(5, 0)], [0.0], cell=cell)
+    line = next(line for line in text.splitlines() if line.startswith("Vcode_sel2 "))
+    assert line == f"Vcode_sel2 code_sel2 0 pwl(0 {source})"
+    assert f"Xdrive_sel2 code_sel2 0 0 vdd vdd sel2 {cell}" in text
