@@ -1,0 +1,260 @@
+"""Half-step convergence check of the transient benches"""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/hibskew.toml"
+BENCH_CONFIGS = {"fine": "signoff/fine_line.toml"}
+HALF_STEP = "7.5p"
+CORNER = "tt"
+
+# Tolerance classes: (kind, limit, what they hold)
+CLASSES = {
+    "step": ("abs", 1.0, "fine and coarse steps, skews, offsets and peak-to-peak jitter, within 1 ps"),
+    "duty": ("abs", 0.2, "duty cycles and shares in per cent, within 0.2 points"),
+    "absolute": ("rel", 0.01, "absolute delays, delay ranges, slews, ratios, power and supply figures, within 1 %"),
+    "exact": ("abs", 0.0, "counts, flags and code results, equal"),
+    "model": ("rel", 0.05, "figures of the loop model or the loop run on swept tables, within 5 %, because a "
+                           "table that moves by the allowed 1 ps can move a result by one update"),
+    "run": ("none", None, "run statistics, printed and not compared"),
+}
+
+# Tolerance class of every figure, by BENCH.NAME where a bench gives a name its own meaning, else by NAME
+FIGURES = {
+    # line
+    "range_ns": "absolute", "fine_over_coarse": "absolute", "coarse_step_min_ps": "step",
+    "coarse_step_max_ps": "step", "fine_range_ps": "absolute", "fine_step_max_ps": "step", "fine_step_min_ps": "step",
+    "shortest_ps": "absolute", "tree_ps": "absolute", "lock_multiple": "exact", "duty_pct": "duty",
+    # ripple
+    "ripple_pp_mv": "absolute", "delay_mean_ps": "absolute", "jitter_pp_ps": "step",
+    # model and loop
+    "lock_time_us": "model", "bandwidth_mhz": "model", "first_locked_update": "exact", "locked": "exact",
+    "phase_error_ps": "step", "power_mw": "absolute", "step_time_error_pct": "model", "wall_minutes": "run",
+    # detector
+    "offset_ps": "step", "kickback_ps": "step", "early_when_leaf_early": "exact", "early_when_leaf_late": "exact",
+    # block benches
+    "measure_failures": "exact", "delay_ps": "absolute", "delay_rise_ps": "absolute", "delay_fall_ps": "absolute",
+    "slew_ps": "absolute", "slew_rise_ps": "absolute", "slew_fall_ps": "absolute", "duty_in_pct": "duty",
+    "duty_buffer_pct": "duty", "duty_min_pct": "duty", "duty_max_pct": "duty", "delay0_ps": "absolute",
+    "delay1_ps": "absolute", "delay7_ps": "absolute", "delay14_ps": "absolute", "delay15_ps": "absolute",
+    "range_ps": "absolute", "step_min_ps": "step", "step_max_ps": "step",
+    "override_ps": "step", "vddl_droop_mv": "absolute", "vddl_rise_mv": "absolute", "ratio": "exact",
+    "ratio_1g2": "exact", "duty_1g2_pct": "duty", "hold_pos_cycles": "exact", "hold_width_cycles": "exact",
+    "early_pos_cycles": "exact", "delay_step_ps": "step", "step_ps": "step", "input_slew_ps": "absolute",
+    "input_cap_ff": "absolute", "gate_share_pct": "duty",
+}
+
+FIGURE = re.compile(r"^\s*(?:[\w.\-]+(?: [\w.=\-]+)*: )?([A-Za-z_]\w*) = (\S+)\s*$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class ConvergeError(ValueError):
+    pass
+
+
+def parse(text, label="output"):
+    """Every printed figure, in order, as name: [values]; a figure line whose value is not a number fails."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        found = FIGURE.match(line)
+        if found is None:
+            continue
+        name, value = found.groups()
+        if not NUMBER.match(value):
+            raise ConvergeError(f"{label}:{number}: figure {name} has no number ({line.strip()!r})")
+        figures.setdefault(name, []).append(float(value))
+    if not figures:
+        raise ConvergeError(f"{label}: no figure was printed")
+    return figures
+
+
+def tolerance_class(bench, name):
+    found = FIGURES.get(f"{bench}.{name}", FIGURES.get(name))
+    if found is None:
+        raise ConvergeError(f"{bench}.{name} has no tolerance class")
+    return found
+
+
+def compare(bench, nominal, half):
+    """One row per figure value: (name, index, class, value, half-step value, difference, passed).
+
+    A figure missing from either run, printed a different number of times, or without a class fails."""
+    rows, failures = [], []
+    for name in sorted(set(nominal) | set(half)):
+        if name not in nominal or name not in half:
+            failures.append(f"{bench}.{name} is missing from the {'half-step' if name in nominal else 'nominal'} run")
+            continue
+        if len(nominal[name]) != len(half[name]):
+            failures.append(f"{bench}.{name} was printed {len(nominal[name])} times at the nominal step and "
+                            f"{len(half[name])} at half")
+            continue
+        try:
+            kind, limit, _ = CLASSES[tolerance_class(bench, name)]
+        except ConvergeError as error:
+            failures.append(str(error))
+            continue
+        for index, (value, reference) in enumerate(zip(nominal[name], half[name])):
+            difference = value - reference
+            if kind == "abs":
+                passed = abs(difference) <= limit + 1e-9
+            elif kind == "rel":
+                passed = abs(difference) <= limit * abs(reference) + 1e-12
+            else:
+                passed = True
+            if not math.isfinite(value) or not math.isfinite(reference):
+                passed = False
+            rows.append((name, index, tolerance_class(bench, name), value, reference, difference, passed))
+            if not passed:
+                failures.append(f"{bench}.{name}[{index}] = {value:.6g} against {reference:.6g} at half the step")
+    return rows, failures
+
+
+def summary(rows):
+    """Worst difference of each figure name, whether every value of it passed, and how many were compared."""
+    worst = {}
+    for name in dict.fromkeys(row[0] for row in rows):
+        chosen = [row for row in rows if row[0] == name]
+
+        def size(row):
+            kind = CLASSES[row[2]][0]
+            return abs(row[5]) / abs(row[4]) * 100 if kind == "rel" and row[4] else abs(row[5])
+        top = max(chosen, key=size)
+        worst[name] = (top[2], top[3], top[4], top[5], size(top), all(row[6] for row in chosen), len(chosen))
+    return worst
+
+
+def run_folder(bench, half, corner=CORNER):
+    """Where signoff sim leaves one bench run's logs."""
+    config = Path(BENCH_CONFIGS.get(bench, CONFIG)).stem
+    suffix = f"_max_step_{HALF_STEP}" if half else ""
+    return ROOT / "build" / "signoff" / f"{config}.sim.{bench}" / "spec" / bench / f"{corner}{suffix}"
+
+
+def bench_output(bench, folder, summary):
+    """The bench's own printed lines from its run folder, checked against the figures signoff summarised.
+
+    A command bench prints into command.log and a deck into run.log and post.log. signoff sim empties its
+    folder on the next run, so the caller keeps what this returns."""
+    logs = [folder / name for name in ("command.log", "run.log", "post.log") if (folder / name).is_file()]
+    if not logs:
+        raise ConvergeError(f"{bench}: no bench log in {folder}")
+    text = "\n".join(path.read_text(errors="replace") for path in logs)
+    names = summary_names(summary, bench)
+    if not names:
+        raise ConvergeError(f"{bench}: signoff printed no figure summary")
+    printed = parse(text, str(folder))
+    missing = sorted(names - set(printed))
+    if missing:
+        raise ConvergeError(f"{bench}: {', '.join(missing)} summarised by signoff but not read from {folder}")
+    return text
+
+
+def summary_names(summary, bench):
+    """Figure names on signoff's summary line of a bench run ('BENCH CORNER: name=value, ...')."""
+    for line in summary.splitlines():
+        if line.startswith(f"{bench} ") and ": " in line and "=" in line.split(": ", 1)[1]:
+            fields = line.split(": ", 1)[1].split(", ")
+            return {field.split("=", 1)[0] for field in fields if "=" in field}
+    return set()
+
+
+def run_bench(bench, folder, half, corner=CORNER):
+    """Run one bench through signoff sim at the nominal or half step, and keep its output."""
+    config = BENCH_CONFIGS.get(bench, CONFIG)
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
+    if half:
+        command += ["--at", f"max_step={HALF_STEP}"]
+    print(f"converge: {' '.join(command)}", flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    summary = done.stdout + done.stderr
+    (folder / f"{bench}_{'half' if half else 'nominal'}_summary.txt").write_text(summary)
+    if done.returncode != 0:
+        raise ConvergeError(f"{bench}: signoff sim exited {done.returncode}")
+    text = bench_output(bench, run_folder(bench, half, corner), summary)
+    (folder / f"{bench}_{'half' if half else 'nominal'}.txt").write_text(text)
+    return text
+
+
+def record(results, path):
+    """The convergence record, one table per bench."""
+    lines = [".. Generated by hibskew/converge.py (make converge); do not edit.", "",
+             "Convergence at half the step limit", "==================================", "",
+             "Every transient bench runs trap with KLU at a step limit of 15 ps (the ``max_step`` parameter). "
+             f"``make converge`` runs each bench at the {CORNER} corner through ``signoff sim``, then again with "
+             f"``--at max_step={HALF_STEP}``, and compares every printed figure with its tolerance class. It "
+             "exits non-zero when a figure misses its tolerance, has no class, or is missing from either run. "
+             "You can compare outputs kept from earlier runs with ``python3 -m hibskew.converge --reuse BENCH``.", "",
+             f"This record holds the benches {', '.join(f'``{bench}``' for bench in results)}. Every figure is "
+             "from the schematic, and each table gives the worst difference over every time a figure was "
+             "printed (the absolute class in per cent of the half-step value).", "",
+             "Tolerance classes", "-----------------", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Class", "     - Holds"]
+    for name, (_, _, what) in CLASSES.items():
+        lines += [f"   * - {name}", f"     - {what}"]
+    lines.append("")
+    for bench, (rows, failures) in results.items():
+        title = f"Bench ``{bench}``"
+        lines += [title, "-" * len(title), ""]
+        if not rows:
+            lines += ["No figure was compared.", ""]
+        else:
+            lines += [".. list-table::", "   :header-rows: 1", "",
+                      "   * - Figure", "     - Class", "     - Values", "     - 15 ps", f"     - {HALF_STEP[:-1]} ps",
+                      "     - Worst difference", "     - Within"]
+            for name, (figure_class, value, reference, difference, measure, passed, count) in sorted(summary(rows).items()):
+                kind = CLASSES[figure_class][0]
+                shown = f"{measure:.2f} %" if kind == "rel" else f"{difference:+.3g}"
+                lines += [f"   * - ``{name}``", f"     - {figure_class}", f"     - {count}", f"     - {value:.6g}",
+                          f"     - {reference:.6g}", f"     - {shown}", f"     - {'yes' if passed else 'no'}"]
+            lines.append("")
+        for failure in failures:
+            lines.append(f"- Failed: {failure}")
+        if failures:
+            lines.append("")
+    path.write_text("\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hibskew.converge",
+                                     description="Rerun benches at half the step limit and compare their figures.")
+    parser.add_argument("benches", nargs="+")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "converge"), help="where the outputs are kept")
+    parser.add_argument("--record", default=str(ROOT / "doc" / "convergence.rst"))
+    parser.add_argument("--reuse", action="store_true", help="compare outputs already in the folder")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    results, failed = {}, False
+    for bench in args.benches:
+        try:
+            texts = []
+            for half in (False, True):
+                path = folder / f"{bench}_{'half' if half else 'nominal'}.txt"
+                if args.reuse:
+                    print(f"converge: reading {path}", flush=True)
+                    texts.append(path.read_text())
+                else:
+                    texts.append(run_bench(bench, folder, half))
+            nominal, half = parse(texts[0], f"{bench} at 15 ps"), parse(texts[1], f"{bench} at {HALF_STEP}")
+            rows, failures = compare(bench, nominal, half)
+        except (ConvergeError, OSError) as error:
+            rows, failures = [], [str(error)]
+        results[bench] = (rows, failures)
+        for failure in failures:
+            print(f"converge: FAIL {failure}", flush=True)
+        print(f"converge: {bench}: {len(rows)} values compared, {len(failures)} failures", flush=True)
+        failed = failed or bool(failures)
+
+    record(results, Path(args.record))
+    print(f"converge: record written to {args.record}", flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
