@@ -1,115 +1,68 @@
-Detector offset bench
+Detector skew ramp bench
 
-.param tper=1.25n
-.param tstart=0.3n
-.param skew=0
+.param max_step=15p
+.param leaf_shift=0
+.param calibrating=1
+.include benches/detector_ramp.inc
+.param stop={calibrating * 3.2n + (1 - calibrating) * ramp_stop}
 
-* Feed the detector from its own supply for power
-Vdrv vdrv 0 {vdd}
+* supplies
+Vvdd vdd 0 {vdd}
+Vline vddl 0 {vddl}
+Vmeshsupply vmesh 0 {vdd}
 Vdet vdet 0 {vdd}
 
-* Make 800 MHz clocks with 50 ps edges
-Vmesh msrc 0 pulse(0 {vdd} {tstart} 50p 50p {tper/2-50p} {tper})
-Vleaf lsrc 0 pulse(0 {vdd} {tstart+skew} 50p 50p {tper/2-50p} {tper})
+* mesh clock through the kit clock buffer, as in the loop
+Vmeshsource mesh_source 0 pulse(0 {vdd} 312.5p 40p 40p 585p 1250p)
+Xmeshdriver mesh_source 0 0 vmesh vmesh mesh sky130_fd_sc_hd__clkbuf_8
+Cmeshwire mesh 0 20f
+Cmeshload mesh 0 20f $ coarse line and divider inputs
 
-* Drive both ports through identical kit inverters, as the tree's leaf does
-Xm1 msrc 0 0 vdrv vdrv mdrv sky130_fd_sc_hd__clkinv_1
-Xm2 mdrv 0 0 vdrv vdrv mesh sky130_fd_sc_hd__clkinv_2
-Xl1 lsrc 0 0 vdrv vdrv ldrv sky130_fd_sc_hd__clkinv_1
-Xl2 ldrv 0 0 vdrv vdrv leaf sky130_fd_sc_hd__clkinv_2
-Cmdrv mdrv 0 1f
-Cldrv ldrv 0 1f
-Cmesh mesh 0 4f
-Cleaf leaf 0 4f
+* leaf through the clock buffer and the tree stand-in
+Xleafdriver leaf_source 0 0 vddl vddl tree_drive sky130_fd_sc_hd__clkbuf_1
+Cleafdriver tree_drive 0 3f
+Xbuffer tree_drive tree_in vddl 0 clock_buffer
+Xstepdriver vdd 0 0 vdd vdd step sky130_fd_sc_hd__inv_1
+Cstep step 0 2f
+Xtree tree_in leaf step vdd 0 tree_load
 
-* Tie hold high and load early with the logic's input buffer
-Xdut mesh leaf vdet early vdet 0 detector
-Xlogic early 0 0 vdrv vdrv logic_in sky130_fd_sc_hd__buf_1
+* hold through a kit buffer
+Xholddriver hold_source 0 0 vdd vdd hold sky130_fd_sc_hd__buf_1
+Chold hold 0 3f
+
+* detector, early loaded by the logic's input buffer
+Xdut mesh leaf hold early vdet 0 detector
 Cearly early 0 2f
-Clogic logic_in 0 2f
+Xearlyload early 0 0 vdd vdd early_load sky130_fd_sc_hd__buf_1
+Cearlyload early_load 0 2f
+
+.option klu
+.tran 2p {stop} 0 {max_step}
 
 .control
 set num_threads=1
-set half = 0.9
 
-* Decide at one skew over six mesh edges and read early after the last
-* The first two edges flush the power-up state, so the read decision is from edge four.
+* Measure the leaf path against the mesh path with the source edges aligned
+run
+let vmid = v(vdd)[0] / 2
+meas tran mesh_source_edge when v(mesh_source)=vmid rise=2
+meas tran mesh_edge when v(mesh)=vmid rise=2
+meas tran leaf_source_edge when v(leaf_source)=vmid rise=2
+meas tran leaf_edge when v(leaf)=vmid rise=2
+let path = (leaf_edge - leaf_source_edge) - (mesh_edge - mesh_source_edge)
+let shift = 1.25e-9 * ceil(path / 1.25e-9) - path
+echo leaf_path_ps = $&path
 
-* Check the sign far from the lock point
-alterparam skew = -50e-12
+* Delay the leaf source so that the ramp centres on the mesh edges
+alterparam leaf_shift = $&shift
+alterparam calibrating = 0
 reset
-tran 2p 7.4n 0 25p
-let n = length(v(early))
-let e_lead = v(early)[n-1] / v(vdet)[n-1]
-set e_lead = $&e_lead
-alterparam skew = 50e-12
-reset
-tran 2p 7.4n 0 25p
-let n = length(v(early))
-let e_lag = v(early)[n-1] / v(vdet)[n-1]
-set e_lag = $&e_lag
-echo early_when_leaf_early = $e_lead
-echo early_when_leaf_late = $e_lag
-if $e_lead < $half
-  echo error: early is not set with the leaf 50 ps early
-  quit
-end
-if $e_lag > 1 - $half
-  echo error: early is set with the leaf 50 ps late
-  quit
-end
-
-* Bisect the skew at which early clears, to 0.025 ps
-set lead = -50e-12
-set lag = 50e-12
-set step = 0
-while $step < 12
-  let mid = ($lead + $lag) / 2
-  set mid = $&mid
-  alterparam skew = $mid
-  reset
-  tran 2p 7.4n 0 25p
-  let n = length(v(early))
-  let e_mid = v(early)[n-1] / v(vdet)[n-1]
-  if e_mid > $half
-    set lead = $mid
-  else
-    if e_mid < 1 - $half
-      set lag = $mid
-    else
-      echo error: early unresolved at the end of a cycle
-      quit
-    end
-  end
-  let step = $step + 1
-  set step = $&step
-end
-
-* Measure the port skew on both sides of the switching point
-* The winning input's port edge is slowed by the latch's kickback, so the
-* offset is the mean of the port skews of the two bracketing runs.
-alterparam skew = $lead
-reset
-tran 2p 7.4n 0 25p
-let vmid = v(vdet)[0] / 2
-set vmid = $&vmid
-meas tran tmesh_lead when v(mesh)=$vmid rise=4
-meas tran tleaf_lead when v(leaf)=$vmid rise=4
-let skew_lead = tleaf_lead - tmesh_lead
-set skew_lead = $&skew_lead
-alterparam skew = $lag
-reset
-tran 2p 7.4n 0 25p
-meas tran tmesh_lag when v(mesh)=$vmid rise=4
-meas tran tleaf_lag when v(leaf)=$vmid rise=4
-meas tran idet avg i(vdet) from=2.8n to=6.55n
-let skew_lag = tleaf_lag - tmesh_lag
-let offset = ($skew_lead + skew_lag) / 2 * 1e12
-let kickback = (skew_lag - $skew_lead) * 1e12
-let power = -idet * v(vdet)[0] * 1e3
-echo offset_ps = $&offset
-echo kickback_ps = $&kickback
-echo power_mw = $&power
+run
+wrdata ramp.txt v(mesh) v(leaf) v(early)
+meas tran idet avg i(vdet) from=5n to=95n
+let power_mw = -idet * v(vdet)[0] * 1e3
+echo power_mw = $&power_mw
+rusage totcputime
 .endc
 
 .end
