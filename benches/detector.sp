@@ -62,7 +62,7 @@ wrdata ramp.txt v(mesh) v(leaf) v(early)
 meas tran idet avg i(vdet) from=5n to=95n
 let power_mw = -idet * v(vdet)[0] * 1e3
 echo power_mw = $&power_mw
-rusage totcputime
+rusage totaltime
 .endc
 
 .end
