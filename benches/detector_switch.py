@@ -26,20 +26,20 @@ def crossings(t, v, level):
 
     A straight line between time points 15 ps apart misplaces a curved edge by up to
     0.3 ps, which is more than the ramp's step."""
-    coarse = skew.crossings(t, v, level, rising=True)
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    below = v < level
     result = []
-    for guess in coarse:
-        index = int(np.searchsorted(t, guess))
-        if index < 2 or index + 2 > len(t):
-            result.append(float(guess))
+    for index in np.nonzero(below[:-1] & ~below[1:])[0]:
+        if index < 1 or index + 3 > len(t):
+            result.append(float(t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])))
             continue
-        times, values = t[index - 2:index + 2], v[index - 2:index + 2]
+        times, values = t[index - 1:index + 3], v[index - 1:index + 3]
         scale = times[-1] - times[0]
         cubic = np.polyfit((times - times[0]) / scale, values - level, 3)
-        roots = [root.real for root in np.roots(cubic) if abs(root.imag) < 1e-9]
-        inside = [root for root in roots if (times[1] - times[0]) / scale <= root <= (times[2] - times[0]) / scale]
+        low, high = (times[1] - times[0]) / scale - 1e-6, (times[2] - times[0]) / scale + 1e-6
+        inside = [root.real for root in np.roots(cubic) if abs(root.imag) < 1e-9 and low <= root.real <= high]
         if len(inside) != 1:
-            raise RampError(f"no single crossing of {level:g} V near {guess * 1e9:.4f} ns")
+            raise RampError(f"no single crossing of {level:g} V near {t[index] * 1e9:.4f} ns")
         result.append(float(times[0] + inside[0] * scale))
     return np.array(result)
 
