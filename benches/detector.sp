@@ -3,6 +3,8 @@ Detector skew ramp bench
 .param max_step=15p
 .param leaf_shift=0
 .param calibrating=1
+
+* leaf source and hold source of the skew ramp
 .include benches/detector_ramp.inc
 .param stop={calibrating * 3.2n + (1 - calibrating) * ramp_stop}
 
@@ -45,13 +47,22 @@ set num_threads=1
 * Measure the leaf path against the mesh path with the source edges aligned
 run
 let vmid = v(vdd)[0] / 2
+let mesh_source_edge = -1
+let mesh_edge = -1
+let leaf_source_edge = -1
+let leaf_edge = -1
 meas tran mesh_source_edge when v(mesh_source)=vmid rise=2
 meas tran mesh_edge when v(mesh)=vmid rise=2
 meas tran leaf_source_edge when v(leaf_source)=vmid rise=2
 meas tran leaf_edge when v(leaf)=vmid rise=2
+if mesh_source_edge < 0 | mesh_edge < 0 | leaf_source_edge < 0 | leaf_edge < 0
+  echo error: an edge of the path measurement is missing
+  quit 1
+end
 let path = (leaf_edge - leaf_source_edge) - (mesh_edge - mesh_source_edge)
 let shift = 1.25e-9 * ceil(path / 1.25e-9) - path
-echo leaf_path_ps = $&path
+let leaf_path_ps = path * 1e12
+echo leaf_path_ps = $&leaf_path_ps
 
 * Delay the leaf source so that the ramp centres on the mesh edges
 alterparam leaf_shift = $&shift
@@ -59,10 +70,15 @@ alterparam calibrating = 0
 reset
 run
 wrdata ramp.txt v(mesh) v(leaf) v(early)
+let idet = 1
 meas tran idet avg i(vdet) from=5n to=95n
+if idet > 0
+  echo error: detector supply current missing
+  quit 1
+end
 let power_mw = -idet * v(vdet)[0] * 1e3
 echo power_mw = $&power_mw
-rusage totaltime
+rusage time
 .endc
 
 .end

@@ -7,9 +7,9 @@ PERIOD = 1250e-12
 EDGE = 40e-12
 FIRST = PERIOD / 4
 STEP = 0.25e-12
-SPAN = 3e-12
-TAIL = [0.5e-12, 1e-12, 2e-12, 4e-12, 8e-12, 16e-12]
-SETTLE = 2
+SPAN = 2e-12
+TAIL = [0.5e-12, 1e-12, 2e-12, 3e-12, 4e-12, 6e-12, 17e-12]
+SETTLE = 1
 HOLD_SKEW = 50e-12
 # The deck delays the leaf source by a period less the leaf path, so race k is judged at mesh edge k + 1
 MESH_LAG = 1
@@ -22,8 +22,8 @@ def schedule():
     The ramp steps by STEP within +-SPAN and by growing steps outside it, so an offset
     far out of the limits is still found, to the nearer step's resolution.
 
-    The hold check holds the last early decision with hold low over two late races
-    and loads a late one when hold is high again."""
+    The hold check keeps the last early decision with hold low over a late race and
+    loads the next late race when hold is high again."""
     count = round(2 * SPAN / STEP)
     outer = [SPAN]
     for step in TAIL:
@@ -32,19 +32,20 @@ def schedule():
     rows = [("settle", up[0])] * SETTLE
     rows += [("up", skew) for skew in up]
     rows += [("down", skew) for skew in reversed(up[:-1])]
-    rows += [("hold", HOLD_SKEW)] * 3
+    rows += [("hold", HOLD_SKEW)] * 2
     return rows
 
 
-def hold_window():
-    """Races whose mesh edge sees hold low, counted like the schedule."""
-    last_down = len(schedule()) - 4
-    return last_down + 3, last_down + 4
+def hold_edge():
+    """The one mesh edge that sees hold low, counted like the races.
+
+    It would load the first hold race, two edges after the last down race."""
+    return len(schedule())
 
 
 def cycles():
     """Mesh cycles simulated: two more than the last race, so its decision reaches early."""
-    return len(schedule()) + MESH_LAG + 3
+    return len(schedule()) + MESH_LAG + 2
 
 
 def leaf_source():
@@ -61,9 +62,9 @@ def leaf_source():
 
 
 def hold_source():
-    low, high = (race + MESH_LAG for race in hold_window())
-    fall = FIRST + (low - 1) * PERIOD + 0.3 * PERIOD
-    rise = FIRST + high * PERIOD + 0.3 * PERIOD
+    edge = hold_edge() + MESH_LAG
+    fall = FIRST + (edge - 1) * PERIOD + 0.3 * PERIOD
+    rise = FIRST + edge * PERIOD + 0.3 * PERIOD
     points = [(0, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, "0"), (rise, "0"), (rise + EDGE, "{vdd}")]
     text = " ".join(f"{time * 1e12:.3f}p {level}" for time, level in points)
     return f"Vholdsource hold_source 0 pwl({text})"

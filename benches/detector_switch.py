@@ -127,11 +127,13 @@ def analyse(t, mesh, leaf, early, level, rows=None):
 
     # Check that early keeps its decision while hold is low and loads when it is high
     mesh_edges = crossings(t, mesh, level)
-    low, high = detector_ramp.hold_window()
-    kept = early_at(t, early, level, mesh_edges, first + high) == found[low - 3][2]
-    loaded = early_at(t, early, level, mesh_edges, first + high + 1) == found[high - 1][2]
+    edge = detector_ramp.hold_edge()
+    last_down, second_hold = len(rows) - 3, len(rows) - 1
+    kept = early_at(t, early, level, mesh_edges, first + edge) == found[last_down][2]
+    loaded = early_at(t, early, level, mesh_edges, first + edge + 1) == found[second_hold][2]
+    differ = found[last_down][2] != found[second_hold][2]
     return {"up": up, "down": down, "hysteresis": up - down, "offset": (up + down) / 2,
-            "drift": float(np.mean(drift)), "band": max(up_band, down_band), "resolution": max(up_gap, down_gap), "hold": int(kept and loaded and found[low - 3][2] != found[high - 1][2])}
+            "drift": float(np.mean(drift)), "band": max(up_band, down_band), "resolution": max(up_gap, down_gap), "hold": int(kept and loaded and differ)}
 
 
 def main():

@@ -27,15 +27,11 @@ XMN4 ql_x qm vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 XMP3 ql li vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMP1
 XMP4 ql qm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMP2
 
-* latch outputs, equal loads
+* latch outputs, equal gate loads on qm and ql
 XMN5 lm qm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: one flop input
 XMP5 lm qm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: rise equals fall
-XMN6 ll ql vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twin of the sampler buffer
-XMP6 ll ql vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twin of the sampler buffer
-XMN7 ll vdd ll_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on: copies the open sampler input
-XMP7 ll vss ll_d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on: copies the open sampler input
-XMN8 ll_x ll_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copies the sampler master
-XMP8 ll_x ll_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copies the sampler master
+XMN6 ll ql vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMN5
+XMP6 ll ql vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMP5
 
 * mesh clock tap, dummy twin on leaf
 XMN9 mc mesh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: small port load
@@ -130,8 +126,6 @@ C3 ql vss 1f
 C4 ql_x vss 0.5f
 C5 lm vss 0.5f
 C6 ll vss 0.5f
-C7 ll_d vss 0.5f
-C8 ll_x vss 0.5f
 C9 mc vss 0.5f
 C10 ld vss 0.5f
 C11 ma vss 0.5f

@@ -48,17 +48,17 @@ def ramp_waves(offset=0.0, hysteresis=0.0, drift=0.4e-12, holds=True, latency=2,
     rows = detector_ramp.schedule() if rows is None else rows
     skews = [value + drift for _, value in rows]
     decisions = decide(skews, offset, hysteresis)
-    edges = len(rows) + LAG + 4
+    edges = len(rows) + LAG + 3
     mesh_edges = 0.4e-9 + PERIOD * np.arange(edges)
     leaf_edges = [mesh_edges[k + LAG] + value for k, value in enumerate(skews)]
     t = np.arange(0.0, mesh_edges[-1] + 0.8 * PERIOD, STEP)
-    low, high = (race + LAG for race in detector_ramp.hold_window())
+    hold_low = detector_ramp.hold_edge() + LAG
 
     # Load early at each mesh edge with the decision of the race latency edges before
     levels, level = [], 0
     for edge in range(edges):
         race = edge - LAG - latency
-        hold_high = not (holds and edge in (low, high))
+        hold_high = not (holds and edge == hold_low)
         if hold_high and 0 <= race < len(decisions):
             level = decisions[race]
         levels.append(level)
@@ -107,8 +107,8 @@ def test_leaf_source_times_increase():
 
 # switching points
 
-@pytest.mark.parametrize("offset, hysteresis", [(1.3e-12, 0.6e-12), (-1.3e-12, 0.6e-12),
-                                                (-2.1e-12, 0.0), (0.45e-12, 1.5e-12)])
+@pytest.mark.parametrize("offset, hysteresis", [(1.1e-12, 0.6e-12), (-1.2e-12, 0.4e-12),
+                                                (-1.4e-12, 0.0), (0.45e-12, 1.5e-12)])
 def test_known_offset_and_hysteresis(offset, hysteresis):
     print(f"model detector, offset {offset * 1e12:g} ps, hysteresis {hysteresis * 1e12:g} ps")
     t, mesh, leaf, early = ramp_waves(offset, hysteresis)
