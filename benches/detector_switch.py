@@ -118,8 +118,11 @@ def analyse(t, mesh, leaf, early, level, rows=None):
     if np.ptp(drift) > STRAY:
         raise RampError(f"the port skew strays from the ramp by {np.ptp(drift) * 1e12:.2f} ps")
 
+    # The down ramp starts from the top of the up ramp, so both see the whole span
     def phase(name):
         chosen = [k for k, (label, _) in enumerate(rows) if label == name]
+        if name == "down":
+            chosen.insert(0, chosen[0] - 1)
         return [found[k][1] for k in chosen], [found[k][2] for k in chosen]
 
     up, up_band, up_gap = switch_point(*phase("up"), before=1, after=0, name="up")

@@ -122,12 +122,17 @@ def test_known_offset_and_hysteresis(offset, hysteresis):
     assert result["resolution"] <= step + 0.02e-12
 
 
-def test_offset_far_out_is_found_on_the_coarse_steps():
-    print("model detector, offset 12 ps")
-    t, mesh, leaf, early = ramp_waves(12e-12, 0.0)
+@pytest.mark.parametrize("offset", [12e-12, -12e-12, 25e-12])
+def test_offset_far_out_is_found_on_the_coarse_steps(offset):
+    print(f"model detector, offset {offset * 1e12:g} ps")
+    t, mesh, leaf, early = ramp_waves(offset, 0.0)
     result = detector_switch.analyse(t, mesh, leaf, early, VDD / 2)
-    assert result["offset"] == pytest.approx(12e-12, abs=4.1e-12)
-    assert result["offset"] > 10e-12
+    rows = detector_ramp.schedule()
+    skews = sorted({value for _, value in rows})
+    above = min(value for value in skews if value > abs(offset))
+    below = max(value for value in skews if value < abs(offset))
+    assert abs(result["offset"] - offset) <= (above - below) / 2 + 0.5e-12
+    assert result["offset"] * offset > 0
 
 
 def test_swapped_ports_fail():
