@@ -75,10 +75,9 @@ def races(t, mesh, leaf, early, level, period=detector_ramp.PERIOD, latency=2):
 
 
 def early_at(t, early, level, mesh_edges, index, period=detector_ramp.PERIOD):
-    read = mesh_edges[index] + period / 2
-    if index >= len(mesh_edges) or read > t[-1]:
+    if index >= len(mesh_edges) or mesh_edges[index] + period / 2 > t[-1]:
         raise RampError(f"early cannot be read after mesh edge {index}")
-    return int(np.interp(read, t, early) > level)
+    return int(np.interp(mesh_edges[index] + period / 2, t, early) > level)
 
 
 def switch_point(skews, decisions, before, after, name):
@@ -98,15 +97,15 @@ def switch_point(skews, decisions, before, after, name):
     return (early + late) / 2, band, max(late - early, 0.0)
 
 
-def analyse(t, mesh, leaf, early, level, rows=None):
+def analyse(t, mesh, leaf, early, level):
     """Switching points, hysteresis, offset and the hold check of one ramp run, in seconds."""
-    rows = detector_ramp.schedule() if rows is None else rows
+    rows = detector_ramp.schedule()
     found = races(t, mesh, leaf, early, level)
     if len(found) != len(rows):
         raise RampError(f"{len(found)} leaf edges paired with mesh edges, the ramp has {len(rows)}")
     first = found[0][0]
     if first != detector_ramp.MESH_LAG:
-        raise RampError(f"the first race is at mesh edge {first}, the hold window expects {detector_ramp.MESH_LAG}")
+        raise RampError(f"the first race is at mesh edge {first}, the hold edge expects {detector_ramp.MESH_LAG}")
     if [index - first for index, _, _ in found] != list(range(len(rows))):
         raise RampError("the leaf edges do not fall on consecutive mesh edges")
 
@@ -136,7 +135,8 @@ def analyse(t, mesh, leaf, early, level, rows=None):
     loaded = early_at(t, early, level, mesh_edges, first + edge + 1) == found[second_hold][2]
     differ = found[last_down][2] != found[second_hold][2]
     return {"up": up, "down": down, "hysteresis": up - down, "offset": (up + down) / 2,
-            "drift": float(np.mean(drift)), "band": max(up_band, down_band), "resolution": max(up_gap, down_gap), "hold": int(kept and loaded and differ)}
+            "drift": float(np.mean(drift)), "band": max(up_band, down_band),
+            "resolution": max(up_gap, down_gap), "hold": int(kept and loaded and differ)}
 
 
 def main():
@@ -155,7 +155,7 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    # hysteresis is positive when the detector keeps its last decision
+    # Hysteresis is the up switch less the down switch, positive when the detector keeps its last decision
     print(f"up_switch_ps = {result['up'] * 1e12:.3f}")
     print(f"down_switch_ps = {result['down'] * 1e12:.3f}")
     print(f"hysteresis_ps = {result['hysteresis'] * 1e12:.3f}")

@@ -43,9 +43,9 @@ def decide(skews, offset, hysteresis):
     return decisions
 
 
-def ramp_waves(offset=0.0, hysteresis=0.0, drift=0.4e-12, holds=True, latency=2, rows=None):
+def ramp_waves(offset=0.0, hysteresis=0.0, drift=0.4e-12, holds=True, latency=2):
     """Mesh, leaf and early of a ramp run with a model detector, as the deck would write them."""
-    rows = detector_ramp.schedule() if rows is None else rows
+    rows = detector_ramp.schedule()
     skews = [value + drift for _, value in rows]
     decisions = decide(skews, offset, hysteresis)
     edges = len(rows) + LAG + 3
