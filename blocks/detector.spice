@@ -1,37 +1,43 @@
 * Bang-bang phase detector
 
 .subckt detector mesh leaf hold early vdd vss
-* Mesh and leaf drive the race latch directly, so each passes exactly one
-* stage before the race and both see the same gate load. The latch is
-* symmetric, so its offset cancels and only device mismatch is left.
+
+* input stages, mesh and leaf alike
+* Each port sees one small fast inverter whose weak pull-up puts its threshold
+* low, so the leaf's slower edge and the kickback onto its softer node cost
+* little. The trim capacitor on the mesh side alone cancels the rest, which
+* grows at slow corners as the leaf's edge does.
+XMNA1 ma mesh vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short for speed, 3 wide for matching at the port's slope
+XMPA1 ma mesh vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ weak: threshold below mid-supply
+XMNA2 mi ma vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: only resets in the low phase
+XMPA2 mi ma vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ steep rising edge into the latch, light load on ma
+XMCT vss ma vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ trim gate capacitor: delays the mesh side by about 1.3 ps at ff and 1.8 ps at ss
+XMNB1 la leaf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMNA1
+XMPB1 la leaf vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as XMPA1
+XMNB2 li la vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNA2
+XMPB2 li la vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMPA2
 
 * race latch, qm falls when mesh rises first
-XMN1 qm mesh qm_x vss sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ input on top: long and wide for matching
-XMN2 qm_x ql vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cross: short for fast regeneration
-XMP1 qm mesh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input: weak, only resets the latch
-XMP2 qm ql vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cross: short for fast regeneration
-XMN3 ql leaf ql_x vss sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ input on top: long and wide for matching
-XMN4 ql_x qm vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cross: short for fast regeneration
-XMP3 ql leaf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input: weak, only resets the latch
-XMP4 ql qm vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cross: short for fast regeneration
+XMN1 qm mi qm_x vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ input on top, 3 wide for matching
+XMN2 qm_x ql vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cross, 3 wide for matching
+XMP1 qm mi vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ reset: short, restores qm early in the low phase at ss
+XMP2 qm ql vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross: holds the loser high
+XMN3 ql li ql_x vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMN1
+XMN4 ql_x qm vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMN2
+XMP3 ql li vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMP1
+XMP4 ql qm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMP2
 
-* latch outputs, equal loads
+* latch outputs, equal gate loads on qm and ql
 XMN5 lm qm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: one flop input
 XMP5 lm qm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: rise equals fall
-XMN6 ll ql vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twin of the sampler buffer
-XMP6 ll ql vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twin of the sampler buffer
-XMN7 ll vdd ll_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on: copies the open sampler input
-XMP7 ll vss ll_d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on: copies the open sampler input
-XMN8 ll_x ll_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copies the sampler master
-XMP8 ll_x ll_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copies the sampler master
+XMN6 ll ql vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMN5
+XMP6 ll ql vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMP5
 
 * mesh clock tap, dummy twin on leaf
 XMN9 mc mesh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: small port load
 XMP9 mc mesh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: rise equals fall
 XMN10 ld leaf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same port load as the tap
 XMP10 ld leaf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same port load as the tap
-XMN11 ld_x ld vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same load as the clock buffer
-XMP11 ld_x ld vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same load as the clock buffer
 XMN12 ck mc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives two flops
 XMP12 ck mc vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x n: rise equals fall
 XMN13 ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives two flops
@@ -120,11 +126,12 @@ C3 ql vss 1f
 C4 ql_x vss 0.5f
 C5 lm vss 0.5f
 C6 ll vss 0.5f
-C7 ll_d vss 0.5f
-C8 ll_x vss 0.5f
 C9 mc vss 0.5f
 C10 ld vss 0.5f
-C11 ld_x vss 0.5f
+C11 ma vss 0.5f
+C38 la vss 0.5f
+C39 mi vss 0.5f
+C40 li vss 0.5f
 C12 ck vss 2f
 C13 ckb vss 2f
 C14 dl1 vss 0.5f
