@@ -2,6 +2,8 @@ Divider bench
 
 .param tper=1.25n
 .param tstart=0.3n
+.param max_step=15p
+.csparam max_step_now={max_step}
 
 * Feed the divider from its own supply for power
 Vdrv vdrv 0 {vdd}
@@ -43,7 +45,7 @@ set num_threads=1
 * The detector's kickback on the mesh port moves single clk100 periods by up to
 * 10 ps at ss, so ratio and duty are taken over two periods.
 * The leaf slips 78 ps a cycle, so early toggles at every held update.
-tran 2p 40n 0 25p
+tran 2p 40n 0 $&max_step_now
 let vmid = v(vdiv)[0] / 2
 set vmid = $&vmid
 let t = 1.25e-9
@@ -72,7 +74,7 @@ echo power_mw = $&power
 * Repeat at 1.2 GHz
 alterparam tper = 0.8333333n
 reset
-tran 2p 30n 0 17p
+tran 2p 30n 0 $&max_step_now
 let t = 0.8333333e-9
 meas tran tfast1 when v(clk100)=$vmid rise=2
 meas tran tfast3 when v(clk100)=$vmid rise=4

@@ -31,7 +31,8 @@ Xdetector mesh leaf vdetector early vdetector 0 detector
 Cearly early 0 2f
 Cleaf leaf 0 2f
 
-.tran 25p 18.5n
+.param max_step=15p
+.tran 5p 18.5n 0 {max_step}
 
 .control
 set num_threads=1
