@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-loop transistor bench"""
+"""Closed-loop bench"""
 
 import os
 import sys
@@ -10,12 +10,180 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from hibskew import closedloop, linesweep, ngspice  # noqa: E402
+from hibskew import agreement, closedloop, linesweep, ngspice  # noqa: E402
+from hibskew.spicegen import PERIOD  # noqa: E402
+from hibskew.tables import LineTables  # noqa: E402
 
-UPDATES = 60
+UPDATE = closedloop.UPDATE
+SETTLING_UPDATES = 120
+WHOLE_UPDATES = 60
 SETTLED = (29, 60)
 PRESET_OFFSET_CELLS = 2
-RUN_MINUTES = 105
+REFERENCE_UPDATES = 14
+STEP_UPDATE = 2
+FRACTION = 127
+# gain pairs (Ki, Kp) tried in the model for a step corrected in about 8 updates
+GAIN_CHOICES = [(16, 8), (24, 12), (32, 16), (48, 24), (63, 32), (63, 63)]
+TARGET_UPDATES = 8
+RUN_MINUTES = 25
+
+
+def cpu_minutes():
+    times = os.times()
+    return (times.children_user + times.children_system) / 60
+
+
+def print_updates(run, trace, by_update):
+    for row in trace:
+        values = by_update.get(row["update"], [])
+        mean = np.mean(values) * 1e12 if values else float("nan")
+        print(f"{run}: update {row['update']:3d} C={row['coarse']:2d} m={row['m']:3d} F={row['fine']:2d} "
+              f"state={row['state']} early={int(row['early'])} locked={int(row['locked'])} "
+              f"window={int(row['window_done'])}{int(row['window_locked'])} edges={len(values)} "
+              f"skew={mean:7.1f} ps", flush=True)
+
+
+def sweep(folder, header, netlist, corner, vdd, vddl):
+    print(f"sweep: line at {corner}, every coarse and fine code", flush=True)
+    rows = linesweep.sweep(folder, header, netlist, corner, vdd, vddl, linesweep.schedule(), name="loop_sweep")
+    table = linesweep.tables(rows, corner)
+    print(f"sweep: coarse {table['coarse_ps'][0]:.1f} to {table['coarse_ps'][-1]:.1f} ps, fine range "
+          f"{table['fine_ps'][-1] - table['fine_ps'][1]:.1f} ps, tree {table['tree_ps']:.1f} ps, "
+          f"{cpu_minutes():.1f} cpu minutes so far", flush=True)
+    return rows, table
+
+
+def open_loop(folder, header, netlist, vdd, vddl, table, coarse, m):
+    """Tree delay with and without the step, and the divider's timing, at the lock codes."""
+    step_at = 4 * PERIOD + 8 * PERIOD
+    stop = step_at + 8 * PERIOD + PERIOD / 2
+    print(f"open loop: tree step at C={coarse} m={m}", flush=True)
+    ngspice.run(closedloop.open_loop_deck(header, netlist, coarse, m, step_at, stop, waves="open_loop.txt"),
+                folder, "open_loop", minutes=RUN_MINUTES)
+    line_s = (table["coarse_ps"][coarse] + table["fine_ps"][m + 1]) * 1e-12
+    fit = closedloop.open_loop_fit(folder / "open_loop.txt", vdd, vddl, step_at, line_s)
+    fit["fine_split_ps"] = fit["fine_base_ps"] - table["fine_ps"][m + 1]
+    print(f"open loop: tree {fit['tree_ps']:.1f} ps, with its step {fit['tree_step_ps']:.1f} ps, "
+          f"line {fit['line_ps']:.1f} ps against {line_s * 1e12:.1f} ps swept, tree input edges "
+          f"{fit['tree_rise_ps']:.1f} and {fit['tree_fall_ps']:.1f} ps, {cpu_minutes():.1f} cpu minutes so far",
+          flush=True)
+    return fit
+
+
+def settling_run(folder, header, netlist, vdd, vddl, table, rows, fit, coarse, m):
+    preset = max(0, min(31, m - 1 - PRESET_OFFSET_CELLS))
+    print(f"settling run: behavioural line and divider, preset C={coarse} F={preset}, "
+          f"{SETTLING_UPDATES} updates", flush=True)
+    start = closedloop.START
+    edges = int((start + (SETTLING_UPDATES + 3) * UPDATE) / PERIOD) + 8
+    fitted = closedloop.line_fit(table, closedloop.duty_table(rows), fit, edges)
+    (folder / "line_fit.svh").write_text(fitted)
+    program = closedloop.compile_logic(folder, coarse, preset, top="settling_top", START_PS=round(start * 1e12))
+
+    # update 0 starts at the behavioural clk100 edge after the start-up
+    launch = [fit["mesh_first_ps"] * 1e-12 + 8 * PERIOD * j for j in range(4)]
+    first_rise = closedloop.first_update_time([t + fit["clock_fall_ps"] * 1e-12 for t in launch],
+                                   [t + fit["clock_rise_ps"] * 1e-12 for t in launch], start)
+    stop = first_rise + (SETTLING_UPDATES + 1) * UPDATE + PERIOD
+    before = cpu_minutes()
+    ngspice.run(closedloop.settling_deck(header, netlist, vdd, vddl, stop, fit, program, waves="settling.txt"),
+                folder, "settling", minutes=RUN_MINUTES)
+    (folder / "trace.txt").rename(folder / "settling_trace.txt")
+    trace = closedloop.read_trace(folder / "settling_trace.txt")
+    by_update = closedloop.skew_by_update(trace, folder / "settling.txt", vdd / 2, signals=3)
+    print_updates("settling run", trace, by_update)
+    verdict = agreement.settling_verdict(trace, SETTLING_UPDATES)
+    phase_error = closedloop.settled_skew(by_update, *SETTLED)
+    for failure in verdict["failures"]:
+        print(f"settling run: {failure}", flush=True)
+    print(f"settling run: {cpu_minutes() - before:.1f} cpu minutes", flush=True)
+    return verdict, phase_error
+
+
+def choose_gains(tables, coarse, m, step_ps):
+    """The gain pair whose model correction lies nearest TARGET_UPDATES updates."""
+    best = None
+    for gains in GAIN_CHOICES:
+        writes = agreement.reference_writes(coarse, m - 1, FRACTION, gains)
+        trace, offset, _ = agreement.model_step(tables, writes, step_ps, STEP_UPDATE, REFERENCE_UPDATES)
+        seconds = agreement.model_time(trace, offset, STEP_UPDATE, step_ps)
+        updates = None if seconds is None else seconds / UPDATE
+        print(f"model: Ki={gains[0]} Kp={gains[1]} corrects the step in "
+              f"{'no' if updates is None else f'{updates:.0f}'} updates", flush=True)
+        if updates is not None and (best is None or abs(updates - TARGET_UPDATES) < best[0]):
+            best = (abs(updates - TARGET_UPDATES), gains)
+    if best is None:
+        raise ValueError(f"no gain pair corrects the {step_ps:.1f} ps step within {REFERENCE_UPDATES} updates "
+                         "in the model")
+    return best[1]
+
+
+def reference_run(folder, header, netlist, vdd, vddl, table, tables, fit, coarse, m):
+    step_ps = fit["step_ps"]
+    gains = choose_gains(tables, coarse, m, step_ps)
+    writes = agreement.reference_writes(coarse, m - 1, FRACTION, gains)
+    model_trace, offset, burst = agreement.model_step(tables, writes, step_ps, STEP_UPDATE, REFERENCE_UPDATES)
+    model_s = agreement.model_time(model_trace, offset, STEP_UPDATE, step_ps)
+    print(f"reference run: whole loop on transistors, C={coarse} F={m - 1} fraction {FRACTION}, dither off, "
+          f"Ki={gains[0]} Kp={gains[1]}, {step_ps:.1f} ps tree step at update {STEP_UPDATE}", flush=True)
+
+    word = agreement.gain_word(*gains)
+    program = closedloop.compile_logic(folder, coarse, m - 1, PRESET_FRACTION=FRACTION, DITHER=0,
+                                       ACQUIRE_GAINS=word, TRACK_GAINS=word, STEP_UPDATE=STEP_UPDATE,
+                                       BURST_EARLY=burst, START_PS=round(closedloop.START * 1e12))
+    first = closedloop.first_update_time(fit["clock_falls_s"], fit["clock_rises_s"], closedloop.START)
+    stop = first + REFERENCE_UPDATES * UPDATE + 2 * PERIOD
+    before = cpu_minutes()
+    text = ngspice.run(closedloop.deck(header, netlist, vdd, stop, program, waves="reference.txt"),
+                       folder, "reference", minutes=RUN_MINUTES)
+    (folder / "trace.txt").rename(folder / "reference_trace.txt")
+    trace = closedloop.read_trace(folder / "reference_trace.txt")
+    power = -(closedloop.printed_value(text, "vdd_current") * vdd +
+              closedloop.printed_value(text, "line_current") * vddl) * 1e3
+    by_update = closedloop.skew_by_update(trace, folder / "reference.txt", vdd / 2)
+    print_updates("reference run", trace, by_update)
+    if len(trace) < REFERENCE_UPDATES:
+        raise ValueError(f"the reference run ended at update {len(trace) - 1}")
+    trace = trace[:REFERENCE_UPDATES]
+
+    # edges, sign and time to correct
+    counts = [len(by_update[row["update"]]) for row in trace]
+    line = [table["coarse_ps"][row["coarse"]] + table["fine_ps"][row["m"] + 1] for row in trace]
+    sign = agreement.correction_sign(line, STEP_UPDATE, step_ps, REFERENCE_UPDATES - STEP_UPDATE - 1)
+    try:
+        transistor_s = agreement.time_to_correct([[value * 1e12 for value in by_update[row["update"]]]
+                                                  for row in trace], STEP_UPDATE, step_ps)
+    except agreement.AgreementError as error:
+        print(f"reference run: {error}", flush=True)
+        transistor_s = None
+    verdict = agreement.reference_verdict(counts, transistor_s is not None, sign)
+    for failure in verdict["failures"]:
+        print(f"reference run: {failure}", flush=True)
+    print(f"reference run: {cpu_minutes() - before:.1f} cpu minutes", flush=True)
+    return verdict, power, transistor_s, model_s
+
+
+def whole_loop(folder, header, netlist, vdd, table):
+    """The 60-update transistor loop from preset codes two cells below lock, dither on."""
+    coarse, m, _ = closedloop.lock_codes(table)
+    preset = max(0, min(31, m - 1 - PRESET_OFFSET_CELLS))
+    print(f"whole loop: every block on transistors, preset C={coarse} F={preset}, {WHOLE_UPDATES} updates",
+          flush=True)
+    program = closedloop.compile_logic(folder, coarse, preset, START_PS=round(closedloop.START * 1e12))
+    stop = closedloop.START + (WHOLE_UPDATES + 2) * UPDATE + 2 * PERIOD
+    text = ngspice.run(closedloop.deck(header, netlist, vdd, stop, program, waves="whole.txt"), folder, "whole",
+                       minutes=110)
+    trace = closedloop.read_trace(folder / "trace.txt")
+    by_update = closedloop.skew_by_update(trace, folder / "whole.txt", vdd / 2)
+    print_updates("whole loop", trace, by_update)
+    verdict = agreement.settling_verdict(trace, WHOLE_UPDATES, hold_windows=1)
+    power = -(closedloop.printed_value(text, "vdd_current") * vdd +
+              closedloop.printed_value(text, "line_current") * ngspice.corner_value("vddl")) * 1e3
+    print("whole loop:")
+    print(f"locked = {int(verdict['held'])}")
+    print(f"first_locked_update = {verdict['first_locked_update'] if verdict['first_locked_update'] is not None else -1}")
+    print(f"phase_error_ps = {closedloop.settled_skew(by_update, *SETTLED):.4g}")
+    print(f"power_mw = {power:.4g}")
 
 
 def main():
@@ -23,49 +191,44 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     vdd, vddl = ngspice.corner_value("vdd"), ngspice.corner_value("vddl")
     begun = time.time()
+    print(f"loop: {corner}, step limit {ngspice.max_step() * 1e12:.3g} ps", flush=True)
 
-    # find the lock codes with a line sweep
-    rows = linesweep.sweep(folder, header, netlist, corner, vdd, vddl, linesweep.preset_schedule(), name="loop_sweep")
-    table = linesweep.preset_tables(rows, corner)
+    rows, table = sweep(folder, header, netlist, corner, vdd, vddl)
+    if os.environ.get("HIBSKEW_LOOP") == "whole":
+        whole_loop(folder, header, netlist, vdd, table)
+        print(f"wall_minutes = {(time.time() - begun) / 60:.3g}")
+        return
     coarse, m, target = closedloop.lock_codes(table)
-    preset_fine = max(0, min(31, m - 1 - PRESET_OFFSET_CELLS))
-    print(f"loop: lock near C={coarse} m={m} ({target * 1e-3:.3f} ns), preset C={coarse} F={preset_fine}", flush=True)
+    print(f"loop: lock near C={coarse} m={m} ({target * 1e-3:.3f} ns)", flush=True)
+    fit = open_loop(folder, header, netlist, vdd, vddl, table, coarse, m)
+    tables = LineTables(corner, table["coarse_ps"], table["fine_ps"], table["tree_ps"], table["period_ps"])
 
-    # close the loop
-    closedloop.compile_logic(folder, coarse, preset_fine)
-    stop = (UPDATES + 8.5) * closedloop.UPDATE
-    text = ngspice.run(closedloop.deck(header, netlist, vdd, stop), folder, "loop", minutes=RUN_MINUTES)
-    trace = closedloop.read_trace(folder / "trace.txt")
-    power = -(closedloop.printed_value(text, "vdd_current") * vdd +
-              closedloop.printed_value(text, "line_current") * vddl) * 1e3
+    settling, phase_error = settling_run(folder, header, netlist, vdd, vddl, table, rows, fit, coarse, m)
+    reference, power, transistor_s, model_s = reference_run(folder, header, netlist, vdd, vddl, table, tables,
+                                                            fit, coarse, m)
+    locked = int(settling["held"] and reference["passed"])
 
-    # mean skew over the settled updates
-    by_update = closedloop.skew_by_update(trace, folder / "waves.txt", vdd / 2)
-    if UPDATES not in by_update:
-        raise ValueError(f"the run ended at update {max(by_update)}, before update {UPDATES}")
-    skews = [value for update in range(SETTLED[0], SETTLED[1] + 1) for value in by_update[update]]
-    if len(skews) < 8 * (SETTLED[1] - SETTLED[0]):
-        raise ValueError(f"only {len(skews)} leaf edges in updates {SETTLED[0]} to {SETTLED[1]}")
-    phase_error = float(np.mean(skews)) * 1e12
-
-    # locked: asserted within the run and held to its end, with no loss of lock
-    run = [row for row in trace if row["update"] <= UPDATES]
-    first = next((row["update"] for row in run if row["locked"]), None)
-    held = first is not None and all(row["locked"] for row in run if row["update"] >= first)
-    lost = any(row["lock_lost"] or row["search_failed"] for row in run)
-    locked = int(held and not lost)
-
-    # report
-    for row in run:
-        mean = np.mean(by_update[row["update"]]) * 1e12 if by_update[row["update"]] else float("nan")
-        print(f"update {row['update']:2d}: C={row['coarse']:2d} m={row['m']:3d} F={row['fine']:2d} "
-              f"state={row['state']} early={int(row['early'])} locked={int(row['locked'])} skew={mean:7.1f} ps")
-    print(f"first_locked_update = {first if first is not None else -1}")
-    print(f"locked = {locked}")
+    print("settling run:")
+    print(f"first_locked_update = {settling['first_locked_update'] if settling['first_locked_update'] is not None else -1}")
     print(f"phase_error_ps = {phase_error:.4g}")
+    print("reference run:")
+    print(f"edges_per_update_min = {reference['edges_per_update_min']}")
     print(f"power_mw = {power:.4g}")
+    print(f"step_ps = {fit['step_ps']:.4g}")
+    if transistor_s is not None:
+        print(f"step_time_transistor_ns = {transistor_s * 1e9:.4g}")
+    print("model run:")
+    if model_s is not None:
+        print(f"step_time_model_ns = {model_s * 1e9:.4g}")
+    print("settling and reference runs:")
+    print(f"locked = {locked}")
+    if transistor_s is not None and model_s is not None:
+        print(f"step_time_error_pct = {agreement.error_pct(model_s, transistor_s):.4g}")
+    else:
+        print("loop: error: step_time_error_pct not measured, a run did not correct the step", file=sys.stderr)
     print(f"wall_minutes = {(time.time() - begun) / 60:.3g}")
+    print(f"cpu_minutes = {cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":
-    ngspice.bench_main("loop", main)
+    ngspice.bench_main("loop", main, errors=(agreement.AgreementError,))

@@ -1,80 +1,136 @@
-// Loop co-simulation top
-`timescale 1ps/1ps
+// Loop co-simulation tops
+`timescale 1ps/1fs
 
+// Logic with its preset, step request and trace
+module loop_logic #(
+    parameter int PRESET_COARSE = 0,
+    parameter int PRESET_FINE = 16,
+    parameter int PRESET_FRACTION = 0,
+    parameter int DITHER = 1,
+    parameter int ACQUIRE_GAINS = -1,
+    parameter int TRACK_GAINS = -1,
+    parameter int STEP_UPDATE = -1,
+    parameter int BURST_EARLY = 0,
+    parameter int START_PS = 5000
+) (
+    input  logic        clk100,
+    input  logic        early,
+    output logic [15:0] coarse_sel,
+    output logic [34:0] fine_en,
+    output logic        locked,
+    output logic        lock_lost,
+    output logic        search_failed,
+    output logic        step
+);
+    logic rst_n = 1'b1;
+    logic [2:0] reg_addr = 3'd6;
+    logic [15:0] reg_wdata = '0;
+    logic reg_write = 1'b0;
+    logic [15:0] reg_rdata;
+    logic burst = 1'b0;
+    logic running = 1'b0;
+    logic clk, decision;
+    logic burst_early = 1'b0;
+
+    assign clk = burst | (clk100 & running);
+    assign decision = running ? early : burst_early;
+
+    hibskew_logic logic_core (
+        .clk, .rst_n, .early(decision), .coarse_sel, .fine_en, .locked, .lock_lost, .search_failed,
+        .reg_addr, .reg_wdata, .reg_write, .reg_rdata
+    );
+
+    // One register write on one bench clock
+    int pulses = 0;
+    task automatic pulse(input logic write, input logic [2:0] address, input logic [15:0] data);
+        burst_early = (pulses >= 2) ? 1'(BURST_EARLY >> (pulses - 2)) : 1'b0;
+        pulses++;
+        reg_write = write;
+        reg_addr = address;
+        reg_wdata = data;
+        #20 burst = 1'b1;
+        #20 burst = 1'b0;
+    endtask
+
+    // Reset and preset the logic on a burst of bench clocks before the mesh starts, so the
+    // transistor runs spend no clk100 edges on the register writes. The last pulse loads the
+    // preset codes into the output registers. The decisions of the burst are those the model
+    // takes at the same updates, bit k for the k-th pulse after the reset.
+    initial begin
+        #1 rst_n = 1'b0;
+        #1 rst_n = 1'b1;
+        pulse(1'b0, 3'd6, '0);
+        pulse(1'b0, 3'd6, '0);
+        pulse(1'b1, 3'd4, 16'((PRESET_FRACTION << 9) | (PRESET_FINE << 4) | PRESET_COARSE));
+        if (ACQUIRE_GAINS >= 0) pulse(1'b1, 3'd1, 16'(ACQUIRE_GAINS));
+        if (TRACK_GAINS >= 0) pulse(1'b1, 3'd2, 16'(TRACK_GAINS));
+        pulse(1'b1, 3'd0, 16'(DITHER | 2 | 4));
+        pulse(1'b0, 3'd6, '0);
+        reg_write = 1'b0;
+        reg_addr = 3'd6;
+    end
+
+    // Let clk100 through from its first falling edge after the analog start-up
+    always @(negedge clk100)
+        if ($time >= START_PS) running = 1'b1;
+
+    // Request the tree step at the edge that starts STEP_UPDATE
+    int update = -1;
+    initial step = 1'b0;
+    always @(posedge clk) if (running) begin
+        update <= update + 1;
+        if (STEP_UPDATE >= 0 && update + 1 == STEP_UPDATE) step <= 1'b1;
+    end
+
+    // Trace one line per update, just after its clk100 edge
+    int trace;
+    initial begin
+        $timeformat(-12, 3, "", 0);
+        trace = $fopen("trace.txt", "w");
+    end
+    always @(posedge clk) if (running) begin
+        #1;
+        $fdisplay(trace, "%0d %0t %0d %0d %0d %0b %0b %0b %0b %0b %0b %0d %0b",
+                  update, $realtime, $countones(coarse_sel), 34 - $countones(fine_en),
+                  reg_rdata[4:3], early, locked, lock_lost, search_failed,
+                  logic_core.window_done, logic_core.window_locked, reg_rdata[13:9], step);
+        $fflush(trace);
+    end
+endmodule
+
+// Logic for the transistor line: clk100 and early in, codes out
 module loop_top #(
     parameter int PRESET_COARSE = 0,
     parameter int PRESET_FINE = 16,
+    parameter int PRESET_FRACTION = 0,
     parameter int DITHER = 1,
-    parameter int TRACKING_GAINS = 0
+    parameter int ACQUIRE_GAINS = -1,
+    parameter int TRACK_GAINS = -1,
+    parameter int STEP_UPDATE = -1,
+    parameter int BURST_EARLY = 0,
+    parameter int START_PS = 5000
 ) (
     input  logic [1:0]  pins_in,
     output logic [31:0] codes_high,
     output logic [31:0] codes_low
 );
-    // ngspice hands vector bits over most significant first
-    logic clk, early;
-    assign clk = pins_in[1];
-    assign early = pins_in[0];
-
-    logic rst_n = 1'b0;
-    logic [2:0] reg_addr = 3'd6;
-    logic [15:0] reg_wdata = '0;
-    logic reg_write = 1'b0;
-    logic [15:0] reg_rdata;
     logic [15:0] coarse_sel;
     logic [34:0] fine_en;
-    logic locked, lock_lost, search_failed;
+    logic locked, lock_lost, search_failed, step;
 
-    hibskew_logic logic_core (
-        .clk, .rst_n, .early, .coarse_sel, .fine_en, .locked, .lock_lost, .search_failed,
-        .reg_addr, .reg_wdata, .reg_write, .reg_rdata
+    // ngspice hands vector bits over most significant first
+    loop_logic #(
+        .PRESET_COARSE(PRESET_COARSE), .PRESET_FINE(PRESET_FINE), .PRESET_FRACTION(PRESET_FRACTION),
+        .DITHER(DITHER), .ACQUIRE_GAINS(ACQUIRE_GAINS), .TRACK_GAINS(TRACK_GAINS),
+        .STEP_UPDATE(STEP_UPDATE), .BURST_EARLY(BURST_EARLY), .START_PS(START_PS)
+    ) control (
+        .clk100(pins_in[1]), .early(pins_in[0]), .coarse_sel, .fine_en, .locked, .lock_lost,
+        .search_failed, .step
     );
 
     // code bits leave inverted because kit inverters drive the line pins
     // d_cosim passes only the low 32 bits of a port to ngspice, so the outputs go out as two full
     // 32-bit words, each most significant bit first.
     assign codes_high = {~coarse_sel, ~fine_en[34:19]};
-    assign codes_low = {~fine_en[18:0], locked, lock_lost, search_failed, 10'b0};
-
-    // reset, then preset and restart through the register port
-    int edge_count = 0;
-    int update = -1;
-    always @(posedge clk) begin
-        edge_count <= edge_count + 1;
-        reg_write <= 1'b0;
-        reg_addr <= 3'd6;
-        case (edge_count)
-            1: rst_n <= 1'b1;
-            4: begin
-                reg_addr <= 3'd4;
-                reg_wdata <= 16'((PRESET_FINE << 4) | PRESET_COARSE);
-                reg_write <= 1'b1;
-            end
-            5: if (TRACKING_GAINS != 0) begin
-                reg_addr <= 3'd2;
-                reg_wdata <= 16'(TRACKING_GAINS);
-                reg_write <= 1'b1;
-            end
-            6: begin
-                reg_addr <= 3'd0;
-                reg_wdata <= 16'(DITHER | 2 | 4);
-                reg_write <= 1'b1;
-            end
-            default: ;
-        endcase
-        if (edge_count == 6) update <= 0;
-        else if (update >= 0) update <= update + 1;
-    end
-
-    // trace one line per update
-    int trace;
-    initial trace = $fopen("trace.txt", "w");
-    always @(posedge clk) begin
-        if (update >= 0)
-            $fdisplay(trace, "%0d %0t %0d %0d %0d %0b %0b %0b %0b %0d %0d",
-                      update, $time, $countones(coarse_sel), 34 - $countones(fine_en),
-                      reg_rdata[4:3], early, locked, lock_lost, search_failed,
-                      reg_rdata[8:5], reg_rdata[13:9]);
-        $fflush(trace);
-    end
+    assign codes_low = {~fine_en[18:0], locked, lock_lost, search_failed, step, 9'b0};
 endmodule

@@ -1,8 +1,11 @@
 """Lock codes and trace reading of the closed-loop bench"""
 
+import numpy as np
 import pytest
 
 from hibskew import closedloop
+
+PERIOD = 1250e-12
 
 
 def table(code0=250.0, step=125.0, cell=6.0, tree=500.0, codes=11):
@@ -36,22 +39,149 @@ def test_lock_codes_past_the_sweep_fails():
         closedloop.lock_codes(table(step=20.0))
 
 
+def trace_line(update, ps, coarse=3, m=10, state=1, flags="0 0 0 0 0 0", fine=9, step=0):
+    return f"{update} {ps} {coarse} {m} {state} {flags} {fine} {step}\n"
+
+
 def test_trace_garbled_fails(tmp_path):
-    print("closed loop: garbled and empty traces must fail")
+    print("closed loop: garbled, unknown, out-of-order and empty traces must fail")
     path = tmp_path / "trace.txt"
-    path.write_text("0 1000 3 10 1 0 0 0 0 3 9\n1 2000 3 11 1\n")
-    with pytest.raises(ValueError):
-        closedloop.read_trace(path)
-    path.write_text("")
-    with pytest.raises(ValueError):
-        closedloop.read_trace(path)
+    cases = [trace_line(0, 1000) + "1 2000 3 11 1\n",
+             trace_line(0, 1000, flags="0 x 0 0 0 0"),
+             trace_line(0, 1000) + trace_line(2, 21000),
+             trace_line(0, "1e3ps"),
+             ""]
+    for text in cases:
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            closedloop.read_trace(path)
 
 
 def test_trace_read(tmp_path):
     print("closed loop: trace fields")
     path = tmp_path / "trace.txt"
-    path.write_text("0 1000 3 10 1 0 0 0 0 3 9\n1 11000 3 11 2 1 1 0 0 3 10\n")
+    path.write_text(trace_line(0, 1000.5) + trace_line(1, 11000.5, 3, 11, 2, "1 1 0 0 1 0", 10, 1))
     rows = closedloop.read_trace(path)
-    assert rows[1]["time"] == pytest.approx(11e-9)
+    assert rows[1]["time"] == pytest.approx(11.0005e-9)
     assert rows[1]["locked"] and rows[1]["early"] and not rows[0]["locked"]
+    assert rows[1]["window_done"] and not rows[1]["window_locked"] and rows[1]["step"]
     assert (rows[1]["coarse"], rows[1]["m"], rows[1]["fine"], rows[1]["state"]) == (3, 11, 10, 2)
+
+
+def square(t, rises, high, edge):
+    """A 0 to 1.8 V clock with linear edges whose midpoints lie at rises and rises + high."""
+    points, levels = [t[0]], [0.0]
+    for rise in rises:
+        for middle, low, top in ((rise, 0.0, 1.8), (rise + high, 1.8, 0.0)):
+            points += [middle - edge / 2, middle + edge / 2]
+            levels += [low, top]
+    points.append(t[-1])
+    levels.append(levels[-1])
+    return np.interp(t, points, levels)
+
+
+def open_loop_waves(path, tree_after=540e-12, leaf_missing=False):
+    t = np.arange(0, 30e-9, 1e-12)
+    mesh = 0.4e-9 + PERIOD * np.arange(24)
+    launch = mesh[::8]
+    state6 = mesh[6::8]
+    leaf_rise = list(mesh + 750e-12 + np.where(mesh + 750e-12 < 15e-9, 500e-12, tree_after))
+    if leaf_missing:
+        leaf_rise = [edge for edge in leaf_rise if edge < 15e-9]
+    signals = [
+        square(t, mesh, PERIOD / 2, 20e-12),
+        square(t, mesh + 500e-12, PERIOD / 2, 30e-12),
+        square(t, mesh + 750e-12, PERIOD / 2, 50e-12),
+        square(t, leaf_rise, PERIOD / 2, 40e-12),
+        square(t, launch + 200e-12, 4 * PERIOD, 30e-12),
+        square(t, state6 + 150e-12, PERIOD, 30e-12),
+        square(t, state6 + 230e-12, PERIOD, 30e-12),
+    ]
+    rows = np.column_stack([column for signal in signals for column in (t, signal)])
+    np.savetxt(path, rows, fmt="%.6e")
+
+
+def test_open_loop_fit_known_answer(tmp_path):
+    print("closed loop: open-loop fit of synthetic edges with a 40 ps tree step")
+    path = tmp_path / "open_loop.txt"
+    open_loop_waves(path)
+    fit = closedloop.open_loop_fit(path, 1.8, 1.8, 15e-9, 750e-12)
+    assert fit["tree_ps"] == pytest.approx(500, abs=0.1)
+    assert fit["step_ps"] == pytest.approx(40, abs=0.1)
+    assert fit["line_ps"] == pytest.approx(750, abs=0.1)
+    assert fit["fine_base_ps"] == pytest.approx(250, abs=0.1)
+    assert fit["mesh_first_ps"] == pytest.approx(400, abs=0.1)
+    assert fit["tree_rise_ps"] == pytest.approx(50, abs=0.5)
+    assert fit["tree_fall_ps"] == pytest.approx(50, abs=0.5)
+    assert fit["clock_rise_ps"] == pytest.approx(200, abs=0.1)
+    assert fit["clock_fall_ps"] == pytest.approx(200 + 4 * 1250, abs=0.1)
+    assert fit["hold_rise_ps"] == pytest.approx(150 + 6 * 1250, abs=0.1)
+    assert fit["hold_fall_ps"] == pytest.approx(150 + 7 * 1250, abs=0.1)
+    assert fit["buffer_ps"] == pytest.approx(80, abs=0.1)
+
+
+def test_open_loop_fit_negative_step(tmp_path):
+    print("closed loop: a step that shortens the tree reads negative")
+    path = tmp_path / "open_loop.txt"
+    open_loop_waves(path, tree_after=470e-12)
+    assert closedloop.open_loop_fit(path, 1.8, 1.8, 15e-9, 750e-12)["step_ps"] == pytest.approx(-30, abs=0.1)
+
+
+def test_open_loop_fit_missing_edges_fails(tmp_path):
+    print("closed loop: an open-loop run whose leaf stops after the step must fail")
+    path = tmp_path / "open_loop.txt"
+    open_loop_waves(path, leaf_missing=True)
+    with pytest.raises(ValueError):
+        closedloop.open_loop_fit(path, 1.8, 1.8, 15e-9, 750e-12)
+    with pytest.raises(Exception):
+        closedloop.open_loop_fit(tmp_path / "none.txt", 1.8, 1.8, 15e-9, 750e-12)
+
+
+def sweep_rows(fine_coarse=1):
+    rows = [{"coarse": c, "fine": 0, "duty_pct": 50.0 + 0.1 * c} for c in range(15)]
+    rows += [{"coarse": 15, "fine": 0, "duty_pct": 52.0}, {"coarse": 15, "fine": 34, "duty_pct": 55.0}]
+    rows += [{"coarse": fine_coarse, "fine": m, "duty_pct": 50.0 + 0.1 * (m + 1)} for m in [-1, 0, 5, 10, 15, 20, 25, 30, 34]]
+    return rows
+
+
+def test_duty_table():
+    print("closed loop: duty by coarse code and its change with the fine code")
+    coarse, fine = closedloop.duty_table(sweep_rows())
+    assert coarse[3] == pytest.approx(50.3) and coarse[15] == pytest.approx(52.0)
+    assert fine[1] == pytest.approx(0.0)
+    assert fine[0] == pytest.approx(-0.1) and fine[35] == pytest.approx(3.4)
+    assert fine[13] == pytest.approx(1.2)  # m = 12 interpolated from m = 10 and 15
+    with pytest.raises(ValueError):
+        closedloop.duty_table(sweep_rows()[:10])
+
+
+def test_line_fit_tables():
+    print("closed loop: the behavioural line's Verilog tables hold every code")
+    table = {"coarse_ps": [280 + 125 * c for c in range(16)], "fine_ps": [5.5 * m for m in range(-1, 35)],
+             "tree_ps": 500.0, "period_ps": 1250.0}
+    fit = {"mesh_first_ps": 400.0, "buffer_ps": 80.0, "fine_split_ps": 190.0, "tree_rise_ps": 50.0,
+           "tree_fall_ps": 45.0, "clock_rise_ps": 200.0, "clock_fall_ps": 5200.0, "hold_rise_ps": 7650.0,
+           "hold_fall_ps": 8900.0}
+    text = closedloop.line_fit(table, closedloop.duty_table(sweep_rows()), fit, 500)
+    assert "15: coarse_ps = 2155.000;" in text and "34: fine_ps = 187.000;" in text
+    assert "-1: fine_ps = -5.500;" in text
+    assert "HOLD_RISE_PS = 7540.000;" in text  # less the kit buffer and half the bridge ramp
+
+
+def test_first_update_time():
+    print("closed loop: update 0 starts at the first clk100 rise after a fall past the start-up")
+    rises = [1e-9, 11e-9, 21e-9]
+    falls = [6e-9, 16e-9, 26e-9]
+    assert closedloop.first_update_time(falls, rises, 3.75e-9) == 11e-9
+    assert closedloop.first_update_time(falls, rises, 7e-9) == 21e-9
+    with pytest.raises(ValueError):
+        closedloop.first_update_time(falls, rises, 30e-9)
+
+
+def test_settled_skew():
+    print("closed loop: settled skew over eight edges an update, and a missing edge fails")
+    by_update = {update: [1e-12 * update] * 8 for update in range(70)}
+    assert closedloop.settled_skew(by_update, 29, 60) == pytest.approx(44.5)
+    by_update[40] = by_update[40][:7]
+    with pytest.raises(ValueError):
+        closedloop.settled_skew(by_update, 29, 60)

@@ -44,15 +44,16 @@ def test_code_pins_follow_the_trace(tmp_path, coarse, fine):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is missing")
     closedloop.compile_logic(tmp_path, coarse, fine)
-    ngspice.run(deck((UPDATES + 8) * closedloop.UPDATE), tmp_path, "wiring", minutes=2)
+    ngspice.run(deck((UPDATES + 3) * closedloop.UPDATE), tmp_path, "wiring", minutes=2)
     trace = closedloop.read_trace(tmp_path / "trace.txt")
     t, values = skew.read_wrdata(tmp_path / "pins.txt", len(closedloop.OUTPUTS) + 1)
     pins = dict(zip(closedloop.OUTPUTS, values[1:]))
 
     # the logic drives inverted codes, so a low pin is a set bit
     checked = 0
-    for row in trace[1:UPDATES]:
-        index = np.searchsorted(t, row["time"] - 1e-9)
+    for row in trace[:UPDATES]:
+        # the row's codes were set at its clk100 edge and reach the pins within the bridge ramp
+        index = np.searchsorted(t, row["time"] + 1e-9)
         sel = [int(pins[f"sel{i}"][index] < VDD / 2) for i in range(16)]
         en = [int(pins[f"en{i}"][index] < VDD / 2) for i in range(35)]
         assert sum(sel) == row["coarse"], f"update {row['update']}: sel pins {sel}"
@@ -60,6 +61,7 @@ def test_code_pins_follow_the_trace(tmp_path, coarse, fine):
         assert sel == spicegen.coarse_bits(row["coarse"])
         assert en == spicegen.fine_bits(row["m"])
         assert int(pins["locked"][index] > VDD / 2) == row["locked"]
+        assert pins["step_request"][index] < VDD / 2
         checked += 1
-    moved = {row["m"] for row in trace[1:UPDATES]}
-    assert checked == UPDATES - 1 and len(moved) > 2, f"the fine code did not move: {sorted(moved)}"
+    moved = {row["m"] for row in trace[:UPDATES]}
+    assert checked == UPDATES and len(moved) > 2, f"the fine code did not move: {sorted(moved)}"
