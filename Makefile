@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: check lock logic test signoff pending line plots clean
+.PHONY: check lock lock-corners logic test signoff pending line plots clean
 
 check: logic test signoff
 
@@ -31,6 +31,21 @@ pending:
 # the transistor loop at the typical corner
 lock:
 	signoff sim signoff/hibskew.toml loop --corner tt
+
+# the whole 60-update transistor loop at tt, ss and ff, outside CI (up to two hours a corner)
+LOCK_CORNERS := $(BUILD)/lock-corners
+lock-corners:
+	@mkdir -p $(LOCK_CORNERS)
+	@printf 'include = "signoff/hibskew.toml"\nname = "hibskew-lock-corners"\npatience = 5\n' > $(LOCK_CORNERS)/config.toml
+	@for corner in tt ss ff; do \
+		echo "lock-corners: $$corner"; \
+		HIBSKEW_LOOP=whole signoff sim $(LOCK_CORNERS)/config.toml loop --corner $$corner --samples 0 \
+			> $(LOCK_CORNERS)/$$corner.signoff.log 2>&1; \
+		cp $(BUILD)/signoff/hibskew-lock-corners.sim.loop/spec/loop/$$corner/command.log $(LOCK_CORNERS)/$$corner.log \
+			|| echo "lock-corners: $$corner left no bench log"; \
+	done
+	$(PYTHON) -m hibskew.closedloop tt=$(LOCK_CORNERS)/tt.log ss=$(LOCK_CORNERS)/ss.log ff=$(LOCK_CORNERS)/ff.log \
+		> doc/lock_corners.rst
 
 line:
 	signoff sim signoff/hibskew.toml line --corner tt

@@ -86,9 +86,11 @@ def settling_run(folder, header, netlist, vdd, vddl, table, rows, fit, coarse, m
                                    [t + fit["clock_rise_ps"] * 1e-12 for t in launch], start)
     stop = first_rise + (SETTLING_UPDATES + 1) * UPDATE + PERIOD
     before = cpu_minutes()
-    ngspice.run(closedloop.settling_deck(header, netlist, vdd, vddl, stop, fit, program, waves="settling.txt"),
-                folder, "settling", minutes=RUN_MINUTES)
+    closedloop.run_cosim(closedloop.settling_deck(header, netlist, vdd, vddl, stop, fit, program,
+                                                  waves="settling.txt"), folder, "settling", RUN_MINUTES)
     (folder / "trace.txt").rename(folder / "settling_trace.txt")
+    error = closedloop.check_tree_edges(folder / "settling.txt", vddl / 2, folder / "line.txt", fit["mesh_first_ps"])
+    print(f"settling run: tree-input edges within {error:.3f} ps of the fitted line", flush=True)
     trace = closedloop.read_trace(folder / "settling_trace.txt")
     by_update = closedloop.skew_by_update(trace, folder / "settling.txt", vdd / 2, signals=3)
     print_updates("settling run", trace, by_update)
@@ -134,8 +136,8 @@ def reference_run(folder, header, netlist, vdd, vddl, table, tables, fit, coarse
     first = closedloop.first_update_time(fit["clock_falls_s"], fit["clock_rises_s"], closedloop.START)
     stop = first + REFERENCE_UPDATES * UPDATE + 2 * PERIOD
     before = cpu_minutes()
-    text = ngspice.run(closedloop.deck(header, netlist, vdd, stop, program, waves="reference.txt"),
-                       folder, "reference", minutes=RUN_MINUTES)
+    text = closedloop.run_cosim(closedloop.deck(header, netlist, vdd, stop, program, waves="reference.txt"),
+                                folder, "reference", RUN_MINUTES)
     (folder / "trace.txt").rename(folder / "reference_trace.txt")
     trace = closedloop.read_trace(folder / "reference_trace.txt")
     power = -(closedloop.printed_value(text, "vdd_current") * vdd +
@@ -171,8 +173,8 @@ def whole_loop(folder, header, netlist, vdd, table):
           flush=True)
     program = closedloop.compile_logic(folder, coarse, preset, START_PS=round(closedloop.START * 1e12))
     stop = closedloop.START + (WHOLE_UPDATES + 2) * UPDATE + 2 * PERIOD
-    text = ngspice.run(closedloop.deck(header, netlist, vdd, stop, program, waves="whole.txt"), folder, "whole",
-                       minutes=110)
+    text = closedloop.run_cosim(closedloop.deck(header, netlist, vdd, stop, program, waves="whole.txt"), folder,
+                                "whole", 110)
     trace = closedloop.read_trace(folder / "trace.txt")
     by_update = closedloop.skew_by_update(trace, folder / "whole.txt", vdd / 2)
     print_updates("whole loop", trace, by_update)

@@ -1,5 +1,6 @@
 """Closed-loop decks with the logic co-simulated"""
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -22,6 +23,31 @@ CODE_WIRE = "3f"
 # coarse line and divider inputs on the mesh node, from their gate areas
 MESH_LOAD = "22f"
 HOLD_WIRE = "3f"
+
+
+SHIM_REVERSAL = re.compile(r"^Error: time reversal \([^)]*\) in Icarus Shim VPI!$", re.M)
+
+
+def run_cosim(deck_text, folder, name, minutes):
+    """ngspice.run for a co-simulated deck, which lets the Icarus shim's time-reversal notes pass.
+
+    The shim prints one whenever ngspice rejects a step after Icarus has run ahead to a scheduled
+    edge. The edges it has handed over stay on time, which the settling run checks edge by edge."""
+    try:
+        return ngspice.run(deck_text, folder, name, minutes=minutes)
+    except ngspice.SimulationError as error:
+        log = Path(folder) / f"{name}.log"
+        if not log.is_file():
+            raise
+        text = log.read_text()
+        rest = SHIM_REVERSAL.sub("", text)
+        if ngspice.ERROR.search(rest) or "failed!" in rest or "No. of Data Rows" not in rest:
+            raise
+        count = len(SHIM_REVERSAL.findall(text))
+        if count == 0:
+            raise error
+        print(f"{name}: {count} time-reversal notes from the Icarus shim", flush=True)
+        return text
 
 
 def lock_codes(table, centre=17):
@@ -238,18 +264,23 @@ def open_loop_fit(waves, vdd, vddl, step_at, line_s, settle=4):
     probe_rise = skew.crossings(t, probe, vdd / 2, True)
     probe_fall = skew.crossings(t, probe, vdd / 2, False)
     rises = [edge for edge in clock_rise if edge > mesh_rise[settle]]
-    if len(rises) < 2:
-        raise ValueError(f"only {len(rises)} settled clk100 edges in the open-loop run")
     timing = {"clock_rise": [], "clock_fall": [], "hold_rise": [], "hold_fall": [], "probe": []}
     for rise in rises:
         launch = float(mesh_rise[mesh_rise < rise][-1])
+        try:
+            fall = _after(clock_fall, rise, 8 * PERIOD)
+            up = _after(hold_rise, rise, 8 * PERIOD)
+            down = _after(hold_fall, up, 2 * PERIOD)
+            probes = [_after(probe_rise, up, PERIOD) - up, _after(probe_fall, down, PERIOD) - down]
+        except ValueError:
+            continue
         timing["clock_rise"].append(rise - launch)
-        timing["clock_fall"].append(_after(clock_fall, rise, 8 * PERIOD) - launch)
-        up = _after(hold_rise, rise, 8 * PERIOD)
-        down = _after(hold_fall, up, 2 * PERIOD)
+        timing["clock_fall"].append(fall - launch)
         timing["hold_rise"].append(up - launch)
         timing["hold_fall"].append(down - launch)
-        timing["probe"] += [_after(probe_rise, up, PERIOD) - up, _after(probe_fall, down, PERIOD) - down]
+        timing["probe"] += probes
+    if not timing["clock_rise"]:
+        raise ValueError("no whole divider cycle in the open-loop run")
     mean = {name: float(np.mean(values)) for name, values in timing.items()}
     return {
         "tree_ps": float(np.mean(before)) * 1e12,
@@ -357,6 +388,25 @@ def read_trace(path):
     return rows
 
 
+def check_tree_edges(waves, level, record, mesh_first_ps, signals=3, tolerance_ps=0.5):
+    """Largest distance in ps between each tree-input edge and the time the behavioural line meant."""
+    t, values = skew.read_wrdata(waves, signals)
+    rises = skew.crossings(t, values[2], level, True)
+    planned = []
+    for number, line in enumerate(Path(record).read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 4:
+            raise ValueError(f"{record}:{number}: garbled line {line!r}")
+        planned.append((mesh_first_ps + int(fields[0]) * PERIOD * 1e12 + float(fields[3])) * 1e-12)
+    planned = [edge for edge in planned if edge < t[-1] - PERIOD]
+    if len(planned) < 2 or len(rises) < len(planned):
+        raise ValueError(f"{len(rises)} tree-input edges for {len(planned)} planned")
+    error = max(abs(rises[k] - edge) for k, edge in enumerate(planned)) * 1e12
+    if error > tolerance_ps:
+        raise ValueError(f"a tree-input edge lies {error:.2f} ps from its planned time")
+    return error
+
+
 def skew_by_update(trace, waves, level, signals=2):
     """Leaf skew of every mesh cycle, grouped by the update it falls in."""
     t, values = skew.read_wrdata(waves, signals)
@@ -395,3 +445,56 @@ def printed_value(text, name):
         if len(fields) >= 2 and fields[0] == name:
             return float(fields[1])
     raise ValueError(f"ngspice printed no {name}")
+
+
+RECORDED = ["locked", "first_locked_update", "phase_error_ps", "power_mw", "wall_minutes"]
+
+
+def recorded_figures(text):
+    """Figures of one whole-loop bench log, or the error that ended it."""
+    figures = {}
+    for line in text.splitlines():
+        fields = line.split(" = ")
+        if len(fields) == 2 and fields[0] in RECORDED:
+            figures[fields[0]] = fields[1].strip()
+        elif line.startswith("loop: error:"):
+            figures["error"] = line.removeprefix("loop: error:").strip()
+    if "error" not in figures and any(name not in figures for name in RECORDED):
+        figures["error"] = "the log ends before the figures"
+    return figures
+
+
+def record_corners(logs):
+    """The document of the whole transistor loop at every corner, from the bench logs."""
+    lines = [
+        "..",
+        "   Generated by python3 -m hibskew.closedloop (make lock-corners) from the bench logs.",
+        "",
+        "Closed loop on transistors at every corner",
+        "=========================================",
+        "",
+        "Every block of the loop runs on transistors (schematic) with the logic co-simulated, for 60",
+        "updates from preset codes two fine cells below the lock point, with the dither on and the",
+        "acquisition gains. The phase error is the mean leaf skew over updates 29 to 60. The run is",
+        "the ``loop`` bench with ``HIBSKEW_LOOP=whole``, outside CI.",
+        "",
+        "======  ======  ===================  ==============  ========  ============  ==============",
+        "Corner  Locked  First locked update  Phase error ps  Power mW  Wall minutes  Note",
+        "======  ======  ===================  ==============  ========  ============  ==============",
+    ]
+    for corner, path in logs:
+        figures = recorded_figures(Path(path).read_text()) if Path(path).is_file() else {"error": "no log"}
+        row = [corner] + [figures.get(name, "") for name in RECORDED] + [figures.get("error", "")]
+        widths = [6, 6, 19, 14, 8, 12, 14]
+        lines.append("  ".join(value.ljust(width) for value, width in zip(row, widths)).rstrip())
+    lines.append(lines[-len(logs) - 1])
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    import sys
+
+    pairs = [argument.split("=", 1) for argument in sys.argv[1:]]
+    if not pairs or any(len(pair) != 2 for pair in pairs):
+        sys.exit("usage: python3 -m hibskew.closedloop CORNER=LOG ...")
+    print(record_corners(pairs), end="")

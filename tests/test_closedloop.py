@@ -185,3 +185,65 @@ def test_settled_skew():
     by_update[40] = by_update[40][:7]
     with pytest.raises(ValueError):
         closedloop.settled_skew(by_update, 29, 60)
+
+
+def test_record_corners(tmp_path):
+    print("closed loop: the corner record takes each log's figures and marks a log that ended early")
+    done = tmp_path / "tt.log"
+    done.write_text("whole loop: update 1\nwhole loop:\nlocked = 1\nfirst_locked_update = 42\n"
+                    "phase_error_ps = -2.8\npower_mw = 1.95\nwall_minutes = 61.2\n")
+    cut = tmp_path / "ss.log"
+    cut.write_text("whole loop:\nlocked = 0\n")
+    failed = tmp_path / "ff.log"
+    failed.write_text("loop: error: whole: ngspice ran past 110 minutes\n")
+    text = closedloop.record_corners([("tt", done), ("ss", cut), ("ff", failed), ("xx", tmp_path / "none.log")])
+    rows = {line.split()[0]: line for line in text.splitlines() if line[:2] in ("tt", "ss", "ff", "xx")}
+    assert rows["tt"].split()[:6] == ["tt", "1", "42", "-2.8", "1.95", "61.2"]
+    assert "the log ends before the figures" in rows["ss"]
+    assert "ran past 110 minutes" in rows["ff"]
+    assert "no log" in rows["xx"]
+
+
+def test_run_cosim_passes_only_shim_reversals(tmp_path, monkeypatch):
+    print("closed loop: the Icarus shim's time-reversal notes pass, any other error fails")
+    from hibskew import ngspice
+
+    def failing(deck_text, folder, name, minutes=30):
+        raise ngspice.SimulationError(f"{name}: ngspice failed (Error)")
+
+    monkeypatch.setattr(ngspice, "run", failing)
+    note = "Error: time reversal (2.242754e-08->2.242094905e-08) in Icarus Shim VPI!\n"
+    done = "No. of Data Rows : 4522\n"
+    cases = [(note + done, True), (note + "Error: unknown subckt: detector\n" + done, False),
+             (note, False), (done, False), (note + done + "vdd_current failed!\n", False)]
+    for text, passes in cases:
+        (tmp_path / "run.log").write_text(text)
+        if passes:
+            assert closedloop.run_cosim("deck", tmp_path, "run", 1) == text
+        else:
+            with pytest.raises(ngspice.SimulationError):
+                closedloop.run_cosim("deck", tmp_path, "run", 1)
+
+
+def tree_edges(tmp_path, shift_ps=0.0, record=None):
+    t = np.arange(0, 8e-9, 0.5e-12)
+    mesh = 0.4e-9 + PERIOD * np.arange(6)
+    delays = [750.0, 755.5, 761.0, 755.5, 750.0, 744.5]
+    rises = mesh + np.array(delays) * 1e-12
+    rises[3] += shift_ps * 1e-12
+    signals = [square(t, mesh, PERIOD / 2, 20e-12), square(t, mesh + 1.25e-9, PERIOD / 2, 40e-12),
+               square(t, rises, PERIOD / 2, 40e-12)]
+    rows = np.column_stack([column for signal in signals for column in (t, signal)])
+    np.savetxt(tmp_path / "settling.txt", rows, fmt="%.6e")
+    lines = record or [f"{k} 3 {16 + k % 2} {delay:.3f}" for k, delay in enumerate(delays)]
+    (tmp_path / "line.txt").write_text("\n".join(lines) + "\n")
+    return closedloop.check_tree_edges(tmp_path / "settling.txt", 0.9, tmp_path / "line.txt", 400.0)
+
+
+def test_check_tree_edges(tmp_path):
+    print("closed loop: tree-input edges against the behavioural line's record")
+    assert tree_edges(tmp_path) < 0.05
+    with pytest.raises(ValueError):
+        tree_edges(tmp_path, shift_ps=2.0)
+    with pytest.raises(ValueError):
+        tree_edges(tmp_path, record=["0 3 16", "1 3 17 755.5"])
