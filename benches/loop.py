@@ -120,8 +120,18 @@ def choose_gains(tables, coarse, m, step_ps):
     return best[1]
 
 
+def start_code(table, fit, coarse, m):
+    """The fine code nearest the lock point on the transistor line, whose delay at the open-loop
+    run's code differs from the swept tables by a few ps."""
+    offset = fit["line_ps"] - (table["coarse_ps"][coarse] + table["fine_ps"][m + 1])
+    needed = table["period_ps"] * round((fit["line_ps"] + fit["tree_ps"]) / table["period_ps"]) - fit["tree_ps"]
+    delays = [table["coarse_ps"][coarse] + table["fine_ps"][code + 1] + offset for code in range(1, 33)]
+    return 1 + int(np.argmin(np.abs(np.array(delays) - needed)))
+
+
 def reference_run(folder, header, netlist, vdd, vddl, table, tables, fit, coarse, m):
     step_ps = fit["step_ps"]
+    m = start_code(table, fit, coarse, m)
     gains = choose_gains(tables, coarse, m, step_ps)
     writes = agreement.reference_writes(coarse, m - 1, FRACTION, gains)
     model_trace, offset, burst = agreement.model_step(tables, writes, step_ps, STEP_UPDATE, REFERENCE_UPDATES)

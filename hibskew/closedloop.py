@@ -20,8 +20,8 @@ SETTLING_WORD = ["tree_request", "hold_request", "locked"] + [f"spare{i}" for i 
 TRACE_FIELDS = 13
 START = 3 * PERIOD
 CODE_WIRE = "3f"
-# coarse line and divider inputs on the mesh node, from their gate areas
-MESH_LOAD = "22f"
+# coarse line and divider inputs on the mesh node: 18 fF gave the mesh edge that the two blocks give, at tt
+MESH_LOAD = "18f"
 HOLD_WIRE = "3f"
 
 
