@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop bench"""
 
+import math
 import os
 import sys
 import time
@@ -22,7 +23,7 @@ PRESET_OFFSET_CELLS = 2
 REFERENCE_UPDATES = 14
 STEP_UPDATE = 2
 FRACTION = 127
-# gain pairs (Ki, Kp) tried in the model for a step corrected in about 8 updates
+# gain pairs (Ki, Kp) tried in the model, for a step corrected in about 8 updates
 GAIN_CHOICES = [(16, 8), (24, 12), (32, 16), (48, 24), (63, 32), (63, 63)]
 TARGET_UPDATES = 8
 RUN_MINUTES = 25
@@ -102,22 +103,21 @@ def settling_run(folder, header, netlist, vdd, vddl, table, rows, fit, coarse, m
     return verdict, phase_error
 
 
-def choose_gains(tables, coarse, m, step_ps):
-    """The gain pair whose model correction lies nearest TARGET_UPDATES updates."""
+def choose_gains(tables, coarse, m, step_ps, horizon=40):
+    """The gain pair whose model correction lies nearest TARGET_UPDATES updates, and that count."""
     best = None
     for gains in GAIN_CHOICES:
         writes = agreement.reference_writes(coarse, m - 1, FRACTION, gains)
-        trace, offset, _ = agreement.model_step(tables, writes, step_ps, STEP_UPDATE, REFERENCE_UPDATES)
+        trace, offset, _ = agreement.model_step(tables, writes, step_ps, STEP_UPDATE, horizon)
         seconds = agreement.model_time(trace, offset, STEP_UPDATE, step_ps)
-        updates = None if seconds is None else seconds / UPDATE
+        updates = None if seconds is None else round(seconds / UPDATE)
         print(f"model: Ki={gains[0]} Kp={gains[1]} corrects the step in "
-              f"{'no' if updates is None else f'{updates:.0f}'} updates", flush=True)
-        if updates is not None and (best is None or abs(updates - TARGET_UPDATES) < best[0]):
-            best = (abs(updates - TARGET_UPDATES), gains)
+              f"{'no' if updates is None else updates} updates", flush=True)
+        if updates is not None and (best is None or abs(updates - TARGET_UPDATES) < abs(best[1] - TARGET_UPDATES)):
+            best = (gains, updates)
     if best is None:
-        raise ValueError(f"no gain pair corrects the {step_ps:.1f} ps step within {REFERENCE_UPDATES} updates "
-                         "in the model")
-    return best[1]
+        raise ValueError(f"no gain pair corrects the {step_ps:.1f} ps step within {horizon} updates in the model")
+    return best
 
 
 def start_code(table, fit, coarse, m):
@@ -132,19 +132,23 @@ def start_code(table, fit, coarse, m):
 def reference_run(folder, header, netlist, vdd, vddl, table, tables, fit, coarse, m):
     step_ps = fit["step_ps"]
     m = start_code(table, fit, coarse, m)
-    gains = choose_gains(tables, coarse, m, step_ps)
+    gains, model_updates = choose_gains(tables, coarse, m, step_ps)
+
+    # run long enough for a transistor correction 30 % slower than the model's
+    updates = max(REFERENCE_UPDATES, STEP_UPDATE + math.ceil(1.3 * model_updates) + 1)
     writes = agreement.reference_writes(coarse, m - 1, FRACTION, gains)
-    model_trace, offset, burst = agreement.model_step(tables, writes, step_ps, STEP_UPDATE, REFERENCE_UPDATES)
+    model_trace, offset, burst = agreement.model_step(tables, writes, step_ps, STEP_UPDATE, updates)
     model_s = agreement.model_time(model_trace, offset, STEP_UPDATE, step_ps)
     print(f"reference run: whole loop on transistors, C={coarse} F={m - 1} fraction {FRACTION}, dither off, "
-          f"Ki={gains[0]} Kp={gains[1]}, {step_ps:.1f} ps tree step at update {STEP_UPDATE}", flush=True)
+          f"Ki={gains[0]} Kp={gains[1]}, {step_ps:.1f} ps tree step at update {STEP_UPDATE}, {updates} updates",
+          flush=True)
 
     word = agreement.gain_word(*gains)
     program = closedloop.compile_logic(folder, coarse, m - 1, PRESET_FRACTION=FRACTION, DITHER=0,
                                        ACQUIRE_GAINS=word, TRACK_GAINS=word, STEP_UPDATE=STEP_UPDATE,
                                        BURST_EARLY=burst, START_PS=round(closedloop.START * 1e12))
     first = closedloop.first_update_time(fit["clock_falls_s"], fit["clock_rises_s"], closedloop.START)
-    stop = first + REFERENCE_UPDATES * UPDATE + 2 * PERIOD
+    stop = first + updates * UPDATE + 2 * PERIOD
     before = cpu_minutes()
     text = closedloop.run_cosim(closedloop.deck(header, netlist, vdd, stop, program, waves="reference.txt"),
                                 folder, "reference", RUN_MINUTES)
@@ -154,14 +158,14 @@ def reference_run(folder, header, netlist, vdd, vddl, table, tables, fit, coarse
               closedloop.printed_value(text, "line_current") * vddl) * 1e3
     by_update = closedloop.skew_by_update(trace, folder / "reference.txt", vdd / 2)
     print_updates("reference run", trace, by_update)
-    if len(trace) < REFERENCE_UPDATES:
+    if len(trace) < updates:
         raise ValueError(f"the reference run ended at update {len(trace) - 1}")
-    trace = trace[:REFERENCE_UPDATES]
+    trace = trace[:updates]
 
     # edges, sign and time to correct
     counts = [len(by_update[row["update"]]) for row in trace]
     line = [table["coarse_ps"][row["coarse"]] + table["fine_ps"][row["m"] + 1] for row in trace]
-    sign = agreement.correction_sign(line, STEP_UPDATE, step_ps, REFERENCE_UPDATES - STEP_UPDATE - 1)
+    sign = agreement.correction_sign(line, STEP_UPDATE, step_ps, updates - STEP_UPDATE - 1)
     try:
         transistor_s = agreement.time_to_correct([[value * 1e12 for value in by_update[row["update"]]]
                                                   for row in trace], STEP_UPDATE, step_ps)
