@@ -103,12 +103,14 @@ def settling_run(folder, header, netlist, vdd, vddl, table, rows, fit, coarse, m
     return verdict, phase_error
 
 
-def choose_gains(tables, coarse, m, step_ps, horizon=40):
+def choose_gains(tables, coarse, m, fit, detector_ps, horizon=40):
     """The gain pair whose model correction lies nearest TARGET_UPDATES updates, and that count."""
     best = None
+    step_ps = fit["step_ps"]
     for gains in GAIN_CHOICES:
         writes = agreement.reference_writes(coarse, m - 1, FRACTION, gains)
-        trace, offset, _ = agreement.model_step(tables, writes, step_ps, STEP_UPDATE, horizon)
+        trace, offset, _ = agreement.model_step(tables, writes, step_ps, STEP_UPDATE, horizon, fit["tree_ps"],
+                                                detector_ps)
         seconds = agreement.model_time(trace, offset, STEP_UPDATE, step_ps)
         updates = None if seconds is None else round(seconds / UPDATE)
         print(f"model: Ki={gains[0]} Kp={gains[1]} corrects the step in "
@@ -129,15 +131,21 @@ def start_code(table, fit, coarse, m):
     return 1 + int(np.argmin(np.abs(np.array(delays) - needed)))
 
 
-def reference_run(folder, header, netlist, vdd, vddl, table, tables, fit, coarse, m):
+def reference_run(folder, header, netlist, vdd, vddl, table, tables, fit, coarse, m, phase_error):
     step_ps = fit["step_ps"]
     m = start_code(table, fit, coarse, m)
-    gains, model_updates = choose_gains(tables, coarse, m, step_ps)
+
+    # give the model the open-loop tree and the detector threshold that held the settling run
+    detector_ps = -phase_error
+    print(f"model: tree {fit['tree_ps']:.1f} ps, detector offset {detector_ps:+.2f} ps from the settling run",
+          flush=True)
+    gains, model_updates = choose_gains(tables, coarse, m, fit, detector_ps)
 
     # run long enough for a transistor correction 30 % slower than the model's
     updates = max(REFERENCE_UPDATES, STEP_UPDATE + math.ceil(1.3 * model_updates) + 1)
     writes = agreement.reference_writes(coarse, m - 1, FRACTION, gains)
-    model_trace, offset, burst = agreement.model_step(tables, writes, step_ps, STEP_UPDATE, updates)
+    model_trace, offset, burst = agreement.model_step(tables, writes, step_ps, STEP_UPDATE, updates, fit["tree_ps"],
+                                                      detector_ps)
     model_s = agreement.model_time(model_trace, offset, STEP_UPDATE, step_ps)
     print(f"reference run: whole loop on transistors, C={coarse} F={m - 1} fraction {FRACTION}, dither off, "
           f"Ki={gains[0]} Kp={gains[1]}, {step_ps:.1f} ps tree step at update {STEP_UPDATE}, {updates} updates",
@@ -221,7 +229,7 @@ def main():
 
     settling, phase_error = settling_run(folder, header, netlist, vdd, vddl, table, rows, fit, coarse, m)
     reference, power, transistor_s, model_s = reference_run(folder, header, netlist, vdd, vddl, table, tables,
-                                                            fit, coarse, m)
+                                                            fit, coarse, m, phase_error)
     locked = int(settling["held"] and reference["passed"])
 
     print("settling run:")

@@ -143,8 +143,8 @@ def reference_writes(coarse, fine, fraction, gains, dither=False):
     return [(index, address, data) for index, (address, data) in enumerate(words)]
 
 
-def model_step(tables, writes, step_ps, step_update, updates):
-    """The model through the reference run's tree step.
+def model_step(tables, writes, step_ps, step_update, updates, tree_ps=None, offset_ps=0.0):
+    """The model through the reference run's tree step, from tree_ps (the tables' own if None).
 
     The burst of bench clocks in the co-simulation gives the logic one update for each write and
     one more that loads the preset codes, so transistor update 0 is model update len(writes) + 2.
@@ -152,9 +152,9 @@ def model_step(tables, writes, step_ps, step_update, updates):
     from hibskew import model
 
     offset = len(writes) + 2
-    tree = [tables.tree_ps + (step_ps if index >= offset + step_update else 0.0)
-            for index in range(offset + updates)]
-    trace = model.run(tables, offset + updates, tree_ps=tree, writes=writes)
+    base = tables.tree_ps if tree_ps is None else tree_ps
+    tree = [base + (step_ps if index >= offset + step_update else 0.0) for index in range(offset + updates)]
+    trace = model.run(tables, offset + updates, tree_ps=tree, writes=writes, offset_ps=offset_ps)
     burst = sum(int(bool(trace.early[index])) << index for index in range(offset - 1))
     return trace, offset, burst
 
