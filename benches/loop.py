@@ -215,15 +215,20 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     vdd, vddl = ngspice.corner_value("vdd"), ngspice.corner_value("vddl")
     begun = time.time()
-    print(f"loop: {corner}, step limit {ngspice.max_step() * 1e12:.3g} ps", flush=True)
+    whole = os.environ.get("HIBSKEW_LOOP") == "whole"
+    form = "whole transistor loop" if whole else "settling and reference runs"
+    print(f"loop: {corner}, step limit {ngspice.max_step() * 1e12:.3g} ps, {form}", flush=True)
 
+    # sweep the line and find the lock codes
     rows, table = sweep(folder, header, netlist, corner, vdd, vddl)
-    if os.environ.get("HIBSKEW_LOOP") == "whole":
+    if whole:
         whole_loop(folder, header, netlist, vdd, table)
         print(f"wall_minutes = {(time.time() - begun) / 60:.3g}")
         return
     coarse, m, target = closedloop.lock_codes(table)
     print(f"loop: lock near C={coarse} m={m} ({target * 1e-3:.3f} ns)", flush=True)
+
+    # measure the step, then run both loops and the model
     fit = open_loop(folder, header, netlist, vdd, vddl, table, coarse, m)
     tables = LineTables(corner, table["coarse_ps"], table["fine_ps"], table["tree_ps"], table["period_ps"])
 
@@ -232,6 +237,7 @@ def main():
                                                             fit, coarse, m, phase_error)
     locked = int(settling["held"] and reference["passed"])
 
+    # report each figure under its run
     print("settling run:")
     print(f"first_locked_update = {settling['first_locked_update'] if settling['first_locked_update'] is not None else -1}")
     print(f"phase_error_ps = {phase_error:.4g}")
