@@ -26,6 +26,7 @@ HOLD_WIRE = "3f"
 
 
 SHIM_REVERSAL = re.compile(r"^Error: time reversal \([^)]*\) in Icarus Shim VPI!$", re.M)
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|failed!", re.M)
 
 
 def run_cosim(deck_text, folder, name, minutes):
@@ -33,15 +34,16 @@ def run_cosim(deck_text, folder, name, minutes):
 
     The shim prints one whenever ngspice rejects a step after Icarus has run ahead to a scheduled
     edge. The edges it has handed over stay on time, which the settling run checks edge by edge."""
+    log = Path(folder) / f"{name}.log"
+    log.unlink(missing_ok=True)
     try:
         return ngspice.run(deck_text, folder, name, minutes=minutes)
     except ngspice.SimulationError as error:
-        log = Path(folder) / f"{name}.log"
         if not log.is_file():
             raise
         text = log.read_text()
         rest = SHIM_REVERSAL.sub("", text)
-        if ngspice.ERROR.search(rest) or "failed!" in rest or "No. of Data Rows" not in rest:
+        if FAILURE.search(rest) or "No. of Data Rows" not in rest:
             raise
         count = len(SHIM_REVERSAL.findall(text))
         if count == 0:

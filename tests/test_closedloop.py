@@ -208,7 +208,11 @@ def test_run_cosim_passes_only_shim_reversals(tmp_path, monkeypatch):
     print("closed loop: the Icarus shim's time-reversal notes pass, any other error fails")
     from hibskew import ngspice
 
+    logs = []
+
     def failing(deck_text, folder, name, minutes=30):
+        if logs[-1] is not None:
+            (folder / f"{name}.log").write_text(logs[-1])
         raise ngspice.SimulationError(f"{name}: ngspice failed (Error)")
 
     monkeypatch.setattr(ngspice, "run", failing)
@@ -217,12 +221,18 @@ def test_run_cosim_passes_only_shim_reversals(tmp_path, monkeypatch):
     cases = [(note + done, True), (note + "Error: unknown subckt: detector\n" + done, False),
              (note, False), (done, False), (note + done + "vdd_current failed!\n", False)]
     for text, passes in cases:
-        (tmp_path / "run.log").write_text(text)
+        logs.append(text)
         if passes:
             assert closedloop.run_cosim("deck", tmp_path, "run", 1) == text
         else:
             with pytest.raises(ngspice.SimulationError):
                 closedloop.run_cosim("deck", tmp_path, "run", 1)
+
+    # a log left by an earlier run must not pass a run that wrote none
+    (tmp_path / "run.log").write_text(note + done)
+    logs.append(None)
+    with pytest.raises(ngspice.SimulationError):
+        closedloop.run_cosim("deck", tmp_path, "run", 1)
 
 
 def tree_edges(tmp_path, shift_ps=0.0, record=None):
