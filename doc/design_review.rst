@@ -117,3 +117,137 @@ built yet. Each such test is listed in ``signoff/pending`` until it runs.
        (output delay 7 ns). This adds the ``hold`` port to the detector and the divider.
      - ``divider`` bench prints the hold position. ``loop`` runs with the hold in place. A flow
        constraint on the path is not built yet.
+
+Review of the first closed loop
+-------------------------------
+
+The first closed loop (schematic, every block on transistors, locked at tt and ff) was reviewed by
+reading its netlists, benches, logic, model and tests, and by short runs of its own benches. A
+reading of the changed plan added P1 to P5. Each row names the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - At ss the race latch kept its last winner over about 17 ps, because its weak reset pmos left
+       the winner's node at 1.55 V at the next mesh edge, so the loop never locked. The old
+       detector bench started each decision from a clean latch and could not see it.
+     - high
+     - Each port passes a fast first inverter and a second inverter, and 1.5/0.15 reset pmos
+       restore both latch nodes within the low phase. A small gate capacitor on the mesh side
+       cancels the offset that the tree's slower leaf edge leaves.
+     - ``detector`` ramps the skew up and down in one run with the loop's own mesh and leaf edges
+       and prints both switching points. Project rows ``detector_hysteresis`` (at most 1 ps) and
+       ``detector_static_offset`` (within ±3 ps) at every corner. ``loop`` at ss.
+   * - L2
+     - A 40 ps step limit put line delays 25 ps off and scattered single edges by 9 ps, which read
+       as negative fine steps and inflated jitter.
+     - high
+     - Every transient bench runs at the ``max_step`` parameter, 15 ps.
+     - ``make converge`` reruns each bench at 7.5 ps and records the differences in
+       ``doc/convergence.rst``. The line bench prints ``fine_step_min_ps``, held above zero by a
+       project row.
+   * - L3
+     - Duty reached 56.2 % nominal and 60.4 % in samples at ss at the far corner, because the fine
+       stages were not balanced at m = 34 and the buffer's threshold sat below mid-supply.
+     - high
+     - Each fine stage balanced at m = 0 and m = 34, and the buffer's first threshold moved to
+       mid-supply.
+     - The fine bench prints each stage's rise and fall distortion. ``line`` with 10 samples at
+       every corner.
+   * - L4
+     - The handover kept no hysteresis at the measured fine-over-coarse ratio of 1.32.
+     - high
+     - Fine range widened toward 1.5 coarse steps, a dwell of 64 updates before a reverse handover,
+       and a landing check that fires a handover only where the new F lands two codes inside the
+       other threshold.
+     - Model ``test_ramp_at_low_fine_over_coarse`` (1.33 and 1.2) and ``test_ramp_with_corner_tables``,
+       cocotb ``test_tree_ramp``. Project row ``fine_over_coarse_design`` (at least 1.5 in every
+       sample).
+   * - L5
+     - H was corrected from any handover, also one made while the tree was still moving.
+     - high
+     - H is corrected only from a handover made while ``locked`` was asserted, from a window with
+       four sign changes, by at most 2 cells.
+     - Model ``test_step_at_top_then_ramp`` and cocotb ``test_step_then_ramp`` (-40 and -150 ps at
+       F = 29, then a ramp).
+   * - L6
+     - ``locked`` dropped and asserted again in steady tracking, and lock time was judged at one
+       tree phase only.
+     - medium
+     - ``locked`` drops only after two failing windows, and a window also passes when no run of
+       equal decisions reached 48 updates. Lock time is the worst of 16 tree phases.
+     - Model ``test_lock_from_reset_at_every_tree_phase`` (every corner's tables and a table with a
+       -3 ps cell) and ``test_locked_drops_only_after_two_failing_windows``. ``model`` bench.
+   * - L7
+     - Model and sweep tests could not catch a factor of 2 or a wrong worst pick.
+     - high
+     - Known answers and unequal values in both orders.
+     - ``test_lock_time_known_answer``, ``test_bandwidth_at_the_slewing_limit``,
+       ``test_largest_cell_point_takes_the_largest_cell``, ``test_detector_offset_moves_the_mean_skew``,
+       ``test_worst_lock_time_takes_the_longest_phase``,
+       ``test_largest_and_smallest_coarse_step_both_orders``,
+       ``test_duty_known_answer_catches_a_swapped_edge``. Each mutation was applied once by hand and
+       failed its test.
+   * - L8
+     - Logic power was reported at an assumed 10 % toggle rate.
+     - medium
+     - Power from the activity of a locked cocotb run.
+     - Not built yet, listed in ``signoff/pending``.
+   * - L9
+     - Slow-corner slack was +0.004 ns.
+     - medium
+     - Fine enables held as their complement in reset flip-flops. Margin of 0.3 ns and the Liberty
+       choice still to come.
+     - ``flow`` slack, +0.10 ns slow and +0.15 ns fast on this RTL. The 0.3 ns margin is listed in
+       ``signoff/pending``.
+   * - L10
+     - Benches drove code pins and ``hold`` from bare sources, and kit cells carried no junction
+       areas.
+     - medium
+     - Every IP pin is driven through a kit cell with an estimated drain and wire capacitor.
+     - ``tests/test_linesweep.py`` builds the generated decks and fails on a bare source on an IP
+       pin.
+   * - L11
+     - The whole CI took 5,955 s on 8 cores.
+     - high
+     - One code a period where only delay is read, per-pin code timing, lean sample decks, and the
+       two-run loop.
+     - One whole ``.ci/run``, each bench's CPU in the README.
+   * - L12
+     - With a range of exactly 1.35 ns a start just past a lock point set ``search_failed``.
+     - low
+     - At C = 15 the search tries acquisition before it fails.
+     - Model ``test_range_of_1_35_ns_locks_at_the_last_coarse_code`` and cocotb ``test_range_limit``.
+   * - P1
+     - A 60-update settling run could never fail "holds lock" once ``locked`` drops only after two
+       failing windows.
+     - high
+     - The settling run goes to update 120 and judges the traced window verdicts.
+     - LOOP_P1
+   * - P2
+     - The budget table did not add up at a 15 ps step.
+     - high
+     - The agreement run and the transistor updates are one reference run started in lock.
+     - Each run's CPU summed over one whole run, in the README.
+   * - P3
+     - A 1 ps rule on every figure would fail its own half-step check on absolute delays.
+     - medium
+     - Tolerances by figure class.
+     - ``hibskew/converge.py`` with its class table, and ``tests/test_converge.py``.
+   * - P4
+     - Ten transistor updates with the dither on cannot show a correction.
+     - medium
+     - The reference run starts with the dither off and the fraction at 127.
+     - LOOP_P4
+   * - P5
+     - A 14 ps cell on the schematic grows to about 17.5 ps once extracted.
+     - medium
+     - The largest usable cell at about 11 ps at ss on the schematic.
+     - ``line`` prints ``fine_step_max_ps``. The drawn line is not built yet.
