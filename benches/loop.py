@@ -46,8 +46,7 @@ def print_updates(run, trace, by_update):
 
 def sweep(folder, header, netlist, corner, vdd, vddl):
     print(f"sweep: line at {corner}, every coarse and fine code", flush=True)
-    rows = linesweep.sweep(folder, header, netlist, corner, vdd, vddl, linesweep.schedule(periods=linesweep.DELAY_PERIODS),
-                           name="loop_sweep")
+    rows = linesweep.sweep(folder, header, netlist, corner, vdd, vddl, linesweep.schedule(), name="loop_sweep")
     table = linesweep.tables(rows, corner)
     print(f"sweep: coarse {table['coarse_ps'][0]:.1f} to {table['coarse_ps'][-1]:.1f} ps, fine range "
           f"{table['fine_ps'][-1] - table['fine_ps'][1]:.1f} ps, tree {table['tree_ps']:.1f} ps, "

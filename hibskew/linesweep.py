@@ -20,15 +20,15 @@ FINE_AND_BUFFER = 0.7e-9
 TREE_ALLOWANCE = 0.9e-9
 
 
-def schedule(fine_coarse=15, fine_stride=1, periods=DUTY_PERIODS):
+def schedule(fine_coarse=15, fine_stride=1):
     """Codes and their periods: every coarse code at m = 0, then every fine code at C = fine_coarse.
 
-    Each code holds two periods, so the pulse at its first edge gives the duty cycle, or one where only delay
-    is read. Sweeping the fine codes at the longest coarse code keeps the coarse code from ever going down and
-    reaches the far corner (C = 15, m = 34) last."""
-    codes = [((coarse, 0), periods) for coarse in range(16)]
+    Each code holds two periods, so the pulse at its first edge gives the duty cycle. Sweeping the fine codes
+    at the longest coarse code keeps the coarse code from ever going down and reaches the far corner
+    (C = 15, m = 34) last."""
+    codes = [((coarse, 0), DUTY_PERIODS) for coarse in range(16)]
     fine = [m for m in range(-1, 35) if m != 0 and (m < 0 or m % fine_stride == 0 or m == 34)]
-    codes += [((fine_coarse, m), periods) for m in fine]
+    codes += [((fine_coarse, m), DUTY_PERIODS) for m in fine]
     return codes
 
 

@@ -298,16 +298,3 @@ def test_sample_sweeps_every_code_at_two_periods():
     assert [code for code, _ in codes[:16]] == [(c, 0) for c in range(16)]
     assert [code[1] for code, _ in codes[16:]] == [-1] + list(range(1, 35))
     assert all(periods == 2 for _, periods in codes)
-
-
-def test_delay_only_sweep_takes_one_period_a_code():
-    print("line sweep: a sweep that reads only delay holds each code one period")
-    both = linesweep.schedule()
-    single = linesweep.schedule(periods=linesweep.DELAY_PERIODS)
-    assert [code for code, _ in single] == [code for code, _ in both]
-    assert all(periods == 1 for _, periods in single)
-    _, end_both = linesweep.plan(both)
-    _, end_single = linesweep.plan(single)
-    assert end_single == len(single) and end_both == 2 * len(both)
-    with pytest.raises(ValueError):
-        linesweep.plan(linesweep.schedule(periods=3))
