@@ -303,8 +303,14 @@ def open_loop_fit(waves, vdd, vddl, step_at, line_s, settle=4):
     }
 
 
-def duty_table(rows, fine_coarse=1):
-    """Duty of the buffer output by coarse code at m = 0, and its change with m at one coarse code."""
+def duty_table(rows, fine_coarse=None):
+    """Duty of the buffer output by coarse code at m = 0, and its change with m at one coarse code.
+
+    The fine codes are taken at the coarse code of the first row past the coarse sweep, as the sweep ran them."""
+    if fine_coarse is None:
+        if len(rows) <= 16:
+            raise ValueError("the sweep rows end before the fine codes")
+        fine_coarse = rows[16]["coarse"]
     coarse = {}
     for row in rows:
         if row["fine"] == 0:

@@ -138,9 +138,11 @@ def test_open_loop_fit_missing_edges_fails(tmp_path):
 
 
 def sweep_rows(fine_coarse=1):
+    """Rows in the line sweep's order: every coarse code at m = 0, then fine codes at one coarse code."""
     rows = [{"coarse": c, "fine": 0, "duty_pct": 50.0 + 0.1 * c} for c in range(15)]
-    rows += [{"coarse": 15, "fine": 0, "duty_pct": 52.0}, {"coarse": 15, "fine": 34, "duty_pct": 55.0}]
-    rows += [{"coarse": fine_coarse, "fine": m, "duty_pct": 50.0 + 0.1 * (m + 1)} for m in [-1, 0, 5, 10, 15, 20, 25, 30, 34]]
+    rows.append({"coarse": 15, "fine": 0, "duty_pct": 52.0})
+    base = rows[fine_coarse]["duty_pct"]
+    rows += [{"coarse": fine_coarse, "fine": m, "duty_pct": base + 0.1 * m} for m in [-1, 5, 10, 15, 20, 25, 30, 34]]
     return rows
 
 
@@ -153,6 +155,10 @@ def test_duty_table():
     assert fine[13] == pytest.approx(1.2)  # m = 12 interpolated from m = 10 and 15
     with pytest.raises(ValueError):
         closedloop.duty_table(sweep_rows()[:10])
+
+    # fine codes swept at the longest coarse code, as the line sweep runs them
+    coarse, fine = closedloop.duty_table(sweep_rows(fine_coarse=15))
+    assert coarse[15] == pytest.approx(52.0) and fine[35] == pytest.approx(3.4)
 
 
 def test_line_fit_tables():
