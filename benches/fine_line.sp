@@ -1,9 +1,15 @@
-Fine line delay per code
+Fine line delay, steps and duty per code
 
+.param max_step=15p
 .param tper=1.25n
 .param tstart=1n
 .param tcode={tstart+2*tper}
 .param tseg={2*tper}
+.option klu
+
+* blocks beside the line
+.include $ROOT/blocks/clock_buffer.spice
+.include $ROOT/blocks/line_decap.spice
 
 * supplies, line through 2 ohm, drivers on their own source
 Vline vsup 0 {vddl}
@@ -15,18 +21,18 @@ Vlogic vlogic 0 {vdd}
 * 800 MHz source with 50 ps edges
 Vclk src 0 pulse(0 {vddl} {tstart} 50p 50p {tper/2-50p} {tper})
 
-* inverter and NAND driver standing in for the coarse line's output gate
-XMN1 drv src 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP1 drv src vdrv vdrv sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMN2 in drv nand 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN3 nand vdrv 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2 in drv vdrv vdrv sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP3 in vdrv vdrv vdrv sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* inverter and NAND standing in for the coarse line's turn and return gates
+XMN1 drv src 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1 drv src vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2 in drv nand 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN3 nand vdrv 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2 in drv vdrv vdrv sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMP3 in vdrv vdrv vdrv sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 Cdrv drv 0 2f
 Cnand nand 0 0.5f
 Cin in 0 3f
 
-* fine code from kit buffers, m from -1 up to 34, one step a segment
+* fine code from kit buffers, m from -1 up to 34, one step a segment of two periods
 Vcode0 code0 0 pwl(0 {vdd} {tcode+35*tseg-0.3*tper} {vdd} {tcode+35*tseg-0.3*tper+50p} 0)
 Vcode1 code1 0 pwl(0 {vdd} {tcode+34*tseg-0.3*tper} {vdd} {tcode+34*tseg-0.3*tper+50p} 0)
 Vcode2 code2 0 pwl(0 {vdd} {tcode+33*tseg-0.3*tper} {vdd} {tcode+33*tseg-0.3*tper+50p} 0)
@@ -97,92 +103,138 @@ Xbuf31 code31 0 0 vlogic vlogic en31 sky130_fd_sc_hd__buf_1
 Xbuf32 code32 0 0 vlogic vlogic en32 sky130_fd_sc_hd__buf_1
 Xbuf33 code33 0 0 vlogic vlogic en33 sky130_fd_sc_hd__buf_1
 Xbuf34 code34 0 0 vlogic vlogic en34 sky130_fd_sc_hd__buf_1
-Cen0 en0 0 2f
-Cen1 en1 0 2f
-Cen2 en2 0 2f
-Cen3 en3 0 2f
-Cen4 en4 0 2f
-Cen5 en5 0 2f
-Cen6 en6 0 2f
-Cen7 en7 0 2f
-Cen8 en8 0 2f
-Cen9 en9 0 2f
-Cen10 en10 0 2f
-Cen11 en11 0 2f
-Cen12 en12 0 2f
-Cen13 en13 0 2f
-Cen14 en14 0 2f
-Cen15 en15 0 2f
-Cen16 en16 0 2f
-Cen17 en17 0 2f
-Cen18 en18 0 2f
-Cen19 en19 0 2f
-Cen20 en20 0 2f
-Cen21 en21 0 2f
-Cen22 en22 0 2f
-Cen23 en23 0 2f
-Cen24 en24 0 2f
-Cen25 en25 0 2f
-Cen26 en26 0 2f
-Cen27 en27 0 2f
-Cen28 en28 0 2f
-Cen29 en29 0 2f
-Cen30 en30 0 2f
-Cen31 en31 0 2f
-Cen32 en32 0 2f
-Cen33 en33 0 2f
-Cen34 en34 0 2f
+* drain of the kit buffer and about 10 um of wire
+Cen0 en0 0 3f
+Cen1 en1 0 3f
+Cen2 en2 0 3f
+Cen3 en3 0 3f
+Cen4 en4 0 3f
+Cen5 en5 0 3f
+Cen6 en6 0 3f
+Cen7 en7 0 3f
+Cen8 en8 0 3f
+Cen9 en9 0 3f
+Cen10 en10 0 3f
+Cen11 en11 0 3f
+Cen12 en12 0 3f
+Cen13 en13 0 3f
+Cen14 en14 0 3f
+Cen15 en15 0 3f
+Cen16 en16 0 3f
+Cen17 en17 0 3f
+Cen18 en18 0 3f
+Cen19 en19 0 3f
+Cen20 en20 0 3f
+Cen21 en21 0 3f
+Cen22 en22 0 3f
+Cen23 en23 0 3f
+Cen24 en24 0 3f
+Cen25 en25 0 3f
+Cen26 en26 0 3f
+Cen27 en27 0 3f
+Cen28 en28 0 3f
+Cen29 en29 0 3f
+Cen30 en30 0 3f
+Cen31 en31 0 3f
+Cen32 en32 0 3f
+Cen33 en33 0 3f
+Cen34 en34 0 3f
 
 * line under test
 Xdut in out en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 vline 0 fine_line
 
-* clock buffer and its wire as the load, tree root wire on the buffer
+* clock buffer as the load, tree root wire on its output
 Cwire out 0 3f
 Xload out bufout vline 0 clock_buffer
 Croot bufout 0 20f
 
-.tran 25p 94.75n
+.tran 10p 94.75n 0 {max_step}
 
 .control
 run
+
+* levels, timing and the nodes along the chain
 let period = 1.25e-9
 let tcode = 3.5e-9
 let tseg = 2 * period
 let vh = 0.5 * v(vsup)[0]
 let ncodes = 36
+let nnodes = 7
 let rise = vector(ncodes)
 let fall = vector(ncodes)
 let duty = vector(ncodes)
+let stagerise = vector(ncodes * 6)
+let stagefall = vector(ncodes * 6)
 let fails = 0
-let tend = tcode + ncodes * tseg
 
-* measure the last cycle of each segment
+* follow the rising and the falling edge of the last period of each segment along the chain
 let j = 0
 while j < ncodes
-  let tr = tcode + j * tseg + 1 * period - 0.2e-9
-  let tf = tr + period / 2
-  let dr = -1
-  let df = -1
-  let ro = -1
-  let fo = -1
-  meas tran dr trig v(in) val=$&vh rise=1 td=$&tr targ v(out) val=$&vh rise=1 td=$&tr
-  meas tran df trig v(in) val=$&vh fall=1 td=$&tf targ v(out) val=$&vh fall=1 td=$&tf
-  meas tran ro when v(bufout)=$&vh rise=1 td=$&tr
-  meas tran fo when v(bufout)=$&vh fall=1 td=$&ro
-  if dr <= 0 | df <= 0 | ro <= 0 | fo <= ro
+  let tr = tcode + j * tseg + period - 0.2e-9
+  let r0 = -1
+  let f0 = -1
+  meas tran r0 when v(in)=$&vh rise=1 td=$&tr
+  meas tran f0 when v(in)=$&vh fall=1 td=$&r0
+  let r1 = -1
+  let f1 = -1
+  meas tran r1 when v(xdut.n1)=$&vh fall=1 td=$&r0
+  meas tran f1 when v(xdut.n1)=$&vh rise=1 td=$&f0
+  let r2 = -1
+  let f2 = -1
+  meas tran r2 when v(xdut.n2)=$&vh rise=1 td=$&r1
+  meas tran f2 when v(xdut.n2)=$&vh fall=1 td=$&f1
+  let r3 = -1
+  let f3 = -1
+  meas tran r3 when v(xdut.n3)=$&vh fall=1 td=$&r2
+  meas tran f3 when v(xdut.n3)=$&vh rise=1 td=$&f2
+  let r4 = -1
+  let f4 = -1
+  meas tran r4 when v(out)=$&vh rise=1 td=$&r3
+  meas tran f4 when v(out)=$&vh fall=1 td=$&f3
+  let r5 = -1
+  let f5 = -1
+  meas tran r5 when v(xload.mid)=$&vh fall=1 td=$&r4
+  meas tran f5 when v(xload.mid)=$&vh rise=1 td=$&f4
+  let r6 = -1
+  let f6 = -1
+  meas tran r6 when v(bufout)=$&vh rise=1 td=$&r5
+  meas tran f6 when v(bufout)=$&vh fall=1 td=$&f5
+  let m = j - 1
+  if r0 <= 0 | f0 <= r0 | r1 <= r0 | f1 <= f0 | r2 <= r1 | f2 <= f1 | r3 <= r2 | f3 <= f2 | r4 <= r3 | f4 <= f3 | r5 <= r4 | f5 <= f4 | r6 <= r5 | f6 <= f5
     let fails = fails + 1
-    let m = j - 1
     echo error: measure failed at m = $&m
   end
-  let rise[j] = dr
-  let fall[j] = df
-  let duty[j] = 100 * (fo - ro) / period
+
+* stage delays, output rising and output falling; stages 0 and 2 and the first buffer inverter invert a rising input
+  let i = 6 * j
+  let stagerise[i] = f1 - f0
+  let stagefall[i] = r1 - r0
+  let i = i + 1
+  let stagerise[i] = r2 - r1
+  let stagefall[i] = f2 - f1
+  let i = i + 1
+  let stagerise[i] = f3 - f2
+  let stagefall[i] = r3 - r2
+  let i = i + 1
+  let stagerise[i] = r4 - r3
+  let stagefall[i] = f4 - f3
+  let i = i + 1
+  let stagerise[i] = f5 - f4
+  let stagefall[i] = r5 - r4
+  let i = i + 1
+  let stagerise[i] = r6 - r5
+  let stagefall[i] = f6 - f5
+  let rise[j] = r4 - r0
+  let fall[j] = f4 - f0
+  let duty[j] = 100 * (f6 - r6) / period
   let j = j + 1
 end
 
-* steps over m = 0 to 34, rise and fall
+* steps over m = 0 to 34, both edges
 let step_max_ps = -1e6
 let step_min_ps = 1e6
+let step_rise_max_ps = -1e6
+let step_rise_min_ps = 1e6
 let j = 2
 while j < ncodes
   let sr = 1e12 * (rise[j] - rise[j-1])
@@ -199,13 +251,49 @@ while j < ncodes
   if sf < step_min_ps
     let step_min_ps = sf
   end
+  if sr > step_rise_max_ps
+    let step_rise_max_ps = sr
+  end
+  if sr < step_rise_min_ps
+    let step_rise_min_ps = sr
+  end
   let j = j + 1
 end
+
+* per-stage distortion over every code
+let dist = 1e12 * (stagerise - stagefall)
+let lowest = vector(6)
+let highest = vector(6)
+let k = 0
+while k < 6
+  let lowest[k] = 1e6
+  let highest[k] = -1e6
+  let j = 0
+  while j < ncodes
+    let i = 6 * j + k
+    let d = dist[i]
+    if d < lowest[k]
+      let lowest[k] = d
+    end
+    if d > highest[k]
+      let highest[k] = d
+    end
+    let j = j + 1
+  end
+  let k = k + 1
+end
+
+* delays and supply power
+let delay_override_ps = 1e12 * (rise[0] + fall[0]) / 2
 let delay0_ps = 1e12 * (rise[1] + fall[1]) / 2
-let range_ps = 1e12 * ((rise[35] + fall[35]) - (rise[1] + fall[1])) / 2
-let override_ps = 1e12 * (rise[0] + fall[0]) / 2
+let delay34_ps = 1e12 * (rise[35] + fall[35]) / 2
+let delay0_rise_ps = 1e12 * rise[1]
+let delay34_rise_ps = 1e12 * rise[35]
+let range_ps = delay34_ps - delay0_ps
+let range_rise_ps = 1e12 * (rise[35] - rise[1])
 let duty_min_pct = vecmin(duty)
 let duty_max_pct = vecmax(duty)
+let tend = tcode + ncodes * tseg
 let iline = 1
 meas tran iline avg i(vline) from=$&tcode to=$&tend
 if iline >= 0
@@ -214,27 +302,77 @@ if iline >= 0
 end
 let power_mw = -1e3 * iline * v(vsup)[0]
 
+* table, then figures only when every measure held
 echo
+echo code, rising and falling delay in ps, duty in %, then each stage's rise minus fall in ps
 let j = 0
 while j < ncodes
   let m = j - 1
   let a = 1e12 * rise[j]
   let b = 1e12 * fall[j]
   let c = duty[j]
-  echo code $&m rise_ps $&a fall_ps $&b duty_pct $&c
+  let i = 6 * j
+  let d0 = dist[i]
+  let i = i + 1
+  let d1 = dist[i]
+  let i = i + 1
+  let d2 = dist[i]
+  let i = i + 1
+  let d3 = dist[i]
+  let i = i + 1
+  let d4 = dist[i]
+  let i = i + 1
+  let d5 = dist[i]
+  echo code $&m rise $&a fall $&b duty $&c stages $&d0 $&d1 $&d2 $&d3 buffer $&d4 $&d5
   let j = j + 1
 end
 if fails > 0
   echo error: $&fails measures failed, no figures printed
   quit
 end
+echo delay_override_ps = $&delay_override_ps
 echo delay0_ps = $&delay0_ps
+echo delay34_ps = $&delay34_ps
+echo delay0_rise_ps = $&delay0_rise_ps
+echo delay34_rise_ps = $&delay34_rise_ps
 echo range_ps = $&range_ps
-echo override_ps = $&override_ps
+echo range_rise_ps = $&range_rise_ps
 echo step_max_ps = $&step_max_ps
 echo step_min_ps = $&step_min_ps
+echo step_rise_max_ps = $&step_rise_max_ps
+echo step_rise_min_ps = $&step_rise_min_ps
+let a = lowest[0]
+let b = highest[0]
+echo distortion_stage0_min_ps = $&a
+echo distortion_stage0_max_ps = $&b
+let a = lowest[1]
+let b = highest[1]
+echo distortion_stage1_min_ps = $&a
+echo distortion_stage1_max_ps = $&b
+let a = lowest[2]
+let b = highest[2]
+echo distortion_stage2_min_ps = $&a
+echo distortion_stage2_max_ps = $&b
+let a = lowest[3]
+let b = highest[3]
+echo distortion_stage3_min_ps = $&a
+echo distortion_stage3_max_ps = $&b
+let a = lowest[4]
+let b = highest[4]
+echo distortion_buffer1_min_ps = $&a
+echo distortion_buffer1_max_ps = $&b
+let a = lowest[5]
+let b = highest[5]
+echo distortion_buffer2_min_ps = $&a
+echo distortion_buffer2_max_ps = $&b
 echo duty_min_pct = $&duty_min_pct
 echo duty_max_pct = $&duty_max_pct
+let j = 0
+while j < ncodes
+  let c = duty[j]
+  echo duty_pct = $&c
+  let j = j + 1
+end
 echo power_mw = $&power_mw
 .endc
 
