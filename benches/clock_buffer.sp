@@ -1,6 +1,8 @@
 Clock buffer delay, slew, duty and power into the tree
 
+.param max_step=15p
 .param tper=1.25n
+.option klu
 
 * supplies, buffer on its own source for the power figure
 Vbuffer vbuffer 0 {vddl}
@@ -22,7 +24,7 @@ Cleaf leaf 0 2f
 Xleaf leaf 0 0 vtree vtree leafb sky130_fd_sc_hd__inv_1
 Cleafb leafb 0 1f
 
-.tran 5p {10*tper}
+.tran 5p {10*tper} 0 {max_step}
 
 .control
 set num_threads=1

@@ -1,6 +1,8 @@
 Coarse line delay per code, duty and power
 
+.param max_step=15p
 .param tper=1.25n
+.option klu
 .param twin={4*tper}
 .param tfirst={8*tper}
 
@@ -64,7 +66,7 @@ Cleafin leafin 0 5f
 Xtree leafin leaf 0 vtree 0 tree_load
 Cleaf leaf 0 5f
 
-.tran 25p {tfirst+15*twin+2*tper}
+.tran 10p {tfirst+15*twin+2*tper} 0 {max_step}
 
 .control
 set num_threads=1

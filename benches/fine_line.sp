@@ -163,6 +163,7 @@ let nnodes = 7
 let rise = vector(ncodes)
 let fall = vector(ncodes)
 let duty = vector(ncodes)
+let dutyin = vector(ncodes)
 let stagerise = vector(ncodes * 6)
 let stagefall = vector(ncodes * 6)
 let fails = 0
@@ -227,6 +228,7 @@ while j < ncodes
   let rise[j] = r4 - r0
   let fall[j] = f4 - f0
   let duty[j] = 100 * (f6 - r6) / period
+  let dutyin[j] = 100 * (f0 - r0) / period
   let j = j + 1
 end
 
@@ -293,6 +295,7 @@ let range_ps = delay34_ps - delay0_ps
 let range_rise_ps = 1e12 * (rise[35] - rise[1])
 let duty_min_pct = vecmin(duty)
 let duty_max_pct = vecmax(duty)
+let duty_in_pct = mean(dutyin)
 let tend = tcode + ncodes * tseg
 let iline = 1
 meas tran iline avg i(vline) from=$&tcode to=$&tend
@@ -367,6 +370,7 @@ echo distortion_buffer2_min_ps = $&a
 echo distortion_buffer2_max_ps = $&b
 echo duty_min_pct = $&duty_min_pct
 echo duty_max_pct = $&duty_max_pct
+echo duty_in_pct = $&duty_in_pct
 let j = 0
 while j < ncodes
   let c = duty[j]

@@ -136,12 +136,43 @@ Ctx tx vss 0.5f
 Crx rx vss 0.5f
 .ends coarse_line_second
 
+* Third cell, a step between the second cell and the others
+.subckt coarse_line_third clock fin fout rin rout sel vddl vss
+
+* register the select on the rising edge of the cell before, when the cell input is low
+Xflop clock sel q qb vddl vss coarse_line_flop
+
+* forward gate
+XMPA1 fout fin vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ pmos at 1.2x nmos matches the stacked pull-down, 0.16 um length sets the step
+XMPA2 fout q vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNA1 fout fin ax vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.16 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMNA2 ax q vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.16 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* turn gate
+XMPT1 turn fin vddl vddl sky130_fd_pr__pfet_01v8 w=1.8 l=0.16 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ wider, drives the wider return gate
+XMPT2 turn qb vddl vddl sky130_fd_pr__pfet_01v8 w=1.8 l=0.16 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMNT1 turn fin tx vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNT2 tx qb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* return gate
+XMPR1 rout turn vddl vddl sky130_fd_pr__pfet_01v8 w=2.7 l=0.16 ad=0.783 as=0.783 pd=5.98 ps=5.98  $ between the second cell and the others, so the step that loads the second cell's return gate matches the rest
+XMPR2 rout rin vddl vddl sky130_fd_pr__pfet_01v8 w=2.7 l=0.16 ad=0.783 as=0.783 pd=5.98 ps=5.98
+XMNR1 rout turn rx vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.16 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMNR2 rx rin vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.16 ad=0.638 as=0.638 pd=4.98 ps=4.98
+
+* wire loads
+Cturn turn vss 1f
+Cax ax vss 0.5f
+Ctx tx vss 0.5f
+Crx rx vss 0.5f
+.ends coarse_line_third
+
 .subckt coarse_line in out sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vddl vss
 
 * cells, each flop clocked from the forward node of the cell before
 Xcell0 in f1 r1 out sel0 vddl vss coarse_line_head
 Xcell1 in f1 f2 r2 r1 sel1 vddl vss coarse_line_second
-Xcell2 f1 f2 f3 r3 r2 sel2 vddl vss coarse_line_cell
+Xcell2 f1 f2 f3 r3 r2 sel2 vddl vss coarse_line_third
 Xcell3 f2 f3 f4 r4 r3 sel3 vddl vss coarse_line_cell
 Xcell4 f3 f4 f5 r5 r4 sel4 vddl vss coarse_line_cell
 Xcell5 f4 f5 f6 r6 r5 sel5 vddl vss coarse_line_cell
