@@ -57,8 +57,12 @@ Xdut in out sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 
 Cout out 0 5f
 
 * fine line at m = 0 as the load, then the clock buffer and the tree
-Xfinehigh vlogic 0 0 vlogic vlogic finehigh sky130_fd_sc_hd__buf_1
+* the 34 high enables share one driver, so it is a buf_8
+Xfinehigh vlogic 0 0 vlogic vlogic finehigh sky130_fd_sc_hd__buf_8
 Xfinelow 0 0 0 vlogic vlogic finelow sky130_fd_sc_hd__buf_1
+* drains of the kit buffers and the enable wires
+Cfinehigh finehigh 0 20f
+Cfinelow finelow 0 2f
 Xfine out fine finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finehigh finelow vnext 0 fine_line
 Cfine fine 0 2f
 Xbuffer fine leafin vnext 0 clock_buffer
