@@ -153,7 +153,7 @@ Croot bufout 0 20f
 .control
 run
 
-* levels, timing and the nodes along the chain
+* levels and timing
 let period = 1.25e-9
 let tcode = 3.5e-9
 let tseg = 2 * period
@@ -168,7 +168,7 @@ let stagerise = vector(ncodes * 6)
 let stagefall = vector(ncodes * 6)
 let fails = 0
 
-* follow the rising and the falling edge of the last period of each segment along the chain
+* follow both edges of each segment's last period along the chain
 let j = 0
 while j < ncodes
   let tr = tcode + j * tseg + period - 0.2e-9
@@ -206,7 +206,8 @@ while j < ncodes
     echo error: measure failed at m = $&m
   end
 
-* stage delays, output rising and output falling; stages 0 and 2 and the first buffer inverter invert a rising input
+* delay of each stage for a rising and a falling output
+* Stages 0 and 2 and the first buffer inverter turn the rising input edge into a falling output.
   let i = 6 * j
   let stagerise[i] = f1 - f0
   let stagefall[i] = r1 - r0
@@ -305,9 +306,9 @@ if iline >= 0
 end
 let power_mw = -1e3 * iline * v(vsup)[0]
 
-* table, then figures only when every measure held
+* print the table, then the figures when every measure held
 echo
-echo code, rising and falling delay in ps, duty in %, then each stage's rise minus fall in ps
+echo code, rising and falling delay in ps, duty in percent, each stage's rise minus fall in ps
 let j = 0
 while j < ncodes
   let m = j - 1
