@@ -162,6 +162,7 @@ let ncodes = 36
 let nnodes = 7
 let rise = vector(ncodes)
 let fall = vector(ncodes)
+let riseout = vector(ncodes)
 let duty = vector(ncodes)
 let dutyin = vector(ncodes)
 let stagerise = vector(ncodes * 6)
@@ -227,17 +228,20 @@ while j < ncodes
   let stagerise[i] = r6 - r5
   let stagefall[i] = f6 - f5
   let rise[j] = r4 - r0
+  let riseout[j] = r6 - r0
   let fall[j] = f4 - f0
   let duty[j] = 100 * (f6 - r6) / period
   let dutyin[j] = 100 * (f0 - r0) / period
   let j = j + 1
 end
 
-* steps over m = 0 to 34, both edges
+* steps over m = 0 to 34, both edges at the line output and the rising edge at the buffer output
 let step_max_ps = -1e6
 let step_min_ps = 1e6
 let step_rise_max_ps = -1e6
 let step_rise_min_ps = 1e6
+let step_buffer_max_ps = -1e6
+let step_buffer_min_ps = 1e6
 let j = 2
 while j < ncodes
   let sr = 1e12 * (rise[j] - rise[j-1])
@@ -259,6 +263,13 @@ while j < ncodes
   end
   if sr < step_rise_min_ps
     let step_rise_min_ps = sr
+  end
+  let sb = 1e12 * (riseout[j] - riseout[j-1])
+  if sb > step_buffer_max_ps
+    let step_buffer_max_ps = sb
+  end
+  if sb < step_buffer_min_ps
+    let step_buffer_min_ps = sb
   end
   let j = j + 1
 end
@@ -294,6 +305,7 @@ let delay0_rise_ps = 1e12 * rise[1]
 let delay34_rise_ps = 1e12 * rise[35]
 let range_ps = delay34_ps - delay0_ps
 let range_rise_ps = 1e12 * (rise[35] - rise[1])
+let range_buffer_ps = 1e12 * (riseout[35] - riseout[1])
 let duty_min_pct = vecmin(duty)
 let duty_max_pct = vecmax(duty)
 let duty_in_pct = mean(dutyin)
@@ -345,6 +357,9 @@ echo step_max_ps = $&step_max_ps
 echo step_min_ps = $&step_min_ps
 echo step_rise_max_ps = $&step_rise_max_ps
 echo step_rise_min_ps = $&step_rise_min_ps
+echo range_buffer_ps = $&range_buffer_ps
+echo step_buffer_max_ps = $&step_buffer_max_ps
+echo step_buffer_min_ps = $&step_buffer_min_ps
 let a = lowest[0]
 let b = highest[0]
 echo distortion_stage0_min_ps = $&a
