@@ -230,7 +230,8 @@ reading of the changed plan added P1 to P5. Each row names the test or run that 
        failing windows.
      - high
      - The settling run goes to update 120 and judges the traced window verdicts.
-     - LOOP_P1
+     - ``tests/test_agreement.py``: ``test_settling_windows_failing_while_locked_reads_high`` fails a
+       run whose windows fail after update 45 while ``locked`` reads high. ``loop`` at every corner.
    * - P2
      - The budget table did not add up at a 15 ps step.
      - high
@@ -245,7 +246,8 @@ reading of the changed plan added P1 to P5. Each row names the test or run that 
      - Ten transistor updates with the dither on cannot show a correction.
      - medium
      - The reference run starts with the dither off and the fraction at 127.
-     - LOOP_P4
+     - ``test_reference_verdict`` fails a reference run whose code never reaches the leaf or whose
+       edge count is wrong. ``loop`` at every corner.
    * - P5
      - A 14 ps cell on the schematic grows to about 17.5 ps once extracted.
      - medium
