@@ -89,12 +89,15 @@ States
 ========= ============================================================================
 State     Behaviour
 ========= ============================================================================
-SEARCH    Fine code m = 0, dither off. Each coarse code costs 7 updates: 4 to wait and 3
+SEARCH    Fine code m = 1, dither off. Each coarse code costs 7 updates: 4 to wait and 3
           decisions, judged by majority. Phase 1 steps C up while late. The first early
           majority starts phase 2 with a step up. Phase 2 steps up while early and, at the
           first late majority, sets C one lower, I = A = 2048 (F = 16) and goes to ACQUIRE.
           An early majority in phase 2 at C = 15 starts a trial acquisition at C = 15 with
           F = 16, because the lock point can still lie within that code's fine range.
+          The search holds m = 1, the lowest code that the accumulator reaches on average,
+          so that a lock point in the lowest cell at C = 0 reads late and the search goes
+          on to the lock point one period further.
 ACQUIRE   Gains Ki_acq and Kp_acq. Windows of 8 updates. A window with at least 4 sign
           changes moves the loop to TRACK, with the tracking gains from the next update.
 TRACK     Gains Ki_trk and Kp_trk, lock detection and loss-of-lock checks.

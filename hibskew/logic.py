@@ -183,7 +183,7 @@ class HibskewLogic:
 
         # Select the fine code
         if old.state_code == SEARCH:
-            n = FINE_CELLS - 1
+            n = FINE_CELLS - 2
         elif active:
             n = FINE_CELLS - 1 - (old.F + 1 + d)
         else:

@@ -558,7 +558,7 @@ module hibskew_logic (
 
     // Select the fine code
     case (state)
-      SEARCH:  fine_n_next = FINE_CELLS - 6'd1;
+      SEARCH:  fine_n_next = FINE_CELLS - 6'd2;
       FAILED:  fine_n_next = fine_n;
       default: fine_n_next = FINE_CELLS - 6'd1 - fine_m;
     endcase

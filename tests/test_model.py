@@ -525,3 +525,19 @@ def test_preset_fraction():
     assert logic.integral == logic.accumulator == 20 * 128 + 127
     with pytest.raises(model.ModelError):
         model.preset_writes(4, 20, fraction=128)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("fraction", [0.2, 0.5, 0.8])
+def test_lock_point_inside_the_lowest_cell(corner, fraction):
+    # The accumulator reaches m = 1 at its lowest, so a lock point between m = 0 and 1 at C = 0 can only be
+    # held one period further out, where the search must find it.
+    tables = corner_tables(corner)
+    cell = tables.fine_at(1) - tables.fine_at(0)
+    tree = tables.period_ps - tables.coarse_ps[0] - fraction * cell
+    print(f"{corner}: lock point {fraction:.1f} of the lowest cell above C = 0, m = 0 (tree {tree:.1f} ps)")
+    lock = model.lock_time_us(tables, updates=1300, tree_ps=tree, hold=200)
+    trace = model.run(tables, 1300, tree_ps=tree)
+    print(f"{corner}: locked after {lock:.2f} us at C {trace.C[-1]} m {trace.m[-1]}")
+    assert lock < 10.0
+    assert trace.C[-1] > 0
