@@ -156,7 +156,9 @@ def reference_run(folder, header, netlist, vdd, vddl, table, tables, fit, coarse
                                        ACQUIRE_GAINS=word, TRACK_GAINS=word, STEP_UPDATE=STEP_UPDATE,
                                        BURST_EARLY=burst, START_PS=round(closedloop.START * 1e12))
     first = closedloop.first_update_time(fit["clock_falls_s"], fit["clock_rises_s"], closedloop.START)
-    stop = first + updates * UPDATE + 2 * PERIOD
+    # Run one update past the last, because update 0 began half an update after the predicted clk100 edge at
+    # tt, and the last update then lost two of its eight leaf edges.
+    stop = first + (updates + 1) * UPDATE + 2 * PERIOD
     before = cpu_minutes()
     text = closedloop.run_cosim(closedloop.deck(header, netlist, vdd, stop, program, waves="reference.txt"),
                                 folder, "reference", RUN_MINUTES)

@@ -169,11 +169,10 @@ def test_cut_off_pulse_fails():
 
 
 def test_preset_sweep():
-    print("line sweep: preset sweep, one period a code, fine at C = 0 then low coarse codes")
+    print("line sweep: preset sweep, two periods a code, fine at C = 0 then low coarse codes")
     codes = linesweep.preset_schedule()
-    assert all(periods == 1 for _, periods in codes)
+    assert all(periods == 2 for _, periods in codes)
     rows = linesweep.measure(codes, *edges(codes), START)
-    assert all(row["duty_pct"] is None for row in rows)
     table = linesweep.preset_tables(rows, "tt")
     assert len(table["coarse_ps"]) == 11
     assert table["coarse_ps"][4] == pytest.approx(750, abs=0.1)
