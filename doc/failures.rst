@@ -306,3 +306,39 @@ behavioural line needs each code's duty, which takes two periods a code. The loo
 a code like the line bench. Its duty offsets were first read at C = 1, where the old sweep ran its
 fine codes, and the runs at tt and ff stopped. They are now read at the coarse code that the sweep
 ran its fine codes at.
+
+Lock point inside the lowest fine cell
+--------------------------------------
+
+The ``model`` bench on the rebalanced line's tt tables did not lock at one of its 16 tree phases
+(tree 961 ps, state TRACK, C = 0, m = 1 after 13 us). The accumulator reaches m = 1 at its lowest on
+average, because m = F + 1 + d, while the lock point needed m = 0.6 at C = 0. The search, which held
+m = 0, saw an early decision at C = 0 and stopped there. The search now holds m = 1, so such a lock
+point reads late and the search goes on to the lock point one period further. The model test
+``test_lock_point_inside_the_lowest_cell`` puts the lock point at 0.2, 0.5 and 0.8 of the lowest
+cell on every corner's tables. It fails on the old search.
+
+Reference run cut short at tt
+-----------------------------
+
+The ``loop`` bench's reference run at tt ended two leaf edges into its last update, because update 0
+began half an update after the clk100 edge that the open-loop fit predicted, so the edge count and
+the time to correct failed although the step was corrected in 80 ns. The run now goes one update
+past its last.
+
+Model sweep lost a leaf edge at ss
+----------------------------------
+
+With the rebalanced fine line, the model bench's sweep at one period a code lost a leaf edge at ss
+where the code went from (0, 34) to (1, 0), and the bench stopped. The fine line at m = 34 now takes
+470 ps at ss, so the falling edge may still be inside it when its enables change. The sweep holds
+every code two periods, which the line bench already did. The cause in the strobe window is not
+traced yet and stays listed.
+
+Probe of a broken coarse line
+-----------------------------
+
+The planted fault that reverses the coarse select bus made the line sweep's probe stop the model
+bench, because no edge passed the first cell, and a stopped bench does not count as a caught fault.
+A probe that sees no edge now leaves the pin timing to a nominal cell delay and the sweep goes on,
+so the tables show what the broken line does. The fault then gives a lock time past the 13 us run.
