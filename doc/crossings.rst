@@ -7,14 +7,17 @@ figure here is from the schematic, at the 15 ps step limit, from ``signoff sim``
 configuration whose corners were changed to these cases. The runs used the blocks as they were
 when each block was finished, before the whole CI run.
 
-============================== ======= ==== ======== ==========
-Case                           Process  V   Temp     Passives
-============================== ======= ==== ======== ==========
-ss cold                        ss      1.71 -40 C    high
-ff hot, low supply             ff      1.71 125 C    low
-ss against low passives        ss      1.71 125 C    low
-ff against high passives       ff      1.89 -40 C    high
-============================== ======= ==== ======== ==========
+========================== ======= ====== ======= ==================
+Case                       Process Supply Temp    Resistors and caps
+========================== ======= ====== ======= ==================
+ss cold                    ss      1.71 V -40 C   as the working set
+ff hot, low supply         ff      1.71 V 125 C   as the working set
+ss against low passives    ss      1.71 V 125 C   low
+ff against high passives   ff      1.89 V -40 C   high
+========================== ======= ====== ======= ==================
+
+The first two cases kept the resistor and capacitor setting of the working configuration that ran
+them, which is not recorded here.
 
 Detector
 --------
