@@ -184,7 +184,8 @@ reading of the changed plan added P1 to P5. Each row names the test or run that 
      - ``locked`` drops only after two failing windows, and a window also passes when no run of
        equal decisions reached 48 updates. Lock time is the worst of 16 tree phases.
      - Model ``test_lock_from_reset_at_every_tree_phase`` (every corner's tables and a table with a
-       -3 ps cell) and ``test_locked_drops_only_after_two_failing_windows``. ``model`` bench.
+       -3 ps cell), ``test_lock_point_inside_the_lowest_cell`` and
+       ``test_locked_drops_only_after_two_failing_windows``. ``model`` bench.
    * - L7
      - Model and sweep tests could not catch a factor of 2 or a wrong worst pick.
      - high
