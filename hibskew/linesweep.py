@@ -17,7 +17,9 @@ FINE_CHANGE_LEAD = 0.3 * PERIOD
 PROBE_EDGE = 9
 PROBE_TAIL = 4.5e-9
 FINE_INPUT_LOAD = "30f"
-FINE_AND_BUFFER = 0.7e-9
+# The fine line at m = 34 and the buffer take about 0.6 ns at ss, and the record must hold the rising edge that
+# ends the last measured pulse, which a 0.7 ns allowance missed by 86 ps in the lean samples at ss.
+FINE_AND_BUFFER = 1.2e-9
 TREE_ALLOWANCE = 0.9e-9
 # forward delay of one coarse cell from the probe runs of this line at each process corner
 NOMINAL_CELL = {"tt": 68e-12, "ss": 90e-12, "ff": 52e-12}
