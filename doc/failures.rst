@@ -342,3 +342,15 @@ The planted fault that reverses the coarse select bus made the line sweep's prob
 bench, because no edge passed the first cell, and a stopped bench does not count as a caught fault.
 A probe that sees no edge now leaves the pin timing to a nominal cell delay and the sweep goes on,
 so the tables show what the broken line does. The fault then gives a lock time past the 13 us run.
+
+Duty and a dropped edge in line samples at ss
+---------------------------------------------
+
+A ``signoff sim`` run of the line bench at ss with 10 mismatch samples (schematic, 15 ps step)
+gave a fine range of 1.81 to 1.95 coarse steps in every sample that finished, but in one sample
+the duty at C = 15 fell from 47.4 % at m = 1 to 43.3 % at m = 34, below the 44 % of the
+specification. The fine stages' rise and fall distortion, up to 36 ps at ss, cancels in pairs only
+while the stages match, so the fix is to balance each stage on its own at ss. In two other samples
+one output pulse was missing where the coarse code stepped up to 12 and to 14, so the sweep lost
+the edge and the run stopped. Whether the coarse line drops a pulse when a select changes under
+mismatch, or the sweep's per-pin timing misses the register window there, is not traced yet.
