@@ -206,8 +206,8 @@ reading of the changed plan added P1 to P5. Each row names the test or run that 
      - medium
      - Fine enables held as their complement in reset flip-flops. Margin of 0.3 ns and the Liberty
        choice still to come.
-     - ``flow`` slack, +0.10 ns slow and +0.15 ns fast on this RTL. The 0.3 ns margin is listed in
-       ``signoff/pending``.
+     - ``flow`` slack, +0.29 ns slow and +0.14 ns fast in the whole CI run. The 0.3 ns margin is
+       listed in ``signoff/pending``.
    * - L10
      - Benches drove code pins and ``hold`` from bare sources, and kit cells carried no junction
        areas.
