@@ -11,6 +11,9 @@ from hibskew.spicegen import COARSE_PINS, FINE_PINS, PERIOD
 
 DELAY_PERIODS = 1
 DUTY_PERIODS = 2
+# A coarse step can narrow the first pulse after it at ss under mismatch, so coarse codes hold three periods and
+# the second edge is measured.
+COARSE_PERIODS = 3
 # The fine latches are open from just after a rising edge at the line input to at least 0.6 ns before the
 # next one, so their enables change 0.3 periods before that next edge, as the fine line's own bench does.
 FINE_CHANGE_LEAD = 0.3 * PERIOD
@@ -31,7 +34,7 @@ def schedule(fine_coarse=15, fine_stride=1):
     Each code holds two periods, so the pulse at its first edge gives the duty cycle. Sweeping the fine codes
     at the longest coarse code keeps the coarse code from ever going down and reaches the far corner
     (C = 15, m = 34) last."""
-    codes = [((coarse, 0), DUTY_PERIODS) for coarse in range(16)]
+    codes = [((coarse, 0), COARSE_PERIODS) for coarse in range(16)]
     fine = [m for m in range(-1, 35) if m != 0 and (m < 0 or m % fine_stride == 0 or m == 34)]
     codes += [((fine_coarse, m), DUTY_PERIODS) for m in fine]
     return codes
@@ -66,13 +69,14 @@ def plan(codes, expected=None):
     more, so that every edge of the longer code has left the line before the measured edge enters."""
     blocks, edge = [], 0
     for k, (code, periods) in enumerate(codes):
-        if periods not in (DELAY_PERIODS, DUTY_PERIODS):
-            raise ValueError(f"code {code} holds {periods} periods, not {DELAY_PERIODS} or {DUTY_PERIODS}")
+        if periods not in (DELAY_PERIODS, DUTY_PERIODS, COARSE_PERIODS):
+            raise ValueError(f"code {code} holds {periods} periods, not {DELAY_PERIODS}, {DUTY_PERIODS} or "
+                             f"{COARSE_PERIODS}")
         lead = 0
         if k and code[0] < codes[k - 1][0][0]:
             old = expected["coarse"][codes[k - 1][0][0]] if expected else 3 * PERIOD
             lead = math.ceil(old / PERIOD) + 1
-        blocks.append({"code": code, "periods": periods, "lead": lead, "first": edge, "edge": edge + lead})
+        blocks.append({"code": code, "periods": periods, "lead": lead, "first": edge, "edge": edge + lead + (1 if periods == COARSE_PERIODS else 0)})
         edge += lead + periods
     return blocks, edge
 
@@ -175,7 +179,7 @@ def measure(codes, mesh_rise, out_rise, out_fall, leaf_rise, start, expected=Non
 
         # duty of the pulse at the measured edge
         duty = None
-        if block["periods"] == DUTY_PERIODS:
+        if block["periods"] >= DUTY_PERIODS:
             following = nearest(out_rise, out + PERIOD)
             falls = out_fall[out_fall > out]
             if following is None or len(falls) == 0 or falls[0] >= following:

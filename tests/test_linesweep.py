@@ -292,8 +292,12 @@ def test_one_pin_changes_at_each_thermometer_step():
 
 
 def test_sample_sweeps_every_code_at_two_periods():
-    print("line sweep: the sweep takes every coarse and fine code, two periods each")
+    print("line sweep: every coarse code three periods, measured at its second edge, every fine code two")
     codes = linesweep.schedule()
     assert [code for code, _ in codes[:16]] == [(c, 0) for c in range(16)]
     assert [code[1] for code, _ in codes[16:]] == [-1] + list(range(1, 35))
-    assert all(periods == 2 for _, periods in codes)
+    assert all(periods == 3 for _, periods in codes[:16])
+    assert all(periods == 2 for _, periods in codes[16:])
+    blocks, _ = linesweep.plan(codes)
+    assert all(block["edge"] == block["first"] + 1 for block in blocks[:16])
+    assert all(block["edge"] == block["first"] for block in blocks[16:])
