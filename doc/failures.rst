@@ -353,4 +353,8 @@ specification. The fine stages' rise and fall distortion, up to 36 ps at ss, can
 while the stages match, so the fix is to balance each stage on its own at ss. In two other samples
 one output pulse was missing where the coarse code stepped up to 12 and to 14, so the sweep lost
 the edge and the run stopped. Whether the coarse line drops a pulse when a select changes under
-mismatch, or the sweep's per-pin timing misses the register window there, is not traced yet.
+mismatch, or the sweep's per-pin timing misses the register window there, is not traced yet. The
+same sample headers from the whole CI run dropped such a pulse in 2 of 10 runs once the sweep ran
+0.5 ns longer, and not before, so the pulse is narrowed close to the threshold rather than cut
+cleanly. The line sweep now holds each coarse code three periods and measures its second edge. The
+hazard itself stays listed until the handover bench shows what the loop's handover does.
