@@ -161,7 +161,7 @@ whole `.ci/run` on this 8-core machine:
 | `fine` (`signoff/fine_line.toml`) | 3 | about 3 min | about 9 min |
 
 The spec group alone takes about 450 CPU-minutes and the planted faults about 30 more, and the
-whole `.ci/run` took about 95 minutes. This is over the 50 minutes and 270 CPU-minutes that this
+whole `.ci/run` took 97 minutes (498 CPU-minutes of user time). This is over the 50 minutes and 270 CPU-minutes that this
 stage of the design was given, and the item stands in `signoff/pending`. signoff starts the runs in
 the order of the locked rows, so the loop's runs, the longest, start after the line's 33 runs.
 
