@@ -39,9 +39,9 @@ behavioural line, reference run on transistors, or model run).
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Delay range (`delay_range`) | at least 1.35 ns | 2.15 ns | 2.84 ns | 1.66 ns | schematic, `line` |
-| Fine over coarse, with mismatch (`fine_over_coarse`) | at least 1.2 | 1.79 (worst of 10 samples) | 1.77 in the 8 samples that finished (worst of 10 samples) | 1.85 (worst of 10 samples) | schematic, `line` |
+| Fine over coarse, with mismatch (`fine_over_coarse`) | at least 1.2 | 1.79 (worst of 10 samples) | 1.77 (worst of 10 samples) | 1.85 (worst of 10 samples) | schematic, `line` |
 | Fine over coarse, project row (`fine_over_coarse_design`) | at least 1.5 | as above | as above | as above | schematic, `line` |
-| Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 49.6 to 54.3 % | 44.9 to 53.4 % in the 8 samples that finished | 49.7 to 53.4 % | schematic, `line`, 10 samples |
+| Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 49.6 to 54.3 % | 44.6 to 53.4 % | 49.7 to 53.4 % | schematic, `line`, 10 samples |
 | Smallest and largest fine step (`fine_step_positive`, `largest_fine_cell`) | above 0, at most 14 ps | 4.5 and 10.6 ps | 7.7 and 11.8 ps | 3.3 and 10.6 ps | schematic, `line`, nominal |
 | Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 25.9 ps | 16.5 ps | 28.2 ps | schematic, `ripple`, one ripple period |
 | Detector offset sigma (`detector_offset_sigma`) | at most 5 ps | 0.98 ps | 1.21 ps | 0.65 ps | schematic, `detector`, 10 samples |
