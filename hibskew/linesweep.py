@@ -31,7 +31,8 @@ NOMINAL_CELL = {"tt": 68e-12, "ss": 90e-12, "ff": 52e-12}
 def schedule(fine_coarse=15, fine_stride=1):
     """Codes and their periods: every coarse code at m = 0, then every fine code at C = fine_coarse.
 
-    Each code holds two periods, so the pulse at its first edge gives the duty cycle. Sweeping the fine codes
+    Each fine code holds two periods, so the pulse at its first edge gives the duty cycle, and each coarse code
+    three, whose second edge is measured. Sweeping the fine codes
     at the longest coarse code keeps the coarse code from ever going down and reaches the far corner
     (C = 15, m = 34) last."""
     codes = [((coarse, 0), COARSE_PERIODS) for coarse in range(16)]
@@ -76,7 +77,8 @@ def plan(codes, expected=None):
         if k and code[0] < codes[k - 1][0][0]:
             old = expected["coarse"][codes[k - 1][0][0]] if expected else 3 * PERIOD
             lead = math.ceil(old / PERIOD) + 1
-        blocks.append({"code": code, "periods": periods, "lead": lead, "first": edge, "edge": edge + lead + (1 if periods == COARSE_PERIODS else 0)})
+        measured = edge + lead + (1 if periods == COARSE_PERIODS else 0)
+        blocks.append({"code": code, "periods": periods, "lead": lead, "first": edge, "edge": measured})
         edge += lead + periods
     return blocks, edge
 
