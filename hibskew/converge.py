@@ -11,6 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/hibskew.toml"
 BENCH_CONFIGS = {"fine": "signoff/fine_line.toml"}
 HALF_STEP = "7.5p"
+# The half-step runs take about twice as long, so they run under a configuration with a longer time-out.
+PATIENCE = 3
 CORNER = "tt"
 
 # Tolerance classes: (kind, limit, what they hold)
@@ -22,6 +24,8 @@ CLASSES = {
     "model": ("rel", 0.05, "figures of the loop model or the loop run on swept tables, within 5 %, because a "
                            "table that moves by the allowed 1 ps can move a result by one update"),
     "run": ("none", None, "run statistics, printed and not compared"),
+    "edge": ("none", None, "raw edge times of a deck's measurements, printed and not compared, because the figures "
+                           "made from them are"),
 }
 
 # Tolerance class of every figure, by BENCH.NAME where a bench gives a name its own meaning, else by NAME
@@ -47,9 +51,17 @@ FIGURES = {
     "ratio_1g2": "exact", "duty_1g2_pct": "duty", "hold_pos_cycles": "exact", "hold_width_cycles": "exact",
     "early_pos_cycles": "exact", "delay_step_ps": "step", "step_ps": "step", "input_slew_ps": "absolute",
     "input_cap_ff": "absolute", "gate_share_pct": "duty",
+    # fine bench
+    "iline": "absolute", "delay_override_ps": "step", "delay34_ps": "absolute", "delay0_rise_ps": "absolute",
+    "delay34_rise_ps": "absolute", "range_rise_ps": "absolute", "range_buffer_ps": "absolute",
+    "step_rise_max_ps": "step", "step_rise_min_ps": "step", "step_buffer_max_ps": "step", "step_buffer_min_ps": "step",
 }
+FIGURES.update({f"fine.{edge}{stage}": "edge" for edge in "rf" for stage in range(7)})
+FIGURES.update({f"distortion_{stage}_{end}_ps": "step" for stage in ("stage0", "stage1", "stage2", "stage3", "buffer1",
+                                                                     "buffer2") for end in ("min", "max")})
 
-FIGURE = re.compile(r"^\s*(?:[\w.\-]+(?: [\w.=\-]+)*: )?([A-Za-z_]\w*) = (\S+)\s*$")
+# ngspice pads a measurement's name before its equals sign
+FIGURE = re.compile(r"^\s*(?:[\w.\-]+(?: [\w.=\-]+)*: )?([A-Za-z_]\w*)\s+=\s+(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -163,9 +175,16 @@ def summary_names(summary, bench):
     return set()
 
 
+def patient_config(config, folder):
+    """A configuration that includes config under its own name with every time-out multiplied."""
+    path = Path(folder) / Path(config).name
+    path.write_text(f'include = "{config}"\nname = "{Path(config).stem}"\npatience = {PATIENCE}\n')
+    return str(path)
+
+
 def run_bench(bench, folder, half, corner=CORNER):
     """Run one bench through signoff sim at the nominal or half step, and keep its output."""
-    config = BENCH_CONFIGS.get(bench, CONFIG)
+    config = patient_config(BENCH_CONFIGS.get(bench, CONFIG), folder)
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
     if half:
         command += ["--at", f"max_step={HALF_STEP}"]

@@ -135,3 +135,12 @@ def test_run_folder_names():
     print("converge: run folders of the nominal and half-step runs, and the fine line's own configuration")
     assert converge.run_folder("line", False).parts[-4:] == ("hibskew.sim.line", "spec", "line", "tt")
     assert converge.run_folder("fine", True).parts[-4:] == ("fine_line.sim.fine", "spec", "fine", "tt_max_step_7.5p")
+
+
+def test_parse_padded_measurement_and_edge_class():
+    text = "r0                  =  4.858007e-09\nf0                  =  5.482736e-09\ndelay0_ps = 136.18\n"
+    figures = converge.parse(text)
+    assert figures == {"r0": [4.858007e-09], "f0": [5.482736e-09], "delay0_ps": [136.18]}
+    assert converge.tolerance_class("fine", "r0") == "edge"
+    with pytest.raises(converge.ConvergeError):
+        converge.tolerance_class("line", "r0")
