@@ -24,8 +24,7 @@ CLASSES = {
     "model": ("rel", 0.05, "figures of the loop model or the loop run on swept tables, within 5 %, because a "
                            "table that moves by the allowed 1 ps can move a result by one update"),
     "run": ("none", None, "run statistics, printed and not compared"),
-    "edge": ("none", None, "raw edge times of a deck's measurements, printed and not compared, because the figures "
-                           "made from them are"),
+    "edge": ("abs", 1e-12, "raw edge times of a deck's measurements, in seconds, within 1 ps"),
 }
 
 # Tolerance class of every figure, by BENCH.NAME where a bench gives a name its own meaning, else by NAME
@@ -57,11 +56,19 @@ FIGURES = {
     "step_rise_max_ps": "step", "step_rise_min_ps": "step", "step_buffer_max_ps": "step", "step_buffer_min_ps": "step",
 }
 FIGURES.update({f"fine.{edge}{stage}": "edge" for edge in "rf" for stage in range(7)})
+# raw measurements of the block decks: edge times, delays and slews in seconds, currents, charge and levels
+FIGURES.update({name: "edge" for name in (
+    "tdrop", "tfall", "tin", "tinfall", "tout", "trise", "f10", "f90", "r10", "r90", "tinf", "tnext", "toutf",
+    "tclk1", "tclk3", "tclkf", "tearly", "tfast1", "tfast3", "tfastf", "thold", "tholdf", "leaf_edge",
+    "leaf_source_edge", "mesh_edge", "mesh_source_edge", "t_fall", "t_next", "t_rise")})
+FIGURES.update({name: "absolute" for name in (
+    "d_high", "d_low", "in_rise", "gate1", "gate2", "gate3", "gate4", "rise", "current", "idet", "idiv", "charge",
+    "vhigh", "vlow", "vmean")})
 FIGURES.update({f"distortion_{stage}_{end}_ps": "step" for stage in ("stage0", "stage1", "stage2", "stage3", "buffer1",
                                                                      "buffer2") for end in ("min", "max")})
 
 # ngspice pads a measurement's name before its equals sign
-FIGURE = re.compile(r"^\s*(?:[\w.\-]+(?: [\w.=\-]+)*: )?([A-Za-z_]\w*)\s+=\s+(\S+)\s*$")
+FIGURE = re.compile(r"^\s*(?:[\w.\-]+(?: [\w.=\-]+)*: )?([A-Za-z_]\w*)\s+=\s+(\S+)(?:\s+(?:targ|trig|from|to|at)=\s*\S+)*\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -113,7 +120,7 @@ def compare(bench, nominal, half):
         for index, (value, reference) in enumerate(zip(nominal[name], half[name])):
             difference = value - reference
             if kind == "abs":
-                passed = abs(difference) <= limit + 1e-9
+                passed = abs(difference) <= limit * (1 + 1e-9)
             elif kind == "rel":
                 passed = abs(difference) <= limit * abs(reference) + 1e-12
             else:

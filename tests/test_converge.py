@@ -144,3 +144,17 @@ def test_parse_padded_measurement_and_edge_class():
     assert converge.tolerance_class("fine", "r0") == "edge"
     with pytest.raises(converge.ConvergeError):
         converge.tolerance_class("line", "r0")
+
+
+def test_parse_measurement_with_its_window():
+    text = "current             =  -5.296981e-05 from=  6.250000e-09 to=  1.125150e-08\n" \
+           "d_high              =  5.442436e-10 targ=  1.709671e-08 trig=  1.655246e-08\n"
+    figures = converge.parse(text)
+    assert figures == {"current": [-5.296981e-05], "d_high": [5.442436e-10]}
+
+
+def test_edge_times_compare_within_a_picosecond():
+    nominal, half = {"tout": [1.0e-9, 2.0e-9]}, {"tout": [1.0009e-9, 2.002e-9]}
+    rows, failures = converge.compare("coarse", nominal, half)
+    assert [row[6] for row in rows] == [True, False]
+    assert len(failures) == 1 and "tout[1]" in failures[0]
