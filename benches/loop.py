@@ -24,8 +24,9 @@ REFERENCE_UPDATES = 14
 STEP_UPDATE = 2
 FRACTION = 127
 # gain pairs (Ki, Kp) tried in the model, for a step corrected in about 8 updates
-GAIN_CHOICES = [(16, 8), (24, 12), (32, 16), (48, 24), (63, 32), (63, 63)]
+GAIN_CHOICES = [(16, 8), (24, 12), (32, 16), (40, 20), (48, 24), (63, 32), (40, 63), (63, 63)]
 TARGET_UPDATES = 8
+MARGIN_PS = 3.0
 RUN_MINUTES = 25
 
 
@@ -104,22 +105,35 @@ def settling_run(folder, header, netlist, vdd, vddl, table, rows, fit, coarse, m
 
 
 def choose_gains(tables, coarse, m, fit, detector_ps, horizon=40):
-    """The gain pair whose model correction lies nearest TARGET_UPDATES updates, and that count."""
-    best = None
+    """Start code, gain pair and model updates for the reference run.
+
+    The cells quantise the leaf skew, so where the model's correcting update lies within a ps or two of half
+    the step, a table error of a ps moves the transistor correction by a whole integral period. Codes within a
+    cell of the lock point and every gain pair are tried, those that clear half the step by MARGIN_PS are
+    preferred, and among them the correction nearest TARGET_UPDATES updates is taken."""
+    choices = []
     step_ps = fit["step_ps"]
-    for gains in GAIN_CHOICES:
-        writes = agreement.reference_writes(coarse, m - 1, FRACTION, gains)
-        trace, offset, _ = agreement.model_step(tables, writes, step_ps, STEP_UPDATE, horizon, fit["tree_ps"],
-                                                detector_ps)
-        seconds = agreement.model_time(trace, offset, STEP_UPDATE, step_ps)
-        updates = None if seconds is None else round(seconds / UPDATE)
-        print(f"model: Ki={gains[0]} Kp={gains[1]} corrects the step in "
-              f"{'no' if updates is None else updates} updates", flush=True)
-        if updates is not None and (best is None or abs(updates - TARGET_UPDATES) < abs(best[1] - TARGET_UPDATES)):
-            best = (gains, updates)
-    if best is None:
+    for start in (m, m - 1, m + 1):
+        if not 1 <= start <= 32:
+            continue
+        for gains in GAIN_CHOICES:
+            writes = agreement.reference_writes(coarse, start - 1, FRACTION, gains)
+            trace, offset, _ = agreement.model_step(tables, writes, step_ps, STEP_UPDATE, horizon, fit["tree_ps"],
+                                                    detector_ps)
+            updates = [[float(value)] * agreement.EDGES_PER_UPDATE for value in trace.skew[offset:]]
+            seconds = agreement.time_to_correct(updates, STEP_UPDATE, step_ps)
+            if seconds is None:
+                print(f"model: F={start - 1} Ki={gains[0]} Kp={gains[1]} does not correct the step", flush=True)
+                continue
+            margin = agreement.correction_margin(updates, STEP_UPDATE, step_ps)
+            count = round(seconds / UPDATE)
+            print(f"model: F={start - 1} Ki={gains[0]} Kp={gains[1]} corrects the step in {count} updates, "
+                  f"{margin:.2f} ps clear of half the step", flush=True)
+            choices.append((margin < MARGIN_PS, abs(count - TARGET_UPDATES), -margin, start, gains, count))
+    if not choices:
         raise ValueError(f"no gain pair corrects the {step_ps:.1f} ps step within {horizon} updates in the model")
-    return best
+    _, _, margin, start, gains, count = min(choices)
+    return start, gains, count
 
 
 def start_code(table, fit, coarse, m):
@@ -139,7 +153,7 @@ def reference_run(folder, header, netlist, vdd, vddl, table, tables, fit, coarse
     detector_ps = -phase_error
     print(f"model: tree {fit['tree_ps']:.1f} ps, detector offset {detector_ps:+.2f} ps from the settling run",
           flush=True)
-    gains, model_updates = choose_gains(tables, coarse, m, fit, detector_ps)
+    m, gains, model_updates = choose_gains(tables, coarse, m, fit, detector_ps)
 
     # run long enough for a transistor correction 30 % slower than the model's
     updates = max(REFERENCE_UPDATES, STEP_UPDATE + math.ceil(1.3 * model_updates) + 1)

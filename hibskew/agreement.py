@@ -60,6 +60,21 @@ def time_to_correct(updates, step_index, step_ps, update_s=UPDATE_S, edges=EDGES
     return None
 
 
+def correction_margin(updates, step_index, step_ps, update_s=UPDATE_S, edges=EDGES_PER_UPDATE):
+    """How far (ps) the skew stays from half the step at the updates either side of the correction, or None.
+
+    A small margin means that a table error of a ps could move the correction by a whole update or more."""
+    seconds = time_to_correct(updates, step_index, step_ps, update_s, edges)
+    if seconds is None:
+        return None
+    means = _update_means(updates, len(updates) - 1, edges)
+    before = float(np.mean(means[:step_index]))
+    toward = [(mean - before) * math.copysign(1.0, step_ps) for mean in means]
+    index = step_index - 1 + round(seconds / update_s)
+    half = abs(step_ps) / 2
+    return min(toward[index - 1] - half, half - toward[index])
+
+
 def correction_sign(line_ps, step_index, step_ps, after):
     """Whether the line delay moved against the step by at least half of it within `after` updates."""
     line = np.asarray(line_ps, dtype=float)

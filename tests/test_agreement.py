@@ -157,3 +157,21 @@ def test_register_words():
     writes = agreement.reference_writes(5, 20, 127, (48, 24))
     assert [(index, address) for index, address, _ in writes] == [(0, 4), (1, 1), (2, 2), (3, 0)]
     assert writes[-1][2] == 6
+
+
+def test_correction_margin_known_answer():
+    # skews 0, 0, then a 40 ps step corrected in two cells of 9 and 12 ps: 40, 31, 19
+    updates = [[value] * 8 for value in (0.0, 0.0, 40.0, 31.0, 19.0, 19.0)]
+    assert agreement.time_to_correct(updates, 2, 40.0) == pytest.approx(30e-9)
+    assert agreement.correction_margin(updates, 2, 40.0) == pytest.approx(1.0)
+    # the same with the cells in the other order: 40, 28, 19 gives the same crossing and margin
+    updates = [[value] * 8 for value in (0.0, 0.0, 40.0, 28.0, 19.0, 19.0)]
+    assert agreement.correction_margin(updates, 2, 40.0) == pytest.approx(1.0)
+    # a negative step mirrors it
+    updates = [[value] * 8 for value in (0.0, 0.0, -40.0, -31.0, -14.0, -14.0)]
+    assert agreement.correction_margin(updates, 2, -40.0) == pytest.approx(6.0)
+
+
+def test_correction_margin_none_when_never_corrected():
+    updates = [[value] * 8 for value in (0.0, 0.0, 40.0, 31.0, 31.0)]
+    assert agreement.correction_margin(updates, 2, 40.0) is None
