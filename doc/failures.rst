@@ -358,3 +358,22 @@ same sample headers from the whole CI run dropped such a pulse in 2 of 10 runs o
 0.5 ns longer, and not before, so the pulse is narrowed close to the threshold rather than cut
 cleanly. The line sweep now holds each coarse code three periods and measures its second edge. The
 hazard itself stays listed until the handover bench shows what the loop's handover does.
+
+Line samples over their CPU budget
+----------------------------------
+
+A mismatch sample of the ``line`` bench is given 2.5 CPU-minutes and takes 7 to 10. Three cuts
+were made in turn: KLU, kit inverters on the code pins and a 15 ps step limit; strobed latches in
+place of the fine line's flip-flops (600 in place of 786 transistors); and lean sample decks that
+end at the buffer, with per-pin code timing and one period a code wherever only delay is read. The
+sample deck now holds 1263 transistors (fine line 600, coarse line 524, kit cells 139). A 20 ns
+piece of the ss sample deck (one thread) takes 1590 time points, nearly all set by the 15 ps limit,
+at 3.8 Newton iterations each and about 6.5 ms an iteration, so about 2.7 CPU-seconds a ns. The
+sweep needs two periods for each of 35 fine codes, because the fine latches land a new code during
+the falling edge of the pulse that follows, and three periods for each of 16 coarse codes, whose
+first pulse after a step may be narrowed. That is 118 periods, about 150 ns and 7 CPU-minutes
+before the probe run and the netlist set-up. Gear integration, ``xmu``, iteration limits and
+device bypass left the iteration count and the time unchanged (same deck, 20 ns). At the step the
+architecture asks for, the budget would need about a third of the transistors, so the whole CI
+stays near 100 minutes and 500 CPU-minutes, inside the 7200 s limit, and the budget is listed as
+unmet.
