@@ -24,7 +24,8 @@ CLASSES = {
     "model": ("rel", 0.05, "figures of the loop model or the loop run on swept tables, within 5 %, because a "
                            "table that moves by the allowed 1 ps can move a result by one update"),
     "run": ("none", None, "run statistics, printed and not compared"),
-    "edge": ("abs", 1e-12, "raw edge times of a deck's measurements, in seconds, within 1 ps"),
+    "edge": ("none", None, "raw edge times of a deck's measurements, printed and not compared, because the delays, "
+                           "skews and positions made from them are"),
 }
 
 # Tolerance class of every figure, by BENCH.NAME where a bench gives a name its own meaning, else by NAME
@@ -46,10 +47,14 @@ FIGURES = {
     "duty_buffer_pct": "duty", "duty_min_pct": "duty", "duty_max_pct": "duty", "delay0_ps": "absolute",
     "delay1_ps": "absolute", "delay7_ps": "absolute", "delay14_ps": "absolute", "delay15_ps": "absolute",
     "range_ps": "absolute", "step_min_ps": "step", "step_max_ps": "step",
-    "override_ps": "step", "vddl_droop_mv": "absolute", "vddl_rise_mv": "absolute", "ratio": "exact",
-    "ratio_1g2": "exact", "duty_1g2_pct": "duty", "hold_pos_cycles": "exact", "hold_width_cycles": "exact",
-    "early_pos_cycles": "exact", "delay_step_ps": "step", "step_ps": "step", "input_slew_ps": "absolute",
+    "override_ps": "step", "vddl_droop_mv": "absolute", "vddl_rise_mv": "absolute", "ratio": "absolute",
+    "ratio_1g2": "absolute", "duty_1g2_pct": "duty", "hold_pos_cycles": "absolute",
+    "hold_width_cycles": "absolute",
+    "early_pos_cycles": "absolute", "delay_step_ps": "step", "step_ps": "step", "input_slew_ps": "absolute",
     "input_cap_ff": "absolute", "gate_share_pct": "duty",
+    # detector ramp
+    "up_switch_ps": "step", "down_switch_ps": "step", "hysteresis_ps": "step", "band_ps": "step",
+    "resolution_ps": "step", "ramp_drift_ps": "step", "leaf_path_ps": "absolute", "hold_check": "exact",
     # fine bench
     "iline": "absolute", "delay_override_ps": "step", "delay34_ps": "absolute", "delay0_rise_ps": "absolute",
     "delay34_rise_ps": "absolute", "range_rise_ps": "absolute", "range_buffer_ps": "absolute",

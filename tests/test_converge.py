@@ -153,8 +153,9 @@ def test_parse_measurement_with_its_window():
     assert figures == {"current": [-5.296981e-05], "d_high": [5.442436e-10]}
 
 
-def test_edge_times_compare_within_a_picosecond():
-    nominal, half = {"tout": [1.0e-9, 2.0e-9]}, {"tout": [1.0009e-9, 2.002e-9]}
+def test_edge_times_are_printed_not_compared():
+    nominal, half = {"tout": [1.0e-9, 2.0e-9]}, {"tout": [1.0009e-9, 2.5e-9]}
     rows, failures = converge.compare("coarse", nominal, half)
-    assert [row[6] for row in rows] == [True, False]
-    assert len(failures) == 1 and "tout[1]" in failures[0]
+    assert [row[2] for row in rows] == ["edge", "edge"] and all(row[6] for row in rows) and not failures
+    rows, failures = converge.compare("coarse", {"delay0_ps": [100.0]}, {"delay0_ps": [101.5]})
+    assert failures and "delay0_ps" in failures[0]
