@@ -24,7 +24,8 @@ Cleaf leaf 0 2f
 Xleaf leaf 0 0 vtree vtree leafb sky130_fd_sc_hd__inv_1
 Cleafb leafb 0 1f
 
-.tran 5p {10*tper} 0 {max_step}
+* Run at a fifth of the step limit, because the output slew is read between crossings 36 ps apart.
+.tran 1p {10*tper} 0 {max_step/5}
 
 .control
 set num_threads=1

@@ -32,7 +32,8 @@ Cearly early 0 2f
 Cleaf leaf 0 2f
 
 .param max_step=15p
-.tran 5p 18.5n 0 {max_step}
+* Run at a fifth of the step limit, because the input charge is integrated over one 40 ps edge.
+.tran 1p 18.5n 0 {max_step/5}
 
 .control
 set num_threads=1
