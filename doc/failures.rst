@@ -377,3 +377,18 @@ device bypass left the iteration count and the time unchanged (same deck, 20 ns)
 architecture asks for, the budget would need about a third of the transistors, so the whole CI
 stays near 100 minutes and 500 CPU-minutes, inside the 7200 s limit, and the budget is listed as
 unmet.
+
+Reference run corrected a cell late at ss
+-----------------------------------------
+
+In the whole CI run after the coarse codes took three periods, the ``loop`` bench at ss gave no
+``step_time_error_pct``, and ``loop.locked`` read 0. A ``signoff sim`` run of the same commit at ss
+(schematic) showed the cause. The settling run locked at update 39 with a phase error of -5.96 ps,
+and the gain pair nearest eight updates in the model (Ki = 24, Kp = 12) corrected the 38.1 ps step
+when its second fine cell brought the leaf skew to 18.5 ps above its start, 0.59 ps inside half the
+step. On transistors the same two cells left 19.65 ps, 0.6 ps outside, and the third cell came six
+updates later, after the run's last update. The cells quantise the leaf skew, so wherever the
+model's correcting update lies within a ps of half the step, a ps of difference between the swept
+tables and the transistor line moves the correction by a whole integral period. The bench now tries
+the start codes within a cell of the lock point and eight gain pairs in the model, and takes the
+correction nearest eight updates among those that clear half the step by at least 3 ps.

@@ -130,9 +130,10 @@ The `loop` bench's settling run places every tree-input edge at the mesh edge pl
 of the codes that each line would have registered, so the behavioural line adds no bridge jitter.
 It judges lock with the traced window verdicts, and it fails a run whose windows fail after lock
 while `locked` still reads high. The reference run must show eight leaf edges an update and a
-correction of the right sign. Its acquisition gains are the pair whose model correction lies
-nearest 10 updates, and the model is given the tree step measured open-loop at the corner and a
-detector offset of minus the settling run's phase error. The time to correct is the time from the
+correction of the right sign. The model is given the tree step measured open-loop at the corner
+and a detector offset of minus the settling run's phase error. The fine cells quantise the leaf
+skew, so the reference run's start code (within a cell of the lock point) and its acquisition gains
+are taken where the model's correction clears half the step by at least 3 ps, nearest 8 updates. The time to correct is the time from the
 step until the leaf skew, averaged over the eight mesh edges of an update, first falls below half
 the step. `loop.locked` is 1 only when both runs pass.
 
