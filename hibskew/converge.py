@@ -56,7 +56,7 @@ FIGURES = {
     "up_switch_ps": "step", "down_switch_ps": "step", "hysteresis_ps": "step", "band_ps": "step",
     "resolution_ps": "step", "ramp_drift_ps": "step", "leaf_path_ps": "absolute", "hold_check": "exact",
     # fine bench
-    "iline": "absolute", "delay_override_ps": "step", "delay34_ps": "absolute", "delay0_rise_ps": "absolute",
+    "iline": "absolute", "delay_override_ps": "absolute", "delay34_ps": "absolute", "delay0_rise_ps": "absolute",
     "delay34_rise_ps": "absolute", "range_rise_ps": "absolute", "range_buffer_ps": "absolute",
     "step_rise_max_ps": "step", "step_rise_min_ps": "step", "step_buffer_max_ps": "step", "step_buffer_min_ps": "step",
 }
