@@ -39,6 +39,8 @@ FIGURES = {
     # model and loop
     "lock_time_us": "model", "bandwidth_mhz": "model", "first_locked_update": "exact", "locked": "exact",
     "phase_error_ps": "step", "power_mw": "absolute", "step_time_error_pct": "model", "wall_minutes": "run",
+    "cpu_minutes": "run", "edges_per_update_min": "exact", "step_time_model_ns": "model",
+    "step_time_transistor_ns": "model",
     # detector
     "offset_ps": "step", "kickback_ps": "step", "early_when_leaf_early": "exact", "early_when_leaf_late": "exact",
     # block benches
