@@ -81,22 +81,22 @@ Crx rx vss 0.5f
 Xflop clock sel q qb vddl vss coarse_line_flop
 
 * forward gate
-XMPA1 fout fin vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ pmos at 1.2x nmos matches the stacked pull-down, 0.16 um length sets the step
-XMPA2 fout q vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNA1 fout fin ax vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.16 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMNA2 ax q vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.16 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMPA1 fout fin vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.16 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ pmos at 1.2x nmos matches the stacked pull-down, 0.16 um length sets the step; twice the width a self-loaded cell needs, for matching over the 33 gates at C = 15
+XMPA2 fout q vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNA1 fout fin ax vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.16 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMNA2 ax q vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.16 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * turn gate
-XMPT1 turn fin vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as the forward gate
-XMPT2 turn qb vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNT1 turn fin tx vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.16 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMNT2 tx qb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.16 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMPT1 turn fin vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.16 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as the forward gate
+XMPT2 turn qb vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNT1 turn fin tx vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.16 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMNT2 tx qb vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.16 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * return gate
-XMPR1 rout turn vddl vddl sky130_fd_pr__pfet_01v8 w=2.2 l=0.16 ad=0.638 as=0.638 pd=4.98 ps=4.98  $ as the forward gate, so rise and fall steps match
-XMPR2 rout rin vddl vddl sky130_fd_pr__pfet_01v8 w=2.2 l=0.16 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMNR1 rout turn rx vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.16 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XMNR2 rx rin vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.16 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMPR1 rout turn vddl vddl sky130_fd_pr__pfet_01v8 w=4.4 l=0.16 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ as the forward gate, so rise and fall steps match
+XMPR2 rout rin vddl vddl sky130_fd_pr__pfet_01v8 w=4.4 l=0.16 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMNR1 rout turn rx vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.16 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XMNR2 rx rin vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.16 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
 * wire loads
 Cturn turn vss 1f
@@ -112,22 +112,22 @@ Crx rx vss 0.5f
 Xflop clock sel q qb vddl vss coarse_line_flop
 
 * forward gate
-XMPA1 fout fin vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ pmos at 1.2x nmos matches the stacked pull-down, 0.16 um length sets the step
-XMPA2 fout q vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNA1 fout fin ax vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.16 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMNA2 ax q vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.16 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMPA1 fout fin vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.16 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ pmos at 1.2x nmos matches the stacked pull-down, 0.16 um length sets the step; twice the width a self-loaded cell needs, for matching over the 33 gates at C = 15
+XMPA2 fout q vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNA1 fout fin ax vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.16 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMNA2 ax q vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.16 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * turn gate
-XMPT1 turn fin vddl vddl sky130_fd_pr__pfet_01v8 w=2.4 l=0.16 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ wider, drives the wider return gate
-XMPT2 turn qb vddl vddl sky130_fd_pr__pfet_01v8 w=2.4 l=0.16 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XMNT1 turn fin tx vss sky130_fd_pr__nfet_01v8 w=2 l=0.16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNT2 tx qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPT1 turn fin vddl vddl sky130_fd_pr__pfet_01v8 w=4.8 l=0.16 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ wider, drives the wider return gate
+XMPT2 turn qb vddl vddl sky130_fd_pr__pfet_01v8 w=4.8 l=0.16 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMNT1 turn fin tx vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNT2 tx qb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * return gate
-XMPR1 rout turn vddl vddl sky130_fd_pr__pfet_01v8 w=3.4 l=0.16 ad=0.986 as=0.986 pd=7.38 ps=7.38  $ wider, drives the wide return gate of the first cell
-XMPR2 rout rin vddl vddl sky130_fd_pr__pfet_01v8 w=3.4 l=0.16 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XMNR1 rout turn rx vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.16 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XMNR2 rx rin vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.16 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMPR1 rout turn vddl vddl sky130_fd_pr__pfet_01v8 w=6.8 l=0.16 ad=1.972 as=1.972 pd=14.18 ps=14.18  $ wider, drives the wide return gate of the first cell
+XMPR2 rout rin vddl vddl sky130_fd_pr__pfet_01v8 w=6.8 l=0.16 ad=1.972 as=1.972 pd=14.18 ps=14.18
+XMNR1 rout turn rx vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.16 ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMNR2 rx rin vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.16 ad=1.624 as=1.624 pd=11.78 ps=11.78
 
 * wire loads
 Cturn turn vss 1f
@@ -143,22 +143,22 @@ Crx rx vss 0.5f
 Xflop clock sel q qb vddl vss coarse_line_flop
 
 * forward gate
-XMPA1 fout fin vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ pmos at 1.2x nmos matches the stacked pull-down, 0.16 um length sets the step
-XMPA2 fout q vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNA1 fout fin ax vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.16 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMNA2 ax q vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.16 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMPA1 fout fin vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.16 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ pmos at 1.2x nmos matches the stacked pull-down, 0.16 um length sets the step; twice the width a self-loaded cell needs, for matching over the 33 gates at C = 15
+XMPA2 fout q vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNA1 fout fin ax vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.16 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMNA2 ax q vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.16 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * turn gate
-XMPT1 turn fin vddl vddl sky130_fd_pr__pfet_01v8 w=1.8 l=0.16 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ wider, drives the wider return gate
-XMPT2 turn qb vddl vddl sky130_fd_pr__pfet_01v8 w=1.8 l=0.16 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XMNT1 turn fin tx vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNT2 tx qb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPT1 turn fin vddl vddl sky130_fd_pr__pfet_01v8 w=3.6 l=0.16 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ wider, drives the wider return gate
+XMPT2 turn qb vddl vddl sky130_fd_pr__pfet_01v8 w=3.6 l=0.16 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XMNT1 turn fin tx vss sky130_fd_pr__nfet_01v8 w=3 l=0.16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNT2 tx qb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * return gate
-XMPR1 rout turn vddl vddl sky130_fd_pr__pfet_01v8 w=2.7 l=0.16 ad=0.783 as=0.783 pd=5.98 ps=5.98  $ between the second cell and the others, so the step that loads the second cell's return gate matches the rest
-XMPR2 rout rin vddl vddl sky130_fd_pr__pfet_01v8 w=2.7 l=0.16 ad=0.783 as=0.783 pd=5.98 ps=5.98
-XMNR1 rout turn rx vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.16 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMNR2 rx rin vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.16 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMPR1 rout turn vddl vddl sky130_fd_pr__pfet_01v8 w=5.4 l=0.16 ad=1.566 as=1.566 pd=11.38 ps=11.38  $ between the second cell and the others, so the step that loads the second cell's return gate matches the rest
+XMPR2 rout rin vddl vddl sky130_fd_pr__pfet_01v8 w=5.4 l=0.16 ad=1.566 as=1.566 pd=11.38 ps=11.38
+XMNR1 rout turn rx vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.16 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMNR2 rx rin vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.16 ad=1.276 as=1.276 pd=9.38 ps=9.38
 
 * wire loads
 Cturn turn vss 1f
@@ -188,14 +188,14 @@ Xcell14 f13 f14 f15 r15 r14 sel14 vddl vss coarse_line_cell
 Xcell15 f14 f15 f16 vddl r15 sel15 vddl vss coarse_line_cell
 
 * dummy load on the spare forward output, as a cell input and a flop tap
-XMPDA1 dummya f16 vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as the forward gate
-XMPDA2 dummya vss vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNDA1 dummya f16 dax vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMNDA2 dax vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMPDT1 dummyt f16 vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as the turn gate
-XMPDT2 dummyt vss vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNDT1 dummyt f16 dtx vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMNDT2 dtx vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMPDA1 dummya f16 vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as the forward gate
+XMPDA2 dummya vss vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNDA1 dummya f16 dax vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMNDA2 dax vss vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMPDT1 dummyt f16 vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as the turn gate
+XMPDT2 dummyt vss vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNDT1 dummyt f16 dtx vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMNDT2 dtx vss vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMPDCK dummyc f16 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flop tap
 XMNDCK dummyc f16 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -358,3 +358,69 @@ same sample headers from the whole CI run dropped such a pulse in 2 of 10 runs o
 0.5 ns longer, and not before, so the pulse is narrowed close to the threshold rather than cut
 cleanly. The line sweep now holds each coarse code three periods and measures its second edge. The
 hazard itself stays listed until the handover bench shows what the loop's handover does.
+
+Duty at the far fine codes under mismatch at ss
+-----------------------------------------------
+
+The ss run recorded under "Duty and a dropped edge in line samples at ss" read 43.27 % in
+sample 2 at C = 15, m = 34 (schematic, 15 ps step). That sample read 47.4 % at m = −1 and 48.5
+to 51.8 % on its coarse codes, against 50.0 % and 50.0 to 52.2 % without mismatch, so about 2.6
+points came from the coarse path and about 4 points from the fine line at high m, where the
+nominal line also fell by 1.5 points. At m = 34 the four bases drive the slow edges alone, so the
+Vt mismatch of eight small devices sets the pulse width there, and the clock buffer's first stage
+turns the slow edge at the fine line's output into duty error as well.
+
+Static-code runs of the chain (the lean sample deck with C = 15 held at m = −1 and then m = 34,
+schematic, 15 ps step) on the line bench's ten ss sample headers split the spread by block. The
+coarse path gave 1.33 points (one sigma) at both codes, and the fine line with the buffer about 2
+points at m = 34 against 0.1 at m = −1. The worst of the ten read 44.75 %.
+
+Every base and cell device of the fine line and every gate of the repeated coarse cells (the
+second and third cells and the dummy load included) now has twice its width at the same length,
+which halves each device's Vt variance. Both chains load themselves, so their delays move little.
+The stronger last fine stage also sharpens the edge into the clock buffer, which removes most of
+the nominal fall with m at ss. The fine nodes carry 4 fF of wire in place of 3 fF for the longer
+cell rows. The enable latches and the strobe are unchanged.
+
+The line bench then gave the figures below (schematic, 15 ps step, ``signoff sim`` runs in
+``/tmp/duty/ss_run1`` and ``/tmp/duty/ttff_run1``, nominal and 10 samples at each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Duty, nominal
+     - 50.6 to 52.2 %
+     - 49.9 to 51.9 %
+     - 50.6 to 52.2 %
+   * - Duty, 10 samples
+     - 49.8 to 53.3 %
+     - 47.5 to 52.4 %
+     - 50.2 to 53.0 %
+   * - Fine over coarse, worst sample
+     - 1.88
+     - 1.92
+     - 1.91
+   * - Smallest and largest fine step, nominal
+     - 4.3 and 10.5 ps
+     - 6.3 and 11.3 ps
+     - 1.9 and 10.2 ps
+   * - Delay range, nominal
+     - 1.92 ns
+     - 2.50 ns
+     - 1.48 ns
+
+The coarse step fell by about 10 % (157 ps at most at ss against 176 ps in the whole CI run before
+the change), because the fixed wire and flop-tap loads weigh less beside the wider gates. At ff it
+is 82.7 to 93.1 ps without mismatch and down to 79.7 ps in the samples, below the 88 ps of the
+delay range budget, and the range there fell from 1.66 to 1.48 ns. The fine range fell by 8 to 10 %
+(228, 306 and 180 ps at tt, ss and ff). The smallest fine step in the ff samples is 0.78 ps. The
+fine bench (nominal) reads 50.5 to 51.6 % at tt and 49.5 to 50.7 % at ss, and its largest per-stage
+distortion is 21 ps at tt and 34 ps at ss. The fine line and buffer take 1.33 mW at tt and 1.23 mW
+at ss in that bench, against 0.99 and 0.92 mW before. At ff the fine bench prints no figures: at
+m = −1 and m = 2 a stage output now crosses mid-supply before its input does, and the bench's
+check of the edge order stops it, while its per-code table reads 50.0 to 51.3 %. The ``loop``,
+``model`` and ``ripple`` benches and the crossings were not rerun with the wider line.

@@ -34,15 +34,19 @@ stepped up at ss, so the sweep now holds each coarse code three periods and meas
 edge, and the two runs were repeated with that sweep (see `doc/failures.rst`). The flow figures come from the same whole
 run. The `model` bench runs the model on the delay tables that its own transistor sweep measured
 at that corner, and the `loop` bench's figures each name their run (settling run with a
-behavioural line, reference run on transistors, or model run).
+behavioural line, reference run on transistors, or model run). The line rows come from later
+`signoff sim` runs of the line bench (nominal and 10 samples at each corner) after the fine line's
+base and cell devices and the repeated coarse cells were made twice as wide for matching (see
+"Duty at the far fine codes under mismatch at ss" in the design failures). The loop, model and
+ripple rows predate that change and were not rerun with the wider line.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Delay range (`delay_range`) | at least 1.35 ns | 2.15 ns | 2.84 ns | 1.66 ns | schematic, `line` |
-| Fine over coarse, with mismatch (`fine_over_coarse`) | at least 1.2 | 1.79 (worst of 10 samples) | 1.77 (worst of 10 samples) | 1.85 (worst of 10 samples) | schematic, `line` |
+| Delay range (`delay_range`) | at least 1.35 ns | 1.92 ns | 2.50 ns | 1.48 ns | schematic, `line` |
+| Fine over coarse, with mismatch (`fine_over_coarse`) | at least 1.2 | 1.88 (worst of 10 samples) | 1.92 (worst of 10 samples) | 1.91 (worst of 10 samples) | schematic, `line` |
 | Fine over coarse, project row (`fine_over_coarse_design`) | at least 1.5 | as above | as above | as above | schematic, `line` |
-| Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 49.6 to 54.3 % | 44.6 to 53.4 % | 49.7 to 53.4 % | schematic, `line`, 10 samples |
-| Smallest and largest fine step (`fine_step_positive`, `largest_fine_cell`) | above 0, at most 14 ps | 4.5 and 10.6 ps | 7.7 and 11.8 ps | 3.3 and 10.6 ps | schematic, `line`, nominal |
+| Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 49.8 to 53.3 % | 47.5 to 52.4 % | 50.2 to 53.0 % | schematic, `line`, 10 samples |
+| Smallest and largest fine step (`fine_step_positive`, `largest_fine_cell`) | above 0, at most 14 ps | 4.3 and 10.5 ps | 6.3 and 11.3 ps | 1.9 and 10.2 ps | schematic, `line`, nominal |
 | Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 25.9 ps | 16.5 ps | 28.2 ps | schematic, `ripple`, one ripple period |
 | Detector offset sigma (`detector_offset_sigma`) | at most 5 ps | 0.98 ps | 1.21 ps | 0.65 ps | schematic, `detector`, 10 samples |
 | Detector static offset and hysteresis (project rows) | ±3 ps, ±1 ps | +0.19 ps, 0.004 ps | −1.53 ps, 0.023 ps | +0.97 ps, 0.001 ps | schematic, `detector`, nominal ramp |
@@ -57,8 +61,8 @@ behavioural line, reference run on transistors, or model run).
 | Logic power at 100 MHz (`power_logic`) | at most 8 mW with the loop | 2.85 mW | | | routed netlist, vectorless (10 % toggle), `flow` |
 | Random jitter, stretch (`random_jitter`) | at most 0.8 ps rms | not estimated | | | bench not built |
 
-The shortest line and buffer delay is 285 ps at tt, 382 ps at ss and 214 ps at ff, and the tree
-stand-in takes 493, 716 and 350 ps, so every corner locks one period out (`lock_multiple = 1`).
+The shortest line and buffer delay is 290 ps at tt, 385 ps at ss and 219 ps at ff, and the tree
+stand-in takes 493, 714 and 350 ps, so every corner locks one period out (`lock_multiple = 1`).
 
 ## Blocks
 
