@@ -170,6 +170,10 @@ let stagefall = vector(ncodes * 6)
 let fails = 0
 
 * follow both edges of each segment's last period along the chain
+* A light stage can cross mid-supply before its slow input does, so each node is searched from 150 ps
+* before the node ahead of it.
+let lookback = 150e-12
+let halfperiod = period / 2
 let j = 0
 while j < ncodes
   let tr = tcode + j * tseg + period - 0.2e-9
@@ -179,30 +183,42 @@ while j < ncodes
   meas tran f0 when v(in)=$&vh fall=1 td=$&r0
   let r1 = -1
   let f1 = -1
-  meas tran r1 when v(xdut.n1)=$&vh fall=1 td=$&r0
-  meas tran f1 when v(xdut.n1)=$&vh rise=1 td=$&f0
+  let look = r0 - lookback
+  meas tran r1 when v(xdut.n1)=$&vh fall=1 td=$&look
+  let look = f0 - lookback
+  meas tran f1 when v(xdut.n1)=$&vh rise=1 td=$&look
   let r2 = -1
   let f2 = -1
-  meas tran r2 when v(xdut.n2)=$&vh rise=1 td=$&r1
-  meas tran f2 when v(xdut.n2)=$&vh fall=1 td=$&f1
+  let look = r1 - lookback
+  meas tran r2 when v(xdut.n2)=$&vh rise=1 td=$&look
+  let look = f1 - lookback
+  meas tran f2 when v(xdut.n2)=$&vh fall=1 td=$&look
   let r3 = -1
   let f3 = -1
-  meas tran r3 when v(xdut.n3)=$&vh fall=1 td=$&r2
-  meas tran f3 when v(xdut.n3)=$&vh rise=1 td=$&f2
+  let look = r2 - lookback
+  meas tran r3 when v(xdut.n3)=$&vh fall=1 td=$&look
+  let look = f2 - lookback
+  meas tran f3 when v(xdut.n3)=$&vh rise=1 td=$&look
   let r4 = -1
   let f4 = -1
-  meas tran r4 when v(out)=$&vh rise=1 td=$&r3
-  meas tran f4 when v(out)=$&vh fall=1 td=$&f3
+  let look = r3 - lookback
+  meas tran r4 when v(out)=$&vh rise=1 td=$&look
+  let look = f3 - lookback
+  meas tran f4 when v(out)=$&vh fall=1 td=$&look
   let r5 = -1
   let f5 = -1
-  meas tran r5 when v(xload.mid)=$&vh fall=1 td=$&r4
-  meas tran f5 when v(xload.mid)=$&vh rise=1 td=$&f4
+  let look = r4 - lookback
+  meas tran r5 when v(xload.mid)=$&vh fall=1 td=$&look
+  let look = f4 - lookback
+  meas tran f5 when v(xload.mid)=$&vh rise=1 td=$&look
   let r6 = -1
   let f6 = -1
-  meas tran r6 when v(bufout)=$&vh rise=1 td=$&r5
-  meas tran f6 when v(bufout)=$&vh fall=1 td=$&f5
+  let look = r5 - lookback
+  meas tran r6 when v(bufout)=$&vh rise=1 td=$&look
+  let look = f5 - lookback
+  meas tran f6 when v(bufout)=$&vh fall=1 td=$&look
   let m = j - 1
-  if r0 <= 0 | f0 <= r0 | r1 <= r0 | f1 <= f0 | r2 <= r1 | f2 <= f1 | r3 <= r2 | f3 <= f2 | r4 <= r3 | f4 <= f3 | r5 <= r4 | f5 <= f4 | r6 <= r5 | f6 <= f5
+  if r0 <= 0 | f0 <= r0 | r1 <= r0 - lookback | r1 >= r0 + halfperiod | r2 <= r1 - lookback | r2 >= r1 + halfperiod | r3 <= r2 - lookback | r3 >= r2 + halfperiod | r4 <= r3 - lookback | r4 >= r3 + halfperiod | r5 <= r4 - lookback | r5 >= r4 + halfperiod | r6 <= r5 - lookback | r6 >= r5 + halfperiod | f1 <= f0 - lookback | f1 >= f0 + halfperiod | f2 <= f1 - lookback | f2 >= f1 + halfperiod | f3 <= f2 - lookback | f3 >= f2 + halfperiod | f4 <= f3 - lookback | f4 >= f3 + halfperiod | f5 <= f4 - lookback | f5 >= f4 + halfperiod | f6 <= f5 - lookback | f6 >= f5 + halfperiod
     let fails = fails + 1
     echo error: measure failed at m = $&m
   end

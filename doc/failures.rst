@@ -458,3 +458,13 @@ at ss in that bench, against 0.99 and 0.92 mW before. At ff the fine bench print
 m = −1 and m = 2 a stage output now crosses mid-supply before its input does, and the bench's
 check of the edge order stops it, while its per-code table reads 50.0 to 51.3 %. The ``loop``,
 ``model`` and ``ripple`` benches and the crossings were not rerun with the wider line.
+
+Fine bench lost its edges at ff
+-------------------------------
+
+With the wider fine devices, the ``fine`` bench at ff printed no figures. At m = -1 and m = 2 a
+light stage's output crossed mid-supply before its slow input did, and the bench searched each
+node only from the crossing of the node ahead of it, so it took the next period's edge and its
+order check stopped the run. Each node is now searched from 150 ps before the node ahead of it,
+and a stage delay must lie between -150 ps and half a period. The bench at ff then read 50.0 to
+51.3 % at every code (``signoff sim``, schematic).
