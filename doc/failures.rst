@@ -468,3 +468,17 @@ node only from the crossing of the node ahead of it, so it took the next period'
 order check stopped the run. Each node is now searched from 150 ps before the node ahead of it,
 and a stage delay must lie between -150 ps and half a period. The bench at ff then read 50.0 to
 51.3 % at every code (``signoff sim``, schematic).
+
+Agreement at its limit with the wider line
+------------------------------------------
+
+``signoff sim`` runs of the ``loop`` bench on the wider line (schematic) gave 0 % at tt (80 against
+80 ns) and 20 % at ss (model 80 ns, transistors 100 ns), the limit of the specification. At ss the
+chosen start code and gains (F = 17, Ki = 40, Kp = 20) cleared half the step by 3.22 ps in the
+model, yet the transistor loop took one more cell. Before the step the transistor detector saw
+skews of 2.4 and 3.6 ps against a 5.85 ps offset, and its decisions moved the code to m = 20 at
+the step, where the model stayed at m = 19, so the two runs left the step from different cells.
+The margin on half the step does not cover a pre-step decision taken within a few ps of zero skew.
+At ff, every start code and gain pair clears half the step by less than 2 ps, the model needs 14
+updates and the reference run 22, and that run passed the bench's 25-minute limit on a machine
+running twice as many ngspice processes as cores, so it gave no figure there.
