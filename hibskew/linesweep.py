@@ -44,11 +44,12 @@ def schedule(fine_coarse=15, fine_stride=1):
 def preset_schedule(coarse_codes=11, fine_stride=6):
     """A short sweep for the loop's preset codes: fine codes at C = 0, then the low coarse codes at m = 0.
 
-    Each code holds two periods although only delay is read. With one period a code, the leaf lost an edge at
-    ss where the sweep left (0, 34) for (1, 0)."""
+    Each fine code holds two periods although only delay is read. With one period a code, the leaf lost an edge
+    at ss where the sweep left (0, 34) for (1, 0). Each coarse code holds three and its second edge is
+    measured, as in the whole sweep, because the first pulse after a coarse step was lost at tt at (12, 0)."""
     fine = [m for m in range(0, 35) if m % fine_stride == 0 or m == 34]
     codes = [((0, m), DUTY_PERIODS) for m in fine]
-    codes += [((coarse, 0), DUTY_PERIODS) for coarse in range(1, coarse_codes)]
+    codes += [((coarse, 0), COARSE_PERIODS) for coarse in range(1, coarse_codes)]
     return codes
 
 

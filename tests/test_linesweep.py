@@ -169,9 +169,9 @@ def test_cut_off_pulse_fails():
 
 
 def test_preset_sweep():
-    print("line sweep: preset sweep, two periods a code, fine at C = 0 then low coarse codes")
+    print("line sweep: preset sweep, two periods a fine code and three a coarse code, fine at C = 0 then low coarse codes")
     codes = linesweep.preset_schedule()
-    assert all(periods == 2 for _, periods in codes)
+    assert all(periods == (3 if code[0] else 2) for code, periods in codes)
     rows = linesweep.measure(codes, *edges(codes), START)
     table = linesweep.preset_tables(rows, "tt")
     assert len(table["coarse_ps"]) == 11
