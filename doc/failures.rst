@@ -482,3 +482,17 @@ The margin on half the step does not cover a pre-step decision taken within a fe
 At ff, every start code and gain pair clears half the step by less than 2 ps, the model needs 14
 updates and the reference run 22, and that run passed the bench's 25-minute limit on a machine
 running twice as many ngspice processes as cores, so it gave no figure there.
+
+Whole run on the wider line
+---------------------------
+
+The whole CI run after the widening (fresh clone, schematic) met the duty, lock, range, ripple and
+detector rows at every corner, and missed two things. The ``model`` bench at tt stopped with "output
+edge lost at code (12, 0)", because its preset sweep still measured the first pulse after each
+coarse step, which the wider coarse cells now lose at tt without mismatch. The preset sweep now
+holds each coarse code three periods and measures its second edge like the whole sweep, and a
+``signoff sim`` run of the bench at tt then gave 2.27 us and 0.207 MHz. The ``loop`` bench at ff gave
+27.3 % (model 140 ns, transistors 110 ns, 34.3 ps step), over the 20 % of the specification. At ff
+no start code or gain pair clears half the step by 2 ps in the model, and the model has been slower
+than the transistors at ff in every run so far (120 against 100 ns before the widening). The fine
+table is swept at C = 15 while ff locks at C = 7, which is the next thing to check.

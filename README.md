@@ -26,19 +26,11 @@ the loop model and the measurements are Python under `hibskew/`, and the benches
 
 Every figure is from the schematic (no block is drawn yet) or from the model, as the table says.
 The figures come from one whole `.ci/run` of this configuration on a fresh clone with an empty HOME
-(2026-12-21), except the mismatch samples at ss. In that run every line sample at ss stopped
-because its record ended 86 ps before the last pulse's closing edge, and the sweep was then made
-to run on 0.5 ns longer. The ss sample figures come from runs of the line bench on the same
-sample headers after that change. Two of those ten runs lost an output pulse where the coarse code
-stepped up at ss, so the sweep now holds each coarse code three periods and measures its second
-edge, and the two runs were repeated with that sweep (see `doc/failures.rst`). The flow figures come from the same whole
-run. The `model` bench runs the model on the delay tables that its own transistor sweep measured
-at that corner, and the `loop` bench's figures each name their run (settling run with a
-behavioural line, reference run on transistors, or model run). The line rows come from later
-`signoff sim` runs of the line bench (nominal and 10 samples at each corner) after the fine line's
-base and cell devices and the repeated coarse cells were made twice as wide for matching (see
-"Duty at the far fine codes under mismatch at ss" in the design failures). The loop, model and
-ripple rows predate that change and were not rerun with the wider line.
+(2026-12-21, after the fine and coarse devices were widened for matching). In that run the `model`
+bench at tt stopped where its preset sweep lost the first pulse after the coarse step to (12, 0).
+The preset sweep now holds each coarse code three periods, and the tt lock time and bandwidth come
+from a `signoff sim` run of the `model` bench with that sweep. The `loop` bench's figures each name their run (settling
+run with a behavioural line, reference run on transistors, or model run).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -47,15 +39,15 @@ ripple rows predate that change and were not rerun with the wider line.
 | Fine over coarse, project row (`fine_over_coarse_design`) | at least 1.5 | as above | as above | as above | schematic, `line` |
 | Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 49.8 to 53.3 % | 47.5 to 52.4 % | 50.2 to 53.0 % | schematic, `line`, 10 samples |
 | Smallest and largest fine step (`fine_step_positive`, `largest_fine_cell`) | above 0, at most 14 ps | 4.3 and 10.5 ps | 6.3 and 11.3 ps | 1.9 and 10.2 ps | schematic, `line`, nominal |
-| Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 25.9 ps | 16.5 ps | 28.2 ps | schematic, `ripple`, one ripple period |
+| Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 24.7 ps | 15.8 ps | 26.5 ps | schematic, `ripple`, one ripple period |
 | Detector offset sigma (`detector_offset_sigma`) | at most 5 ps | 0.98 ps | 1.21 ps | 0.65 ps | schematic, `detector`, 10 samples |
 | Detector static offset and hysteresis (project rows) | ±3 ps, ±1 ps | +0.19 ps, 0.004 ps | −1.53 ps, 0.023 ps | +0.97 ps, 0.001 ps | schematic, `detector`, nominal ramp |
-| Lock on transistors (`lock_typical`, `lock_corners`) | locked | locked from update 39 | locked from update 47 | locked from update 47 | settling run (behavioural line) and reference run (transistors), `loop` |
-| Static phase error, dither on (`loop_phase_error`) | ±15 ps | −2.59 ps | +0.38 ps | +3.46 ps | settling run, updates 29 to 60, `loop` |
-| Power without the tree (`power_loop`) | at most 8 mW with the logic | 1.94 mW | 1.51 mW | 2.40 mW | reference run on transistors, `loop` |
-| Model against transistors, time to correct the tree step (`model_agreement`) | within 20 % | 0 % (80 against 80 ns, 41.6 ps step) | 20 % (80 against 100 ns, 38.1 ps step) | 20 % (120 against 100 ns, 34.4 ps step) | model run against reference run, `loop` |
-| Lock time from reset, worst of 16 tree phases (`lock_time`) | at most 10 us | 1.98 us | 2.19 us | 2.05 us | model on transistor tables, `model` |
-| Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.216 MHz | 0.285 MHz | 0.172 MHz | model on transistor tables, `model` |
+| Lock on transistors (`lock_typical`, `lock_corners`) | locked | locked from update 47 | locked from update 47 | locked from update 39 | settling run (behavioural line) and reference run (transistors), `loop` |
+| Static phase error, dither on (`loop_phase_error`) | ±15 ps | +1.02 ps | −5.85 ps | −0.31 ps | settling run, updates 29 to 60, `loop` |
+| Power without the tree (`power_loop`) | at most 8 mW with the logic | 2.54 mW | 1.89 mW | 3.37 mW | reference run on transistors, `loop` |
+| Model against transistors, time to correct the tree step (`model_agreement`) | within 20 % | 0 % (80 against 80 ns, 41.6 ps step) | 20 % (80 against 100 ns, 38.6 ps step) | **27.3 %, not met** (140 against 110 ns, 34.3 ps step) | model run against reference run, `loop` |
+| Lock time from reset, worst of 16 tree phases (`lock_time`) | at most 10 us | 2.27 us (`signoff sim`) | 2.27 us | 2.89 us | model on transistor tables, `model` |
+| Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.207 MHz (`signoff sim`) | 0.269 MHz | 0.175 MHz | model on transistor tables, `model` |
 | Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | RTL, `logic` |
 | Logic flow: slow and fast slack, violations | no negative slack, 0 | +0.293 ns, +0.136 ns, 0 | | | routed netlist, `flow` |
 | Logic power at 100 MHz (`power_logic`) | at most 8 mW with the loop | 2.85 mW | | | routed netlist, vectorless (10 % toggle), `flow` |
@@ -156,19 +148,21 @@ whole `.ci/run` on this 8-core machine:
 
 | Bench | Runs | CPU a run | CPU in all |
 |---|---|---|---|
-| `line` | 3 nominal, 30 samples | 9.1 to 11.1 min nominal, 6.9 to 9.6 min a sample, before coarse codes took three periods (about 15 % more since) | 267 min |
-| `loop` | 3 | 29 min at tt, 27.5 at ss, 36.5 at ff | 93 min |
-| `ripple` | 3 | 9.9 to 11.6 min | 32 min |
-| `model` | 3 | 4.8 to 6.0 min | 16 min |
-| `detector` | 3 nominal, 30 samples | 0.4 to 0.6 min | 16 min |
-| `flow` | 1 | about 23 min on two cores | about 23 min |
+| `line` | 3 nominal, 30 samples | 11.8 to 13.6 min nominal, 9.7 to 12.1 min a sample | 361 min |
+| `loop` | 3 | 35.3 min at tt, 33.4 at ss, 44.4 at ff | 113 min |
+| `ripple` | 3 | 11.1 to 13.7 min | 37 min |
+| `model` | 3 | 5.7 to 6.5 min | about 18 min |
+| `detector` | 3 nominal, 30 samples | about 0.5 min (run before, not read from this one) | about 16 min |
+| `flow` | 1 | about 23 min on two cores (run before, not read from this one) | about 23 min |
 | `logic` | 1 | under 0.5 min | under 0.5 min |
-| `fine` (`signoff/fine_line.toml`) | 3 | about 3 min | about 9 min |
+| `fine` (`signoff/fine_line.toml`) | 3 | about 3 min (run before, not read from this one) | about 9 min |
 
-The spec group alone takes about 450 CPU-minutes and the planted faults about 30 more, and the
-whole `.ci/run` took 97 minutes (498 CPU-minutes of user time). This is over the 50 minutes and 270 CPU-minutes that this
-stage of the design was given, and the item stands in `signoff/pending`. signoff starts the runs in
-the order of the locked rows, so the loop's runs, the longest, start after the line's 33 runs.
+The whole `.ci/run` took about 125 minutes and about 620 CPU-minutes of user time. Other
+simulations shared the machine during its first 30 minutes, which slowed the line's runs and
+raised their CPU time, so the figures above are high by an unknown part. This is over the 50
+minutes and 270 CPU-minutes that this stage of the design was given, and the item stands in
+`signoff/pending`. signoff starts the runs in the order of the locked rows, so the loop's runs, the
+longest, start after the line's 33 runs.
 
 The plots in `doc/` (tuning curves and lock transient) are from the first closed loop's runs and
 have not been redrawn for these blocks.
