@@ -120,19 +120,18 @@ def choose_gains(tables, coarse, m, fit, detector_ps, horizon=40):
             writes = agreement.reference_writes(coarse, start - 1, FRACTION, gains)
             trace, offset, _ = agreement.model_step(tables, writes, step_ps, STEP_UPDATE, horizon, fit["tree_ps"],
                                                     detector_ps)
-            updates = [[float(value)] * agreement.EDGES_PER_UPDATE for value in trace.skew[offset:]]
-            seconds = agreement.time_to_correct(updates, STEP_UPDATE, step_ps)
+            seconds = agreement.model_time(trace, offset, STEP_UPDATE, step_ps)
             if seconds is None:
                 print(f"model: F={start - 1} Ki={gains[0]} Kp={gains[1]} does not correct the step", flush=True)
                 continue
-            margin = agreement.correction_margin(updates, STEP_UPDATE, step_ps)
+            margin = agreement.model_margin(trace, offset, STEP_UPDATE, step_ps)
             count = round(seconds / UPDATE)
             print(f"model: F={start - 1} Ki={gains[0]} Kp={gains[1]} corrects the step in {count} updates, "
                   f"{margin:.2f} ps clear of half the step", flush=True)
             choices.append((margin < MARGIN_PS, abs(count - TARGET_UPDATES), -margin, start, gains, count))
     if not choices:
         raise ValueError(f"no gain pair corrects the {step_ps:.1f} ps step within {horizon} updates in the model")
-    _, _, margin, start, gains, count = min(choices)
+    *_, start, gains, count = min(choices)
     return start, gains, count
 
 

@@ -28,6 +28,13 @@ def _update_means(updates, last, edges):
     return means
 
 
+def _toward_step(updates, step_index, step_ps, edges):
+    """Each update's mean skew less the mean before the step, signed so that the step is positive."""
+    means = _update_means(updates, len(updates) - 1, edges)
+    before = float(np.mean(means[:step_index]))
+    return [(mean - before) * math.copysign(1.0, step_ps) for mean in means]
+
+
 # Time to correct a tree step. The skew of each update is the mean over its eight leaf edges, taken
 # against the mean of the updates before the step. The step must show in the first or second update
 # from the step on, and the time runs from the start of the step's update to the end of the first
@@ -42,9 +49,7 @@ def time_to_correct(updates, step_index, step_ps, update_s=UPDATE_S, edges=EDGES
         raise AgreementError("no update before the step gives the starting skew")
     if len(updates) <= step_index + 1:
         raise AgreementError(f"the trace ends at update {len(updates) - 1}, at the step")
-    means = _update_means(updates, len(updates) - 1, edges)
-    before = float(np.mean(means[:step_index]))
-    toward = [(mean - before) * math.copysign(1.0, step_ps) for mean in means]
+    toward = _toward_step(updates, step_index, step_ps, edges)
     half = abs(step_ps) / 2
 
     # find the step at the leaf
@@ -54,7 +59,7 @@ def time_to_correct(updates, step_index, step_ps, update_s=UPDATE_S, edges=EDGES
                              f"({toward[step_index]:+.1f} and {toward[step_index + 1]:+.1f} ps)")
 
     # find the first update back within half the step
-    for index in range(onset + 1, len(means)):
+    for index in range(onset + 1, len(toward)):
         if toward[index] < half:
             return (index - step_index + 1) * update_s
     return None
@@ -67,9 +72,7 @@ def correction_margin(updates, step_index, step_ps, update_s=UPDATE_S, edges=EDG
     seconds = time_to_correct(updates, step_index, step_ps, update_s, edges)
     if seconds is None:
         return None
-    means = _update_means(updates, len(updates) - 1, edges)
-    before = float(np.mean(means[:step_index]))
-    toward = [(mean - before) * math.copysign(1.0, step_ps) for mean in means]
+    toward = _toward_step(updates, step_index, step_ps, edges)
     index = step_index - 1 + round(seconds / update_s)
     half = abs(step_ps) / 2
     return min(toward[index - 1] - half, half - toward[index])
@@ -174,7 +177,15 @@ def model_step(tables, writes, step_ps, step_update, updates, tree_ps=None, offs
     return trace, offset, burst
 
 
+def _model_updates(trace, offset):
+    return [[float(value)] * EDGES_PER_UPDATE for value in trace.skew[offset:]]
+
+
 def model_time(trace, offset, step_update, step_ps):
     """Time to correct in the model, every update taken as eight equal leaf edges."""
-    updates = [[float(value)] * EDGES_PER_UPDATE for value in trace.skew[offset:]]
-    return time_to_correct(updates, step_update, step_ps)
+    return time_to_correct(_model_updates(trace, offset), step_update, step_ps)
+
+
+def model_margin(trace, offset, step_update, step_ps):
+    """The model's correction margin (correction_margin), every update taken as eight equal leaf edges."""
+    return correction_margin(_model_updates(trace, offset), step_update, step_ps)
