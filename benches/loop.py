@@ -28,6 +28,11 @@ GAIN_CHOICES = [(16, 8), (24, 12), (32, 16), (40, 20), (48, 24), (63, 32), (40, 
 TARGET_UPDATES = 8
 MARGIN_PS = 3.0
 RUN_MINUTES = 25
+# The decision that the first clk100 edge registers left the race latch about four mesh edges before it. At ff the
+# line's first leaf edge after the start-up, 111 ps late, fell there, so the logic took a late decision that the
+# model, which sees the preset codes from the start, never took. The reference run lets one whole update of settled
+# leaf edges pass before its first clk100 edge.
+REFERENCE_START = closedloop.START + UPDATE
 
 
 def cpu_minutes():
@@ -157,9 +162,7 @@ def reference_run(folder, header, netlist, vdd, vddl, table, tables, fit, coarse
     # run long enough for a transistor correction 30 % slower than the model's
     updates = max(REFERENCE_UPDATES, STEP_UPDATE + math.ceil(1.3 * model_updates) + 1)
     writes = agreement.reference_writes(coarse, m - 1, FRACTION, gains)
-    model_trace, offset, burst = agreement.model_step(tables, writes, step_ps, STEP_UPDATE, updates, fit["tree_ps"],
-                                                      detector_ps)
-    model_s = agreement.model_time(model_trace, offset, STEP_UPDATE, step_ps)
+    _, _, burst = agreement.model_step(tables, writes, step_ps, STEP_UPDATE, updates, fit["tree_ps"], detector_ps)
     print(f"reference run: whole loop on transistors, C={coarse} F={m - 1} fraction {FRACTION}, dither off, "
           f"Ki={gains[0]} Kp={gains[1]}, {step_ps:.1f} ps tree step at update {STEP_UPDATE}, {updates} updates",
           flush=True)
@@ -167,8 +170,9 @@ def reference_run(folder, header, netlist, vdd, vddl, table, tables, fit, coarse
     word = agreement.gain_word(*gains)
     program = closedloop.compile_logic(folder, coarse, m - 1, PRESET_FRACTION=FRACTION, DITHER=0,
                                        ACQUIRE_GAINS=word, TRACK_GAINS=word, STEP_UPDATE=STEP_UPDATE,
-                                       BURST_EARLY=burst, START_PS=round(closedloop.START * 1e12))
-    first = closedloop.first_update_time(fit["clock_falls_s"], fit["clock_rises_s"], closedloop.START)
+                                       BURST_EARLY=burst, START_PS=round(REFERENCE_START * 1e12))
+    # the open-loop run's clk100 edges end before the update after REFERENCE_START, so count one update on
+    first = closedloop.first_update_time(fit["clock_falls_s"], fit["clock_rises_s"], closedloop.START) + UPDATE
     # Run one update past the last, because update 0 began half an update after the predicted clk100 edge at
     # tt, and the last update then lost two of its eight leaf edges.
     stop = first + (updates + 1) * UPDATE + 2 * PERIOD
@@ -184,6 +188,15 @@ def reference_run(folder, header, netlist, vdd, vddl, table, tables, fit, coarse
     if len(trace) < updates:
         raise ValueError(f"the reference run ended at update {len(trace) - 1}")
     trace = trace[:updates]
+
+    # the model through the same step, from the codes and filter state that the transistor logic reached
+    decisions = agreement.pre_step_decisions(trace, STEP_UPDATE)
+    model_trace, offset, _ = agreement.model_step(tables, writes, step_ps, STEP_UPDATE, updates, fit["tree_ps"],
+                                                  detector_ps, decisions)
+    model_s = agreement.model_time(model_trace, offset, STEP_UPDATE, step_ps)
+    print("model run: decisions before the step from the reference run (update: early) " +
+          " ".join(f"{update}:{int(early)}" for update, early in sorted(decisions.items())), flush=True)
+    print("model run: fine code by update " + " ".join(str(value) for value in model_trace.m[offset:]), flush=True)
 
     # edges, sign and time to correct
     counts = [len(by_update[row["update"]]) for row in trace]

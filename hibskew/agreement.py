@@ -161,20 +161,37 @@ def reference_writes(coarse, fine, fraction, gains, dither=False):
     return [(index, address, data) for index, (address, data) in enumerate(words)]
 
 
-def model_step(tables, writes, step_ps, step_update, updates, tree_ps=None, offset_ps=0.0):
+def model_step(tables, writes, step_ps, step_update, updates, tree_ps=None, offset_ps=0.0, decisions=None):
     """The model through the reference run's tree step, from tree_ps (the tables' own if None).
 
     The burst of bench clocks in the co-simulation gives the logic one update for each write and
     one more that loads the preset codes, so transistor update 0 is model update len(writes) + 2.
+    decisions maps transistor updates (from -1) to decisions the model takes in place of its own.
     Returns the model trace, that offset and the burst's decisions as bits for the co-simulation."""
     from hibskew import model
 
     offset = len(writes) + 2
     base = tables.tree_ps if tree_ps is None else tree_ps
     tree = [base + (step_ps if index >= offset + step_update else 0.0) for index in range(offset + updates)]
-    trace = model.run(tables, offset + updates, tree_ps=tree, writes=writes, offset_ps=offset_ps)
+    forced = {offset + update: early for update, early in (decisions or {}).items()}
+    trace = model.run(tables, offset + updates, tree_ps=tree, writes=writes, offset_ps=offset_ps, decisions=forced)
     burst = sum(int(bool(trace.early[index])) << index for index in range(offset - 1))
     return trace, offset, burst
+
+
+# Before the step the reference run sits in lock, within a cell of the detector's threshold, where the
+# model's offset (the settling run's mean skew) cannot say which way the detector goes: at ss the first
+# decision went the other way and the transistor correction started a cell later. The model therefore
+# takes the decisions that the transistor logic registered before the step, so both meet the step from
+# the same codes and filter state, and takes its own decisions from the step on.
+def pre_step_decisions(rows, step_update):
+    """The transistor logic's decisions from the leaf edges before the step, by the update that gave them.
+
+    rows are the reference trace rows from update 0; row k holds the decision registered at the clk100
+    edge that starts update k, which the leaf edges of update k - 1 gave (update -1 for row 0)."""
+    if len(rows) <= step_update or [row["update"] for row in rows[:step_update + 1]] != list(range(step_update + 1)):
+        raise AgreementError(f"the reference trace does not hold updates 0 to {step_update}")
+    return {row["update"] - 1: bool(row["early"]) for row in rows[:step_update + 1]}
 
 
 def _model_updates(trace, offset):

@@ -71,7 +71,7 @@ def _tree_source(tables, tree_ps, updates):
     return lambda k: float(values[k])
 
 
-def run(tables, updates, tree_ps=None, offset_ps=0.0, logic=None, writes=(), progress=None):
+def run(tables, updates, tree_ps=None, offset_ps=0.0, logic=None, writes=(), progress=None, decisions=None):
     """Run the closed loop for a number of updates.
 
     tree_ps is the tree delay, a constant, an array or a function of the
@@ -79,7 +79,13 @@ def run(tables, updates, tree_ps=None, offset_ps=0.0, logic=None, writes=(), pro
     detector offset. A logic passed in goes on from its state, otherwise a
     fresh one starts from reset. writes is a list of (update, address,
     data), each given to the logic before that update's clk edge.
+    decisions maps update indices to the early decision taken there in
+    place of the detector's, as another run of the logic registered it.
     """
+    decisions = dict(decisions or {})
+    outside = [index for index in decisions if not 0 <= index < updates]
+    if outside:
+        raise ModelError(f"a decision is given for update {outside[0]}, outside 0 to {updates - 1}")
     if logic is None:
         logic = HibskewLogic()
         logic.reset()
@@ -101,7 +107,7 @@ def run(tables, updates, tree_ps=None, offset_ps=0.0, logic=None, writes=(), pro
 
         # Sample the detector on the codes now on the pins
         skew = leaf_skew_ps(line + tree, tables.period_ps)
-        early = (skew + offset_ps) < 0.0
+        early = bool(decisions[k]) if k in decisions else (skew + offset_ps) < 0.0
 
         if k in pending:
             logic.write(*pending[k])

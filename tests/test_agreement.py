@@ -175,3 +175,44 @@ def test_correction_margin_known_answer():
 def test_correction_margin_none_when_never_corrected():
     updates = [[value] * 8 for value in (0.0, 0.0, 40.0, 31.0, 31.0)]
     assert agreement.correction_margin(updates, 2, 40.0) is None
+
+
+def reference_rows(earlies):
+    return [{"update": update, "early": early} for update, early in enumerate(earlies)]
+
+
+def test_pre_step_decisions_shift_by_one_update():
+    # row k holds the decision of update k - 1's leaf edges; rows after the step are left out
+    rows = reference_rows([False, True, True, False, False])
+    assert agreement.pre_step_decisions(rows, 2) == {-1: False, 0: True, 1: True}
+    rows = reference_rows([True, False, False, True])
+    assert agreement.pre_step_decisions(rows, 2) == {-1: True, 0: False, 1: False}
+
+
+def test_pre_step_decisions_truncated_or_out_of_order_fails():
+    with pytest.raises(agreement.AgreementError):
+        agreement.pre_step_decisions(reference_rows([True, True]), 2)
+    rows = reference_rows([True, True, False])
+    rows[1]["update"] = 5
+    with pytest.raises(agreement.AgreementError):
+        agreement.pre_step_decisions(rows, 2)
+
+
+def test_model_step_takes_the_given_decisions_at_their_updates():
+    from hibskew.tables import LineTables
+
+    tables = LineTables.synthetic()
+    writes = agreement.reference_writes(5, 16, 127, (48, 24))
+    own, offset, _ = agreement.model_step(tables, writes, 40.0, 2, 12)
+    # the model's own decisions given back leave the trace as it was
+    same = {update: bool(own.early[offset + update]) for update in (-1, 0, 1)}
+    again, _, _ = agreement.model_step(tables, writes, 40.0, 2, 12, decisions=same)
+    assert list(again.m) == list(own.m)
+    # each decision turned over lands at its own update, before the step, and moves the fine code later
+    for update in (-1, 0, 1):
+        flipped = dict(same)
+        flipped[update] = not same[update]
+        other, _, _ = agreement.model_step(tables, writes, 40.0, 2, 12, decisions=flipped)
+        assert bool(other.early[offset + update]) != bool(own.early[offset + update])
+        assert list(other.m[:offset + update + 1]) == list(own.m[:offset + update + 1])
+        assert list(other.m) != list(own.m)

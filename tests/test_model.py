@@ -541,3 +541,18 @@ def test_lock_point_inside_the_lowest_cell(corner, fraction):
     print(f"{corner}: locked after {lock:.2f} us at C {trace.C[-1]} m {trace.m[-1]}")
     assert lock < 10.0
     assert trace.C[-1] > 0
+
+
+def test_given_decisions_replace_the_detector_only_where_given():
+    tables = place_lock(corner_tables("tt"), 5, 16)
+    own = model.run(tables, 60)
+    early = {k: bool(own.early[k]) for k in range(60)}
+    assert list(model.run(tables, 60, decisions=early).m) == list(own.m)
+    # every decision late: the loop walks the line down, unlike its own run
+    late = model.run(tables, 60, decisions={k: False for k in range(60)})
+    assert not any(late.early)
+    assert list(late.m) != list(own.m)
+    with pytest.raises(model.ModelError):
+        model.run(tables, 60, decisions={60: True})
+    with pytest.raises(model.ModelError):
+        model.run(tables, 60, decisions={-1: True})
