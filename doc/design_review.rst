@@ -43,10 +43,11 @@ built yet. Each such test is listed in ``signoff/pending`` until it runs.
      - The 40 ps tree step scales with corner (27 ps at ff, 58 ps at ss) while the model would be
        given 40 ps, so model and transistors differ by about 33 %.
      - high
-     - The ``agreement`` bench measures the step open-loop at its corner and gives that step to the
+     - The agreement run (the ``loop`` bench) measures the step open-loop at its corner and gives that step to the
        model. Time to correct uses the skew averaged over eight updates.
-     - ``agreement`` bench. Not built yet. The model's spread for codes 1/128 cell apart is printed
-       by ``test_step_response_spread``.
+     - ``loop`` bench at tt, ss and ff: its open-loop run measures the step, and its model run
+       takes that step, the same tables and gains, and the reference run's pre-step decisions. The
+       model's spread for codes 1/128 cell apart is printed by ``test_step_response_spread``.
    * - 5
      - Coarse and fine codes change on one clk100 edge, so one leaf period is about 1110 ps and the
        next 1390 ps.

@@ -496,3 +496,27 @@ holds each coarse code three periods and measures its second edge like the whole
 no start code or gain pair clears half the step by 2 ps in the model, and the model has been slower
 than the transistors at ff in every run so far (120 against 100 ns before the widening). The fine
 table is swept at C = 15 while ff locks at C = 7, which is the next thing to check.
+
+Model and transistors left the tree step from different cells
+--------------------------------------------------------------
+
+The 27.3 % at ff and the 20 % at ss of the whole run on the wider line had one cause, found by
+running the model again on each corner's swept tables from that run and setting its fine codes
+beside the reference run's trace. From the step on, the transistor logic took the decisions that the
+model took, but it met the step from a different cell. Its codes at the step depend on the decisions
+registered before it, while the run sits in lock within a cell of the detector's threshold:
+
+- at ff, the decision registered at the first clk100 edge left the race latch about four mesh edges
+  earlier, where the line's first leaf edge after the start-up arrived 111 ps late. The logic took a
+  late decision that the model, which sees the preset codes from the start, never took, and left the
+  step a cell lower;
+- at ss, the pre-step skews (-4.5 to +3.6 ps) lay within the 11 ps cell around the 5.85 ps offset
+  that the model takes from the settling run's phase error, and the detector called early where the
+  model called late, so the transistor loop left the step a cell higher.
+
+The reference run now starts its clk100 edges one whole update after the start-up, and the model run
+takes the decisions that the transistor logic registered before the step (three of them) and its
+own from the step on. On the tables and traces of that whole run, the model's fine codes then match
+the reference run's at every update at tt, ss and ff, and the times become 80 against 80 ns (tt),
+100 against 100 ns (ss) and 120 against 110 ns (ff, 9.1 %), from the model run again on the stored
+traces, not a new transistor run.

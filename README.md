@@ -129,7 +129,12 @@ while `locked` still reads high. The reference run must show eight leaf edges an
 correction of the right sign. The model is given the tree step measured open-loop at the corner
 and a detector offset of minus the settling run's phase error. The fine cells quantise the leaf
 skew, so the reference run's start code (within a cell of the lock point) and its acquisition gains
-are taken where the model's correction clears half the step by at least 3 ps, nearest 8 updates. The time to correct is the time from the
+are taken where the model's correction clears half the step by at least 3 ps, nearest 8 updates.
+The reference run's first clk100 edge comes one whole update after the start-up, so the decision it
+registers is from settled leaf edges. Before the step the run sits within a cell of the detector's
+threshold, where the model's offset cannot say which way a decision goes, so the model run takes the
+decisions that the transistor logic registered before the step and its own from the step on: both
+meet the step from the same codes and filter state. The time to correct is the time from the
 step until the leaf skew, averaged over the eight mesh edges of an update, first falls below half
 the step. `loop.locked` is 1 only when both runs pass.
 
