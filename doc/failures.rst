@@ -519,4 +519,8 @@ takes the decisions that the transistor logic registered before the step (three 
 own from the step on. On the tables and traces of that whole run, the model's fine codes then match
 the reference run's at every update at tt, ss and ff, and the times become 80 against 80 ns (tt),
 100 against 100 ns (ss) and 120 against 110 ns (ff, 9.1 %), from the model run again on the stored
-traces, not a new transistor run.
+traces, not a new transistor run. A new reference run at ff on the same sweep and open-loop records,
+with the later start alone (schematic, 15 ps), registered an early decision at its first edge as
+the model does, followed the model's fine code at every update to the step's correction, and gave
+140 against 140 ns (0 %); the pre-step decisions it registered are the model's own, so the model
+run that takes them gives the same.
