@@ -43,8 +43,11 @@ lock-corners:
 			> $(LOCK_CORNERS)/$$corner.signoff.log 2>&1; \
 		cp $(BUILD)/signoff/hibskew-lock-corners.sim.loop/spec/loop/$$corner/command.log $(LOCK_CORNERS)/$$corner.log \
 			|| echo "lock-corners: $$corner left no bench log"; \
+		cp $(BUILD)/signoff/hibskew-lock-corners.sim.loop/spec/loop/$$corner/trace.txt $(LOCK_CORNERS)/$$corner.trace.txt \
+			|| echo "lock-corners: $$corner left no trace"; \
 	done
-	$(PYTHON) -m hibskew.closedloop tt=$(LOCK_CORNERS)/tt.log ss=$(LOCK_CORNERS)/ss.log ff=$(LOCK_CORNERS)/ff.log \
+	$(PYTHON) -m hibskew.closedloop tt=$(LOCK_CORNERS)/tt.log,$(LOCK_CORNERS)/tt.trace.txt \
+		ss=$(LOCK_CORNERS)/ss.log,$(LOCK_CORNERS)/ss.trace.txt ff=$(LOCK_CORNERS)/ff.log,$(LOCK_CORNERS)/ff.trace.txt \
 		> doc/lock_corners.rst
 
 line:

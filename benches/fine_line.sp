@@ -148,7 +148,9 @@ Cwire out 0 3f
 Xload out bufout vline 0 clock_buffer
 Croot bufout 0 20f
 
-.tran 10p 94.75n 0 {max_step}
+* Run at half the step limit: with the widened devices the delays at 15 ps read 1 to 2.5 ps longer than at
+* 7.5 ps, over the 1 % of absolute delays (make converge).
+.tran 10p 94.75n 0 {max_step/2}
 
 .control
 run

@@ -64,3 +64,34 @@ No block stops working at a crossing. Two cases come near a limit and are listed
 ``signoff/pending``: the coarse bench at ss cold reads 55.6 % at the buffer output before mismatch,
 and the fine line's falling-edge step at ff against high passives reaches 14.6 ps (the rising edge,
 which the loop uses, stays below it).
+
+Line blocks after the widening
+------------------------------
+
+The fine line's bases and cells and the repeated coarse cells were later made twice as wide for
+matching, and the three line benches were run again at the same four cases (``signoff sim``,
+schematic, 15 ps step limit for every bench, the fine bench's own included, before it moved to half
+the step limit). These runs name their passives: ss cold with high resistors and capacitors, ff hot
+at low supply with low ones, and the last two as in the table above.
+
+================== ================================== ============================ ================
+Case               Fine bench                         Coarse bench                 Buffer bench
+================== ================================== ============================ ================
+ss cold            steps -0.72 to 12.51 ps at the     steps 130.9 to 147.7 ps,     97.2 ps, slew
+                   line output, 4.93 to 12.85 ps at   buffer duty 53.0 to 54.9 %   39.2 ps
+                   the buffer output, duty 51.4 to
+                   52.8 %
+ff hot, low supply steps 2.37 to 10.82 ps, duty 49.6  steps 104.7 to 115.6 ps,     76.6 ps, slew
+                   to 50.5 %                          buffer duty 51.8 to 52.8 %   38.9 ps
+ss, low passives   steps 1.44 to 10.9 ps, duty 49.5   steps 137.0 to 154.0 ps,     100.5 ps, slew
+                   to 50.7 %                          buffer duty 50.6 to 52.6 %   44.8 ps
+ff, high passives  steps 1.1 to 10.61 ps, duty 50.0   steps 81.7 to 91.0 ps,       59.6 ps, slew
+                   to 51.3 %                          buffer duty 51.9 to 52.6 %   28.5 ps
+================== ================================== ============================ ================
+
+No block stops working. The fine line's largest step at ff against high passives is now 10.6 ps
+(14.6 ps before the widening), and the coarse bench at ss cold reads at most 54.9 % at the buffer
+output without mismatch (55.6 % before). At ss cold the rising edge at the fine line's own output
+steps back by 0.72 ps from m = 6 to 7 (and by 0.11 ps from 2 to 3), the cells whose stage moves the
+output's falling edge most; at the buffer output, which the loop and the ``line`` bench read, the
+smallest step there is 4.93 ps. Both stand in ``signoff/pending``.

@@ -524,3 +524,23 @@ with the later start alone (schematic, 15 ps), registered an early decision at i
 the model does, followed the model's fine code at every update to the step's correction, and gave
 140 against 140 ns (0 %); the pre-step decisions it registered are the model's own, so the model
 run that takes them gives the same.
+
+Fine bench delays read long at its step limit after the widening
+-----------------------------------------------------------------
+
+``make converge`` on the widened fine line found the ``fine`` bench's delays 0.5 to 2.7 ps longer at
+15 ps than at 7.5 ps, most at the low codes (2.5 ps at m = -1, where the delay is 121 ps), so the
+first codes missed the 1 % of absolute delays and 0.2 points of duty, and two stage distortions
+moved by 1.2 and 1.3 ps. The wider devices' edges are faster, and the step limit no longer resolves
+them to a ps. The bench now runs at half the step limit, like the buffer and tree benches at a fifth,
+and at 7.5 ps against 3.75 ps all 571 of its figures hold their tolerances (schematic, tt).
+
+Whole transistor loop judged a lock window it could not reach
+-------------------------------------------------------------
+
+``make lock-corners``, run to its end for the first time, printed ``locked = 0`` at tt and ss
+although ``locked`` asserted at update 47 and held to update 60 with no ``lock_lost``. The whole loop
+was judged like the settling run with one lock window asked for after lock, and the first window
+after the one that asserts lock closes about 16 updates later, past update 60. The 60-update run now
+asks for lock asserted and held to its end without ``lock_lost`` or ``search_failed``, prints how
+many windows it judged after lock, and the corner record judges each run from its trace.

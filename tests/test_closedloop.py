@@ -193,21 +193,52 @@ def test_settled_skew():
         closedloop.settled_skew(by_update, 29, 60)
 
 
+def whole_trace(path, lock_at=47, drop_at=None, updates=61):
+    """A whole-loop trace in loop_top's format: update, time, C, m, state, early, locked, lost, failed, done,
+    window, F, step."""
+    rows = []
+    for update in range(updates):
+        locked = int(update >= lock_at and not (drop_at is not None and update >= drop_at))
+        done = int(update == lock_at - 1)
+        rows.append(f"{update} {update * 10000.0 + 887} 3 19 2 {update % 2} {locked} 0 0 {done} {done} 18 0")
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
 def test_record_corners(tmp_path):
-    print("closed loop: the corner record takes each log's figures and marks a log that ended early")
+    print("closed loop: the corner record takes each log's figures, judges lock from the trace, and marks a "
+          "log that ended early")
+    log = ("whole loop: update 1\nwhole loop:\nlocked = 0\nfirst_locked_update = 47\n"
+           "phase_error_ps = -2.8\npower_mw = 1.95\nwall_minutes = 61.2\n")
     done = tmp_path / "tt.log"
-    done.write_text("whole loop: update 1\nwhole loop:\nlocked = 1\nfirst_locked_update = 42\n"
-                    "phase_error_ps = -2.8\npower_mw = 1.95\nwall_minutes = 61.2\n")
+    done.write_text(log)
+    held = whole_trace(tmp_path / "tt.trace")
+    dropped_log = tmp_path / "ff.log"
+    dropped_log.write_text(log)
+    dropped = whole_trace(tmp_path / "ff.trace", drop_at=55)
     cut = tmp_path / "ss.log"
     cut.write_text("whole loop:\nlocked = 0\n")
-    failed = tmp_path / "ff.log"
+    failed = tmp_path / "sf.log"
     failed.write_text("loop: error: whole: ngspice ran past 110 minutes\n")
-    text = closedloop.record_corners([("tt", done), ("ss", cut), ("ff", failed), ("xx", tmp_path / "none.log")])
-    rows = {line.split()[0]: line for line in text.splitlines() if line[:2] in ("tt", "ss", "ff", "xx")}
-    assert rows["tt"].split()[:6] == ["tt", "1", "42", "-2.8", "1.95", "61.2"]
-    assert "the log ends before the figures" in rows["ss"]
-    assert "ran past 110 minutes" in rows["ff"]
+    garbled = tmp_path / "fs.trace"
+    garbled.write_text("0 887 3 19 2 x\n")
+    text = closedloop.record_corners([("tt", done, held), ("ff", dropped_log, dropped), ("ss", cut, None),
+                                      ("sf", failed, None), ("fs", done, garbled), ("xx", tmp_path / "none.log", None)])
+    rows = {line.split()[0]: line for line in text.splitlines() if line[:2] in ("tt", "ss", "ff", "sf", "fs", "xx")}
+    # the log's own locked = 0 gives way to the trace's judgement
+    assert rows["tt"].split()[:7] == ["tt", "1", "47", "0", "-2.8", "1.95", "61.2"]
+    assert rows["ff"].split()[:2] == ["ff", "0"] and "locked dropped at update 55" in rows["ff"]
+    assert "the log ends before the figures" in rows["ss"] and "no trace" in rows["ss"]
+    assert "ran past 110 minutes" in rows["sf"]
+    assert rows["fs"].split()[1] != "1" and "trace:" in rows["fs"]
     assert "no log" in rows["xx"]
+
+
+def test_judge_whole_needs_every_update(tmp_path):
+    print("closed loop: a whole-loop trace that stops before update 60 is not judged locked")
+    with pytest.raises(ValueError):
+        closedloop.judge_whole(whole_trace(tmp_path / "short.trace", updates=50))
+    assert closedloop.judge_whole(whole_trace(tmp_path / "late.trace", lock_at=61))["locked"] == "0"
 
 
 def test_run_cosim_passes_only_shim_reversals(tmp_path, monkeypatch):

@@ -106,10 +106,13 @@ adds the project's own rows and defines the benches. `signoff/fine_line.toml` (k
 the fine line alone and waits for its layout.
 
 Every transient bench runs trap with KLU at a step limit of 15 ps, set by the `max_step`
-parameter. At half the step the line and ripple figures agree within 1 ps on steps and jitter, 0.2
-points on duty and 1 % on absolute delays, and the line's absolute delays at 15 ps run 0.25 to 1 %
-long (`doc/convergence.rst`, from `make converge` at tt). The detector's switching points moved by
-0.13 ps and the fine bench's steps by at most 0.7 ps at half the step, in runs made by hand.
+parameter; the `fine` block bench runs at half of it and the `buffer` and `tree` block benches at
+a fifth. `make converge` reruns each bench at tt at half its limit and records every figure against
+its tolerance class in `doc/convergence.rst` (schematic): within 1 ps on steps, skews and jitter, 0.2
+points on duty, 1 % on absolute delays and 5 % on model figures. Four figures miss and stand in
+`signoff/pending` (`converge_record`): the line's duty at one code (0.23 points), its fine over
+coarse ratio (1.1 %), the model's worst lock time over 16 tree phases, and the loop's settled
+phase error, which is the mean of a bang-bang limit cycle.
 
 | Bench | Kind | What it measures |
 |---|---|---|
