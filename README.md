@@ -53,6 +53,12 @@ run with a behavioural line, reference run on transistors, or model run).
 | Logic power at 100 MHz (`power_logic`) | at most 8 mW with the loop | 2.85 mW | | | routed netlist, vectorless (10 % toggle), `flow` |
 | Random jitter, stretch (`random_jitter`) | at most 0.8 ps rms | not estimated | | | bench not built |
 
+The whole 60-update loop with every block on transistors, outside CI (`doc/lock_corners.rst`,
+schematic), locked from update 47 at tt and ss and from update 39 at ff and held to update 60,
+with a phase error of +2.99, -1.19 and -0.53 ps over updates 29 to 60. Its three corners were run
+side by side, each with the per-corner command of `make lock-corners` in a checkout of its own, and
+the record was written by the target's last step.
+
 The shortest line and buffer delay is 290 ps at tt, 385 ps at ss and 219 ps at ff, and the tree
 stand-in takes 493, 714 and 350 ps, so every corner locks one period out (`lock_multiple = 1`).
 
