@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: check lock lock-corners logic test signoff pending line converge plots clean
+.PHONY: check lock lock-corners logic test signoff pending line converge runtimes plots clean
 
 check: logic test signoff
 
@@ -57,6 +57,10 @@ line:
 CONVERGE_BENCHES := line ripple model loop detector fine coarse buffer tree divider
 converge:
 	$(PYTHON) -m hibskew.converge $(CONVERGE_BENCHES)
+
+# start, wall time and CPU of every run of the last whole signoff run, in the order the runs started
+runtimes:
+	$(PYTHON) -m hibskew.runtimes $(BUILD)/signoff/hibskew/spec
 
 plots:
 	$(PYTHON) doc/plots.py $(RUNS)
