@@ -524,6 +524,9 @@ with the later start alone (schematic, 15 ps), registered an early decision at i
 the model does, followed the model's fine code at every update to the step's correction, and gave
 140 against 140 ns (0 %); the pre-step decisions it registered are the model's own, so the model
 run that takes them gives the same.
+The whole CI run of commit ``de7cd84`` then gave 0 % at tt (80 against 80 ns), 0 % at ss (100
+against 100 ns) and 7.7 % at ff (model 140 ns, transistors 130 ns), with the model's fine code equal
+to the reference run's at every update at tt and ss.
 
 Fine bench delays read long at its step limit after the widening
 -----------------------------------------------------------------
@@ -544,3 +547,15 @@ was judged like the settling run with one lock window asked for after lock, and 
 after the one that asserts lock closes about 16 updates later, past update 60. The 60-update run now
 asks for lock asserted and held to its end without ``lock_lost`` or ``search_failed``, prints how
 many windows it judged after lock, and the corner record judges each run from its trace.
+
+The loop's runs started last
+----------------------------
+
+In every whole run the ``loop`` bench's three runs, the longest at 23 to 44 CPU-minutes, started
+after the line's 33 runs, the ripple's 3 and the detector's 33 (39 minutes in, in the run of commit
+``de7cd84``), and ended last, so the rows of ``hibskew`` took 69 minutes where their CPU on eight
+cores fills about 55. signoff starts a configuration's runs in the order of the rows that need them,
+and the specification's locked rows, which come first, list the line's rows before the loop's. The
+project cannot reorder them without editing a locked file, so the item stands in ``signoff/pending``
+as a row of the tool, and ``make runtimes`` prints every run's start, wall time and CPU from a
+run's folders in its place.

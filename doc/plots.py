@@ -2,6 +2,7 @@
 """Plots for the datasheet, drawn from the last bench runs in build/"""
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -17,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from hibskew import closedloop  # noqa: E402
 
 RUNS = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff"
+LOCK_CORNERS = ROOT / "build/lock-corners"
 
 
 def newest(pattern):
@@ -48,24 +50,35 @@ def tuning_curves():
     print("plots: doc/tuning.png")
 
 
+UPDATE_LINE = re.compile(r"^whole loop: update +(\d+) C= *(\d+) m= *(-?\d+) F= *(\d+) .*locked=(\d) .*"
+                         r"skew= *(\S+) ps$")
+
+
 def lock_transient(corner="tt"):
-    """Leaf skew and fine code per update of the closed transistor loop."""
-    folder = newest(f"*/spec/loop/{corner}/trace.txt").parent
-    trace = closedloop.read_trace(folder / "trace.txt")
-    groups = closedloop.skew_by_update(trace, folder / "waves.txt", 0.9)
-    updates = [row["update"] for row in trace if groups.get(row["update"])]
-    skews = [np.mean(groups[update]) * 1e12 for update in updates]
+    """Leaf skew and fine code per update of the whole transistor loop, from its make lock-corners log."""
+    log = LOCK_CORNERS / f"{corner}.log"
+    if not log.is_file():
+        raise SystemExit(f"plots: no {log}; run make lock-corners first")
+    rows = [match.groups() for match in map(UPDATE_LINE.match, log.read_text().splitlines()) if match]
+    if not rows:
+        raise SystemExit(f"plots: {log} holds no whole-loop update line")
+    updates = [int(row[0]) for row in rows]
+    skews = [float(row[5]) for row in rows]
+    locked = next((update for update, row in zip(updates, rows) if row[4] == "1"), None)
     figure, (skew_axis, code_axis) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     skew_axis.plot(updates, skews, "o-", markersize=3)
     skew_axis.axhline(0, color="k", linewidth=0.5)
-    skew_axis.set(ylabel="leaf rising-edge skew (ps)")
-    code_axis.step([row["update"] for row in trace], [row["m"] for row in trace], where="post", label="m")
-    code_axis.step([row["update"] for row in trace], [row["fine"] for row in trace], where="post", label="F")
+    skew_axis.set(ylabel="mean leaf skew (ps)")
+    code_axis.step(updates, [int(row[2]) for row in rows], where="post", label="m")
+    code_axis.step(updates, [int(row[3]) for row in rows], where="post", label="F")
     code_axis.set(xlabel="update (10 ns)", ylabel="fine code")
     code_axis.legend()
     for axis in (skew_axis, code_axis):
         axis.grid(alpha=0.3)
-    figure.suptitle(f"Lock transient, schematic, bench loop at {corner}", fontsize=9)
+        if locked is not None:
+            axis.axvline(locked, color="g", linewidth=0.8)
+    figure.suptitle(f"Lock transient, every block on transistors (schematic), make lock-corners at {corner}",
+                    fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/lock_transient.png", dpi=90)
     print("plots: doc/lock_transient.png")

@@ -26,11 +26,10 @@ the loop model and the measurements are Python under `hibskew/`, and the benches
 
 Every figure is from the schematic (no block is drawn yet) or from the model, as the table says.
 The figures come from one whole `.ci/run` of this configuration on a fresh clone with an empty HOME
-(2026-12-21, after the fine and coarse devices were widened for matching). In that run the `model`
-bench at tt stopped where its preset sweep lost the first pulse after the coarse step to (12, 0).
-The preset sweep now holds each coarse code three periods, and the tt lock time and bandwidth come
-from a `signoff sim` run of the `model` bench with that sweep. The `loop` bench's figures each name their run (settling
-run with a behavioural line, reference run on transistors, or model run).
+and nothing else running on the machine (2026-12-21, commit `de7cd84`), which ended in SIGNOFF PASS
+for `hibskew` and SIGNOFF OPEN for `fine_line` (its duty row waits for the drawn line). The `loop`
+bench's figures each name their run (settling run with a behavioural line, reference run on
+transistors, or model run).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -39,15 +38,15 @@ run with a behavioural line, reference run on transistors, or model run).
 | Fine over coarse, project row (`fine_over_coarse_design`) | at least 1.5 | as above | as above | as above | schematic, `line` |
 | Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 49.8 to 53.3 % | 47.5 to 52.4 % | 50.2 to 53.0 % | schematic, `line`, 10 samples |
 | Smallest and largest fine step (`fine_step_positive`, `largest_fine_cell`) | above 0, at most 14 ps | 4.3 and 10.5 ps | 6.3 and 11.3 ps | 1.9 and 10.2 ps | schematic, `line`, nominal |
-| Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 24.7 ps | 15.8 ps | 26.5 ps | schematic, `ripple`, one ripple period |
+| Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 24.7 ps | 16.3 ps | 26.5 ps | schematic, `ripple`, one ripple period |
 | Detector offset sigma (`detector_offset_sigma`) | at most 5 ps | 0.98 ps | 1.21 ps | 0.65 ps | schematic, `detector`, 10 samples |
 | Detector static offset and hysteresis (project rows) | ±3 ps, ±1 ps | +0.19 ps, 0.004 ps | −1.53 ps, 0.023 ps | +0.97 ps, 0.001 ps | schematic, `detector`, nominal ramp |
 | Lock on transistors (`lock_typical`, `lock_corners`) | locked | locked from update 47 | locked from update 47 | locked from update 39 | settling run (behavioural line) and reference run (transistors), `loop` |
 | Static phase error, dither on (`loop_phase_error`) | ±15 ps | +1.02 ps | −5.85 ps | −0.31 ps | settling run, updates 29 to 60, `loop` |
 | Power without the tree (`power_loop`) | at most 8 mW with the logic | 2.54 mW | 1.89 mW | 3.37 mW | reference run on transistors, `loop` |
-| Model against transistors, time to correct the tree step (`model_agreement`) | within 20 % | 0 % (80 against 80 ns, 41.6 ps step) | 20 % (80 against 100 ns, 38.6 ps step) | **27.3 %, not met** (140 against 110 ns, 34.3 ps step) | model run against reference run, `loop` |
-| Lock time from reset, worst of 16 tree phases (`lock_time`) | at most 10 us | 2.27 us (`signoff sim`) | 2.27 us | 2.89 us | model on transistor tables, `model` |
-| Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.207 MHz (`signoff sim`) | 0.269 MHz | 0.175 MHz | model on transistor tables, `model` |
+| Model against transistors, time to correct the tree step (`model_agreement`) | within 20 % | 0 % (80 against 80 ns, 41.6 ps step) | 0 % (100 against 100 ns, 38.6 ps step) | 7.7 % (140 against 130 ns, 34.3 ps step) | model run against reference run, `loop` |
+| Lock time from reset, worst of 16 tree phases (`lock_time`) | at most 10 us | 2.27 us | 2.20 us | 2.89 us | model on transistor tables, `model` |
+| Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.207 MHz | 0.269 MHz | 0.175 MHz | model on transistor tables, `model` |
 | Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | RTL, `logic` |
 | Logic flow: slow and fast slack, violations | no negative slack, 0 | +0.293 ns, +0.136 ns, 0 | | | routed netlist, `flow` |
 | Logic power at 100 MHz (`power_logic`) | at most 8 mW with the loop | 2.85 mW | | | routed netlist, vectorless (10 % toggle), `flow` |
@@ -57,7 +56,7 @@ The whole 60-update loop with every block on transistors, outside CI (`doc/lock_
 schematic), locked from update 47 at tt and ss and from update 39 at ff and held to update 60,
 with a phase error of +2.99, -1.19 and -0.53 ps over updates 29 to 60. Its three corners were run
 side by side, each with the per-corner command of `make lock-corners` in a checkout of its own, and
-the record was written by the target's last step.
+the record was written with the command of the target's last step.
 
 The shortest line and buffer delay is 290 ps at tt, 385 ps at ss and 219 ps at ff, and the tree
 stand-in takes 493, 714 and 350 ps, so every corner locks one period out (`lock_multiple = 1`).
@@ -88,7 +87,8 @@ The logic is described in `doc/logic.rst`.
 
 You need the tools of a `chip` machine: ngspice 45 with its XSPICE code models (`d_cosim` and
 Icarus's `ivlng`), Icarus Verilog, Yosys with `read_slang`, OpenROAD-flow-scripts in `$FLOW_HOME`,
-the SKY130 PDK in `$PDK_ROOT`, Python 3 with NumPy, pytest and cocotb, and the sign-off command
+the SKY130 PDK in `$PDK_ROOT`, Python 3 with NumPy, pytest and cocotb (and Matplotlib for `make
+plots`, which CI does not run), and the sign-off command
 `signoff`. The project's sign-off is `signoff`: only a run that ends in SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
 
@@ -157,26 +157,31 @@ must fail), minimum-size first inverters in the detector's input stages (the det
 sigma must exceed 5 ps), and a coarse select bus declared in reverse order (the model's lock time
 must fail). The layout fault waits for the drawn fine line.
 
-Each bench's CPU in that whole run, from its logs (one thread a run), with the wall time of the
-whole `.ci/run` on this 8-core machine:
+Each bench's CPU in that whole run, from its run folders (`make runtimes`, which reads ngspice's own
+CPU figures, one thread a run; a bench's Python is not counted), with the wall time of the whole
+`.ci/run` on this 8-core machine:
 
-| Bench | Runs | CPU a run | CPU in all |
-|---|---|---|---|
-| `line` | 3 nominal, 30 samples | 11.8 to 13.6 min nominal, 9.7 to 12.1 min a sample | 361 min |
-| `loop` | 3 | 35.3 min at tt, 33.4 at ss, 44.4 at ff | 113 min |
-| `ripple` | 3 | 11.1 to 13.7 min | 37 min |
-| `model` | 3 | 5.7 to 6.5 min | about 18 min |
-| `detector` | 3 nominal, 30 samples | about 0.5 min (run before, not read from this one) | about 16 min |
-| `flow` | 1 | about 23 min on two cores (run before, not read from this one) | about 23 min |
-| `logic` | 1 | under 0.5 min | under 0.5 min |
-| `fine` (`signoff/fine_line.toml`) | 3 | about 3 min (run before, not read from this one) | about 9 min |
+| Bench | Runs | CPU a run | CPU in all | Started |
+|---|---|---|---|---|
+| `line` | 3 nominal, 30 samples | 10.4 to 12.1 min nominal, 7.3 to 9.9 min a sample | 283 min | first |
+| `ripple` | 3 | 8.8 to 10.7 min | 29 min | after 35 min |
+| `detector` | 3 nominal, 30 samples | 0.3 to 0.6 min | 12.5 min | after 35 min |
+| `loop` | 3 | 24.0 min at tt, 23.0 at ss, 29.7 at ff (the bench's own count) | 77 min | after 39 min |
+| `model` | 3 | 5.0 to 5.7 min | 16 min | after 39 min |
+| `flow` | 1 | 13.5 min wall on two cores (its CPU is not printed) | | after 45 min |
+| `logic` | 1 | under 0.5 min wall | | after 45 min |
+| `fine` (`signoff/fine_line.toml`) | 3 | 5.6 to 5.9 min wall (its CPU is not printed) | about 17 min | before the rest |
+| planted faults | 33 | `model` 4.4 to 4.8 min, `detector` 0.3 min, `logic` | about 23 min | after the rows |
 
-The whole `.ci/run` took about 125 minutes and about 620 CPU-minutes of user time. Other
-simulations shared the machine during its first 30 minutes, which slowed the line's runs and
-raised their CPU time, so the figures above are high by an unknown part. This is over the 50
+The whole `.ci/run` took 85 minutes (5103 s): `fine_line` 6 minutes, the rows of `hibskew` 69
+minutes and its planted faults 9 minutes. By these counts it took about 460 CPU-minutes of ngspice
+(the fine runs by their wall time), and the flow two cores for 13.5 minutes besides. This is over the 50
 minutes and 270 CPU-minutes that this stage of the design was given, and the item stands in
-`signoff/pending`. signoff starts the runs in the order of the locked rows, so the loop's runs, the
-longest, start after the line's 33 runs.
+`signoff/pending` (`ci_time`). signoff starts a configuration's runs in the order of the rows that
+need them, the specification's first, so the loop's runs, the longest, start after the line's 33
+runs, the ripple's and the detector's, 39 minutes in, and end last; this too stands in
+`signoff/pending` (`runs_longest_first`).
 
-The plots in `doc/` (tuning curves and lock transient) are from the first closed loop's runs and
-have not been redrawn for these blocks.
+The plots in `doc/` are drawn by `make plots` (Matplotlib): the tuning curves from the `line`
+bench's nominal runs of that whole run (schematic), and the lock transient from `make lock-corners`
+at tt (every block on transistors, schematic).
