@@ -228,8 +228,7 @@ def whole_loop(folder, header, netlist, vdd, table):
     trace = closedloop.read_trace(folder / "trace.txt")
     by_update = closedloop.skew_by_update(trace, folder / "whole.txt", vdd / 2)
     print_updates("whole loop", trace, by_update)
-    # the first lock window after lock closes past update 60 when lock comes after update 44
-    verdict = agreement.settling_verdict(trace, WHOLE_UPDATES, hold_windows=0)
+    verdict = closedloop.whole_verdict(trace, WHOLE_UPDATES)
     for failure in verdict["failures"]:
         print(f"whole loop: {failure}", flush=True)
     print(f"whole loop: {verdict['windows_after_lock']} lock windows judged after lock", flush=True)

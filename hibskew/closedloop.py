@@ -472,14 +472,20 @@ def recorded_figures(text):
     return figures
 
 
-def judge_whole(trace_path, updates=60):
-    """Lock of a whole-loop trace: asserted and held to the last update, with no lock_lost or search_failed.
+def whole_verdict(rows, updates=60):
+    """Lock of a whole-loop run's trace rows: asserted and held to the last update, with no lock_lost or
+    search_failed.
 
     No lock window after lock is asked for, because the first closes about 16 updates after the one
     that asserts lock, which in 60 updates from a preset two cells off comes at update 47."""
     from hibskew import agreement
 
-    verdict = agreement.settling_verdict(read_trace(trace_path), updates, hold_windows=0)
+    return agreement.settling_verdict(rows, updates, hold_windows=0)
+
+
+def judge_whole(trace_path, updates=60):
+    """The whole-loop verdict of a trace file, as text fields for the record."""
+    verdict = whole_verdict(read_trace(trace_path), updates)
     return {"locked": str(int(verdict["held"])), "windows_after_lock": str(verdict["windows_after_lock"]),
             "failures": "; ".join(verdict["failures"])}
 

@@ -3,8 +3,8 @@
 signoff gives each run a folder under spec/BENCH/POINT with the command line in a *.log.cmd file, written
 when the run starts. A command bench's ngspice calls print "NAME: ngspice done in W s wall, C s cpu so
 far", C counting every ngspice it has run, and a deck's run.log ends with ngspice's "Total analysis time".
-The CPU is ngspice's alone: a command bench's own Python (the loop model, the co-simulated logic's Icarus
-is inside ngspice) is not counted.
+The CPU counted is that of ngspice, which includes the co-simulated logic because Icarus runs inside it. A
+command bench's own Python, such as the loop's model, is not counted.
 """
 
 import re
