@@ -1,10 +1,11 @@
 # hibskew
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: check lock lock-corners logic test signoff pending line converge runtimes plots clean
+.PHONY: check lock lock-corners logic test signoff pending line converge runtimes plots layout layout-png clean
 
 check: logic test signoff
 
@@ -64,6 +65,15 @@ runtimes:
 
 plots:
 	$(PYTHON) doc/plots.py $(RUNS)
+
+# draw the fine line, and its schematic without the estimated wire loads for LVS
+layout:
+	@mkdir -p $(BUILD)/layout
+	$(PYTHON_EXE) layout/fine_line.py
+	sed '/^C/d' blocks/fine_line.spice > $(BUILD)/layout/fine_line.spice
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py $(BUILD)/layout/fine_line.gds doc/fine_line_layout.png
 
 clean:
 	rm -rf $(BUILD)
