@@ -67,24 +67,52 @@ def read_schematic():
     return ports, devices
 
 
-# group the devices by stage: base and cells, the strobe in stage 0, then the latches
+# group the devices by stage: the latches and strobe on the left, then the bases and inputs, then the enables
 def bands_of(devices):
-    bands = [{"cells": [], "latches": {}, "strobe": []} for _ in range(STAGES)]
+    bands = [{"inputs": [], "enables": [], "latches": {}, "strobe": []} for _ in range(STAGES)]
     for device in devices:
         base = re.match(r"XM[PN]B(\d)$", device["name"])
-        cell = re.match(r"XM[PN](\d+)[ei]$", device["name"])
+        cell = re.match(r"XM[PN](\d+)([ei])$", device["name"])
         latch = re.match(r"XML(\d+)[a-z]$", device["name"])
         if base:
-            bands[int(base.group(1))]["cells"].insert(0, device)
+            bands[int(base.group(1))]["inputs"].insert(0, device)
         elif cell:
-            bands[int(cell.group(1)) % STAGES]["cells"].append(device)
+            kind = "inputs" if cell.group(2) == "i" else "enables"
+            bands[int(cell.group(1)) % STAGES][kind].append(device)
         elif latch:
             bit = int(latch.group(1))
             bands[bit % STAGES]["latches"].setdefault(bit, []).append(device)
         else:
             bands[0]["strobe"].append(device)
-    return [[band["cells"]] + ([band["strobe"]] if band["strobe"] else [])
-            + [band["latches"][bit] for bit in sorted(band["latches"])] for band in bands]
+    result = []
+    for band in bands:
+        left = [slot for bit in sorted(band["latches"]) for slot in pairs(band["latches"][bit])]
+        left += list(reversed(pairs(band["strobe"])))
+        result.append({"left": left, "inputs": pairs(band["inputs"]), "enables": pairs(band["enables"])})
+    return result
+
+
+# pair each nmos with the pmos of the same gate and drain, so that their stubs share nets
+def partner(name):
+    latch = re.match(r"(XML\d+)([a-n])$", name)
+    if latch:
+        swap = {"a": "b", "b": "a", "c": "d", "d": "c", "e": "f", "f": "e",
+                "i": "j", "j": "i", "k": "l", "l": "k", "m": "n", "n": "m"}
+        return latch.group(1) + swap[latch.group(2)] if latch.group(2) in swap else None
+    return "XMP" + name[3:] if name.startswith("XMN") else "XMN" + name[3:]
+
+
+def pairs(devices):
+    names = {device["name"]: device for device in devices}
+    slots, used = [], set()
+    for device in devices:
+        if device["name"] in used:
+            continue
+        other = names.get(partner(device["name"]))
+        used.update({device["name"], other["name"] if other else None})
+        pmos, nmos = (device, other) if device["row"] == "p" else (other, device)
+        slots.append((pmos, nmos))
+    return slots
 
 
 def fingers(device):
@@ -97,18 +125,18 @@ def device_width(device):
     return snap(LEFT + 2 * EDGE + count * (device["l"] + 2 * GATE_GAP) + PAD + 0.165 + RIGHT)
 
 
-# place a slice along x, each device at its own x, with a well and a substrate tap at most TAP_SPAN apart
-def place_slice(devices, x):
-    items, last_tap = [], None
-    for device in devices:
+# place slots along x, a pmos over an nmos, with a well and a substrate tap at most TAP_SPAN apart
+def place_slots(slots, x, last_tap=None):
+    items = []
+    for slot in slots:
         if last_tap is None or x - last_tap > TAP_SPAN:
             items += [{"kind": "tap", "row": "p", "net": "vddl", "x": x},
-                      {"kind": "tap", "row": "n", "net": "vss", "x": x + TAP}]
+                      {"kind": "tap", "row": "n", "net": "vss", "x": x}]
             last_tap = x
-            x += 2 * TAP
-        items.append(dict(device, kind="mos", x=x))
-        x += device_width(device)
-    return items, x
+            x += TAP
+        items += [dict(device, kind="mos", x=x) for device in slot if device]
+        x += max(device_width(device) for device in slot if device)
+    return items, x, last_tap
 
 
 class Drawing:
@@ -175,18 +203,23 @@ def draw_item(drawing, item, base=0.0, sign=1):
     return pins
 
 
-# pack the local nets of a band onto shared tracks, left edge first, on the side of each net's leftmost pin
+# pack the local nets of a band onto shared tracks, left edge first
+# A net with pins in both rows takes a pmos side track, except the nmos enables, whose gates sit
+# under the pmos enable gates and must reach a track below them.
 def pack(pins):
-    spans = {}
+    spans, rows = {}, {}
     for xc, net, row in pins:
         if net not in GLOBAL_NETS:
-            low, high, side = spans.get(net, (xc, xc, row))
-            spans[net] = (min(low, xc), max(high, xc), side if low <= xc else row)
+            low, high = spans.get(net, (xc, xc))
+            spans[net] = (min(low, xc), max(high, xc))
+            rows.setdefault(net, set()).add(row)
+    sides = {net: (rows[net].pop() if len(rows[net]) == 1 else "n" if re.match(r"en\d+_q$", net) else "p")
+             for net in spans}
     tracks, counts = {}, {}
     for row in ("n", "p"):
         ends = []
-        for net, (low, high, side) in sorted(spans.items(), key=lambda pair: pair[1][0]):
-            if side == row:
+        for net, (low, high) in sorted(spans.items(), key=lambda pair: pair[1][0]):
+            if sides[net] == row:
                 track = next((index for index, end in enumerate(ends) if end + 0.8 < low), len(ends))
                 ends[track:track + 1] = [high]
                 tracks[net] = (row, track)
@@ -194,17 +227,34 @@ def pack(pins):
     return tracks, spans, counts
 
 
+# check that no pmos stub meets an nmos stub of another net where the rows share an x
+def check_stubs(stubs, band_index):
+    for xp, net_p, low_p, high_p, _ in (stub for stub in stubs if stub[4] == "p"):
+        for xn, net_n, low_n, high_n, _ in (stub for stub in stubs if stub[4] == "n"):
+            if (net_p != net_n and abs(xp - xn) < STUB + 0.14
+                    and low_p < high_n + 0.14 and low_n < high_p + 0.14):
+                raise SystemExit(f"fine_line: band {band_index}, stubs of {net_p} and {net_n} meet at x {xp:.3f}")
+
+
 def build():
     ports, devices = read_schematic()
-    strap_x = [1.0 + index * SHARED_PITCH for index in range(len(GLOBAL_NETS))]
-    origin = strap_x[-1] + 1.0
-    placed = []
-    for band in bands_of(devices):
-        items, x = [], origin
-        for group in band:
-            more, x = place_slice(group, x)
-            items += more
+    strap_x = {net: 1.0 + index * SHARED_PITCH for index, net in enumerate(FULL_NETS)}
+    origin = 1.0 + len(FULL_NETS) * SHARED_PITCH
+    bands = bands_of(devices)
+
+    # place the latches and strobe, then line up the stage straps and the inputs across the bands
+    placed, taps = [], []
+    for band in bands:
+        items, x, last_tap = place_slots(band["left"], origin)
         placed.append(items)
+        taps.append((x, last_tap))
+    gap = max(x for x, _ in taps) + 0.5
+    for index, net in enumerate(STAGE_NETS):
+        strap_x[net] = gap + index * SHARED_PITCH
+    start = gap + len(STAGE_NETS) * SHARED_PITCH
+    for band, items in zip(bands, placed):
+        more, x, _ = place_slots(band["inputs"] + band["enables"], start)
+        items += more
     right = max(item["x"] + (TAP if item["kind"] == "tap" else device_width(item))
                 for items in placed for item in items) + 1.0
 
@@ -222,10 +272,7 @@ def build():
                 raise SystemExit(f"fine_line: net {net} spans two bands")
 
         # stack the tracks from the nmos row up
-        # Each band holds one stage with its cells next to the straps, so a stage node covers the
-        # cell groups of the two bands it joins. The four groups are within 4 % of each other in
-        # width, which keeps the wire on n1, n2 and n3 alike. A stage node has one track beside
-        # each row, joined at its strap, to keep its stubs short.
+        # A stage node has one track beside each row, joined at its strap, so its stubs stay short.
         stages = [net for net in STAGE_NETS if any(name == net for _, name, _ in pins)]
         order = ([(net, "n") for net in stages] + [("local", "n", track) for track in range(counts["n"])]
                  + FULL_NETS + [("local", "p", track) for track in range(counts["p"])]
@@ -245,29 +292,34 @@ def build():
         print(f"fine_line: band {band_index}, {devices_here} devices, {len(order)} tracks")
 
         # draw the rows and drop a stub from every pin to its track
+        stubs = []
         for item in items:
             base, sign = (yp, 1) if item["row"] == "p" else (yn, -1)
             for xc, net, far in draw_item(drawing, item, base, sign):
                 yt = track_y[track_key(net, item["row"])]
-                drawing.box("met1", xc - STUB / 2, xc + STUB / 2, base + sign * far, yt - sign * 0.16)
+                ends = sorted([base + sign * far, yt - sign * 0.16])
+                stubs.append((xc, net, *ends, item["row"]))
+                drawing.box("met1", xc - STUB / 2, xc + STUB / 2, *ends)
                 drawing.box("via", xc - 0.075, xc + 0.075, yt - 0.075, yt + 0.075)
+        check_stubs(stubs, band_index)
 
-        # run the supplies and strobes across the band, the stage nodes from the strap to their last pin
-        for index, net in enumerate(GLOBAL_NETS):
+        # run the supplies across the band, the strobes and stage nodes from the strap to their last pin
+        for net in GLOBAL_NETS:
             for name in ([(net, "n"), (net, "p")] if net in STAGE_NETS else [net]):
                 xs = [xc for xc, pin_net, row in pins if track_key(pin_net, row) == name]
                 if not xs:
                     continue
                 yt = track_y[name]
                 strap_y[net].append(yt)
-                end = right if net in FULL_NETS else max(xs) + 0.2
-                drawing.box("met2", strap_x[index] - 0.2, end, yt - TRACK_WIDTH / 2, yt + TRACK_WIDTH / 2)
-                drawing.box("via", strap_x[index] - 0.075, strap_x[index] + 0.075, yt - 0.075, yt + 0.075)
+                low = min(xs + [strap_x[net]]) - 0.2
+                high = right if net in ("vss", "vddl") else max(xs) + 0.2
+                drawing.box("met2", low, high, yt - TRACK_WIDTH / 2, yt + TRACK_WIDTH / 2)
+                drawing.box("via", strap_x[net] - 0.075, strap_x[net] + 0.075, yt - 0.075, yt + 0.075)
                 if len(strap_y[net]) == 1 and net in ports:
-                    drawing.label(net, strap_x[index] + 0.3, yt)
+                    drawing.label(net, strap_x[net] + 0.3, yt)
 
         # draw the local tracks
-        for net, (low, high, _) in spans.items():
+        for net, (low, high) in spans.items():
             yt = track_y[net]
             drawing.box("met2", low - 0.2, high + 0.2, yt - TRACK_WIDTH / 2, yt + TRACK_WIDTH / 2)
             if net in ports:
@@ -284,16 +336,19 @@ def build():
                     region -= tap
                     drawing.top.shapes(drawing.index[opposite]).insert(tap)
             drawing.top.shapes(drawing.index[body]).insert(region)
+        # close the gaps that narrower nmos leave between lvt devices, to keep the lvtn spacing
+        lvt = db.Region()
         for item in items:
             if item["kind"] == "mos" and item["lvt"]:
-                drawing.box("lvtn", item["x"], item["x"] + device_width(item), *rows["n"][:2])
+                lvt.insert(db.DBox(item["x"], rows["n"][0], item["x"] + device_width(item), rows["n"][1]).to_itype(0.001))
+        drawing.top.shapes(drawing.index["lvtn"]).insert(lvt.sized(200).sized(-200))
         drawing.box("nwell", origin - 0.2, right - 0.3, yp - 0.75, yp + FINGER_MAX["p"] + 0.45)
         y = yp + FINGER_MAX["p"] + 0.45 + BAND_GAP
 
     # tie each global track of every band to its strap
-    for index, net in enumerate(GLOBAL_NETS):
+    for net in GLOBAL_NETS:
         ys = strap_y[net]
-        drawing.box("met1", strap_x[index] - STUB / 2, strap_x[index] + STUB / 2, min(ys) - 0.16, max(ys) + 0.16)
+        drawing.box("met1", strap_x[net] - STUB / 2, strap_x[net] + STUB / 2, min(ys) - 0.16, max(ys) + 0.16)
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(OUTPUT))

@@ -22,7 +22,7 @@ def main():
 
     # keep the image small enough to commit
     box = view.active_cellview().cell.dbbox()
-    width = 1600
+    width = 1200
     view.save_image(target, width, round(width * box.height() / box.width()) + 20)
     print(f"png: wrote {target} ({os.path.getsize(target) // 1024} kB)")
 
