@@ -7,7 +7,7 @@ BUILD := build
 
 .PHONY: check lock lock-corners logic test signoff pending line converge runtimes plots layout layout-png clean
 
-check: logic test signoff
+check: logic test layout signoff
 
 # build the logic from source
 logic:
@@ -22,8 +22,18 @@ test:
 	$(PYTHON) -m pytest -q
 
 # run every sign-off configuration whole
-signoff: pending
-	@for config in $(CONFIGS); do echo "signoff: $$config"; signoff run $$config || exit 1; done
+# The short configurations run beside hibskew's, whose runs take over an hour, and their logs follow its own.
+signoff: pending layout
+	@mkdir -p $(BUILD)/logs
+	@others=""; for config in $(filter-out signoff/hibskew.toml,$(CONFIGS)); do \
+		name=$$(basename $$config .toml); echo "signoff: $$config started beside hibskew"; \
+		signoff run $$config > $(BUILD)/logs/$$name.log 2>&1 & others="$$others $$!:$$name"; \
+	done; \
+	status=0; echo "signoff: signoff/hibskew.toml"; signoff run signoff/hibskew.toml || status=1; \
+	for entry in $$others; do \
+		wait $${entry%%:*} || status=1; echo "signoff: signoff/$${entry#*:}.toml"; cat $(BUILD)/logs/$${entry#*:}.log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending (rows not met yet):"

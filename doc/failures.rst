@@ -559,3 +559,20 @@ and the specification's locked rows, which come first, list the line's rows befo
 project cannot reorder them without editing a locked file, so the item stands in ``signoff/pending``
 as a row of the tool, and ``make runtimes`` prints every run's start, wall time and CPU from a
 run's folders in its place.
+
+First drawn fine line too slow to write its latches
+---------------------------------------------------
+
+The first two drawings of the fine line (one device a diffusion, every net on long met1 and met2
+tracks across four bands of 352 and then 182 µm) were DRC and LVS clean, but their extraction put
+73 to 78 fF and then 44 to 47 fF of wiring on each stage node against the 4 fF estimated in the
+schematic, and about 300 fF on each strobe phase against 10 fF. The ``fine`` bench on the second
+extraction (signoff sim, tt and ss) read a delay of 508 ps at tt and 703 ps at ss at m = 0
+against 129 and 172 ps on the schematic, with a fine range of 38 ps at tt and none at ss: the
+codes no longer reached the cells. A short run of the same deck at tt with the latch nodes
+printed showed the strobe toggling but the storage node of latch 0 stuck between 0.05 and 1.0 V
+while its input sat at 1.8 V. That node carried 19 fF of extracted wiring (2.5 and 3.0 fF to the
+two strobe phases, 3.4 fF to its own inverter's output) against the 0.5 fF of the schematic, too
+much for the minimum transmission gate within the strobe pulse. The line is redrawn in bit slices
+on shared diffusion, each cell's latch drawn as a compact tile under the cell, so that the latch
+nodes, the stage nodes and the strobe stay near the schematic's estimates.
