@@ -573,6 +573,40 @@ codes no longer reached the cells. A short run of the same deck at tt with the l
 printed showed the strobe toggling but the storage node of latch 0 stuck between 0.05 and 1.0 V
 while its input sat at 1.8 V. That node carried 19 fF of extracted wiring (2.5 and 3.0 fF to the
 two strobe phases, 3.4 fF to its own inverter's output) against the 0.5 fF of the schematic, too
-much for the minimum transmission gate within the strobe pulse. The line is redrawn in bit slices
-on shared diffusion, each cell's latch drawn as a compact tile under the cell, so that the latch
-nodes, the stage nodes and the strobe stay near the schematic's estimates.
+much for the minimum transmission gate within the strobe pulse. The line is redrawn in mirrored
+bit slices on shared diffusion, with each latch drawn as a compact tile above or below its cell.
+On that drawing (3723 µm²) the latch nodes carry 0.8 to 2.6 fF, and the ``fine`` bench holds the
+duty at every corner, but the stage nodes still carry about 19 fF and the strobe phases 61 and
+69 fF. The largest buffered fine step at ss reads 17.2 ps against 12.0 ps on the schematic, so the
+extraction does not yet replace the schematic in hibskew's benches (``extracted_fine_line`` in
+``signoff/pending``).
+
+Design-rule and LVS failures of the drawn fine line
+---------------------------------------------------
+
+Every failure below was met while the fine line's drawing was written, and each fix is in
+``layout/fine_line.py``.
+
+- KLayout m1.2 (600), Magic met1.2 (7800) and li.3 (46): the gate contact was placed from the last
+  contact column rather than from the diffusion end, and its met1 and li crowded that column. The
+  gate contact now sits 0.33 µm past the diffusion end, which also cleared Magic's licon.9 and
+  psdm.5a on every pmos.
+- Magic LU.2 and LU.3 (50 each): one tap pair a slice left diffusion over 15 µm from a tap. Taps now
+  follow at most every 8 µm, and in the bit slices the rails carry continuous taps.
+- LVS "port out has no label": ports were labelled only in the first band. Each port is now labelled
+  on the first metal drawn for it, and the script stops if a port has no label.
+- KLayout lvtn.2 (1): a narrow lvt nmos under a wider pmos left a gap under 0.38 µm to the next lvtn
+  box. The lvtn boxes are merged and gaps under 0.4 µm are closed.
+- ct.2 and mcon.2 (1101 and 2209): cuts at a 0.34 µm pitch left 0.17 µm between mcons against 0.19.
+  Cuts now sit at a 0.36 µm pitch.
+- licon.2 and ct.1_b (27 and 54): two slices sharing an output column drew cut stacks centred apart.
+  Cuts are stacked from the gap edge and a shared column takes the shorter neighbour's height.
+- Magic diff/tap.2 (54) with m1.4, m1.5 and licon.5a: odd-finger rounding split latch drivers into
+  0.21 µm fingers. The latch strips are 1.0 µm (nmos) and 2.0 µm (pmos) high, so only one latch
+  driver folds.
+- npc.2 (34): one npc box a poly contact left gaps under 0.27 µm. One npc band a gap now covers them.
+- difftap.3 (4), Magic poly.4 (19) and diff/tap.3 (8): both slices drew a shared output column as a
+  strip end. Slices are placed in two passes, so that a shared column is drawn as an inner column.
+- m1.2 (1 and 8) and ct.4 (3): the ``in`` track ended 0.125 µm from a tap column, and mcons lacked
+  li where a one-sided column drops to its track. The track ends on its contact, and every column
+  via gets an li landing.

@@ -18,7 +18,8 @@ mesh ──┬─► coarse_line ─► fine_line ─► clock_buffer ─► tre
 ```
 
 Every analog block is a hand-written SPICE subcircuit on the PDK's devices under `blocks/`, with
-the reason for each size beside the device. The logic is synthesisable SystemVerilog under `rtl/`,
+the reason for each size beside the device. The fine line is also drawn, by the klayout.db script
+`layout/fine_line.py`. The logic is synthesisable SystemVerilog under `rtl/`,
 the loop model and the measurements are Python under `hibskew/`, and the benches are under
 `benches/`.
 
@@ -67,7 +68,7 @@ stand-in takes 493, 714 and 350 ps, so every corner locks one period out (`lock_
 |---|---|---|---|
 | `detector` | `mesh leaf hold early vdd vss` | vdd | Each port through a fast first inverter with a low threshold and a second inverter into a NAND race latch whose reset pmos restore both nodes within the low phase, a sampler clocked by a delayed mesh, a retiming flip-flop and a holding flip-flop that loads when `hold` is high |
 | `coarse_line` | `in out sel0..sel15 vddl vss` | vddl | 16 NAND-steered cells, each select registered by the edge passing the cell before, the third cell tapered to even out the steps |
-| `fine_line` | `in out en0..en34 vddl vss` | vddl | Four inverting stages, each driven by a base tri-state inverter and its share of 35 graded tri-state cells, pull-up and pull-down balanced stage by stage, enables held in static latches strobed from the line input |
+| `fine_line` | `in out en0..en34 vddl vss` | vddl | Four inverting stages, each driven by a base tri-state inverter and its share of 35 graded tri-state cells, pull-up and pull-down balanced stage by stage, enables held in static latches strobed from the line input. Drawn (see "Layout") |
 | `clock_buffer` | `in out vddl vss` | vddl | Two inverters into the tree input, the first with its threshold at mid-supply |
 | `divider` | `mesh clk100 hold vdd vss` | vdd | Synchronous divide-by-8 of static master-slave flip-flops, `hold` decoded from state 6 |
 | `tree_load` | `in leaf step vdd vss` | vdd | Clock-tree stand-in of kit inverters, `res_high_po` and `cap_mim_m3_1`, 0.5 ns at tt, with a switched MIM load on `step` |
@@ -87,18 +88,20 @@ The logic is described in `doc/logic.rst`.
 
 You need the tools of a `chip` machine: ngspice 45 with its XSPICE code models (`d_cosim` and
 Icarus's `ivlng`), Icarus Verilog, Yosys with `read_slang`, OpenROAD-flow-scripts in `$FLOW_HOME`,
-the SKY130 PDK in `$PDK_ROOT`, Python 3 with NumPy, pytest and cocotb (and Matplotlib for `make
-plots`, which CI does not run), and the sign-off command
-`signoff`. The project's sign-off is `signoff`: only a run that ends in SIGNOFF PASS is signed
+Magic, Netgen, a Python with the `klayout` module in `$PYTHON_EXE`, the SKY130 PDK in
+`$PDK_ROOT`, Python 3 with NumPy, pytest and cocotb (and Matplotlib for `make plots`, which CI does
+not run), and the sign-off command `signoff`. The project's sign-off is `signoff`: only a run that ends in SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make check` | Builds the logic, runs the tests, then `signoff run` on every configuration in `signoff/` (what CI runs) |
+| `make check` | Builds the logic, runs the tests, draws the fine line, then `signoff run` on every configuration in `signoff/` (what CI runs) |
 | `make lock` | Runs the `loop` bench (settling and reference runs) at the typical corner |
 | `make lock-corners` | Runs the whole 60-update transistor loop at tt, ss and ff and records it in `doc/lock_corners.rst` (outside CI) |
 | `make converge` | Reruns each transient bench at tt at half the step limit and records the differences in `doc/convergence.rst` (outside CI) |
 | `make line` | Runs the line bench at the typical corner |
+| `make layout` | Draws the fine line into `build/layout/fine_line.gds`, with the schematic that LVS compares it with |
+| `make layout-png` | Redraws `doc/fine_line_layout.png` from that GDS |
 | `make plots` | Redraws the plots in `doc/` from the last runs |
 
 `signoff sim signoff/hibskew.toml BENCH --corner tt --samples 0` runs one bench at one corner
@@ -109,7 +112,10 @@ the step limit.
 
 `signoff/hibskew.toml` (kind models) includes the locked limits in `signoff/hibskew.limits.toml`,
 adds the project's own rows and defines the benches. `signoff/fine_line.toml` (kind analog) holds
-the fine line alone and waits for its layout.
+the drawn fine line alone: zero DRC errors in the PDK's KLayout deck and in Magic's full rules, an
+LVS match, the capacitance-only extraction, and the `fine` bench on that extraction at tt, ss and
+ff, which must hold the duty cycle at every fine code. `make check` builds the layout first and
+runs this configuration beside `hibskew`'s.
 
 Every transient bench runs trap with KLU at a step limit of 15 ps, set by the `max_step`
 parameter; the `fine` block bench runs at half of it and the `buffer` and `tree` block benches at
@@ -155,7 +161,8 @@ Three planted faults are listed as `[[fault]]` entries, each a patch under `test
 signoff applies to a copy: a downward handover threshold off by one in the logic (the `logic` bench
 must fail), minimum-size first inverters in the detector's input stages (the detector's offset
 sigma must exceed 5 ps), and a coarse select bus declared in reverse order (the model's lock time
-must fail). The layout fault waits for the drawn fine line.
+must fail). A fourth, in `signoff/fine_line.toml`, wires the nmos enable of fine cell 8 to the
+latch of cell 4 in the layout script, and LVS must fail.
 
 Each bench's CPU in that whole run, from its run folders (`make runtimes`, which reads ngspice's own
 CPU figures, one thread a run; a bench's Python is not counted), with the wall time of the whole
