@@ -27,7 +27,7 @@ LEVEL_EDGE = 0.36             # gap edge to the first pad or track level
 LEVEL_PITCH = 0.46
 LATCH_LEVELS = 7
 TRI_LEVELS = 5
-UPPER, MIDDLE, LOWER = 1, 2, 3     # stage track levels in the cell gap
+UPPER, LOWER = 1, 3     # stage track levels in the cell gap
 RAIL_CLEAR = 0.8              # rail centre to the far edge of a strip
 RAIL_WIDTH = 0.48
 STAGE_TRACK = 0.14
@@ -409,7 +409,9 @@ def draw_cell(drawing, strips, frame, in_level, out_level, caps=(None, None)):
 
     # join the enable fingers with a bar and contact it where the enable riser lands
     junction = max(inputs[side][-1]["x"] + inputs[side][-1]["l"] / 2 + TIGHT for side in range(2))
-    risers = [junction + 0.3, junction + 0.76] if enables[0] else []
+    # Set the enable risers 0.5 um further out than their pads need, because beside the output jumper
+    # they couple to the stage node.
+    risers = [junction + 0.8, junction + 1.26] if enables[0] else []
     right = max(column["x"] for side in columns for column in side) + END + 0.2
     for side in range(2):
         if not enables[side]:
@@ -643,32 +645,15 @@ def build():
     drawing.frame(0.0, 1)
     right = x + 1.0
 
-    # run the stage nodes along their tracks, padded to one length
+    # run every stage node along its track only as far as its pins
     levels = frame["tri_levels"]
     spans = {net: [min(xs) - 0.145, max(xs) + 0.145] for net, xs in tracks.items()}
     spans["in"][0] = strobe_gate["x"]
     level_of = {"in": UPPER, "n1": LOWER, "n2": UPPER, "n3": LOWER, "out": UPPER}
-    longest = max(high - low for net, (low, high) in spans.items() if net != "in")
-    for net in ("out", "n3", "n2", "n1"):
-        low, high = spans[net]
-        neighbours = [spans[other][0] for other in spans if other != net and level_of[other] == level_of[net]
-                      and spans[other][0] > high]
-        limit = min(neighbours + [right]) - 0.5
-        high = min(limit, low + longest)
-        lower = [spans[other][1] for other in spans if other != net and level_of[other] == level_of[net]
-                 and spans[other][1] < low]
-        low = max(min(low, high - longest), max(lower + [strobe_right]) + 0.5)
-        spans[net] = [low, high]
     for net, (low, high) in spans.items():
         yt = levels[level_of[net]]
         drawing.box("met1", low, high, yt - STAGE_TRACK / 2, yt + STAGE_TRACK / 2)
         print(f"fine_line: {net} track {high - low:.1f} um")
-
-    # fold the output track back along the free middle level to the length of the inner nodes
-    end = spans["out"][1]
-    drawing.box("met1", end - STAGE_TRACK, end, levels[MIDDLE], levels[UPPER])
-    fold = longest - (spans["out"][1] - spans["out"][0])
-    drawing.box("met1", end - fold, end, levels[MIDDLE] - STAGE_TRACK / 2, levels[MIDDLE] + STAGE_TRACK / 2)
     drawing.label("in", spans["in"][0] + 0.2, levels[UPPER])
     drawing.label("out", spans["out"][1] - 0.2, levels[UPPER])
 
