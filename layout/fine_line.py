@@ -26,6 +26,7 @@ HEIGHT = {"tri_p": 4.1, "tri_n": 2.2, "latch_p": 2.0, "latch_n": 1.0, "strobe_p"
 LEVEL_EDGE = 0.36             # gap edge to the first pad or track level
 LEVEL_PITCH = 0.46
 LATCH_LEVELS = 7
+LATCH_SPACE = BREAK           # column to column between latch tiles
 TRI_LEVELS = 5
 UPPER, LOWER = 1, 3     # stage track levels in the cell gap
 RAIL_CLEAR = 0.8              # rail centre to the far edge of a strip
@@ -586,18 +587,19 @@ def build():
                 enb_x = next(latch_xs[index] for index, element in enumerate(latch[0])
                              if element[0] == "col" and element[1] == enable)
                 item["offset"] = offset = extent["risers"][0] - enb_x
-                low, high = offset - 0.3, offset + latch_xs[-1] + 0.3
+                low, high = offset, offset + latch_xs[-1]
                 if sign == 1:
-                    origin = max(origin, band_right[band] + 0.4 - low)
+                    origin = max(origin, band_right[band] + LATCH_SPACE - low)
                 else:
-                    origin = max(origin, band_right[band] + 0.4 + high)
-                band_right[band] = max(origin + sign * low, origin + sign * high)
+                    origin = max(origin, band_right[band] + LATCH_SPACE + high)
             if sign == 1:
                 if origin == placed[-1]["origin"]:
                     item["shared"] = placed[-1]["shared"] = True
                 else:
                     origin = max(origin, placed[-1]["origin"] + 0.6)
             item["origin"] = origin
+            if cell is not None:
+                band_right[band] = max(origin + sign * low, origin + sign * high)
             x = max(origin + 0.145, origin + sign * extent["right"]) + 0.1
             placed.append(item)
         x += 0.4
