@@ -577,7 +577,11 @@ much for the minimum transmission gate within the strobe pulse. The line is redr
 bit slices on shared diffusion, with each latch drawn as a compact tile above or below its cell.
 On that drawing (3723 µm²) the latch nodes carry 0.8 to 2.6 fF, and the ``fine`` bench holds the
 duty at every corner, but the stage nodes still carry about 19 fF and the strobe phases 61 and
-69 fF. The largest buffered fine step at ss reads 17.2 ps against 12.0 ps on the schematic, so the
+69 fF, and the largest buffered fine step at ss read 17.2 ps against 12.0 ps on the schematic.
+Stage tracks cut to the length of their pins, enable risers moved off the output jumpers and latch
+tiles one diffusion break apart brought the stage nodes to 16.7 to 17.5 fF (3583 µm²) and the step
+to 15.9 ps. A denser latch tile with the strobe tracks beside the outer rails shortened the stage
+nodes to 15.6 to 16.6 fF but raised the strobe phases to 73 and 75 fF, and was not kept. The
 extraction does not yet replace the schematic in hibskew's benches (``extracted_fine_line`` in
 ``signoff/pending``).
 

@@ -25,12 +25,13 @@ the loop model and the measurements are Python under `hibskew/`, and the benches
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) or from the model, as the table says.
-The figures come from one whole `.ci/run` of this configuration on a fresh clone with an empty HOME
-and nothing else running on the machine (2026-12-21, commit `de7cd84`), which ended in SIGNOFF PASS
-for `hibskew` and SIGNOFF OPEN for `fine_line` (its duty row waits for the drawn line). The `loop`
-bench's figures each name their run (settling run with a behavioural line, reference run on
-transistors, or model run).
+Every figure of `hibskew` is from the schematic or from the model, as the table says, and the fine
+line's own duty row is from its extracted layout. The figures of `hibskew` come from one whole
+`.ci/run` on a fresh clone with an empty HOME and nothing else running on the machine (2026-12-21,
+commit `de7cd84`), which ended in SIGNOFF PASS for `hibskew`. The circuits and benches of `hibskew`
+have not changed since. The fine line's row comes from `signoff run signoff/fine_line.toml` on
+commit `646d976`, which ended in SIGNOFF PASS. The `loop` bench's figures each name their run
+(settling run with a behavioural line, reference run on transistors, or model run).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -39,6 +40,7 @@ transistors, or model run).
 | Fine over coarse, project row (`fine_over_coarse_design`) | at least 1.5 | as above | as above | as above | schematic, `line` |
 | Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 49.8 to 53.3 % | 47.5 to 52.4 % | 50.2 to 53.0 % | schematic, `line`, 10 samples |
 | Smallest and largest fine step (`fine_step_positive`, `largest_fine_cell`) | above 0, at most 14 ps | 4.3 and 10.5 ps | 6.3 and 11.3 ps | 1.9 and 10.2 ps | schematic, `line`, nominal |
+| Duty cycle at every fine code, fine line alone (`fine_duty_cycle`) | 44 to 56 % | 49.6 to 50.9 % | 46.6 to 50.7 % | 49.3 to 50.4 % | extracted fine line, `fine` |
 | Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 24.7 ps | 16.3 ps | 26.5 ps | schematic, `ripple`, one ripple period |
 | Detector offset sigma (`detector_offset_sigma`) | at most 5 ps | 0.98 ps | 1.21 ps | 0.65 ps | schematic, `detector`, 10 samples |
 | Detector static offset and hysteresis (project rows) | ±3 ps, ±1 ps | +0.19 ps, 0.004 ps | −1.53 ps, 0.023 ps | +0.97 ps, 0.001 ps | schematic, `detector`, nominal ramp |
@@ -83,6 +85,37 @@ lines registered at the third, so the codes must reach the lines within 3 ns of 
 the `hold` port to the detector and the divider.
 
 The logic is described in `doc/logic.rst`.
+
+## Layout
+
+The fine line is drawn by `layout/fine_line.py`, a klayout.db script that reads the device list of
+`blocks/fine_line.spice` and places it in mirrored bit slices on shared diffusion. Each cell's
+series stacks share one diffusion strip, neighbouring slices share their output and supply columns,
+and wide devices are folded into fingers. The four stages sit side by side in signal order in one
+row of cells, so that each stage's output track is also the next stage's input track, and each
+cell's enable latch lies in a band above or below its slice, with the strobe generator next to
+`in`. `make layout` writes `build/layout/fine_line.gds`, which CI builds and never commits, and `make
+layout-png` draws `doc/fine_line_layout.png`.
+
+![Fine line layout](doc/fine_line_layout.png)
+
+The capacitance-only extraction loads the nets as below (sum of every capacitor on each net, from
+`signoff run signoff/fine_line.toml` on commit `646d976`). The drawn line takes 130.1 by
+27.6 µm (3583 µm²).
+
+| Net | Extracted wiring | Estimate in the schematic |
+|---|---|---|
+| `in` | 8.5 fF | none |
+| `n1`, `n2`, `n3` (stage nodes) | 16.7 to 17.5 fF | 4 fF |
+| `out` | 11.4 fF | none |
+| `strobe`, `strobe_b` | 67.7 and 60.1 fF | 10 fF each |
+| latch storage nodes | 0.8 to 2.7 fF | 0.5 fF |
+
+The stage nodes carry about four times the schematic's estimate, so the extracted line is slower
+than its schematic, and its largest fine step at ss exceeds the 14 ps of the project's row. For
+that reason the benches of `hibskew` still simulate the schematic, with its estimated wire loads,
+and only the fine line's own configuration judges the extraction (`extracted_fine_line` in
+`signoff/pending`).
 
 ## Using the project
 
