@@ -614,3 +614,76 @@ Every failure below was met while the fine line's drawing was written, and each 
 - m1.2 (1 and 8) and ct.4 (3): the ``in`` track ended 0.125 µm from a tap column, and mcons lacked
   li where a one-sided column drops to its track. The track ends on its contact, and every column
   via gets an li landing.
+
+Fine steps too large on the extracted line
+------------------------------------------
+
+On the bit-slice drawing the ``fine`` bench read a largest buffered fine step of 17.2 ps at ss
+(12.6 ps at tt, 11.4 ps at ff) against the 14 ps of ``largest_fine_cell``, and a buffered fine
+range of 471 ps at ss against 323 ps on the schematic. At the buffer output the stage-3 cells gave
+the largest steps (13 to 17 ps at ss), because the slow rising edge at the line output adds up to
+7 ps a cell in the buffer's first inverter, and the same edge set the lowest duty (46.1 % at
+m = 34 at ss). The extracted range is about 1.4 times what the fine range over the coarse step
+needs, so the steps can shrink with it.
+
+Two sizings were tried on the extraction of that drawing (``fine`` bench, each sizing drawn by
+``make layout`` and checked by DRC and LVS):
+
+1. Bases 1.18, 1.39, 1.40 and 1.65 times as wide in stages 0 to 3 (stage 3's pmos a further 1.2
+   times), cells graded from each stage's load and current for even buffered steps of about 9.5 ps
+   at ss: largest buffered step 8.4, 11.2 and 7.6 ps at tt, ss and ff, range 255, 338 and 204 ps,
+   duty 48.9 to 51.8 %, but cell 7's nmos was sized 35 % too strong and gave falling steps of
+   14.0 ps at ss.
+2. As the first with cell 7's nmos at 0.84 µm and a longer enable on cells 3 and 7: largest
+   buffered step 8.4, 11.2 and 7.5 ps, smallest 5.4, 7.7 and 3.8 ps, range 254, 336 and 203 ps,
+   duty 50.5 to 51.8 % (tt), 50.0 to 51.2 % (ss) and 50.2 to 51.2 % (ff), area 3746 µm².
+
+The second sizing meets every fine-line target on the extraction. On the schematic with its
+estimated loads it shrinks the buffered range at ss to 211 ps, about 1.3 coarse steps, so the
+project's row of 1.5 would fail in hibskew's benches while they still simulate the schematic. The
+sizing therefore lands together with the extraction in those benches. Its widths in µm, with the
+length where it is not 0.15 µm:
+
+=======  ===========  ==========  ==========  ===========
+Devices  pmos enable  pmos input  nmos input  nmos enable
+=======  ===========  ==========  ==========  ===========
+base 0                4.365       2.57
+cell 0   0.84/0.295   0.9         0.84        0.84/0.905
+cell 4   1/0.22       0.94        0.84        0.84/0.675
+cell 8   1.435        0.92        0.84        0.84/0.495
+cell 12  2.81         1.07        0.84        0.84/0.34
+cell 16  5.38         1.365       0.84        0.84/0.21
+cell 20  7.205        1.84        0.84        1.14/0.19
+cell 24  10.45        2.63        0.845       3.525
+cell 28  15.85        3.95        1.065       4.085
+cell 32  21.865       5.445       1.325       5.43
+base 1                5.21        3.065
+cell 1   0.84/0.185   1.22        0.84        0.84/0.475
+cell 5   0.885        1.29        0.84        0.84/0.37
+cell 9   1.095        1.33        0.84        0.84/0.35
+cell 13  1.71         1.295       0.84        0.84/0.26
+cell 17  3.435        1.31        0.84        0.84/0.205
+cell 21  6.875        1.68        0.85        1.13
+cell 25  8.79         2.23        0.84        2.64/0.23
+cell 29  12.625       3.17        1.02        3.945
+cell 33  19.75        4.94        1.415       5.59
+base 2                5.63        2.66
+cell 2   0.84/0.245   1.24        0.84        0.84/1.455
+cell 6   0.84/0.18    1.28        0.84        0.84/1.22
+cell 10  1.045        1.235       0.84        0.84/0.9
+cell 14  1.59         1           0.84        0.84/0.635
+cell 18  3.935        0.95        0.84        0.84/0.415
+cell 22  4.365        1.115       0.84        0.84/0.225
+cell 26  6.06         1.53        0.84        1.68/0.225
+cell 30  9.595        2.405       0.96        4.01
+cell 34  9.595        2.405       0.96        4.01
+base 3                4.545       2.535
+cell 3   1.045        1.045       0.84        0.84/0.82
+cell 7   1.4          1.4         0.84        0.84/0.57
+cell 11  1.87         1.87        0.84        0.84
+cell 15  2.47         2.62        0.84        0.84/0.18
+cell 19  7.69         2.845       0.98        0.98
+cell 23  16.245       3.985       0.975       2.13
+cell 27  24.815       6.175       1.115       4.55
+cell 31  36.07        9.845       1.925       7.6
+=======  ===========  ==========  ==========  ===========
