@@ -26,11 +26,9 @@ the loop model and the measurements are Python under `hibskew/`, and the benches
 ## Results
 
 Every figure of `hibskew` is from the schematic or from the model, as the table says, and the fine
-line's own duty row is from its extracted layout. The figures of `hibskew` come from one whole
-`.ci/run` on a fresh clone with an empty HOME and nothing else running on the machine (2026-12-21,
-commit `de7cd84`), which ended in SIGNOFF PASS for `hibskew`. The circuits and benches of `hibskew`
-have not changed since. The fine line's row comes from `signoff run signoff/fine_line.toml` on
-commit `646d976`, which ended in SIGNOFF PASS. The `loop` bench's figures each name their run
+line's own duty row is from its extracted layout. The figures come from one whole `.ci/run` on a
+fresh clone with an empty HOME and nothing else running on the machine (2026-12-21, commit
+`4ffc057`), which ended in SIGNOFF PASS for `hibskew` and for `fine_line`. The `loop` bench's figures each name their run
 (settling run with a behavioural line, reference run on transistors, or model run).
 
 | Row | Limit | tt | ss | ff | Source |
@@ -100,7 +98,7 @@ layout-png` draws `doc/fine_line_layout.png`.
 ![Fine line layout](doc/fine_line_layout.png)
 
 The capacitance-only extraction loads the nets as below (sum of every capacitor on each net, from
-`signoff run signoff/fine_line.toml` on commit `646d976`). The drawn line takes 130.1 by
+`signoff run signoff/fine_line.toml` in that run). The drawn line takes 130.1 by
 27.6 µm (3583 µm²).
 
 | Net | Extracted wiring | Estimate in the schematic |
@@ -197,30 +195,33 @@ sigma must exceed 5 ps), and a coarse select bus declared in reverse order (the 
 must fail). A fourth, in `signoff/fine_line.toml`, wires the nmos enable of fine cell 8 to the
 latch of cell 4 in the layout script, and LVS must fail.
 
-Each bench's CPU in that whole run, from its run folders (`make runtimes`, which reads ngspice's own
+Each bench's CPU in the whole run of commit `4ffc057` (2026-12-21, fresh clone, empty HOME, nothing
+else running), from its run folders (`make runtimes`, which reads ngspice's own
 CPU figures, one thread a run; a bench's Python is not counted), with the wall time of the whole
 `.ci/run` on this 8-core machine:
 
 | Bench | Runs | CPU a run | CPU in all | Started |
 |---|---|---|---|---|
-| `line` | 3 nominal, 30 samples | 10.4 to 12.1 min nominal, 7.3 to 9.9 min a sample | 283 min | first |
-| `ripple` | 3 | 8.8 to 10.7 min | 29 min | after 35 min |
-| `detector` | 3 nominal, 30 samples | 0.3 to 0.6 min | 12.5 min | after 35 min |
-| `loop` | 3 | 24.0 min at tt, 23.0 at ss, 29.7 at ff (the bench's own count) | 77 min | after 39 min |
-| `model` | 3 | 5.0 to 5.7 min | 16 min | after 39 min |
-| `flow` | 1 | 13.5 min wall on two cores (its CPU is not printed) | | after 45 min |
-| `logic` | 1 | under 0.5 min wall | | after 45 min |
-| `fine` (`signoff/fine_line.toml`) | 3 | 5.6 to 5.9 min wall (its CPU is not printed) | about 17 min | before the rest |
-| planted faults | 33 | `model` 4.4 to 4.8 min, `detector` 0.3 min, `logic` | about 23 min | after the rows |
+| `line` | 3 nominal, 30 samples | 8.5 to 9.9 min nominal, 6.3 to 8.0 min a sample | 245 min | first |
+| `ripple` | 3 | 7.8 to 9.5 min | 26 min | after 32 min |
+| `detector` | 3 nominal, 30 samples | 0.2 to 0.4 min | 10 min | after 32 min |
+| `loop` | 3 | 22.4 min at tt, 21.9 at ss, 28.4 at ff | 73 min | after 35 min |
+| `model` | 3 | 4.5 to 5.3 min | 14 min | after 36 min |
+| `flow` | 1 | 11.8 min wall on two cores (its CPU is not printed) | | after 40 min |
+| `logic` | 1 | under 0.5 min wall | | after 40 min |
+| `fine` (`signoff/fine_line.toml`, extracted) | 3 | 7.3 to 8.3 min wall beside the line's runs (its CPU is not printed) | about 23 min | first, beside `hibskew` |
+| planted faults of `hibskew` | 34 | `model` 3.5 to 4.3 min, `detector` 0.2 to 0.3 min, `logic` | about 20 min | after the rows |
 
-The whole `.ci/run` took 85 minutes (5103 s): `fine_line` 6 minutes, the rows of `hibskew` 69
-minutes and its planted faults 9 minutes. By these counts it took about 460 CPU-minutes of ngspice
-(the fine runs by their wall time), and the flow two cores for 13.5 minutes besides. This is over the 50
-minutes and 270 CPU-minutes that this stage of the design was given, and the item stands in
-`signoff/pending` (`ci_time`). signoff starts a configuration's runs in the order of the rows that
-need them, the specification's first, so the loop's runs, the longest, start after the line's 33
-runs, the ripple's and the detector's, 39 minutes in, and end last; this too stands in
-`signoff/pending` (`runs_longest_first`).
+The whole `.ci/run` took 73 minutes (4361 s): the rows of `hibskew` 64 minutes and its planted
+faults 8 minutes, with `fine_line` (DRC, LVS, extraction, its three `fine` runs and its layout
+fault) done within the first 13 minutes beside them. By these counts it took about 410
+CPU-minutes of ngspice (the fine runs by their wall time), and the flow two cores for 12 minutes
+besides. This is over the 55 minutes and 300 CPU-minutes that this stage of the design was given,
+and the item stands in `signoff/pending` (`ci_time`). The same code took 85 and 118 minutes in two
+earlier runs on this machine, whose speed varies. signoff starts a configuration's runs in the
+order of the rows that need them, the specification's first, so the loop's runs, the longest,
+start after the line's 33 runs, the ripple's and the detector's, 35 minutes in, and end last; this
+too stands in `signoff/pending` (`runs_longest_first`).
 
 The plots in `doc/` are drawn by `make plots` (Matplotlib): the tuning curves from the `line`
 bench's nominal runs of that whole run (schematic), and the lock transient from `make lock-corners`
