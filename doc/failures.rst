@@ -687,3 +687,18 @@ cell 23  16.245       3.985       0.975       2.13
 cell 27  24.815       6.175       1.115       4.55
 cell 31  36.07        9.845       1.925       7.6
 =======  ===========  ==========  ==========  ===========
+
+The second sizing was then run with the extraction of the present drawing (3619 µm², stage nodes
+18.1 to 18.9 fF) in place of the fine line's schematic in hibskew's benches, without the
+schematic's C lines, one bench a corner with ``signoff sim`` outside CI and without mismatch.
+The ``fine`` bench at ss gave a largest buffered step of 11.0 ps, a buffered range of 324 ps and
+duty of 50.0 to 51.2 %. The ``line`` bench gave a delay range of 1.92, 2.51 and 1.49 ns at tt, ss
+and ff, fine over coarse of 1.98, 1.99 and 2.03, a largest fine step of 8.1, 10.8 and 7.7 ps, a
+smallest of 4.6, 6.3 and 2.6 ps and duty of 49.8 to 52.2 %. The ``loop`` bench locked its
+settling run at every corner (first locked at update 47, 47 and 39, phase error +1.04, +0.54 and
++0.55 ps), and model and transistors agreed to 0 % at every corner, but ``loop.locked`` read 0
+at tt. There the reference run, at Ki = 40 and Kp = 63, moved the fine code from 13 to 10 in its
+14 updates, which on the smaller cells is just under the half of the 41.7 ps step that the
+correction's sign check asks of the line delay, although the leaf skew fell below half the step
+after 70 ns in both runs. The reference run's length or gains must follow the smaller cells
+before the extraction replaces the schematic.
