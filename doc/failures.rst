@@ -690,7 +690,9 @@ cell 31  36.07        9.845       1.925       7.6
 
 The second sizing was then run with the extraction of the present drawing (3619 µm², stage nodes
 18.1 to 18.9 fF) in place of the fine line's schematic in hibskew's benches, without the
-schematic's C lines, one bench a corner with ``signoff sim`` outside CI and without mismatch.
+schematic's C lines, with ``signoff sim`` outside CI: the ``fine`` bench at ss, and the ``line``
+(nominal, no mismatch samples) and ``loop`` benches at tt, ss and ff. The ``ripple`` and ``model``
+benches were not run.
 The ``fine`` bench at ss gave a largest buffered step of 11.0 ps, a buffered range of 324 ps and
 duty of 50.0 to 51.2 %. The ``line`` bench gave a delay range of 1.92, 2.51 and 1.49 ns at tt, ss
 and ff, fine over coarse of 1.98, 1.99 and 2.03, a largest fine step of 8.1, 10.8 and 7.7 ps, a
