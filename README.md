@@ -98,8 +98,8 @@ layout-png` draws `doc/fine_line_layout.png`.
 ![Fine line layout](doc/fine_line_layout.png)
 
 The capacitance-only extraction loads the nets as below (sum of every capacitor on each net, from
-`signoff run signoff/fine_line.toml` in that run). The drawn line takes 130.1 by
-27.6 µm (3583 µm²).
+`signoff run signoff/fine_line.toml` in the whole run of commit `4ffc057`). The drawn line takes
+130.1 by 27.6 µm (3583 µm²).
 
 | Net | Extracted wiring | Estimate in the schematic |
 |---|---|---|
@@ -110,7 +110,8 @@ The capacitance-only extraction loads the nets as below (sum of every capacitor 
 | latch storage nodes | 0.8 to 2.7 fF | 0.5 fF |
 
 The stage nodes carry about four times the schematic's estimate, so the extracted line is slower
-than its schematic, and its largest fine step at ss exceeds the 14 ps of the project's row. For
+than its schematic, and its largest fine step at ss (15.9 ps at the buffer output in the `fine`
+bench, against 12.0 ps on the schematic) exceeds the 14 ps of the project's row. For
 that reason the benches of `hibskew` still simulate the schematic, with its estimated wire loads,
 and only the fine line's own configuration judges the extraction (`extracted_fine_line` in
 `signoff/pending`).
