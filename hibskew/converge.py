@@ -196,6 +196,15 @@ def patient_config(config, folder):
     return str(path)
 
 
+def netlists(summary):
+    """signoff's account of the netlists a run simulated, from the verdict line of its summary, such as
+    "Extracted netlists" or "Schematic of coarse_line, fine_line and 5 more"."""
+    found = re.search(r"^Not a sign-off\. (Extracted netlists|Schematic of [^;]+);", summary, re.M)
+    if found is None:
+        raise ConvergeError("the signoff summary names no netlists")
+    return found.group(1)
+
+
 def run_bench(bench, folder, half, corner=CORNER):
     """Run one bench through signoff sim at the nominal or half step, and keep its output."""
     config = patient_config(BENCH_CONFIGS.get(bench, CONFIG), folder)
@@ -224,17 +233,17 @@ def record(results, path):
              f"``--at max_step={HALF_STEP}``, and compares every printed figure with its tolerance class. It "
              "exits non-zero when a figure misses its tolerance, has no class, or is missing from either run. "
              "You can compare outputs kept from earlier runs with ``python3 -m hibskew.converge --reuse BENCH``.", "",
-             f"This record holds the benches {', '.join(f'``{bench}``' for bench in results)}. Every figure is "
-             "from the schematic, and each table gives the worst difference over every time a figure was "
-             "printed (the absolute class in per cent of the half-step value).", "",
+             f"This record holds the benches {', '.join(f'``{bench}``' for bench in results)}. Each bench "
+             "names the netlists that signoff simulated for it, and each table gives the worst difference over "
+             "every time a figure was printed (the absolute class in per cent of the half-step value).", "",
              "Tolerance classes", "-----------------", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Class", "     - Holds"]
     for name, (_, _, what) in CLASSES.items():
         lines += [f"   * - {name}", f"     - {what}"]
     lines.append("")
-    for bench, (rows, failures) in results.items():
+    for bench, (rows, failures, simulated) in results.items():
         title = f"Bench ``{bench}``"
-        lines += [title, "-" * len(title), ""]
+        lines += [title, "-" * len(title), "", f"Netlists: {simulated}.", ""]
         if not rows:
             lines += ["No figure was compared.", ""]
         else:
@@ -278,9 +287,10 @@ def main(argv=None):
                     texts.append(run_bench(bench, folder, half))
             nominal, half = parse(texts[0], f"{bench} at 15 ps"), parse(texts[1], f"{bench} at {HALF_STEP}")
             rows, failures = compare(bench, nominal, half)
+            simulated = netlists((folder / f"{bench}_nominal_summary.txt").read_text())
         except (ConvergeError, OSError) as error:
-            rows, failures = [], [str(error)]
-        results[bench] = (rows, failures)
+            rows, failures, simulated = [], [str(error)], "not known"
+        results[bench] = (rows, failures, simulated)
         for failure in failures:
             print(f"converge: FAIL {failure}", flush=True)
         print(f"converge: {bench}: {len(rows)} values compared, {len(failures)} failures", flush=True)

@@ -159,3 +159,15 @@ def test_edge_times_are_printed_not_compared():
     assert [row[2] for row in rows] == ["edge", "edge"] and all(row[6] for row in rows) and not failures
     rows, failures = converge.compare("coarse", {"delay0_ps": [100.0]}, {"delay0_ps": [101.5]})
     assert failures and "delay0_ps" in failures[0]
+
+
+def test_netlists_from_the_summary():
+    print("converge: the simulated netlists come from signoff's verdict line, and a summary without one fails")
+    assert converge.netlists("row x, met\nNot a sign-off. Extracted netlists; runs in build/x/spec\n") == \
+        "Extracted netlists"
+    assert converge.netlists("Not a sign-off. Schematic of coarse_line, fine_line and 5 more; runs in b/spec\n") == \
+        "Schematic of coarse_line, fine_line and 5 more"
+    with pytest.raises(converge.ConvergeError):
+        converge.netlists(SUMMARY)
+    with pytest.raises(converge.ConvergeError):
+        converge.netlists("")
