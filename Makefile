@@ -76,11 +76,10 @@ runtimes:
 plots:
 	$(PYTHON) doc/plots.py $(RUNS)
 
-# draw the fine line, and its schematic without the estimated wire loads for LVS
+# draw the fine line
 layout:
 	@mkdir -p $(BUILD)/layout
 	$(PYTHON_EXE) layout/fine_line.py
-	sed '/^C/d' blocks/fine_line.spice > $(BUILD)/layout/fine_line.spice
 
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py $(BUILD)/layout/fine_line.gds doc/fine_line_layout.png

@@ -114,8 +114,9 @@ def choose_gains(tables, coarse, m, fit, detector_ps, horizon=40):
 
     The cells quantise the leaf skew, so where the model's correcting update lies within a ps or two of half
     the step, a table error of a ps moves the transistor correction by a whole integral period. Codes within a
-    cell of the lock point and every gain pair are tried, those that clear half the step by MARGIN_PS are
-    preferred, and among them the correction nearest TARGET_UPDATES updates is taken."""
+    cell of the lock point and every gain pair are tried, each through the slowest of the decisions that the
+    detector can take before the step (agreement.slowest_correction); those that clear half the step by
+    MARGIN_PS are preferred, and among them the correction nearest TARGET_UPDATES updates is taken."""
     choices = []
     step_ps = fit["step_ps"]
     for start in (m, m - 1, m + 1):
@@ -123,16 +124,15 @@ def choose_gains(tables, coarse, m, fit, detector_ps, horizon=40):
             continue
         for gains in GAIN_CHOICES:
             writes = agreement.reference_writes(coarse, start - 1, FRACTION, gains)
-            trace, offset, _ = agreement.model_step(tables, writes, step_ps, STEP_UPDATE, horizon, fit["tree_ps"],
-                                                    detector_ps)
-            seconds = agreement.model_time(trace, offset, STEP_UPDATE, step_ps)
-            if seconds is None:
-                print(f"model: F={start - 1} Ki={gains[0]} Kp={gains[1]} does not correct the step", flush=True)
+            slowest = agreement.slowest_correction(tables, writes, step_ps, STEP_UPDATE, horizon, fit["tree_ps"],
+                                                   detector_ps)
+            if slowest is None:
+                print(f"model: F={start - 1} Ki={gains[0]} Kp={gains[1]} does not correct the step "
+                      f"with every decision before it", flush=True)
                 continue
-            margin = agreement.model_margin(trace, offset, STEP_UPDATE, step_ps)
-            count = round(seconds / UPDATE)
-            print(f"model: F={start - 1} Ki={gains[0]} Kp={gains[1]} corrects the step in {count} updates, "
-                  f"{margin:.2f} ps clear of half the step", flush=True)
+            count, margin = slowest
+            print(f"model: F={start - 1} Ki={gains[0]} Kp={gains[1]} corrects the step in {count} updates "
+                  f"at the slowest, {margin:.2f} ps clear of half the step", flush=True)
             choices.append((margin < MARGIN_PS, abs(count - TARGET_UPDATES), -margin, start, gains, count))
     if not choices:
         raise ValueError(f"no gain pair corrects the {step_ps:.1f} ps step within {horizon} updates in the model")

@@ -704,3 +704,23 @@ at tt. There the reference run, at Ki = 40 and Kp = 63, moved the fine code from
 correction's sign check asks of the line delay, although the leaf skew fell below half the step
 after 70 ns in both runs. The reference run's length or gains must follow the smaller cells
 before the extraction replaces the schematic.
+
+Reference run chosen for the model's own decisions before the step
+------------------------------------------------------------------
+
+In the extracted trial above, the loop bench at tt chose the reference run's start code and gains
+from the model, which predicted a correction in 7 updates at F = 12, Ki = 40 and Kp = 63. The start
+code lay about one cell (7 ps) late of the detector's threshold. The model, 0.5 % off the
+transistors in its tables, took its own decisions there, but the transistor logic took three late
+decisions before the step and raised the fine code from 13 to 15. Its correction then began two
+cells further off, and the line moved only three cells against the step in the 14 updates of the
+run. With the model given the transistor decisions, it traced the same fine codes. Within a cell of
+lock the tables cannot say which way the detector goes. The fix is that the gains and the run
+length are now chosen for the slowest of three cases before the step: the model's own decisions,
+all early, and all late. The time to correct is the later of two points: the skew back within half
+the step, and the line delay moved against the step by half of it (``slowest_correction`` in
+``hibskew/agreement.py``). Replayed on the outputs of that tt run, the choice is F = 12, Ki = 63 and
+Kp = 32, correcting in 12 updates at the slowest, so the run lasts 19 updates in place of 14.
+With this choice and the extraction in hibskew's benches, ``signoff sim`` outside CI ran the
+``loop`` bench at tt, ss and ff: ``loop.locked`` read 1 at every corner, the reference runs
+corrected in 60, 40 and 120 ns, and model and transistors agreed to 0 %.

@@ -194,6 +194,38 @@ def pre_step_decisions(rows, step_update):
     return {row["update"] - 1: bool(row["early"]) for row in rows[:step_update + 1]}
 
 
+def line_move_updates(line_ps, step_index, step_ps):
+    """Updates from the step until the line delay has moved against the step by half of it, or None."""
+    line = np.asarray(line_ps, dtype=float)
+    if len(line) <= step_index or not np.all(np.isfinite(line)):
+        raise AgreementError(f"line delay traced for {len(line)} updates, past the step at {step_index} needed")
+    moved = (line[step_index + 1:] - line[step_index]) * math.copysign(1.0, step_ps)
+    reached = np.flatnonzero(moved <= -abs(step_ps) / 2)
+    return int(reached[0]) + 1 if len(reached) else None
+
+
+# Within a cell of lock the tables cannot say which way the detector goes before the step: at tt on the
+# extracted line the transistor logic took three late decisions where the model took its own, and its
+# correction came four updates after the model's. The reference run is therefore chosen and sized for the
+# slowest of the model's own decisions, all early and all late before the step.
+def slowest_correction(tables, writes, step_ps, step_update, horizon, tree_ps=None, offset_ps=0.0):
+    """The model's latest correction and smallest margin over the decisions before the step, or None.
+
+    The correction of each is the later of the skew back within half the step and the line delay moved
+    against it by half the step, in updates from the step; None where one of them does not correct."""
+    patterns = [None] + [{update: early for update in range(-1, step_update)} for early in (True, False)]
+    latest, smallest = 0, math.inf
+    for decisions in patterns:
+        trace, offset, _ = model_step(tables, writes, step_ps, step_update, horizon, tree_ps, offset_ps, decisions)
+        seconds = model_time(trace, offset, step_update, step_ps)
+        moved = line_move_updates(trace.line[offset:], step_update, step_ps)
+        if seconds is None or moved is None:
+            return None
+        latest = max(latest, round(seconds / UPDATE_S), moved)
+        smallest = min(smallest, model_margin(trace, offset, step_update, step_ps))
+    return latest, smallest
+
+
 def _model_updates(trace, offset):
     return [[float(value)] * EDGES_PER_UPDATE for value in trace.skew[offset:]]
 

@@ -216,3 +216,46 @@ def test_model_step_takes_the_given_decisions_at_their_updates():
         assert bool(other.early[offset + update]) != bool(own.early[offset + update])
         assert list(other.m[:offset + update + 1]) == list(own.m[:offset + update + 1])
         assert list(other.m) != list(own.m)
+
+
+@pytest.mark.parametrize("step", [40.0, -40.0])
+def test_line_move_updates_known_answer(step):
+    sign = math.copysign(1.0, step)
+    # the line moves against the step by 10, 19.9, 20 and 30 ps after the step at index 2
+    line = [500.0, 500.0, 500.0] + [500.0 - sign * value for value in (10.0, 19.9, 20.0, 30.0)]
+    assert agreement.line_move_updates(line, 2, step) == 3
+    # moved the way of the step, or not far enough, it never corrects
+    assert agreement.line_move_updates([500.0 + sign * 40.0 * k for k in range(7)], 2, step) is None
+    assert agreement.line_move_updates(line[:5], 2, step) is None
+
+
+def test_line_move_updates_garbled_fails():
+    with pytest.raises(agreement.AgreementError):
+        agreement.line_move_updates([500.0, float("nan"), 480.0, 470.0], 1, 40.0)
+    with pytest.raises(agreement.AgreementError):
+        agreement.line_move_updates([500.0, 500.0], 2, 40.0)
+
+
+def test_slowest_correction_takes_the_latest_and_the_smallest_margin():
+    from hibskew.tables import LineTables
+
+    tables = LineTables.synthetic()
+    writes = agreement.reference_writes(5, 16, 127, (48, 24))
+    each = []
+    for decisions in (None, {-1: True, 0: True, 1: True}, {-1: False, 0: False, 1: False}):
+        trace, offset, _ = agreement.model_step(tables, writes, 40.0, 2, 40, decisions=decisions)
+        seconds = agreement.model_time(trace, offset, 2, 40.0)
+        moved = agreement.line_move_updates(trace.line[offset:], 2, 40.0)
+        each.append((max(round(seconds / agreement.UPDATE_S), moved), agreement.model_margin(trace, offset, 2, 40.0)))
+    # the patterns differ, so the pick of the latest and of the smallest is exercised
+    assert len({count for count, _ in each}) > 1
+    assert agreement.slowest_correction(tables, writes, 40.0, 2, 40) == (max(c for c, _ in each),
+                                                                         min(m for _, m in each))
+
+
+def test_slowest_correction_none_when_the_run_is_too_short():
+    from hibskew.tables import LineTables
+
+    tables = LineTables.synthetic()
+    writes = agreement.reference_writes(5, 16, 127, (16, 8))
+    assert agreement.slowest_correction(tables, writes, 40.0, 2, 4) is None

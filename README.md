@@ -98,23 +98,23 @@ layout-png` draws `doc/fine_line_layout.png`.
 ![Fine line layout](doc/fine_line_layout.png)
 
 The capacitance-only extraction loads the nets as below (sum of every capacitor on each net, from
-`signoff run signoff/fine_line.toml` in the whole run of commit `4ffc057`). The drawn line takes
-130.1 by 27.6 µm (3583 µm²).
+the extraction that `signoff sim` made of the present drawing for the `model` bench at tt; the
+drawing is built the same way in every run). The drawn line takes 131.4 by 27.6 µm (3619 µm²).
 
-| Net | Extracted wiring | Estimate in the schematic |
+| Net | Extracted wiring | Estimate in the first schematic |
 |---|---|---|
-| `in` | 8.5 fF | none |
-| `n1`, `n2`, `n3` (stage nodes) | 16.7 to 17.5 fF | 4 fF |
-| `out` | 11.4 fF | none |
-| `strobe`, `strobe_b` | 67.7 and 60.1 fF | 10 fF each |
+| `in` | 9.1 fF | none |
+| `n1`, `n2`, `n3` (stage nodes) | 18.1 to 18.9 fF | 4 fF |
+| `out` | 12.0 fF | none |
+| `strobe`, `strobe_b` | 67.9 and 60.3 fF | 10 fF each |
 | latch storage nodes | 0.8 to 2.7 fF | 0.5 fF |
 
-The stage nodes carry about four times the schematic's estimate, so the extracted line is slower
-than its schematic, and its largest fine step at ss (15.9 ps at the buffer output in the `fine`
-bench, against 12.0 ps on the schematic) exceeds the 14 ps of the project's row. For
-that reason the benches of `hibskew` still simulate the schematic, with its estimated wire loads,
-and only the fine line's own configuration judges the extraction (`extracted_fine_line` in
-`signoff/pending`).
+The stage nodes carry about four and a half times the first schematic's estimate, so the drawn line
+was slower than that schematic, and its largest fine step at ss (15.9 ps at the buffer output in the
+`fine` bench) exceeded the 14 ps of the project's row. The bases and cells were then re-sized on the
+extraction (see "Fine steps too large on the extracted line" in the design failures), the
+schematic lost its estimated wire capacitors, and every bench of `hibskew` that holds the fine line
+simulates its extraction, with the rest of the line schematic.
 
 ## Using the project
 
@@ -132,7 +132,7 @@ off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
 | `make lock-corners` | Runs the whole 60-update transistor loop at tt, ss and ff and records it in `doc/lock_corners.rst` (outside CI) |
 | `make converge` | Reruns each transient bench at tt at half the step limit and records the differences in `doc/convergence.rst` (outside CI) |
 | `make line` | Runs the line bench at the typical corner |
-| `make layout` | Draws the fine line into `build/layout/fine_line.gds`, with the schematic that LVS compares it with |
+| `make layout` | Draws the fine line into `build/layout/fine_line.gds` |
 | `make layout-png` | Redraws `doc/fine_line_layout.png` from that GDS |
 | `make plots` | Redraws the plots in `doc/` from the last runs |
 
