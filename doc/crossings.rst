@@ -3,7 +3,7 @@ Crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings that the specification's
 ranges allow: slow and cold, fast and hot at low supply, and passives against transistors. Every
-figure here is from the schematic, at the 15 ps step limit, from ``signoff sim`` with a working
+figure here but those of the last paragraph is from the schematic, at the 15 ps step limit, from ``signoff sim`` with a working
 configuration whose corners were changed to these cases. The runs used the blocks as they were
 when each block was finished, before the whole CI run.
 
@@ -95,3 +95,9 @@ output without mismatch (55.6 % before). At ss cold the rising edge at the fine 
 steps back by 0.72 ps from m = 6 to 7 (and by 0.11 ps from 2 to 3), the cells whose stage moves the
 output's falling edge most; at the buffer output, which the loop and the ``line`` bench read, the
 smallest step there is 4.93 ps. Both stand in ``signoff/pending``.
+
+The fine line's ss cold case was run again once its extraction had replaced the schematic in the
+benches, with the bases and cells graded on the extraction (``signoff sim signoff/fine_line.toml
+fine --corner ss --at temp=-40``, extracted fine line, commit ``6822b18``). Its steps are 2.0 to
+12.78 ps at the line output and 5.48 to 9.93 ps at the buffer output, and its duty at every fine
+code 51.2 to 53.8 %: no step goes back. The other cases were not run again on the extraction.

@@ -205,10 +205,11 @@ reading of the changed plan added P1 to P5. Each row names the test or run that 
    * - L9
      - Slow-corner slack was +0.004 ns.
      - medium
-     - Fine enables held as their complement in reset flip-flops. Margin of 0.3 ns and the Liberty
-       choice still to come.
-     - ``flow`` slack, +0.29 ns slow and +0.14 ns fast in the whole CI run. The 0.3 ns margin is
-       listed in ``signoff/pending``.
+     - Fine enables held as their complement in reset flip-flops; the flow's repair asked for 0.5 ns
+       of setup and 0.4 ns of hold margin; the Liberty choice stated in the logic document, with the
+       ``liberty_corner`` bench showing each file more pessimistic than its specification corner.
+     - ``flow`` slack, +0.307 ns slow and +0.398 ns fast in one run of ``flow/run.sh`` outside CI;
+       the figures of the whole CI run are in the README.
    * - L10
      - Benches drove code pins and ``hold`` from bare sources, and kit cells carried no junction
        areas.

@@ -724,3 +724,14 @@ Kp = 32, correcting in 12 updates at the slowest, so the run lasts 19 updates in
 With this choice and the extraction in hibskew's benches, ``signoff sim`` outside CI ran the
 ``loop`` bench at tt, ss and ff: ``loop.locked`` read 1 at every corner, the reference runs
 corrected in 60, 40 and 120 ns, and model and transistors agreed to 0 %.
+
+Logic flow short of its timing margin
+-------------------------------------
+
+The architecture asks the routed logic for 0.3 ns of slack at the slow and fast corners with the
+5 % derate. The whole CI run of commit ``6822b18`` closed with +0.293 ns at the slow corner, on the
+path from the flip-flop that holds ``fine_en[21]`` to its port, and +0.136 ns at the fast corner,
+on the removal check from the reset synchroniser to a flip-flop's reset. The flow's repair had
+been asked for 0.1 ns of margin only, so it stopped there. With the repair margins at 0.4 ns, one
+run of ``flow/run.sh`` outside CI gave +0.300 ns and +0.400 ns; at 0.5 ns for setup and 0.4 ns for
+hold it gave +0.307 ns and +0.398 ns, with no violation, and the flow now uses those margins.

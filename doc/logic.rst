@@ -276,12 +276,23 @@ sequential sweep when Yosys hands it the logic between flip-flops without the fl
 has no effect on the netlist. The netlist from ``synth`` (Yosys's generic cells, simulated with
 its ``simcells.v``) passed the twelve cocotb cases and the reset test in one run outside the bench.
 
-The status pipeline exists for the slow corner. In one run of the stock OpenROAD flow through
-``signoff sim signoff/hibskew.toml flow`` on this RTL, the routed design has no violation. At
-ss_100C_1v60 with a 5 % derate and 0.2 ns setup uncertainty, the worst path runs from the flip-flop
-of ``fine_en[24]`` to its port and has 0.10 ns of slack. After the search was moved to m = 1, the
-whole CI run's flow gave +0.29 ns at the slow corner, +0.14 ns at the fast one and 2.85 mW. The clock tree takes 1.5 ns of the 3 ns
-code budget before the flip-flop launches. Enables 0 to 33 are therefore held as their complement
-in flip-flops that reset to 0 (0.83 ns from clock to Q there). With the set flip-flops that a
-reset value of 1 needs, the same path missed by 0.16 ns. The worst hold slack at ff_n40C_1v95
-is 0.15 ns, and the vectorless power estimate at tt_025C_1v80 (10 % toggle rate) is 3.01 mW.
+The status pipeline exists for the slow corner. The clock tree takes about 1.4 ns of the 3 ns
+code budget at the slow corner before the flip-flop launches. Enables 0 to 33 are therefore held
+as their complement in flip-flops that reset to 0 (0.82 ns from clock to Q there). With the set
+flip-flops that a reset value of 1 needs, the same path missed by 0.16 ns.
+
+The flow times the routed design with the kit's sky130_fd_sc_hd Liberty. The kit has no file at
+the specification's ss (1.71 V, 125 °C) or ff (1.89 V, −40 °C), so the flow takes the nearest:
+ss_100C_1v60 for setup and ff_n40C_1v95 for hold. The ``liberty_corner`` bench (a chain of the
+kit cells on the logic's slowest paths, on the kit's transistor models, schematic) gives 743 ps
+at the specification's ss and 858 ps at 1.60 V and 100 °C, so the slow file is 15 % more
+pessimistic, and 441 ps at the specification's ff and 421 ps at 1.95 V and −40 °C, so the fast
+file is 5 % faster and thus more pessimistic for hold.
+
+The architecture asks for 0.3 ns of slack at both corners with the 5 % derate. With the flow's
+repair margins at 0.1 ns, the whole CI run of commit ``6822b18`` gave +0.293 ns at the slow corner
+(setup, from the flip-flop that holds ``fine_en[21]`` to its port) and +0.136 ns at the fast one (removal,
+from the reset synchroniser to a flip-flop's reset), with no violation. With the repair margins
+at 0.5 ns for setup and 0.4 ns for hold, one run of ``flow/run.sh`` outside CI gave +0.307 ns at
+the slow corner, +0.398 ns at the fast one and no violation, with a vectorless power estimate at
+tt_025C_1v80 (10 % toggle rate) of 2.94 mW.

@@ -44,7 +44,7 @@ def tuning_curves():
     for axis in (coarse_axis, fine_axis):
         axis.grid(alpha=0.3)
         axis.legend()
-    figure.suptitle("Line tuning, schematic, bench line", fontsize=9)
+    figure.suptitle("Line tuning, extracted fine line with the rest schematic, bench line", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/tuning.png", dpi=90)
     print("plots: doc/tuning.png")

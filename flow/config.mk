@@ -19,11 +19,19 @@ export SDC_FILE = $(abspath $(dir $(DESIGN_CONFIG))constraints.sdc)
 export ADDER_MAP_FILE :=
 
 # Repair at both corners
+# The kit's sky130_fd_sc_hd Liberty has no file at the specification's ss (1.71 V, 125 C) or ff
+# (1.89 V, -40 C). The nearest are ss_100C_1v60, whose kit cells run 15 % slower than at ss
+# (more pessimistic for setup), and ff_n40C_1v95, whose cells run 5 % faster than at ff (more
+# pessimistic for hold), by the liberty_corner bench.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export SETUP_SLACK_MARGIN = 0.1
-export HOLD_SLACK_MARGIN = 0.1
+
+# Repair to more than the architecture's 0.3 ns margin on both checks
+# At 0.1 ns the routed design kept +0.29 ns of setup slack on a fine enable and +0.14 ns of
+# removal slack on the internal reset; at 0.4 ns the setup slack came out at +0.300 ns.
+export SETUP_SLACK_MARGIN = 0.5
+export HOLD_SLACK_MARGIN = 0.4
 
 # Floorplan
 # Start at 30 % because timing repair grows the cells by about half, to 47 %

@@ -61,6 +61,8 @@ FIGURES = {
     "iline": "absolute", "delay_override_ps": "absolute", "delay34_ps": "absolute", "delay0_rise_ps": "absolute",
     "delay34_rise_ps": "absolute", "range_rise_ps": "absolute", "range_buffer_ps": "absolute",
     "step_rise_max_ps": "step", "step_rise_min_ps": "step", "step_buffer_max_ps": "step", "step_buffer_min_ps": "step",
+    # liberty corner bench
+    "rise_s": "edge", "fall_s": "edge", "chain_delay_ps": "absolute",
 }
 FIGURES.update({f"fine.{edge}{stage}": "edge" for edge in "rf" for stage in range(7)})
 # raw measurements of the block decks: edge times, delays and slews in seconds, currents, charge and levels

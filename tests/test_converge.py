@@ -96,8 +96,15 @@ def test_every_transient_bench_is_in_the_make_target():
     print("converge: the make target lists every transient bench")
     text = (converge.ROOT / "Makefile").read_text()
     line = next(line for line in text.splitlines() if line.startswith("CONVERGE_BENCHES"))
-    assert set(line.split(":=")[1].split()) == {"line", "ripple", "model", "loop", "detector", "fine", "coarse",
-                                                  "buffer", "tree", "divider"}
+    import tomllib
+    benches = set()
+    for config in (converge.ROOT / "signoff").glob("*.toml"):
+        for bench in tomllib.loads(config.read_text()).get("bench", []):
+            benches.add(bench["name"])
+    # the logic bench and the flow run no transient
+    assert benches - {"logic", "flow"} == {"line", "ripple", "model", "loop", "detector", "fine", "coarse", "buffer",
+                                           "tree", "divider", "liberty_corner"}
+    assert set(line.split(":=")[1].split()) == benches - {"logic", "flow"}
 
 
 @pytest.mark.parametrize("values", [[50.4, 52.4], [50.2, 52.7]])

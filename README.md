@@ -25,42 +25,44 @@ the loop model and the measurements are Python under `hibskew/`, and the benches
 
 ## Results
 
-Every figure of `hibskew` is from the schematic or from the model, as the table says, and the fine
-line's own duty row is from its extracted layout. The figures come from one whole `.ci/run` on a
-fresh clone with an empty HOME and nothing else running on the machine (2026-12-21, commit
-`4ffc057`), which ended in SIGNOFF PASS for `hibskew` and for `fine_line`. The `loop` bench's figures each name their run
+Every figure of `hibskew` from a transistor bench that holds the fine line is from the fine line's
+extraction with the rest of the line schematic; the detector's figures are from its schematic, and
+the model's as the table says. The figures come from one whole `.ci/run` on a fresh clone with an
+empty HOME and nothing else running on the machine (2026-12-21, commit `6822b18`), which ended in
+SIGNOFF PASS for `hibskew` and for `fine_line`. The `loop` bench's figures each name their run
 (settling run with a behavioural line, reference run on transistors, or model run).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Delay range (`delay_range`) | at least 1.35 ns | 1.92 ns | 2.50 ns | 1.48 ns | schematic, `line` |
-| Fine over coarse, with mismatch (`fine_over_coarse`) | at least 1.2 | 1.88 (worst of 10 samples) | 1.92 (worst of 10 samples) | 1.91 (worst of 10 samples) | schematic, `line` |
-| Fine over coarse, project row (`fine_over_coarse_design`) | at least 1.5 | as above | as above | as above | schematic, `line` |
-| Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 49.8 to 53.3 % | 47.5 to 52.4 % | 50.2 to 53.0 % | schematic, `line`, 10 samples |
-| Smallest and largest fine step (`fine_step_positive`, `largest_fine_cell`) | above 0, at most 14 ps | 4.3 and 10.5 ps | 6.3 and 11.3 ps | 1.9 and 10.2 ps | schematic, `line`, nominal |
-| Duty cycle at every fine code, fine line alone (`fine_duty_cycle`) | 44 to 56 % | 49.6 to 50.9 % | 46.6 to 50.7 % | 49.3 to 50.4 % | extracted fine line, `fine` |
-| Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 24.7 ps | 16.3 ps | 26.5 ps | schematic, `ripple`, one ripple period |
+| Delay range (`delay_range`) | at least 1.35 ns | 1.92 ns | 2.51 ns | 1.49 ns | extracted fine line, `line` |
+| Fine over coarse, with mismatch (`fine_over_coarse`) | at least 1.2 | 1.95 (worst of 10 samples) | 1.95 (worst of 10 samples) | 1.95 (worst of 10 samples) | extracted fine line, `line` |
+| Fine over coarse, project row (`fine_over_coarse_design`) | at least 1.5 | as above | as above | as above | extracted fine line, `line` |
+| Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 49.7 to 52.9 % | 48.1 to 52.9 % | 50.2 to 52.6 % | extracted fine line, `line`, nominal and 10 samples |
+| Smallest and largest fine step (`fine_step_positive`, `largest_fine_cell`) | above 0, at most 14 ps | 4.6 and 8.1 ps | 6.3 and 10.8 ps | 2.6 and 7.7 ps | extracted fine line, `line`, nominal |
+| Duty cycle at every fine code, fine line alone (`fine_duty_cycle`) | 44 to 56 % | 50.5 to 51.8 % | 50.0 to 51.2 % | 50.2 to 51.2 % | extracted fine line, `fine` |
+| Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 26.0 ps | 16.7 ps | 26.6 ps | extracted fine line, `ripple`, one ripple period |
 | Detector offset sigma (`detector_offset_sigma`) | at most 5 ps | 0.98 ps | 1.21 ps | 0.65 ps | schematic, `detector`, 10 samples |
 | Detector static offset and hysteresis (project rows) | ±3 ps, ±1 ps | +0.19 ps, 0.004 ps | −1.53 ps, 0.023 ps | +0.97 ps, 0.001 ps | schematic, `detector`, nominal ramp |
-| Lock on transistors (`lock_typical`, `lock_corners`) | locked | locked from update 47 | locked from update 47 | locked from update 39 | settling run (behavioural line) and reference run (transistors), `loop` |
-| Static phase error, dither on (`loop_phase_error`) | ±15 ps | +1.02 ps | −5.85 ps | −0.31 ps | settling run, updates 29 to 60, `loop` |
-| Power without the tree (`power_loop`) | at most 8 mW with the logic | 2.54 mW | 1.89 mW | 3.37 mW | reference run on transistors, `loop` |
-| Model against transistors, time to correct the tree step (`model_agreement`) | within 20 % | 0 % (80 against 80 ns, 41.6 ps step) | 0 % (100 against 100 ns, 38.6 ps step) | 7.7 % (140 against 130 ns, 34.3 ps step) | model run against reference run, `loop` |
-| Lock time from reset, worst of 16 tree phases (`lock_time`) | at most 10 us | 2.27 us | 2.20 us | 2.89 us | model on transistor tables, `model` |
-| Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.207 MHz | 0.269 MHz | 0.175 MHz | model on transistor tables, `model` |
+| Lock on transistors (`lock_typical`, `lock_corners`) | locked | locked from update 47 | locked from update 47 | locked from update 39 | settling run (behavioural line) and reference run (transistors, extracted fine line), `loop` |
+| Static phase error, dither on (`loop_phase_error`) | ±15 ps | +1.04 ps | +0.54 ps | +0.55 ps | settling run, updates 29 to 60, `loop` |
+| Power without the tree (`power_loop`) | at most 8 mW with the logic | 3.10 mW | 2.40 mW | 3.84 mW | reference run on transistors, extracted fine line, `loop` |
+| Model against transistors, time to correct the tree step (`model_agreement`) | within 20 % | 0 % (60 against 60 ns, 41.7 ps step) | 0 % (40 against 40 ns, 39.4 ps step) | 0 % (120 against 120 ns, 34.4 ps step) | model run against reference run, `loop` |
+| Lock time from reset, worst of 16 tree phases (`lock_time`) | at most 10 us | 2.85 us | 2.71 us | 2.76 us | model on tables swept with the extracted fine line, `model` |
+| Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.218 MHz | 0.283 MHz | 0.173 MHz | model on tables swept with the extracted fine line, `model` |
 | Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | RTL, `logic` |
 | Logic flow: slow and fast slack, violations | no negative slack, 0 | +0.293 ns, +0.136 ns, 0 | | | routed netlist, `flow` |
 | Logic power at 100 MHz (`power_logic`) | at most 8 mW with the loop | 2.85 mW | | | routed netlist, vectorless (10 % toggle), `flow` |
 | Random jitter, stretch (`random_jitter`) | at most 0.8 ps rms | not estimated | | | bench not built |
 
 The whole 60-update loop with every block on transistors, outside CI (`doc/lock_corners.rst`,
-schematic), locked from update 47 at tt and ss and from update 39 at ff and held to update 60,
+schematic, run on the fine line's first sizing with its estimated wire loads, before it was re-sized
+on its extraction, and not rerun since), locked from update 47 at tt and ss and from update 39 at ff and held to update 60,
 with a phase error of +2.99, -1.19 and -0.53 ps over updates 29 to 60. Its three corners were run
 side by side, each with the per-corner command of `make lock-corners` in a checkout of its own, and
 the record was written with the command of the target's last step.
 
-The shortest line and buffer delay is 290 ps at tt, 385 ps at ss and 219 ps at ff, and the tree
-stand-in takes 493, 714 and 350 ps, so every corner locks one period out (`lock_multiple = 1`).
+The shortest line and buffer delay is 326 ps at tt, 429 ps at ss and 248 ps at ff, and the tree
+stand-in takes 493, 715 and 350 ps, so every corner locks one period out (`lock_multiple = 1`).
 
 ## Blocks
 
@@ -168,6 +170,7 @@ phase error, which is the mean of a bang-bang limit cycle.
 | `ripple` | command, `benches/ripple.py` | Line and buffer delay at the locked codes over one period of 20 mV peak at 10 MHz on vddl, peak to peak |
 | `flow` | command, `flow/run.sh` | The logic through the stock OpenROAD flow for sky130hd, slack at the slow and fast corners with a 5 % derate, violations and power |
 | `coarse`, `fine`, `buffer`, `tree`, `divider` | deck | Block benches used while designing |
+| `liberty_corner` | deck, `benches/liberty_corner.sp` | A chain of kit cells, run at the specification's ss and ff and at the supply and temperature of the Liberty files that the flow uses, for the choice of those files |
 
 The `loop` bench's settling run places every tree-input edge at the mesh edge plus the swept delay
 of the codes that each line would have registered, so the behavioural line adds no bridge jitter.
@@ -177,6 +180,10 @@ correction of the right sign. The model is given the tree step measured open-loo
 and a detector offset of minus the settling run's phase error. The fine cells quantise the leaf
 skew, so the reference run's start code (within a cell of the lock point) and its acquisition gains
 are taken where the model's correction clears half the step by at least 3 ps, nearest 8 updates.
+Each choice is judged by the slowest of three cases before the step (the model's own decisions, all
+early and all late), and the time to correct in that judgement is the later of the skew back within
+half the step and the line delay moved against the step by half of it. The run lasts long enough
+for a correction 30 % slower than that slowest one, and at least 14 updates.
 The reference run's first clk100 edge comes one whole update after the start-up, so the decision it
 registers is from settled leaf edges. Before the step the run sits within a cell of the detector's
 threshold, where the model's offset cannot say which way a decision goes, so the model run takes the
@@ -196,34 +203,38 @@ sigma must exceed 5 ps), and a coarse select bus declared in reverse order (the 
 must fail). A fourth, in `signoff/fine_line.toml`, wires the nmos enable of fine cell 8 to the
 latch of cell 4 in the layout script, and LVS must fail.
 
-Each bench's CPU in the whole run of commit `4ffc057` (2026-12-21, fresh clone, empty HOME, nothing
+Each bench's CPU in the whole run of commit `6822b18` (2026-12-21, fresh clone, empty HOME, nothing
 else running), from its run folders (`make runtimes`, which reads ngspice's own
 CPU figures, one thread a run; a bench's Python is not counted), with the wall time of the whole
 `.ci/run` on this 8-core machine:
 
 | Bench | Runs | CPU a run | CPU in all | Started |
 |---|---|---|---|---|
-| `line` | 3 nominal, 30 samples | 8.5 to 9.9 min nominal, 6.3 to 8.0 min a sample | 245 min | first |
-| `ripple` | 3 | 7.8 to 9.5 min | 26 min | after 32 min |
-| `detector` | 3 nominal, 30 samples | 0.2 to 0.4 min | 10 min | after 32 min |
-| `loop` | 3 | 22.4 min at tt, 21.9 at ss, 28.4 at ff | 73 min | after 35 min |
-| `model` | 3 | 4.5 to 5.3 min | 14 min | after 36 min |
-| `flow` | 1 | 11.8 min wall on two cores (its CPU is not printed) | | after 40 min |
-| `logic` | 1 | under 0.5 min wall | | after 40 min |
-| `fine` (`signoff/fine_line.toml`, extracted) | 3 | 7.3 to 8.3 min wall beside the line's runs (its CPU is not printed) | about 23 min | first, beside `hibskew` |
-| planted faults of `hibskew` | 34 | `model` 3.5 to 4.3 min, `detector` 0.2 to 0.3 min, `logic` | about 20 min | after the rows |
+| `line` | 3 nominal, 30 samples | 5.0 to 5.9 min nominal, 3.8 to 5.4 min a sample | 154 min | first |
+| `ripple` | 3 | 5.3 to 6.3 min | 18 min | after 19 min |
+| `detector` | 3 nominal, 30 samples | 0.2 min | 6 min | after 20 min |
+| `loop` | 3 | 16.9 min at tt, 14.8 at ss, 18.1 at ff | 50 min | after 22 min |
+| `model` | 3 | 3.1 to 3.4 min | 10 min | after 22 min |
+| `flow` | 1 | 7.3 min wall on two cores (its CPU is not printed) | | after 25 min |
+| `logic` | 1 | under 0.5 min wall | | after 25 min |
+| `fine` (`signoff/fine_line.toml`, extracted) | 3 | 3.6 to 3.9 min wall beside the line's runs (its CPU is not printed) | about 11 min | first, beside `hibskew` |
+| planted faults of `hibskew` | 34 | `model` 2.7 to 2.9 min, `detector` 0.2 min, `logic` | about 14 min | after the rows |
 
-The whole `.ci/run` took 73 minutes (4361 s): the rows of `hibskew` 64 minutes and its planted
-faults 8 minutes, with `fine_line` (DRC, LVS, extraction, its three `fine` runs and its layout
-fault) done within the first 13 minutes beside them. By these counts it took about 410
-CPU-minutes of ngspice (the fine runs by their wall time), and the flow two cores for 12 minutes
-besides. This is over the 55 minutes and 300 CPU-minutes that this stage of the design was given,
-and the item stands in `signoff/pending` (`ci_time`). The same code took 85 and 118 minutes in two
-earlier runs on this machine, whose speed varies. signoff starts a configuration's runs in the
-order of the rows that need them, the specification's first, so the loop's runs, the longest,
-start after the line's 33 runs, the ripple's and the detector's, 35 minutes in, and end last; this
-too stands in `signoff/pending` (`runs_longest_first`).
+The whole `.ci/run` took 46 minutes (2783 s): the rows of `hibskew` 40 minutes and its planted
+faults 6 minutes, with `fine_line` (DRC, LVS, extraction, its three `fine` runs and its layout
+fault) done within the first 5 minutes beside them. By these counts it took about 262
+CPU-minutes of ngspice (the fine runs by their wall time), and the flow two cores for 7 minutes
+besides, within the 50 minutes and 270 CPU-minutes asked of the closed corners and the 55 minutes
+and 300 CPU-minutes asked with the drawn line. The longest ngspice run, the loop's reference run at
+ff, took under 19 minutes. The whole run of commit `4ffc057`, whose benches held the fine line's
+schematic, took 73 minutes and about 410 CPU-minutes (a line sample 6.3 to 8.0 CPU-minutes). How
+much of the difference is this machine's speed, which varies (two earlier runs of those benches
+took 85 and 118 minutes), and how much the netlists, was not measured. signoff
+starts a configuration's runs in the order of the rows that need them, the specification's first,
+so the loop's runs, the longest, start after the line's 33 runs, the ripple's and the detector's,
+22 minutes in, and end last, 40 minutes in; this stands in `signoff/pending`
+(`runs_longest_first`).
 
 The plots in `doc/` are drawn by `make plots` (Matplotlib): the tuning curves from the `line`
-bench's nominal runs of that whole run (schematic), and the lock transient from `make lock-corners`
-at tt (every block on transistors, schematic).
+bench's nominal runs of that whole run (extracted fine line), and the lock transient from `make
+lock-corners` at tt (every block on transistors, schematic, the fine line's first sizing).
