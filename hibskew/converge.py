@@ -207,6 +207,21 @@ def netlists(summary):
     return found.group(1)
 
 
+def extracted_cells(netlists_folder):
+    """The cells that a signoff run simulated from an extraction, by the first line of each netlist it wrote
+    ("* fine_line, extracted by Magic"); signoff's verdict line names only the schematics."""
+    folder = Path(netlists_folder)
+    if not folder.is_dir():
+        raise ConvergeError(f"{folder} holds no netlists of the run")
+    cells = []
+    for path in sorted(folder.glob("*.spice")):
+        first = path.read_text(errors="replace").split("\n", 1)[0]
+        found = re.match(r"^\*\s*(\S+), extracted by ", first)
+        if found:
+            cells.append(found.group(1))
+    return cells
+
+
 def run_bench(bench, folder, half, corner=CORNER):
     """Run one bench through signoff sim at the nominal or half step, and keep its output."""
     config = patient_config(BENCH_CONFIGS.get(bench, CONFIG), folder)
@@ -221,6 +236,9 @@ def run_bench(bench, folder, half, corner=CORNER):
         raise ConvergeError(f"{bench}: signoff sim exited {done.returncode}")
     text = bench_output(bench, run_folder(bench, half, corner), summary)
     (folder / f"{bench}_{'half' if half else 'nominal'}.txt").write_text(text)
+    if not half:
+        cells = extracted_cells(run_folder(bench, half, corner).parents[2] / "netlists")
+        (folder / f"{bench}_extracted.txt").write_text("".join(f"{cell}\n" for cell in cells) or "none\n")
     return text
 
 
@@ -290,6 +308,11 @@ def main(argv=None):
             nominal, half = parse(texts[0], f"{bench} at 15 ps"), parse(texts[1], f"{bench} at {HALF_STEP}")
             rows, failures = compare(bench, nominal, half)
             simulated = netlists((folder / f"{bench}_nominal_summary.txt").read_text())
+            extracted = (folder / f"{bench}_extracted.txt").read_text().split()
+            if not extracted:
+                raise ConvergeError(f"{bench}_extracted.txt is empty")
+            if extracted != ["none"]:
+                simulated += f"; extracted: {', '.join(extracted)}"
         except (ConvergeError, OSError) as error:
             rows, failures, simulated = [], [str(error)], "not known"
         results[bench] = (rows, failures, simulated)

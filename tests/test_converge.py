@@ -178,3 +178,15 @@ def test_netlists_from_the_summary():
         converge.netlists(SUMMARY)
     with pytest.raises(converge.ConvergeError):
         converge.netlists("")
+
+
+def test_extracted_cells_by_their_netlists_first_line(tmp_path):
+    print("converge: the extracted cells are read from the netlists' first lines, and a missing folder fails")
+    (tmp_path / "fine_line.spice").write_text("* fine_line, extracted by Magic\n.subckt fine_line in out\n")
+    (tmp_path / "coarse_line.schematic.spice").write_text("* Coarse delay line\n.subckt coarse_line in out\n")
+    (tmp_path / "detector.schematic.spice").write_text("* detector\n* a comment that says extracted by nobody\n")
+    assert converge.extracted_cells(tmp_path) == ["fine_line"]
+    (tmp_path / "fine_line.spice").unlink()
+    assert converge.extracted_cells(tmp_path) == []
+    with pytest.raises(converge.ConvergeError):
+        converge.extracted_cells(tmp_path / "missing")

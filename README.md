@@ -154,10 +154,10 @@ runs this configuration beside `hibskew`'s.
 Every transient bench runs trap with KLU at a step limit of 15 ps, set by the `max_step`
 parameter; the `fine` block bench runs at half of it and the `buffer` and `tree` block benches at
 a fifth. `make converge` reruns each bench at tt at half its limit and records every figure against
-its tolerance class in `doc/convergence.rst` (schematic): within 1 ps on steps, skews and jitter, 0.2
-points on duty, 1 % on absolute delays and 5 % on model figures. Four figures miss and stand in
-`signoff/pending` (`converge_record`): the line's duty at one code (0.23 points), its fine over
-coarse ratio (1.1 %), the model's worst lock time over 16 tree phases, and the loop's settled
+its tolerance class in `doc/convergence.rst` (extracted fine line wherever a bench holds it, the
+rest schematic): within 1 ps on steps, skews and jitter, 0.2 points on duty, 1 % on absolute delays
+and 5 % on model figures. Three figures miss and stand in `signoff/pending` (`converge_record`):
+the line's smallest coarse step (1.4 ps), and the loop settling run's first locked update and
 phase error, which is the mean of a bang-bang limit cycle.
 
 | Bench | Kind | What it measures |
