@@ -208,8 +208,8 @@ reading of the changed plan added P1 to P5. Each row names the test or run that 
      - Fine enables held as their complement in reset flip-flops; the flow's repair asked for 0.5 ns
        of setup and 0.4 ns of hold margin; the Liberty choice stated in the logic document, with the
        ``liberty_corner`` bench showing each file more pessimistic than its specification corner.
-     - ``flow`` slack, +0.307 ns slow and +0.398 ns fast in one run of ``flow/run.sh`` outside CI;
-       the figures of the whole CI run are in the README.
+     - ``flow`` slack, +0.307 ns slow and +0.398 ns fast, no violation, in the whole CI run of commit
+       ``ce7d92f``.
    * - L10
      - Benches drove code pins and ``hold`` from bare sources, and kit cells carried no junction
        areas.
@@ -254,5 +254,8 @@ reading of the changed plan added P1 to P5. Each row names the test or run that 
    * - P5
      - A 14 ps cell on the schematic grows to about 17.5 ps once extracted.
      - medium
-     - The largest usable cell at about 11 ps at ss on the schematic.
-     - ``line`` prints ``fine_step_max_ps``. The drawn line is not built yet.
+     - The largest usable cell at about 11 ps at ss on the schematic; once drawn, the bases and cells
+       re-sized on the extraction.
+     - ``line`` prints ``fine_step_max_ps`` on the extracted fine line, judged by the project's
+       ``largest_fine_cell`` row: 10.8 ps at ss in the whole CI run of commit ``ce7d92f``. The loop
+       run beside the largest cell is not built yet (``phase_error_largest_cell`` in pending).

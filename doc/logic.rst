@@ -293,6 +293,6 @@ The architecture asks for 0.3 ns of slack at both corners with the 5 % derate. W
 repair margins at 0.1 ns, the whole CI run of commit ``6822b18`` gave +0.293 ns at the slow corner
 (setup, from the flip-flop that holds ``fine_en[21]`` to its port) and +0.136 ns at the fast one (removal,
 from the reset synchroniser to a flip-flop's reset), with no violation. With the repair margins
-at 0.5 ns for setup and 0.4 ns for hold, one run of ``flow/run.sh`` outside CI gave +0.307 ns at
-the slow corner, +0.398 ns at the fast one and no violation, with a vectorless power estimate at
-tt_025C_1v80 (10 % toggle rate) of 2.94 mW.
+at 0.5 ns for setup and 0.4 ns for hold, one run of ``flow/run.sh`` outside CI and the whole CI
+run of commit ``ce7d92f`` each gave +0.307 ns at the slow corner, +0.398 ns at the fast one and no
+violation, with a vectorless power estimate at tt_025C_1v80 (10 % toggle rate) of 2.94 mW.

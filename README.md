@@ -28,8 +28,9 @@ the loop model and the measurements are Python under `hibskew/`, and the benches
 Every figure of `hibskew` from a transistor bench that holds the fine line is from the fine line's
 extraction with the rest of the line schematic; the detector's figures are from its schematic, and
 the model's as the table says. The figures come from one whole `.ci/run` on a fresh clone with an
-empty HOME and nothing else running on the machine (2026-12-21, commit `6822b18`), which ended in
-SIGNOFF PASS for `hibskew` and for `fine_line`. The `loop` bench's figures each name their run
+empty HOME and nothing else running on the machine (2026-12-21, commit `ce7d92f`), which ended in
+SIGNOFF PASS for `hibskew` and for `fine_line`. The whole run of commit `6822b18` before it, whose
+benches differ only in the flow's repair margins, gave the same figures but the flow's. The `loop` bench's figures each name their run
 (settling run with a behavioural line, reference run on transistors, or model run).
 
 | Row | Limit | tt | ss | ff | Source |
@@ -50,8 +51,8 @@ SIGNOFF PASS for `hibskew` and for `fine_line`. The `loop` bench's figures each 
 | Lock time from reset, worst of 16 tree phases (`lock_time`) | at most 10 us | 2.85 us | 2.71 us | 2.76 us | model on tables swept with the extracted fine line, `model` |
 | Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.218 MHz | 0.283 MHz | 0.173 MHz | model on tables swept with the extracted fine line, `model` |
 | Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | RTL, `logic` |
-| Logic flow: slow and fast slack, violations | no negative slack, 0 | +0.293 ns, +0.136 ns, 0 | | | routed netlist, `flow` |
-| Logic power at 100 MHz (`power_logic`) | at most 8 mW with the loop | 2.85 mW | | | routed netlist, vectorless (10 % toggle), `flow` |
+| Logic flow: slow and fast slack, violations | no negative slack, 0 (0.3 ns margin in the architecture) | +0.307 ns, +0.398 ns, 0 | | | routed netlist, `flow` |
+| Logic power at 100 MHz (`power_logic`) | at most 8 mW with the loop | 2.94 mW | | | routed netlist, vectorless (10 % toggle), `flow` |
 | Random jitter, stretch (`random_jitter`) | at most 0.8 ps rms | not estimated | | | bench not built |
 
 The whole 60-update loop with every block on transistors, outside CI (`doc/lock_corners.rst`,
@@ -203,37 +204,37 @@ sigma must exceed 5 ps), and a coarse select bus declared in reverse order (the 
 must fail). A fourth, in `signoff/fine_line.toml`, wires the nmos enable of fine cell 8 to the
 latch of cell 4 in the layout script, and LVS must fail.
 
-Each bench's CPU in the whole run of commit `6822b18` (2026-12-21, fresh clone, empty HOME, nothing
+Each bench's CPU in the whole run of commit `ce7d92f` (2026-12-21, fresh clone, empty HOME, nothing
 else running), from its run folders (`make runtimes`, which reads ngspice's own
 CPU figures, one thread a run; a bench's Python is not counted), with the wall time of the whole
 `.ci/run` on this 8-core machine:
 
 | Bench | Runs | CPU a run | CPU in all | Started |
 |---|---|---|---|---|
-| `line` | 3 nominal, 30 samples | 5.0 to 5.9 min nominal, 3.8 to 5.4 min a sample | 154 min | first |
-| `ripple` | 3 | 5.3 to 6.3 min | 18 min | after 19 min |
-| `detector` | 3 nominal, 30 samples | 0.2 min | 6 min | after 20 min |
-| `loop` | 3 | 16.9 min at tt, 14.8 at ss, 18.1 at ff | 50 min | after 22 min |
-| `model` | 3 | 3.1 to 3.4 min | 10 min | after 22 min |
-| `flow` | 1 | 7.3 min wall on two cores (its CPU is not printed) | | after 25 min |
-| `logic` | 1 | under 0.5 min wall | | after 25 min |
-| `fine` (`signoff/fine_line.toml`, extracted) | 3 | 3.6 to 3.9 min wall beside the line's runs (its CPU is not printed) | about 11 min | first, beside `hibskew` |
-| planted faults of `hibskew` | 34 | `model` 2.7 to 2.9 min, `detector` 0.2 min, `logic` | about 14 min | after the rows |
+| `line` | 3 nominal, 30 samples | 5.1 to 5.9 min nominal, 3.3 to 6.0 min a sample | 161 min | first |
+| `ripple` | 3 | 6.4 to 7.7 min | 21 min | after 20 min |
+| `detector` | 3 nominal, 30 samples | 0.2 min | 6 min | after 21 min |
+| `loop` | 3 | 19.6 min at tt, 17.1 at ss, 21.1 at ff | 58 min | after 23 min |
+| `model` | 3 | 3.8 to 4.3 min | 12 min | after 23 min |
+| `flow` | 1 | about 8 min wall on two cores (its CPU is not printed) | | after 27 min |
+| `logic` | 1 | under 0.5 min wall | | after 27 min |
+| `fine` (`signoff/fine_line.toml`, extracted) | 3 | 3.2 to 3.4 min wall beside the line's runs (its CPU is not printed) | about 10 min | first, beside `hibskew` |
+| planted faults of `hibskew` | 34 | `model` 3.6 to 3.8 min, `detector` 0.2 to 0.3 min, `logic` | about 17 min | after the rows |
 
-The whole `.ci/run` took 46 minutes (2783 s): the rows of `hibskew` 40 minutes and its planted
-faults 6 minutes, with `fine_line` (DRC, LVS, extraction, its three `fine` runs and its layout
-fault) done within the first 5 minutes beside them. By these counts it took about 262
-CPU-minutes of ngspice (the fine runs by their wall time), and the flow two cores for 7 minutes
-besides, within the 50 minutes and 270 CPU-minutes asked of the closed corners and the 55 minutes
-and 300 CPU-minutes asked with the drawn line. The longest ngspice run, the loop's reference run at
-ff, took under 19 minutes. The whole run of commit `4ffc057`, whose benches held the fine line's
-schematic, took 73 minutes and about 410 CPU-minutes (a line sample 6.3 to 8.0 CPU-minutes). How
-much of the difference is this machine's speed, which varies (two earlier runs of those benches
-took 85 and 118 minutes), and how much the netlists, was not measured. signoff
-starts a configuration's runs in the order of the rows that need them, the specification's first,
-so the loop's runs, the longest, start after the line's 33 runs, the ripple's and the detector's,
-22 minutes in, and end last, 40 minutes in; this stands in `signoff/pending`
-(`runs_longest_first`).
+The whole `.ci/run` took 52 minutes (3131 s): the rows of `hibskew` 44 minutes and its planted
+faults 7 minutes, with `fine_line` (DRC, LVS, extraction, its three `fine` runs and its layout
+fault) done within the first 5 minutes beside them. By these counts it took about 286
+CPU-minutes of ngspice (the fine runs by their wall time), and the flow two cores for about 8
+minutes besides, within the 55 minutes and 300 CPU-minutes of this stage of the design. The longest
+ngspice run, the loop's reference run at ff, took under 21 minutes. The whole run of commit
+`6822b18`, with the same benches, took 46 minutes and about 262 CPU-minutes, and the run of commit
+`4ffc057`, whose benches held the fine line's schematic, 73 minutes and about 410 CPU-minutes (a
+line sample 6.3 to 8.0 CPU-minutes). How much of these differences is this machine's speed, which
+varies (two earlier runs of the `4ffc057` benches took 85 and 118 minutes), and how much the
+netlists, was not measured. signoff starts a configuration's runs in the order of the rows that
+need them, the specification's first, so the loop's runs, the longest, start after the line's 33
+runs, the ripple's and the detector's, 23 minutes in, and end last, 44 minutes in; this stands in
+`signoff/pending` (`runs_longest_first`).
 
 The plots in `doc/` are drawn by `make plots` (Matplotlib): the tuning curves from the `line`
 bench's nominal runs of that whole run (extracted fine line), and the lock transient from `make
