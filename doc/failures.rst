@@ -735,3 +735,16 @@ on the removal check from the reset synchroniser to a flip-flop's reset. The flo
 been asked for 0.1 ns of margin only, so it stopped there. With the repair margins at 0.4 ns, one
 run of ``flow/run.sh`` outside CI gave +0.300 ns and +0.400 ns; at 0.5 ns for setup and 0.4 ns for
 hold it gave +0.307 ns and +0.398 ns, with no violation, and the flow now uses those margins.
+
+Line bench not converged at 15 ps
+---------------------------------
+
+``make converge`` on the benches with the extracted fine line found the line bench's smallest
+coarse step at 104.0 ps with the 15 ps step limit and 105.4 ps at 7.5 ps, 1.4 ps apart against the
+1 ps of its class; the record on the fine line's schematic had missed on the duty at one code and
+on fine over coarse instead. The coarse step is the difference of two delays read at single edges,
+so an error of under 1 % on each reaches it whole. One ``signoff sim`` run each at tt outside CI
+gave 105.6 ps at 12 ps and 105.4 ps at 6 ps, and all 61 of the bench's figures within their
+tolerances at 12 ps against 6 ps, at 6.2 CPU-minutes a run against 5.2 at 15 ps. The bench still
+runs at 15 ps: at 12 ps its 33 runs would add about 30 CPU-minutes to the whole CI run, and
+``make converge`` halves one common step limit for every bench.
