@@ -743,7 +743,7 @@ Line bench not converged at 15 ps
 coarse step at 104.0 ps with the 15 ps step limit and 105.4 ps at 7.5 ps, 1.4 ps apart against the
 1 ps of its class; the record on the fine line's schematic had missed on the duty at one code and
 on fine over coarse instead. The coarse step is the difference of two delays read at single edges,
-so an error of under 1 % on each reaches it whole. One ``signoff sim`` run each at tt outside CI
+so it takes their step error in ps, where the delays' own class allows 1 %. One ``signoff sim`` run each at tt outside CI
 gave 105.6 ps at 12 ps and 105.4 ps at 6 ps, and all 61 of the bench's figures within their
 tolerances at 12 ps against 6 ps, at 6.2 CPU-minutes a run against 5.2 at 15 ps. The bench still
 runs at 15 ps: at 12 ps its 33 runs would add about 30 CPU-minutes to the whole CI run, and
