@@ -84,8 +84,7 @@ def correction_sign(line_ps, step_index, step_ps, after):
     if len(line) <= step_index + after or not np.all(np.isfinite(line)):
         raise AgreementError(f"line delay traced for {len(line)} updates, "
                              f"{step_index + after + 1} needed")
-    moved = (line[step_index + 1:step_index + after + 1] - line[step_index]) * math.copysign(1.0, step_ps)
-    return bool(moved.min() <= -abs(step_ps) / 2)
+    return line_move_updates(line[:step_index + after + 1], step_index, step_ps) is not None
 
 
 def settling_verdict(rows, updates, hold_windows=HOLD_WINDOWS):
