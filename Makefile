@@ -1,7 +1,6 @@
 # hibskew
 
 PYTHON ?= python3
-PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
@@ -76,8 +75,9 @@ runtimes:
 plots:
 	$(PYTHON) doc/plots.py $(RUNS)
 
-# draw the fine line
+# draw the fine line with the Python that has the klayout module
 layout:
+	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE, the Python with the klayout module, is not set" >&2; exit 1; }
 	@mkdir -p $(BUILD)/layout
 	$(PYTHON_EXE) layout/fine_line.py
 

@@ -5,16 +5,18 @@ import sys
 
 import klayout.lay as lay
 
-LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 
 def main():
     source, target = sys.argv[1], sys.argv[2]
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("png: PDK_ROOT is not set")
+    layer_properties = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
     # load the layout with the PDK's layer colours
     view = lay.LayoutView()
     view.load_layout(source, True)
-    view.load_layer_props(LAYER_PROPERTIES)
+    view.load_layer_props(layer_properties)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.max_hier()
