@@ -120,15 +120,21 @@ Two conditions hold a handover back, and while one does, the normal update runs:
   by the lower code at F = 30 or 31, and a handover there would land below the downward
   threshold and return.
 
-A handover made while ``locked`` is asserted and the last window passed remembers the integral
-before the step. At the end of the next window that passes with at least 4 sign changes, the
-step is measured from the I written at the last update of that window, rounded half up to whole
-cells and clamped to 1 to 31. H_up or H_down then moves towards this estimate by at most 2 cells. A handover made out of lock,
-for example while the tree delay is still stepping, leaves both H registers alone. H_up and
-H_down start from their register presets (23 and 22 cells). The tt, ss and ff tables in
-``tests/cases/tables/`` give 20 to 25 cells for H_up and 20 to 24 for H_down over every coarse
-code, so a preset is at most 3 cells off at any corner. You can load presets for other tables
-through register 3.
+A handover counts for the H correction only when ``locked`` is asserted, the last window passed and
+the decisions changed sign within the 8 updates before it. The count of updates since the last sign
+change (``run_length``) must be below 8 at the handover's update, so the handover's own decision is
+not included. Such a handover remembers the integral before the step. At the end of the next window
+that passes with at least 4 sign changes, the step is measured from the I written at the last
+update of that window, rounded half up to whole cells and clamped to 1 to 31. H_up or H_down then
+moves towards this estimate by at most 2 cells. Every other handover leaves both H registers alone.
+The sign-change condition is needed because ``locked`` stays asserted through the slew after a tree
+step, where a window still passes on a run of up to 48 equal decisions. In the model on the tt, ss
+and ff tables (``test_handover_in_step_slew_leaves_h``), a loop locked at C = 6 and F = 29 with I
+at 3775 hands over 23 updates after a −40 ps tree step, in one run of early decisions, and H_up
+must keep its preset. H_up and H_down start from their register presets (23 and 22 cells). The tt,
+ss and ff tables in ``tests/cases/tables/`` give 20 to 25 cells for H_up and 20 to 24 for H_down
+over every coarse code, so a preset is at most 3 cells off at any corner. You can load presets for
+other tables through register 3.
 
 ``locked`` is judged over non-overlapping windows of 16 tracking updates. A window passes when F
 spans at most 3 codes and either it holds at least 4 sign changes or no run of equal decisions
@@ -253,6 +259,9 @@ step_then_ramp        −40 and −150 ps tree steps at C = 6, F = 29 on the tt 
                       to settle, then a 4 ps/µs ramp to the next upward handover. H_up within 2
                       cells of the table's value, 8-update mean skew within 20 ps after it.
 tree_step             ±40 ps tree steps from lock. ``lock_lost`` stays low and lock returns.
+handover_in_step_slew −40 ps tree step from a lock at C = 6, F = 29 with I at 3770 or more, on
+                      the tt, ss and ff tables. The handover in the slew leaves H_up and H_down
+                      at their presets, and lock returns.
 random_writes         6000 updates of random register writes, tree jumps and random decisions,
                       with one forced failed search. Reports the paths reached.
 ===================== ==========================================================================
@@ -274,7 +283,8 @@ Icarus warns for every constant bit select inside ``always_comb``. One message r
 Yosys's ``synth``: ``ABC: Warning: The network is combinational``. ABC prints it from its
 sequential sweep when Yosys hands it the logic between flip-flops without the flip-flops, and it
 has no effect on the netlist. The netlist from ``synth`` (Yosys's generic cells, simulated with
-its ``simcells.v``) passed the twelve cocotb cases and the reset test in one run outside the bench.
+its ``simcells.v``) passed the twelve cocotb cases of that time and the reset test in one run outside
+the bench. It was not run again after the thirteenth case was added.
 
 The status pipeline exists for the slow corner. The clock tree takes about 1.4 ns of the 3 ns
 code budget at the slow corner before the flip-flop launches. Enables 0 to 33 are therefore held

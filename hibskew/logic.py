@@ -15,6 +15,7 @@ LOCK_WINDOW = 16
 END_LIMIT = 32
 DWELL = 64
 RUN_LIMIT = 48
+CHANGE_WINDOW = 8
 LANDING_MARGIN = 2
 
 
@@ -329,8 +330,10 @@ class HibskewLogic:
             self._acquire_window(old, change)
 
         # Remember a handover made in lock for the H correction
+        # Count it only after a sign change within the last 8 updates, because locked stays high
+        # through the slew after a tree step, where runs of up to 48 equal decisions still pass.
         if handover:
-            counted = old.locked and old.window_locked
+            counted = old.locked and old.window_locked and old.run_length < CHANGE_WINDOW
             self.reference = old.integral
             self.pending_up = counted and e > 0
             self.pending_down = counted and e < 0

@@ -24,6 +24,7 @@ module hibskew_logic (
   localparam logic [5:0] FINE_CELLS = 6'd35;
   localparam logic [6:0] DWELL = 7'd64;
   localparam logic [5:0] RUN_LIMIT = 6'd48;
+  localparam logic [5:0] CHANGE_WINDOW = 6'd8;
 
   // Step a 12-bit value by amount, saturating at 0 and 4095
   function automatic logic [11:0] saturating_step(input logic [11:0] value,
@@ -432,7 +433,9 @@ module hibskew_logic (
         end
 
         // Remember a handover made in lock for the H correction
-        counted = locked && window_locked;
+        // Count it only after a sign change within the last 8 updates, because locked stays high
+        // through the slew after a tree step, where runs of up to 48 equal decisions still pass.
+        counted = locked && window_locked && run_length < CHANGE_WINDOW;
         if (handover) begin
           reference_next = integral;
           pending_up_next = counted && early_q;

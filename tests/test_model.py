@@ -408,6 +408,49 @@ def test_step_at_top_then_ramp(corner, step):
     assert np.abs(mean).max() < 20.0
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+def test_handover_in_step_slew_leaves_h(corner):
+    # hibskew design review of the corners and the drawn line, fault G7
+    tables = place_lock(corner_tables(corner), 6, 29)
+    tables.tree_ps -= tables.cell_ps(30) / 2
+    logic = lock_at_preset(tables, 6, 29)
+    presets = (logic.H_up, logic.H_down)
+    print(f"{corner}: locked at C {logic.coarse} F {logic.F} with I {logic.integral}, H {presets}")
+    assert (logic.coarse, logic.F) == (6, 29) and logic.integral >= 3770
+
+    # Step the tree by -40 ps, past the handover and on to the next dithered windows
+    trace = model.run(tables, 600, logic=logic, tree_ps=tables.tree_ps - 40.0)
+    points = handovers(trace)
+    print(f"-40 ps step: handovers at {list(points)}, locked up to them "
+          f"{bool(trace.locked[:points[0]].all()) if len(points) else None}, "
+          f"locked at the end {trace.locked[-1]}, H {logic.H_up} {logic.H_down}")
+    assert len(points) == 1 and trace.C[points[0]] == 7
+    assert trace.locked[:points[0]].all() and trace.locked[-1]
+    assert (logic.H_up, logic.H_down) == presets
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("error", [3, -3], ids=["short", "long"])
+def test_ramp_handover_in_lock_corrects_h(corner, error):
+    # A handover in steady dithered tracking still moves H_up by 2 cells towards the table
+    tables = place_lock(corner_tables(corner), 6, 28)
+    table_up, table_down = (min(h, 31) for h in tables.handover_cells(6))
+    preset = table_up - error
+    writes = [(0, 3, preset | table_down << 5)]
+    writes += [(update + 1, address, data)
+               for update, address, data in model.preset_writes(6, 28)]
+    logic = model.run(tables, 400, writes=writes).logic
+    assert logic.locked and logic.H_up == preset
+
+    trace = model.run(tables, 3000, logic=logic,
+                      tree_ps=lambda k: tables.tree_ps - k / UPDATES_PER_US)
+    points = handovers(trace)
+    print(f"{corner}: -1 ps/us ramp, handovers at {list(points)}, "
+          f"H_up {preset} -> {logic.H_up}, table {table_up}")
+    assert len(points) == 1 and trace.locked[-1]
+    assert logic.H_up == preset + (2 if error > 0 else -2)
+
+
 def test_range_of_1_35_ns_locks_at_the_last_coarse_code():
     # hibskew design review of the first closed loop, fault L12
     tables = LineTables.synthetic(coarse_step_ps=1350.0 / 16.5, fine_range_ratio=1.5)

@@ -298,6 +298,17 @@ async def test_status_pipeline(dut):
             early = not early
             await loop.step(early=early)
             assert len(loop.history) < 400, f"{label}: no lock on alternating decisions"
+
+        # Drift up to F = 29 with a sign change every third update
+        for index in itertools.count():
+            if loop.model.F >= 29:
+                break
+            await loop.step(early=index % 3 != 2)
+
+        # Hand over early in a window on a short run of early decisions, so it counts
+        while loop.model.lock_count != 1:
+            early = not early
+            await loop.step(early=early)
         while loop.model.coarse == 5:
             await loop.step(early=True)
         assert loop.model.coarse == 6 and loop.model.pending_up, f"{label}: handover not counted"
@@ -323,9 +334,9 @@ async def test_status_pipeline(dut):
         assert tail is not None, f"{label}: no decisions end the window as planned"
         for early in tail[:-1]:
             await loop.step(early=early)
-        counted = loop.model.locked and loop.model.window_locked
         await loop.step(early=tail[-1])
         model = loop.model
+        counted = model.pending_up
         assert model.window_done and model.window_locked
         assert model.handover_previous == handover_at_end
         reference, integral, h_up = model.reference, model.integral, model.H_up
@@ -552,6 +563,45 @@ async def test_step_then_ramp(dut):
         assert abs(loop.model.H_up - table_up) <= 2, f"H_up {loop.model.H_up}, table {table_up}"
         assert worst < 20.0, f"mean skew reached {worst:.1f} ps after the handover"
         assert start_index < handover
+
+
+@cocotb.test()
+async def test_handover_in_step_slew(dut):
+    """A handover in the slew after a -40 ps tree step leaves H alone."""
+    await start(dut)
+    for corner in CORNERS:
+        tables = place_lock(corner_tables(corner), 6, 29)
+        tables.tree_ps -= tables.cell_ps(30) / 2
+        presets = table_presets(tables, 6)
+        loop = Loop(dut, tables, label=f"slew handover, {corner} tables")
+        await loop.reset()
+        await loop.write(3, presets[0] | presets[1] << 5)
+        await loop.write(4, 6 | 29 << 4)
+        await loop.write(0, 0x7)
+        assert await loop.run(LOCK_LIMIT, until=is_locked) is not None, f"{corner}: no lock at preset"
+        await loop.run(64)
+        await loop.run(16, until=lambda model: model.integral >= 3770)
+        model = loop.model
+        assert (model.coarse, model.F) == (6, 29) and model.integral >= 3770, \
+            f"{corner}: locked at C {model.coarse}, F {model.F}, I {model.integral}"
+        loop.log(f"locked at C 6, F 29 with I {model.integral}, H presets {presets}")
+
+        # Step the tree by -40 ps and run past the handover
+        loop.tree_ps -= 40.0
+        start_index = len(loop.history)
+        updates = await loop.run(200, until=lambda model: model.coarse == 7)
+        assert updates is not None, f"{corner}: no handover within 200 updates"
+        slew = loop.history[start_index:]
+        assert all(entry[3] for entry in slew), f"{corner}: locked fell before the handover"
+        await loop.run(600)
+
+        # Expect lock again with both H registers as preset
+        h_rtl = (int(dut.h_up.value), int(dut.h_down.value))
+        loop.log(f"handover {updates} updates after the step, locked {loop.model.locked}, "
+                 f"H {h_rtl} in RTL")
+        assert loop.model.locked and not loop.model.lock_lost, f"{corner}: no lock after the step"
+        assert h_rtl == (loop.model.H_up, loop.model.H_down) == presets, \
+            f"{corner}: H {h_rtl}, presets {presets}"
 
 
 @cocotb.test()
