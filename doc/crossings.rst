@@ -40,9 +40,10 @@ Divider and tree stand-in
 The divider divides by 7.999 to 8.000 with a duty of 49.7 to 50.0 %, ``hold`` at 6.03 to 6.08
 cycles and ``early`` at 6.80 to 6.89 cycles in every case. The tree stand-in takes 777 ps at ss
 cold, 409 ps at ff hot and low supply, 582 ps at ss against low passives and 476 ps at ff against
-high passives, with a step of 34 to 48 ps and a leaf slew of 132 to 192 ps. At ss cold the tree
-and the shortest line and buffer delay (361 ps at ss before the line was rebalanced) leave about
-110 ps to one period, so the loop still locks one period out.
+high passives, with a step of 34 to 48 ps and a leaf slew of 132 to 192 ps. The shortest line and
+buffer delay was not run at ss cold. With its 429 ps at ss and 125 C (``line`` bench, whole run of
+commit ``ce7d92f``, extracted fine line), the 777 ps of the tree at ss cold leave about 44 ps to one
+period, so the loop still locks one period out, with little margin.
 
 Line blocks
 -----------

@@ -748,3 +748,14 @@ gave 105.6 ps at 12 ps and 105.4 ps at 6 ps, and all 61 of the bench's figures w
 tolerances at 12 ps against 6 ps, at 6.2 CPU-minutes a run against 5.2 at 15 ps. The bench still
 runs at 15 ps: at 12 ps its 33 runs would add about 30 CPU-minutes to the whole CI run, and
 ``make converge`` halves one common step limit for every bench.
+
+H corrected from a handover in a step's slew
+--------------------------------------------
+
+``locked`` and the lock window stay asserted through the slew after a tree step, because a window
+still passes on a run of up to 48 equal decisions. A handover in that slew was therefore counted
+for the H correction: locked at C = 6 and F = 29, a −40 ps tree step handed over about 22 updates
+later and moved H_up by 2 cells at every corner (model on the tt, ss and ff tables). A handover now
+counts only after a sign change within the 8 updates before it. The model case
+``test_handover_in_step_slew_leaves_h`` and the cocotb case ``handover_in_step_slew`` failed on the
+earlier logic (H_up from 23 to 21 at tt) and pass on the present one.
