@@ -19,7 +19,9 @@ def main():
     # sweep every code in one transient
     # A mismatch sample reads only the fine range and the duty, so its deck ends at the buffer.
     sample = ngspice.mismatch(header)
-    rows = linesweep.sweep(folder, header, netlist, corner, vdd, vddl, linesweep.schedule(), lean=sample)
+    step = linesweep.line_step()
+    print(f"line: {corner}, {'mismatch sample' if sample else 'nominal'}, step limit {step * 1e12:.3g} ps", flush=True)
+    rows = linesweep.sweep(folder, header, netlist, corner, vdd, vddl, linesweep.schedule(), lean=sample, step=step)
     table = linesweep.tables(rows, corner)
     (folder / "tables.json").write_text(json.dumps(table, indent=1))
 

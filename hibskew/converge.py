@@ -7,10 +7,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+from hibskew.linesweep import LINE_STEP_LIMIT
+from hibskew.ngspice import STEP_LIMIT
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/hibskew.toml"
 BENCH_CONFIGS = {"fine": "signoff/fine_line.toml"}
-HALF_STEP = "7.5p"
+# Step limit of each bench that does not run at max_step itself. A deck scales max_step where it runs tighter
+# (the fine bench at a half, buffer, tree and liberty_corner at a fifth), so halving max_step halves its own.
+STEP_LIMITS = {"line": LINE_STEP_LIMIT}
 # The half-step runs take about twice as long, so they run under a configuration with a longer time-out.
 PATIENCE = 3
 CORNER = "tt"
@@ -23,6 +28,13 @@ CLASSES = {
     "exact": ("abs", 0.0, "counts, flags and code results, equal"),
     "model": ("rel", 0.05, "figures of the loop model or the loop run on swept tables, within 5 %, because a "
                            "table that moves by the allowed 1 ps can move a result by one update"),
+    "points": ("abs", 5.0, "the model's error against transistors in per cent of the transistor time, within 5 points"),
+    "model_difference": ("of", 0.05, "the model's time less the transistor time, within 5 % of the transistor time"),
+    "lock_update": ("abs", 16, "first locked update of a closed loop, within one lock window of 16 updates"),
+    "lock_windows": ("abs", 1, "lock windows judged after lock, within one, since the first locked update may move "
+                               "by a window"),
+    "limit_cycle": ("cell", 0.5, "phase error of a closed loop, the mean of a bang-bang limit cycle, within less than "
+                                 "half the smallest fine cell of the nominal loop run"),
     "run": ("none", None, "run statistics, printed and not compared"),
     "edge": ("none", None, "raw edge times of a deck's measurements, printed and not compared, because the delays, "
                            "skews and positions made from them are"),
@@ -36,10 +48,13 @@ FIGURES = {
     "shortest_ps": "absolute", "tree_ps": "absolute", "lock_multiple": "exact", "duty_pct": "duty",
     # ripple
     "ripple_pp_mv": "absolute", "delay_mean_ps": "absolute", "jitter_pp_ps": "step",
-    # model and loop
-    "lock_time_us": "model", "bandwidth_mhz": "model", "first_locked_update": "exact", "locked": "exact",
-    "phase_error_ps": "step", "power_mw": "absolute", "step_time_error_pct": "model", "wall_minutes": "run",
-    "cpu_minutes": "run", "edges_per_update_min": "exact", "step_time_model_ns": "model",
+    # model, loop, settling and agreement
+    # The agreement's times are model-class figures. Its error and difference are held to 5 % of the transistor
+    # time (5 points of error), because a relative tolerance on a figure near zero allows nothing.
+    "lock_time_us": "model", "bandwidth_mhz": "model", "first_locked_update": "lock_update", "locked": "exact",
+    "windows_after_lock": "lock_windows", "phase_error_ps": "limit_cycle", "power_mw": "absolute",
+    "fine_cell_min_ps": "step", "step_time_error_pct": "points", "step_time_difference_ns": "model_difference",
+    "wall_minutes": "run", "cpu_minutes": "run", "edges_per_update_min": "exact", "step_time_model_ns": "model",
     "step_time_transistor_ns": "model",
     # detector
     "offset_ps": "step", "kickback_ps": "step", "early_when_leaf_early": "exact", "early_when_leaf_late": "exact",
@@ -76,6 +91,11 @@ FIGURES.update({name: "absolute" for name in (
 FIGURES.update({f"distortion_{stage}_{end}_ps": "step" for stage in ("stage0", "stage1", "stage2", "stage3", "buffer1",
                                                                      "buffer2") for end in ("min", "max")})
 
+# the figure that an "of" class takes its tolerance from, read in the half-step run
+REFERENCES = {"step_time_difference_ns": "step_time_transistor_ns"}
+CELL_FIGURE = "fine_cell_min_ps"
+CELL_BENCH = "loop"
+
 # ngspice pads a measurement's name before its equals sign
 FIGURE = re.compile(r"^\s*(?:[\w.\-]+(?: [\w.=\-]+)*: )?([A-Za-z_]\w*)\s+=\s+(\S+)(?:\s+(?:targ|trig|from|to|at)=\s*\S+)*\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -108,10 +128,29 @@ def tolerance_class(bench, name):
     return found
 
 
-def compare(bench, nominal, half):
+def step_limits(bench=None):
+    """The bench's own step limit and half of it, as signoff's --at takes them ("12p", "6p")."""
+    value = STEP_LIMITS.get(bench, STEP_LIMIT) * 1e12
+    return f"{value:.4g}p", f"{value / 2:.4g}p"
+
+
+def tolerance(kind, limit, name, index, half, cell_ps):
+    """The allowed difference of one value, or None where the class has nothing to measure it by."""
+    if kind == "abs":
+        return limit
+    if kind == "cell":
+        return None if cell_ps is None else limit * cell_ps
+    if kind == "of":
+        values = half.get(REFERENCES.get(name, ""), [])
+        return limit * abs(values[index]) if index < len(values) else None
+    return None
+
+
+def compare(bench, nominal, half, cell_ps=None):
     """One row per figure value: (name, index, class, value, half-step value, difference, passed).
 
-    A figure missing from either run, printed a different number of times, or without a class fails."""
+    A figure missing from either run, printed a different number of times, or without a class fails, and so does
+    a limit-cycle figure without the smallest fine cell (cell_ps) or a figure without its reference."""
     rows, failures = [], []
     for name in sorted(set(nominal) | set(half)):
         if name not in nominal or name not in half:
@@ -128,16 +167,22 @@ def compare(bench, nominal, half):
             continue
         for index, (value, reference) in enumerate(zip(nominal[name], half[name])):
             difference = value - reference
-            if kind == "abs":
-                passed = abs(difference) <= limit * (1 + 1e-9)
-            elif kind == "rel":
+            allowed = tolerance(kind, limit, name, index, half, cell_ps)
+            if kind == "rel":
                 passed = abs(difference) <= limit * abs(reference) + 1e-12
+            elif kind == "cell":
+                passed = allowed is not None and abs(difference) < allowed
+            elif kind in ("abs", "of"):
+                passed = allowed is not None and abs(difference) <= allowed * (1 + 1e-9)
             else:
                 passed = True
             if not math.isfinite(value) or not math.isfinite(reference):
                 passed = False
             rows.append((name, index, tolerance_class(bench, name), value, reference, difference, passed))
-            if not passed:
+            if allowed is None and kind in ("cell", "of"):
+                what = "the smallest fine cell of the nominal loop run" if kind == "cell" else REFERENCES.get(name)
+                failures.append(f"{bench}.{name}[{index}] has no {what} to be judged by")
+            elif not passed:
                 failures.append(f"{bench}.{name}[{index}] = {value:.6g} against {reference:.6g} at half the step")
     return rows, failures
 
@@ -156,10 +201,21 @@ def summary(rows):
     return worst
 
 
+def fine_cell(bench, nominal, folder):
+    """Smallest fine cell for a closed loop's limit cycle, from the bench's own nominal run where it prints one,
+    else from the nominal loop run kept in folder; None where neither holds it."""
+    if CELL_FIGURE in nominal:
+        return nominal[CELL_FIGURE][0]
+    path = Path(folder) / f"{CELL_BENCH}_nominal.txt"
+    if bench == CELL_BENCH or not path.is_file():
+        return None
+    return parse(path.read_text(errors="replace"), str(path)).get(CELL_FIGURE, [None])[0]
+
+
 def run_folder(bench, half, corner=CORNER):
     """Where signoff sim leaves one bench run's logs."""
     config = Path(BENCH_CONFIGS.get(bench, CONFIG)).stem
-    suffix = f"_max_step_{HALF_STEP}" if half else ""
+    suffix = f"_max_step_{step_limits(bench)[1]}" if half else ""
     return ROOT / "build" / "signoff" / f"{config}.sim.{bench}" / "spec" / bench / f"{corner}{suffix}"
 
 
@@ -227,7 +283,7 @@ def run_bench(bench, folder, half, corner=CORNER):
     config = patient_config(BENCH_CONFIGS.get(bench, CONFIG), folder)
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
     if half:
-        command += ["--at", f"max_step={HALF_STEP}"]
+        command += ["--at", f"max_step={step_limits(bench)[1]}"]
     print(f"converge: {' '.join(command)}", flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     summary = done.stdout + done.stderr
@@ -246,30 +302,39 @@ def record(results, path):
     """The convergence record, one table per bench."""
     lines = [".. Generated by hibskew/converge.py (make converge); do not edit.", "",
              "Convergence at half the step limit", "==================================", "",
-             "Every transient bench runs trap with KLU at a step limit of 15 ps (the ``max_step`` parameter), "
-             "except the ``fine`` block bench, which runs at half of it, and the ``buffer`` and ``tree`` block "
-             "benches, which run at a fifth. "
-             f"``make converge`` runs each bench at the {CORNER} corner through ``signoff sim``, then again with "
-             f"``--at max_step={HALF_STEP}``, and compares every printed figure with its tolerance class. It "
+             f"Every transient bench runs trap with KLU at a step limit of {step_limits()[0][:-1]} ps (the "
+             "``max_step`` parameter), except the ``line`` bench, which runs at "
+             f"{step_limits('line')[0][:-1]} ps, the ``fine`` block bench, which runs at half of ``max_step``, "
+             "and the ``buffer``, ``tree`` and ``liberty_corner`` benches, which run at a fifth. "
+             f"``make converge`` runs each bench at the {CORNER} corner through ``signoff sim``, then again at "
+             f"half its own step limit (``--at max_step={step_limits()[1]}``, and "
+             f"``--at max_step={step_limits('line')[1]}`` for the line), and compares every printed figure with "
+             "its tolerance class. It "
              "exits non-zero when a figure misses its tolerance, has no class, or is missing from either run. "
              "You can compare outputs kept from earlier runs with ``python3 -m hibskew.converge --reuse BENCH``.", "",
              f"This record holds the benches {', '.join(f'``{bench}``' for bench in results)}. Each bench "
              "names the netlists that signoff simulated for it, and each table gives the worst difference over "
-             "every time a figure was printed (the absolute class in per cent of the half-step value).", "",
+             "every time a figure was printed (the absolute class in per cent of the half-step value). A closed "
+             "loop's phase error is judged against the smallest fine cell of the nominal ``loop`` run, which is "
+             "given under its bench.", "",
              "Tolerance classes", "-----------------", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Class", "     - Holds"]
     for name, (_, _, what) in CLASSES.items():
         lines += [f"   * - {name}", f"     - {what}"]
     lines.append("")
-    for bench, (rows, failures, simulated) in results.items():
+    for bench, (rows, failures, simulated, cell_ps) in results.items():
         title = f"Bench ``{bench}``"
+        nominal_step, half_step = step_limits(bench)
         lines += [title, "-" * len(title), "", f"Netlists: {simulated}.", ""]
+        if any(CLASSES[row[2]][0] == "cell" for row in rows):
+            lines += ["Smallest fine cell of the nominal loop run: "
+                      f"{'not known' if cell_ps is None else f'{cell_ps:.3g} ps'}.", ""]
         if not rows:
             lines += ["No figure was compared.", ""]
         else:
             lines += [".. list-table::", "   :header-rows: 1", "",
-                      "   * - Figure", "     - Class", "     - Values", "     - 15 ps", f"     - {HALF_STEP[:-1]} ps",
-                      "     - Worst difference", "     - Within"]
+                      "   * - Figure", "     - Class", "     - Values", f"     - {nominal_step[:-1]} ps",
+                      f"     - {half_step[:-1]} ps", "     - Worst difference", "     - Within"]
             for name, (figure_class, value, reference, difference, measure, passed, count) in sorted(summary(rows).items()):
                 kind = CLASSES[figure_class][0]
                 shown = f"{measure:.2f} %" if kind == "rel" else f"{difference:+.3g}"
@@ -296,6 +361,8 @@ def main(argv=None):
 
     results, failed = {}, False
     for bench in args.benches:
+        nominal_step, half_step = step_limits(bench)
+        cell_ps = None
         try:
             texts = []
             for half in (False, True):
@@ -305,8 +372,10 @@ def main(argv=None):
                     texts.append(path.read_text())
                 else:
                     texts.append(run_bench(bench, folder, half))
-            nominal, half = parse(texts[0], f"{bench} at 15 ps"), parse(texts[1], f"{bench} at {HALF_STEP}")
-            rows, failures = compare(bench, nominal, half)
+            nominal = parse(texts[0], f"{bench} at {nominal_step}s")
+            half = parse(texts[1], f"{bench} at {half_step}s")
+            cell_ps = fine_cell(bench, nominal, folder)
+            rows, failures = compare(bench, nominal, half, cell_ps)
             simulated = netlists((folder / f"{bench}_nominal_summary.txt").read_text())
             extracted = (folder / f"{bench}_extracted.txt").read_text().split()
             if not extracted:
@@ -315,7 +384,7 @@ def main(argv=None):
                 simulated += f"; extracted: {', '.join(extracted)}"
         except (ConvergeError, OSError) as error:
             rows, failures, simulated = [], [str(error)], "not known"
-        results[bench] = (rows, failures, simulated)
+        results[bench] = (rows, failures, simulated, cell_ps)
         for failure in failures:
             print(f"converge: FAIL {failure}", flush=True)
         print(f"converge: {bench}: {len(rows)} values compared, {len(failures)} failures", flush=True)

@@ -26,15 +26,26 @@ FINE_AND_BUFFER = 1.2e-9
 TREE_ALLOWANCE = 0.9e-9
 # forward delay of one coarse cell from the probe runs of this line at each process corner
 NOMINAL_CELL = {"tt": 68e-12, "ss": 90e-12, "ff": 52e-12}
+# The line bench runs at 12 ps. At 15 ps its smallest coarse step moved by 1.4 ps at half the step (make converge
+# at tt, extracted fine line), and at 12 ps every figure held its tolerance against 6 ps (signoff sim at tt).
+LINE_STEP_LIMIT = 12e-12
+
+
+def line_step():
+    """The line bench's step limit, or SIGNOFF_MAX_STEP where signoff sets it (--at max_step=6p)."""
+    return ngspice.max_step() if os.environ.get("SIGNOFF_MAX_STEP") is not None else LINE_STEP_LIMIT
 
 
 def schedule(fine_coarse=15, fine_stride=1):
     """Codes and their periods: every coarse code at m = 0, then every fine code at C = fine_coarse.
 
     Each fine code holds two periods, so the pulse at its first edge gives the duty cycle, and each coarse code
-    three, whose second edge is measured. Sweeping the fine codes
-    at the longest coarse code keeps the coarse code from ever going down and reaches the far corner
-    (C = 15, m = 34) last."""
+    three, whose second edge is measured. Sweeping the fine codes at the longest coarse code keeps the coarse
+    code from ever going down and reaches the far corner (C = 15, m = 34) last.
+
+    Note that one period a fine code cannot give the duty. The enables land while the falling edge after their
+    strobe crosses the line, and at ss that edge still sees the old code in some stages, up to 14 ps off the
+    settled edge (line bench at ss, nominal and the first mismatch sample, 12 ps, extracted fine line)."""
     codes = [((coarse, 0), COARSE_PERIODS) for coarse in range(16)]
     fine = [m for m in range(-1, 35) if m != 0 and (m < 0 or m % fine_stride == 0 or m == 34)]
     codes += [((fine_coarse, m), DUTY_PERIODS) for m in fine]
@@ -184,13 +195,24 @@ def measure(codes, mesh_rise, out_rise, out_fall, leaf_rise, start, expected=Non
         duty = None
         if block["periods"] >= DUTY_PERIODS:
             following = nearest(out_rise, out + PERIOD)
-            falls = out_fall[out_fall > out]
-            if following is None or len(falls) == 0 or falls[0] >= following:
+            if following is None:
                 raise ValueError(f"output pulse cut off at code {code}")
-            duty = 100 * (falls[0] - out) / (following - out)
+            fall = single_fall(out_fall, out_rise, out, following, code)
+            duty = 100 * (fall - out) / (following - out)
         rows.append({"coarse": code[0], "fine": code[1], "line_ps": line_delay * 1e12, "tree_ps": tree,
                      "duty_pct": duty})
     return rows
+
+
+def single_fall(out_fall, out_rise, rise, next_rise, code):
+    """The one falling edge between two rising output edges; none, or a pulse more, fails."""
+    falls = out_fall[(out_fall > rise) & (out_fall < next_rise)]
+    extra = out_rise[(out_rise > rise) & (out_rise < next_rise)]
+    if len(falls) == 0:
+        raise ValueError(f"output pulse cut off at code {code}")
+    if len(falls) > 1 or len(extra):
+        raise ValueError(f"output pulse split at code {code}")
+    return falls[0]
 
 
 def tables(rows, corner):
@@ -241,7 +263,7 @@ def figures(rows, table):
     return result
 
 
-def probe_deck(header, netlist, stop):
+def probe_deck(header, netlist, stop, step=None):
     nodes = [f"xcoarse.f{i}" for i in range(1, 16)] + [f"xcoarse.r{i}" for i in range(15, 0, -1)]
     return "\n".join([
         "line probe",
@@ -254,7 +276,7 @@ def probe_deck(header, netlist, stop):
         f"Cfineinput coarse_out 0 {FINE_INPUT_LOAD}",
         spicegen.code_sources([(15, 0)], [0.0], pins=COARSE_PINS, cell=spicegen.driver_cell(netlist)),
         ".option klu",
-        f".tran 10p {stop:.6g} 0 {ngspice.max_step():.3g}",
+        f".tran 10p {stop:.6g} 0 {step or ngspice.max_step():.3g}",
         ".control",
         "run",
         f"wrdata probe.txt v(mesh) {' '.join(f'v({node})' for node in nodes)} v(coarse_out)",
@@ -294,11 +316,11 @@ def probe_delays(t, mesh, forward, returns, out, vdd, vddl, edge_time):
     return {"forward": forward_delays, "coarse": coarse, "mesh_offset": launch - edge_time}
 
 
-def probe(folder, header, netlist, vdd, vddl, name="probe"):
+def probe(folder, header, netlist, vdd, vddl, name="probe", step=None):
     """Expected register and output delays of the coarse line, from a short run of the coarse line alone."""
     folder = Path(folder)
     edge_time = PERIOD / 4 + PROBE_EDGE * PERIOD
-    ngspice.run(probe_deck(header, netlist, edge_time + PROBE_TAIL), folder, name)
+    ngspice.run(probe_deck(header, netlist, edge_time + PROBE_TAIL, step), folder, name)
     t, values = skew.read_wrdata(folder / "probe.txt", 32)
     try:
         expected = probe_delays(t, values[0], values[1:16], values[16:31], values[31], vdd, vddl, edge_time)
@@ -314,7 +336,7 @@ def probe(folder, header, netlist, vdd, vddl, name="probe"):
     return expected
 
 
-def deck(header, netlist, codes, start, stop, expected, lean=False):
+def deck(header, netlist, codes, start, stop, expected, lean=False, step=None):
     probes = "v(mesh) v(tree_in)" if lean else "v(mesh) v(tree_in) v(leaf)"
     return "\n".join([
         "line sweep",
@@ -326,7 +348,7 @@ def deck(header, netlist, codes, start, stop, expected, lean=False):
         spicegen.code_sources([code for code, _ in codes], pin_changes(codes, expected, start),
                               cell=spicegen.driver_cell(netlist)),
         ".option klu",
-        f".tran 10p {stop:.6g} 0 {ngspice.max_step():.3g}",
+        f".tran 10p {stop:.6g} 0 {step or ngspice.max_step():.3g}",
         ".control",
         "run",
         f"wrdata waves.txt {probes}",
@@ -335,18 +357,22 @@ def deck(header, netlist, codes, start, stop, expected, lean=False):
     ])
 
 
-def sweep(folder, header, netlist, corner, vdd, vddl, codes=None, name="line", lean=False):
-    """Probe the coarse line, then run the swept transient and return its rows."""
+def sweep(folder, header, netlist, corner, vdd, vddl, codes=None, name="line", lean=False, step=None):
+    """Probe the coarse line, then run the swept transient and return its rows.
+
+    step is the transient step limit, SIGNOFF_MAX_STEP or 15 ps unless given."""
     folder = Path(folder)
     codes = codes or schedule()
-    expected = probe(folder, header, netlist, vdd, vddl, f"{name}_probe")
+    step = step or ngspice.max_step()
+    expected = probe(folder, header, netlist, vdd, vddl, f"{name}_probe", step)
     start = PERIOD / 4 + settle_periods(codes[0][0]) * PERIOD
     _, end = plan(codes, expected)
     # run on until the last edge that the last code needs has left the buffer and the tree
     stop = start + (end - 1) * PERIOD + expected["coarse"][codes[-1][0][0]] + FINE_AND_BUFFER + \
         (0 if lean else TREE_ALLOWANCE)
-    print(f"{name}: {len(codes)} codes at {corner}{' (lean deck)' if lean else ''}, {stop * 1e9:.0f} ns", flush=True)
-    ngspice.run(deck(header, netlist, codes, start, stop, expected, lean), folder, name)
+    print(f"{name}: {len(codes)} codes at {corner}{' (lean deck)' if lean else ''}, {stop * 1e9:.0f} ns, "
+          f"step limit {step * 1e12:.3g} ps", flush=True)
+    ngspice.run(deck(header, netlist, codes, start, stop, expected, lean, step), folder, name)
 
     # measure edges
     t, values = skew.read_wrdata(folder / "waves.txt", 2 if lean else 3)

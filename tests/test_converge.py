@@ -1,5 +1,7 @@
 """Half-step comparison of bench figures"""
 
+import re
+
 import pytest
 
 from hibskew import converge
@@ -102,8 +104,8 @@ def test_every_transient_bench_is_in_the_make_target():
         for bench in tomllib.loads(config.read_text()).get("bench", []):
             benches.add(bench["name"])
     # the logic bench and the flow run no transient
-    assert benches - {"logic", "flow"} == {"line", "ripple", "model", "loop", "detector", "fine", "coarse", "buffer",
-                                           "tree", "divider", "liberty_corner"}
+    assert benches - {"logic", "flow"} == {"line", "ripple", "model", "loop", "agreement", "settling", "detector",
+                                           "fine", "coarse", "buffer", "tree", "divider", "liberty_corner"}
     assert set(line.split(":=")[1].split()) == benches - {"logic", "flow"}
 
 
@@ -141,7 +143,36 @@ def test_bench_output_missing_log_or_figure_fails(tmp_path):
 def test_run_folder_names():
     print("converge: run folders of the nominal and half-step runs, and the fine line's own configuration")
     assert converge.run_folder("line", False).parts[-4:] == ("hibskew.sim.line", "spec", "line", "tt")
+    assert converge.run_folder("line", True).parts[-4:] == ("hibskew.sim.line", "spec", "line", "tt_max_step_6p")
     assert converge.run_folder("fine", True).parts[-4:] == ("fine_line.sim.fine", "spec", "fine", "tt_max_step_7.5p")
+    assert converge.run_folder("loop", True).parts[-1] == "tt_max_step_7.5p"
+
+
+@pytest.mark.parametrize("bench,steps", [("line", ("12p", "6p")), ("loop", ("15p", "7.5p")),
+                                         ("agreement", ("15p", "7.5p")), ("settling", ("15p", "7.5p")),
+                                         ("fine", ("15p", "7.5p")), ("buffer", ("15p", "7.5p"))])
+def test_each_bench_at_half_its_own_step(bench, steps):
+    print(f"converge: {bench} runs at {steps[0]} and again at {steps[1]}")
+    assert converge.step_limits(bench) == steps
+
+
+@pytest.mark.parametrize("bench,half_step", [("line", "6p"), ("loop", "7.5p")])
+def test_half_step_command(bench, half_step, tmp_path, monkeypatch):
+    print(f"converge: the half-step run of {bench} passes --at max_step={half_step}, the nominal run none")
+    commands = []
+
+    class Done:
+        returncode, stdout, stderr = 1, "", "stopped by the test"
+
+    def fake_run(command, **_):
+        commands.append(command)
+        return Done()
+    monkeypatch.setattr(converge.subprocess, "run", fake_run)
+    for half in (False, True):
+        with pytest.raises(converge.ConvergeError):
+            converge.run_bench(bench, tmp_path, half)
+    assert "--at" not in commands[0]
+    assert commands[1][-2:] == ["--at", f"max_step={half_step}"]
 
 
 def test_parse_padded_measurement_and_edge_class():
@@ -190,3 +221,164 @@ def test_extracted_cells_by_their_netlists_first_line(tmp_path):
     assert converge.extracted_cells(tmp_path) == []
     with pytest.raises(converge.ConvergeError):
         converge.extracted_cells(tmp_path / "missing")
+
+
+LOOP = """transistor run: update  40 C= 6 m= 17 F=16
+locked = 1
+first_locked_update = 47
+windows_after_lock = 2
+phase_error_ps = 1.04
+power_mw = 3.10
+fine_cell_min_ps = 4.6
+cpu_minutes = 20.1
+wall_minutes = 21
+"""
+
+
+def loop_half(**changes):
+    values = {"locked": 1, "first_locked_update": 47, "windows_after_lock": 2, "phase_error_ps": 1.04,
+              "power_mw": 3.10, "fine_cell_min_ps": 4.6, "cpu_minutes": 41.7, "wall_minutes": 43}
+    values.update(changes)
+    return "\n".join(f"{name} = {value}" for name, value in values.items())
+
+
+def loop_failures(nominal, half, bench="loop", cell_ps="own"):
+    nominal, half = converge.parse(nominal), converge.parse(half)
+    cell = nominal.get("fine_cell_min_ps", [None])[0] if cell_ps == "own" else cell_ps
+    return converge.compare(bench, nominal, half, cell)[1]
+
+
+def test_loop_equal_runs_pass_and_run_figures_are_not_compared():
+    print("converge: identical loop figures pass, the CPU and wall minutes are only printed")
+    rows, found = converge.compare("loop", converge.parse(LOOP), converge.parse(loop_half()), 4.6)
+    assert found == [] and len(rows) == 8
+    assert {row[0]: row[2] for row in rows}["cpu_minutes"] == "run"
+
+
+@pytest.mark.parametrize("changes,fails", [
+    ({"locked": 0}, True),
+    ({"first_locked_update": 63}, False), ({"first_locked_update": 31}, False),
+    ({"first_locked_update": 64}, True), ({"first_locked_update": 30}, True),
+    ({"windows_after_lock": 1}, False), ({"windows_after_lock": 3}, False), ({"windows_after_lock": 4}, True),
+    ({"phase_error_ps": 1.04 + 2.29}, False), ({"phase_error_ps": 1.04 - 2.29}, False),
+    ({"phase_error_ps": 1.04 + 2.31}, True), ({"phase_error_ps": 1.04 - 2.31}, True),
+    ({"power_mw": 3.13}, False), ({"power_mw": 3.07}, False), ({"power_mw": 3.14}, True), ({"power_mw": 3.06}, True),
+    ({"fine_cell_min_ps": 5.5}, False), ({"fine_cell_min_ps": 5.7}, True),
+])
+def test_loop_limit_cycle_tolerances_both_orders(changes, fails):
+    print(f"converge: loop at half the step with {changes}, {'fails' if fails else 'passes'} in both orders")
+    half = loop_half(**changes)
+    assert bool(loop_failures(LOOP, half)) == fails
+    # swapped, the half-step run's own cell is the nominal one, so keep the first run's 4.6 ps
+    assert bool(loop_failures(half, LOOP, cell_ps=4.6)) == fails
+
+
+def test_phase_error_against_half_the_cell_known_answer():
+    print("converge: a 2.5 ps move passes on a 6 ps cell and fails on a 4.6 ps cell; a doubled cell is caught")
+    half = loop_half(phase_error_ps=1.04 + 2.5)
+    assert not loop_failures(LOOP, half, cell_ps=6.0)
+    assert loop_failures(LOOP, half, cell_ps=4.6)
+    assert loop_failures(LOOP, loop_half(phase_error_ps=-1.88), cell_ps=4.6)
+
+
+def test_limit_cycle_without_a_cell_fails():
+    print("converge: a phase error with no smallest fine cell to judge it by fails")
+    found = loop_failures(LOOP, loop_half(), cell_ps=None)
+    assert found and "smallest fine cell" in found[0]
+
+
+SETTLING = "settling run:\nlocked = 1\nfirst_locked_update = 47\nwindows_after_lock = 4\nphase_error_ps = 1.04\n" \
+    "cpu_minutes = 12\nwall_minutes = 13\n"
+
+
+def test_settling_takes_the_loop_cell_from_its_nominal_run(tmp_path):
+    print("converge: settling is judged by the smallest fine cell of the kept nominal loop run, and fails without it")
+    assert converge.fine_cell("settling", converge.parse(SETTLING), tmp_path) is None
+    assert converge.fine_cell("loop", converge.parse(SETTLING), tmp_path) is None
+    (tmp_path / "loop_nominal.txt").write_text(LOOP)
+    cell = converge.fine_cell("settling", converge.parse(SETTLING), tmp_path)
+    assert cell == pytest.approx(4.6)
+    half = SETTLING.replace("phase_error_ps = 1.04", "phase_error_ps = -1.2")
+    assert converge.compare("settling", converge.parse(SETTLING), converge.parse(half), cell)[1] == []
+    half = SETTLING.replace("phase_error_ps = 1.04", "phase_error_ps = -1.3")
+    assert converge.compare("settling", converge.parse(SETTLING), converge.parse(half), cell)[1]
+    half = SETTLING.replace("first_locked_update = 47", "first_locked_update = 39")
+    assert converge.compare("settling", converge.parse(SETTLING), converge.parse(half), cell)[1] == []
+
+
+AGREEMENT = """agreement: reference run
+step_ps = 41.7
+step_time_transistor_ns = 60
+step_time_model_ns = 60
+step_time_difference_ns = 0
+step_time_error_pct = 0
+edges_per_update_min = 8
+cpu_minutes = 14
+wall_minutes = 15
+"""
+
+
+def agreement_half(**changes):
+    values = {"step_ps": 41.7, "step_time_transistor_ns": 60, "step_time_model_ns": 60,
+              "step_time_difference_ns": 0, "step_time_error_pct": 0, "edges_per_update_min": 8,
+              "cpu_minutes": 28, "wall_minutes": 30}
+    values.update(changes)
+    return "\n".join(f"{name} = {value}" for name, value in values.items())
+
+
+@pytest.mark.parametrize("changes,fails", [
+    ({"step_ps": 42.6}, False), ({"step_ps": 42.8}, True),
+    ({"step_time_transistor_ns": 62.9}, False), ({"step_time_transistor_ns": 57.2}, False),
+    ({"step_time_transistor_ns": 63.3}, True), ({"step_time_transistor_ns": 56.8}, True),
+    ({"step_time_model_ns": 62.9}, False), ({"step_time_model_ns": 63.3}, True),
+    ({"step_time_difference_ns": 2.9}, False), ({"step_time_difference_ns": -2.9}, False),
+    ({"step_time_difference_ns": 3.1}, True), ({"step_time_difference_ns": -3.1}, True),
+    ({"step_time_error_pct": 4.9}, False), ({"step_time_error_pct": -4.9}, False),
+    ({"step_time_error_pct": 5.1}, True), ({"step_time_error_pct": -5.1}, True),
+    ({"edges_per_update_min": 7}, True),
+])
+def test_agreement_tolerances_both_orders(changes, fails):
+    print(f"converge: agreement at half the step with {changes}, {'fails' if fails else 'passes'} in both orders")
+    half = agreement_half(**changes)
+    forward = converge.compare("agreement", converge.parse(AGREEMENT), converge.parse(half))[1]
+    backward = converge.compare("agreement", converge.parse(half), converge.parse(AGREEMENT))[1]
+    assert bool(forward) == fails and bool(backward) == fails
+
+
+def test_agreement_difference_needs_the_transistor_time():
+    print("converge: the time difference without the transistor time to scale it fails")
+    text = "\n".join(line for line in AGREEMENT.splitlines() if not line.startswith("step_time_transistor_ns"))
+    found = converge.compare("agreement", converge.parse(text), converge.parse(text))[1]
+    assert any("step_time_transistor_ns" in failure for failure in found)
+
+
+def test_record_names_each_bench_step(tmp_path):
+    print("converge: the record heads the line's columns 12 and 6 ps, the loop's 15 and 7.5 ps, with its cell")
+    line_rows, _ = converge.compare("line", converge.parse(NOMINAL), converge.parse(half()))
+    loop_rows, loop_found = converge.compare("loop", converge.parse(LOOP), converge.parse(loop_half()), 4.6)
+    path = tmp_path / "convergence.rst"
+    converge.record({"line": (line_rows, [], "Extracted netlists", None),
+                     "loop": (loop_rows, loop_found, "Extracted netlists", 4.6)}, path)
+    text = path.read_text()
+    line_part, loop_part = text.split("Bench ``line``")[1].split("Bench ``loop``")
+    assert "     - 12 ps\n     - 6 ps" in line_part and "15 ps" not in line_part
+    assert "     - 15 ps\n     - 7.5 ps" in loop_part
+    assert "Smallest fine cell of the nominal loop run: 4.6 ps." in loop_part
+    assert "limit_cycle" in text and "lock_update" in text
+
+
+def test_every_deck_takes_its_step_from_max_step():
+    print("converge: every bench deck sets max_step to 15 ps and runs its transients from it, so halving it halves them")
+    import tomllib
+    decks = []
+    for config in (converge.ROOT / "signoff").glob("*.toml"):
+        decks += [bench["deck"] for bench in tomllib.loads(config.read_text()).get("bench", []) if "deck" in bench]
+    assert len(decks) >= 7
+    for deck in sorted(set(decks)):
+        text = (converge.ROOT / deck).read_text()
+        assert re.search(r"^\.param max_step=15p$", text, re.M), deck
+        transients = re.findall(r"^\.?tran .*$", text, re.M)
+        assert transients, deck
+        for line in transients:
+            assert "max_step" in line, (deck, line)
+    assert converge.step_limits() == ("15p", "7.5p")

@@ -291,7 +291,7 @@ def test_one_pin_changes_at_each_thermometer_step():
     assert change == pytest.approx(capture + PERIOD / 2)
 
 
-def test_sample_sweeps_every_code_at_two_periods():
+def test_nominal_sweeps_every_code_at_two_periods():
     print("line sweep: every coarse code three periods, measured at its second edge, every fine code two")
     codes = linesweep.schedule()
     assert [code for code, _ in codes[:16]] == [(c, 0) for c in range(16)]
@@ -301,3 +301,39 @@ def test_sample_sweeps_every_code_at_two_periods():
     blocks, _ = linesweep.plan(codes)
     assert all(block["edge"] == block["first"] + 1 for block in blocks[:16])
     assert all(block["edge"] == block["first"] for block in blocks[16:])
+
+
+def test_nominal_extra_pulse_fails():
+    print("line sweep: a pulse added inside a two-period code's measured pulse must fail")
+    codes = linesweep.schedule()
+    mesh, out_rise, out_fall, leaf = edges(codes)
+    edge = linesweep.plan(codes)[0][20]["edge"]
+    rise = out_rise[int(np.argmin(np.abs(out_rise - (START + edge * PERIOD))))]
+    out_rise = np.sort(np.append(out_rise, rise + 0.8 * PERIOD))
+    out_fall = np.sort(np.append(out_fall, rise + 0.7 * PERIOD))
+    with pytest.raises(ValueError, match="split"):
+        linesweep.measure(codes, mesh, out_rise, out_fall, leaf, START)
+
+
+def test_line_step_limit(monkeypatch):
+    print("line sweep: the line bench runs at 12 ps unless signoff sets max_step")
+    monkeypatch.delenv("SIGNOFF_MAX_STEP", raising=False)
+    assert linesweep.line_step() == pytest.approx(12e-12)
+    monkeypatch.setenv("SIGNOFF_MAX_STEP", "6p")
+    assert linesweep.line_step() == pytest.approx(6e-12)
+    monkeypatch.setenv("SIGNOFF_MAX_STEP", "six")
+    with pytest.raises(Exception):
+        linesweep.line_step()
+
+
+def test_decks_take_the_given_step(monkeypatch):
+    print("line sweep: the sweep and probe decks run at the given step limit, else at max_step")
+    monkeypatch.delenv("SIGNOFF_MAX_STEP", raising=False)
+    expected = expected_delays()
+    codes = linesweep.schedule()
+
+    def limit(text):
+        return float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[4])
+    assert limit(linesweep.deck("h", "n", codes, START, 150e-9, expected, lean=True, step=12e-12)) == 12e-12
+    assert limit(linesweep.deck("h", "n", codes, START, 150e-9, expected)) == 15e-12
+    assert limit(linesweep.probe_deck("h", "n", 16e-9, 6e-12)) == 6e-12
