@@ -759,3 +759,15 @@ later and moved H_up by 2 cells at every corner (model on the tt, ss and ff tabl
 counts only after a sign change within the 8 updates before it. The model case
 ``test_handover_in_step_slew_leaves_h`` and the cocotb case ``handover_in_step_slew`` failed on the
 earlier logic (H_up from 23 to 21 at tt) and pass on the present one.
+
+One period a fine code reads another duty
+-----------------------------------------
+
+A line mismatch sample that swept one period a fine code, in place of two, cost 4.4 to 4.9
+CPU-minutes against 6.1 at 12 ps, but moved the duty by up to 1.01 points against the two-period
+sweep of the same sample (ss, samples 1 and 2, lean deck, extracted fine line), while every delay,
+step and fine-over-coarse figure agreed within 0.2 ps and 0.06 %. The fine enables land while the
+falling edge after their strobe crosses the line, and at ss that edge still sees the old code in
+some stages, up to 14 ps off the settled edge. Every pulse of a one-period sweep holds such an edge.
+Samples keep two periods a fine code until the strobe lets the enables land while the fine input
+is low.
