@@ -3,8 +3,9 @@ Detector skew ramp bench
 .param max_step=15p
 .param leaf_shift=0
 .param calibrating=1
+.param leaf_load=0
 
-* leaf source and hold source of the skew ramp
+* mesh node, leaf and hold sources of the skew ramp
 .include benches/detector_ramp.inc
 .param stop={calibrating * 3.2n + (1 - calibrating) * ramp_stop}
 
@@ -14,29 +15,25 @@ Vline vddl 0 {vddl}
 Vmeshsupply vmesh 0 {vdd}
 Vdet vdet 0 {vdd}
 
-* mesh clock through the kit clock buffer, as in the loop
-Vmeshsource mesh_source 0 pulse(0 {vdd} 312.5p 40p 40p 585p 1250p)
-Xmeshdriver mesh_source 0 0 vmesh vmesh mesh sky130_fd_sc_hd__clkbuf_8
-Cmeshwire mesh 0 20f
-Cmeshload mesh 0 20f $ coarse line and divider inputs
-
 * leaf through the clock buffer and the tree stand-in
 Xleafdriver leaf_source 0 0 vddl vddl tree_drive sky130_fd_sc_hd__clkbuf_1
-Cleafdriver tree_drive 0 3f
+Cdrain_leafdriver tree_drive 0 1f
+Cwire_leafdriver tree_drive 0 3f
 Xbuffer tree_drive tree_in vddl 0 clock_buffer
 Xstepdriver vdd 0 0 vdd vdd step sky130_fd_sc_hd__inv_1
-Cstep step 0 2f
+Cdrain_stepdriver step 0 1f
+Cwire_stepdriver step 0 2f
 Xtree tree_in leaf step vdd 0 tree_load
 
-* hold through a kit buffer
-Xholddriver hold_source 0 0 vdd vdd hold sky130_fd_sc_hd__buf_1
-Chold hold 0 3f
+* clock pins of a leaf net slower than the stand-in
+Cleafload leaf 0 {leaf_load}
 
 * detector, early loaded by the logic's input buffer
 Xdut mesh leaf hold early vdet 0 detector
 Cearly early 0 2f
 Xearlyload early 0 0 vdd vdd early_load sky130_fd_sc_hd__buf_1
-Cearlyload early_load 0 2f
+Cdrain_earlyload early_load 0 1f
+Cwire_earlyload early_load 0 2f
 
 .option klu
 .tran 2p {stop} 0 {max_step}

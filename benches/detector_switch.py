@@ -44,6 +44,30 @@ def crossings(t, v, level):
     return np.array(result)
 
 
+def rise_times(t, v, vdd, low=0.2, high=0.8):
+    """Time from low to high share of vdd of every rising edge.
+
+    Each crossing of the low level is paired with the next crossing of the high level, and a record whose
+    crossings do not alternate fails."""
+    starts = crossings(t, v, low * vdd)
+    ends = crossings(t, v, high * vdd)
+    if len(starts) == 0:
+        raise RampError("no rising edge to time")
+    if len(starts) != len(ends):
+        raise RampError(f"{len(starts)} crossings of {low:.0%} against {len(ends)} of {high:.0%}")
+    if np.any(ends <= starts) or np.any(starts[1:] <= ends[:-1]):
+        raise RampError(f"the crossings of {low:.0%} and {high:.0%} do not alternate")
+    return ends - starts
+
+
+def slew(t, v, vdd):
+    """Mean 20 to 80 % rise time, which must hold within STRAY over the record."""
+    times = rise_times(t, v, vdd)
+    if np.ptp(times) > STRAY:
+        raise RampError(f"the rise time varies by {np.ptp(times) * 1e12:.2f} ps over the record")
+    return float(np.mean(times))
+
+
 def pair(mesh_edges, leaf_edges, period):
     """Each leaf edge with the nearest mesh edge, as (mesh edge index, skew)."""
     result = []
@@ -151,6 +175,7 @@ def main():
     try:
         t, (mesh, leaf, early) = skew.read_wrdata(path, 3)
         result = analyse(t, mesh, leaf, early, vdd / 2)
+        leaf_slew, mesh_slew = slew(t, leaf, vdd), slew(t, mesh, vdd)
     except (skew.SkewError, RampError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -164,6 +189,8 @@ def main():
     print(f"band_ps = {result['band'] * 1e12:.3f}")
     print(f"resolution_ps = {result['resolution'] * 1e12:.3f}")
     print(f"hold_check = {result['hold']}")
+    print(f"leaf_slew_ps = {leaf_slew * 1e12:.2f}")
+    print(f"mesh_slew_ps = {mesh_slew * 1e12:.2f}")
     if not result["hold"]:
         print("error: early did not keep its decision with hold low, or did not load with hold high", file=sys.stderr)
         return 1

@@ -3,19 +3,20 @@
 .subckt detector mesh leaf hold early vdd vss
 
 * input stages, mesh and leaf alike
-* Each port sees one small fast inverter whose weak pull-up puts its threshold
-* low, so the leaf's slower edge and the kickback onto its softer node cost
-* little. The trim capacitor on the mesh side alone cancels the rest, which
-* grows at slow corners as the leaf's edge does.
-XMNA1 ma mesh vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short for speed, 3 wide for matching at the port's slope
-XMPA1 ma mesh vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ weak: threshold below mid-supply
-XMNA2 mi ma vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: only resets in the low phase
-XMPA2 mi ma vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ steep rising edge into the latch, light load on ma
-XMCT vss ma vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ trim gate capacitor: delays the mesh side by about 1.3 ps at ff and 1.8 ps at ss
-XMNB1 la leaf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMNA1
-XMPB1 la leaf vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as XMPA1
+* A slow port edge reaches the latch later through the first inverter, because the inverter needs time to
+* swing its output, and with the threshold at mid-supply this lag alone moved the offset by about 13 ps
+* from the stand-in's leaf to 20 fF more at tt (schematic ramp). The first threshold therefore sits low on
+* both sides, about 160 mV below mid-supply, which cancels most of the lag. The std nmos at l 0.2 with an
+* lvt pmos holds it within 17 mV from ss to ff, where std devices at l 0.15 spread by about 80 mV (DC
+* sweeps of the schematic inverter at each corner).
+XMNA1 ma mesh vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ l 0.2: less DIBL drift of the threshold than 0.15; 7 wide for a fast first swing and 1.4 um2 for matching
+XMPA1 ma mesh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt at its least length, weak: sets the threshold below mid-supply, and still restores ma within the low phase at ss
+XMNA2 mi ma vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: light load on ma, only resets in the low phase
+XMPA2 mi ma vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small: a wider pmos loads ma and adds lag at ss
+XMNB1 la leaf vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ as XMNA1
+XMPB1 la leaf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMPA1
 XMNB2 li la vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNA2
-XMPB2 li la vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMPA2
+XMPB2 li la vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMPA2
 
 * race latch, qm falls when mesh rises first
 XMN1 qm mi qm_x vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ input on top, 3 wide for matching

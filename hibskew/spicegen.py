@@ -65,6 +65,41 @@ def mesh_driver(period=PERIOD, edge=40e-12):
     ])
 
 
+def mesh_node(netlist=Path(__file__).resolve().parents[1] / "blocks" / "coarse_line.spice"):
+    """The mesh driver with the coarse line's input end and the divider on the mesh, for a bench that holds the
+    detector alone.
+
+    At C = 1 the edge enters the head cell, turns in the second cell and leaves through the head's return
+    gate, and the other 14 cells stay static, so the head and second cells (subcircuits copied from the coarse
+    line's netlist) load the mesh as the whole line does, at about a tenth of its devices. A higher code
+    changes only the load on the head's forward output."""
+    text = Path(netlist).read_text()
+    cells = []
+    for name in ("coarse_line_flop", "coarse_line_head", "coarse_line_second"):
+        begin = text.index(f".subckt {name} ")
+        cells.append(text[begin:text.index(f".ends {name}", begin) + len(f".ends {name}")])
+    return "\n".join([
+        mesh_driver(),
+        "* coarse line cells, copied from its netlist",
+        *cells,
+        "* coarse line input end at C = 1",
+        "Xcoarsehead mesh f1 r1 coarse_out vddl vddl 0 coarse_line_head",
+        "Xcoarsesecond mesh f1 f2 vddl r1 0 vddl 0 coarse_line_second",
+        "Cf1 f1 0 2f",
+        "Cf2 f2 0 2f",
+        "Cr1 r1 0 2f",
+        "* third cell's flop tap on f1",
+        "Cthirdtap f1 0 1f",
+        "* fine line input: 35.5 um of gate and 9.1 fF of extracted wiring",
+        "Cfineinput coarse_out 0 60f",
+        "* divider",
+        "Xdivider mesh clk100 divider_hold vdd 0 divider",
+        kit_cell("clkload", KIT_BUFFER, "clk100", "clk_logic", wire="20f"),
+        "Cclk100wire clk100 0 20f",
+        f"Cdividerhold divider_hold 0 {PIN_WIRE}",
+    ])
+
+
 def chain(step="0", divider=True, lean=False):
     """Line, buffer, tree stand-in, detector and divider as in the product.
 

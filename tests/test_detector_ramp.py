@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import detector_ramp  # noqa: E402
 import detector_switch  # noqa: E402
 from detector_switch import RampError  # noqa: E402
+from hibskew import spicegen  # noqa: E402
 
 PERIOD = detector_ramp.PERIOD
 LAG = detector_ramp.MESH_LAG
@@ -23,12 +24,17 @@ def logistic(x):
     return 0.5 * (1 + np.tanh(x / 2))
 
 
-def clock(t, rises):
+def clock(t, rises, tau=TAU):
     """Smooth clock with a rising edge crossing mid-supply at each time in rises."""
     v = np.zeros_like(t)
     for rise in rises:
-        v += logistic((t - rise) / TAU) - logistic((t - rise - PERIOD / 2) / TAU)
+        v += logistic((t - rise) / tau) - logistic((t - rise - PERIOD / 2) / tau)
     return VDD * v
+
+
+def logistic_rise_time(tau):
+    """20 to 80 % rise time of the logistic edge."""
+    return 2 * tau * np.log(4)
 
 
 def decide(skews, offset, hysteresis):
@@ -43,7 +49,7 @@ def decide(skews, offset, hysteresis):
     return decisions
 
 
-def ramp_waves(offset=0.0, hysteresis=0.0, drift=0.4e-12, holds=True, latency=2):
+def ramp_waves(offset=0.0, hysteresis=0.0, drift=0.4e-12, holds=True, latency=2, leaf_tau=TAU):
     """Mesh, leaf and early of a ramp run with a model detector, as the deck would write them."""
     rows = detector_ramp.schedule()
     skews = [value + drift for _, value in rows]
@@ -66,7 +72,7 @@ def ramp_waves(offset=0.0, hysteresis=0.0, drift=0.4e-12, holds=True, latency=2)
     for edge in range(edges):
         change = levels[edge] - (levels[edge - 1] if edge else 0)
         early += change * logistic((t - mesh_edges[edge] - 150e-12) / TAU)
-    return t, clock(t, mesh_edges), clock(t, leaf_edges), VDD * early
+    return t, clock(t, mesh_edges), clock(t, leaf_edges, leaf_tau), VDD * early
 
 
 def write_wrdata(path, t, *signals):
@@ -188,11 +194,80 @@ def test_cubic_crossing_beats_a_straight_line():
     assert found[0] == pytest.approx(true, abs=0.05e-12)
 
 
+# rise times
+
+@pytest.mark.parametrize("tau", [8e-12, 30e-12])
+def test_rise_time_of_a_known_edge(tau):
+    print(f"logistic clock, tau {tau * 1e12:g} ps")
+    t = np.arange(0.0, 4 * PERIOD, 5e-12)
+    v = clock(t, [0.4e-9 + k * PERIOD for k in range(3)], tau)
+    times = detector_switch.rise_times(t, v, VDD)
+    assert len(times) == 3
+    assert np.allclose(times, logistic_rise_time(tau), atol=0.1e-12)
+    assert detector_switch.slew(t, v, VDD) == pytest.approx(logistic_rise_time(tau), abs=0.1e-12)
+
+
+def test_rise_time_reads_rising_edges_only():
+    print("falling edges four times slower than rising ones")
+    t = np.arange(0.0, 3 * PERIOD, 5e-12)
+    rise, fall = 10e-12, 40e-12
+    v = np.zeros_like(t)
+    for start in (0.3e-9, 0.3e-9 + PERIOD):
+        v += logistic((t - start) / rise) - logistic((t - start - PERIOD / 2) / fall)
+    assert detector_switch.slew(t, VDD * v, VDD) == pytest.approx(logistic_rise_time(rise), abs=0.1e-12)
+
+
+def test_runt_edge_fails():
+    print("a runt that crosses 20 % but not 80 %")
+    t = np.arange(0.0, 3 * PERIOD, 5e-12)
+    v = clock(t, [0.4e-9, 0.4e-9 + 2 * PERIOD]) + 0.5 * VDD * (
+        logistic((t - 0.4e-9 - PERIOD) / TAU) - logistic((t - 0.5e-9 - PERIOD) / TAU))
+    with pytest.raises(RampError):
+        detector_switch.rise_times(t, v, VDD)
+
+
+def test_flat_record_fails():
+    print("no edge at all")
+    t = np.arange(0.0, PERIOD, 5e-12)
+    with pytest.raises(RampError, match="no rising edge"):
+        detector_switch.rise_times(t, np.zeros_like(t), VDD)
+
+
+def test_rise_time_that_wanders_fails():
+    print("rise time changing by 10 ps over the record")
+    t = np.arange(0.0, 3 * PERIOD, 5e-12)
+    v = clock(t, [0.4e-9], 10e-12) + clock(t, [0.4e-9 + PERIOD], 10e-12 + 10e-12 / np.log(16))
+    with pytest.raises(RampError, match="varies"):
+        detector_switch.slew(t, v, VDD)
+
+
+# mesh node
+
+def test_include_holds_the_loops_mesh_driver_and_the_coarse_line_cells():
+    print("checking the mesh node of the ramp include")
+    text = detector_ramp.include_text()
+    assert spicegen.mesh_driver() in text
+    block = (Path(spicegen.__file__).resolve().parents[1] / "blocks" / "coarse_line.spice").read_text()
+    for name in ("coarse_line_flop", "coarse_line_head", "coarse_line_second"):
+        begin = block.index(f".subckt {name} ")
+        assert block[begin:block.index(f".ends {name}", begin)] in text
+    assert "Xdivider mesh " in text
+
+
+def test_mesh_node_fails_without_a_coarse_line_cell(tmp_path):
+    print("coarse line netlist without its second cell")
+    netlist = tmp_path / "coarse_line.spice"
+    netlist.write_text(".subckt coarse_line_flop clock d q qb vddl vss\n.ends coarse_line_flop\n"
+                       ".subckt coarse_line_head fin fout rin rout sel vddl vss\n.ends coarse_line_head\n")
+    with pytest.raises(ValueError):
+        spicegen.mesh_node(netlist)
+
+
 # command line
 
 def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
-    print("main on a written ramp")
-    t, mesh, leaf, early = ramp_waves(-0.8e-12, 0.3e-12)
+    print("main on a written ramp, the leaf edge slower than the mesh edge")
+    t, mesh, leaf, early = ramp_waves(-0.8e-12, 0.3e-12, leaf_tau=2 * TAU)
     write_wrdata(tmp_path / "ramp.txt", t, mesh, leaf, early)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
@@ -201,6 +276,20 @@ def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["offset_ps"]) == pytest.approx(-0.8, abs=0.15)
     assert float(printed["hysteresis_ps"]) == pytest.approx(0.3, abs=0.3)
     assert float(printed["up_switch_ps"]) > float(printed["down_switch_ps"])
+    assert float(printed["leaf_slew_ps"]) == pytest.approx(logistic_rise_time(2 * TAU) * 1e12, abs=0.2)
+    assert float(printed["mesh_slew_ps"]) == pytest.approx(logistic_rise_time(TAU) * 1e12, abs=0.2)
+
+
+def test_main_reads_a_slower_mesh(tmp_path, monkeypatch, capsys):
+    print("main on a written ramp, the mesh edge slower than the leaf edge")
+    t, mesh, leaf, early = ramp_waves(0.6e-12, 0.0, leaf_tau=TAU / 2)
+    write_wrdata(tmp_path / "ramp.txt", t, mesh, leaf, early)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert detector_switch.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["leaf_slew_ps"]) == pytest.approx(logistic_rise_time(TAU / 2) * 1e12, abs=0.2)
+    assert float(printed["mesh_slew_ps"]) == pytest.approx(logistic_rise_time(TAU) * 1e12, abs=0.2)
 
 
 def test_main_fails_without_the_ramp(tmp_path, monkeypatch):
