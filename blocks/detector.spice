@@ -3,18 +3,18 @@
 .subckt detector mesh leaf hold early vdd vss
 
 * input stages, mesh and leaf alike
-* A slow port edge reaches the latch later through the first inverter, because the inverter needs time to
-* swing its output, and with the threshold at mid-supply this lag alone moved the offset by about 13 ps
-* from the stand-in's leaf to 20 fF more at tt (schematic ramp). The first threshold therefore sits low on
-* both sides, about 160 mV below mid-supply, which cancels most of the lag. The std nmos at l 0.2 with an
-* lvt pmos holds it within 17 mV from ss to ff, where std devices at l 0.15 spread by about 80 mV (DC
-* sweeps of the schematic inverter at each corner).
+* A first inverter lags more behind a slow edge than behind a fast one, and the leaf edge is the slower.
+* Both first thresholds therefore sit below mid-supply, where a slow edge arrives early by about as much as
+* it lags. A lower threshold overcorrects at ff, and a higher one leaves the leaf late at ss, so the pmos
+* width sets the balance (schematic ramp at tt, ss and ff with the leaf loaded by 0, 10 and 20 fF: offsets
+* from -2.7 to +2.5 ps). Keep the std nmos at l 0.2 with an lvt pmos, because std devices at l 0.15 move the
+* threshold by about 80 mV from ss to ff (DC sweeps of the schematic inverter at each corner).
 XMNA1 ma mesh vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ l 0.2: less DIBL drift of the threshold than 0.15; 7 wide for a fast first swing and 1.4 um2 for matching
-XMPA1 ma mesh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt at its least length, weak: sets the threshold below mid-supply, and still restores ma within the low phase at ss
+XMPA1 ma mesh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ lvt at its least length: 1.6 wide balances the leaf offset between ss and ff
 XMNA2 mi ma vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: light load on ma, only resets in the low phase
 XMPA2 mi ma vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small: a wider pmos loads ma and adds lag at ss
 XMNB1 la leaf vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ as XMNA1
-XMPB1 la leaf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMPA1
+XMPB1 la leaf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ as XMPA1
 XMNB2 li la vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNA2
 XMPB2 li la vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMPA2
 
