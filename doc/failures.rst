@@ -771,3 +771,24 @@ falling edge after their strobe crosses the line, and at ss that edge still sees
 some stages, up to 14 ps off the settled edge. Every pulse of a one-period sweep holds such an edge.
 Samples keep two periods a fine code until the strobe lets the enables land while the fine input
 is low.
+
+Detector offset drifted with the leaf's slew
+--------------------------------------------
+
+The detector's input stages had a low threshold and a trim capacitor on the mesh side only, so its
+offset held only for the tree stand-in's own leaf edge: at ss, 10 fF more on the leaf (157 ps slew)
+moved it from −1.53 to −5.3 ps. Three designs with identical, untrimmed stages on both inputs were
+ramped at tt, ss and ff with the leaf loaded by 0, 10 and 20 fF more (``detector`` bench, schematic):
+
+1. A first threshold at mid-supply moved the offset from −2.3 to −15.4 ps at tt over the three
+   loads, and to −26.9 ps at ss with 20 fF, because an inverter lags further behind a slower edge.
+2. A low first threshold that tracks across corners (std nmos w 7 l 0.2 with an lvt pmos w 1
+   l 0.35) held tt and ss, but overcorrected at ff, +5.05 ps with 20 fF.
+3. The same stage with the lvt pmos at w 1.6 raises the threshold until the lag at ss and the
+   overcorrection at ff balance: −2.73 to +2.45 ps over every corner and load, hysteresis at most
+   0.30 ps, sigma 1.17 ps in 10 samples at ss. Fifteen other variants (lighter, higher-gain,
+   nmos-heavy and stronger second stages) each missed at ss by 4 ps or more.
+
+The third design is the block. Its margin at ss is small (−2.73 ps at 10 fF), and the stages load
+the leaf and the mesh more than the trimmed ones did (leaf slew 133 against 89 ps at tt without
+extra load).
