@@ -11,7 +11,8 @@ module loop_logic #(
     parameter int TRACK_GAINS = -1,
     parameter int STEP_UPDATE = -1,
     parameter int BURST_EARLY = 0,
-    parameter int START_PS = 5000
+    parameter int START_PS = 5000,
+    parameter int RESTART_UPDATE = -1
 ) (
     input  logic        clk100,
     input  logic        early,
@@ -29,10 +30,12 @@ module loop_logic #(
     logic [15:0] reg_rdata;
     logic burst = 1'b0;
     logic running = 1'b0;
+    logic clocked = 1'b0;
     logic clk, decision;
     logic burst_early = 1'b0;
+    localparam logic [15:0] CONTROL = 16'(DITHER | 2 | 4);
 
-    assign clk = burst | (clk100 & running);
+    assign clk = burst | (clk100 & clocked);
     assign decision = running ? early : burst_early;
 
     hibskew_logic logic_core (
@@ -64,20 +67,40 @@ module loop_logic #(
         pulse(1'b1, 3'd4, 16'((PRESET_FRACTION << 9) | (PRESET_FINE << 4) | PRESET_COARSE));
         if (ACQUIRE_GAINS >= 0) pulse(1'b1, 3'd1, 16'(ACQUIRE_GAINS));
         if (TRACK_GAINS >= 0) pulse(1'b1, 3'd2, 16'(TRACK_GAINS));
-        pulse(1'b1, 3'd0, 16'(DITHER | 2 | 4));
-        pulse(1'b0, 3'd6, '0);
+        pulse(1'b1, 3'd0, CONTROL);
+        // Load the codes with a second restart where the logic is held, because a plain pulse
+        // would also step the filter and, with Ki + Kp above the fraction, move the held code.
+        if (RESTART_UPDATE >= 0) pulse(1'b1, 3'd0, CONTROL);
+        else pulse(1'b0, 3'd6, '0);
         reg_write = 1'b0;
         reg_addr = 3'd6;
     end
 
-    // Let clk100 through from its first falling edge after the analog start-up
-    always @(negedge clk100)
+    // Let clk100 through from its first falling edge after the analog start-up. Where
+    // RESTART_UPDATE is set, the logic is held until the edge that ends that update, which
+    // restarts it from the preset, while the updates are still counted and traced.
+    int update = -1;
+    always @(negedge clk100) begin
         if ($time >= START_PS) running = 1'b1;
+        if (running && RESTART_UPDATE < 0) clocked = 1'b1;
+        if (running && !clocked && update == RESTART_UPDATE) begin
+            clocked = 1'b1;
+            reg_write = 1'b1;
+            reg_addr = 3'd0;
+            reg_wdata = CONTROL;
+        end
+    end
+
+    // End the restart write just after its edge
+    always @(posedge clk) if (running && reg_write) begin
+        #0.5;
+        reg_write = 1'b0;
+        reg_addr = 3'd6;
+    end
 
     // Request the tree step at the edge that starts STEP_UPDATE
-    int update = -1;
     initial step = 1'b0;
-    always @(posedge clk) if (running) begin
+    always @(posedge clk100) if (running) begin
         update <= update + 1;
         if (STEP_UPDATE >= 0 && update + 1 == STEP_UPDATE) step <= 1'b1;
     end
@@ -88,7 +111,7 @@ module loop_logic #(
         $timeformat(-12, 3, "", 0);
         trace = $fopen("trace.txt", "w");
     end
-    always @(posedge clk) if (running) begin
+    always @(posedge clk100) if (running) begin
         #1;
         $fdisplay(trace, "%0d %0t %0d %0d %0d %0b %0b %0b %0b %0b %0b %0d %0b",
                   update, $realtime, $countones(coarse_sel), 34 - $countones(fine_en),
@@ -108,7 +131,8 @@ module loop_top #(
     parameter int TRACK_GAINS = -1,
     parameter int STEP_UPDATE = -1,
     parameter int BURST_EARLY = 0,
-    parameter int START_PS = 5000
+    parameter int START_PS = 5000,
+    parameter int RESTART_UPDATE = -1
 ) (
     input  logic [1:0]  pins_in,
     output logic [31:0] codes_high,
@@ -122,7 +146,8 @@ module loop_top #(
     loop_logic #(
         .PRESET_COARSE(PRESET_COARSE), .PRESET_FINE(PRESET_FINE), .PRESET_FRACTION(PRESET_FRACTION),
         .DITHER(DITHER), .ACQUIRE_GAINS(ACQUIRE_GAINS), .TRACK_GAINS(TRACK_GAINS),
-        .STEP_UPDATE(STEP_UPDATE), .BURST_EARLY(BURST_EARLY), .START_PS(START_PS)
+        .STEP_UPDATE(STEP_UPDATE), .BURST_EARLY(BURST_EARLY), .START_PS(START_PS),
+        .RESTART_UPDATE(RESTART_UPDATE)
     ) control (
         .clk100(pins_in[1]), .early(pins_in[0]), .coarse_sel, .fine_en, .locked, .lock_lost,
         .search_failed, .step

@@ -4,22 +4,26 @@ import math
 
 import numpy as np
 
+from hibskew import model
+
 UPDATE_S = 10e-9
 EDGES_PER_UPDATE = 8
 HOLD_WINDOWS = 4
+FRACTION = 64
+# Ki and Kp of the reference run in both gain registers, for every corner: a cell every two updates in a slew,
+# the fastest that the 6-bit Ki gives, so that a run of twice the correction fits its CPU budget at ss
+GAINS = (63, 32)
 
 
 class AgreementError(ValueError):
     pass
 
 
-def _update_means(updates, last, edges):
-    """Mean skew of updates 0 to last, each of exactly `edges` finite leaf edges."""
-    if last >= len(updates):
-        raise AgreementError(f"the trace ends at update {len(updates) - 1}, before update {last}")
+def _update_means(updates, edges):
+    """Mean skew of every update, each of exactly `edges` finite leaf edges."""
     means = []
-    for index in range(last + 1):
-        values = np.asarray(updates[index], dtype=float)
+    for index, update in enumerate(updates):
+        values = np.asarray(update, dtype=float)
         if values.ndim != 1 or len(values) != edges:
             raise AgreementError(f"update {index} holds {values.size} leaf edges, not {edges}")
         if not np.all(np.isfinite(values)):
@@ -28,28 +32,23 @@ def _update_means(updates, last, edges):
     return means
 
 
-def _toward_step(updates, step_index, step_ps, edges):
-    """Each update's mean skew less the mean before the step, signed so that the step is positive."""
-    means = _update_means(updates, len(updates) - 1, edges)
-    before = float(np.mean(means[:step_index]))
-    return [(mean - before) * math.copysign(1.0, step_ps) for mean in means]
-
-
-# Time to correct a tree step. The skew of each update is the mean over its eight leaf edges, taken
-# against the mean of the updates before the step. The step must show in the first or second update
-# from the step on, and the time runs from the start of the step's update to the end of the first
-# later update whose skew has fallen below half the step. Model and transistor runs both use it.
 def time_to_correct(updates, step_index, step_ps, update_s=UPDATE_S, edges=EDGES_PER_UPDATE):
-    """Seconds from the step to its correction, or None where the trace ends first.
+    """Seconds from the step until the leaf skew is back within half of it, or None where the trace ends first.
 
-    updates holds the leaf skews (ps) of every update from update 0, one sequence each."""
+    updates holds the leaf skews (ps) of every update from update 0, and the step reaches the tree at the start
+    of update step_index. Each update's mean over its leaf edges is taken against the mean of the updates
+    before the step and placed at the middle of its update, (k - step_index + 1/2) updates after the step. The
+    time is where the straight line between the last mean at or above half the step and the first below it
+    crosses half the step. Model and transistor runs both go through this function."""
     if not math.isfinite(step_ps) or step_ps == 0:
         raise AgreementError(f"step of {step_ps} ps cannot be corrected")
     if step_index < 1:
         raise AgreementError("no update before the step gives the starting skew")
     if len(updates) <= step_index + 1:
         raise AgreementError(f"the trace ends at update {len(updates) - 1}, at the step")
-    toward = _toward_step(updates, step_index, step_ps, edges)
+    means = _update_means(updates, edges)
+    before = float(np.mean(means[:step_index]))
+    toward = [(mean - before) * math.copysign(1.0, step_ps) for mean in means]
     half = abs(step_ps) / 2
 
     # find the step at the leaf
@@ -58,24 +57,23 @@ def time_to_correct(updates, step_index, step_ps, update_s=UPDATE_S, edges=EDGES
         raise AgreementError(f"the {step_ps:.1f} ps step never moved the leaf by half its size "
                              f"({toward[step_index]:+.1f} and {toward[step_index + 1]:+.1f} ps)")
 
-    # find the first update back within half the step
+    # interpolate the crossing of half the step
     for index in range(onset + 1, len(toward)):
         if toward[index] < half:
-            return (index - step_index + 1) * update_s
+            above, below = toward[index - 1], toward[index]
+            fraction = (above - half) / (above - below)
+            return (index - 1 - step_index + 0.5 + fraction) * update_s
     return None
 
 
-def correction_margin(updates, step_index, step_ps, update_s=UPDATE_S, edges=EDGES_PER_UPDATE):
-    """How far (ps) the skew stays from half the step at the updates either side of the correction, or None.
-
-    A small margin means that a table error of a ps could move the correction by a whole update or more."""
-    seconds = time_to_correct(updates, step_index, step_ps, update_s, edges)
-    if seconds is None:
-        return None
-    toward = _toward_step(updates, step_index, step_ps, edges)
-    index = step_index - 1 + round(seconds / update_s)
-    half = abs(step_ps) / 2
-    return min(toward[index - 1] - half, half - toward[index])
+def line_move_updates(line_ps, step_index, step_ps):
+    """Updates from the step until the line delay has moved against the step by half of it, or None."""
+    line = np.asarray(line_ps, dtype=float)
+    if len(line) <= step_index or not np.all(np.isfinite(line)):
+        raise AgreementError(f"line delay traced for {len(line)} updates, past the step at {step_index} needed")
+    moved = (line[step_index + 1:] - line[step_index]) * math.copysign(1.0, step_ps)
+    reached = np.flatnonzero(moved <= -abs(step_ps) / 2)
+    return int(reached[0]) + 1 if len(reached) else None
 
 
 def correction_sign(line_ps, step_index, step_ps, after):
@@ -150,90 +148,48 @@ def preset_word(coarse, fine, fraction=0):
     return (fraction & 0x7F) << 9 | (fine & 0x1F) << 4 | (coarse & 0xF)
 
 
+def control_word(dither=False):
+    return model.CONTROL_PRESET | model.CONTROL_RESTART | (model.CONTROL_DITHER if dither else 0)
+
+
 def reference_writes(coarse, fine, fraction, gains, dither=False):
-    """Register writes of the reference run, one an update: preset, both gain sets, restart."""
-    control = 2 | 4 | (1 if dither else 0)
-    words = [(4, preset_word(coarse, fine, fraction))]
+    """Register writes of the co-simulation's burst for a held logic, one a clock: preset, both gain sets and
+    two restarts, the second of which loads the preset codes into the output registers."""
+    words = [(model.REGISTER_PRESET, preset_word(coarse, fine, fraction))]
     if gains is not None:
-        words += [(1, gain_word(*gains)), (2, gain_word(*gains))]
-    words.append((0, control))
+        words += [(model.REGISTER_ACQUIRE_GAINS, gain_word(*gains)), (model.REGISTER_TRACK_GAINS, gain_word(*gains))]
+    words += [(model.REGISTER_CONTROL, control_word(dither))] * 2
     return [(index, address, data) for index, (address, data) in enumerate(words)]
 
 
-def model_step(tables, writes, step_ps, step_update, updates, tree_ps=None, offset_ps=0.0, decisions=None):
-    """The model through the reference run's tree step, from tree_ps (the tables' own if None).
+def model_run(tables, coarse, fine, gains, step_ps, step_update, updates, tree_ps=None, offset_ps=0.0,
+              decisions=None, fraction=FRACTION):
+    """The reference run in the model, a model.Trace of updates 0 to updates - 1.
 
-    The burst of bench clocks in the co-simulation gives the logic one update for each write and
-    one more that loads the preset codes, so transistor update 0 is model update len(writes) + 2.
-    decisions maps transistor updates (from -1) to decisions the model takes in place of its own.
-    Returns the model trace, that offset and the burst's decisions as bits for the co-simulation."""
-    from hibskew import model
+    The logic is reset and preset as by the co-simulation's burst, whose decisions are all late, and is then
+    not clocked until the edge that ends update step_update. That edge restarts it from the preset and
+    registers the decision of the step's own update, so both runs take their first decision after the step.
+    The tree steps at the start of update step_update. decisions maps updates to decisions taken in place of
+    the detector's."""
+    if not 0 < step_update < updates:
+        raise AgreementError(f"the step at update {step_update} lies outside updates 1 to {updates - 1}")
+    writes = reference_writes(coarse, fine, fraction, gains)
+    late = {index: False for index in range(len(writes))}
+    logic = model.run(tables, len(writes), writes=writes, decisions=late).logic
 
-    offset = len(writes) + 2
     base = tables.tree_ps if tree_ps is None else tree_ps
-    tree = [base + (step_ps if index >= offset + step_update else 0.0) for index in range(offset + updates)]
-    forced = {offset + update: early for update, early in (decisions or {}).items()}
-    trace = model.run(tables, offset + updates, tree_ps=tree, writes=writes, offset_ps=offset_ps, decisions=forced)
-    burst = sum(int(bool(trace.early[index])) << index for index in range(offset - 1))
-    return trace, offset, burst
+    tree = [base + (step_ps if update >= step_update else 0.0) for update in range(updates)]
+    restart = [(step_update, model.REGISTER_CONTROL, control_word())]
+    return model.run(tables, updates, tree_ps=tree, offset_ps=offset_ps, logic=logic, writes=restart,
+                     decisions=decisions, hold=step_update)
 
 
-# Before the step the reference run sits in lock, within a cell of the detector's threshold, where the
-# model's offset (the settling run's mean skew) cannot say which way the detector goes: at ss the first
-# decision went the other way and the transistor correction started a cell later. The model therefore
-# takes the decisions that the transistor logic registered before the step, so both meet the step from
-# the same codes and filter state, and takes its own decisions from the step on.
-def pre_step_decisions(rows, step_update):
-    """The transistor logic's decisions from the leaf edges before the step, by the update that gave them.
-
-    rows are the reference trace rows from update 0; row k holds the decision registered at the clk100
-    edge that starts update k, which the leaf edges of update k - 1 gave (update -1 for row 0)."""
-    if len(rows) <= step_update or [row["update"] for row in rows[:step_update + 1]] != list(range(step_update + 1)):
-        raise AgreementError(f"the reference trace does not hold updates 0 to {step_update}")
-    return {row["update"] - 1: bool(row["early"]) for row in rows[:step_update + 1]}
+def model_updates(trace):
+    """Leaf skews of a model trace in the form time_to_correct reads, eight equal edges an update."""
+    return [[float(value)] * EDGES_PER_UPDATE for value in trace.skew]
 
 
-def line_move_updates(line_ps, step_index, step_ps):
-    """Updates from the step until the line delay has moved against the step by half of it, or None."""
-    line = np.asarray(line_ps, dtype=float)
-    if len(line) <= step_index or not np.all(np.isfinite(line)):
-        raise AgreementError(f"line delay traced for {len(line)} updates, past the step at {step_index} needed")
-    moved = (line[step_index + 1:] - line[step_index]) * math.copysign(1.0, step_ps)
-    reached = np.flatnonzero(moved <= -abs(step_ps) / 2)
-    return int(reached[0]) + 1 if len(reached) else None
-
-
-# Within a cell of lock the tables cannot say which way the detector goes before the step: at tt on the
-# extracted line the transistor logic took three late decisions where the model took its own, and its
-# correction came four updates after the model's. The reference run is therefore chosen and sized for the
-# slowest of the model's own decisions, all early and all late before the step.
-def slowest_correction(tables, writes, step_ps, step_update, horizon, tree_ps=None, offset_ps=0.0):
-    """The model's latest correction and smallest margin over the decisions before the step, or None.
-
-    The correction of each is the later of the skew back within half the step and the line delay moved
-    against it by half the step, in updates from the step; None where one of them does not correct."""
-    patterns = [None] + [{update: early for update in range(-1, step_update)} for early in (True, False)]
-    latest, smallest = 0, math.inf
-    for decisions in patterns:
-        trace, offset, _ = model_step(tables, writes, step_ps, step_update, horizon, tree_ps, offset_ps, decisions)
-        seconds = model_time(trace, offset, step_update, step_ps)
-        moved = line_move_updates(trace.line[offset:], step_update, step_ps)
-        if seconds is None or moved is None:
-            return None
-        latest = max(latest, round(seconds / UPDATE_S), moved)
-        smallest = min(smallest, model_margin(trace, offset, step_update, step_ps))
-    return latest, smallest
-
-
-def _model_updates(trace, offset):
-    return [[float(value)] * EDGES_PER_UPDATE for value in trace.skew[offset:]]
-
-
-def model_time(trace, offset, step_update, step_ps):
-    """Time to correct in the model, every update taken as eight equal leaf edges."""
-    return time_to_correct(_model_updates(trace, offset), step_update, step_ps)
-
-
-def model_margin(trace, offset, step_update, step_ps):
-    """The model's correction margin (correction_margin), every update taken as eight equal leaf edges."""
-    return correction_margin(_model_updates(trace, offset), step_update, step_ps)
+def step_request_update(tree):
+    """The first update whose tree differs from update 0's, or None."""
+    changed = np.flatnonzero(np.asarray(tree, dtype=float) != float(tree[0]))
+    return int(changed[0]) if len(changed) else None

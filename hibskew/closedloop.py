@@ -1,12 +1,13 @@
 """Closed-loop decks with the logic co-simulated"""
 
+import os
 import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from hibskew import ngspice, skew, spicegen
+from hibskew import linesweep, ngspice, skew, spicegen
 from hibskew.spicegen import PERIOD
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,10 +24,22 @@ CODE_WIRE = "3f"
 # coarse line and divider inputs on the mesh node: 18 fF gave the mesh edge that the two blocks give, at tt
 MESH_LOAD = "18f"
 HOLD_WIRE = "3f"
+RUN_MINUTES = 25
+# The specification's 60 updates run on to 76, so that two lock windows of 16 updates are judged after a lock
+# at update 44. The earliest lock follows one acquisition window of 8 updates and one lock window.
+LOOP_UPDATES = 76
+LOCK_BY = 44
+WINDOWS_AFTER_LOCK = 2
+# near-lock sweep: coarse codes 0 to 8 and every twelfth fine code, then four fine codes either side of lock
+STRIDED_COARSE = 9
+STRIDED_FINE = 12
+NEAR_LOCK_CODES = 4
 
 
 SHIM_REVERSAL = re.compile(r"^Error: time reversal \([^)]*\) in Icarus Shim VPI!$", re.M)
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|failed!", re.M)
+# a run halted by a stop condition prints this in place of its data row count
+HALTED = re.compile(r"^\d+ : condition met: stop\s+when ", re.M)
 
 
 def run_cosim(deck_text, folder, name, minutes):
@@ -43,7 +56,7 @@ def run_cosim(deck_text, folder, name, minutes):
             raise
         text = log.read_text()
         rest = SHIM_REVERSAL.sub("", text)
-        if FAILURE.search(rest) or "No. of Data Rows" not in rest:
+        if FAILURE.search(rest) or ("No. of Data Rows" not in rest and not HALTED.search(rest)):
             raise
         count = len(SHIM_REVERSAL.findall(text))
         if count == 0:
@@ -69,6 +82,133 @@ def lock_codes(table, centre=17):
         raise ValueError(f"no swept coarse code reaches the lock point at {target:.0f} ps")
     _, coarse, m = min(choices)
     return coarse, m, target
+
+
+def cpu_minutes():
+    times = os.times()
+    return (times.children_user + times.children_system) / 60
+
+
+def near_lock_codes(coarse, centre, span=NEAR_LOCK_CODES):
+    """Codes of the second near-lock sweep: m = 0 at the lock coarse code, then the fine codes round centre."""
+    low, high = max(-1, centre - span), min(34, centre + span)
+    codes = [((coarse, 0), linesweep.DELAY_PERIODS)]
+    codes += [((coarse, m), linesweep.DELAY_PERIODS) for m in range(low, high + 1) if m != 0]
+    return codes
+
+
+def lock_point(rows, coarse, target_ps):
+    """The fractional fine code where line and tree at the lock coarse code reach target_ps.
+
+    Each row's own tree delay is added, and the point is interpolated between the two codes that bracket it."""
+    totals = sorted({row["fine"]: row["line_ps"] + row["tree_ps"] for row in rows
+                     if row["coarse"] == coarse and row["tree_ps"] is not None}.items())
+    for (m_low, low), (m_high, high) in zip(totals, totals[1:]):
+        if m_high == m_low + 1 and low <= target_ps <= high and high > low:
+            return m_low + (target_ps - low) / (high - low)
+    codes = f"m = {totals[0][0]} to {totals[-1][0]}" if totals else "no fine code"
+    raise ValueError(f"the lock point at {target_ps:.0f} ps lies outside the near-lock sweep at C={coarse} ({codes})")
+
+
+def strided_lock(rows, corner):
+    """Tables of the strided sweep and its lock codes, taken where a swept coarse code lies above them."""
+    table = linesweep.preset_tables(rows, corner)
+    coarse, m, target = lock_codes(dict(table, coarse_ps=table["coarse_ps"][:-1]))
+    return table, coarse, m, target
+
+
+def near_lock_table(coarse_rows, fine_rows, corner):
+    """Tables of the two near-lock sweeps, with the lock point and the smallest swept fine cell."""
+    table, coarse, _, target = strided_lock(coarse_rows, corner)
+
+    # replace the strided fine table near the lock point
+    base = [row["line_ps"] for row in fine_rows if (row["coarse"], row["fine"]) == (coarse, 0)]
+    if not base:
+        raise ValueError(f"the near-lock sweep lacks m = 0 at C={coarse}")
+    near = {row["fine"]: row["line_ps"] - base[0] for row in fine_rows if row["coarse"] == coarse}
+    low, high = min(near), max(near)
+    points = {m: value for m, value in zip(range(-1, 35), table["fine_ps"]) if m >= 0 and not low <= m <= high}
+    points.update(near)
+    codes = sorted(points)
+    table["fine_ps"] = [float(value) for value in np.interp(range(-1, 35), codes, [points[m] for m in codes])]
+
+    # place the lock point and take the smallest cell round it
+    exact = lock_point(fine_rows, coarse, target)
+    swept = sorted(item for item in near.items() if item[0] >= 0)
+    cells = [b - a for (m, a), (n, b) in zip(swept, swept[1:]) if n == m + 1]
+    if not cells:
+        raise ValueError(f"the near-lock sweep holds no two neighbouring fine codes at C={coarse}")
+    table.update(lock_coarse=coarse, lock_fine=int(round(exact)), lock_fine_exact=float(exact),
+                 target_ps=float(target), fine_cell_min_ps=float(min(cells)))
+    return table
+
+
+def probed_sweep(folder, header, netlist, corner, vdd, vddl, codes, expected, name):
+    """Rows of linesweep.sweep for codes, with the coarse line's delays taken from an earlier probe."""
+    folder = Path(folder)
+    start = PERIOD / 4 + linesweep.settle_periods(codes[0][0]) * PERIOD
+    _, end = linesweep.plan(codes, expected)
+    stop = start + (end - 1) * PERIOD + expected["coarse"][codes[-1][0][0]] + linesweep.FINE_AND_BUFFER + \
+        linesweep.TREE_ALLOWANCE
+    print(f"{name}: {len(codes)} codes at {corner}, {stop * 1e9:.0f} ns", flush=True)
+    ngspice.run(linesweep.deck(header, netlist, codes, start, stop, expected), folder, name)
+
+    # measure edges
+    t, (mesh, out, leaf) = skew.read_wrdata(folder / "waves.txt", 3)
+    return linesweep.measure(codes, skew.crossings(t, mesh, vdd / 2, rising=True),
+                             skew.crossings(t, out, vddl / 2, rising=True),
+                             skew.crossings(t, out, vddl / 2, rising=False),
+                             skew.crossings(t, leaf, vdd / 2, rising=True), start + expected["mesh_offset"], expected)
+
+
+def near_lock_sweep(folder, header, netlist, corner, vdd, vddl, name="near_lock"):
+    """Sweep the line near its lock codes and return the rows and the corner's table with its lock point.
+
+    A strided sweep of the fine codes at C = 0 and the low coarse codes at m = 0 picks the lock coarse code,
+    and a second sweep of every fine code round the lock code at that coarse code places the lock point
+    (lock_fine_exact, the fractional m where the leaf's rising edge meets a mesh edge). The rows are both
+    sweeps' in order."""
+    before = cpu_minutes()
+    expected = linesweep.probe(folder, header, netlist, vdd, vddl, f"{name}_probe")
+    coarse_rows = probed_sweep(folder, header, netlist, corner, vdd, vddl,
+                               linesweep.preset_schedule(STRIDED_COARSE, STRIDED_FINE), expected, f"{name}_coarse")
+    _, coarse, m, target = strided_lock(coarse_rows, corner)
+    print(f"{name}: lock near C={coarse} m={m} ({target * 1e-3:.3f} ns) on the strided tables", flush=True)
+
+    # sweep every fine code round the lock code
+    fine_rows = probed_sweep(folder, header, netlist, corner, vdd, vddl, near_lock_codes(coarse, m), expected,
+                             f"{name}_fine")
+    table = near_lock_table(coarse_rows, fine_rows, corner)
+    print(f"{name}: lock point C={table['lock_coarse']} m={table['lock_fine_exact']:.2f}, tree "
+          f"{table['tree_ps']:.1f} ps, smallest fine cell {table['fine_cell_min_ps']:.2f} ps, "
+          f"{cpu_minutes() - before:.2f} cpu minutes", flush=True)
+    return coarse_rows + fine_rows, table
+
+
+def dithered_preset(exact):
+    """F and the integral's fraction whose dithered mean code F + 1 + fraction / 128 lies nearest exact."""
+    fine, fraction = divmod(round((exact - 1) * 128), 128)
+    if not 0 <= fine <= 31:
+        raise ValueError(f"the lock point m = {exact:.2f} lies outside the preset's range")
+    return int(fine), int(fraction)
+
+
+def open_loop(folder, header, netlist, vdd, vddl, table, coarse, m):
+    """Fit dict of open_loop_fit at C = coarse and fine code m: the tree delay with and without its step,
+    the line delay and the divider's timing."""
+    step_at = 4 * PERIOD + 8 * PERIOD
+    stop = step_at + 8 * PERIOD + PERIOD / 2
+    print(f"open loop: tree step at C={coarse} m={m}", flush=True)
+    ngspice.run(open_loop_deck(header, netlist, coarse, m, step_at, stop, waves="open_loop.txt"),
+                folder, "open_loop", minutes=RUN_MINUTES)
+    line_s = (table["coarse_ps"][coarse] + table["fine_ps"][m + 1]) * 1e-12
+    fit = open_loop_fit(Path(folder) / "open_loop.txt", vdd, vddl, step_at, line_s)
+    fit["fine_split_ps"] = fit["fine_base_ps"] - table["fine_ps"][m + 1]
+    print(f"open loop: tree {fit['tree_ps']:.1f} ps, with its step {fit['tree_step_ps']:.1f} ps, "
+          f"line {fit['line_ps']:.1f} ps against {line_s * 1e12:.1f} ps swept, tree input edges "
+          f"{fit['tree_rise_ps']:.1f} and {fit['tree_fall_ps']:.1f} ps, {cpu_minutes():.1f} cpu minutes so far",
+          flush=True)
+    return fit
 
 
 def compile_logic(folder, coarse, fine, top="loop_top", **parameters):
@@ -110,13 +250,14 @@ def step_pin(source):
     ])
 
 
-def transient(stop, probes, measures=(), waves="waves.txt"):
+def transient(stop, probes, measures=(), waves="waves.txt", halt=()):
     """Trap with KLU at the step limit; XSPICE would cut trtol to 1, so xtrtol keeps the analog value."""
     return "\n".join([
         ".option klu xtrtol=7",
         f".tran 10p {stop:.6g} 0 {ngspice.max_step():.3g}",
         ".control",
         "set num_threads=1",
+        *halt,
         "run",
         f"wrdata {waves} {' '.join(probes)}",
         *measures,
@@ -125,9 +266,14 @@ def transient(stop, probes, measures=(), waves="waves.txt"):
     ])
 
 
-def deck(header, netlist, vdd, stop, program="loop_top.vvp", waves="waves.txt"):
-    """The whole loop: transistor blocks, the logic through d_cosim, kit inverters on the codes."""
+def deck(header, netlist, vdd, stop, program="loop_top.vvp", waves="waves.txt", halt_on_step=False):
+    """The whole loop: transistor blocks, the logic through d_cosim, kit inverters on the codes.
+
+    With halt_on_step the run ends where the logic requests the tree step, or at stop if it never does, and
+    the currents are averaged to the end."""
     pins = spicegen.COARSE_PINS + spicegen.FINE_PINS
+    end = "" if halt_on_step else f" to={stop:.6g}"
+    halt = [f"stop when v(a_step_request) > {vdd / 2:.4g}"] if halt_on_step else []
     return "\n".join([
         "closed loop",
         f'.include "{header}"',
@@ -140,9 +286,9 @@ def deck(header, netlist, vdd, stop, program="loop_top.vvp", waves="waves.txt"):
         "* kit inverters drive the line codes from the inverted logic outputs",
         *(f"Xdrive_{pin} a_{pin} 0 0 vdd vdd {pin} {spicegen.KIT_INVERTER}" for pin in pins),
         *(f"Cwire_{pin} {pin} 0 {CODE_WIRE}" for pin in pins),
-        transient(stop, ["v(mesh)", "v(leaf)"], waves=waves, measures=[
-            f"meas tran vdd_current avg i(Vvdd) from={START:.6g} to={stop:.6g}",
-            f"meas tran line_current avg i(Vline) from={START:.6g} to={stop:.6g}",
+        transient(stop, ["v(mesh)", "v(leaf)"], waves=waves, halt=halt, measures=[
+            f"meas tran vdd_current avg i(Vvdd) from={START:.6g}{end}",
+            f"meas tran line_current avg i(Vline) from={START:.6g}{end}",
             "print vdd_current line_current",
         ]),
     ])
@@ -455,91 +601,16 @@ def printed_value(text, name):
     raise ValueError(f"ngspice printed no {name}")
 
 
-RECORDED = ["locked", "first_locked_update", "phase_error_ps", "power_mw", "wall_minutes"]
+def loop_verdict(rows, updates=LOOP_UPDATES, lock_by=LOCK_BY, windows=WINDOWS_AFTER_LOCK):
+    """Verdict of the transistor run's trace rows (agreement.settling_verdict fields).
 
-
-def recorded_figures(text):
-    """Figures of one whole-loop bench log, or the error that ended it."""
-    figures = {}
-    for line in text.splitlines():
-        fields = line.split(" = ")
-        if len(fields) == 2 and fields[0] in RECORDED:
-            figures[fields[0]] = fields[1].strip()
-        elif line.startswith("loop: error:"):
-            figures["error"] = line.removeprefix("loop: error:").strip()
-    if "error" not in figures and any(name not in figures for name in RECORDED):
-        figures["error"] = "the log ends before the figures"
-    return figures
-
-
-def whole_verdict(rows, updates=60):
-    """Lock of a whole-loop run's trace rows: asserted and held to the last update, with no lock_lost or
-    search_failed.
-
-    No lock window after lock is asked for, because the first closes about 16 updates after the one
-    that asserts lock, which in 60 updates from a preset two cells off comes at update 47."""
+    locked must assert by update lock_by and hold to the last update, with at least `windows` traced lock
+    windows judged after it, every one passing, and no lock_lost or search_failed."""
     from hibskew import agreement
 
-    return agreement.settling_verdict(rows, updates, hold_windows=0)
-
-
-def judge_whole(trace_path, updates=60):
-    """The whole-loop verdict of a trace file, as text fields for the record."""
-    verdict = whole_verdict(read_trace(trace_path), updates)
-    return {"locked": str(int(verdict["held"])), "windows_after_lock": str(verdict["windows_after_lock"]),
-            "failures": "; ".join(verdict["failures"])}
-
-
-def record_corners(runs):
-    """The document of the whole transistor loop at every corner, from the bench logs and traces.
-
-    runs holds (corner, log, trace) with trace None where the run left none."""
-    lines = [
-        "..",
-        "   Generated by python3 -m hibskew.closedloop (make lock-corners) from the bench logs and traces.",
-        "",
-        "Closed loop on transistors at every corner",
-        "=========================================",
-        "",
-        "Every block of the loop runs on transistors (schematic) with the logic co-simulated, for 60",
-        "updates from preset codes two fine cells below the lock point, with the dither on and the",
-        "acquisition gains. The phase error is the mean leaf skew over updates 29 to 60. The run is",
-        "the ``loop`` bench with ``HIBSKEW_LOOP=whole``, outside CI. Lock is judged from each run's",
-        "trace: ``locked`` asserted and held to update 60, with no ``lock_lost`` or ``search_failed``.",
-        "The first lock window after the one that asserts lock closes about 16 updates later, so a run",
-        "that locks after update 44 shows none; the windows column counts those judged after lock.",
-        "",
-        "======  ======  ===================  =======  ==============  ========  ============  ==============",
-        "Corner  Locked  First locked update  Windows  Phase error ps  Power mW  Wall minutes  Note",
-        "======  ======  ===================  =======  ==============  ========  ============  ==============",
-    ]
-    for corner, log, trace in runs:
-        figures = recorded_figures(Path(log).read_text()) if Path(log).is_file() else {"error": "no log"}
-        figures.pop("locked", None)
-        notes = [figures.get("error", "")]
-        if trace is not None and Path(trace).is_file():
-            try:
-                judged = judge_whole(trace)
-                figures.update(locked=judged["locked"], windows=judged["windows_after_lock"])
-                notes.append(judged["failures"])
-            except (ValueError, OSError) as error:
-                notes.append(f"trace: {error}")
-        else:
-            notes.append("no trace")
-        note = "; ".join(text for text in notes if text)
-        row = [corner, figures.get("locked", ""), figures.get("first_locked_update", ""), figures.get("windows", ""),
-               figures.get("phase_error_ps", ""), figures.get("power_mw", ""), figures.get("wall_minutes", ""), note]
-        widths = [6, 6, 19, 7, 14, 8, 12, 14]
-        lines.append("  ".join(value.ljust(width) for value, width in zip(row, widths)).rstrip())
-    lines.append(lines[-len(runs) - 1])
-    return "\n".join(lines) + "\n"
-
-
-if __name__ == "__main__":
-    import sys
-
-    pairs = [argument.split("=", 1) for argument in sys.argv[1:]]
-    if not pairs or any(len(pair) != 2 for pair in pairs):
-        sys.exit("usage: python3 -m hibskew.closedloop CORNER=LOG[,TRACE] ...")
-    runs = [(corner, *(paths.split(",", 1) if "," in paths else (paths, None))) for corner, paths in pairs]
-    print(record_corners(runs), end="")
+    verdict = agreement.settling_verdict(rows, updates, hold_windows=windows)
+    first = verdict["first_locked_update"]
+    if first is not None and first > lock_by:
+        verdict["failures"].append(f"locked asserted at update {first}, after update {lock_by}")
+        verdict["held"] = False
+    return verdict

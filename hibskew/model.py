@@ -31,11 +31,12 @@ class ModelError(RuntimeError):
 class Trace:
     """Per-update record of a run.
 
-    Entry k holds the codes on the pins and the skew during update k, and
-    the decision sampled and the status seen after the clk edge that ends it.
+    Entry k holds the codes on the pins, the filter's F and the skew during
+    update k, and the decision sampled and the status seen after the clk
+    edge that ends it.
     """
 
-    FIELDS = ("C", "m", "tree", "line", "skew", "early", "locked", "lock_lost",
+    FIELDS = ("C", "m", "F", "tree", "line", "skew", "early", "locked", "lock_lost",
               "search_failed", "state")
 
     def __init__(self):
@@ -71,7 +72,8 @@ def _tree_source(tables, tree_ps, updates):
     return lambda k: float(values[k])
 
 
-def run(tables, updates, tree_ps=None, offset_ps=0.0, logic=None, writes=(), progress=None, decisions=None):
+def run(tables, updates, tree_ps=None, offset_ps=0.0, logic=None, writes=(), progress=None, decisions=None,
+        hold=0):
     """Run the closed loop for a number of updates.
 
     tree_ps is the tree delay, a constant, an array or a function of the
@@ -81,11 +83,16 @@ def run(tables, updates, tree_ps=None, offset_ps=0.0, logic=None, writes=(), pro
     data), each given to the logic before that update's clk edge.
     decisions maps update indices to the early decision taken there in
     place of the detector's, as another run of the logic registered it.
+    The logic is not clocked at the end of the first hold updates, so their
+    codes sit still and their decisions are traced but never registered.
     """
     decisions = dict(decisions or {})
     outside = [index for index in decisions if not 0 <= index < updates]
     if outside:
         raise ModelError(f"a decision is given for update {outside[0]}, outside 0 to {updates - 1}")
+    early_writes = [update for update, _, _ in writes if int(update) < hold]
+    if early_writes:
+        raise ModelError(f"a register write at update {early_writes[0]}, while the logic is held to update {hold}")
     if logic is None:
         logic = HibskewLogic()
         logic.reset()
@@ -109,12 +116,16 @@ def run(tables, updates, tree_ps=None, offset_ps=0.0, logic=None, writes=(), pro
         skew = leaf_skew_ps(line + tree, tables.period_ps)
         early = bool(decisions[k]) if k in decisions else (skew + offset_ps) < 0.0
 
-        if k in pending:
-            logic.write(*pending[k])
-        logic.step(early)
+        # A stand-in logic without a fine filter traces F as -1
+        fine_f = getattr(logic, "F", -1)
+        if k >= hold:
+            if k in pending:
+                logic.write(*pending[k])
+            logic.step(early)
 
         trace.C.append(coarse)
         trace.m.append(fine_m)
+        trace.F.append(fine_f)
         trace.tree.append(tree)
         trace.line.append(line)
         trace.skew.append(skew)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from hibskew import closedloop
+from hibskew import closedloop, linesweep
 
 PERIOD = 1250e-12
 
@@ -193,56 +193,171 @@ def test_settled_skew():
         closedloop.settled_skew(by_update, 29, 60)
 
 
-def whole_trace(path, lock_at=47, drop_at=None, updates=61):
-    """A whole-loop trace in loop_top's format: update, time, C, m, state, early, locked, lost, failed, done,
-    window, F, step."""
-    rows = []
+def loop_trace(path, lock_at=32, updates=77, failing=(), windows=None, flags=None):
+    """A transistor-run trace in loop_top's format: update, time, C, m, state, early, locked, lost, failed,
+    done, window, F, step. Lock windows close every 16 updates from the one that asserts lock, and locked
+    drops after two failing windows in a row as the logic does."""
+    windows = windows if windows is not None else [lock_at - 1 + 16 * k for k in range(6)]
+    rows, locked, missed = [], 0, False
     for update in range(updates):
-        locked = int(update >= lock_at and not (drop_at is not None and update >= drop_at))
-        done = int(update == lock_at - 1)
-        rows.append(f"{update} {update * 10000.0 + 887} 3 19 2 {update % 2} {locked} 0 0 {done} {done} 18 0")
+        done = int(update in windows)
+        passed = int(done and update not in failing)
+        if update == lock_at:
+            locked = 1
+        elif done and locked and not passed:
+            locked = 0 if missed else 1
+            missed = not missed and bool(locked)
+        elif done and passed:
+            missed = False
+        lost, failed = (flags or {}).get(update, (0, 0))
+        rows.append(f"{update} {update * 10000.0 + 887} 3 19 2 {update % 2} {locked} {lost} {failed} {done} "
+                    f"{passed} 18 0")
     path.write_text("\n".join(rows) + "\n")
-    return path
+    return closedloop.read_trace(path)
 
 
-def test_record_corners(tmp_path):
-    print("closed loop: the corner record takes each log's figures, judges lock from the trace, and marks a "
-          "log that ended early")
-    log = ("whole loop: update 1\nwhole loop:\nlocked = 0\nfirst_locked_update = 47\n"
-           "phase_error_ps = -2.8\npower_mw = 1.95\nwall_minutes = 61.2\n")
-    done = tmp_path / "tt.log"
-    done.write_text(log)
-    held = whole_trace(tmp_path / "tt.trace")
-    dropped_log = tmp_path / "ff.log"
-    dropped_log.write_text(log)
-    dropped = whole_trace(tmp_path / "ff.trace", drop_at=55)
-    cut = tmp_path / "ss.log"
-    cut.write_text("whole loop:\nlocked = 0\n")
-    failed = tmp_path / "sf.log"
-    failed.write_text("loop: error: whole: ngspice ran past 110 minutes\n")
-    garbled = tmp_path / "fs.trace"
-    garbled.write_text("0 887 3 19 2 x\n")
-    text = closedloop.record_corners([("tt", done, held), ("ff", dropped_log, dropped), ("ss", cut, None),
-                                      ("sf", failed, None), ("fs", done, garbled), ("xx", tmp_path / "none.log", None)])
-    rows = {line.split()[0]: line for line in text.splitlines() if line[:2] in ("tt", "ss", "ff", "sf", "fs", "xx")}
-    # the log's own locked = 0 gives way to the trace's judgement
-    assert rows["tt"].split()[:7] == ["tt", "1", "47", "0", "-2.8", "1.95", "61.2"]
-    assert rows["ff"].split()[:2] == ["ff", "0"] and "locked dropped at update 55" in rows["ff"]
-    assert "the log ends before the figures" in rows["ss"] and "no trace" in rows["ss"]
-    assert "ran past 110 minutes" in rows["sf"]
-    assert rows["fs"].split()[1] != "1" and "trace:" in rows["fs"]
-    assert "no log" in rows["xx"]
+def test_loop_verdict_lock_at_32_passes(tmp_path):
+    print("closed loop: a run that locks at update 32 and passes two windows after it holds")
+    verdict = closedloop.loop_verdict(loop_trace(tmp_path / "trace.txt"))
+    assert verdict["held"] and not verdict["failures"]
+    assert verdict["first_locked_update"] == 32 and verdict["windows_after_lock"] == 2
 
 
-def test_judge_whole_needs_every_update(tmp_path):
-    print("closed loop: a whole-loop trace that stops before update 60 is not judged locked")
+def test_loop_verdict_failing_window_fails(tmp_path):
+    print("closed loop: a failing window after lock fails the run while locked still reads high")
+    rows = loop_trace(tmp_path / "trace.txt", failing=(47,))
+    assert all(row["locked"] for row in rows[32:])
+    verdict = closedloop.loop_verdict(rows)
+    assert not verdict["held"]
+    assert any("lock window failed at update 47 while locked read 1" in text for text in verdict["failures"])
+
+    # the second window failing alone fails as well
+    verdict = closedloop.loop_verdict(loop_trace(tmp_path / "trace.txt", failing=(63,)))
+    assert not verdict["held"] and verdict["windows_after_lock"] == 2
+
+
+def test_loop_verdict_late_lock_fails(tmp_path):
+    print("closed loop: lock at update 46 fails, lock at update 44 with two windows after it holds")
+    # two passing windows after the late lock leave the lock update as the only failure
+    verdict = closedloop.loop_verdict(loop_trace(tmp_path / "trace.txt", lock_at=46, windows=[45, 61, 69]))
+    assert not verdict["held"] and verdict["first_locked_update"] == 46
+    assert verdict["failures"] == ["locked asserted at update 46, after update 44"]
+    verdict = closedloop.loop_verdict(loop_trace(tmp_path / "trace.txt", lock_at=44))
+    assert verdict["held"] and verdict["windows_after_lock"] == 2
+
+
+def test_loop_verdict_one_window_after_lock_fails(tmp_path):
+    print("closed loop: a run that judges fewer than two windows after lock fails")
+    verdict = closedloop.loop_verdict(loop_trace(tmp_path / "trace.txt", lock_at=40, windows=[39, 55]))
+    assert not verdict["held"] and verdict["windows_after_lock"] == 1
+    verdict = closedloop.loop_verdict(loop_trace(tmp_path / "trace.txt", lock_at=77))
+    assert not verdict["held"] and verdict["first_locked_update"] is None
+
+
+def test_loop_verdict_flags_fail(tmp_path):
+    print("closed loop: lock_lost or search_failed anywhere in the run fails it")
+    for flags in ({70: (1, 0)}, {3: (0, 1)}):
+        verdict = closedloop.loop_verdict(loop_trace(tmp_path / "trace.txt", flags=flags))
+        assert not verdict["held"]
+
+
+def test_loop_verdict_short_or_garbled_trace_fails(tmp_path):
+    print("closed loop: a trace that ends before update 76 or a garbled one fails")
     with pytest.raises(ValueError):
-        closedloop.judge_whole(whole_trace(tmp_path / "short.trace", updates=50))
-    assert closedloop.judge_whole(whole_trace(tmp_path / "late.trace", lock_at=61))["locked"] == "0"
+        closedloop.loop_verdict(loop_trace(tmp_path / "trace.txt", updates=70))
+    path = tmp_path / "garbled.txt"
+    loop_trace(path)
+    lines = path.read_text().splitlines()
+    fields = lines[50].split()
+    fields[7] = "z"
+    lines[50] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        closedloop.loop_verdict(closedloop.read_trace(path))
+    path.write_text("\n".join(lines[:40] + lines[41:]) + "\n")
+    with pytest.raises(ValueError):
+        closedloop.loop_verdict(closedloop.read_trace(path))
+
+
+def line_row(coarse, m, line_ps, tree_ps=500.0):
+    return {"coarse": coarse, "fine": m, "line_ps": line_ps, "tree_ps": tree_ps, "duty_pct": None}
+
+
+def near_lock_rows(cell=6.0, tree_slope=0.0, fine_offset=0.5):
+    """Rows of both near-lock sweeps of a line with 125 ps coarse steps, its tree growing by tree_slope a code."""
+    def line(coarse, m):
+        return 250.0 + 125.0 * coarse + cell * m
+
+    codes = linesweep.preset_schedule(closedloop.STRIDED_COARSE, closedloop.STRIDED_FINE)
+    strided = [line_row(c, m, line(c, m)) for (c, m), _ in codes]
+    _, coarse, m, _ = closedloop.strided_lock(strided, "tt")
+    near = [line_row(c, code, line(c, code) + fine_offset, 500.0 + tree_slope * code)
+            for (c, code), _ in closedloop.near_lock_codes(coarse, m)]
+    return strided, near
+
+
+def test_near_lock_codes():
+    print("closed loop: the second near-lock sweep holds m = 0 and the fine codes round the lock code")
+    codes = closedloop.near_lock_codes(3, 21)
+    assert codes[0] == ((3, 0), linesweep.DELAY_PERIODS)
+    assert [code for (_, code), _ in codes[1:]] == list(range(17, 26))
+    assert [code for (_, code), _ in closedloop.near_lock_codes(0, 2)[1:]] == [-1, 1, 2, 3, 4, 5, 6]
+
+
+def test_near_lock_table_known_answer():
+    print("closed loop: lock point of a 6 ps line, and with a tree that grows 0.5 ps a code")
+    strided, near = near_lock_rows()
+    table = closedloop.near_lock_table(strided, near, "tt")
+    # 250 + 375 + 6 m + 0.5 + 500 = 1250 at m = 20.75
+    assert table["lock_coarse"] == 3 and table["lock_fine"] == 21
+    assert table["lock_fine_exact"] == pytest.approx(20.75)
+    assert table["fine_cell_min_ps"] == pytest.approx(6.0)
+    assert len(table["fine_ps"]) == 36 and table["fine_ps"][22] == pytest.approx(126.0)
+    assert len(table["coarse_ps"]) >= 5 and table["period_ps"] == 1250.0
+
+    # each row's own tree counts: 250 + 375 + 6.5 m + 0.5 + 500 = 1250 at m = 19.15
+    strided, near = near_lock_rows(tree_slope=0.5)
+    table = closedloop.near_lock_table(strided, near, "tt")
+    assert table["lock_fine_exact"] == pytest.approx(124.5 / 6.5)
+
+
+def test_near_lock_table_smallest_cell():
+    print("closed loop: the smallest fine cell is taken from the near-lock sweep, in either order")
+    strided, near = near_lock_rows()
+    for index, value in ((4, 2.5), (8, 3.5)):
+        rows = [dict(row) for row in near]
+        rows[index]["line_ps"] -= value
+        cells = sorted(b["line_ps"] - a["line_ps"] for a, b in zip(rows[1:], rows[2:]))
+        assert closedloop.near_lock_table(strided, rows, "tt")["fine_cell_min_ps"] == pytest.approx(cells[0])
+
+
+def test_lock_point_outside_the_sweep_fails():
+    print("closed loop: a lock point outside the near-lock sweep, or a sweep without m = 0, fails")
+    strided, near = near_lock_rows()
+    with pytest.raises(ValueError):
+        closedloop.lock_point(near, 3, 1400.0)
+    with pytest.raises(ValueError):
+        closedloop.near_lock_table(strided, near[1:], "tt")
+    with pytest.raises(ValueError):
+        closedloop.lock_point([], 3, 1250.0)
+
+
+def test_dithered_preset():
+    print("closed loop: the preset's dithered mean code lands on the lock point")
+    assert closedloop.dithered_preset(20.75) == (19, 96)  # 19 + 1 + 96 / 128
+    assert closedloop.dithered_preset(17.0) == (16, 0)
+    assert closedloop.dithered_preset(1.999) == (1, 0)
+    for exact in (3.3, 16.51, 30.02):
+        fine, fraction = closedloop.dithered_preset(exact)
+        assert abs(fine + 1 + fraction / 128 - exact) <= 1 / 256
+    with pytest.raises(ValueError):
+        closedloop.dithered_preset(0.2)
+    with pytest.raises(ValueError):
+        closedloop.dithered_preset(33.5)
 
 
 def test_run_cosim_passes_only_shim_reversals(tmp_path, monkeypatch):
-    print("closed loop: the Icarus shim's time-reversal notes pass, any other error fails")
+    print("closed loop: the Icarus shim's time-reversal notes pass in a whole or halted run, any other error fails")
     from hibskew import ngspice
 
     logs = []
@@ -255,8 +370,11 @@ def test_run_cosim_passes_only_shim_reversals(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "run", failing)
     note = "Error: time reversal (2.242754e-08->2.242094905e-08) in Icarus Shim VPI!\n"
     done = "No. of Data Rows : 4522\n"
+    halted = "1 : condition met: stop  when v(a_step_request) > 0.945\nrun simulation interrupted\n"
     cases = [(note + done, True), (note + "Error: unknown subckt: detector\n" + done, False),
-             (note, False), (done, False), (note + done + "vdd_current failed!\n", False)]
+             (note, False), (done, False), (note + done + "vdd_current failed!\n", False),
+             (note + halted, True), (note + "Error: unknown subckt: detector\n" + halted, False),
+             (note + "run simulation interrupted\n", False)]
     for text, passes in cases:
         logs.append(text)
         if passes:
@@ -294,3 +412,15 @@ def test_check_tree_edges(tmp_path):
         tree_edges(tmp_path, shift_ps=2.0)
     with pytest.raises(ValueError):
         tree_edges(tmp_path, record=["0 3 16", "1 3 17 755.5"])
+
+
+def test_deck_halts_on_the_step_request():
+    print("closed loop: the transistor run halts on the step request and averages the currents to its end")
+    text = closedloop.deck("h.spice", "n.spice", 1.8, 800e-9, halt_on_step=True)
+    lines = text.splitlines()
+    assert lines.index("stop when v(a_step_request) > 0.9") == lines.index("run") - 1
+    assert "meas tran vdd_current avg i(Vvdd) from=3.75e-09" in lines
+    assert ".tran 10p 8e-07 0 1.5e-11" in lines
+    plain = closedloop.deck("h.spice", "n.spice", 1.8, 800e-9).splitlines()
+    assert not any(line.startswith("stop") for line in plain)
+    assert "meas tran vdd_current avg i(Vvdd) from=3.75e-09 to=8e-07" in plain
