@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: check lock lock-corners logic test signoff pending line converge runtimes plots layout layout-png clean
+.PHONY: check lock logic test signoff pending line converge runtimes plots layout layout-png clean
 
 check: logic test layout signoff
 
@@ -38,27 +38,9 @@ pending:
 	@echo "signoff/pending (rows not met yet):"
 	@sed 's/^/  /' signoff/pending
 
-# the transistor loop at the typical corner
+# the specification's transistor loop run at the typical corner
 lock:
 	signoff sim signoff/hibskew.toml loop --corner tt
-
-# the whole 60-update transistor loop at tt, ss and ff, outside CI (up to two hours a corner)
-LOCK_CORNERS := $(BUILD)/lock-corners
-lock-corners:
-	@mkdir -p $(LOCK_CORNERS)
-	@printf 'include = "signoff/hibskew.toml"\nname = "hibskew-lock-corners"\npatience = 5\n' > $(LOCK_CORNERS)/config.toml
-	@for corner in tt ss ff; do \
-		echo "lock-corners: $$corner"; \
-		HIBSKEW_LOOP=whole signoff sim $(LOCK_CORNERS)/config.toml loop --corner $$corner --samples 0 \
-			> $(LOCK_CORNERS)/$$corner.signoff.log 2>&1; \
-		cp $(BUILD)/signoff/hibskew-lock-corners.sim.loop/spec/loop/$$corner/command.log $(LOCK_CORNERS)/$$corner.log \
-			|| echo "lock-corners: $$corner left no bench log"; \
-		cp $(BUILD)/signoff/hibskew-lock-corners.sim.loop/spec/loop/$$corner/trace.txt $(LOCK_CORNERS)/$$corner.trace.txt \
-			|| echo "lock-corners: $$corner left no trace"; \
-	done
-	$(PYTHON) -m hibskew.closedloop tt=$(LOCK_CORNERS)/tt.log,$(LOCK_CORNERS)/tt.trace.txt \
-		ss=$(LOCK_CORNERS)/ss.log,$(LOCK_CORNERS)/ss.trace.txt ff=$(LOCK_CORNERS)/ff.log,$(LOCK_CORNERS)/ff.trace.txt \
-		> doc/lock_corners.rst
 
 line:
 	signoff sim signoff/hibskew.toml line --corner tt

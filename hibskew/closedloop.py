@@ -90,9 +90,14 @@ def cpu_minutes():
 
 
 def near_lock_codes(coarse, centre, span=NEAR_LOCK_CODES):
-    """Codes of the second near-lock sweep: m = 0 at the lock coarse code, then the fine codes round centre."""
+    """Codes of the second near-lock sweep: m = 0 at the lock coarse code, then the fine codes round centre.
+
+    The first fine code is swept twice and its second edge is kept. After the jump of many cells from m = 0, its
+    first edge read about 6 ps short at tt (m = 21 at C = 2), because the fine enables change while that edge is
+    still in the line."""
     low, high = max(-1, centre - span), min(34, centre + span)
-    codes = [((coarse, 0), linesweep.DELAY_PERIODS)]
+    first = low if low != 0 else low + 1
+    codes = [((coarse, 0), linesweep.DELAY_PERIODS), ((coarse, first), linesweep.DELAY_PERIODS)]
     codes += [((coarse, m), linesweep.DELAY_PERIODS) for m in range(low, high + 1) if m != 0]
     return codes
 

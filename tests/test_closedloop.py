@@ -300,8 +300,26 @@ def test_near_lock_codes():
     print("closed loop: the second near-lock sweep holds m = 0 and the fine codes round the lock code")
     codes = closedloop.near_lock_codes(3, 21)
     assert codes[0] == ((3, 0), linesweep.DELAY_PERIODS)
-    assert [code for (_, code), _ in codes[1:]] == list(range(17, 26))
-    assert [code for (_, code), _ in closedloop.near_lock_codes(0, 2)[1:]] == [-1, 1, 2, 3, 4, 5, 6]
+    assert [code for (_, code), _ in codes[1:]] == [17] + list(range(17, 26))
+    assert [code for (_, code), _ in closedloop.near_lock_codes(0, 2)[1:]] == [-1, -1, 1, 2, 3, 4, 5, 6]
+    assert [code for (_, code), _ in closedloop.near_lock_codes(0, 4)[1:]] == [1] + list(range(1, 9))
+
+
+def test_near_lock_table_keeps_the_repeated_first_code():
+    print("closed loop: the first fine code's short first edge is replaced by its repeat")
+    strided, near = near_lock_rows()
+    first = near[1]["fine"]
+    assert near[2]["fine"] == first
+    near[1] = dict(near[1], line_ps=near[1]["line_ps"] - 6.0)
+    table = closedloop.near_lock_table(strided, near, "tt")
+    assert table["fine_cell_min_ps"] == pytest.approx(6.0)
+    assert table["lock_fine_exact"] == pytest.approx(20.75)
+
+    # without the repeat, the short edge shows as a 12 ps cell
+    shortened = near[:2] + near[3:]
+    table = closedloop.near_lock_table(strided, shortened, "tt")
+    cells = [b - a for a, b in zip(table["fine_ps"][first + 1:first + 3], table["fine_ps"][first + 2:first + 4])]
+    assert cells[0] == pytest.approx(12.0)
 
 
 def test_near_lock_table_known_answer():
@@ -327,7 +345,8 @@ def test_near_lock_table_smallest_cell():
     for index, value in ((4, 2.5), (8, 3.5)):
         rows = [dict(row) for row in near]
         rows[index]["line_ps"] -= value
-        cells = sorted(b["line_ps"] - a["line_ps"] for a, b in zip(rows[1:], rows[2:]))
+        # rows 1 and 2 hold the repeated first fine code
+        cells = sorted(b["line_ps"] - a["line_ps"] for a, b in zip(rows[2:], rows[3:]))
         assert closedloop.near_lock_table(strided, rows, "tt")["fine_cell_min_ps"] == pytest.approx(cells[0])
 
 
