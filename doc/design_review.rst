@@ -23,15 +23,15 @@ built yet. Each such test is listed in ``signoff/pending`` until it runs.
      - high
      - Fine over coarse designed to 1.6 nominal and 1.5 worst. Thresholds at F = 1 and 30. One H
        for each direction (see R1).
-     - Model test ``test_ramp_across_two_boundaries`` on a synthetic nonuniform table at ratio 1.5.
-       The cocotb case with a ramp across a boundary. Ramps with each corner's tables are not built
-       yet.
+     - Model tests on a synthetic nonuniform table at ratio 1.5 and ``test_ramp_with_corner_tables``
+       with the tt, ss and ff tables. The cocotb case ``tree_ramp``.
    * - 2
      - Tracking bandwidth quoted where slewing starts. A slewing bang-bang loop falls to -3 dB at
        0.287 S/A, so Ki = 16/128 gives 1.1 MHz at tt and up to 1.6 MHz at ss.
      - high
      - Two gain sets. Acquisition Ki = 16, Kp = 8. Tracking Ki = 3, Kp = 2.
-     - ``model`` bench at every corner with the lock point on the largest cell. Not built yet.
+     - ``model`` bench at every corner with the lock point on the largest cell (``tracking_bandwidth``
+       row).
    * - 3
      - At ss the shortest delay is past the lock point, so the first decision is late and a search
        that stops at the first late after an early never leaves C = 0.
@@ -43,11 +43,10 @@ built yet. Each such test is listed in ``signoff/pending`` until it runs.
      - The 40 ps tree step scales with corner (27 ps at ff, 58 ps at ss) while the model would be
        given 40 ps, so model and transistors differ by about 33 %.
      - high
-     - The agreement run (the ``loop`` bench) measures the step open-loop at its corner and gives that step to the
-       model. Time to correct uses the skew averaged over eight updates.
-     - ``loop`` bench at tt, ss and ff: its open-loop run measures the step, and its model run
-       takes that step, the same tables and gains, and the reference run's pre-step decisions. The
-       model's spread for codes 1/128 cell apart is printed by ``test_step_response_spread``.
+     - The ``agreement`` bench measures the step open-loop at its corner and gives that step to the
+       model. Time to correct uses the skew of each update averaged over its eight mesh edges (see G5).
+     - ``agreement`` bench at tt, ss and ff: its open-loop run measures the step, and its model run
+       takes that step, the same tables, gains and preset.
    * - 5
      - Coarse and fine codes change on one clk100 edge, so one leaf period is about 1110 ps and the
        next 1390 ps.
@@ -58,8 +57,12 @@ built yet. Each such test is listed in ``signoff/pending`` until it runs.
      - At ss the shortest delay exceeds T, the loop locks two periods out and ripple gives 58 to 79 ps
        peak to peak.
      - high
-     - Shortest line and buffer delay at most 0.25 ns at tt.
-     - ``line`` prints ``lock_multiple`` at each corner. ``ripple`` bench not built yet.
+     - Shortest line and buffer delay cut so that every corner locks one period out. It is 326 ps
+       at tt, 429 ps at ss and 248 ps at ff (``line`` bench, whole run of commit ``ce7d92f``,
+       extracted fine line), above the 0.25 ns of the plan, and ``lock_multiple`` is 1 at every
+       corner.
+     - ``line`` prints ``lock_multiple`` at each corner. ``ripple`` bench at every corner
+       (``ripple_jitter`` row).
    * - 7
      - Offsets taken at their worst corners add to 18 ps against the 15 ps static phase error.
      - high
@@ -116,8 +119,8 @@ built yet. Each such test is listed in ``signoff/pending`` until it runs.
        The held decision comes from the fifth mesh edge, whose leaf edge was launched with the codes
        that the lines registered at the third, so the codes must settle within 3 ns of clk100
        (output delay 7 ns). This adds the ``hold`` port to the detector and the divider.
-     - ``divider`` bench prints the hold position. ``loop`` runs with the hold in place. A flow
-       constraint on the path is not built yet.
+     - ``divider`` bench prints the hold position. ``loop`` runs with the hold in place. The flow
+       constrains the path (``flow/constraints.sdc``, input delay 8.0 to 9.0 ns on ``early``).
 
 Review of the first closed loop
 -------------------------------
@@ -141,8 +144,8 @@ reading of the changed plan added P1 to P5. Each row names the test or run that 
        detector bench started each decision from a clean latch and could not see it.
      - high
      - Each port passes a fast first inverter and a second inverter, and 1.5/0.15 reset pmos
-       restore both latch nodes within the low phase. A small gate capacitor on the mesh side
-       cancels the offset that the tree's slower leaf edge leaves.
+       restore both latch nodes within the low phase. The small gate capacitor that once trimmed the
+       mesh side is gone (see G8).
      - ``detector`` ramps the skew up and down in one run with the loop's own mesh and leaf edges
        and prints both switching points. Project rows ``detector_hysteresis`` (at most 1 ps) and
        ``detector_static_offset`` (within ±3 ps) at every corner. ``loop`` at ss.
@@ -238,7 +241,8 @@ reading of the changed plan added P1 to P5. Each row names the test or run that 
    * - P2
      - The budget table did not add up at a 15 ps step.
      - high
-     - The agreement run and the transistor updates are one reference run started in lock.
+     - First one reference run started in lock inside ``loop``; now the ``loop`` and ``agreement``
+       benches of G5 and G6, within the budget of the architecture's table.
      - Each run's CPU summed over one whole run, in the README.
    * - P3
      - A 1 ps rule on every figure would fail its own half-step check on absolute delays.
@@ -248,9 +252,9 @@ reading of the changed plan added P1 to P5. Each row names the test or run that 
    * - P4
      - Ten transistor updates with the dither on cannot show a correction.
      - medium
-     - The reference run starts with the dither off and the fraction at 127.
+     - The reference run starts with the dither off, now with the fraction at 64 (see Q1).
      - ``test_reference_verdict`` fails a reference run whose code never reaches the leaf or whose
-       edge count is wrong. ``loop`` at every corner.
+       edge count is wrong. ``agreement`` at every corner.
    * - P5
      - A 14 ps cell on the schematic grows to about 17.5 ps once extracted.
      - medium
@@ -259,3 +263,160 @@ reading of the changed plan added P1 to P5. Each row names the test or run that 
      - ``line`` prints ``fine_step_max_ps`` on the extracted fine line, judged by the project's
        ``largest_fine_cell`` row: 10.8 ps at ss in the whole CI run of commit ``ce7d92f``. The loop
        run beside the largest cell is not built yet (``phase_error_largest_cell`` in pending).
+
+Review of the corners and the drawn line
+-----------------------------------------
+
+The loop with the drawn fine line was reviewed by reading every block, bench, the logic, the model,
+the configuration and the documents, and by short decks of the project's own blocks at ss and tt.
+Each row names the test or run that covers it, or says that it is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - A coarse select register past the turn is never clocked and keeps its power-up state. After C
+       steps from 11 to 12 at ss with registers 13 to 15 at 1, the coarse output stays high for 2.13
+       ns and one pulse is lost.
+     - high
+     - Every select register starts in a known state (a clear from the logic's reset, or a clock that
+       toggles whatever the code). Not built yet.
+     - A coarse step-up sweep from random register states at every corner and the handover bench. Not
+       built yet, listed in ``signoff/pending`` (``coarse_select_clear``, ``coarse_step_runt``).
+   * - G2
+     - The select registers' output inverters settle 0.75 ns after their capturing edge at ss, after
+       the next rising edge, so (0, 34) to (1, 0) makes a 0.54 V runt at the coarse output.
+     - high
+     - Output stages sized so that every select settles well inside half a period at ss with mismatch.
+       Not built yet.
+     - (0, 34) to (1, 0) and (C, 0) to (C + 1, 0) for every C at ss with 10 samples. Not built yet,
+       listed in ``signoff/pending`` (``select_settling``).
+   * - G3
+     - No bench measures the pulse that carries a code change. A coarse step down at ss gives a 1111
+       ps period and a 485 ps high phase at the buffer.
+     - high
+     - The line sweep prints the edge count and the shortest period, high and low phase across every
+       code change, with rows of the project's own, and a handover bench. The line's measurement now
+       fails a split output pulse at a measured code (``tests/test_linesweep.py``). The rest is not
+       built yet.
+     - ``line`` with samples and the handover bench at 16 phases at tt, ss and ff. Not built yet,
+       listed in ``signoff/pending`` (``pulse_integrity``, ``handover_bench``).
+   * - G4
+     - The fine enables land while the falling edge after their strobe crosses the line, so the dither
+       changes one pulse's width every update.
+     - medium
+     - The enables land while the fine input is low at every corner. Not built yet. Meanwhile line
+       samples keep two periods a fine code and the near-lock sweep repeats its first fine code, each
+       after a measured error (see the design failures).
+     - Pulse width at the buffer in every mesh cycle of a dithered run at ss and ff. Not built yet,
+       listed in ``signoff/pending`` (``fine_strobe_window``).
+   * - G5
+     - ``model_agreement`` read 0 % at every corner, because the time to correct was counted in whole
+       updates and the start code and gains were chosen from the model. A model one update off still
+       passed.
+     - high
+     - An ``agreement`` bench of its own: the preset (the sweep's lock code, fraction 64, dither off,
+       Ki = 63 and Kp = 32 at every corner) is loaded at the update of the tree step, both times to
+       correct are interpolated between update means, and the run lasts twice the model's time.
+     - ``agreement`` at tt, ss and ff in CI. ``tests/test_alignment.py`` runs the loop's Verilog top
+       in Icarus on scripted decisions against the model, and two deliberate misalignments in
+       ``tests/cases/alignment/`` (the model's first update one update early, the step one update
+       late) each make it fail.
+   * - G6
+     - The lock and phase-error rows came from the settling run, whose line is behavioural, and the
+       whole-transistor record judged no lock window after lock.
+     - high
+     - The ``loop`` bench is the specification's run: a sweep near the lock codes, then every block on
+       transistors with the extracted fine line from the predicted lock point with the dither on, to
+       update 76. ``locked`` by update 44 with two windows judged after it. The settling run moves to
+       its own ``settling`` bench, outside CI.
+     - ``loop`` at tt, ss and ff in CI. ``tests/test_closedloop.py`` passes a trace that locks at
+       update 32 and fails one with a failing window after lock, one that locks after update 44 and
+       one with a single window after lock.
+   * - G7
+     - H was still corrected from a handover in a step's slew, because a window passes on a run of up
+       to 48 equal decisions, so H_up moved by 2 cells after a −40 ps step.
+     - medium
+     - A handover counts for H only if the decisions changed sign within the 8 updates before it.
+     - Model ``test_handover_in_step_slew_leaves_h`` and cocotb ``handover_in_step_slew`` (lock at C =
+       6, F = 29 with I at 3770 or more, −40 ps step, H_up unchanged), each failing on the earlier
+       logic.
+   * - G8
+     - The detector's offset held only for the stand-in's own leaf edge (−5.3 ps at ss with 10 fF more
+       on the leaf), and its bench's mesh was not the loop's.
+     - medium
+     - Identical, untrimmed input stages on mesh and leaf, with a first threshold that balances the
+       inverter's lag at ss against its overcorrection at ff (three designs are recorded in the design
+       failures). The ramp runs on the loop's mesh node.
+     - ``detector`` ramp at every corner with the leaf loaded by 0, 10 and 20 fF more (rows
+       ``detector_static_offset`` and ``detector_hysteresis`` at each load).
+   * - G9
+     - signoff started the line's runs before the loop's, because the locked file listed the line's
+       rows first, and the CI took 52 minutes against 50.
+     - medium
+     - The locked file lists the loop's and the agreement's rows first.
+     - ``make runtimes`` on the whole run, in the README.
+   * - G10
+     - Documents contradicted the design: the shortest delay, the crossings at ss cold, rows said to
+       be pending that were not, tests said not to be built that were, figures without their run, DRC
+       claims without the rules that are not run, and machine paths in the build files.
+     - low
+     - Each document refreshed from one whole run, every figure naming its run and its netlist, the
+       skipped antenna and density rules written down, and the paths taken from the environment.
+     - Reading.
+
+A reading of the changed plan added Q1 to Q5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - The agreement run at the acquisition gains with the fraction at 127 needs 24 to 33 updates for
+       half the step, so a run of 15 updates finds no time to correct.
+     - high
+     - One gain pair for every corner, Ki = 63 and Kp = 32, which moves a cell every two updates (Ki =
+       40 and Kp = 20 moved one every 3.2), the fraction at 64, and a run of twice the model's time to
+       correct.
+     - Model on the tt, ss and ff tables: the 40 ps step is corrected in 9.5, 8.9 and 10.7 updates.
+       ``agreement`` at tt, ss and ff.
+   * - Q2
+     - A handover gives an edge in flight the old coarse and the new fine code at 12 of 16 arrival
+       phases, so one period moves by a whole coarse step.
+     - high
+     - The new codes travel with the edge. Not built yet.
+     - The handover bench. Not built yet, listed in ``signoff/pending`` (``handover_bench``).
+   * - Q3
+     - Lock asserts at update 24 at the earliest, so a 60-update run judges two windows after lock
+       only if lock comes by update 28.
+     - high
+     - The run goes on to update 76, lock by update 44 with two windows judged after it. The traced
+       rows show lock at update 23 at the earliest, one update before the count of the plan.
+     - ``tests/test_closedloop.py`` (a trace that locks at update 32 passes, one that locks at 46
+       fails).
+   * - Q4
+     - A line sample that reads duty at every code cannot cost 2 CPU-minutes, and the CI would pass
+       420 CPU-minutes.
+     - high
+     - Samples carry only the upward code changes. One period a fine code read the duty up to 1.01
+       points off at ss until the fine strobe moves (G4), so samples keep two periods, about 6.1 CPU-
+       minutes at the 12 ps step limit.
+     - ``make runtimes`` on the whole run, in the README. The sample budget is listed in
+       ``signoff/pending`` (``line_sample_budget``).
+   * - Q5
+     - The MASH-1-1 output can step by three cells in one update, so a 20 ps rule on dither steps
+       cannot hold.
+     - medium
+     - A dither step moves a period by the delay of its own code step. Not built yet.
+     - The handover bench's dither case at ss. Not built yet (``handover_bench``).

@@ -18,7 +18,6 @@ sys.path.insert(0, str(ROOT))
 from hibskew import closedloop  # noqa: E402
 
 RUNS = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff"
-LOCK_CORNERS = ROOT / "build/lock-corners"
 
 
 def newest(pattern):
@@ -50,18 +49,16 @@ def tuning_curves():
     print("plots: doc/tuning.png")
 
 
-UPDATE_LINE = re.compile(r"^whole loop: update +(\d+) C= *(\d+) m= *(-?\d+) F= *(\d+) .*locked=(\d) .*"
+UPDATE_LINE = re.compile(r"^transistor run: update +(\d+) C= *(\d+) m= *(-?\d+) F= *(\d+) .*locked=(\d) .*"
                          r"skew= *(\S+) ps$")
 
 
 def lock_transient(corner="tt"):
-    """Leaf skew and fine code per update of the whole transistor loop, from its make lock-corners log."""
-    log = LOCK_CORNERS / f"{corner}.log"
-    if not log.is_file():
-        raise SystemExit(f"plots: no {log}; run make lock-corners first")
+    """Leaf skew and fine code per update of the loop bench's transistor run at one corner."""
+    log = newest(f"*/spec/loop/{corner}/command.log")
     rows = [match.groups() for match in map(UPDATE_LINE.match, log.read_text().splitlines()) if match]
     if not rows:
-        raise SystemExit(f"plots: {log} holds no whole-loop update line")
+        raise SystemExit(f"plots: {log} holds no transistor-run update line")
     updates = [int(row[0]) for row in rows]
     skews = [float(row[5]) for row in rows]
     locked = next((update for update, row in zip(updates, rows) if row[4] == "1"), None)
@@ -77,8 +74,8 @@ def lock_transient(corner="tt"):
         axis.grid(alpha=0.3)
         if locked is not None:
             axis.axvline(locked, color="g", linewidth=0.8)
-    figure.suptitle(f"Lock transient, every block on transistors (schematic), make lock-corners at {corner}",
-                    fontsize=9)
+    figure.suptitle(f"Lock transient, every block on transistors (extracted fine line, the rest schematic), "
+                    f"bench loop at {corner}", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/lock_transient.png", dpi=90)
     print("plots: doc/lock_transient.png")
