@@ -69,7 +69,7 @@ stand-in takes 493, 715 and 350 ps, so every corner locks one period out (`lock_
 
 | Block | Ports | Supply | Content |
 |---|---|---|---|
-| `detector` | `mesh leaf hold early vdd vss` | vdd | Each port through a fast first inverter with a low threshold and a second inverter into a NAND race latch whose reset pmos restore both nodes within the low phase, a sampler clocked by a delayed mesh, a retiming flip-flop and a holding flip-flop that loads when `hold` is high |
+| `detector` | `mesh leaf hold early vdd vss` | vdd | Mesh and leaf each through an identical, untrimmed first inverter with its threshold below mid-supply and a second inverter into a NAND race latch whose reset pmos restore both nodes within the low phase, a sampler clocked by a delayed mesh, a retiming flip-flop and a holding flip-flop that loads when `hold` is high |
 | `coarse_line` | `in out sel0..sel15 vddl vss` | vddl | 16 NAND-steered cells, each select registered by the edge passing the cell before, the third cell tapered to even out the steps |
 | `fine_line` | `in out en0..en34 vddl vss` | vddl | Four inverting stages, each driven by a base tri-state inverter and its share of 35 graded tri-state cells, pull-up and pull-down balanced stage by stage, enables held in static latches strobed from the line input. Drawn (see "Layout") |
 | `clock_buffer` | `in out vddl vss` | vddl | Two inverters into the tree input, the first with its threshold at mid-supply |
@@ -131,9 +131,8 @@ off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make check` | Builds the logic, runs the tests, draws the fine line, then `signoff run` on every configuration in `signoff/` (what CI runs) |
-| `make lock` | Runs the `loop` bench (settling and reference runs) at the typical corner |
-| `make lock-corners` | Runs the whole 60-update transistor loop at tt, ss and ff and records it in `doc/lock_corners.rst` (outside CI) |
-| `make converge` | Reruns each transient bench at tt at half the step limit and records the differences in `doc/convergence.rst` (outside CI) |
+| `make lock` | Runs the `loop` bench, the specification's loop run with every block on transistors, at the typical corner |
+| `make converge` | Reruns each transient bench at tt at half its step limit and records the differences in `doc/convergence.rst` (outside CI) |
 | `make line` | Runs the line bench at the typical corner |
 | `make layout` | Draws the fine line into `build/layout/fine_line.gds` |
 | `make layout-png` | Redraws `doc/fine_line_layout.png` from that GDS |
@@ -141,7 +140,9 @@ off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
 
 `signoff sim signoff/hibskew.toml BENCH --corner tt --samples 0` runs one bench at one corner
 while you work. Its output lands in `build/signoff/`. `--at max_step=7.5p` reruns a bench at half
-the step limit.
+the 15 ps step limit (`--at max_step=6p` for the line bench). `signoff sim signoff/hibskew.toml
+settling --corner tt --samples 0` runs the settling run with its behavioural line, which CI does
+not run.
 
 ## Verification
 
@@ -149,53 +150,60 @@ the step limit.
 adds the project's own rows and defines the benches. `signoff/fine_line.toml` (kind analog) holds
 the drawn fine line alone: zero DRC errors in the PDK's KLayout deck and in Magic's full rules, an
 LVS match, the capacitance-only extraction, and the `fine` bench on that extraction at tt, ss and
-ff, which must hold the duty cycle at every fine code. `make check` builds the layout first and
-runs this configuration beside `hibskew`'s.
+ff, which must hold the duty cycle at every fine code. signoff checks no antenna rules, and the
+density rules are not run, because the fine line is a block inside a tile and not a finished tile
+(`density` is not set), so neither is claimed. `make check` builds the layout first and runs this
+configuration beside `hibskew`'s.
 
 Every transient bench runs trap with KLU at a step limit of 15 ps, set by the `max_step`
-parameter; the `fine` block bench runs at half of it and the `buffer` and `tree` block benches at
-a fifth. `make converge` reruns each bench at tt at half its limit and records every figure against
-its tolerance class in `doc/convergence.rst` (extracted fine line wherever a bench holds it, the
-rest schematic): within 1 ps on steps, skews and jitter, 0.2 points on duty, 1 % on absolute delays
-and 5 % on model figures. Three figures miss and stand in `signoff/pending` (`converge_record`):
-the line's smallest coarse step (1.4 ps), and the loop settling run's first locked update and
-phase error, which is the mean of a bang-bang limit cycle.
+parameter, except the `line` bench, which runs at 12 ps because its smallest coarse step moved by
+1.4 ps at half of 15 ps. The `fine` block bench runs at half of `max_step` and the `buffer`, `tree`
+and `liberty_corner` decks at a fifth. `make converge` reruns each bench at tt at half its own limit
+and records every figure against its tolerance class in `doc/convergence.rst`: within 1 ps on
+steps, skews and jitter, 0.2 points on duty, 1 % on absolute delays and 5 % on model figures. A
+closed loop's figures are judged as a bang-bang limit cycle: the same lock verdict, phase errors
+within half the smallest fine cell of the nominal `loop` run, and first locked updates within one
+lock window of 16 updates.
 
 | Bench | Kind | What it measures |
 |---|---|---|
-| `line` | command, `benches/line.py` | Every coarse code at m = 0 and every fine code at C = 15 in one transient, two periods a code, each code pin changed for its own register after a short probe of the coarse line; the delay range, fine range over the largest coarse step, smallest and largest fine step, duty cycle at every code and the lock multiple. A mismatch sample runs a lean deck with kit-cell loads in place of the tree stand-in and the detector |
-| `detector` | deck, `benches/detector.sp` | The skew ramped up and then down in one transient with the loop's own mesh and leaf edges (generated by `benches/detector_ramp.py`), both switching points, hysteresis and offset |
-| `loop` | command, `benches/loop.py` | The specification's two-run form, from one sweep of its own: a settling run of 120 updates with a behavioural line and divider in the co-simulation and the transistor detector and tree, then a reference run of the whole loop on transistors started in lock with the dither off, through the tree's step, and the model through the same step |
+| `loop` | command, `benches/loop.py` | The specification's loop run. A sweep near the lock codes predicts the lock point, then every block runs on transistors (the extracted fine line, the rest schematic) with the logic co-simulated in Icarus, from a preset within 1/256 of a cell of that point, with the dither on and the logic's own acquisition and tracking, to update 76. Lock, phase error over updates 29 to 60, and power |
+| `agreement` | command, `benches/agreement.py` | A sweep near the lock codes, the tree's step measured open-loop, then the whole loop on transistors held at the preset (the lock code, fraction 64, dither off, Ki = 63 and Kp = 32 at every corner) until the update of the step, for twice the model's time to correct, and the model through the same step from the same state. Both interpolated times to correct and their difference |
+| `line` | command, `benches/line.py` | Every coarse code at m = 0 and every fine code at C = 15 in one transient, three periods a coarse code and two a fine code, each code pin changed for its own register after a short probe of the coarse line; the delay range, fine range over the largest coarse step, smallest and largest fine step, duty cycle at every code and the lock multiple. A mismatch sample runs a lean deck with kit-cell loads in place of the tree stand-in and the detector |
+| `detector` | deck, `benches/detector.sp` | The skew ramped up and then down in one transient on the loop's own mesh node (the mesh driver, the coarse line's input cells and the divider), with the leaf loaded by the tree stand-in alone and by 10 and 20 fF more (generated by `benches/detector_ramp.py`); both switching points, hysteresis, offset and the leaf's slew. Mismatch samples ramp at the stand-in's own load |
 | `logic` | command, `benches/logic.sh` | cocotb testbench that closes the logic around the model, and the Icarus reset test |
 | `model` | command, `benches/model.py` | The corner's delay tables from a transistor sweep, then the model's worst lock time from reset over 16 tree phases and the tracking bandwidth on the largest cell |
 | `ripple` | command, `benches/ripple.py` | Line and buffer delay at the locked codes over one period of 20 mV peak at 10 MHz on vddl, peak to peak |
 | `flow` | command, `flow/run.sh` | The logic through the stock OpenROAD flow for sky130hd, slack at the slow and fast corners with a 5 % derate, violations and power |
+| `settling` | command, `benches/settling.py` | Outside CI. 120 updates with a behavioural line and divider in the co-simulation and the transistor detector and tree, from a preset two cells below lock, as a cheap long-horizon check. Every figure it prints says behavioural line |
 | `coarse`, `fine`, `buffer`, `tree`, `divider` | deck | Block benches used while designing |
 | `liberty_corner` | deck, `benches/liberty_corner.sp` | A chain of kit cells, run at the specification's ss and ff and at the supply and temperature of the Liberty files that the flow uses, for the choice of those files |
 
-The `loop` bench's settling run places every tree-input edge at the mesh edge plus the swept delay
-of the codes that each line would have registered, so the behavioural line adds no bridge jitter.
-It judges lock with the traced window verdicts, and it fails a run whose windows fail after lock
-while `locked` still reads high. The reference run must show eight leaf edges an update and a
-correction of the right sign. The model is given the tree step measured open-loop at the corner
-and a detector offset of minus the settling run's phase error. The fine cells quantise the leaf
-skew, so the reference run's start code (within a cell of the lock point) and its acquisition gains
-are taken where the model's correction clears half the step by at least 3 ps, nearest 8 updates.
-Each choice is judged by the slowest of three cases before the step (the model's own decisions, all
-early and all late), and the time to correct in that judgement is the later of the skew back within
-half the step and the line delay moved against the step by half of it. The run lasts long enough
-for a correction 30 % slower than that slowest one, and at least 14 updates.
-The reference run's first clk100 edge comes one whole update after the start-up, so the decision it
-registers is from settled leaf edges. Before the step the run sits within a cell of the detector's
-threshold, where the model's offset cannot say which way a decision goes, so the model run takes the
-decisions that the transistor logic registered before the step and its own from the step on: both
-meet the step from the same codes and filter state. The time to correct is the time from the
-step until the leaf skew, averaged over the eight mesh edges of an update, first falls below half
-the step. `loop.locked` is 1 only when both runs pass.
+The `loop` bench judges lock from the rows that the co-simulated logic traces at every update:
+`locked` must assert by update 44 and hold to update 76, at least two traced lock windows must be
+judged after it, every one of them must pass (also while `locked` still reads high), and neither
+`lock_lost` nor `search_failed` may assert. The phase error is the mean leaf skew over the eight
+mesh edges of each of updates 29 to 60, and the power is that of the run without the tree
+stand-in, on vdd and vddl. Its near-lock sweep repeats its first fine code and keeps the second
+edge, because the first edge after a jump of many cells reads short while the fine strobe lets the
+enables change with an edge in the line (design review G4).
+
+The `agreement` bench's start code and gains are fixed in advance, never chosen from the model.
+Before the step the logic is not clocked, so the leaf skew at the preset is measured in the same
+run, and the clk100 edge that ends the step's update restarts the logic from the preset in both the
+co-simulation and the model. The time to correct is the time from the step until the leaf skew,
+averaged over the eight mesh edges of an update, first falls below half the step, interpolated
+linearly between the update means on either side, each placed at the middle of its update. The
+model's detector threshold is 0 ps, because every decision that sets the time lies at least half
+the step from the threshold. `tests/test_alignment.py` runs the loop's Verilog top in Icarus on
+scripted decisions and compares its codes and step request, update by update, with the model, and
+two deliberate misalignments in `tests/cases/alignment/` (the model's first update one update
+early, and its step one update late) must each make that comparison fail.
 
 The project adds rows of its own: the detector's hysteresis within ±1 ps and static offset within
-±3 ps at every corner, the fine range at least 1.5 of the largest coarse step in every mismatch
-sample, every fine step positive, and the largest fine step at most 14 ps.
+±3 ps at every corner and each of the three leaf loads, the fine range at least 1.5 of the largest
+coarse step in every mismatch sample, every fine step positive, and the largest fine step at most
+14 ps.
 
 Three planted faults are listed as `[[fault]]` entries, each a patch under `tests/faults/` that
 signoff applies to a copy: a downward handover threshold off by one in the logic (the `logic` bench
