@@ -792,3 +792,36 @@ ramped at tt, ss and ff with the leaf loaded by 0, 10 and 20 fF more (``detector
 The third design is the block. Its margin at ss is small (−2.73 ps at 10 fF), and the stages load
 the leaf and the mesh more than the trimmed ones did (leaf slew 133 against 89 ps at tt without
 extra load).
+
+Model agreement read 0 % at every corner
+----------------------------------------
+
+``model_agreement`` read 0 % at tt, ss and ff, because the time to correct was counted in whole
+updates (one update is 8 to 25 % of the correction) and the start code and gains were chosen where
+the model's crossing cleared half the step. A model one update off still passed. The ``agreement``
+bench now loads a fixed preset at the update of the step, holds the logic until then so that both
+runs start from one state, interpolates both times between update means, and an Icarus alignment
+test with two deliberate misalignments ties the model's update numbering to the co-simulation's.
+A first tt run with Ki = 48 and Kp = 24 and the step at update 2 read 1.5 % but took 18.6
+CPU-minutes, so the gains are Ki = 63 and Kp = 32, which move a cell every two updates, with the
+step at update 1.
+
+Near-lock sweep read its first fine code short
+----------------------------------------------
+
+The ``agreement`` bench read 9.0 % at tt (77.6 against 70.6 ns) where ss and ff read 0.3 and
+1.9 %. Its near-lock sweep went from m = 0 straight to m = 21 at C = 2, and the first edge at
+m = 21 read about 6 ps short, so the cell to m = 22 read 13.4 ps against about 7.4 ps from its
+neighbours, and the model's tables carried that cell. The fine enables change while that edge is
+still in the line (design review G4). The sweep now runs its first fine code twice and keeps the
+second edge. The next ``agreement`` run at tt read 0.11 % (85.87 against 85.96 ns), and the line
+delay of the open-loop run agreed with the sweep within 0.4 ps.
+
+Halted co-simulated run read as failed
+--------------------------------------
+
+The ``loop`` bench's transistor run stops when the logic raises its step request at the edge that
+ends update 76, and a halted ngspice run prints no "No. of Data Rows". The wrapper that lets the
+Icarus shim's time-reversal notes pass required that line, so two runs that had printed such a note
+were read as failed after they had finished. It now accepts the halt's "condition met: stop" line
+in its place, with a test.
