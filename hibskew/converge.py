@@ -219,14 +219,31 @@ def run_folder(bench, half, corner=CORNER):
     return ROOT / "build" / "signoff" / f"{config}.sim.{bench}" / "spec" / bench / f"{corner}{suffix}"
 
 
-def bench_output(bench, folder, summary):
-    """The bench's own printed lines from its run folder, checked against the figures signoff summarised.
+def run_folders(bench, half, corner=CORNER):
+    """The run folder, or where a row's `at` settings split the run (tt_leaf_load_0f, ...), every one of
+    them in name order, so that the nominal and half-step runs list their figures in the same order."""
+    folder = run_folder(bench, half, corner)
+    if folder.is_dir():
+        return [folder]
+    suffix = f"_max_step_{step_limits(bench)[1]}"
+    variants = sorted(path for path in folder.parent.glob(f"{corner}_*")
+                      if path.is_dir() and (path.name.endswith(suffix) if half else suffix not in path.name))
+    return variants or [folder]
+
+
+def bench_output(bench, folders, summary):
+    """The bench's own printed lines from its run folder or folders, checked against the figures signoff
+    summarised.
 
     A command bench prints into command.log and a deck into run.log and post.log. signoff sim empties its
     folder on the next run, so the caller keeps what this returns."""
-    logs = [folder / name for name in ("command.log", "run.log", "post.log") if (folder / name).is_file()]
-    if not logs:
-        raise ConvergeError(f"{bench}: no bench log in {folder}")
+    folders = [folders] if isinstance(folders, Path) else list(folders)
+    for folder in folders:
+        if not any((folder / name).is_file() for name in ("command.log", "run.log", "post.log")):
+            raise ConvergeError(f"{bench}: no bench log in {folder}")
+    logs = [folder / name for folder in folders for name in ("command.log", "run.log", "post.log")
+            if (folder / name).is_file()]
+    folder = folders[0]
     text = "\n".join(path.read_text(errors="replace") for path in logs)
     names = summary_names(summary, bench)
     if not names:
@@ -290,7 +307,7 @@ def run_bench(bench, folder, half, corner=CORNER):
     (folder / f"{bench}_{'half' if half else 'nominal'}_summary.txt").write_text(summary)
     if done.returncode != 0:
         raise ConvergeError(f"{bench}: signoff sim exited {done.returncode}")
-    text = bench_output(bench, run_folder(bench, half, corner), summary)
+    text = bench_output(bench, run_folders(bench, half, corner), summary)
     (folder / f"{bench}_{'half' if half else 'nominal'}.txt").write_text(text)
     if not half:
         cells = extracted_cells(run_folder(bench, half, corner).parents[2] / "netlists")

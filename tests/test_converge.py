@@ -140,6 +140,24 @@ def test_bench_output_missing_log_or_figure_fails(tmp_path):
         converge.bench_output("line", tmp_path, SUMMARY.replace("lock_multiple=1", "lock_multiple=1, tree_ps=500"))
 
 
+def test_run_folders_of_a_row_with_at_settings(tmp_path, monkeypatch):
+    print("converge: a run split by a row's at settings is read from every variant, in the same order")
+    monkeypatch.setattr(converge, "ROOT", tmp_path)
+    spec = tmp_path / "build/signoff/hibskew.sim.detector/spec/detector"
+    for name in ("tt_leaf_load_20f", "tt_leaf_load_0f", "tt_leaf_load_0f_max_step_7.5p",
+                 "tt_leaf_load_20f_max_step_7.5p"):
+        (spec / name).mkdir(parents=True)
+    assert [path.name for path in converge.run_folders("detector", False)] == ["tt_leaf_load_0f", "tt_leaf_load_20f"]
+    assert [path.name for path in converge.run_folders("detector", True)] == [
+        "tt_leaf_load_0f_max_step_7.5p", "tt_leaf_load_20f_max_step_7.5p"]
+    (spec / "tt_leaf_load_0f" / "post.log").write_text("offset_ps = -1.4\n")
+    with pytest.raises(converge.ConvergeError):
+        converge.bench_output("detector", converge.run_folders("detector", False), "detector tt: offset_ps=-1.4\n")
+    (spec / "tt_leaf_load_20f" / "post.log").write_text("offset_ps = -0.2\n")
+    text = converge.bench_output("detector", converge.run_folders("detector", False), "detector tt: offset_ps=-1.4\n")
+    assert converge.parse(text)["offset_ps"] == [-1.4, -0.2]
+
+
 def test_run_folder_names():
     print("converge: run folders of the nominal and half-step runs, and the fine line's own configuration")
     assert converge.run_folder("line", False).parts[-4:] == ("hibskew.sim.line", "spec", "line", "tt")
