@@ -54,13 +54,14 @@ FIGURES = {
     "lock_time_us": "model", "bandwidth_mhz": "model", "first_locked_update": "lock_update", "locked": "exact",
     "windows_after_lock": "lock_windows", "phase_error_ps": "limit_cycle", "power_mw": "absolute",
     "fine_cell_min_ps": "step", "step_time_error_pct": "points", "step_time_difference_ns": "model_difference",
-    "wall_minutes": "run", "cpu_minutes": "run", "edges_per_update_min": "exact", "step_time_model_ns": "model",
+    "wall_minutes": "run", "cpu_minutes": "run", "edges_per_update_min": "exact", "updates": "run", "step_time_model_ns": "model",
     "step_time_transistor_ns": "model",
     # detector
     "offset_ps": "step", "kickback_ps": "step", "early_when_leaf_early": "exact", "early_when_leaf_late": "exact",
     # block benches
     "measure_failures": "exact", "delay_ps": "absolute", "delay_rise_ps": "absolute", "delay_fall_ps": "absolute",
-    "slew_ps": "absolute", "slew_rise_ps": "absolute", "slew_fall_ps": "absolute", "duty_in_pct": "duty",
+    "slew_ps": "absolute", "slew_rise_ps": "absolute", "slew_fall_ps": "absolute", "leaf_slew_ps": "absolute",
+    "mesh_slew_ps": "absolute", "duty_in_pct": "duty",
     "duty_buffer_pct": "duty", "duty_min_pct": "duty", "duty_max_pct": "duty", "delay0_ps": "absolute",
     "delay1_ps": "absolute", "delay7_ps": "absolute", "delay14_ps": "absolute", "delay15_ps": "absolute",
     "range_ps": "absolute", "step_min_ps": "step", "step_max_ps": "step",
