@@ -20,7 +20,9 @@ GAINS = agreement.GAINS
 STEP_UPDATE = 1
 MIN_UPDATES_AFTER_STEP = 12
 MODEL_HORIZON = 80
-RUN_MINUTES = 30
+# The run's length is its count of updates. A wall-clock limit here stopped the half-step loop run at
+# update 67 on a loaded machine, so only signoff's time-out of the bench ends a stuck run.
+RUN_MINUTES = None
 # The model's detector threshold is left at 0 ps. Every decision that sets the time to correct is taken
 # while the skew lies at least half the step past the skew before the step, which no threshold within the
 # detector's 3 ps can turn, and the skew before the step sits at a preset code, not at the threshold.

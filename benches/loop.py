@@ -16,7 +16,9 @@ from hibskew.spicegen import PERIOD  # noqa: E402
 
 UPDATE = closedloop.UPDATE
 SETTLED = (29, 60)
-RUN_MINUTES = 55
+# The run's length is its count of updates. A wall-clock limit here stopped the half-step loop run at
+# update 67 on a loaded machine, so only signoff's time-out of the bench ends a stuck run.
+RUN_MINUTES = None
 
 
 def print_updates(run, trace, by_update):

@@ -15,7 +15,9 @@ UPDATE = closedloop.UPDATE
 SETTLING_UPDATES = 120
 SETTLED = (29, 60)
 PRESET_OFFSET_CELLS = 2
-RUN_MINUTES = 25
+# The run's length is its count of updates. A wall-clock limit here stopped the half-step loop run at
+# update 67 on a loaded machine, so only signoff's time-out of the bench ends a stuck run.
+RUN_MINUTES = None
 RUN = "settling run (behavioural line)"
 
 

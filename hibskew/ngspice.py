@@ -63,7 +63,10 @@ def max_step():
 
 
 def run(deck_text, folder, name, minutes=30):
-    """Run one deck in batch mode and return its log; any ngspice error raises."""
+    """Run one deck in batch mode and return its log; any ngspice error raises.
+
+    minutes=None sets no wall-clock limit of its own, for runs whose length is a count of updates and whose
+    bench signoff already times out."""
     folder = Path(folder)
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(deck_text)
@@ -72,7 +75,7 @@ def run(deck_text, folder, name, minutes=30):
     begun = time.time()
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
+                              timeout=None if minutes is None else minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
     text = done.stdout + done.stderr

@@ -41,3 +41,12 @@ def test_step_limit_garbled_fails(monkeypatch):
         monkeypatch.setenv("SIGNOFF_MAX_STEP", text)
         with pytest.raises(ngspice.SimulationError):
             ngspice.max_step()
+
+
+def test_run_without_a_wall_clock_limit(tmp_path):
+    print("ngspice: a run with no limit of its own completes and returns its log")
+    deck = "divider\nV1 in 0 1\nR1 in out 1k\nR2 out 0 1k\n.op\n.control\nrun\nprint v(out)\n.endc\n.end\n"
+    text = ngspice.run(deck, tmp_path, "divider", minutes=None)
+    assert "v(out) = 5.000000e-01" in text
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck.replace("print v(out)", "print v(absent)"), tmp_path, "broken", minutes=None)
