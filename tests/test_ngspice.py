@@ -49,4 +49,4 @@ def test_run_without_a_wall_clock_limit(tmp_path):
     text = ngspice.run(deck, tmp_path, "divider", minutes=None)
     assert "v(out) = 5.000000e-01" in text
     with pytest.raises(ngspice.SimulationError):
-        ngspice.run(deck.replace("print v(out)", "print v(absent)"), tmp_path, "broken", minutes=None)
+        ngspice.run(deck.replace("R2 out 0 1k", "X2 out 0 absent_cell"), tmp_path, "broken", minutes=None)
