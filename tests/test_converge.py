@@ -400,3 +400,16 @@ def test_every_deck_takes_its_step_from_max_step():
         for line in transients:
             assert "max_step" in line, (deck, line)
     assert converge.step_limits() == ("15p", "7.5p")
+
+
+def test_kept_output_of_a_run_that_left_none(tmp_path):
+    print("converge: a kept run without output fails with its summary's error, or without one")
+    (tmp_path / "loop_nominal.txt").write_text("locked = 1\n")
+    assert converge.kept_output("loop", tmp_path, False) == "locked = 1\n"
+    with pytest.raises(converge.ConvergeError, match="half run left no output$"):
+        converge.kept_output("loop", tmp_path, True)
+    (tmp_path / "loop_half_summary.txt").write_text(
+        "row power_loop, not measured: the command of bench loop exited with 1: loop: error: loop: ngspice ran "
+        "past 55 minutes; see build/command.log\n")
+    with pytest.raises(converge.ConvergeError, match="no output: loop: ngspice ran past 55 minutes$"):
+        converge.kept_output("loop", tmp_path, True)
