@@ -26,44 +26,43 @@ the loop model and the measurements are Python under `hibskew/`, and the benches
 ## Results
 
 Every figure of `hibskew` from a transistor bench that holds the fine line is from the fine line's
-extraction with the rest of the line schematic; the detector's figures are from its schematic, and
-the model's as the table says. The figures come from one whole `.ci/run` on a fresh clone with an
-empty HOME and nothing else running on the machine (2026-12-21, commit `ce7d92f`), which ended in
-SIGNOFF PASS for `hibskew` and for `fine_line`. The whole run of commit `6822b18` before it, whose
-benches differ only in the flow's repair margins, gave the same figures but the flow's. The `loop` bench's figures each name their run
-(settling run with a behavioural line, reference run on transistors, or model run).
+extraction with the rest of the line schematic, the detector's figures are from its schematic, and
+the model's are as the table says. The figures come from one whole `.ci/run` of commit `1ee11d7` on
+a fresh clone with an empty HOME (2026-12-22), which ended in SIGNOFF PASS for `hibskew` and for
+`fine_line`. The first 35 minutes of that run shared the machine with one half-step `loop` run of
+`make converge`.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Delay range (`delay_range`) | at least 1.35 ns | 1.92 ns | 2.51 ns | 1.49 ns | extracted fine line, `line` |
-| Fine over coarse, with mismatch (`fine_over_coarse`) | at least 1.2 | 1.95 (worst of 10 samples) | 1.95 (worst of 10 samples) | 1.95 (worst of 10 samples) | extracted fine line, `line` |
-| Fine over coarse, project row (`fine_over_coarse_design`) | at least 1.5 | as above | as above | as above | extracted fine line, `line` |
-| Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 49.7 to 52.9 % | 48.1 to 52.9 % | 50.2 to 52.6 % | extracted fine line, `line`, nominal and 10 samples |
-| Smallest and largest fine step (`fine_step_positive`, `largest_fine_cell`) | above 0, at most 14 ps | 4.6 and 8.1 ps | 6.3 and 10.8 ps | 2.6 and 7.7 ps | extracted fine line, `line`, nominal |
-| Duty cycle at every fine code, fine line alone (`fine_duty_cycle`) | 44 to 56 % | 50.5 to 51.8 % | 50.0 to 51.2 % | 50.2 to 51.2 % | extracted fine line, `fine` |
-| Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 26.0 ps | 16.7 ps | 26.6 ps | extracted fine line, `ripple`, one ripple period |
-| Detector offset sigma (`detector_offset_sigma`) | at most 5 ps | 0.98 ps | 1.21 ps | 0.65 ps | schematic, `detector`, 10 samples |
-| Detector static offset and hysteresis (project rows) | ±3 ps, ±1 ps | +0.19 ps, 0.004 ps | −1.53 ps, 0.023 ps | +0.97 ps, 0.001 ps | schematic, `detector`, nominal ramp |
-| Lock on transistors (`lock_typical`, `lock_corners`) | locked | locked from update 47 | locked from update 47 | locked from update 39 | settling run (behavioural line) and reference run (transistors, extracted fine line), `loop` |
-| Static phase error, dither on (`loop_phase_error`) | ±15 ps | +1.04 ps | +0.54 ps | +0.55 ps | settling run, updates 29 to 60, `loop` |
-| Power without the tree (`power_loop`) | at most 8 mW with the logic | 3.10 mW | 2.40 mW | 3.84 mW | reference run on transistors, extracted fine line, `loop` |
-| Model against transistors, time to correct the tree step (`model_agreement`) | within 20 % | 0 % (60 against 60 ns, 41.7 ps step) | 0 % (40 against 40 ns, 39.4 ps step) | 0 % (120 against 120 ns, 34.4 ps step) | model run against reference run, `loop` |
-| Lock time from reset, worst of 16 tree phases (`lock_time`) | at most 10 us | 2.85 us | 2.71 us | 2.76 us | model on tables swept with the extracted fine line, `model` |
-| Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.218 MHz | 0.283 MHz | 0.173 MHz | model on tables swept with the extracted fine line, `model` |
+| Lock on transistors (`lock_typical`, `lock_corners`) | locked by update 44, held to 76 | locked from update 23, 3 windows after | locked from update 23, 3 windows after | locked from update 31, 2 windows after | `loop`, every block on transistors, extracted fine line |
+| Static phase error, dither on (`loop_phase_error`) | ±15 ps | +0.38 ps | −4.63 ps | +0.91 ps | `loop`, updates 29 to 60 |
+| Power without the tree (`power_loop`) | at most 8 mW with the logic | 2.98 mW | | | `loop` |
+| Model against transistors, time to correct the tree step (`model_agreement`) | within 20 % | 0.11 % (85.96 against 85.87 ns, 41.5 ps step) | 0.01 % (66.95 against 66.96 ns, 39.4 ps) | 0.52 % (85.06 against 85.51 ns, 34.6 ps) | `agreement`, model run against the transistor run |
+| Delay range (`delay_range`) | at least 1.35 ns | 1.92 ns | 2.51 ns | 1.49 ns | `line` |
+| Fine over coarse, with mismatch (`fine_over_coarse`, project row `fine_over_coarse_design` at 1.5) | at least 1.2 | 1.96 (worst of 10 samples) | 1.96 | 1.99 | `line` |
+| Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 49.6 to 52.9 % | 48.1 to 52.9 % | 50.3 to 52.7 % | `line`, 10 samples |
+| Smallest and largest fine step (`fine_step_positive`, `largest_fine_cell`) | above 0, at most 14 ps | 4.7 and 8.1 ps | 6.6 and 10.9 ps | 3.4 and 7.2 ps | `line`, nominal |
+| Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 22.7 ps | 15.0 ps | 27.7 ps | `ripple`, one ripple period |
+| Detector offset sigma (`detector_offset_sigma`) | at most 5 ps | 1.08 ps | 1.17 ps | 1.28 ps | schematic, `detector`, 10 samples |
+| Detector static offset at 0, 10 and 20 fF more on the leaf (project row) | ±3 ps | −1.38, −0.63, −0.16 ps | −2.32, −2.73, −2.30 ps | +0.61, +1.34, +2.45 ps | schematic, `detector`, nominal ramps |
+| Detector hysteresis at the three loads (project row) | ±1 ps | at most 0.30 ps | at most 0.12 ps | at most 0.01 ps | schematic, `detector`, nominal ramps |
+| Lock time from reset, worst of 16 tree phases (`lock_time`) | at most 10 us | 2.76 us | 2.51 us | 2.48 us | model on tables swept at the corner, `model` |
+| Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.211 MHz | 0.286 MHz | 0.172 MHz | model on tables swept at the corner, `model` |
 | Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | RTL, `logic` |
-| Logic flow: slow and fast slack, violations | no negative slack, 0 (0.3 ns margin in the architecture) | +0.307 ns, +0.398 ns, 0 | | | routed netlist, `flow` |
-| Logic power at 100 MHz (`power_logic`) | at most 8 mW with the loop | 2.94 mW | | | routed netlist, vectorless (10 % toggle), `flow` |
+| Logic flow: slow and fast slack, violations | no negative slack, 0 (0.3 ns margin in the architecture) | +0.229 ns, +0.378 ns, 0 | | | routed netlist, `flow` |
+| Logic power at 100 MHz (`power_logic`) | at most 8 mW with the loop | 2.95 mW | | | routed netlist, vectorless (10 % toggle), `flow` |
 | Random jitter, stretch (`random_jitter`) | at most 0.8 ps rms | not estimated | | | bench not built |
 
-The whole 60-update loop with every block on transistors, outside CI (`doc/lock_corners.rst`,
-schematic, run on the fine line's first sizing with its estimated wire loads, before it was re-sized
-on its extraction, and not rerun since), locked from update 47 at tt and ss and from update 39 at ff and held to update 60,
-with a phase error of +2.99, -1.19 and -0.53 ps over updates 29 to 60. Its three corners were run
-side by side, each with the per-corner command of `make lock-corners` in a checkout of its own, and
-the record was written with the command of the target's last step.
+The goals give a static phase error of 8.47 ps (the worst phase error plus three detector sigmas)
+against 15 ps, and 5.93 mW of power at tt against 8 mW. The slow-corner slack of +0.229 ns is below
+the architecture's 0.3 ns margin. The detector's offset holds over leaf slews (20 to 80 %) of 133
+to 196 ps at tt, 170 to 248 ps at ss and 114 to 172 ps at ff, with the mesh's own slew of about
+94 ps at tt.
 
-The shortest line and buffer delay is 326 ps at tt, 429 ps at ss and 248 ps at ff, and the tree
-stand-in takes 493, 715 and 350 ps, so every corner locks one period out (`lock_multiple = 1`).
+The shortest line and buffer delay was 326 ps at tt, 429 ps at ss and 248 ps at ff in the whole run
+of commit `ce7d92f`, with the tree stand-in at 493, 715 and 350 ps, so every corner locks one period
+out (`lock_multiple = 1`). The present detector loads the leaf more, and the near-lock sweeps of the
+run of `1ee11d7` give the tree 525 ps at tt, still one period out at every corner.
 
 ## Blocks
 
@@ -212,38 +211,31 @@ sigma must exceed 5 ps), and a coarse select bus declared in reverse order (the 
 must fail). A fourth, in `signoff/fine_line.toml`, wires the nmos enable of fine cell 8 to the
 latch of cell 4 in the layout script, and LVS must fail.
 
-Each bench's CPU in the whole run of commit `ce7d92f` (2026-12-21, fresh clone, empty HOME, nothing
-else running), from its run folders (`make runtimes`, which reads ngspice's own
-CPU figures, one thread a run; a bench's Python is not counted), with the wall time of the whole
-`.ci/run` on this 8-core machine:
+Each bench's CPU in the whole run of commit `1ee11d7` (2026-12-22, fresh clone, empty HOME), from
+its run folders (`make runtimes`, which reads ngspice's own CPU figures, one thread a run; a bench's
+Python is not counted):
 
 | Bench | Runs | CPU a run | CPU in all | Started |
 |---|---|---|---|---|
-| `line` | 3 nominal, 30 samples | 5.1 to 5.9 min nominal, 3.3 to 6.0 min a sample | 161 min | first |
-| `ripple` | 3 | 6.4 to 7.7 min | 21 min | after 20 min |
-| `detector` | 3 nominal, 30 samples | 0.2 min | 6 min | after 21 min |
-| `loop` | 3 | 19.6 min at tt, 17.1 at ss, 21.1 at ff | 58 min | after 23 min |
-| `model` | 3 | 3.8 to 4.3 min | 12 min | after 23 min |
-| `flow` | 1 | about 8 min wall on two cores (its CPU is not printed) | | after 27 min |
-| `logic` | 1 | under 0.5 min wall | | after 27 min |
-| `fine` (`signoff/fine_line.toml`, extracted) | 3 | 3.2 to 3.4 min wall beside the line's runs (its CPU is not printed) | about 10 min | first, beside `hibskew` |
-| planted faults of `hibskew` | 34 | `model` 3.6 to 3.8 min, `detector` 0.2 to 0.3 min, `logic` | about 17 min | after the rows |
+| `loop` | 3 | 33.6 to 39.4 min with its sweep | 109 min | first |
+| `agreement` | 3 | 10.5 to 14.0 min | 37 min | first |
+| `line` | 3 nominal, 30 samples | 5.9 to 7.8 min | 219 min | first |
+| `ripple` | 3 | 6.7 to 7.5 min | 21 min | after 49 min |
+| `model` | 3 | 3.8 to 4.3 min | 12 min | after 52 min |
+| `detector` | 9 nominal ramps, 30 samples | 0.3 to 0.5 min | 16 min | after 55 min |
+| `flow`, `logic` | 1 each | not printed | | after 48 and 59 min |
+| planted faults of `hibskew` | 3 | | 462 s wall for the three | after the rows |
 
-The whole `.ci/run` took 52 minutes (3131 s): the rows of `hibskew` 44 minutes and its planted
-faults 7 minutes, with `fine_line` (DRC, LVS, extraction, its three `fine` runs and its layout
-fault) done within the first 5 minutes beside them. By these counts it took about 286
-CPU-minutes of ngspice (the fine runs by their wall time), and the flow two cores for about 8
-minutes besides, within the 55 minutes and 300 CPU-minutes of this stage of the design. The longest
-ngspice run, the loop's reference run at ff, took under 21 minutes. The whole run of commit
-`6822b18`, with the same benches, took 46 minutes and about 262 CPU-minutes, and the run of commit
-`4ffc057`, whose benches held the fine line's schematic, 73 minutes and about 410 CPU-minutes (a
-line sample 6.3 to 8.0 CPU-minutes). How much of these differences is this machine's speed, which
-varies (two earlier runs of the `4ffc057` benches took 85 and 118 minutes), and how much the
-netlists, was not measured. signoff starts a configuration's runs in the order of the rows that
-need them, the specification's first, so the loop's runs, the longest, start after the line's 33
-runs, the ripple's and the detector's, 23 minutes in, and end last, 44 minutes in; this stands in
-`signoff/pending` (`runs_longest_first`).
+The whole `.ci/run` took 68 minutes (4089 s) on this 8-core machine, the rows of `hibskew` 60 minutes
+and its faults 8, with `fine_line` (DRC, LVS, extraction, its three `fine` runs and its layout fault)
+beside them. The three loop runs started first and ended after about 40 minutes. By the run folders
+the ngspice runs of the rows took about 414 CPU-minutes, and the shell's count for the whole run,
+which also holds the faults, the fine line, the flow, the tests and the Python of every bench, was
+466 CPU-minutes, over the architecture's 420 (listed in `signoff/pending` as `ci_cpu_budget`). The
+longest ngspice run, the loop's transistor run at ff, stayed under 40 CPU-minutes.
 
-The plots in `doc/` are drawn by `make plots` (Matplotlib): the tuning curves from the `line`
-bench's nominal runs of that whole run (extracted fine line), and the lock transient from `make
-lock-corners` at tt (every block on transistors, schematic, the fine line's first sizing).
+The plots in `doc/` are drawn by `make plots` (Matplotlib). `doc/tuning.png` and
+`doc/lock_transient.png` were last drawn from earlier runs (the tuning curves from the `line` runs
+of commit `ce7d92f`, the lock transient from the whole transistor loop on the fine line's first
+sizing) and were not redrawn from the run of `1ee11d7`. `make plots` now draws the lock transient
+from the `loop` bench's own run.
