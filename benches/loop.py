@@ -7,8 +7,6 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from hibskew import agreement, closedloop, ngspice  # noqa: E402
@@ -19,16 +17,6 @@ SETTLED = (29, 60)
 # The run's length is its count of updates. A wall-clock limit here stopped the half-step loop run at
 # update 67 on a loaded machine, so only signoff's time-out of the bench ends a stuck run.
 RUN_MINUTES = None
-
-
-def print_updates(run, trace, by_update):
-    for row in trace:
-        values = by_update.get(row["update"], [])
-        mean = np.mean(values) * 1e12 if values else float("nan")
-        print(f"{run}: update {row['update']:3d} C={row['coarse']:2d} m={row['m']:3d} F={row['fine']:2d} "
-              f"state={row['state']} early={int(row['early'])} locked={int(row['locked'])} "
-              f"window={int(row['window_done'])}{int(row['window_locked'])} edges={len(values)} "
-              f"skew={mean:7.1f} ps", flush=True)
 
 
 def transistor_run(folder, header, netlist, vdd, vddl, table):
@@ -55,7 +43,7 @@ def transistor_run(folder, header, netlist, vdd, vddl, table):
     # judge the traced rows
     trace = closedloop.read_trace(folder / "trace.txt")
     by_update = closedloop.skew_by_update(trace, folder / "loop.txt", vdd / 2)
-    print_updates("transistor run", trace, by_update)
+    closedloop.print_updates("transistor run", trace, by_update)
     verdict = closedloop.loop_verdict(trace)
     for failure in verdict["failures"]:
         print(f"transistor run: {failure}", flush=True)

@@ -21,16 +21,6 @@ RUN_MINUTES = None
 RUN = "settling run (behavioural line)"
 
 
-def print_updates(trace, by_update):
-    for row in trace:
-        values = by_update.get(row["update"], [])
-        mean = sum(values) / len(values) * 1e12 if values else float("nan")
-        print(f"{RUN}: update {row['update']:3d} C={row['coarse']:2d} m={row['m']:3d} F={row['fine']:2d} "
-              f"state={row['state']} early={int(row['early'])} locked={int(row['locked'])} "
-              f"window={int(row['window_done'])}{int(row['window_locked'])} edges={len(values)} "
-              f"skew={mean:7.1f} ps", flush=True)
-
-
 def sweep(folder, header, netlist, corner, vdd, vddl):
     print(f"sweep: line at {corner}, every coarse and fine code", flush=True)
     rows = linesweep.sweep(folder, header, netlist, corner, vdd, vddl, linesweep.schedule(), name="settling_sweep")
@@ -68,7 +58,7 @@ def settling_run(folder, header, netlist, vdd, vddl, table, rows, fit, coarse, m
     # judge the traced rows
     trace = closedloop.read_trace(folder / "settling_trace.txt")
     by_update = closedloop.skew_by_update(trace, folder / "settling.txt", vdd / 2, signals=3)
-    print_updates(trace, by_update)
+    closedloop.print_updates(RUN, trace, by_update)
     verdict = agreement.settling_verdict(trace, SETTLING_UPDATES)
     phase_error = closedloop.settled_skew(by_update, *SETTLED)
     for failure in verdict["failures"]:

@@ -586,6 +586,17 @@ def first_update_time(falls, rises, start):
     return rise
 
 
+def print_updates(run, trace, by_update):
+    """One line per traced update under the run's label: codes, state, flags and the mean leaf skew."""
+    for row in trace:
+        values = by_update.get(row["update"], [])
+        mean = np.mean(values) * 1e12 if values else float("nan")
+        print(f"{run}: update {row['update']:3d} C={row['coarse']:2d} m={row['m']:3d} F={row['fine']:2d} "
+              f"state={row['state']} early={int(row['early'])} locked={int(row['locked'])} "
+              f"window={int(row['window_done'])}{int(row['window_locked'])} edges={len(values)} "
+              f"skew={mean:7.1f} ps", flush=True)
+
+
 def settled_skew(by_update, first, last, edges=8):
     """Mean leaf skew in ps over every edge of updates first to last, eight edges each."""
     skews = []

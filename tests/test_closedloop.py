@@ -443,3 +443,14 @@ def test_deck_halts_on_the_step_request():
     plain = closedloop.deck("h.spice", "n.spice", 1.8, 800e-9).splitlines()
     assert not any(line.startswith("stop") for line in plain)
     assert "meas tran vdd_current avg i(Vvdd) from=3.75e-09 to=8e-07" in plain
+
+
+def test_print_updates_line(capsys):
+    print("closed loop: each traced update prints its codes, flags and mean skew under the run's label")
+    row = {"update": 3, "coarse": 2, "m": 24, "fine": 22, "state": 2, "early": True, "locked": False,
+           "window_done": True, "window_locked": False}
+    closedloop.print_updates("transistor run", [row, dict(row, update=4)], {3: [1e-12, 3e-12]})
+    lines = capsys.readouterr().out.splitlines()[-2:]
+    assert lines[0] == ("transistor run: update   3 C= 2 m= 24 F=22 state=2 early=1 locked=0 window=10 "
+                        "edges=2 skew=    2.0 ps")
+    assert lines[1].endswith("edges=0 skew=    nan ps")
