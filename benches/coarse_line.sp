@@ -52,8 +52,13 @@ Vcode14 code14 0 pulse(0 {vdd} {tfirst+14*twin+0.37*tper} 50p 50p 1 2)
 Xsel14 code14 0 0 vlogic vlogic sel14 sky130_fd_sc_hd__buf_1
 Xsel15 0 0 0 vlogic vlogic sel15 sky130_fd_sc_hd__buf_1
 
+* select clear from the logic's reset, released before the first mesh edge
+Vclear clearsrc 0 pwl(0 {vdd} 20p {vdd} 50p 0)
+Xclear clearsrc 0 0 vlogic vlogic clr sky130_fd_sc_hd__buf_1
+Cclr clr 0 13f
+
 * line under test
-Xdut in out sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vline 0 coarse_line
+Xdut in out sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 clr vline 0 coarse_line
 Cout out 0 5f
 
 * fine line at m = 0 as the load, then the clock buffer and the tree

@@ -39,8 +39,8 @@ module loop_logic #(
     assign decision = running ? early : burst_early;
 
     hibskew_logic logic_core (
-        .clk, .rst_n, .early(decision), .coarse_sel, .fine_en, .locked, .lock_lost, .search_failed,
-        .reg_addr, .reg_wdata, .reg_write, .reg_rdata
+        .clk, .rst_n, .early(decision), .coarse_sel, .fine_en, .line_clear(), .locked, .lock_lost,
+        .search_failed, .reg_addr, .reg_wdata, .reg_write, .reg_rdata
     );
 
     // One register write on one bench clock

@@ -1,7 +1,9 @@
 * hibskew coarse line
 
 * Select flop, captures on the rising clock edge
-.subckt coarse_line_flop clock d q qb vddl vss
+* A high clr clears both latches to q = 0 in either clock phase: the master through its feedback gate,
+* the slave through its own. The cells past the turn, whose clocks are held, then read 0 after reset.
+.subckt coarse_line_flop clock d q qb clr vddl vss
 
 * split clock
 XMPTAP clockb clock vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, one small load on the line node
@@ -9,44 +11,63 @@ XMNTAP clockb clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XMPCLK clockd clockb vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives four transmission gates
 XMNCLK clockd clockb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* clear, inverted for the slave's feedback gate
+XMPCLR clrb clr vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, the clear acts over the whole reset
+XMNCLR clrb clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * master, open while the clock is low
-XMNM1 d clockb master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum transmission gates and latches, the select has half a period to settle
+XMNM1 d clockb master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum transmission gates, off the output path
 XMPM1 d clockd master vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPM2 masterb master vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNM2 masterb master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPM3 masterf masterb vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPM3 masterc masterb vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ feedback NOR with the clear, series pmos at twice the width
+XMPM3C masterf clr masterc vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNM3 masterf masterb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNM3C masterf clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNM4 masterf clockd master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPM4 masterf clockb master vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * slave, open while the clock is high
 XMNS1 masterb clockd slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPS1 masterb clockb slave vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPS2 q slave vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNS2 q slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPS3 qb q vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNS3 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNS4 qb clockb slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPS4 qb clockd slave vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPS2 qi slave vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x, the clear stays off this path so the select settles in half a period at ss
+XMNS2 qi slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPS3 fb qi vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ feedback NAND with the inverted clear
+XMPS3C fb clrb vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNS3 fb qi fbc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series nmos at twice the width
+XMNS3C fbc clrb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNS4 fb clockb slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPS4 fb clockd slave vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* select outputs
+XMPQB qb qi vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 4x, drives the turn gate (5.5 to 8.8 um) and the q inverter
+XMNQB qb qi vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPQ q qb vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 4x, drives the forward gate (5.5 um)
+XMNQ q qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * wire loads
 Cclockb clockb vss 0.5f
 Cclockd clockd vss 0.5f
+Cclrb clrb vss 0.2f
 Cmaster master vss 0.5f
 Cmasterb masterb vss 0.5f
+Cmasterc masterc vss 0.2f
 Cmasterf masterf vss 0.5f
 Cslave slave vss 0.5f
-Cq q vss 0.5f
-Cqb qb vss 0.5f
+Cqi qi vss 0.5f
+Cfb fb vss 0.5f
+Cfbc fbc vss 0.2f
+Cq q vss 2f
+Cqb qb vss 2f
 .ends coarse_line_flop
 
 * First cell, sized to drive the fine line
-.subckt coarse_line_head fin fout rin rout sel vddl vss
+.subckt coarse_line_head fin fout rin rout sel clr vddl vss
 
 * register the select on the falling input edge, when the cell input is low
 XMPCK clock fin vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum clock tap
 XMNCK clock fin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xflop clock sel q qb vddl vss coarse_line_flop
+Xflop clock sel q qb clr vddl vss coarse_line_flop
 
 * forward gate
 XMPA1 fout fin vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ wider, drives the wider turn gate of the second cell
@@ -75,10 +96,10 @@ Crx rx vss 0.5f
 .ends coarse_line_head
 
 * One cell: forward, turn and return NAND
-.subckt coarse_line_cell clock fin fout rin rout sel vddl vss
+.subckt coarse_line_cell clock fin fout rin rout sel clr vddl vss
 
 * register the select on the rising edge of the cell before, when the cell input is low
-Xflop clock sel q qb vddl vss coarse_line_flop
+Xflop clock sel q qb clr vddl vss coarse_line_flop
 
 * forward gate
 XMPA1 fout fin vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.16 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ pmos at 1.2x nmos matches the stacked pull-down, 0.16 um length sets the step; twice the width a self-loaded cell needs, for matching over the 33 gates at C = 15
@@ -106,10 +127,10 @@ Crx rx vss 0.5f
 .ends coarse_line_cell
 
 * Second cell, with a wider return gate
-.subckt coarse_line_second clock fin fout rin rout sel vddl vss
+.subckt coarse_line_second clock fin fout rin rout sel clr vddl vss
 
 * register the select on the rising edge of the cell before, when the cell input is low
-Xflop clock sel q qb vddl vss coarse_line_flop
+Xflop clock sel q qb clr vddl vss coarse_line_flop
 
 * forward gate
 XMPA1 fout fin vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.16 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ pmos at 1.2x nmos matches the stacked pull-down, 0.16 um length sets the step; twice the width a self-loaded cell needs, for matching over the 33 gates at C = 15
@@ -137,10 +158,10 @@ Crx rx vss 0.5f
 .ends coarse_line_second
 
 * Third cell, a step between the second cell and the others
-.subckt coarse_line_third clock fin fout rin rout sel vddl vss
+.subckt coarse_line_third clock fin fout rin rout sel clr vddl vss
 
 * register the select on the rising edge of the cell before, when the cell input is low
-Xflop clock sel q qb vddl vss coarse_line_flop
+Xflop clock sel q qb clr vddl vss coarse_line_flop
 
 * forward gate
 XMPA1 fout fin vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.16 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ pmos at 1.2x nmos matches the stacked pull-down, 0.16 um length sets the step; twice the width a self-loaded cell needs, for matching over the 33 gates at C = 15
@@ -167,25 +188,25 @@ Ctx tx vss 0.5f
 Crx rx vss 0.5f
 .ends coarse_line_third
 
-.subckt coarse_line in out sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vddl vss
+.subckt coarse_line in out sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 clr vddl vss
 
 * cells, each flop clocked from the forward node of the cell before
-Xcell0 in f1 r1 out sel0 vddl vss coarse_line_head
-Xcell1 in f1 f2 r2 r1 sel1 vddl vss coarse_line_second
-Xcell2 f1 f2 f3 r3 r2 sel2 vddl vss coarse_line_third
-Xcell3 f2 f3 f4 r4 r3 sel3 vddl vss coarse_line_cell
-Xcell4 f3 f4 f5 r5 r4 sel4 vddl vss coarse_line_cell
-Xcell5 f4 f5 f6 r6 r5 sel5 vddl vss coarse_line_cell
-Xcell6 f5 f6 f7 r7 r6 sel6 vddl vss coarse_line_cell
-Xcell7 f6 f7 f8 r8 r7 sel7 vddl vss coarse_line_cell
-Xcell8 f7 f8 f9 r9 r8 sel8 vddl vss coarse_line_cell
-Xcell9 f8 f9 f10 r10 r9 sel9 vddl vss coarse_line_cell
-Xcell10 f9 f10 f11 r11 r10 sel10 vddl vss coarse_line_cell
-Xcell11 f10 f11 f12 r12 r11 sel11 vddl vss coarse_line_cell
-Xcell12 f11 f12 f13 r13 r12 sel12 vddl vss coarse_line_cell
-Xcell13 f12 f13 f14 r14 r13 sel13 vddl vss coarse_line_cell
-Xcell14 f13 f14 f15 r15 r14 sel14 vddl vss coarse_line_cell
-Xcell15 f14 f15 f16 vddl r15 sel15 vddl vss coarse_line_cell
+Xcell0 in f1 r1 out sel0 clr vddl vss coarse_line_head
+Xcell1 in f1 f2 r2 r1 sel1 clr vddl vss coarse_line_second
+Xcell2 f1 f2 f3 r3 r2 sel2 clr vddl vss coarse_line_third
+Xcell3 f2 f3 f4 r4 r3 sel3 clr vddl vss coarse_line_cell
+Xcell4 f3 f4 f5 r5 r4 sel4 clr vddl vss coarse_line_cell
+Xcell5 f4 f5 f6 r6 r5 sel5 clr vddl vss coarse_line_cell
+Xcell6 f5 f6 f7 r7 r6 sel6 clr vddl vss coarse_line_cell
+Xcell7 f6 f7 f8 r8 r7 sel7 clr vddl vss coarse_line_cell
+Xcell8 f7 f8 f9 r9 r8 sel8 clr vddl vss coarse_line_cell
+Xcell9 f8 f9 f10 r10 r9 sel9 clr vddl vss coarse_line_cell
+Xcell10 f9 f10 f11 r11 r10 sel10 clr vddl vss coarse_line_cell
+Xcell11 f10 f11 f12 r12 r11 sel11 clr vddl vss coarse_line_cell
+Xcell12 f11 f12 f13 r13 r12 sel12 clr vddl vss coarse_line_cell
+Xcell13 f12 f13 f14 r14 r13 sel13 clr vddl vss coarse_line_cell
+Xcell14 f13 f14 f15 r15 r14 sel14 clr vddl vss coarse_line_cell
+Xcell15 f14 f15 f16 vddl r15 sel15 clr vddl vss coarse_line_cell
 
 * dummy load on the spare forward output, as a cell input and a flop tap
 XMPDA1 dummya f16 vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as the forward gate
@@ -216,6 +237,7 @@ Cf13 f13 vss 2f
 Cf14 f14 vss 2f
 Cf15 f15 vss 2f
 Cf16 f16 vss 2f
+Cclr clr vss 8f
 Cr1 r1 vss 2f
 Cr2 r2 vss 2f
 Cr3 r3 vss 2f

@@ -285,28 +285,39 @@ Each row names the test or run that covers it, or says that it is not built yet.
        steps from 11 to 12 at ss with registers 13 to 15 at 1, the coarse output stays high for 2.13
        ns and one pulse is lost.
      - high
-     - Every select register starts in a known state (a clear from the logic's reset, or a clock that
-       toggles whatever the code). Not built yet.
-     - A coarse step-up sweep from random register states at every corner and the handover bench. Not
-       built yet, listed in ``signoff/pending`` (``coarse_select_clear``, ``coarse_step_runt``).
+     - Every select register has a clear, driven by the logic's ``line_clear`` through a kit buffer.
+       It acts in the feedback path of both latches, so a register reads 0 from the release in either
+       clock phase. A first clear in the forward path wrote the master to the state that reads 1 (see
+       the design failures).
+     - The ``line`` sweep, whose coarse code steps up from 0 to 15, starts every run from random
+       power-up levels of the select latches (seeded by the run's seed) and counts the edges across
+       every code change, with the rows ``code_change_edges`` (nominal) and
+       ``code_change_edges_design`` (10 samples) at tt, ss and ff. The logic's reset test checks
+       ``line_clear`` (row ``logic_line_clear``). The handover bench is not built yet
+       (``handover_bench``).
    * - G2
      - The select registers' output inverters settle 0.75 ns after their capturing edge at ss, after
        the next rising edge, so (0, 34) to (1, 0) makes a 0.54 V runt at the coarse output.
      - high
-     - Output stages sized so that every select settles well inside half a period at ss with mismatch.
-       Not built yet.
-     - (0, 34) to (1, 0) and (C, 0) to (C + 1, 0) for every C at ss with 10 samples. Not built yet,
-       listed in ``signoff/pending`` (``select_settling``).
+     - The clear is kept off the output path, which is a 2x inverter and 4x inverters for ``qb`` and
+       ``q``. At ss (coarse bench deck, nominal, schematic) ``qb`` crosses mid-supply 357 to 367 ps
+       after its capturing edge in cells 1 to 14 and reaches 10 % by 440 ps, against 680 ps or more
+       to the next rising edge at the cell's input. The head cell reaches 10 % at 490 ps against
+       600 ps.
+     - The ``line`` sweep carries (0, 34) to (1, 0) and (C, 0) to (C + 1, 0) for every C, in the
+       nominal runs and 10 mismatch samples at tt, ss and ff, judged by the ``code_change_*`` rows.
    * - G3
      - No bench measures the pulse that carries a code change. A coarse step down at ss gives a 1111
        ps period and a 485 ps high phase at the buffer.
      - high
-     - The line sweep prints the edge count and the shortest period, high and low phase across every
-       code change, with rows of the project's own, and a handover bench. The line's measurement now
-       fails a split output pulse at a measured code (``tests/test_linesweep.py``). The rest is not
-       built yet.
-     - ``line`` with samples and the handover bench at 16 phases at tt, ss and ff. Not built yet,
-       listed in ``signoff/pending`` (``pulse_integrity``, ``handover_bench``).
+     - The line sweep prints the edge count against the mesh periods and the shortest period, high and
+       low phase across every code change (``hibskew/pulses.py``), upward in every run and sample and
+       downward (every coarse code from 14 to 0 at m = 34) in the nominal runs. Rows of the project's
+       own: no edge lost or added, no high or low phase under 35 % of the period. The handover bench
+       is not built yet.
+     - ``line`` at tt, ss and ff, nominal and 10 samples, in CI, and ``tests/test_pulses.py`` and
+       ``tests/test_linesweep.py`` on synthetic edges. The handover bench at 16 phases is listed in
+       ``signoff/pending`` (``handover_bench``).
    * - G4
      - The fine enables land while the falling edge after their strobe crosses the line, so the dither
        changes one pulse's width every update.

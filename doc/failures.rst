@@ -825,3 +825,29 @@ ends update 76, and a halted ngspice run prints no "No. of Data Rows". The wrapp
 Icarus shim's time-reversal notes pass required that line, so two runs that had printed such a note
 were read as failed after they had finished. It now accepts the halt's "condition met: stop" line
 in its place, with a test.
+
+Select clear that set the registers it was to clear
+---------------------------------------------------
+
+The select registers of the cells past the turn are never clocked and kept their power-up state
+(design review G1). The first clear put a NOR with the clear in place of the master's forward
+inverter and of the slave's output inverter. That held q at 0 while the clear was high, but it also
+wrote the master latch to the state that reads 1, so after the release every register whose clock
+stayed high came out at 1: at C = 0 the registers of cells 2, 4 and 6 still read 1 at 9 ns, before
+the first code step (the coarse bench's deck at ss, nominal, schematic, with the select outputs
+written out). The clear now acts in each latch's feedback path: the master is fed back through a
+NOR with the clear and the slave through a NAND with the inverted clear, so both latches hold the
+state that reads 0 in either clock phase. In the same deck every select output then read 0 from the
+release until its cell was selected.
+
+Select outputs that settled after the next edge
+-----------------------------------------------
+
+At ss the minimum output inverters of the select registers settled 0.75 ns after the capturing edge,
+after the next rising edge at the cell's input (design review G2). With the clear's NOR still in
+the output path and 4x output inverters, the turn select (``qb``) crossed mid-supply 438 to 478 ps
+after its capturing edge, and 510 ps in the head cell. With the clear moved to the feedback paths,
+a 2x first output inverter and 4x inverters for ``qb`` and ``q``, it crosses at 357 to 367 ps in
+cells 1 to 14 and reaches 10 % of the supply by 411 to 440 ps, against 680 to 730 ps to the next
+rising edge at the cell's input. The head cell, clocked through one more inverter, reaches 10 % at
+490 ps against 600 ps (both decks: the coarse bench at ss, nominal, schematic, 15 ps).

@@ -18,6 +18,7 @@ Port                             Dir   Width Meaning
 ``early``                        in    1     1 when the leaf was already high at the mesh edge
 ``coarse_sel``                   out   16    Thermometer of C on bits 0 to 14, bit 15 always 0
 ``fine_en``                      out   35    Thermometer of n = 34 − m enabled cells
+``line_clear``                   out   1     Clear of the coarse line's select registers
 ``locked``                       out   1     Lock detected in tracking
 ``lock_lost``                    out   1     Sticky loss of lock
 ``search_failed``                out   1     Coarse search ran off the end of the line
@@ -29,7 +30,9 @@ Port                             Dir   Width Meaning
 
 A larger coarse code C (0 to 15) or fine code m (−1 to 34) gives a longer delay. Every register
 resets asynchronously. The release passes a two-flop synchroniser, so the logic makes its first
-update on the third rising edge after ``rst_n`` rises.
+update on the third rising edge after ``rst_n`` rises. ``line_clear`` is the inverted output of
+the synchroniser's second flip-flop. It rises as soon as ``rst_n`` falls and falls on the second
+rising edge after ``rst_n`` rises.
 
 Pipeline
 --------
@@ -217,18 +220,23 @@ Verification
 
 ``benches/logic.sh`` runs the cocotb testbench (``tests/logic/test_logic.py``, started by
 ``tests/logic/run_logic.py`` on Icarus) and the Icarus reset test (``tests/logic/reset_test.sv``),
-and prints ``failures`` (failed cocotb cases) and ``reset_unknowns`` (unknown output bits). It
-builds into ``build/logic/`` and exits with status 2 when either run cannot complete.
+and prints ``failures`` (failed cocotb cases), ``reset_unknowns`` (unknown output bits) and
+``line_clear_failures`` (failed checks of ``line_clear`` in the reset test). It builds into
+``build/logic/`` and exits with status 2 when either run cannot complete.
 
 The testbench closes the RTL around the line tables of the model (``hibskew.tables``) with the
 detector as a sign function. At each edge the decision is computed from the codes on the pins
 after the previous edge. After every edge it compares ``coarse_sel``, ``fine_en``, the three
 status outputs, ``reg_rdata`` (the address steps through all eight registers) and the internal I
-and A with ``HibskewLogic``, and stops the case at the first difference.
+and A with ``HibskewLogic``, checks that ``line_clear`` is 0, and stops the case at the first
+difference.
 
 ===================== ==========================================================================
 Case                  What it checks
 ===================== ==========================================================================
+line_clear            ``line_clear`` high in reset before and at edges, still high at the first
+                      edge after the release, low from the second, and high again within 1 ns
+                      of a second assertion.
 lock_from_reset       Lock from reset with synthetic tt and slow tables, shortest delay 0.05,
                       0.45, 0.55 and 0.95 T past a lock point. SEARCH, ACQUIRE and TRACK in
                       order, lock within 1000 updates (10 µs), mean skew within ±15 ps.
@@ -272,7 +280,9 @@ once by the ``model`` bench's own transistor sweep of the schematic at its corne
 
 The reset test holds ``rst_n`` low for four cycles, releases it and runs 300 cycles on
 pseudo-random decisions while the read address steps through every register. It counts every
-output bit that is not 0 or 1, during reset and after every edge.
+output bit that is not 0 or 1, during reset and after every edge. It also counts every check
+where ``line_clear`` is not 1 in reset and at the first edge after the release, 0 from the second
+edge on, and 1 again 1 ns after a second assertion of ``rst_n`` between edges.
 
 Synthesis
 ---------
@@ -284,7 +294,7 @@ Yosys's ``synth``: ``ABC: Warning: The network is combinational``. ABC prints it
 sequential sweep when Yosys hands it the logic between flip-flops without the flip-flops, and it
 has no effect on the netlist. The netlist from ``synth`` (Yosys's generic cells, simulated with
 its ``simcells.v``) passed the twelve cocotb cases of that time and the reset test in one run outside
-the bench. It was not run again after the thirteenth case was added.
+the bench. It was not run again after the thirteenth case and ``line_clear`` were added.
 
 The status pipeline exists for the slow corner. The clock tree takes about 1.4 ns of the 3 ns
 code budget at the slow corner before the flip-flop launches. Enables 0 to 33 are therefore held

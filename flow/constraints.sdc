@@ -37,3 +37,6 @@ set_output_delay -min 0 -clock clk [get_ports {coarse_sel[*] fine_en[*]}]
 
 # Status outputs
 set_output_delay 2 -clock clk [get_ports {locked lock_lost search_failed}]
+
+# Line clear
+set_output_delay 2 -clock clk [get_ports line_clear]

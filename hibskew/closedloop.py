@@ -156,7 +156,8 @@ def probed_sweep(folder, header, netlist, corner, vdd, vddl, codes, expected, na
     stop = start + (end - 1) * PERIOD + expected["coarse"][codes[-1][0][0]] + linesweep.FINE_AND_BUFFER + \
         linesweep.TREE_ALLOWANCE
     print(f"{name}: {len(codes)} codes at {corner}, {stop * 1e9:.0f} ns", flush=True)
-    ngspice.run(linesweep.deck(header, netlist, codes, start, stop, expected), folder, name)
+    powerup = spicegen.select_powerup(ngspice.seed(header), vddl)
+    ngspice.run(linesweep.deck(header, netlist, codes, start, stop, expected, powerup=powerup), folder, name)
 
     # measure edges
     t, (mesh, out, leaf) = skew.read_wrdata(folder / "waves.txt", 3)

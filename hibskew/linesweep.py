@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hibskew import ngspice, skew, spicegen
+from hibskew import ngspice, pulses, skew, spicegen
 from hibskew.spicegen import COARSE_PINS, FINE_PINS, PERIOD
 
 DELAY_PERIODS = 1
@@ -36,19 +36,27 @@ def line_step():
     return ngspice.max_step() if os.environ.get("SIGNOFF_MAX_STEP") is not None else LINE_STEP_LIMIT
 
 
-def schedule(fine_coarse=15, fine_stride=1):
+def schedule(fine_coarse=15, fine_stride=1, downward=False):
     """Codes and their periods: every coarse code at m = 0, then every fine code at C = fine_coarse.
 
     Each fine code holds two periods, so the pulse at its first edge gives the duty cycle, and each coarse code
     three, whose second edge is measured. Sweeping the fine codes at the longest coarse code keeps the coarse
-    code from ever going down and reaches the far corner (C = 15, m = 34) last.
+    code from ever going down and reaches the far corner (C = 15, m = 34) last. The code (0, 34) sits between
+    (0, 0) and (1, 0), so the sweep carries the handover step from the end of the fine line to the next cell.
+    With downward, the coarse code then steps from 14 down to 0 at m = 34, a period a code after the lead that
+    plan() gives a downward step, so the sweep also carries every downward coarse change. The tables take each
+    code's first row.
 
     Note that one period a fine code cannot give the duty. The enables land while the falling edge after their
     strobe crosses the line, and at ss that edge still sees the old code in some stages, up to 14 ps off the
     settled edge (line bench at ss, nominal and the first mismatch sample, 12 ps, extracted fine line)."""
-    codes = [((coarse, 0), COARSE_PERIODS) for coarse in range(16)]
+    codes = [((0, 0), COARSE_PERIODS), ((0, 34), DUTY_PERIODS)]
+    codes += [((coarse, 0), COARSE_PERIODS) for coarse in range(1, 16)]
     fine = [m for m in range(-1, 35) if m != 0 and (m < 0 or m % fine_stride == 0 or m == 34)]
     codes += [((fine_coarse, m), DUTY_PERIODS) for m in fine]
+    # step every coarse code down again at m = 34, for the pulses that carry those changes
+    if downward:
+        codes += [((coarse, 34), DELAY_PERIODS) for coarse in range(fine_coarse - 1, -1, -1)]
     return codes
 
 
@@ -144,37 +152,60 @@ def nearest(edges, target):
     return edges[index] if abs(edges[index] - target) < PERIOD / 2 else None
 
 
+def track(codes, mesh_rise, out_rise, start, expected=None):
+    """Each code's launch and output edge, at its measured edge or else the first later edge of the code found.
+
+    The first code's output edge is the first within a period of its launch. Later ones are unwrapped from the
+    last delay found, less the expected coarse difference where the coarse code went down. A code with no
+    output edge near any of its own launches gives None."""
+    blocks, _ = plan(codes, expected)
+    found, delay, coarse = [], None, None
+    for block in blocks:
+        code = block["code"]
+        guess = delay
+        if coarse is not None and code[0] < coarse:
+            if expected is None:
+                raise ValueError(f"the coarse code goes down at {code} and no delays are expected")
+            guess -= expected["coarse"][coarse] - expected["coarse"][code[0]]
+
+        # try the measured edge, then the code's later edges
+        edge = None
+        for index in range(block["edge"], block["first"] + block["lead"] + block["periods"]):
+            launch = nearest(mesh_rise, start + index * PERIOD)
+            if launch is None:
+                raise ValueError(f"no mesh edge for code {code}")
+            if guess is None:
+                later = out_rise[out_rise > launch]
+                out = later[0] if len(later) and later[0] - launch < PERIOD else None
+            else:
+                out = nearest(out_rise, launch + guess)
+            if out is not None:
+                edge = {"index": index, "launch": launch, "out": out}
+                break
+        if edge is None and delay is None:
+            raise ValueError(f"no output edge within a period of the first launch ({code})")
+        if edge is not None:
+            delay, coarse = edge["out"] - edge["launch"], code[0]
+        found.append(edge)
+    return found
+
+
 def measure(codes, mesh_rise, out_rise, out_fall, leaf_rise, start, expected=None):
     """Line delay, tree delay and duty for each code.
 
-    The first code's output edge is the first after its launch. Later ones are unwrapped from the last delay,
-    less the expected coarse difference where the coarse code went down. A code held two periods gives the
-    duty of the pulse at its measured edge. Without leaf edges (a lean deck) the tree is not measured."""
+    The output edges are those of track(), and every code must have one at its measured edge. A code held two
+    periods gives the duty of the pulse at its measured edge. Without leaf edges (a lean deck) the tree is not
+    measured."""
     blocks, _ = plan(codes, expected)
-    rows, line_delay, tree_delay = [], None, None
-    for k, block in enumerate(blocks):
+    rows, tree_delay = [], None
+    for k, (block, edge) in enumerate(zip(blocks, track(codes, mesh_rise, out_rise, start, expected))):
         code = block["code"]
-        launch = nearest(mesh_rise, start + block["edge"] * PERIOD)
-        if launch is None:
-            raise ValueError(f"no mesh edge for code {code}")
-
-        # take the output edge
-        if k == 0:
-            later = out_rise[out_rise > launch]
-            if len(later) == 0 or later[0] - launch >= PERIOD:
+        if edge is None or edge["index"] != block["edge"]:
+            if k == 0:
                 raise ValueError(f"no output edge within a period of the first launch ({code})")
-            out = later[0]
-        else:
-            guess = line_delay
-            before = blocks[k - 1]["code"][0]
-            if code[0] < before:
-                if expected is None:
-                    raise ValueError(f"the coarse code goes down at {code} and no delays are expected")
-                guess -= expected["coarse"][before] - expected["coarse"][code[0]]
-            out = nearest(out_rise, launch + guess)
-            if out is None:
-                raise ValueError(f"output edge lost at code {code}")
-        line_delay = out - launch
+            raise ValueError(f"output edge lost at code {code}")
+        out = edge["out"]
+        line_delay = out - edge["launch"]
 
         # take the leaf edge after the buffer output
         tree = None
@@ -204,6 +235,49 @@ def measure(codes, mesh_rise, out_rise, out_fall, leaf_rise, start, expected=Non
     return rows
 
 
+def changes(codes, mesh_rise, out_rise, out_fall, start, expected=None):
+    """Pulses across every code change, from one code's settled output edge to the next code's.
+
+    The window of a change holds every pulse launched after the old code's measured edge up to the new code's,
+    as pulses.window() counts them. A code with no settled output edge is spanned by a longer window that
+    names every code it crosses. Where the record holds no settled edge after the last window, a window
+    without count ends the list."""
+    blocks, _ = plan(codes, expected)
+    found = track(codes, mesh_rise, out_rise, start, expected)
+    windows, begin = [], 0
+    for k in range(1, len(blocks)):
+        if found[k] is None:
+            continue
+        window = pulses.window(out_rise, out_fall, found[begin]["out"], found[k]["out"],
+                               found[k]["index"] - found[begin]["index"], PERIOD)
+        window["codes"] = [block["code"] for block in blocks[begin:k + 1]]
+        windows.append(window)
+        begin = k
+    if begin < len(blocks) - 1:
+        windows.append({"codes": [block["code"] for block in blocks[begin:]], "count": None})
+    return windows
+
+
+def integrity(windows):
+    """Edge errors, shortest period and shortest phases over every code change. A window without count fails."""
+    if not windows:
+        raise ValueError("no code change was measured")
+    for window in windows:
+        if window["count"] is None:
+            raise ValueError(f"no settled output edge after code {window['codes'][0]}, so the changes to "
+                             f"{window['codes'][-1]} were not counted")
+    lost = sum(window["lost"] for window in windows)
+    added = sum(window["added"] for window in windows)
+    return {
+        "edge_errors": lost + added,
+        "edges_lost": lost,
+        "edges_added": added,
+        "shortest_period_ps": min(window["shortest_period"] for window in windows) * 1e12,
+        "shortest_high_pct": min(window["shortest_high_pct"] for window in windows),
+        "shortest_low_pct": min(window["shortest_low_pct"] for window in windows),
+    }
+
+
 def single_fall(out_fall, out_rise, rise, next_rise, code):
     """The one falling edge between two rising output edges; none, or a pulse more, fails."""
     falls = out_fall[(out_fall > rise) & (out_fall < next_rise)]
@@ -215,11 +289,12 @@ def single_fall(out_fall, out_rise, rise, next_rise, code):
     return falls[0]
 
 
-def tables(rows, corner):
+def tables(rows, corner, fine_coarse=15):
     """The model's tables (hibskew.tables.LineTables fields) from the measured rows.
 
-    The coarse table is the line at m = 0, and the fine table is taken at the coarse code of the fine sweep,
-    relative to its m = 0. A lean run has no tree delay."""
+    The coarse table is the line at m = 0, and the fine table is taken at C = fine_coarse, the coarse code of
+    the fine sweep, relative to its m = 0. A fine code swept twice there takes its last row. A lean run has no
+    tree delay."""
     def line(coarse, fine):
         found = [r["line_ps"] for r in rows if (r["coarse"], r["fine"]) == (coarse, fine)]
         if not found:
@@ -227,11 +302,11 @@ def tables(rows, corner):
         return found[0]
 
     coarse = [line(c, 0) for c in range(16)]
-    if len(rows) <= 16:
-        raise ValueError("no fine code was swept")
-    fine_coarse = rows[16]["coarse"]
-    swept = {r["fine"]: r["line_ps"] for r in reversed(rows) if r["coarse"] == fine_coarse}
     base = line(fine_coarse, 0)
+    swept = {r["fine"]: r["line_ps"] for r in rows if r["coarse"] == fine_coarse and r["fine"] != 0}
+    if not swept:
+        raise ValueError(f"no fine code was swept at C={fine_coarse}")
+    swept[0] = base
     codes = sorted(swept)
     # codes left out of a strided sweep are interpolated
     fine = [float(value) for value in np.interp(range(-1, 35), codes, [swept[m] - base for m in codes])]
@@ -271,8 +346,9 @@ def probe_deck(header, netlist, stop, step=None):
         f'.include "{netlist}"',
         spicegen.supplies(),
         spicegen.mesh_driver(),
+        spicegen.line_clear(),
         "* coarse line alone at C = 15, its output loaded as by the fine line's input",
-        f"Xcoarse mesh coarse_out {' '.join(COARSE_PINS)} vddl 0 coarse_line",
+        f"Xcoarse mesh coarse_out {' '.join(COARSE_PINS)} line_clear vddl 0 coarse_line",
         f"Cfineinput coarse_out 0 {FINE_INPUT_LOAD}",
         spicegen.code_sources([(15, 0)], [0.0], pins=COARSE_PINS, cell=spicegen.driver_cell(netlist)),
         ".option klu",
@@ -336,7 +412,7 @@ def probe(folder, header, netlist, vdd, vddl, name="probe", step=None):
     return expected
 
 
-def deck(header, netlist, codes, start, stop, expected, lean=False, step=None):
+def deck(header, netlist, codes, start, stop, expected, lean=False, step=None, powerup=""):
     probes = "v(mesh) v(tree_in)" if lean else "v(mesh) v(tree_in) v(leaf)"
     return "\n".join([
         "line sweep",
@@ -345,6 +421,7 @@ def deck(header, netlist, codes, start, stop, expected, lean=False, step=None):
         spicegen.supplies(),
         spicegen.mesh_driver(),
         spicegen.chain(divider=False, lean=lean),
+        powerup,
         spicegen.code_sources([code for code, _ in codes], pin_changes(codes, expected, start),
                               cell=spicegen.driver_cell(netlist)),
         ".option klu",
@@ -357,8 +434,8 @@ def deck(header, netlist, codes, start, stop, expected, lean=False, step=None):
     ])
 
 
-def sweep(folder, header, netlist, corner, vdd, vddl, codes=None, name="line", lean=False, step=None):
-    """Probe the coarse line, then run the swept transient and return its rows.
+def simulate(folder, header, netlist, corner, vdd, vddl, codes=None, name="line", lean=False, step=None):
+    """Probe the coarse line, then run the swept transient and return its edges as measure() takes them.
 
     step is the transient step limit, SIGNOFF_MAX_STEP or 15 ps unless given."""
     folder = Path(folder)
@@ -372,15 +449,21 @@ def sweep(folder, header, netlist, corner, vdd, vddl, codes=None, name="line", l
         (0 if lean else TREE_ALLOWANCE)
     print(f"{name}: {len(codes)} codes at {corner}{' (lean deck)' if lean else ''}, {stop * 1e9:.0f} ns, "
           f"step limit {step * 1e12:.3g} ps", flush=True)
-    ngspice.run(deck(header, netlist, codes, start, stop, expected, lean, step), folder, name)
+    powerup = spicegen.select_powerup(ngspice.seed(header), vddl)
+    ngspice.run(deck(header, netlist, codes, start, stop, expected, lean, step, powerup), folder, name)
 
-    # measure edges
+    # take the edges
     t, values = skew.read_wrdata(folder / "waves.txt", 2 if lean else 3)
-    mesh_rise = skew.crossings(t, values[0], vdd / 2, rising=True)
-    out_rise = skew.crossings(t, values[1], vddl / 2, rising=True)
-    out_fall = skew.crossings(t, values[1], vddl / 2, rising=False)
-    leaf_rise = None if lean else skew.crossings(t, values[2], vdd / 2, rising=True)
-    return measure(codes, mesh_rise, out_rise, out_fall, leaf_rise, start + expected["mesh_offset"], expected)
+    out_rise, out_fall = pulses.edges(t, values[1], vddl / 2)
+    return {"codes": codes, "mesh_rise": skew.crossings(t, values[0], vdd / 2, rising=True),
+            "out_rise": out_rise, "out_fall": out_fall,
+            "leaf_rise": None if lean else skew.crossings(t, values[2], vdd / 2, rising=True),
+            "start": start + expected["mesh_offset"], "expected": expected}
+
+
+def sweep(folder, header, netlist, corner, vdd, vddl, codes=None, name="line", lean=False, step=None):
+    """Probe the coarse line, then run the swept transient and return its rows."""
+    return measure(**simulate(folder, header, netlist, corner, vdd, vddl, codes, name, lean, step))
 
 
 def edge_delays(mesh_rise, out_rise, start, delay=None):

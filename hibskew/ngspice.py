@@ -37,6 +37,14 @@ def mismatch(header):
     return switch.group(1) == "1"
 
 
+def seed(header):
+    """The random seed that the signoff header gives ngspice, which differs between mismatch samples."""
+    found = re.search(r"^\.option\b.*\bseed\s*=\s*(\d+)", Path(header).read_text(), re.M | re.I)
+    if found is None:
+        raise SimulationError(f"{header} sets no seed")
+    return int(found.group(1))
+
+
 def corner_value(name, default=None):
     value = os.environ.get(f"SIGNOFF_{name.upper()}", default)
     if value is None:

@@ -1,5 +1,6 @@
 """Netlist pieces shared by the command benches"""
 
+import random
 from pathlib import Path
 
 PERIOD = 1250e-12
@@ -83,8 +84,8 @@ def mesh_node(netlist=Path(__file__).resolve().parents[1] / "blocks" / "coarse_l
         "* coarse line cells, copied from its netlist",
         *cells,
         "* coarse line input end at C = 1",
-        "Xcoarsehead mesh f1 r1 coarse_out vddl vddl 0 coarse_line_head",
-        "Xcoarsesecond mesh f1 f2 vddl r1 0 vddl 0 coarse_line_second",
+        "Xcoarsehead mesh f1 r1 coarse_out vddl 0 vddl 0 coarse_line_head",
+        "Xcoarsesecond mesh f1 f2 vddl r1 0 0 vddl 0 coarse_line_second",
         "Cf1 f1 0 2f",
         "Cf2 f2 0 2f",
         "Cr1 r1 0 2f",
@@ -100,6 +101,27 @@ def mesh_node(netlist=Path(__file__).resolve().parents[1] / "blocks" / "coarse_l
     ])
 
 
+def line_clear(release=20e-12, edge=30e-12):
+    """The logic's reset clears the coarse select registers through a kit buffer. The clear is high at the
+    operating point and released before the first mesh edge, as the logic leaves reset before the line runs."""
+    return "\n".join([
+        "* coarse select clear from the logic's reset",
+        f"Vclearsource clear_source 0 pwl(0 {{vdd}} {release:.4g} {{vdd}} {release + edge:.4g} 0)",
+        kit_cell("cleardriver", KIT_BUFFER, "clear_source", "line_clear", wire="12f"),
+    ])
+
+
+def select_powerup(seed, vddl, instance="xcoarse"):
+    """Initial conditions that start both latches of every coarse select register at a random level, as a
+    power-up leaves them, before the clear acts."""
+    draw = random.Random(seed)
+    lines = [f"* power-up levels of the coarse select latches, seed {seed}"]
+    for cell in range(16):
+        for latch in ("master", "slave"):
+            lines.append(f".ic v({instance}.xcell{cell}.xflop.{latch})={draw.choice((0.0, vddl)):g}")
+    return "\n".join(lines)
+
+
 def chain(step="0", divider=True, lean=False):
     """Line, buffer, tree stand-in, detector and divider as in the product.
 
@@ -107,8 +129,9 @@ def chain(step="0", divider=True, lean=False):
     at the buffer, loaded by the tree's kit root cell, for runs that read neither the tree nor the detector."""
     sel, en = " ".join(COARSE_PINS), " ".join(FINE_PINS)
     lines = [
+        line_clear(),
         "* deskew chain",
-        f"Xcoarse mesh coarse_out {sel} vddl 0 coarse_line",
+        f"Xcoarse mesh coarse_out {sel} line_clear vddl 0 coarse_line",
         f"Xfine coarse_out fine_out {en} vddl 0 fine_line",
         "Xbuffer fine_out tree_in vddl 0 clock_buffer",
     ]

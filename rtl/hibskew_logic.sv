@@ -6,6 +6,7 @@ module hibskew_logic (
     input  logic        early,
     output logic [15:0] coarse_sel,
     output logic [34:0] fine_en,
+    output logic        line_clear,
     output logic        locked,
     output logic        lock_lost,
     output logic        search_failed,
@@ -89,6 +90,9 @@ module hibskew_logic (
       reset_pipe <= {reset_pipe[0], 1'b1};
 
   assign reset_n = reset_pipe[1];
+
+  // Clear the coarse line's selects from the synchroniser flop, so the clear cannot glitch
+  assign line_clear = ~reset_n;
 
   // Register block
   logic       dither_enable, preset_mode;

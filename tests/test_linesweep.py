@@ -19,18 +19,20 @@ def line_delay(code):
     return 250e-12 + 125e-12 * coarse + 6e-12 * fine
 
 
-def edges(codes, delay=line_delay, tree=505e-12, duty=0.48, fall_shift=None, expected=None):
+def edges(codes, delay=line_delay, tree=505e-12, duty=0.48, fall_shift=None, expected=None, late_first=True):
     """Mesh, output and leaf edges of a line that sees each code on the edges that the plan gives it.
 
     The lead edges of a code that steps the coarse code down come out half a period late, as an edge that met
-    the old code's last edges would."""
+    the old code's last edges would, and so does the first edge of a coarse code held three periods unless
+    late_first is False."""
     blocks, end = linesweep.plan(codes, expected)
     mesh = START + PERIOD * np.arange(-3, end + 6)
     out_rise, out_fall = [], []
     for launch in mesh:
         index = int(round((launch - START) / PERIOD))
         block = max([b for b in blocks if b["first"] <= index] or [blocks[0]], key=lambda b: b["first"])
-        value = delay(block["code"]) + (PERIOD / 2 if index < block["edge"] else 0)
+        late = index < block["edge"] if late_first else index < block["first"] + block["lead"]
+        value = delay(block["code"]) + (PERIOD / 2 if late else 0)
         out_rise.append(launch + value)
         out_fall.append(launch + value + duty * PERIOD + (fall_shift or 0))
     out_rise, out_fall = np.array(out_rise), np.array(out_fall)
@@ -41,7 +43,7 @@ def test_delays_recovered_past_one_period():
     print("line sweep: synthetic delays up to 2.2 ns, every code")
     codes = linesweep.schedule()
     rows = linesweep.measure(codes, *edges(codes), START)
-    assert len(rows) == 51
+    assert len(rows) == 52
     for row, (code, _) in zip(rows, codes):
         assert row["line_ps"] == pytest.approx(line_delay(code) * 1e12, abs=0.1)
         assert row["tree_ps"] == pytest.approx(505, abs=0.1)
@@ -149,12 +151,22 @@ def test_strided_fine_sweep_is_interpolated():
     assert table["fine_ps"][11] == pytest.approx(60, abs=0.1)
 
 
+def block_of(codes, code):
+    blocks, _ = linesweep.plan(codes)
+    return next(block for block in blocks if block["code"] == code)
+
+
+def output_edge(out_rise, codes, code, offset=0):
+    """Index of the output edge launched offset periods after the code's measured edge."""
+    target = START + (block_of(codes, code)["edge"] + offset) * PERIOD + line_delay(code)
+    return int(np.argmin(np.abs(out_rise - target)))
+
+
 def test_lost_edge_fails():
     print("line sweep: a lost output edge must fail")
     codes = linesweep.schedule()
     mesh, out_rise, out_fall, leaf = edges(codes)
-    target = linesweep.window_starts(codes, START)[5] + line_delay((5, 0))
-    lost = int(np.argmin(np.abs(out_rise - target)))
+    lost = output_edge(out_rise, codes, (5, 0))
     with pytest.raises(ValueError):
         linesweep.measure(codes, mesh, np.delete(out_rise, lost), out_fall, leaf, START)
 
@@ -292,15 +304,19 @@ def test_one_pin_changes_at_each_thermometer_step():
 
 
 def test_nominal_sweeps_every_code_at_two_periods():
-    print("line sweep: every coarse code three periods, measured at its second edge, every fine code two")
+    print("line sweep: (0, 0), (0, 34), then every coarse code three periods, measured at its second edge, "
+          "then every fine code two")
     codes = linesweep.schedule()
-    assert [code for code, _ in codes[:16]] == [(c, 0) for c in range(16)]
-    assert [code[1] for code, _ in codes[16:]] == [-1] + list(range(1, 35))
-    assert all(periods == 3 for _, periods in codes[:16])
-    assert all(periods == 2 for _, periods in codes[16:])
+    assert codes[:3] == [((0, 0), 3), ((0, 34), 2), ((1, 0), 3)]
+    coarse = [codes[0]] + codes[2:17]
+    assert [code for code, _ in coarse] == [(c, 0) for c in range(16)]
+    assert [code for code, _ in codes[17:]] == [(15, m) for m in [-1] + list(range(1, 35))]
+    assert all(periods == 3 for _, periods in coarse)
+    assert all(periods == 2 for _, periods in codes[17:])
     blocks, _ = linesweep.plan(codes)
-    assert all(block["edge"] == block["first"] + 1 for block in blocks[:16])
-    assert all(block["edge"] == block["first"] for block in blocks[16:])
+    assert all(block["edge"] == block["first"] + 1 for block in [blocks[0]] + blocks[2:17])
+    assert all(block["edge"] == block["first"] for block in [blocks[1]] + blocks[17:])
+    assert all(block["lead"] == 0 for block in blocks)
 
 
 def test_nominal_extra_pulse_fails():
@@ -337,3 +353,165 @@ def test_decks_take_the_given_step(monkeypatch):
     assert limit(linesweep.deck("h", "n", codes, START, 150e-9, expected, lean=True, step=12e-12)) == 12e-12
     assert limit(linesweep.deck("h", "n", codes, START, 150e-9, expected)) == 15e-12
     assert limit(linesweep.probe_deck("h", "n", 16e-9, 6e-12)) == 6e-12
+
+
+def coarse_dependent_fine(code):
+    """A line whose fine cells are 6 ps at C = 15 and 4 ps at every other coarse code."""
+    coarse, fine = code
+    return 250e-12 + 125e-12 * coarse + (6e-12 if coarse == 15 else 4e-12) * fine
+
+
+def test_tables_take_the_fine_sweep_by_code():
+    print("line sweep: the fine table comes from its own coarse code, not from a row number or from (0, 34)")
+    codes = linesweep.schedule()
+    rows = linesweep.measure(codes, *edges(codes, delay=coarse_dependent_fine), START)
+    assert (rows[1]["coarse"], rows[1]["fine"]) == (0, 34)
+    assert rows[1]["line_ps"] == pytest.approx(250 + 136, abs=0.1)
+    table = linesweep.tables(rows, "tt")
+    assert table["fine_ps"][35] == pytest.approx(204, abs=0.1)
+    assert table["coarse_ps"][1] == pytest.approx(375, abs=0.1)
+
+    codes = linesweep.schedule(fine_coarse=12)
+    expected = expected_delays()
+    rows = linesweep.measure(codes, *edges(codes, expected=expected), START, expected)
+    assert linesweep.tables(rows, "tt", fine_coarse=12)["fine_ps"][35] == pytest.approx(204, abs=0.1)
+    with pytest.raises(ValueError, match="C=15"):
+        linesweep.tables(rows, "tt")
+
+
+def count(codes, mesh, out_rise, out_fall, expected=None):
+    windows = linesweep.changes(codes, mesh, out_rise, out_fall, START, expected)
+    return windows, linesweep.integrity(windows)
+
+
+def test_changes_of_a_clean_line():
+    print("line sweep: a clean line keeps every edge, 48 % high, and 45.7 % low where (0, 34) steps to (1, 0)")
+    codes = linesweep.schedule()
+    mesh, out_rise, out_fall, _ = edges(codes, late_first=False)
+    windows, figures = count(codes, mesh, out_rise, out_fall)
+    assert len(windows) == len(codes) - 1
+    assert [window["codes"] for window in windows[:2]] == [[(0, 0), (0, 34)], [(0, 34), (1, 0)]]
+    assert [window["periods"] for window in windows[:3]] == [2, 3, 3]
+    assert all(window["count"] == window["periods"] for window in windows)
+    assert figures["edge_errors"] == 0 and figures["edges_lost"] == 0 and figures["edges_added"] == 0
+    # the step from (0, 34) to (1, 0) shortens the delay by 204 - 125 = 79 ps
+    assert figures["shortest_period_ps"] == pytest.approx(1250 - 79, abs=0.01)
+    assert figures["shortest_high_pct"] == pytest.approx(48, abs=0.01)
+    assert figures["shortest_low_pct"] == pytest.approx(100 * (650 - 79) / 1250, abs=0.01)
+
+
+def test_late_first_edges_read_as_short_low_phases():
+    print("line sweep: the first edge of each coarse code half a period late leaves a 2 % low phase and a "
+          "625 ps period at each of the 15 coarse steps")
+    codes = linesweep.schedule()
+    windows, figures = count(codes, *edges(codes)[:3])
+    short = [window["codes"] for window in windows if window["shortest_low_pct"] < 35]
+    assert short == [[(0, 34), (1, 0)]] + [[(c, 0), (c + 1, 0)] for c in range(1, 15)]
+    assert figures["shortest_low_pct"] == pytest.approx(2, abs=0.01)
+    assert figures["shortest_high_pct"] == pytest.approx(48, abs=0.01)
+    assert figures["shortest_period_ps"] == pytest.approx(625, abs=0.01)
+    assert figures["edge_errors"] == 0
+
+
+def test_lost_first_edge_after_a_coarse_step_is_counted():
+    print("line sweep: the first edge of (7, 0) lost reads one edge lost at (6, 0) -> (7, 0), which the delays miss")
+    codes = linesweep.schedule()
+    mesh, out_rise, out_fall, leaf = edges(codes, late_first=False)
+    lost = output_edge(out_rise, codes, (7, 0), -1)
+    out_rise, out_fall = np.delete(out_rise, lost), np.delete(out_fall, lost - 1)
+    assert len(linesweep.measure(codes, mesh, out_rise, out_fall, leaf, START)) == 52
+    windows, figures = count(codes, mesh, out_rise, out_fall)
+    wrong = [window for window in windows if window["count"] != window["periods"]]
+    assert [window["codes"] for window in wrong] == [[(6, 0), (7, 0)]]
+    assert (wrong[0]["count"], wrong[0]["periods"]) == (2, 3)
+    assert figures["edge_errors"] == 1 and figures["edges_lost"] == 1 and figures["edges_added"] == 0
+
+
+def test_lost_measured_edge_is_counted_over_a_longer_window():
+    print("line sweep: the measured edge of (5, 0) lost fails the delays and reads one edge lost from (4, 0)")
+    codes = linesweep.schedule()
+    mesh, out_rise, out_fall, leaf = edges(codes, late_first=False)
+    lost = output_edge(out_rise, codes, (5, 0))
+    out_rise, out_fall = np.delete(out_rise, lost), np.delete(out_fall, lost - 1)
+    with pytest.raises(ValueError, match="lost at code"):
+        linesweep.measure(codes, mesh, out_rise, out_fall, leaf, START)
+    windows, figures = count(codes, mesh, out_rise, out_fall)
+    wrong = [window for window in windows if window["count"] != window["periods"]]
+    assert [window["codes"] for window in wrong] == [[(4, 0), (5, 0)]]
+    assert (wrong[0]["count"], wrong[0]["periods"]) == (3, 4)
+    assert figures["edge_errors"] == 1 and figures["edges_lost"] == 1
+
+
+def test_split_pulse_is_counted_as_an_added_edge():
+    print("line sweep: a 10 % pulse added inside (15, 20) fails the duty and reads one edge added, 10 % high")
+    codes = linesweep.schedule()
+    mesh, out_rise, out_fall, leaf = edges(codes, late_first=False)
+    rise = out_rise[output_edge(out_rise, codes, (15, 20))]
+    out_rise = np.sort(np.append(out_rise, rise + 0.6 * PERIOD))
+    out_fall = np.sort(np.append(out_fall, rise + 0.7 * PERIOD))
+    with pytest.raises(ValueError, match="split"):
+        linesweep.measure(codes, mesh, out_rise, out_fall, leaf, START)
+    windows, figures = count(codes, mesh, out_rise, out_fall)
+    wrong = [window for window in windows if window["count"] != window["periods"]]
+    assert [window["codes"] for window in wrong] == [[(15, 20), (15, 21)]]
+    assert figures["edge_errors"] == 1 and figures["edges_added"] == 1 and figures["edges_lost"] == 0
+    assert figures["shortest_high_pct"] == pytest.approx(10, abs=0.01)
+    assert figures["shortest_low_pct"] == pytest.approx(12, abs=0.01)
+
+
+def test_lost_and_added_edges_add_up():
+    print("line sweep: one edge lost at (3, 0) and one added at (15, 5) make two edge errors, not none")
+    codes = linesweep.schedule()
+    mesh, out_rise, out_fall, _ = edges(codes, late_first=False)
+    lost = output_edge(out_rise, codes, (3, 0), -1)
+    out_rise, out_fall = np.delete(out_rise, lost), np.delete(out_fall, lost - 1)
+    rise = out_rise[output_edge(out_rise, codes, (15, 5))]
+    out_rise = np.sort(np.append(out_rise, rise + 0.6 * PERIOD))
+    out_fall = np.sort(np.append(out_fall, rise + 0.7 * PERIOD))
+    _, figures = count(codes, mesh, out_rise, out_fall)
+    assert (figures["edge_errors"], figures["edges_lost"], figures["edges_added"]) == (2, 1, 1)
+
+
+def test_changes_on_a_short_record_fail():
+    print("line sweep: a record that ends before the last code's edges leaves its change uncounted, which fails")
+    codes = linesweep.schedule()
+    mesh, out_rise, out_fall, _ = edges(codes, late_first=False)
+    end = START + block_of(codes, (15, 34))["first"] * PERIOD
+    out_rise, out_fall = out_rise[out_rise < end], out_fall[out_fall < end]
+    windows = linesweep.changes(codes, mesh, out_rise, out_fall, START)
+    assert windows[-1]["count"] is None and windows[-1]["codes"] == [(15, 33), (15, 34)]
+    with pytest.raises(ValueError, match="not counted"):
+        linesweep.integrity(windows)
+    with pytest.raises(ValueError):
+        linesweep.integrity([])
+
+
+def test_downward_pass_steps_every_coarse_code_down():
+    print("line sweep: the nominal schedule steps the coarse code from 15 down to 0 at m = 34 after the fine sweep")
+    plain, down = linesweep.schedule(), linesweep.schedule(downward=True)
+    assert down[:len(plain)] == plain and plain[-1][0] == (15, 34)
+    assert [code for code, _ in down[len(plain):]] == [(c, 34) for c in range(14, -1, -1)]
+    assert all(periods == linesweep.DELAY_PERIODS for _, periods in down[len(plain):])
+
+
+def test_downward_steps_shorten_one_period_by_the_step():
+    print("line sweep: a clean line stepped down keeps every edge, one period shorter by a coarse step")
+    codes = linesweep.schedule(downward=True)
+    expected = expected_delays()
+    blocks, end = linesweep.plan(codes, expected)
+    mesh = START + PERIOD * np.arange(-3, end + 6)
+
+    def code_at(index):
+        return max([b for b in blocks if b["first"] <= index] or [blocks[0]], key=lambda b: b["first"])["code"]
+
+    out_rise = np.array([launch + line_delay(code_at(int(round((launch - START) / PERIOD)))) for launch in mesh])
+    out_fall = out_rise + 0.55 * PERIOD
+    windows, figures = count(codes, mesh, out_rise, out_fall, expected)
+    down = [w for w in windows if w["codes"][-1][0] < w["codes"][0][0]]
+    assert len(down) == 15 and all(w["periods"] > 1 for w in down)
+    assert figures["edge_errors"] == 0
+    # each step down by one coarse cell shortens one period, and the low phase before it, by 125 ps
+    assert all(w["shortest_period"] == pytest.approx(PERIOD - 125e-12, abs=1e-15) for w in down)
+    assert all(w["shortest_low_pct"] == pytest.approx(100 * (0.45 * PERIOD - 125e-12) / PERIOD, abs=1e-6)
+               for w in down)
+    assert figures["shortest_high_pct"] == pytest.approx(55, abs=1e-6)

@@ -26,6 +26,19 @@ def test_mismatch_switch_missing_or_garbled_fails(tmp_path):
         ngspice.mismatch(tmp_path / "absent.spice")
 
 
+def test_seed_read_from_the_option_line(tmp_path):
+    print("ngspice: the sample seed is read from the header's option line")
+    assert ngspice.seed(header(tmp_path, "* ss sample 3\n.option seed=3 method=trap\n")) == 3
+    assert ngspice.seed(header(tmp_path, "* tt\n.option method=trap seed=12\n")) == 12
+
+
+def test_seed_missing_or_garbled_fails(tmp_path):
+    print("ngspice: a header without a readable seed must fail")
+    for text in ("* tt\n.option method=trap\n", "* tt\n.option seed=x\n", "* seed=4\n", ""):
+        with pytest.raises(ngspice.SimulationError):
+            ngspice.seed(header(tmp_path, text))
+
+
 def test_step_limit_default_and_half(monkeypatch):
     print("ngspice: the step limit is 15 ps unless signoff sets max_step")
     monkeypatch.delenv("SIGNOFF_MAX_STEP", raising=False)

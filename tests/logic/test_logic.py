@@ -129,6 +129,7 @@ class Loop:
         checks = (
             ("coarse_sel", dut.coarse_sel, model.coarse_sel),
             ("fine_en", dut.fine_en, model.fine_en),
+            ("line_clear", dut.line_clear, 0),
             ("locked", dut.locked, int(model.locked)),
             ("lock_lost", dut.lock_lost, int(model.lock_lost)),
             ("search_failed", dut.search_failed, int(model.search_failed)),
@@ -196,6 +197,51 @@ async def start(dut):
 
 def is_locked(model):
     return model.locked
+
+
+@cocotb.test()
+async def test_line_clear(dut):
+    """line_clear high through reset and low from the second edge after the release."""
+    await start(dut)
+
+    async def expect(level, phase):
+        await ReadOnly()
+        value = dut.line_clear.value
+        assert value.is_resolvable and int(value) == level, \
+            f"line_clear is {value} {phase}, expected {level}"
+
+    # Assert reset between edges
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    dut.early.value = 0
+    dut.reg_write.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    await Timer(1, unit="ns")
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    await expect(1, "before an edge in reset")
+    for edge in range(3):
+        await RisingEdge(dut.clk)
+        await expect(1, f"at edge {edge + 1} in reset")
+    dut._log.info("line_clear: high in reset")
+
+    # Release and follow the synchroniser
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    await RisingEdge(dut.clk)
+    await expect(1, "at the first edge after the release")
+    for edge in range(2, 8):
+        await RisingEdge(dut.clk)
+        await expect(0, f"at edge {edge} after the release")
+    dut._log.info("line_clear: low from the second edge after the release")
+
+    # Assert reset again between edges
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    await expect(1, "1 ns after reset was asserted again")
+    dut._log.info("line_clear: high again without a clock edge")
 
 
 @cocotb.test()

@@ -1,0 +1,76 @@
+"""Clock pulse integrity"""
+
+import math
+
+import numpy as np
+
+from hibskew import skew
+
+
+def edges(t, v, level):
+    """Rising and falling crossings of level. A waveform that never rises through the level fails."""
+    try:
+        rise = skew.crossings(t, v, level, rising=True)
+        fall = skew.crossings(t, v, level, rising=False)
+    except skew.SkewError as error:
+        raise ValueError(str(error)) from None
+    if len(rise) == 0:
+        raise ValueError(f"no rising edge through {level:g}")
+    return rise, fall
+
+
+def _times(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise ValueError(f"{name} edges must be a 1-D list of times")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} edges hold a non-finite time")
+    if np.any(np.diff(values) <= 0):
+        raise ValueError(f"{name} edges are not in increasing order")
+    return values
+
+
+def _index(rise, time, period, name):
+    if len(rise) == 0:
+        raise ValueError("no rising edge")
+    index = int(np.argmin(np.abs(rise - time)))
+    # match to a millionth of a period, to allow for times that were rounded once
+    if abs(rise[index] - time) > 1e-6 * period:
+        raise ValueError(f"the window's {name} end at {time:.6g} s is no rising edge")
+    return index
+
+
+def window(rise, fall, first, last, periods, period):
+    """Pulses from the rising edge at first to the one at last, whose launch edges lie periods apart.
+
+    The rising edges in (first, last] are counted against periods, so a lost edge or a runt that stays under
+    the level reads one less and an added pulse one more. Phases are in percent of period, the launching
+    clock's period."""
+    rise, fall = _times(rise, "rising"), _times(fall, "falling")
+    if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < 1:
+        raise ValueError(f"periods must be a whole number of at least 1, got {periods!r}")
+    if not (math.isfinite(period) and period > 0):
+        raise ValueError(f"period must be positive, got {period!r}")
+    begin = _index(rise, first, period, "first")
+    end = _index(rise, last, period, "last")
+    if end <= begin:
+        raise ValueError("the window's last edge does not follow its first")
+
+    # pair each rising edge with the one falling edge before the next
+    starts = rise[begin:end + 1]
+    falls = fall[(fall > starts[0]) & (fall < starts[-1])]
+    if len(falls) != len(starts) - 1 or np.any(falls <= starts[:-1]) or np.any(falls >= starts[1:]):
+        raise ValueError("rising and falling edges do not alternate inside the window")
+
+    high = falls - starts[:-1]
+    low = starts[1:] - falls
+    count = len(starts) - 1
+    return {
+        "count": count,
+        "periods": int(periods),
+        "lost": max(0, int(periods) - count),
+        "added": max(0, count - int(periods)),
+        "shortest_period": float(np.diff(starts).min()),
+        "shortest_high_pct": float(100 * high.min() / period),
+        "shortest_low_pct": float(100 * low.min() / period),
+    }
