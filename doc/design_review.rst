@@ -285,10 +285,11 @@ Each row names the test or run that covers it, or says that it is not built yet.
        steps from 11 to 12 at ss with registers 13 to 15 at 1, the coarse output stays high for 2.13
        ns and one pulse is lost.
      - high
-     - Every select register has a clear, driven by the logic's ``line_clear`` through a kit buffer.
-       It acts in the feedback path of both latches, so a register reads 0 from the release in either
-       clock phase. A first clear in the forward path wrote the master to the state that reads 1 (see
-       the design failures).
+     - Every select register has a clear, driven by the logic's ``line_clear`` through a kit buffer:
+       two nmos devices pull the master's feedback node and ``q`` low, so a register reads 0 from the
+       release in either clock phase. A first clear in the forward path wrote the master to the state
+       that reads 1, and a second one with gates in both feedback paths cost the loop's ff run its
+       CPU limit (see the design failures).
      - The ``line`` sweep, whose coarse code steps up from 0 to 15, starts every run from random
        power-up levels of the select latches (seeded by the run's seed) and counts the edges across
        every code change, with the rows ``code_change_edges`` (nominal) and
@@ -299,11 +300,11 @@ Each row names the test or run that covers it, or says that it is not built yet.
      - The select registers' output inverters settle 0.75 ns after their capturing edge at ss, after
        the next rising edge, so (0, 34) to (1, 0) makes a 0.54 V runt at the coarse output.
      - high
-     - The clear is kept off the output path, which is a 2x inverter and 4x inverters for ``qb`` and
-       ``q``. At ss (coarse bench deck, nominal, schematic) ``qb`` crosses mid-supply 357 to 367 ps
-       after its capturing edge in cells 1 to 14 and reaches 10 % by 440 ps, against 680 ps or more
-       to the next rising edge at the cell's input. The head cell reaches 10 % at 490 ps against
-       600 ps.
+     - The output inverters are n 0.84/p 1.68 for ``q`` and n 1.26/p 2.52 for ``qb``, with the clear
+       beside the path. At ss (coarse bench deck, nominal, schematic) ``qb`` crosses mid-supply 398
+       to 411 ps after its capturing edge in cells 1 to 6 and reaches 10 % by 458 ps, against 680 ps
+       or more to the next rising edge at the cell's input. The head cell reaches 10 % at 480 ps
+       against 599 ps.
      - The ``line`` sweep carries (0, 34) to (1, 0) and (C, 0) to (C + 1, 0) for every C, in the
        nominal runs and 10 mismatch samples at tt, ss and ff, judged by the ``code_change_*`` rows.
    * - G3

@@ -835,19 +835,25 @@ inverter and of the slave's output inverter. That held q at 0 while the clear wa
 wrote the master latch to the state that reads 1, so after the release every register whose clock
 stayed high came out at 1: at C = 0 the registers of cells 2, 4 and 6 still read 1 at 9 ns, before
 the first code step (the coarse bench's deck at ss, nominal, schematic, with the select outputs
-written out). The clear now acts in each latch's feedback path: the master is fed back through a
-NOR with the clear and the slave through a NAND with the inverted clear, so both latches hold the
-state that reads 0 in either clock phase. In the same deck every select output then read 0 from the
-release until its cell was selected.
+written out). A second clear acted in each latch's feedback path, through a NOR with the clear for
+the master and a NAND with the inverted clear for the slave. It held every register at 0 in the same
+deck, but it made each register 30 transistors in place of 20. The coarse line then held 684
+devices, more than the extracted fine line, and the loop's transistor run at ff took 40.2
+CPU-minutes, over the 40 allowed for one ngspice run (whole CI run of commit ``7949dd1``). The
+clear is now two nmos devices, one on the master's feedback node and one on ``q``, each sized to
+overcome the pull-up it meets, so both latches settle in the state that reads 0 in either clock
+phase for 22 transistors a register. In the coarse bench's deck at ss every select output again
+read 0 from the release until its cell was selected.
 
 Select outputs that settled after the next edge
 -----------------------------------------------
 
 At ss the minimum output inverters of the select registers settled 0.75 ns after the capturing edge,
-after the next rising edge at the cell's input (design review G2). With the clear's NOR still in
-the output path and 4x output inverters, the turn select (``qb``) crossed mid-supply 438 to 478 ps
-after its capturing edge, and 510 ps in the head cell. With the clear moved to the feedback paths,
-a 2x first output inverter and 4x inverters for ``qb`` and ``q``, it crosses at 357 to 367 ps in
-cells 1 to 14 and reaches 10 % of the supply by 411 to 440 ps, against 680 to 730 ps to the next
-rising edge at the cell's input. The head cell, clocked through one more inverter, reaches 10 % at
-490 ps against 600 ps (both decks: the coarse bench at ss, nominal, schematic, 15 ps).
+after the next rising edge at the cell's input (design review G2). With the clear's NOR in the
+output path and 4x output inverters, the turn select (``qb``) crossed mid-supply 438 to 478 ps after
+its capturing edge, and 510 ps in the head cell. The output inverters are now n 0.84/p 1.68 for
+``q`` and n 1.26/p 2.52 for ``qb``, with the clear beside the path, and the head cell's clock
+inverter is n 0.84/p 0.84. In the coarse bench's deck at ss (nominal,
+schematic, 15 ps) ``qb`` now crosses mid-supply 398 to 411 ps after its capturing edge in cells 1 to
+6 and reaches 10 % by 458 ps, against 680 ps or more to the next rising edge at the cell's input.
+The head cell, clocked through one more inverter, reaches 10 % at 480 ps against 599 ps.
