@@ -379,6 +379,16 @@ def test_tables_take_the_fine_sweep_by_code():
         linesweep.tables(rows, "tt")
 
 
+def without_edge(out_rise, out_fall, index):
+    """The output with rising edge index and the falling edge before it removed, as a lost pulse."""
+    return np.delete(out_rise, index), np.delete(out_fall, index - 1)
+
+
+def with_pulse(out_rise, out_fall, rise):
+    """The output with a pulse from 0.6 to 0.7 of a period after rise added."""
+    return np.sort(np.append(out_rise, rise + 0.6 * PERIOD)), np.sort(np.append(out_fall, rise + 0.7 * PERIOD))
+
+
 def count(codes, mesh, out_rise, out_fall, expected=None):
     windows = linesweep.changes(codes, mesh, out_rise, out_fall, START, expected)
     return windows, linesweep.integrity(windows)
@@ -418,7 +428,7 @@ def test_lost_first_edge_after_a_coarse_step_is_counted():
     codes = linesweep.schedule()
     mesh, out_rise, out_fall, leaf = edges(codes, late_first=False)
     lost = output_edge(out_rise, codes, (7, 0), -1)
-    out_rise, out_fall = np.delete(out_rise, lost), np.delete(out_fall, lost - 1)
+    out_rise, out_fall = without_edge(out_rise, out_fall, lost)
     assert len(linesweep.measure(codes, mesh, out_rise, out_fall, leaf, START)) == 52
     windows, figures = count(codes, mesh, out_rise, out_fall)
     wrong = [window for window in windows if window["count"] != window["periods"]]
@@ -432,7 +442,7 @@ def test_lost_measured_edge_is_counted_over_a_longer_window():
     codes = linesweep.schedule()
     mesh, out_rise, out_fall, leaf = edges(codes, late_first=False)
     lost = output_edge(out_rise, codes, (5, 0))
-    out_rise, out_fall = np.delete(out_rise, lost), np.delete(out_fall, lost - 1)
+    out_rise, out_fall = without_edge(out_rise, out_fall, lost)
     with pytest.raises(ValueError, match="lost at code"):
         linesweep.measure(codes, mesh, out_rise, out_fall, leaf, START)
     windows, figures = count(codes, mesh, out_rise, out_fall)
@@ -447,8 +457,7 @@ def test_split_pulse_is_counted_as_an_added_edge():
     codes = linesweep.schedule()
     mesh, out_rise, out_fall, leaf = edges(codes, late_first=False)
     rise = out_rise[output_edge(out_rise, codes, (15, 20))]
-    out_rise = np.sort(np.append(out_rise, rise + 0.6 * PERIOD))
-    out_fall = np.sort(np.append(out_fall, rise + 0.7 * PERIOD))
+    out_rise, out_fall = with_pulse(out_rise, out_fall, rise)
     with pytest.raises(ValueError, match="split"):
         linesweep.measure(codes, mesh, out_rise, out_fall, leaf, START)
     windows, figures = count(codes, mesh, out_rise, out_fall)
@@ -464,10 +473,9 @@ def test_lost_and_added_edges_add_up():
     codes = linesweep.schedule()
     mesh, out_rise, out_fall, _ = edges(codes, late_first=False)
     lost = output_edge(out_rise, codes, (3, 0), -1)
-    out_rise, out_fall = np.delete(out_rise, lost), np.delete(out_fall, lost - 1)
+    out_rise, out_fall = without_edge(out_rise, out_fall, lost)
     rise = out_rise[output_edge(out_rise, codes, (15, 5))]
-    out_rise = np.sort(np.append(out_rise, rise + 0.6 * PERIOD))
-    out_fall = np.sort(np.append(out_fall, rise + 0.7 * PERIOD))
+    out_rise, out_fall = with_pulse(out_rise, out_fall, rise)
     _, figures = count(codes, mesh, out_rise, out_fall)
     assert (figures["edge_errors"], figures["edges_lost"], figures["edges_added"]) == (2, 1, 1)
 

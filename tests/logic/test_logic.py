@@ -26,6 +26,14 @@ CASES = ROOT / "tests" / "cases" / "tables"
 CORNERS = ("tt", "ss", "ff")
 
 
+def quiet_inputs(dut):
+    """Drive the decision and the register port to 0."""
+    dut.early.value = 0
+    dut.reg_write.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+
+
 class Mismatch(AssertionError):
     pass
 
@@ -97,10 +105,7 @@ class Loop:
         dut = self.dut
         await FallingEdge(dut.clk)
         dut.rst_n.value = 0
-        dut.early.value = 0
-        dut.reg_write.value = 0
-        dut.reg_addr.value = 0
-        dut.reg_wdata.value = 0
+        quiet_inputs(dut)
         await Timer(3 * CLOCK_NS, unit="ns")
         await FallingEdge(dut.clk)
         dut.rst_n.value = 1
@@ -213,10 +218,7 @@ async def test_line_clear(dut):
     # Assert reset between edges
     await FallingEdge(dut.clk)
     dut.rst_n.value = 1
-    dut.early.value = 0
-    dut.reg_write.value = 0
-    dut.reg_addr.value = 0
-    dut.reg_wdata.value = 0
+    quiet_inputs(dut)
     await Timer(1, unit="ns")
     dut.rst_n.value = 0
     await Timer(1, unit="ns")
