@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from hibskew import agreement, closedloop, ngspice  # noqa: E402
+from hibskew import agreement, closedloop, ngspice, pulses, skew  # noqa: E402
 from hibskew.spicegen import PERIOD  # noqa: E402
 
 UPDATE = closedloop.UPDATE
@@ -17,6 +17,7 @@ SETTLED = (29, 60)
 # The run's length is its count of updates. A wall-clock limit here stopped the half-step loop run at
 # update 67 on a loaded machine, so only signoff's time-out of the bench ends a stuck run.
 RUN_MINUTES = None
+PROBES = ("v(mesh)", "v(leaf)", "v(tree_in)")
 
 
 def transistor_run(folder, header, netlist, vdd, vddl, table):
@@ -36,13 +37,13 @@ def transistor_run(folder, header, netlist, vdd, vddl, table):
     stop = closedloop.START + 1.5 * UPDATE + (closedloop.LOOP_UPDATES + 1) * UPDATE + 2 * PERIOD
     before = closedloop.cpu_minutes()
     text = closedloop.run_cosim(closedloop.deck(header, netlist, vdd, stop, program, waves="loop.txt",
-                                                halt_on_step=True), folder, "loop", RUN_MINUTES)
+                                                halt_on_step=True, probes=PROBES), folder, "loop", RUN_MINUTES)
     minutes = closedloop.cpu_minutes() - before
     print(f"transistor run: {minutes:.1f} cpu minutes", flush=True)
 
     # judge the traced rows
     trace = closedloop.read_trace(folder / "trace.txt")
-    by_update = closedloop.skew_by_update(trace, folder / "loop.txt", vdd / 2)
+    by_update = closedloop.skew_by_update(trace, folder / "loop.txt", vdd / 2, signals=len(PROBES))
     closedloop.print_updates("transistor run", trace, by_update)
     verdict = closedloop.loop_verdict(trace)
     for failure in verdict["failures"]:
@@ -54,7 +55,22 @@ def transistor_run(folder, header, netlist, vdd, vddl, table):
               closedloop.printed_value(text, "line_current") * vddl) * 1e3
     if not math.isfinite(power) or power <= 0:
         raise ValueError(f"the transistor run drew {power:.4g} mW")
-    return verdict, phase_error, power
+    return verdict, phase_error, power, buffer_pulses(folder / "loop.txt", trace, vdd, vddl)
+
+
+def buffer_pulses(waves, trace, vdd, vddl):
+    """Every pulse at the clock buffer output from update 0 to the run's last whole period."""
+    if not trace:
+        raise ValueError("the trace holds no update")
+    t, (mesh, _, buffer) = skew.read_wrdata(waves, len(PROBES))
+    launch = skew.crossings(t, mesh, vdd / 2, rising=True)
+    rise, fall = pulses.edges(t, buffer, vddl / 2)
+    record = pulses.record(rise, fall, launch, trace[0]["time"], t[-1] - PERIOD, PERIOD)
+    print(f"transistor run: {record['count']} buffer pulses from update 0, duty {record['least_duty_pct']:.2f} "
+          f"to {record['most_duty_pct']:.2f} %, shortest high {record['shortest_high_pct']:.2f} % and low "
+          f"{record['shortest_low_pct']:.2f} % of the mesh period, {record['lost']} lost, {record['added']} added",
+          flush=True)
+    return record
 
 
 def main():
@@ -68,7 +84,7 @@ def main():
     _, table = closedloop.near_lock_sweep(folder, header, netlist, corner, vdd, vddl)
 
     # run the loop from the predicted lock point
-    verdict, phase_error, power = transistor_run(folder, header, netlist, vdd, vddl, table)
+    verdict, phase_error, power, buffer = transistor_run(folder, header, netlist, vdd, vddl, table)
     first = verdict["first_locked_update"]
 
     # report the transistor run's figures
@@ -78,6 +94,9 @@ def main():
     print(f"windows_after_lock = {verdict['windows_after_lock']}")
     print(f"phase_error_ps = {phase_error:.4g}")
     print(f"power_mw = {power:.4g}")
+    print(f"buffer_duty_min_pct = {buffer['least_duty_pct']:.4g}")
+    print(f"buffer_duty_max_pct = {buffer['most_duty_pct']:.4g}")
+    print(f"buffer_edge_errors = {buffer['lost'] + buffer['added']}")
     print("near-lock sweep:")
     print(f"fine_cell_min_ps = {table['fine_cell_min_ps']:.4g}")
     print(f"cpu_minutes = {closedloop.cpu_minutes():.3g}")

@@ -857,3 +857,46 @@ inverter is n 0.84/p 0.84. In the coarse bench's deck at ss (nominal,
 schematic, 15 ps) ``qb`` now crosses mid-supply 398 to 411 ps after its capturing edge in cells 1 to
 6 and reaches 10 % by 458 ps, against 680 ps or more to the next rising edge at the cell's input.
 The head cell, clocked through one more inverter, reaches 10 % at 480 ps against 599 ps.
+
+Fine strobes that moved the enables late or not at all
+------------------------------------------------------
+
+The fine latches are strobed once after each rising edge at the fine line's input, and at ss the
+enables change while the falling edge crosses the line, so one pulse's width moves at every
+dithered update (design review G4). A single strobe after the falling edge does not serve either:
+on the extracted line the falling edge at m = 34 settles 462, 622 and 360 ps after the falling edge
+at the line's input at tt, ss and ff, while the next rising edge enters at 594, 590 and 604 ps. A
+stage's enables only have to move while that stage's output is quiet, from the falling edge
+settling there (90 %) to the next rising edge leaving it (10 %), and four strobe designs built on
+that were tried. None is in the line yet.
+
+1. One strobe a stage from an 11-inverter chain on the input, opening 170, 288, 399 and 532 ps
+   after the falling input edge at ss, with the wide cells 26 to 34 on the earliest. A sweep that
+   turns every cell on and off at its own code (m from 34 to 0 and back, two periods a code, study
+   decks outside the project's benches, schematic) put 24 enables outside their stage's window at
+   ss, the worst (cell 23) settling 286 ps after the window had closed, because the later strobes
+   left the minimum drivers of the mid cells no time. On the drawn line (a layout that passed DRC
+   and LVS) the strobes reached only about 1.5 V, and cells 7, 11, 15, 23 and 28 at tt and eight
+   cells at ff never switched (zero steps in the ``fine`` bench on the extraction).
+2. Two strobes, an early one for stages 0 and 1 and cells 26 to 34 and a late one two chain stages
+   later for stages 2 and 3, with predrivers on cells 16 to 25. On the schematic every enable moved
+   inside its window at tt, ss and ff (least margin 19 ps at ff). On the drawn line the strobe
+   phases carry 50 to 57 fF (early) and 36 to 39 fF (late) of wiring against the 15 fF the sizes
+   assumed, the late strobe peaked at 1.33 to 1.37 V, and the 12 cells of stages 2 and 3 never
+   switched at tt and ff (cell 15 at ss).
+3. The same with a wider pulse (the last three chain inverters at twice the length) and drivers
+   sized for the drawn wiring. Both strobes now swing fully, but at ss the path from the falling
+   input edge to an enable is about 870 ps on the extraction: 74 ps to the first chain node, 96 ps
+   through the NAND, 98 and 101 ps through the two strobe drivers, 95 ps to write the latch and 406
+   ps through the minimum enable drivers. Every stage-0 enable then settles up to 258 ps after its
+   window closes at about 677 ps.
+4. Enable drivers at a fanout of about 2.5 into the drawn wiring would save about 160 ps of that,
+   still short at stage 0, and the layout script's strobe tile no longer matched the schematic
+   after the resizing.
+
+The stage-0 window at ss (428 to 677 ps after the falling input edge at m = 34, extracted) leaves
+the strobe about 180 ps to open, while the strobe and its driver pair take about 370 ps on the
+drawn wiring. The next design has to open the latches faster (shorter strobe wiring, or the
+complement from the NAND side rather than from the strobe) and drive the enables at a low fanout.
+The line keeps the strobe after the rising edge until then, and the design review's fault stays
+listed in ``signoff/pending`` as ``fine_strobe_window``.

@@ -272,7 +272,8 @@ def transient(stop, probes, measures=(), waves="waves.txt", halt=()):
     ])
 
 
-def deck(header, netlist, vdd, stop, program="loop_top.vvp", waves="waves.txt", halt_on_step=False):
+def deck(header, netlist, vdd, stop, program="loop_top.vvp", waves="waves.txt", halt_on_step=False,
+         probes=("v(mesh)", "v(leaf)")):
     """The whole loop: transistor blocks, the logic through d_cosim, kit inverters on the codes.
 
     With halt_on_step the run ends where the logic requests the tree step, or at stop if it never does, and
@@ -292,7 +293,7 @@ def deck(header, netlist, vdd, stop, program="loop_top.vvp", waves="waves.txt", 
         "* kit inverters drive the line codes from the inverted logic outputs",
         *(f"Xdrive_{pin} a_{pin} 0 0 vdd vdd {pin} {spicegen.KIT_INVERTER}" for pin in pins),
         *(f"Cwire_{pin} {pin} 0 {CODE_WIRE}" for pin in pins),
-        transient(stop, ["v(mesh)", "v(leaf)"], waves=waves, halt=halt, measures=[
+        transient(stop, list(probes), waves=waves, halt=halt, measures=[
             f"meas tran vdd_current avg i(Vvdd) from={START:.6g}{end}",
             f"meas tran line_current avg i(Vline) from={START:.6g}{end}",
             "print vdd_current line_current",

@@ -45,7 +45,7 @@ def window(rise, fall, first, last, periods, period):
 
     The rising edges in (first, last] are counted against periods, so a lost edge or a runt that stays under
     the level reads one less and an added pulse one more. Phases are in percent of period, the launching
-    clock's period."""
+    clock's period, and each pulse's duty is its high phase over its own period."""
     rise, fall = _times(rise, "rising"), _times(fall, "falling")
     if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < 1:
         raise ValueError(f"periods must be a whole number of at least 1, got {periods!r}")
@@ -64,6 +64,7 @@ def window(rise, fall, first, last, periods, period):
 
     high = falls - starts[:-1]
     low = starts[1:] - falls
+    duty = 100 * high / np.diff(starts)
     count = len(starts) - 1
     return {
         "count": count,
@@ -73,4 +74,32 @@ def window(rise, fall, first, last, periods, period):
         "shortest_period": float(np.diff(starts).min()),
         "shortest_high_pct": float(100 * high.min() / period),
         "shortest_low_pct": float(100 * low.min() / period),
+        "least_duty_pct": float(duty.min()),
+        "most_duty_pct": float(duty.max()),
     }
+
+
+def record(rise, fall, launch, begin, end, period):
+    """Every pulse of a clock whose launching edges are launch, from its first rising edge after begin to its
+    last before end.
+
+    The launching edges in the same span, moved by the clock's delay at the first pulse, give the count of
+    periods. A delay that moves by a quarter period or more across the span fails, because the count would
+    be in doubt."""
+    rise, launch = _times(rise, "rising"), _times(launch, "launching")
+    inside = rise[(rise > begin) & (rise < end)]
+    if len(inside) < 2:
+        raise ValueError(f"fewer than two rising edges between {begin:.6g} and {end:.6g} s")
+    first, last = inside[0], inside[-1]
+    before = launch[launch <= first]
+    if len(before) == 0:
+        raise ValueError("no launching edge before the first pulse")
+    delay = first - before[-1]
+    spanned = (last - first) / period
+    periods = int(round(spanned))
+    if abs(spanned - periods) >= 0.25:
+        raise ValueError(f"the clock's delay moved by {abs(spanned - periods):.2f} periods across the record")
+    launched = launch[(launch > first - delay - period / 4) & (launch < last - delay + period / 4)]
+    if len(launched) - 1 != periods:
+        raise ValueError(f"{len(launched) - 1} launching periods against {periods} spanned")
+    return window(rise, fall, first, last, periods, period)

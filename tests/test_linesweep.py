@@ -423,6 +423,12 @@ def test_late_first_edges_read_as_short_low_phases():
     assert figures["edge_errors"] == 0
 
 
+def miscounted(codes, mesh, out_rise, out_fall):
+    """The change windows whose edge count differs from their periods, and the integrity figures."""
+    windows, figures = count(codes, mesh, out_rise, out_fall)
+    return [window for window in windows if window["count"] != window["periods"]], figures
+
+
 def test_lost_first_edge_after_a_coarse_step_is_counted():
     print("line sweep: the first edge of (7, 0) lost reads one edge lost at (6, 0) -> (7, 0), which the delays miss")
     codes = linesweep.schedule()
@@ -430,8 +436,7 @@ def test_lost_first_edge_after_a_coarse_step_is_counted():
     lost = output_edge(out_rise, codes, (7, 0), -1)
     out_rise, out_fall = without_edge(out_rise, out_fall, lost)
     assert len(linesweep.measure(codes, mesh, out_rise, out_fall, leaf, START)) == 52
-    windows, figures = count(codes, mesh, out_rise, out_fall)
-    wrong = [window for window in windows if window["count"] != window["periods"]]
+    wrong, figures = miscounted(codes, mesh, out_rise, out_fall)
     assert [window["codes"] for window in wrong] == [[(6, 0), (7, 0)]]
     assert (wrong[0]["count"], wrong[0]["periods"]) == (2, 3)
     assert figures["edge_errors"] == 1 and figures["edges_lost"] == 1 and figures["edges_added"] == 0
@@ -445,8 +450,7 @@ def test_lost_measured_edge_is_counted_over_a_longer_window():
     out_rise, out_fall = without_edge(out_rise, out_fall, lost)
     with pytest.raises(ValueError, match="lost at code"):
         linesweep.measure(codes, mesh, out_rise, out_fall, leaf, START)
-    windows, figures = count(codes, mesh, out_rise, out_fall)
-    wrong = [window for window in windows if window["count"] != window["periods"]]
+    wrong, figures = miscounted(codes, mesh, out_rise, out_fall)
     assert [window["codes"] for window in wrong] == [[(4, 0), (5, 0)]]
     assert (wrong[0]["count"], wrong[0]["periods"]) == (3, 4)
     assert figures["edge_errors"] == 1 and figures["edges_lost"] == 1
@@ -460,8 +464,7 @@ def test_split_pulse_is_counted_as_an_added_edge():
     out_rise, out_fall = with_pulse(out_rise, out_fall, rise)
     with pytest.raises(ValueError, match="split"):
         linesweep.measure(codes, mesh, out_rise, out_fall, leaf, START)
-    windows, figures = count(codes, mesh, out_rise, out_fall)
-    wrong = [window for window in windows if window["count"] != window["periods"]]
+    wrong, figures = miscounted(codes, mesh, out_rise, out_fall)
     assert [window["codes"] for window in wrong] == [[(15, 20), (15, 21)]]
     assert figures["edge_errors"] == 1 and figures["edges_added"] == 1 and figures["edges_lost"] == 0
     assert figures["shortest_high_pct"] == pytest.approx(10, abs=0.01)

@@ -133,3 +133,55 @@ def test_garbled_input_fails():
         pulses.window(rise, np.delete(fall, 4), rise[1], rise[8], 7, PERIOD)
     with pytest.raises(ValueError):
         pulses.window(rise, fall[::-1], rise[1], rise[8], 7, PERIOD)
+
+
+def test_duty_is_over_each_pulse_own_period():
+    print("pulses: a pulse of 650 ps in a 1.3 ns period reads 50 % duty, not 52 %, and a 45 % one the least")
+    highs = regular(count=12)
+    highs[4] = (highs[4][0], highs[4][0] + 0.65e-9)
+    highs[7] = (highs[7][0], highs[7][0] + 0.45 * PERIOD)
+    for index in range(5, 12):
+        highs[index] = (highs[index][0] + 0.05e-9, highs[index][1] + 0.05e-9)
+    rise, fall = pulses.edges(*clock(highs), VDD / 2)
+    result = pulses.window(rise, fall, rise[0], rise[-1], 11, PERIOD)
+    assert result["least_duty_pct"] == pytest.approx(45, abs=1e-3)
+    assert result["most_duty_pct"] == pytest.approx(50, abs=1e-3)
+    assert result["shortest_high_pct"] == pytest.approx(45, abs=1e-3)
+
+
+@pytest.mark.parametrize("wide,narrow", [(3, 8), (8, 3)])
+def test_record_finds_both_extremes_in_either_order(wide, narrow):
+    print(f"pulses: a record with a 57 % pulse at {wide} and a 43 % one at {narrow} reads both, launched 300 ps before")
+    highs = regular(count=12, start=1.3e-9)
+    for index, high in ((wide, 0.57), (narrow, 0.43)):
+        highs[index] = (highs[index][0], highs[index][0] + high * PERIOD)
+    rise, fall = pulses.edges(*clock(highs), VDD / 2)
+    launch = 1.0e-9 + PERIOD * np.arange(14)
+    result = pulses.record(rise, fall, launch, 0.0, 20e-9, PERIOD)
+    assert result["count"] == 11 and result["lost"] == 0 and result["added"] == 0
+    assert result["least_duty_pct"] == pytest.approx(43, abs=1e-3)
+    assert result["most_duty_pct"] == pytest.approx(57, abs=1e-3)
+
+
+def test_record_counts_a_lost_pulse():
+    print("pulses: a record missing its sixth pulse reads one edge lost against its launching clock")
+    highs = regular(count=12, start=1.3e-9)
+    del highs[5]
+    rise, fall = pulses.edges(*clock(highs), VDD / 2)
+    launch = 1.0e-9 + PERIOD * np.arange(14)
+    result = pulses.record(rise, fall, launch, 0.0, 20e-9, PERIOD)
+    assert result["lost"] == 1 and result["count"] == 10
+
+
+def test_record_fails_on_a_moving_delay_or_a_short_record():
+    print("pulses: a delay that drifts by half a period, one pulse only or a launch after the pulses must fail")
+    highs = [(1.3e-9 + k * 1.31e-9, 1.3e-9 + k * 1.31e-9 + 0.6e-9) for k in range(12)]
+    rise, fall = pulses.edges(*clock(highs), VDD / 2)
+    launch = 1.0e-9 + PERIOD * np.arange(14)
+    with pytest.raises(ValueError):
+        pulses.record(rise, fall, launch, 0.0, 20e-9, PERIOD)
+    rise, fall = pulses.edges(*clock(regular(count=12, start=1.3e-9)), VDD / 2)
+    with pytest.raises(ValueError):
+        pulses.record(rise, fall, launch, 0.0, 2.0e-9, PERIOD)
+    with pytest.raises(ValueError):
+        pulses.record(rise, fall, launch + 1e-9, 0.0, 20e-9, PERIOD)

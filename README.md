@@ -182,10 +182,13 @@ The `loop` bench judges lock from the rows that the co-simulated logic traces at
 `locked` must assert by update 44 and hold to update 76, at least two traced lock windows must be
 judged after it, every one of them must pass (also while `locked` still reads high), and neither
 `lock_lost` nor `search_failed` may assert. The phase error is the mean leaf skew over the eight
-mesh edges of each of updates 29 to 60, and the power is that of the run without the tree
-stand-in, on vdd and vddl. Its near-lock sweep repeats its first fine code and keeps the second
-edge, because the first edge after a jump of many cells reads short while the fine strobe lets the
-enables change with an edge in the line (design review G4).
+mesh edges of each of updates 29 to 60, and the power is that of the run without the tree stand-in,
+on vdd and vddl. It also prints every pulse at the clock buffer output from update 0 to the run's
+end, counted against the mesh edges, with the least and largest duty of any one pulse over its own
+period (`buffer_duty_min_pct`, `buffer_duty_max_pct` and `buffer_edge_errors`). Its near-lock sweep
+repeats its first fine code and keeps the second edge, because the first edge after a jump of many
+cells reads short while the fine strobe lets the enables change with an edge in the line (design
+review G4).
 
 The `agreement` bench's start code and gains are fixed in advance, never chosen from the model.
 Before the step the logic is not clocked, so the leaf skew at the preset is measured in the same
