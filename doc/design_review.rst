@@ -323,11 +323,13 @@ Each row names the test or run that covers it, or says that it is not built yet.
      - The fine enables land while the falling edge after their strobe crosses the line, so the dither
        changes one pulse's width every update.
      - medium
-     - The enables land while the fine input is low at every corner. Not built yet. Meanwhile line
-       samples keep two periods a fine code and the near-lock sweep repeats its first fine code, each
-       after a measured error (see the design failures).
-     - Pulse width at the buffer in every mesh cycle of a dithered run at ss and ff. Not built yet,
-       listed in ``signoff/pending`` (``fine_strobe_window``).
+     - The enables land while the fine input is low at every corner. Not built yet: four strobe
+       designs after the falling edge failed on the drawn line (see "Fine strobes that moved the
+       enables late or not at all" in the design failures). Meanwhile line samples keep two periods
+       a fine code and the near-lock sweep repeats its first fine code, each after a measured error.
+     - The ``loop`` run prints every pulse at the buffer output from update 0, dither on, at tt, ss
+       and ff in CI (``buffer_duty_min_pct``, ``buffer_duty_max_pct``, ``buffer_edge_errors``),
+       with no row until the strobe moves. Listed in ``signoff/pending`` (``fine_strobe_window``).
    * - G5
      - ``model_agreement`` read 0 % at every corner, because the time to correct was counted in whole
        updates and the start code and gains were chosen from the model. A model one update off still
