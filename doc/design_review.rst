@@ -323,7 +323,7 @@ Each row names the test or run that covers it, or says that it is not built yet.
      - The fine enables land while the falling edge after their strobe crosses the line, so the dither
        changes one pulse's width every update.
      - medium
-     - The enables land while the fine input is low at every corner. Not built yet: four strobe
+     - The enables land while the fine input is low at every corner. Not built yet: five strobe
        designs after the falling edge failed on the drawn line (see "Fine strobes that moved the
        enables late or not at all" in the design failures). Meanwhile line samples keep two periods
        a fine code and the near-lock sweep repeats its first fine code, each after a measured error.

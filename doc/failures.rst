@@ -867,7 +867,7 @@ dithered update (design review G4). A single strobe after the falling edge does 
 on the extracted line the falling edge at m = 34 settles 462, 622 and 360 ps after the falling edge
 at the line's input at tt, ss and ff, while the next rising edge enters at 594, 590 and 604 ps. A
 stage's enables only have to move while that stage's output is quiet, from the falling edge
-settling there (90 %) to the next rising edge leaving it (10 %), and four strobe designs built on
+settling there (90 %) to the next rising edge leaving it (10 %), and five strobe designs built on
 that were tried. None is in the line yet.
 
 1. One strobe a stage from an 11-inverter chain on the input, opening 170, 288, 399 and 532 ps
@@ -893,10 +893,17 @@ that were tried. None is in the line yet.
 4. Enable drivers at a fanout of about 2.5 into the drawn wiring would save about 160 ps of that,
    still short at stage 0, and the layout script's strobe tile no longer matched the schematic
    after the resizing.
+5. Each strobe's complement from its own NAND on the same chain taps, so that both pass gates open
+   together, shorter pulses again, the predrivers of bits 16 to 34 on the latch node, cells 18, 19,
+   22 and 23 on the early strobe, and wider drivers for the turn-on edge. Drawn DRC and LVS clean,
+   every latch writes and the ``fine`` bench's duty row holds at tt, ss and ff on the extraction.
+   Every enable moves inside its window at tt, but at ss 11 code changes on the wide cells of
+   stages 0 and 1 (16, 20, 24, 25, 28, 29, 31, 32 and 33) still settle up to 159 ps after their
+   window closes, and at ff the enable of cell 0 starts up to 5 ps before its window opens.
 
 The stage-0 window at ss (428 to 677 ps after the falling input edge at m = 34, extracted) leaves
-the strobe about 180 ps to open, while the strobe and its driver pair take about 370 ps on the
-drawn wiring. The next design has to open the latches faster (shorter strobe wiring, or the
-complement from the NAND side rather than from the strobe) and drive the enables at a low fanout.
+the strobe about 180 ps to open, while the strobe and its driver pair took about 370 ps on the
+drawn wiring of the third design. The wide cells' windows open early at every corner (at least
+108 ps of start margin at ff), so the next design gives them a third, earlier strobe.
 The line keeps the strobe after the rising edge until then, and the design review's fault stays
 listed in ``signoff/pending`` as ``fine_strobe_window``.
