@@ -424,10 +424,10 @@ A reading of the changed plan added Q1 to Q5.
        420 CPU-minutes.
      - high
      - Samples carry only the upward code changes. One period a fine code read the duty up to 1.01
-       points off at ss until the fine strobe moves (G4), so samples keep two periods, about 6.1 CPU-
-       minutes at the 12 ps step limit.
-     - ``make runtimes`` on the whole run, in the README. The sample budget is listed in
-       ``signoff/pending`` (``line_sample_budget``).
+       points off at ss until the fine strobe moves (G4), so samples keep two periods, 4.8 to 6.1
+       CPU-minutes at the 12 ps step limit.
+     - ``make runtimes`` on the whole run of ``8672533``, in the README: 397 CPU-minutes for the
+       whole run. The sample budget is listed in ``signoff/pending`` (``line_sample_budget``).
    * - Q5
      - The MASH-1-1 output can step by three cells in one update, so a 20 ps rule on dither steps
        cannot hold.

@@ -27,42 +27,44 @@ the loop model and the measurements are Python under `hibskew/`, and the benches
 
 Every figure of `hibskew` from a transistor bench that holds the fine line is from the fine line's
 extraction with the rest of the line schematic, the detector's figures are from its schematic, and
-the model's are as the table says. The figures come from one whole `.ci/run` of commit `1ee11d7` on
-a fresh clone with an empty HOME (2026-12-22), which ended in SIGNOFF PASS for `hibskew` and for
-`fine_line`. The first 35 minutes of that run shared the machine with one half-step `loop` run of
-`make converge`.
+the model's are as the table says. The figures come from one whole `.ci/run` of commit `8672533` on
+a fresh clone with an empty HOME (2026-12-23, the machine otherwise idle), which ended in SIGNOFF
+OPEN for `hibskew`, open only on `code_change_low_phase` from the pending list, and SIGNOFF PASS
+for `fine_line`.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lock on transistors (`lock_typical`, `lock_corners`) | locked by update 44, held to 76 | locked from update 23, 3 windows after | locked from update 23, 3 windows after | locked from update 31, 2 windows after | `loop`, every block on transistors, extracted fine line |
-| Static phase error, dither on (`loop_phase_error`) | ±15 ps | +0.38 ps | −4.63 ps | +0.91 ps | `loop`, updates 29 to 60 |
+| Lock on transistors (`lock_typical`, `lock_corners`) | locked by update 44, held to 76 | locked from update 23, 3 windows after | locked from update 23, 3 windows after | locked from update 23, 3 windows after | `loop`, every block on transistors, extracted fine line |
+| Static phase error, dither on (`loop_phase_error`) | ±15 ps | +2.11 ps | −3.61 ps | +0.47 ps | `loop`, updates 29 to 60 |
 | Power without the tree (`power_loop`) | at most 8 mW with the logic | 2.98 mW | | | `loop` |
-| Model against transistors, time to correct the tree step (`model_agreement`) | within 20 % | 0.11 % (85.96 against 85.87 ns, 41.5 ps step) | 0.01 % (66.95 against 66.96 ns, 39.4 ps) | 0.52 % (85.06 against 85.51 ns, 34.6 ps) | `agreement`, model run against the transistor run |
+| Pulses at the buffer output in the loop run, dither on (printed, no row yet) | none lost or added, duty 44 to 56 % | 614 pulses, none lost or added, 50.31 to 52.38 % | 614, none, 50.58 to 52.88 % | 614, none, 50.58 to 51.93 % | `loop`, from update 0 |
+| Model against transistors, time to correct the tree step (`model_agreement`) | within 20 % | 2.99 % (86.16 against 83.66 ns, 41.6 ps step) | 0.62 % (66.73 against 67.14 ns, 39.3 ps) | 12.87 % (74.66 against 85.69 ns, 34.5 ps) | `agreement`, model run against the transistor run |
 | Delay range (`delay_range`) | at least 1.35 ns | 1.92 ns | 2.51 ns | 1.49 ns | `line` |
-| Fine over coarse, with mismatch (`fine_over_coarse`, project row `fine_over_coarse_design` at 1.5) | at least 1.2 | 1.96 (worst of 10 samples) | 1.96 | 1.99 | `line` |
-| Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 49.6 to 52.9 % | 48.1 to 52.9 % | 50.3 to 52.7 % | `line`, 10 samples |
-| Smallest and largest fine step (`fine_step_positive`, `largest_fine_cell`) | above 0, at most 14 ps | 4.7 and 8.1 ps | 6.6 and 10.9 ps | 3.4 and 7.2 ps | `line`, nominal |
-| Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 22.7 ps | 15.0 ps | 27.7 ps | `ripple`, one ripple period |
-| Detector offset sigma (`detector_offset_sigma`) | at most 5 ps | 1.08 ps | 1.17 ps | 1.28 ps | schematic, `detector`, 10 samples |
-| Detector static offset at 0, 10 and 20 fF more on the leaf (project row) | ±3 ps | −1.38, −0.63, −0.16 ps | −2.32, −2.73, −2.30 ps | +0.61, +1.34, +2.45 ps | schematic, `detector`, nominal ramps |
-| Detector hysteresis at the three loads (project row) | ±1 ps | at most 0.30 ps | at most 0.12 ps | at most 0.01 ps | schematic, `detector`, nominal ramps |
-| Lock time from reset, worst of 16 tree phases (`lock_time`) | at most 10 us | 2.76 us | 2.51 us | 2.48 us | model on tables swept at the corner, `model` |
-| Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.211 MHz | 0.286 MHz | 0.172 MHz | model on tables swept at the corner, `model` |
-| Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | RTL, `logic` |
-| Logic flow: slow and fast slack, violations | no negative slack, 0 (0.3 ns margin in the architecture) | +0.229 ns, +0.378 ns, 0 | | | routed netlist, `flow` |
+| Fine over coarse, with mismatch (`fine_over_coarse`, project row `fine_over_coarse_design` at 1.5) | at least 1.2 | 1.95 (worst of 10 samples) | 1.95 | 1.97 | `line` |
+| Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 49.5 to 54.8 % | 48.0 to 54.9 % | 50.2 to 53.9 % | `line`, 10 samples |
+| Smallest and largest fine step (`fine_step_positive`, `largest_fine_cell`) | above 0, at most 14 ps | 4.4 and 8.3 ps | 6.4 and 10.9 ps | 3.3 and 7.2 ps | `line`, nominal |
+| Edges lost or added at any code change (project rows `code_change_edges`, `_design`) | 0 | 0, and 0 in 10 samples | 0, 0 | 0, 0 | `line` |
+| Shortest high phase across code changes (project rows `code_change_high_phase`, `_design`) | at least 35 % | 38.1 % (samples 37.2 to 39.4 %) | 36.2 % (39.9 to 43.1 %) | 37.2 % (36.8 to 38.3 %) | `line` |
+| Shortest low phase across code changes (project rows `code_change_low_phase`, `_design`) | at least 35 % | 38.0 % (samples 45.4 to 48.1 %) | **33.8 %**, unmet, in the downward pass (samples 45.2 to 46.8 %) | 40.4 % (46.1 to 48.0 %) | `line` |
+| Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 22.8 ps | 14.9 ps | 27.7 ps | `ripple`, one ripple period |
+| Detector offset sigma (`detector_offset_sigma`) | at most 5 ps | 1.41 ps | 1.79 ps | 1.45 ps | schematic, `detector`, 10 samples |
+| Detector static offset at 0, 10 and 20 fF more on the leaf (project row) | ±3 ps | −1.92, −0.88, −0.31 ps | −2.97, −2.72, −2.38 ps | +0.58, +1.38, +2.44 ps | schematic, `detector`, nominal ramps |
+| Detector hysteresis at the three loads (project row) | ±1 ps | at most 0.004 ps | at most 0.29 ps | at most 0.005 ps | schematic, `detector`, nominal ramps |
+| Lock time from reset, worst of 16 tree phases (`lock_time`) | at most 10 us | 2.76 us | 2.50 us | 2.33 us | model on tables swept at the corner, `model` |
+| Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.218 MHz | 0.279 MHz | 0.170 MHz | model on tables swept at the corner, `model` |
+| Logic bench failures, unknowns after reset, line clear failures | 0, 0, 0 | 0, 0, 0 | | | RTL, `logic` |
+| Logic flow: slow and fast slack, violations | no negative slack, 0 (0.3 ns margin in the architecture) | +0.196 ns, +0.397 ns, 0 | | | routed netlist, `flow` |
 | Logic power at 100 MHz (`power_logic`) | at most 8 mW with the loop | 2.95 mW | | | routed netlist, vectorless (10 % toggle), `flow` |
 | Random jitter, stretch (`random_jitter`) | at most 0.8 ps rms | not estimated | | | bench not built |
 
-The goals give a static phase error of 8.47 ps (the worst phase error plus three detector sigmas)
-against 15 ps, and 5.93 mW of power at tt against 8 mW. The slow-corner slack of +0.229 ns is below
-the architecture's 0.3 ns margin. The detector's offset holds over leaf slews (20 to 80 %) of 133
-to 196 ps at tt, 170 to 248 ps at ss and 114 to 172 ps at ff, with the mesh's own slew of about
-94 ps at tt.
+The goals give a static phase error of 8.99 ps (the worst phase error plus three detector sigmas)
+against 15 ps, and 5.94 mW of power at tt against 8 mW. The slow-corner slack of +0.196 ns is below
+the architecture's 0.3 ns margin.
 
 The shortest line and buffer delay was 326 ps at tt, 429 ps at ss and 248 ps at ff in the whole run
 of commit `ce7d92f`, with the tree stand-in at 493, 715 and 350 ps, so every corner locks one period
-out (`lock_multiple = 1`). The present detector loads the leaf more, and the near-lock sweeps of the
-run of `1ee11d7` give the tree 525 ps at tt, still one period out at every corner.
+out (`lock_multiple = 1`). The present detector loads the leaf more, and the near-lock sweep of the
+run of `8672533` gives the tree 524.5 ps at tt, still one period out at every corner.
 
 ## Blocks
 
@@ -217,31 +219,30 @@ sigma must exceed 5 ps), and a coarse select bus declared in reverse order (the 
 must fail). A fourth, in `signoff/fine_line.toml`, wires the nmos enable of fine cell 8 to the
 latch of cell 4 in the layout script, and LVS must fail.
 
-Each bench's CPU in the whole run of commit `1ee11d7` (2026-12-22, fresh clone, empty HOME), from
+Each bench's CPU in the whole run of commit `8672533` (2026-12-23, fresh clone, empty HOME), from
 its run folders (`make runtimes`, which reads ngspice's own CPU figures, one thread a run; a bench's
 Python is not counted):
 
 | Bench | Runs | CPU a run | CPU in all | Started |
 |---|---|---|---|---|
-| `loop` | 3 | 33.6 to 39.4 min with its sweep | 109 min | first |
-| `agreement` | 3 | 10.5 to 14.0 min | 37 min | first |
-| `line` | 3 nominal, 30 samples | 5.9 to 7.8 min | 219 min | first |
-| `ripple` | 3 | 6.7 to 7.5 min | 21 min | after 49 min |
-| `model` | 3 | 3.8 to 4.3 min | 12 min | after 52 min |
-| `detector` | 9 nominal ramps, 30 samples | 0.3 to 0.5 min | 16 min | after 55 min |
-| `flow`, `logic` | 1 each | not printed | | after 48 and 59 min |
-| planted faults of `hibskew` | 3 | | 462 s wall for the three | after the rows |
+| `loop` | 3 | 28.0 to 32.0 min with its sweep | 90 min | first |
+| `agreement` | 3 | 9.2 to 11.4 min | 31 min | first |
+| `line` | 3 nominal, 30 samples | 4.8 to 6.1 min a sample, 9.5 to 10.1 min nominal | 189 min | first |
+| `ripple` | 3 | 5.1 to 6.3 min | 17 min | after 39 min |
+| `model` | 3 | 3.1 to 3.3 min | 10 min | after 40 min |
+| `detector` | 9 nominal ramps, 30 samples | 0.3 to 0.4 min | 14 min | after 44 min |
+| `flow`, `logic` | 1 each | not printed | | after 38 and 47 min |
 
-The whole `.ci/run` took 68 minutes (4089 s) on this 8-core machine, the rows of `hibskew` 60 minutes
-and its faults 8, with `fine_line` (DRC, LVS, extraction, its three `fine` runs and its layout fault)
-beside them. The three loop runs started first and ended after about 40 minutes. By the run folders
-the ngspice runs of the rows took about 414 CPU-minutes, and the shell's count for the whole run,
-which also holds the faults, the fine line, the flow, the tests and the Python of every bench, was
-466 CPU-minutes, over the architecture's 420 (listed in `signoff/pending` as `ci_cpu_budget`). The
-longest ngspice run, the loop's transistor run at ff, stayed under 40 CPU-minutes.
+The whole `.ci/run` took 54 minutes (3216 s) on this 8-core machine, with `fine_line` (DRC, LVS,
+extraction, its three `fine` runs and its layout fault) beside the rows of `hibskew`. By the run
+folders the ngspice runs of the rows took about 351 CPU-minutes, and the shell's count for the whole
+run, which also holds the faults, the fine line, the flow, the tests and the Python of every bench,
+was 397 CPU-minutes, within the architecture's 420. The whole run of commit `2ab3c74` counted 470
+CPU-minutes for nearly the same benches, so the margin is not wide. The longest ngspice run, a loop
+transistor run, took 32 CPU-minutes with its sweep, within the 35 of the budget and the 40 allowed.
 
 The plots in `doc/` are drawn by `make plots` (Matplotlib). `doc/tuning.png` and
 `doc/lock_transient.png` were last drawn from earlier runs (the tuning curves from the `line` runs
 of commit `ce7d92f`, the lock transient from the whole transistor loop on the fine line's first
-sizing) and were not redrawn from the run of `1ee11d7`. `make plots` now draws the lock transient
+sizing) and were not redrawn from the run of `8672533`. `make plots` now draws the lock transient
 from the `loop` bench's own run.
