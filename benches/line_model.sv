@@ -72,7 +72,7 @@ module settling_top #(
     logic locked, lock_lost, search_failed, step, clk100, tree_in, hold;
 
     loop_logic #(.PRESET_COARSE(PRESET_COARSE), .PRESET_FINE(PRESET_FINE), .START_PS(START_PS)) control (
-        .clk100, .early, .coarse_sel, .fine_en, .locked, .lock_lost, .search_failed, .step
+        .clk100, .early, .coarse_sel, .fine_en, .locked, .lock_lost, .search_failed, .line_clear(), .step
     );
 
     line_model line (.coarse_sel, .fine_en, .tree_in, .clk100, .hold);

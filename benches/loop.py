@@ -9,11 +9,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from hibskew import agreement, closedloop, ngspice, pulses, skew  # noqa: E402
+from hibskew import agreement, closedloop, ngspice, pulses, skew, spicegen  # noqa: E402
 from hibskew.spicegen import PERIOD  # noqa: E402
 
 UPDATE = closedloop.UPDATE
 SETTLED = (29, 60)
+# The run starts one fine cell below the predicted lock point, so the leaf starts early and the logic must
+# acquire and reach lock on its own
+START_OFFSET_CELLS = -1
 # The run's length is its count of updates. A wall-clock limit here stopped the half-step loop run at
 # update 67 on a loaded machine, so only signoff's time-out of the bench ends a stuck run.
 RUN_MINUTES = None
@@ -22,22 +25,27 @@ PROBES = ("v(mesh)", "v(leaf)", "v(tree_in)")
 
 def transistor_run(folder, header, netlist, vdd, vddl, table):
     coarse, exact = table["lock_coarse"], table["lock_fine_exact"]
-    fine, fraction = closedloop.dithered_preset(exact)
+    fine, fraction = closedloop.dithered_preset(exact + START_OFFSET_CELLS)
     mean = fine + 1 + fraction / 128
     print(f"transistor run: every block on transistors, preset C={coarse} F={fine} fraction {fraction} "
-          f"(mean m {mean:.3f} against the lock point {exact:.3f}), dither on, register gains, "
-          f"{closedloop.LOOP_UPDATES + 1} updates", flush=True)
+          f"(mean m {mean:.3f}, {mean - exact:+.3f} cells from the lock point {exact:.3f}), dither on, "
+          f"register gains, to the first window judged from update {closedloop.LAST_WINDOW_FROM} or update "
+          f"{closedloop.LOOP_UPDATES}", flush=True)
     program = closedloop.compile_logic(folder, coarse, fine, PRESET_FRACTION=fraction, DITHER=1,
                                        STEP_UPDATE=closedloop.LOOP_UPDATES + 1,
+                                       STOP_WINDOW=closedloop.LAST_WINDOW_FROM,
                                        START_PS=round(closedloop.START * 1e12))
 
-    # The run halts where the logic requests the tree step, at the edge that ends update 76. The divider
-    # starts in whatever state its operating point gives, so update 0 can begin up to one and a half updates
-    # after the start-up, and the transient's own end allows for that.
+    # The run halts where the logic requests its end, at the first lock window judged from update 61 on or
+    # at the edge that ends update 76. The divider starts in whatever state its operating point gives, so
+    # update 0 can begin up to one and a half updates after the start-up, and the transient's own end allows
+    # for that. The coarse select registers start from power-up levels drawn from the run's seed.
     stop = closedloop.START + 1.5 * UPDATE + (closedloop.LOOP_UPDATES + 1) * UPDATE + 2 * PERIOD
+    powerup = spicegen.select_powerup(ngspice.seed(header), vddl)
     before = closedloop.cpu_minutes()
     text = closedloop.run_cosim(closedloop.deck(header, netlist, vdd, stop, program, waves="loop.txt",
-                                                halt_on_step=True, probes=PROBES), folder, "loop", RUN_MINUTES)
+                                                halt_on_step=True, probes=PROBES, powerup=powerup),
+                                folder, "loop", RUN_MINUTES)
     minutes = closedloop.cpu_minutes() - before
     print(f"transistor run: {minutes:.1f} cpu minutes", flush=True)
 
@@ -45,7 +53,7 @@ def transistor_run(folder, header, netlist, vdd, vddl, table):
     trace = closedloop.read_trace(folder / "trace.txt")
     by_update = closedloop.skew_by_update(trace, folder / "loop.txt", vdd / 2, signals=len(PROBES))
     closedloop.print_updates("transistor run", trace, by_update)
-    verdict = closedloop.loop_verdict(trace)
+    verdict = closedloop.loop_verdict(trace, by_update)
     for failure in verdict["failures"]:
         print(f"transistor run: {failure}", flush=True)
 
@@ -83,7 +91,7 @@ def main():
     # sweep near the lock codes
     _, table = closedloop.near_lock_sweep(folder, header, netlist, corner, vdd, vddl)
 
-    # run the loop from the predicted lock point
+    # run the loop from one cell below the predicted lock point
     verdict, phase_error, power, buffer = transistor_run(folder, header, netlist, vdd, vddl, table)
     first = verdict["first_locked_update"]
 
@@ -92,10 +100,13 @@ def main():
     print(f"locked = {int(verdict['held'])}")
     print(f"first_locked_update = {first if first is not None else -1}")
     print(f"windows_after_lock = {verdict['windows_after_lock']}")
+    print(f"last_update = {verdict['last_update']}")
     print(f"phase_error_ps = {phase_error:.4g}")
     print(f"power_mw = {power:.4g}")
     print(f"buffer_duty_min_pct = {buffer['least_duty_pct']:.4g}")
     print(f"buffer_duty_max_pct = {buffer['most_duty_pct']:.4g}")
+    print(f"buffer_edges_lost = {buffer['lost']}")
+    print(f"buffer_edges_added = {buffer['added']}")
     print(f"buffer_edge_errors = {buffer['lost'] + buffer['added']}")
     print("near-lock sweep:")
     print(f"fine_cell_min_ps = {table['fine_cell_min_ps']:.4g}")

@@ -12,7 +12,8 @@ module loop_logic #(
     parameter int STEP_UPDATE = -1,
     parameter int BURST_EARLY = 0,
     parameter int START_PS = 5000,
-    parameter int RESTART_UPDATE = -1
+    parameter int RESTART_UPDATE = -1,
+    parameter int STOP_WINDOW = -1
 ) (
     input  logic        clk100,
     input  logic        early,
@@ -21,6 +22,7 @@ module loop_logic #(
     output logic        locked,
     output logic        lock_lost,
     output logic        search_failed,
+    output logic        line_clear,
     output logic        step
 );
     logic rst_n = 1'b1;
@@ -39,7 +41,7 @@ module loop_logic #(
     assign decision = running ? early : burst_early;
 
     hibskew_logic logic_core (
-        .clk, .rst_n, .early(decision), .coarse_sel, .fine_en, .line_clear(), .locked, .lock_lost,
+        .clk, .rst_n, .early(decision), .coarse_sel, .fine_en, .line_clear, .locked, .lock_lost,
         .search_failed, .reg_addr, .reg_wdata, .reg_write, .reg_rdata
     );
 
@@ -59,9 +61,12 @@ module loop_logic #(
     // transistor runs spend no clk100 edges on the register writes. The last pulse loads the
     // preset codes into the output registers. The decisions of the burst are those the model
     // takes at the same updates, bit k for the k-th pulse after the reset.
+    // Hold reset for 2.5 ns, because the kit buffer on the line clear takes over 1 ns to rise at ss, and
+    // the clear must bring every coarse select register from its power-up level to 0. The burst and the
+    // clear's release still end before the first clk100 edge that the logic sees.
     initial begin
         #1 rst_n = 1'b0;
-        #1 rst_n = 1'b1;
+        #2500 rst_n = 1'b1;
         pulse(1'b0, 3'd6, '0);
         pulse(1'b0, 3'd6, '0);
         pulse(1'b1, 3'd4, 16'((PRESET_FRACTION << 9) | (PRESET_FINE << 4) | PRESET_COARSE));
@@ -105,6 +110,12 @@ module loop_logic #(
         if (STEP_UPDATE >= 0 && update + 1 == STEP_UPDATE) step <= 1'b1;
     end
 
+    // Request the halt where the window judged at STOP_WINDOW or later has been traced
+    always @(posedge clk100) if (running && STOP_WINDOW >= 0) begin
+        #2;
+        if (logic_core.window_done && update >= STOP_WINDOW) step = 1'b1;
+    end
+
     // Trace one line per update, just after its clk100 edge
     int trace;
     initial begin
@@ -132,7 +143,8 @@ module loop_top #(
     parameter int STEP_UPDATE = -1,
     parameter int BURST_EARLY = 0,
     parameter int START_PS = 5000,
-    parameter int RESTART_UPDATE = -1
+    parameter int RESTART_UPDATE = -1,
+    parameter int STOP_WINDOW = -1
 ) (
     input  logic [1:0]  pins_in,
     output logic [31:0] codes_high,
@@ -140,22 +152,22 @@ module loop_top #(
 );
     logic [15:0] coarse_sel;
     logic [34:0] fine_en;
-    logic locked, lock_lost, search_failed, step;
+    logic locked, lock_lost, search_failed, line_clear, step;
 
     // ngspice hands vector bits over most significant first
     loop_logic #(
         .PRESET_COARSE(PRESET_COARSE), .PRESET_FINE(PRESET_FINE), .PRESET_FRACTION(PRESET_FRACTION),
         .DITHER(DITHER), .ACQUIRE_GAINS(ACQUIRE_GAINS), .TRACK_GAINS(TRACK_GAINS),
         .STEP_UPDATE(STEP_UPDATE), .BURST_EARLY(BURST_EARLY), .START_PS(START_PS),
-        .RESTART_UPDATE(RESTART_UPDATE)
+        .RESTART_UPDATE(RESTART_UPDATE), .STOP_WINDOW(STOP_WINDOW)
     ) control (
         .clk100(pins_in[1]), .early(pins_in[0]), .coarse_sel, .fine_en, .locked, .lock_lost,
-        .search_failed, .step
+        .search_failed, .line_clear, .step
     );
 
     // code bits leave inverted because kit inverters drive the line pins
     // d_cosim passes only the low 32 bits of a port to ngspice, so the outputs go out as two full
     // 32-bit words, each most significant bit first.
     assign codes_high = {~coarse_sel, ~fine_en[34:19]};
-    assign codes_low = {~fine_en[18:0], locked, lock_lost, search_failed, step, 9'b0};
+    assign codes_low = {~fine_en[18:0], locked, lock_lost, search_failed, step, line_clear, 8'b0};
 endmodule

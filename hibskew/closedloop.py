@@ -13,8 +13,8 @@ from hibskew.spicegen import PERIOD
 ROOT = Path(__file__).resolve().parents[1]
 UPDATE = 10e-9
 OUTPUTS = [f"sel{i}" for i in reversed(range(16))] + [f"en{i}" for i in reversed(range(35))] + \
-          ["locked", "lock_lost", "search_failed", "step_request"]
-PADDING = [f"spare{i}" for i in reversed(range(9))]
+          ["locked", "lock_lost", "search_failed", "step_request", "line_clear"]
+PADDING = [f"spare{i}" for i in reversed(range(8))]
 # the two output words of loop_top, as d_cosim hands them over
 WORDS = OUTPUTS + PADDING
 SETTLING_WORD = ["tree_request", "hold_request", "locked"] + [f"spare{i}" for i in reversed(range(29))]
@@ -30,6 +30,13 @@ RUN_MINUTES = 25
 LOOP_UPDATES = 76
 LOCK_BY = 44
 WINDOWS_AFTER_LOCK = 2
+LOCK_WINDOW = 16
+# A window judged at this update or later is the last one judged by update 76, so the run halts there
+LAST_WINDOW_FROM = LOOP_UPDATES - LOCK_WINDOW + 1
+# The logic's window passes a run of up to 48 equal decisions so that a tree step does not drop locked, so the
+# bench asks more of every window after lock than the logic does
+WINDOW_CHANGES = 4
+WINDOW_SKEW_PS = 15.0
 # near-lock sweep: coarse codes 0 to 8 and every twelfth fine code, then four fine codes either side of lock
 STRIDED_COARSE = 9
 STRIDED_FINE = 12
@@ -247,6 +254,15 @@ def cosim(vdd, program="loop_top.vvp"):
     ])
 
 
+def clear_pin():
+    """The coarse select clear from the logic's line_clear through a kit buffer, with the wire of the pin
+    sources' clear."""
+    return "\n".join([
+        "* coarse select clear from the logic's reset",
+        spicegen.kit_cell("cleardriver", spicegen.KIT_BUFFER, "a_line_clear", "line_clear", wire="12f"),
+    ])
+
+
 def step_pin(source):
     """The tree's step pin through a kit buffer."""
     return "\n".join([
@@ -273,11 +289,12 @@ def transient(stop, probes, measures=(), waves="waves.txt", halt=()):
 
 
 def deck(header, netlist, vdd, stop, program="loop_top.vvp", waves="waves.txt", halt_on_step=False,
-         probes=("v(mesh)", "v(leaf)")):
-    """The whole loop: transistor blocks, the logic through d_cosim, kit inverters on the codes.
+         probes=("v(mesh)", "v(leaf)"), powerup=""):
+    """The whole loop: transistor blocks, the logic through d_cosim, kit inverters on the codes, and the
+    logic's line clear through a kit buffer.
 
     With halt_on_step the run ends where the logic requests the tree step, or at stop if it never does, and
-    the currents are averaged to the end."""
+    the currents are averaged to the end. powerup holds initial conditions of the coarse select registers."""
     pins = spicegen.COARSE_PINS + spicegen.FINE_PINS
     end = "" if halt_on_step else f" to={stop:.6g}"
     halt = [f"stop when v(a_step_request) > {vdd / 2:.4g}"] if halt_on_step else []
@@ -287,9 +304,11 @@ def deck(header, netlist, vdd, stop, program="loop_top.vvp", waves="waves.txt", 
         f'.include "{netlist}"',
         spicegen.supplies(),
         spicegen.mesh_driver(),
-        spicegen.chain(step="step"),
+        spicegen.chain(step="step", clear=False),
         step_pin("a_step_request"),
         cosim(vdd, program),
+        clear_pin(),
+        powerup,
         "* kit inverters drive the line codes from the inverted logic outputs",
         *(f"Xdrive_{pin} a_{pin} 0 0 vdd vdd {pin} {spicegen.KIT_INVERTER}" for pin in pins),
         *(f"Cwire_{pin} {pin} 0 {CODE_WIRE}" for pin in pins),
@@ -619,16 +638,55 @@ def printed_value(text, name):
     raise ValueError(f"ngspice printed no {name}")
 
 
-def loop_verdict(rows, updates=LOOP_UPDATES, lock_by=LOCK_BY, windows=WINDOWS_AFTER_LOCK):
-    """Verdict of the transistor run's trace rows (agreement.settling_verdict fields).
+def run_end(rows, updates=LOOP_UPDATES, last_from=LAST_WINDOW_FROM):
+    """The last update of a loop run: the first window judged at or after last_from, else updates."""
+    return next((row["update"] for row in rows if row["window_done"] and last_from <= row["update"] <= updates),
+                updates)
 
-    locked must assert by update lock_by and hold to the last update, with at least `windows` traced lock
-    windows judged after it, every one passing, and no lock_lost or search_failed."""
+
+def window_checks(rows, by_update, first, end, changes=WINDOW_CHANGES, skew_ps=WINDOW_SKEW_PS):
+    """Failures of the lock windows traced after update first up to end.
+
+    A window traced at update u judged the decisions of updates u - 16 to u - 1, whose sign changes are counted
+    from the decision before them, and the mean leaf skew is taken over every edge of those updates."""
+    failures = []
+    early = {row["update"]: row["early"] for row in rows}
+    for row in rows:
+        update = row["update"]
+        if not row["window_done"] or update <= first or update > end:
+            continue
+        judged = range(update - LOCK_WINDOW, update)
+        if judged[0] < 1:
+            raise ValueError(f"the window traced at update {update} starts before the trace")
+        count = sum(early[k] != early[k - 1] for k in judged)
+        if count < changes:
+            failures.append(f"the window traced at update {update} shows {count} sign changes, {changes} needed")
+        edges = [value for k in judged for value in by_update.get(k, [])]
+        if len(edges) < LOCK_WINDOW:
+            raise ValueError(f"the window traced at update {update} holds {len(edges)} leaf edges")
+        mean = float(np.mean(edges)) * 1e12
+        if abs(mean) > skew_ps:
+            failures.append(f"the window traced at update {update} has a mean leaf skew of {mean:+.1f} ps, "
+                            f"beyond {skew_ps:g} ps")
+    return failures
+
+
+def loop_verdict(rows, by_update, updates=LOOP_UPDATES, lock_by=LOCK_BY, windows=WINDOWS_AFTER_LOCK):
+    """Verdict of the transistor run's trace rows (agreement.settling_verdict fields) and its leaf skews.
+
+    The run ends at the first lock window judged from update 61 on, or at update 76. locked must assert by
+    update lock_by and hold to the run's end, with at least `windows` traced lock windows judged after it,
+    every one passing, and no lock_lost or search_failed. Every window after lock must also show at least
+    four sign changes and a mean leaf skew within 15 ps, which a stuck detector cannot give."""
     from hibskew import agreement
 
-    verdict = agreement.settling_verdict(rows, updates, hold_windows=windows)
+    end = run_end(rows, updates)
+    verdict = agreement.settling_verdict(rows, end, hold_windows=windows)
+    verdict["last_update"] = end
     first = verdict["first_locked_update"]
     if first is not None and first > lock_by:
         verdict["failures"].append(f"locked asserted at update {first}, after update {lock_by}")
-        verdict["held"] = False
+    if first is not None:
+        verdict["failures"] += window_checks(rows, by_update, first, end)
+    verdict["held"] = not verdict["failures"]
     return verdict

@@ -24,8 +24,6 @@ FINE_INPUT_LOAD = "30f"
 # ends the last measured pulse, which a 0.7 ns allowance missed by 86 ps in the lean samples at ss.
 FINE_AND_BUFFER = 1.2e-9
 TREE_ALLOWANCE = 0.9e-9
-# forward delay of one coarse cell from the probe runs of this line at each process corner
-NOMINAL_CELL = {"tt": 68e-12, "ss": 90e-12, "ff": 52e-12}
 # The line bench runs at 12 ps. At 15 ps its smallest coarse step moved by 1.4 ps at half the step (make converge
 # at tt, extracted fine line), and at 12 ps every figure held its tolerance against 6 ps (signoff sim at tt).
 LINE_STEP_LIMIT = 12e-12
@@ -401,12 +399,9 @@ def probe(folder, header, netlist, vdd, vddl, name="probe", step=None):
     try:
         expected = probe_delays(t, values[0], values[1:16], values[16:31], values[31], vdd, vddl, edge_time)
     except ValueError as error:
-        # A line that does not pass the probe's edge through every cell is still swept, so that its tables
-        # show what it does. Its pin timing then comes from the nominal cell delay of the corner.
-        cell = NOMINAL_CELL.get(os.environ.get("SIGNOFF_PROCESS", ""), NOMINAL_CELL["tt"])
-        print(f"{name}: {error}; pin timing from a nominal {cell * 1e12:.0f} ps a coarse cell", flush=True)
-        expected = {"forward": [index * cell for index in range(16)],
-                    "coarse": [2 * cell + 2 * index * cell for index in range(16)], "mesh_offset": 0.0}
+        # The pin changes are timed from the probe, so a line that does not pass the probe's edge cannot be swept
+        raise ValueError(f"{name}: the coarse line did not pass the probe's edge, so no pin timing can be "
+                         f"set ({error})") from None
     print(f"{name}: forward {expected['forward'][15] * 1e12:.0f} ps to cell 15, coarse output "
           f"{expected['coarse'][0] * 1e12:.0f} to {expected['coarse'][15] * 1e12:.0f} ps", flush=True)
     return expected

@@ -122,14 +122,15 @@ def select_powerup(seed, vddl, instance="xcoarse"):
     return "\n".join(lines)
 
 
-def chain(step="0", divider=True, lean=False):
+def chain(step="0", divider=True, lean=False, clear=True):
     """Line, buffer, tree stand-in, detector and divider as in the product.
 
     Without the divider the detector loads every mesh edge, as it does with hold tied high. A lean chain ends
-    at the buffer, loaded by the tree's kit root cell, for runs that read neither the tree nor the detector."""
+    at the buffer, loaded by the tree's kit root cell, for runs that read neither the tree nor the detector.
+    Without clear the deck drives the line_clear node itself."""
     sel, en = " ".join(COARSE_PINS), " ".join(FINE_PINS)
     lines = [
-        line_clear(),
+        *([line_clear()] if clear else []),
         "* deskew chain",
         f"Xcoarse mesh coarse_out {sel} line_clear vddl 0 coarse_line",
         f"Xfine coarse_out fine_out {en} vddl 0 fine_line",

@@ -193,10 +193,11 @@ def test_settled_skew():
         closedloop.settled_skew(by_update, 29, 60)
 
 
-def loop_trace(path, lock_at=32, updates=77, failing=(), windows=None, flags=None):
+def loop_trace(path, lock_at=32, updates=77, failing=(), windows=None, flags=None, early=None):
     """A transistor-run trace in loop_top's format: update, time, C, m, state, early, locked, lost, failed,
     done, window, F, step. Lock windows close every 16 updates from the one that asserts lock, and locked
-    drops after two failing windows in a row as the logic does."""
+    drops after two failing windows in a row as the logic does. early maps an update to its decision, which
+    otherwise alternates."""
     windows = windows if windows is not None else [lock_at - 1 + 16 * k for k in range(6)]
     rows, locked, missed = [], 0, False
     for update in range(updates):
@@ -210,61 +211,111 @@ def loop_trace(path, lock_at=32, updates=77, failing=(), windows=None, flags=Non
         elif done and passed:
             missed = False
         lost, failed = (flags or {}).get(update, (0, 0))
-        rows.append(f"{update} {update * 10000.0 + 887} 3 19 2 {update % 2} {locked} {lost} {failed} {done} "
+        decision = int(early(update)) if early else update % 2
+        rows.append(f"{update} {update * 10000.0 + 887} 3 19 2 {decision} {locked} {lost} {failed} {done} "
                     f"{passed} 18 0")
     path.write_text("\n".join(rows) + "\n")
     return closedloop.read_trace(path)
 
 
+def skews(updates=77, skew_ps=(lambda update: 0.0)):
+    """Leaf skews by update, eight edges each, in seconds."""
+    return {update: [skew_ps(update) * 1e-12] * 8 for update in range(updates)}
+
+
+def verdict_of(rows, skew_ps=(lambda update: 0.0)):
+    return closedloop.loop_verdict(rows, skews(len(rows), skew_ps))
+
+
 def test_loop_verdict_lock_at_32_passes(tmp_path):
-    print("closed loop: a run that locks at update 32 and passes two windows after it holds")
-    verdict = closedloop.loop_verdict(loop_trace(tmp_path / "trace.txt"))
+    print("closed loop: a run that locks at update 32 and passes two windows after it holds, ending at the "
+          "window of update 63")
+    verdict = verdict_of(loop_trace(tmp_path / "trace.txt"))
     assert verdict["held"] and not verdict["failures"]
     assert verdict["first_locked_update"] == 32 and verdict["windows_after_lock"] == 2
+    assert verdict["last_update"] == 63
+    # a trace cut at the window of update 63, as the halted run leaves it, holds as well
+    verdict = verdict_of(loop_trace(tmp_path / "trace.txt", updates=64))
+    assert verdict["held"] and verdict["last_update"] == 63
+
+
+@pytest.mark.parametrize("stuck_from", [8, 30])
+def test_loop_verdict_stuck_decisions_fail(tmp_path, stuck_from):
+    print(f"closed loop: decisions that stop changing after update {stuck_from} fail every window after lock, "
+          "while the logic's own windows pass")
+    rows = loop_trace(tmp_path / "trace.txt", early=lambda update: update % 2 if update < stuck_from else 1)
+    verdict = verdict_of(rows)
+    assert not verdict["held"]
+    assert "the window traced at update 47 shows 0 sign changes, 4 needed" in verdict["failures"]
+    assert "the window traced at update 63 shows 0 sign changes, 4 needed" in verdict["failures"]
+
+
+@pytest.mark.parametrize("run, held", [(4, True), (5, False)])
+def test_loop_verdict_counts_the_window_sign_changes(tmp_path, run, held):
+    print(f"closed loop: decisions that change every {run} updates give {16 // run} sign changes a window")
+    rows = loop_trace(tmp_path / "trace.txt", early=lambda update: (update // run) % 2)
+    verdict = verdict_of(rows)
+    assert verdict["held"] == held
+    if not held:
+        assert any("shows 3 sign changes" in text for text in verdict["failures"])
+
+
+@pytest.mark.parametrize("skew_ps", [16.0, -16.0])
+def test_loop_verdict_window_skew_beyond_15_ps_fails(tmp_path, skew_ps):
+    print(f"closed loop: a mean leaf skew of {skew_ps:+g} ps over the second window after lock fails, "
+          "14 ps passes")
+    rows = loop_trace(tmp_path / "trace.txt")
+    verdict = verdict_of(rows, lambda update: skew_ps if 47 <= update <= 62 else 0.0)
+    assert not verdict["held"]
+    assert any(text.startswith("the window traced at update 63 has a mean leaf skew of "
+                               f"{skew_ps:+.1f} ps") for text in verdict["failures"])
+    verdict = verdict_of(rows, lambda update: 14.0 * (1 if skew_ps > 0 else -1) if update >= 32 else 0.0)
+    assert verdict["held"]
 
 
 def test_loop_verdict_failing_window_fails(tmp_path):
     print("closed loop: a failing window after lock fails the run while locked still reads high")
     rows = loop_trace(tmp_path / "trace.txt", failing=(47,))
     assert all(row["locked"] for row in rows[32:])
-    verdict = closedloop.loop_verdict(rows)
+    verdict = verdict_of(rows)
     assert not verdict["held"]
     assert any("lock window failed at update 47 while locked read 1" in text for text in verdict["failures"])
 
     # the second window failing alone fails as well
-    verdict = closedloop.loop_verdict(loop_trace(tmp_path / "trace.txt", failing=(63,)))
+    verdict = verdict_of(loop_trace(tmp_path / "trace.txt", failing=(63,)))
     assert not verdict["held"] and verdict["windows_after_lock"] == 2
 
 
 def test_loop_verdict_late_lock_fails(tmp_path):
     print("closed loop: lock at update 46 fails, lock at update 44 with two windows after it holds")
-    # two passing windows after the late lock leave the lock update as the only failure
-    verdict = closedloop.loop_verdict(loop_trace(tmp_path / "trace.txt", lock_at=46, windows=[45, 61, 69]))
+    verdict = verdict_of(loop_trace(tmp_path / "trace.txt", lock_at=46, windows=[45, 61]))
     assert not verdict["held"] and verdict["first_locked_update"] == 46
-    assert verdict["failures"] == ["locked asserted at update 46, after update 44"]
-    verdict = closedloop.loop_verdict(loop_trace(tmp_path / "trace.txt", lock_at=44))
-    assert verdict["held"] and verdict["windows_after_lock"] == 2
+    assert "locked asserted at update 46, after update 44" in verdict["failures"]
+    verdict = verdict_of(loop_trace(tmp_path / "trace.txt", lock_at=44))
+    assert verdict["held"] and verdict["windows_after_lock"] == 2 and verdict["last_update"] == 75
 
 
 def test_loop_verdict_one_window_after_lock_fails(tmp_path):
     print("closed loop: a run that judges fewer than two windows after lock fails")
-    verdict = closedloop.loop_verdict(loop_trace(tmp_path / "trace.txt", lock_at=40, windows=[39, 55]))
-    assert not verdict["held"] and verdict["windows_after_lock"] == 1
-    verdict = closedloop.loop_verdict(loop_trace(tmp_path / "trace.txt", lock_at=77))
+    verdict = verdict_of(loop_trace(tmp_path / "trace.txt", lock_at=40, windows=[39, 55]))
+    assert not verdict["held"] and verdict["windows_after_lock"] == 1 and verdict["last_update"] == 76
+    verdict = verdict_of(loop_trace(tmp_path / "trace.txt", lock_at=77))
     assert not verdict["held"] and verdict["first_locked_update"] is None
 
 
 def test_loop_verdict_flags_fail(tmp_path):
     print("closed loop: lock_lost or search_failed anywhere in the run fails it")
-    for flags in ({70: (1, 0)}, {3: (0, 1)}):
-        verdict = closedloop.loop_verdict(loop_trace(tmp_path / "trace.txt", flags=flags))
+    for flags in ({60: (1, 0)}, {3: (0, 1)}):
+        verdict = verdict_of(loop_trace(tmp_path / "trace.txt", flags=flags))
         assert not verdict["held"]
 
 
 def test_loop_verdict_short_or_garbled_trace_fails(tmp_path):
-    print("closed loop: a trace that ends before update 76 or a garbled one fails")
+    print("closed loop: a trace that ends before its last window or update 76, or a garbled one, fails")
     with pytest.raises(ValueError):
-        closedloop.loop_verdict(loop_trace(tmp_path / "trace.txt", updates=70))
+        verdict_of(loop_trace(tmp_path / "trace.txt", updates=60))
+    with pytest.raises(ValueError):
+        verdict_of(loop_trace(tmp_path / "trace.txt", lock_at=40, windows=[39, 55], updates=70))
     path = tmp_path / "garbled.txt"
     loop_trace(path)
     lines = path.read_text().splitlines()
@@ -273,10 +324,10 @@ def test_loop_verdict_short_or_garbled_trace_fails(tmp_path):
     lines[50] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
-        closedloop.loop_verdict(closedloop.read_trace(path))
+        verdict_of(closedloop.read_trace(path))
     path.write_text("\n".join(lines[:40] + lines[41:]) + "\n")
     with pytest.raises(ValueError):
-        closedloop.loop_verdict(closedloop.read_trace(path))
+        verdict_of(closedloop.read_trace(path))
 
 
 def line_row(coarse, m, line_ps, tree_ps=500.0):

@@ -63,5 +63,9 @@ def test_code_pins_follow_the_trace(tmp_path, coarse, fine):
         assert int(pins["locked"][index] > VDD / 2) == row["locked"]
         assert pins["step_request"][index] < VDD / 2
         checked += 1
+    # the clear is high through the 2.5 ns reset and released before the first clk100 edge
+    clear = pins["line_clear"]
+    assert np.all(clear[(t > 0.2e-9) & (t < 2.4e-9)] > VDD * 0.9), "line_clear falls inside the reset"
+    assert np.all(clear[t > 3e-9] < VDD * 0.1), "line_clear is still high 3 ns after the start"
     moved = {row["m"] for row in trace[:UPDATES]}
     assert checked == UPDATES and len(moved) > 2, f"the fine code did not move: {sorted(moved)}"

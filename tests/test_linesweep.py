@@ -7,6 +7,7 @@ from hibskew import linesweep, spicegen
 from hibskew.spicegen import COARSE_PINS, FINE_PINS, PERIOD
 
 START = PERIOD / 4 + 3 * PERIOD
+VDDL = 1.8
 
 
 def expected_delays(forward=60e-12, base=200e-12, step=125e-12, offset=80e-12):
@@ -526,3 +527,30 @@ def test_downward_steps_shorten_one_period_by_the_step():
     assert all(w["shortest_low_pct"] == pytest.approx(100 * (0.45 * PERIOD - 125e-12) / PERIOD, abs=1e-6)
                for w in down)
     assert figures["shortest_high_pct"] == pytest.approx(55, abs=1e-6)
+
+
+def probe_waves(path, broken_at=None):
+    """Probe waves of a coarse line whose nodes each switch 60 ps after the one before, as wrdata writes them,
+    with the nodes from broken_at on held low."""
+    edge = linesweep.PERIOD / 4 + linesweep.PROBE_EDGE * linesweep.PERIOD
+    t = np.arange(0, edge + linesweep.PROBE_TAIL, 5e-12)
+    columns = [np.clip((t - edge) / 20e-12, 0, 1) * VDDL]
+    for index in range(31):
+        at = edge + 60e-12 * (index + 1)
+        held = broken_at is not None and index >= broken_at
+        # forward nodes rise, return nodes and the output fall and rise again
+        columns.append(np.zeros_like(t) if held else np.clip((t - at) / 20e-12, 0, 1) * VDDL)
+    path.write_text("\n".join(" ".join(f"{t[k]:.6e} {value[k]:.6e}" for value in columns)
+                              for k in range(0, len(t))) + "\n")
+
+
+def test_probe_without_a_forward_edge_fails(tmp_path, monkeypatch):
+    print("line sweep: a probe with an edge 60 ps a node reads 900 ps to cell 15; one whose coarse line passes "
+          "no edge past cell 3 fails with a clear message")
+    monkeypatch.setattr(linesweep.ngspice, "run", lambda deck, folder, name, **options: "")
+    probe_waves(tmp_path / "probe.txt")
+    expected = linesweep.probe(tmp_path, "header", "netlist", VDDL, VDDL, "line_probe")
+    assert expected["forward"][15] == pytest.approx(900e-12, abs=1e-12)
+    probe_waves(tmp_path / "probe.txt", broken_at=3)
+    with pytest.raises(ValueError, match="did not pass the probe's edge"):
+        linesweep.probe(tmp_path, "header", "netlist", VDDL, VDDL, "line_probe")

@@ -185,3 +185,52 @@ def test_record_fails_on_a_moving_delay_or_a_short_record():
         pulses.record(rise, fall, launch, 0.0, 2.0e-9, PERIOD)
     with pytest.raises(ValueError):
         pulses.record(rise, fall, launch + 1e-9, 0.0, 20e-9, PERIOD)
+
+
+@pytest.mark.parametrize("removed,glitch", [(10, 30), (30, 10), (12, 13), (14, 12)])
+def test_lost_and_added_pulses_never_cancel(removed, glitch):
+    print(f"pulses: 40 periods with pulse {removed} removed and a 60 ps glitch in period {glitch} read 1 lost "
+          "and 1 added")
+    highs = regular(count=42, start=1.3e-9)
+    rise_at = highs[glitch][0]
+    del highs[removed]
+    highs.append((rise_at + 0.7 * PERIOD, rise_at + 0.7 * PERIOD + 60e-12))
+    rise, fall = pulses.edges(*clock(sorted(highs)), VDD / 2)
+    launch = 1.0e-9 + PERIOD * np.arange(44)
+    result = pulses.record(rise, fall, launch, 0.0, 60e-9, PERIOD)
+    assert result["lost"] == 1 and result["added"] == 1
+    assert result["count"] == result["periods"]
+
+
+def test_two_lost_pulses_and_one_added_read_three():
+    print("pulses: two pulses removed and one glitch added read 2 lost and 1 added, not one lost")
+    highs = regular(count=30, start=1.3e-9)
+    rise_at = highs[20][0]
+    for index in (15, 5):
+        del highs[index]
+    highs.append((rise_at + 0.6 * PERIOD, rise_at + 0.7 * PERIOD))
+    rise, fall = pulses.edges(*clock(sorted(highs)), VDD / 2)
+    result = pulses.window(rise, fall, rise[0], rise[-1], 29, PERIOD)
+    assert (result["lost"], result["added"]) == (2, 1)
+
+
+def test_pulse_of_30_percent_duty_reads_30():
+    print("pulses: one pulse of 30 % duty in a record of 50 % pulses reads a least duty of 30 % and no edge error")
+    highs = regular(count=20, start=1.3e-9)
+    highs[9] = (highs[9][0], highs[9][0] + 0.3 * PERIOD)
+    rise, fall = pulses.edges(*clock(highs), VDD / 2)
+    launch = 1.0e-9 + PERIOD * np.arange(22)
+    result = pulses.record(rise, fall, launch, 0.0, 30e-9, PERIOD)
+    assert result["least_duty_pct"] == pytest.approx(30, abs=1e-3)
+    assert result["most_duty_pct"] == pytest.approx(50, abs=1e-3)
+    assert result["lost"] == 0 and result["added"] == 0
+
+
+def test_late_edge_stays_its_own_period():
+    print("pulses: an edge 400 ps late is its own period's, with no edge lost or added")
+    highs = regular(count=12)
+    highs[6] = (highs[6][0] + 400e-12, highs[6][1])
+    rise, fall = pulses.edges(*clock(highs), VDD / 2)
+    result = pulses.window(rise, fall, rise[0], rise[-1], 11, PERIOD)
+    assert result["lost"] == 0 and result["added"] == 0
+    assert result["shortest_period"] == pytest.approx(PERIOD - 400e-12, abs=1e-15)
