@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: check lock logic test signoff pending line converge runtimes plots layout layout-png clean
+.PHONY: check lock logic test signoff pending line converge converge-corners runtimes plots layout layout-png clean
 
 check: logic test layout signoff
 
@@ -49,6 +49,11 @@ line:
 CONVERGE_BENCHES := line ripple model loop agreement settling detector fine coarse buffer tree divider liberty_corner
 converge:
 	$(PYTHON) -m hibskew.converge $(CONVERGE_BENCHES)
+
+# the worst corner of every row whose figure lies within its tolerance of the limit, again at half the step
+CONVERGE_CORNERS := detector@ss detector@ff
+converge-corners:
+	$(PYTHON) -m hibskew.converge $(CONVERGE_CORNERS) --record doc/convergence_corners.rst
 
 # start, wall time and CPU of every run of the last whole signoff run, in the order the runs started
 runtimes:

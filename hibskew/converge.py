@@ -19,6 +19,7 @@ STEP_LIMITS = {"line": LINE_STEP_LIMIT}
 # The half-step runs take about twice as long, so they run under a configuration with a longer time-out.
 PATIENCE = 3
 CORNER = "tt"
+CORNERS = ("tt", "ss", "ff")
 
 # Tolerance classes: (kind, limit, what they hold)
 CLASSES = {
@@ -296,8 +297,19 @@ def extracted_cells(netlists_folder):
     return cells
 
 
-def run_bench(bench, folder, half, corner=CORNER):
-    """Run one bench through signoff sim at the nominal or half step, and keep its output."""
+def split_run(name):
+    """Bench and corner of a run name, BENCH at the typical corner or BENCH@CORNER, and the label that its kept
+    files carry."""
+    bench, _, corner = name.partition("@")
+    corner = corner or CORNER
+    if not bench or corner not in CORNERS:
+        raise ConvergeError(f"{name!r} is no BENCH or BENCH@CORNER with a corner of {', '.join(CORNERS)}")
+    return bench, corner, bench if corner == CORNER else f"{bench}_{corner}"
+
+
+def run_bench(bench, folder, half, corner=CORNER, label=None):
+    """Run one bench through signoff sim at the nominal or half step, and keep its output under label."""
+    label = label or bench
     config = patient_config(BENCH_CONFIGS.get(bench, CONFIG), folder)
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
     if half:
@@ -305,14 +317,14 @@ def run_bench(bench, folder, half, corner=CORNER):
     print(f"converge: {' '.join(command)}", flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     summary = done.stdout + done.stderr
-    (folder / f"{bench}_{'half' if half else 'nominal'}_summary.txt").write_text(summary)
+    (folder / f"{label}_{'half' if half else 'nominal'}_summary.txt").write_text(summary)
     if done.returncode != 0:
-        raise ConvergeError(f"{bench}: signoff sim exited {done.returncode}")
+        raise ConvergeError(f"{label}: signoff sim exited {done.returncode}")
     text = bench_output(bench, run_folders(bench, half, corner), summary)
-    (folder / f"{bench}_{'half' if half else 'nominal'}.txt").write_text(text)
+    (folder / f"{label}_{'half' if half else 'nominal'}.txt").write_text(text)
     if not half:
         cells = extracted_cells(run_folder(bench, half, corner).parents[2] / "netlists")
-        (folder / f"{bench}_extracted.txt").write_text("".join(f"{cell}\n" for cell in cells) or "none\n")
+        (folder / f"{label}_extracted.txt").write_text("".join(f"{cell}\n" for cell in cells) or "none\n")
     return text
 
 
@@ -336,13 +348,14 @@ def record(results, path):
              "``max_step`` parameter), except the ``line`` bench, which runs at "
              f"{step_limits('line')[0][:-1]} ps, the ``fine`` block bench, which runs at half of ``max_step``, "
              "and the ``buffer``, ``tree`` and ``liberty_corner`` benches, which run at a fifth. "
-             f"``make converge`` runs each bench at the {CORNER} corner through ``signoff sim``, then again at "
+             f"``make converge`` runs each bench at the {CORNER} corner, and at the corner named after it where a "
+             "row's figure lies within its tolerance of the limit there, through ``signoff sim``, then again at "
              f"half its own step limit (``--at max_step={step_limits()[1]}``, and "
              f"``--at max_step={step_limits('line')[1]}`` for the line), and compares every printed figure with "
              "its tolerance class. It "
              "exits non-zero when a figure misses its tolerance, has no class, or is missing from either run. "
              "You can compare outputs kept from earlier runs with ``python3 -m hibskew.converge --reuse BENCH``.", "",
-             f"This record holds the benches {', '.join(f'``{bench}``' for bench in results)}. Each bench "
+             f"This record holds the runs {', '.join(f'``{name}``' for name in results)}. Each bench "
              "names the netlists that signoff simulated for it, and each table gives the worst difference over "
              "every time a figure was printed (the absolute class in per cent of the half-step value). A closed "
              "loop's phase error is judged against the smallest fine cell of the nominal ``loop`` run, which is "
@@ -352,8 +365,9 @@ def record(results, path):
     for name, (_, _, what) in CLASSES.items():
         lines += [f"   * - {name}", f"     - {what}"]
     lines.append("")
-    for bench, (rows, failures, simulated, cell_ps) in results.items():
-        title = f"Bench ``{bench}``"
+    for name, (rows, failures, simulated, cell_ps) in results.items():
+        bench, _, corner = name.partition("@")
+        title = f"Bench ``{bench}``" + (f" at {corner}" if corner else "")
         nominal_step, half_step = step_limits(bench)
         lines += [title, "-" * len(title), "", f"Netlists: {simulated}.", ""]
         if any(CLASSES[row[2]][0] == "cell" for row in rows):
@@ -390,34 +404,35 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     results, failed = {}, False
-    for bench in args.benches:
-        nominal_step, half_step = step_limits(bench)
+    for name in args.benches:
         cell_ps = None
         try:
+            bench, corner, label = split_run(name)
+            nominal_step, half_step = step_limits(bench)
             texts = []
             for half in (False, True):
-                path = folder / f"{bench}_{'half' if half else 'nominal'}.txt"
+                path = folder / f"{label}_{'half' if half else 'nominal'}.txt"
                 if args.reuse:
                     print(f"converge: reading {path}", flush=True)
-                    texts.append(kept_output(bench, folder, half))
+                    texts.append(kept_output(label, folder, half))
                 else:
-                    texts.append(run_bench(bench, folder, half))
-            nominal = parse(texts[0], f"{bench} at {nominal_step}s")
-            half = parse(texts[1], f"{bench} at {half_step}s")
+                    texts.append(run_bench(bench, folder, half, corner, label))
+            nominal = parse(texts[0], f"{label} at {nominal_step}s")
+            half = parse(texts[1], f"{label} at {half_step}s")
             cell_ps = fine_cell(bench, nominal, folder)
             rows, failures = compare(bench, nominal, half, cell_ps)
-            simulated = netlists((folder / f"{bench}_nominal_summary.txt").read_text())
-            extracted = (folder / f"{bench}_extracted.txt").read_text().split()
+            simulated = netlists((folder / f"{label}_nominal_summary.txt").read_text())
+            extracted = (folder / f"{label}_extracted.txt").read_text().split()
             if not extracted:
-                raise ConvergeError(f"{bench}_extracted.txt is empty")
+                raise ConvergeError(f"{label}_extracted.txt is empty")
             if extracted != ["none"]:
                 simulated += f"; extracted: {', '.join(extracted)}"
         except (ConvergeError, OSError) as error:
             rows, failures, simulated = [], [str(error)], "not known"
-        results[bench] = (rows, failures, simulated, cell_ps)
+        results[name] = (rows, failures, simulated, cell_ps)
         for failure in failures:
             print(f"converge: FAIL {failure}", flush=True)
-        print(f"converge: {bench}: {len(rows)} values compared, {len(failures)} failures", flush=True)
+        print(f"converge: {name}: {len(rows)} values compared, {len(failures)} failures", flush=True)
         failed = failed or bool(failures)
 
     record(results, Path(args.record))

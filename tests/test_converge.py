@@ -413,3 +413,28 @@ def test_kept_output_of_a_run_that_left_none(tmp_path):
         "past 55 minutes; see build/command.log\n")
     with pytest.raises(converge.ConvergeError, match="no output: loop: ngspice ran past 55 minutes$"):
         converge.kept_output("loop", tmp_path, True)
+
+
+def test_run_at_a_named_corner(tmp_path, monkeypatch):
+    print("converge: detector@ss runs signoff sim at ss and keeps its files as detector_ss; a bad corner fails")
+    assert converge.split_run("detector") == ("detector", "tt", "detector")
+    assert converge.split_run("detector@ss") == ("detector", "ss", "detector_ss")
+    for name in ("detector@nokit", "@ss", "detector@"):
+        if name == "detector@":
+            assert converge.split_run(name) == ("detector", "tt", "detector")
+            continue
+        with pytest.raises(converge.ConvergeError):
+            converge.split_run(name)
+    commands = []
+
+    class Done:
+        returncode, stdout, stderr = 1, "", "stopped by the test"
+
+    def fake_run(command, **_):
+        commands.append(command)
+        return Done()
+    monkeypatch.setattr(converge.subprocess, "run", fake_run)
+    with pytest.raises(converge.ConvergeError, match="detector_ss"):
+        converge.run_bench("detector", tmp_path, True, "ss", "detector_ss")
+    assert commands[0][commands[0].index("--corner") + 1] == "ss"
+    assert (tmp_path / "detector_ss_half_summary.txt").is_file()
