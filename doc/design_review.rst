@@ -323,13 +323,13 @@ Each row names the test or run that covers it, or says that it is not built yet.
      - The fine enables land while the falling edge after their strobe crosses the line, so the dither
        changes one pulse's width every update.
      - medium
-     - The enables land while the fine input is low at every corner. Not built yet: five strobe
-       designs after the falling edge failed on the drawn line (see "Fine strobes that moved the
-       enables late or not at all" in the design failures). Meanwhile line samples keep two periods
-       a fine code and the near-lock sweep repeats its first fine code, each after a measured error.
-     - The ``loop`` run prints every pulse at the buffer output from update 0, dither on, at tt, ss
-       and ff in CI (``buffer_duty_min_pct``, ``buffer_duty_max_pct``, ``buffer_edge_errors``),
-       with no row until the strobe moves. Listed in ``signoff/pending`` (``fine_strobe_window``).
+     - Revised in K4 below. An enable that lands while an edge crosses a stage gives that edge a
+       delay between the two codes' delays, because every cell of a stage shares its input, so the
+       strobe needs no quiet window. Five strobe designs after the falling edge failed on the drawn
+       line (see "Fine strobes that moved the enables late or not at all" in the design failures),
+       and the strobe stays after the rising edge. Line samples keep two periods a fine code.
+     - The pulse rows of the ``loop`` run at tt, ss and ff (``loop_edges``, ``loop_pulse_duty_low``
+       and ``loop_pulse_duty_high``) and the duty row at settled codes (``duty_cycle``).
    * - G5
      - ``model_agreement`` read 0 % at every corner, because the time to correct was counted in whole
        updates and the start code and gains were chosen from the model. A model one update off still
@@ -434,3 +434,142 @@ A reading of the changed plan added Q1 to Q5.
      - medium
      - A dither step moves a period by the delay of its own code step. Not built yet.
      - The handover bench's dither case at ss. Not built yet (``handover_bench``).
+
+Review of the code changes and the signed-off figures
+-----------------------------------------------------
+
+The loop after the select clear and the pulse rows was reviewed by reading every block, bench, the
+logic, the co-simulation top, the model and the documents, by runs of the RTL in Icarus and of the
+model, and by a check outside the project that drove the coarse line, fine line and clock buffer
+(schematic) through a handover at 16 arrival phases at tt. A reading of the changed plan added M1 to
+M5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - A handover moves a period or a phase by a whole coarse step (up to 105 ps at tt, 163 ps at ss
+       and 73 ps at ff in the check outside the project), because an edge in flight takes the old
+       coarse and the new fine code.
+     - high
+     - The codes travel with the edge. Not built yet.
+     - The handover bench, not built yet (``handover_bench`` in ``signoff/pending``).
+   * - K2
+     - A restart, a preset load or a reset jumps the codes in one update, and from the ff lock code
+       (6, 18) one phase loses about 620 ps of a 625 ps half period.
+     - high
+     - Restart and preset walk the codes. Not built yet.
+     - Line cases restarting from (6, 18) and (15, 30), not built yet (``restart_walk``).
+   * - K3
+     - The loop run started on its own lock point and asserted ``locked`` at update 23, and a trace
+       whose decisions stop changing after update 8 still passed.
+     - high
+     - The run starts one fine cell below the lock point that its sweep predicts (M1). The bench asks
+       every window after lock for at least four sign changes and a mean leaf skew within 15 ps, and
+       the run halts at the first window judged from update 61 on, the last that update 76 allows.
+     - ``tests/test_closedloop.py``: traces stuck from update 8 and from update 30 fail, decisions
+       changing every 4 updates pass and every 5 fail, a window skew of 16 ps fails. ``loop`` at tt,
+       ss and ff in CI.
+   * - K4
+     - The loop's pulse check gated nothing and netted lost against added pulses, so one pulse
+       removed and a 60 ps glitch added read 0.
+     - high
+     - Every launching period is matched to at most one output edge, and lost and added edges are
+       counted apart. Rows ``loop_edges``, ``loop_pulse_duty_low`` and ``loop_pulse_duty_high`` at
+       every corner.
+     - ``tests/test_pulses.py``: one pulse lost and one added read 2 in four placements, a 30 % pulse
+       reads 30 %. The rows in ``signoff run``.
+   * - K5
+     - Every code output may arrive 0 to 3 ns after ``clk100``, while every bench lands the pins at
+       one chosen moment.
+     - medium
+     - The codes reach the line at a fixed phase of the mesh. Not built yet.
+     - Not built yet (``code_phase``).
+   * - K6
+     - ``detector_static_offset`` read −2.97 ps at ss at the 15 ps step limit and −3.026 ps at 7.5
+       ps, against ±3 ps.
+     - high
+     - Input stages re-balanced for margin at every corner and leaf load (see the detector entries
+       in the design failures).
+     - ``detector`` at tt, ss and ff with 0, 10 and 20 fF, and ``make converge-corners`` at ss and
+       ff at 15 and 7.5 ps (``doc/convergence_corners.rst``).
+   * - K7
+     - ``model_agreement`` jumped by a whole update on sub-ps table differences (12.87 % at ff where
+       the run before read 0.52 %).
+     - medium
+     - See M2. The tree step is 40 ± 2 ps at every corner.
+     - ``tests/test_agreement.py`` sweeps the step in 0.05 ps increments; ``agreement`` at tt, ss and
+       ff.
+   * - K8
+     - The sweep's pulse rows miss most of the changes that the loop makes, and the samples carry
+       upward changes only.
+     - medium
+     - The nominal sweep makes every kind of change that the logic makes. Not built yet.
+     - Not built yet (``line_sweep_changes``).
+   * - K9
+     - The stretch phase-error row read the loop's mean alone, while the specification's figure adds
+       three detector sigmas.
+     - medium
+     - The README gives the specification's figure (the loop's mean plus three detector sigmas)
+       against both 15 ps and 8 ps and says which is met.
+     - Reading.
+   * - K10
+     - The line sweep's probe fell back to nominal delays when it saw no edge, so a broken line ran on
+       made-up pin timing.
+     - medium
+     - The probe fails the bench with a clear message.
+     - ``test_probe_without_a_forward_edge_fails`` in ``tests/test_linesweep.py``; the
+       ``coarse_select_reversed`` fault still fails ``lock_time``.
+   * - K11
+     - The logic's ``line_clear`` was never simulated with the line.
+     - low
+     - The loop deck drives the clear from the co-simulated logic through a kit buffer, with the
+       select latches at seeded power-up levels, and the reset is held 2.5 ns (see "Line clear that
+       never reached the select registers" in the design failures).
+     - ``tests/test_cosim_wiring.py`` checks the clear pin; ``loop`` at tt, ss and ff.
+   * - K12
+     - The pending list left out measured budget misses and cited stale runs.
+     - low
+     - Each row refreshed from one whole run, every budget miss listed, the header true.
+     - Reading against the whole run that the README names.
+   * - K13
+     - On a slower host the loop's ff run was stopped by the bench's 60-minute limit at update 75.
+     - medium
+     - The loop bench's limit is 85 minutes and the run halts once its last window is judged.
+     - A whole clean-clone CI run, in the README.
+   * - M1
+     - From two cells below the lock point many start fractions lock after update 44, and a dithered
+       start can fall into a period-6 limit cycle with 2 or 3 sign changes a window that never
+       reaches tracking.
+     - high
+     - The run starts one cell below. An acquisition window also passes a bounded limit cycle (two
+       or more sign changes with the integral within one cell).
+     - The trapped case in the model's tests and in cocotb reaches tracking.
+   * - M2
+     - A crossing taken on update means or single edges jumps by a whole code plateau.
+     - high
+     - The crossing is interpolated between the centres of successive code plateaus, each at the
+       skew averaged over its own hold, in both runs.
+     - The 0.05 ps sweep test in ``tests/test_agreement.py``.
+   * - M3
+     - At an even C the first edge through the new turn is a rising edge while the new fine code
+       reaches the falling edge before it, so no release phase serves.
+     - high
+     - The codes travel with the edge. Not built yet.
+     - The handover bench, not built yet (``handover_bench``).
+   * - M4
+     - The CPU table summed to about 504 CPU-minutes against the stated 420 to 450.
+     - medium
+     - The CI's wall time is budgeted at 75 minutes, shown by a whole run.
+     - ``make runtimes`` on the whole run, in the README.
+   * - M5
+     - A restart walk of bare coarse steps down at the fine centre cuts a phase by a coarse step.
+     - medium
+     - The walk is judged at every corner with mismatch. Not built yet.
+     - Not built yet (``restart_walk``).

@@ -907,3 +907,44 @@ drawn wiring of the third design. The wide cells' windows open early at every co
 108 ps of start margin at ff), so the next design gives them a third, earlier strobe.
 The line keeps the strobe after the rising edge until then, and the design review's fault stays
 listed in ``signoff/pending`` as ``fine_strobe_window``.
+
+The requirement on the strobe is withdrawn, as the revised G4 in "Review of the code changes and the
+signed-off figures" of the design review gives it. An enable that lands while an edge crosses a
+stage gives that edge a delay between the two codes' delays, because every cell of a stage shares
+its input, so no quiet window is needed. The loop's pulse rows (``loop_edges``,
+``loop_pulse_duty_low`` and ``loop_pulse_duty_high``) and the duty row at settled codes stand in its
+place, and the line samples keep two periods a fine code.
+
+Loop run that could not fail to lock
+------------------------------------
+
+The ``loop`` run started on the lock point that its own sweep predicted (mean m 23.359 against 23.359
+at tt) and asserted ``locked`` at update 23, the earliest the logic allows. At the tracking gains a
+lock window's range test cannot fail, and its sign-change test passes a run of up to 48 equal
+decisions, so a trace whose decisions stopped changing after update 8 still locked at 23 and
+passed. The run now starts one fine cell below the predicted lock point, and the bench asks every
+window after lock for at least four sign changes and a mean leaf skew within 15 ps. Traces stuck from
+update 8 and from update 30 fail ``tests/test_closedloop.py``.
+
+Loop pulse count netted lost against added pulses
+-------------------------------------------------
+
+The loop bench counted the rising edges at the clock buffer output against the mesh periods of the
+whole record, so 40 periods with one pulse removed and a 60 ps glitch added read 0 lost and 0 added.
+Each launching period is now matched to at most one output edge by an order-kept matching of least
+cost, in which an edge left alone costs half a period, and the lost and added edges are counted
+apart. The same test case reads 1 lost and 1 added, and an edge 400 ps late stays its own period's.
+
+Line clear that never reached the select registers
+--------------------------------------------------
+
+The loop deck drove the coarse line's clear from a voltage source held high at the operating point.
+Driven instead from the co-simulated logic's ``line_clear`` through the kit buffer, with the select
+latches starting at random power-up levels (seed 7) and preset C = 3, the first deck held the logic's
+reset for 1 ps and the clear pulse at the buffer input lasted about 100 ps. The ``buf_1`` output
+reached only 0.23 V at ss, and the registers of cells 6, 8 and 15, past the turn, kept their
+power-up 1 (a 8 ns deck of the loop's chain at ss, outside the project's benches). A 1 ns reset
+brought the clear to 1.11 V and still left three registers at 1, because the kit buffer takes over
+1 ns to charge the clear wiring at ss. The co-simulated reset is now held for 2.5 ns, the clear
+reaches 1.68 V, every register past the turn reads 0, and the clear is released before the first
+clk100 edge that the logic sees.
