@@ -17,6 +17,8 @@ DWELL = 64
 RUN_LIMIT = 48
 CHANGE_WINDOW = 8
 LANDING_MARGIN = 2
+CELL = 128
+CYCLE_CHANGES = 2
 
 
 def saturate(value):
@@ -65,8 +67,7 @@ class HibskewLogic:
         self.coarse = 0
         self.integral = ACCUMULATOR_CENTRE
         self.accumulator = ACCUMULATOR_CENTRE
-        self.acquire_count = 0
-        self.acquire_changes = 0
+        self._clear_acquire_window()
         self._clear_lock_window()
         self.run_start = ACCUMULATOR_CENTRE
         self.end_count = 0
@@ -88,6 +89,11 @@ class HibskewLogic:
         self.fine_en = thermometer(self.fine_n)
 
         self._write = None
+
+    def _clear_acquire_window(self):
+        self.acquire_count = 0
+        self.acquire_changes = 0
+        self.integral_min, self.integral_max = ACCUMULATOR_MAX, 0
 
     def _clear_lock_window(self):
         self.lock_count = 0
@@ -222,7 +228,7 @@ class HibskewLogic:
 
         # Clear windows outside their states
         if old.state_code != ACQUIRE:
-            self.acquire_count = self.acquire_changes = 0
+            self._clear_acquire_window()
         if old.state_code != TRACK:
             self._clear_lock_window()
             self._clear_status_pipeline()
@@ -339,15 +345,23 @@ class HibskewLogic:
             self.pending_down = counted and e < 0
 
     def _acquire_window(self, old, change):
+        # Judge the window on I as it was before each update
         changes = old.acquire_changes + int(change)
-        if old.acquire_count == ACQUIRE_WINDOW - 1:
-            if changes >= 4 and self.state_code == ACQUIRE:
-                self.state_code = TRACK
-                self.search_trial = False
-            self.acquire_count = self.acquire_changes = 0
-        else:
+        integral_min = min(old.integral_min, old.integral)
+        integral_max = max(old.integral_max, old.integral)
+        if old.acquire_count < ACQUIRE_WINDOW - 1:
             self.acquire_count = old.acquire_count + 1
             self.acquire_changes = changes
+            self.integral_min, self.integral_max = integral_min, integral_max
+            return
+
+        # A dithered start can settle into a cycle of 2 or 3 changes a window, so a cycle held
+        # within one cell also passes
+        bounded = changes >= CYCLE_CHANGES and integral_max - integral_min <= CELL
+        if (changes >= 4 or bounded) and self.state_code == ACQUIRE:
+            self.state_code = TRACK
+            self.search_trial = False
+        self._clear_acquire_window()
 
     def _lock_window(self, old, change):
         # Apply the verdict of the window that ended at the previous update
@@ -415,7 +429,7 @@ class HibskewLogic:
         self.s1 = self.s2 = self.c2_previous = 0
         self.search_phase = 1
         self.search_count = self.search_votes = 0
-        self.acquire_count = self.acquire_changes = 0
+        self._clear_acquire_window()
         self._clear_lock_window()
         self._clear_status_pipeline()
         self.run_check = self.handover_previous = False

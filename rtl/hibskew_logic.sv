@@ -26,6 +26,7 @@ module hibskew_logic (
   localparam logic [6:0] DWELL = 7'd64;
   localparam logic [5:0] RUN_LIMIT = 6'd48;
   localparam logic [5:0] CHANGE_WINDOW = 6'd8;
+  localparam logic [11:0] CELL = 12'd128;
 
   // Step a 12-bit value by amount, saturating at 0 and 4095
   function automatic logic [11:0] saturating_step(input logic [11:0] value,
@@ -114,6 +115,7 @@ module hibskew_logic (
   logic [11:0] integral, accumulator;
   logic [2:0]  acquire_count;
   logic [3:0]  acquire_changes;
+  logic [11:0] integral_min, integral_max;
   logic [3:0]  lock_count;
   logic [4:0]  lock_changes;
   logic [5:0]  run_length;
@@ -161,6 +163,7 @@ module hibskew_logic (
   logic [11:0] integral_next, accumulator_next;
   logic [2:0]  acquire_count_next;
   logic [3:0]  acquire_changes_next;
+  logic [11:0] integral_min_next, integral_max_next;
   logic [3:0]  lock_count_next;
   logic [4:0]  lock_changes_next;
   logic [5:0]  run_length_next;
@@ -192,6 +195,8 @@ module hibskew_logic (
   logic [4:0]  h_run;
   logic [11:0] run_distance;
   logic [3:0]  acquire_total;
+  logic [11:0] integral_low, integral_high;
+  logic        bounded_cycle;
   logic [4:0]  lock_total;
   logic        long_total;
 
@@ -228,6 +233,8 @@ module hibskew_logic (
     accumulator_next = accumulator;
     acquire_count_next = acquire_count;
     acquire_changes_next = acquire_changes;
+    integral_min_next = integral_min;
+    integral_max_next = integral_max;
     lock_count_next = lock_count;
     lock_changes_next = lock_changes;
     window_long_next = window_long;
@@ -265,6 +272,9 @@ module hibskew_logic (
     f_low = (f_now < f_min) ? f_now : f_min;
     f_high = (f_now > f_max) ? f_now : f_max;
     acquire_total = acquire_changes + {3'b000, change};
+    integral_low = (integral < integral_min) ? integral : integral_min;
+    integral_high = (integral > integral_max) ? integral : integral_max;
+    bounded_cycle = acquire_total >= 4'd2 && integral_high - integral_low <= CELL;
     lock_total = lock_changes + {4'b0000, change};
     long_total = window_long || run_length >= RUN_LIMIT;
 
@@ -423,16 +433,22 @@ module hibskew_logic (
           end
         end else begin
           // Judge the acquisition window
+          // A dithered start can settle into a cycle of 2 or 3 changes a window, so a cycle
+          // held within one cell also passes
           if (acquire_count == 3'd7) begin
-            if (acquire_total >= 4'd4 && state_next == ACQUIRE) begin
+            if ((acquire_total >= 4'd4 || bounded_cycle) && state_next == ACQUIRE) begin
               state_next = TRACK;
               search_trial_next = 1'b0;
             end
             acquire_count_next = 3'd0;
             acquire_changes_next = 4'd0;
+            integral_min_next = 12'd4095;
+            integral_max_next = 12'd0;
           end else begin
             acquire_count_next = acquire_count + 3'd1;
             acquire_changes_next = acquire_total;
+            integral_min_next = integral_low;
+            integral_max_next = integral_high;
           end
         end
 
@@ -454,6 +470,8 @@ module hibskew_logic (
     if (state != ACQUIRE) begin
       acquire_count_next = 3'd0;
       acquire_changes_next = 4'd0;
+      integral_min_next = 12'd4095;
+      integral_max_next = 12'd0;
     end
     if (state != TRACK) begin
       lock_count_next = 4'd0;
@@ -515,6 +533,8 @@ module hibskew_logic (
       search_votes_next = 2'd0;
       acquire_count_next = 3'd0;
       acquire_changes_next = 4'd0;
+      integral_min_next = 12'd4095;
+      integral_max_next = 12'd0;
       lock_count_next = 4'd0;
       lock_changes_next = 5'd0;
       window_long_next = 1'b0;
@@ -609,6 +629,8 @@ module hibskew_logic (
       accumulator <= CENTRE;
       acquire_count <= 3'd0;
       acquire_changes <= 4'd0;
+      integral_min <= 12'd4095;
+      integral_max <= 12'd0;
       lock_count <= 4'd0;
       lock_changes <= 5'd0;
       run_length <= 6'd0;
@@ -664,6 +686,8 @@ module hibskew_logic (
       accumulator <= accumulator_next;
       acquire_count <= acquire_count_next;
       acquire_changes <= acquire_changes_next;
+      integral_min <= integral_min_next;
+      integral_max <= integral_max_next;
       lock_count <= lock_count_next;
       lock_changes <= lock_changes_next;
       run_length <= run_length_next;
