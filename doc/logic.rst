@@ -101,13 +101,24 @@ SEARCH    Fine code m = 1, dither off. Each coarse code costs 7 updates: 4 to wa
           The search holds m = 1, the lowest code that the accumulator reaches on average,
           so that a lock point in the lowest cell at C = 0 reads late and the search goes
           on to the lock point one period further.
-ACQUIRE   Gains Ki_acq and Kp_acq. Windows of 8 updates. A window with at least 4 sign
-          changes moves the loop to TRACK, with the tracking gains from the next update.
+ACQUIRE   Gains Ki_acq and Kp_acq. Windows of 8 updates. A window moves the loop to
+          TRACK, with the tracking gains from the next update, when it holds at least 4
+          sign changes, or at least 2 with I within one cell (a span of at most 128 over
+          the I before each of its updates).
 TRACK     Gains Ki_trk and Kp_trk, lock detection and loss-of-lock checks.
 FAILED    A step up was due at C = 15 in phase 1, or the trial acquisition at C = 15 saw
           an early decision with F = 31. ``search_failed`` is set and the codes are held
           until a restart or reset.
 ========= ============================================================================
+
+The second condition passes a bounded limit cycle. From a preset at F = 17 with the fraction at
+88, a late first decision and the lock point at m = 20.07, the dithered loop settles into a cycle
+of period 6 (m = 20, 20, 20, 21, 21, 21, with the modulator state repeating), which gives only 2
+or 3 sign changes in every window, so with the 4-change rule alone it never leaves ACQUIRE. Note
+that at Ki_acq = 16 the I before 8 updates spans at most 112, so the span condition only fails
+across a handover or with Ki_acq of 19 or more. ``integral_min`` and ``integral_max`` take I at
+the first update of each window and follow its lowest and highest value, so they need no clear
+of their own.
 
 In ACQUIRE and TRACK a handover is checked before the normal update, with F as it was before the
 update. When F ≥ 30, the leaf is early and C < 15, C steps up and I drops by H_up·128. When F ≤ 1,
@@ -227,9 +238,9 @@ and prints ``failures`` (failed cocotb cases), ``reset_unknowns`` (unknown outpu
 The testbench closes the RTL around the line tables of the model (``hibskew.tables``) with the
 detector as a sign function. At each edge the decision is computed from the codes on the pins
 after the previous edge. After every edge it compares ``coarse_sel``, ``fine_en``, the three
-status outputs, ``reg_rdata`` (the address steps through all eight registers) and the internal I
-and A with ``HibskewLogic``, checks that ``line_clear`` is 0, and stops the case at the first
-difference.
+status outputs, ``reg_rdata`` (the address steps through all eight registers), the internal I
+and A and ``integral_min`` and ``integral_max`` with ``HibskewLogic``, checks that
+``line_clear`` is 0, and stops the case at the first difference.
 
 ===================== ==========================================================================
 Case                  What it checks
@@ -253,6 +264,14 @@ range_limit           A range of exactly 1.35 ns with the shortest delay 0.01 T 
                       point. Lock at C = 15 within 1000 updates, no ``search_failed``.
 lock_corner_tables    Lock from reset within 1000 updates with the tt, ss and ff tables at three
                       tree phases each, and with a −3 ps cell at two, held for 200 updates.
+trapped_start         Preset C = 5, F = 17, fraction 88 on the tt tables with the lock point at
+                      m = 20.07 and late decisions up to the first update on the preset codes.
+                      The model with the 4-change rule alone stays in ACQUIRE for 400 updates
+                      with 2 or 3 changes in every window after the first. The RTL reaches TRACK
+                      within 60 updates and holds ``locked`` for 200.
+acquisition_window    Scripted windows from a preset with the dither off. Two changes pass at a
+                      span of 128 and fail at 132, both rising and falling. One change fails and
+                      four changes pass at a span of 160.
 preset_and_track      Preset codes through registers 4 and 0. With the fraction at 127 and the
                       dither off, one early decision raises m by one two edges later. Lock
                       with no search.

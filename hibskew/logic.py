@@ -68,6 +68,7 @@ class HibskewLogic:
         self.integral = ACCUMULATOR_CENTRE
         self.accumulator = ACCUMULATOR_CENTRE
         self._clear_acquire_window()
+        self.integral_min = self.integral_max = ACCUMULATOR_CENTRE
         self._clear_lock_window()
         self.run_start = ACCUMULATOR_CENTRE
         self.end_count = 0
@@ -93,7 +94,6 @@ class HibskewLogic:
     def _clear_acquire_window(self):
         self.acquire_count = 0
         self.acquire_changes = 0
-        self.integral_min, self.integral_max = ACCUMULATOR_MAX, 0
 
     def _clear_lock_window(self):
         self.lock_count = 0
@@ -214,6 +214,11 @@ class HibskewLogic:
         # Clear status before new events can set it
         if clear_status:
             self.lock_lost = self.search_failed = False
+
+        # Follow the integral's span from the first update of each acquisition window
+        first = old.acquire_count == 0
+        self.integral_min = old.integral if first else min(old.integral_min, old.integral)
+        self.integral_max = old.integral if first else max(old.integral_max, old.integral)
 
         # Follow runs of equal decisions
         if change:
@@ -347,17 +352,14 @@ class HibskewLogic:
     def _acquire_window(self, old, change):
         # Judge the window on I as it was before each update
         changes = old.acquire_changes + int(change)
-        integral_min = min(old.integral_min, old.integral)
-        integral_max = max(old.integral_max, old.integral)
         if old.acquire_count < ACQUIRE_WINDOW - 1:
             self.acquire_count = old.acquire_count + 1
             self.acquire_changes = changes
-            self.integral_min, self.integral_max = integral_min, integral_max
             return
 
         # A dithered start can settle into a cycle of 2 or 3 changes a window, so a cycle held
         # within one cell also passes
-        bounded = changes >= CYCLE_CHANGES and integral_max - integral_min <= CELL
+        bounded = changes >= CYCLE_CHANGES and self.integral_max - self.integral_min <= CELL
         if (changes >= 4 or bounded) and self.state_code == ACQUIRE:
             self.state_code = TRACK
             self.search_trial = False

@@ -233,8 +233,8 @@ module hibskew_logic (
     accumulator_next = accumulator;
     acquire_count_next = acquire_count;
     acquire_changes_next = acquire_changes;
-    integral_min_next = integral_min;
-    integral_max_next = integral_max;
+    integral_min_next = integral_low;
+    integral_max_next = integral_high;
     lock_count_next = lock_count;
     lock_changes_next = lock_changes;
     window_long_next = window_long;
@@ -272,9 +272,9 @@ module hibskew_logic (
     f_low = (f_now < f_min) ? f_now : f_min;
     f_high = (f_now > f_max) ? f_now : f_max;
     acquire_total = acquire_changes + {3'b000, change};
-    integral_low = (integral < integral_min) ? integral : integral_min;
-    integral_high = (integral > integral_max) ? integral : integral_max;
-    bounded_cycle = acquire_total >= 4'd2 && integral_high - integral_low <= CELL;
+    integral_low = (acquire_count == 3'd0 || integral < integral_min) ? integral : integral_min;
+    integral_high = (acquire_count == 3'd0 || integral > integral_max) ? integral : integral_max;
+    bounded_cycle = acquire_total >= 4'd2 && {1'b0, integral_high} <= {1'b0, integral_low} + {1'b0, CELL};
     lock_total = lock_changes + {4'b0000, change};
     long_total = window_long || run_length >= RUN_LIMIT;
 
@@ -442,13 +442,9 @@ module hibskew_logic (
             end
             acquire_count_next = 3'd0;
             acquire_changes_next = 4'd0;
-            integral_min_next = 12'd4095;
-            integral_max_next = 12'd0;
           end else begin
             acquire_count_next = acquire_count + 3'd1;
             acquire_changes_next = acquire_total;
-            integral_min_next = integral_low;
-            integral_max_next = integral_high;
           end
         end
 
@@ -470,8 +466,6 @@ module hibskew_logic (
     if (state != ACQUIRE) begin
       acquire_count_next = 3'd0;
       acquire_changes_next = 4'd0;
-      integral_min_next = 12'd4095;
-      integral_max_next = 12'd0;
     end
     if (state != TRACK) begin
       lock_count_next = 4'd0;
@@ -533,8 +527,6 @@ module hibskew_logic (
       search_votes_next = 2'd0;
       acquire_count_next = 3'd0;
       acquire_changes_next = 4'd0;
-      integral_min_next = 12'd4095;
-      integral_max_next = 12'd0;
       lock_count_next = 4'd0;
       lock_changes_next = 5'd0;
       window_long_next = 1'b0;
@@ -629,8 +621,8 @@ module hibskew_logic (
       accumulator <= CENTRE;
       acquire_count <= 3'd0;
       acquire_changes <= 4'd0;
-      integral_min <= 12'd4095;
-      integral_max <= 12'd0;
+      integral_min <= CENTRE;
+      integral_max <= CENTRE;
       lock_count <= 4'd0;
       lock_changes <= 5'd0;
       run_length <= 6'd0;

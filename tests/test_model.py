@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from hibskew import logic as logic_module
 from hibskew import model
 from hibskew.logic import HibskewLogic
 from hibskew.tables import LineTables
@@ -599,3 +600,115 @@ def test_given_decisions_replace_the_detector_only_where_given():
         model.run(tables, 60, decisions={60: True})
     with pytest.raises(model.ModelError):
         model.run(tables, 60, decisions={-1: True})
+
+
+def place_fraction(tables, coarse, exact):
+    """Move the tree so that the skew crosses zero at the fractional fine code exact."""
+    low = int(math.floor(exact))
+    fine = tables.fine_at(low) + (exact - low) * tables.cell_ps(low)
+    line = tables.coarse_ps[coarse] + fine
+    tables.tree_ps = math.ceil((line + tables.tree_ps) / PERIOD) * PERIOD - line
+    return tables
+
+
+LATE_START = {update: False for update in range(4)}
+
+
+def trapped_start(updates):
+    """The dithered start at F 17, fraction 88, with a late first decision and the lock point at m 20.07.
+
+    The decisions of the two register writes, the first update and the first update on the preset
+    codes read late, as the loop bench's burst and a slow first leaf edge give them."""
+    tables = place_fraction(corner_tables("tt"), 5, 20.07)
+    late = {update: early for update, early in LATE_START.items() if update < updates}
+    trace = model.run(tables, updates, writes=model.preset_writes(5, 17, fraction=88), decisions=late)
+    return tables, trace
+
+
+def acquisition_windows(updates):
+    """Sign changes and integral span of every whole acquisition window of the trapped start.
+
+    Also returns the codes, integral, modulator state and decisions after every update."""
+    tables, trace = trapped_start(2)
+    logic, windows, states = trace.logic, [], []
+    changes, low, high = 0, 4095, 0
+    for update in range(2, updates):
+        old = model.copy.copy(logic)
+        model.run(tables, 1, logic=logic, decisions={0: False} if update in LATE_START else None)
+        states.append((logic.fine_m, logic.integral, logic.s1, logic.s2, logic.c2_previous,
+                       logic.early_q, logic.early_previous))
+        if old.state != "ACQUIRE":
+            continue
+        if old.acquire_count == 0:
+            changes, low, high = 0, 4095, 0
+        changes += old.early_q != old.early_previous
+        low, high = min(low, old.integral), max(high, old.integral)
+        if old.acquire_count == 7:
+            windows.append((changes, high - low))
+    return logic, windows, states
+
+
+def test_trapped_start_cycles_under_the_four_change_rule(monkeypatch):
+    # hibskew design review of the first closed loop, fault M1
+    tables = place_fraction(corner_tables("tt"), 5, 20.07)
+    assert model.leaf_skew_ps(tables.delay_ps(5, 20)) < 0 < model.leaf_skew_ps(tables.delay_ps(5, 21))
+    print("four-change rule alone on the trapped start")
+    monkeypatch.setattr(logic_module, "CYCLE_CHANGES", logic_module.ACQUIRE_WINDOW + 1)
+    logic, windows, states = acquisition_windows(400)
+    print(f"state {logic.state} after 400 updates, {len(windows)} windows, "
+          f"changes and spans {windows[:6]} ...")
+    assert logic.state == "ACQUIRE" and len(windows) >= 45
+    assert windows[0][0] < 4 and {changes for changes, _ in windows[1:]} == {2, 3}
+    assert all(span <= 128 for _, span in windows)
+
+    # Expect the codes and the modulator state to repeat every 6 updates
+    cycle = states[-6:]
+    print(f"last codes {[state[0] for state in cycle]}")
+    assert sorted(state[0] for state in cycle) == [20, 20, 20, 21, 21, 21]
+    assert all(states[-1 - index] == states[-7 - index] == states[-13 - index] for index in range(6))
+    assert states[-1] != states[-2]
+
+
+def test_trapped_start_reaches_tracking():
+    print("bounded limit cycle rule on the trapped start")
+    tables, trace = trapped_start(300)
+    track = trace.state.index("TRACK") if "TRACK" in trace.state else None
+    index = model.lock_index(trace)
+    print(f"TRACK from update {track}, locked from update {index}, "
+          f"mean skew over the last 64 {trace.skew[-64:].mean():+.2f} ps")
+    assert track is not None and track < 44
+    assert index is not None and index <= 60
+    assert abs(trace.skew[-64:].mean()) < tables.cell_ps(20)
+
+
+def scripted_window(ki, decisions):
+    """State after one acquisition window on scripted decisions from a preset with the dither off."""
+    logic = HibskewLogic()
+    for address, data in ((1, ki | 8 << 6), (4, 5 | 16 << 4)):
+        logic.write(address, data)
+        logic.step(decisions[0])
+    logic.write(0, 0x6)
+    for early in decisions:
+        logic.step(early)
+    logic.step(decisions[-1])
+    return logic
+
+
+E, L = True, False
+
+
+@pytest.mark.parametrize("ki, pattern, passes", [
+    (32, (E, E, E, E, L, L, L, E), True),
+    (32, (L, L, L, L, E, E, E, L), True),
+    (33, (E, E, E, E, L, L, L, E), False),
+    (33, (L, L, L, L, E, E, E, L), False),
+    (16, (E, E, E, E, L, L, L, L), False),
+    (40, (E, E, E, E, L, E, L, E), True),
+], ids=["span 128 rising", "span 128 falling", "span 132 rising", "span 132 falling",
+        "one change", "four changes wide"])
+def test_acquisition_window_verdict(ki, pattern, passes):
+    # Two changes pass only with the integral within 128, four pass at any span
+    logic = scripted_window(ki, pattern)
+    changes = sum(a != b for a, b in zip(pattern, pattern[1:]))
+    print(f"Ki {ki}, {changes} changes, span {4 * ki}: state {logic.state}")
+    assert logic.state == ("TRACK" if passes else "ACQUIRE")

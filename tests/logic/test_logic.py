@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from hibskew import logic as logic_module  # noqa: E402
 from hibskew.logic import HibskewLogic, handover_estimate, limited_correction  # noqa: E402
 from hibskew.tables import LineTables, leaf_skew_ps  # noqa: E402
 
@@ -141,6 +142,8 @@ class Loop:
             (f"reg_rdata[{address}]", dut.reg_rdata, model.read(address)),
             ("integral", dut.integral, model.integral),
             ("accumulator", dut.accumulator, model.accumulator),
+            ("integral_min", dut.integral_min, model.integral_min),
+            ("integral_max", dut.integral_max, model.integral_max),
         )
         for name, handle, expected in checks:
             value = handle.value
@@ -412,6 +415,110 @@ async def test_status_pipeline(dut):
         await loop.step(early=True)
     assert loop.model.state == "ACQUIRE" and not loop.model.pending_up
     loop.log("handover in ACQUIRE leaves no H correction pending")
+
+
+def place_fraction(tables, coarse, exact):
+    """Move the tree so that the skew crosses zero at the fractional fine code exact."""
+    low = math.floor(exact)
+    fine = tables.fine_at(low) + (exact - low) * tables.cell_ps(low)
+    line_ps = tables.coarse_ps[coarse] + fine
+    tables.tree_ps = math.ceil((line_ps + tables.tree_ps) / PERIOD_PS) * PERIOD_PS - line_ps
+    return tables
+
+
+TRAPPED_PRESET = 5 | 17 << 4 | 88 << 9
+
+
+def four_change_windows(tables, updates=400):
+    """Sign changes of every whole acquisition window of the trapped start, in the model, with the
+    bounded cycle rule taken out."""
+    saved = logic_module.CYCLE_CHANGES
+    logic_module.CYCLE_CHANGES = logic_module.ACQUIRE_WINDOW + 1
+    try:
+        model = HibskewLogic()
+        windows, changes = [], 0
+        for update in range(updates):
+            if update == 0:
+                model.write(4, TRAPPED_PRESET)
+            elif update == 1:
+                model.write(0, 0x7)
+            delay = tables.delay_ps(model.coarse_code, model.fine_m)
+            early = update >= 4 and leaf_skew_ps(delay, tables.period_ps) < 0
+            old = copy.copy(model)
+            model.step(early)
+            if old.state != "ACQUIRE":
+                continue
+            changes = (0 if old.acquire_count == 0 else changes) + (old.early_q != old.early_previous)
+            if old.acquire_count == 7:
+                windows.append(changes)
+        return model.state, windows
+    finally:
+        logic_module.CYCLE_CHANGES = saved
+
+
+@cocotb.test()
+async def test_trapped_start(dut):
+    """A dithered start that cycles with 2 or 3 sign changes a window reaches tracking."""
+    await start(dut)
+    tables = place_fraction(corner_tables("tt"), 5, 20.07)
+
+    # Check the start really is trapped under the four-change rule alone
+    state, windows = four_change_windows(copy.deepcopy(tables))
+    dut._log.info(f"trapped start: four-change rule alone gives {state} after 400 updates, "
+                  f"changes a window {windows[:8]} ...")
+    assert state == "ACQUIRE" and windows[0] < 4 and set(windows[1:]) == {2, 3}, \
+        f"four-change rule: {state}, changes {windows}"
+
+    # Preset F 17, fraction 88 with late decisions up to the first update on the preset codes
+    loop = Loop(dut, tables, label="trapped start")
+    await loop.reset()
+    await loop.step((4, TRAPPED_PRESET), early=False)
+    await loop.step((0, 0x7), early=False)
+    for _ in range(2):
+        await loop.step(early=False)
+    tracking = await loop.run(60, until=lambda model: model.state == "TRACK")
+    assert tracking is not None, "no tracking within 60 updates of the trapped start"
+    assert int(dut.state.value) == 2, f"RTL state {int(dut.state.value)}"
+    locked = await loop.run(100, until=is_locked)
+    assert locked is not None, "no lock within 100 updates of tracking"
+    await loop.run(200)
+    held = all(entry[3] for entry in loop.history[-200:])
+    mean = loop.mean_skew_ps(64)
+    loop.log(f"TRACK after {tracking + 4} updates, locked {locked} updates later, held {held}, "
+             f"mean skew {mean:+.1f} ps")
+    assert held and not loop.model.lock_lost, "lock not held for 200 updates"
+    assert abs(mean) < tables.cell_ps(20), f"mean skew {mean:.1f} ps"
+
+
+@cocotb.test()
+async def test_acquisition_window(dut):
+    """Two sign changes pass an acquisition window only with the integral within one cell."""
+    await start(dut)
+    early, late = True, False
+    cases = (
+        (32, (early, early, early, early, late, late, late, early), "TRACK"),
+        (32, (late, late, late, late, early, early, early, late), "TRACK"),
+        (33, (early, early, early, early, late, late, late, early), "ACQUIRE"),
+        (33, (late, late, late, late, early, early, early, late), "ACQUIRE"),
+        (16, (early, early, early, early, late, late, late, late), "ACQUIRE"),
+        (40, (early, early, early, early, late, early, late, early), "TRACK"),
+    )
+    for ki, pattern, expected in cases:
+        changes = sum(a != b for a, b in zip(pattern, pattern[1:]))
+        label = f"Ki {ki}, {changes} changes, span {4 * ki}, {'rising' if pattern[0] else 'falling'}"
+        loop = Loop(dut, LineTables.synthetic(), label=f"window {label}")
+        await loop.reset()
+
+        # Preset with the dither off, then one window of scripted decisions
+        await loop.step((1, ki | 8 << 6), early=pattern[0])
+        await loop.step((4, 5 | 16 << 4), early=pattern[0])
+        await loop.step((0, 0x6), early=pattern[0])
+        for decision in pattern[1:] + pattern[-1:]:
+            await loop.step(early=decision)
+        state = int(dut.state.value)
+        loop.log(f"state {loop.model.state} in the model, {state} in RTL")
+        assert loop.model.state == expected and state == ("ACQUIRE", "TRACK").index(expected) + 1, \
+            f"{label}: state {loop.model.state}, RTL {state}, expected {expected}"
 
 
 @cocotb.test()
