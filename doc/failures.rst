@@ -907,3 +907,16 @@ drawn wiring of the third design. The wide cells' windows open early at every co
 108 ps of start margin at ff), so the next design gives them a third, earlier strobe.
 The line keeps the strobe after the rising edge until then, and the design review's fault stays
 listed in ``signoff/pending`` as ``fine_strobe_window``.
+
+Dithered start trapped in acquisition
+-------------------------------------
+
+An acquisition window passed only on four sign changes in 8 updates. From a preset at C = 5,
+F = 17 with the fraction at 88, the lock point at m = 20.07 on the tt tables, and late decisions
+up to the first update on the preset codes, the model's dithered loop settled into a cycle of
+period 6 (m = 20, 20, 20, 21, 21, 21, with I and the modulator state repeating every 6 updates).
+It gave 2 or 3 sign changes in every window while I spanned only 48, so it stayed in ACQUIRE and
+``locked`` never asserted. A window now also passes on at least 2 sign changes with I spanning at
+most 128 over its updates, which adds two 12-bit span registers. The same start reaches TRACK at
+update 17 and is locked from update 34 in the model. The trapped start and the window verdicts
+are cases of the model tests (``tests/test_model.py``) and of the cocotb testbench.
