@@ -335,3 +335,8 @@ from the reset synchroniser to a flip-flop's reset), with no violation. With the
 at 0.5 ns for setup and 0.4 ns for hold, one run of ``flow/run.sh`` outside CI and the whole CI
 run of commit ``ce7d92f`` each gave +0.307 ns at the slow corner, +0.398 ns at the fast one and no
 violation, with a vectorless power estimate at tt_025C_1v80 (10 % toggle rate) of 2.94 mW.
+
+The two span registers of the acquisition window took the flow's synthesis from 2271 to 2528
+cells (18 703 to 20 476 µm²). One run of the ``flow`` bench with them, outside CI, gave +0.245 ns
+at the slow corner, +0.393 ns at the fast one, no violation and 3.32 mW, so the slow corner is
+still short of the 0.3 ns margin.
