@@ -948,3 +948,16 @@ brought the clear to 1.11 V and still left three registers at 1, because the kit
 1 ns to charge the clear wiring at ss. The co-simulated reset is now held for 2.5 ns, the clear
 reaches 1.68 V, every register past the turn reads 0, and the clear is released before the first
 clk100 edge that the logic sees.
+
+Dithered start trapped in acquisition
+-------------------------------------
+
+An acquisition window passed only on four sign changes in 8 updates. From a preset at C = 5,
+F = 17 with the fraction at 88, the lock point at m = 20.07 on the tt tables, and late decisions
+up to the first update on the preset codes, the model's dithered loop settled into a cycle of
+period 6 (m = 20, 20, 20, 21, 21, 21, with I and the modulator state repeating every 6 updates).
+It gave 2 or 3 sign changes in every window while I spanned only 48, so it stayed in ACQUIRE and
+``locked`` never asserted. A window now also passes on at least 2 sign changes with I spanning at
+most 128 over its updates, which adds two 12-bit span registers. The same start reaches TRACK at
+update 17 and is locked from update 34 in the model. The trapped start and the window verdicts
+are cases of the model tests (``tests/test_model.py``) and of the cocotb testbench.
