@@ -550,7 +550,9 @@ M5.
      - high
      - The run starts one cell below. An acquisition window also passes a bounded limit cycle (two
        or more sign changes with the integral within one cell).
-     - The trapped case in the model's tests and in cocotb reaches tracking.
+     - ``test_trapped_start_cycles_under_the_four_change_rule``, ``test_trapped_start_reaches_tracking``
+       and ``test_acquisition_window_verdict`` in ``tests/test_model.py``, and the cocotb cases
+       ``test_trapped_start`` and ``test_acquisition_window``. ``loop`` at tt, ss and ff.
    * - M2
      - A crossing taken on update means or single edges jumps by a whole code plateau.
      - high
