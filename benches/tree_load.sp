@@ -20,7 +20,7 @@ Vstep step 0 PWL(0 0 10n 0 10.1n {vdd})
 
 * tree, input current sensed
 Vsense in tree_in 0
-Xdut tree_in leaf step vtree 0 tree_load
+Xdut tree_in leaf step vtree 0 tree_load step_side={step_side}
 
 * detector as the leaf load, on its own supply
 Vdetector vdetector 0 {vdd}
@@ -32,6 +32,7 @@ Cearly early 0 2f
 Cleaf leaf 0 2f
 
 .param max_step=15p
+.param step_side=3.8
 * Run at a fifth of the step limit, because the input charge is integrated over one 40 ps edge.
 .tran 1p 18.5n 0 {max_step/5}
 

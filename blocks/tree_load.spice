@@ -1,6 +1,6 @@
 * Clock tree stand-in
 
-.subckt tree_load in leaf step vdd vss
+.subckt tree_load in leaf step vdd vss step_side=3.8
 
 * root driver
 Xroot in vss vss vdd vdd root sky130_fd_sc_hd__clkinv_4 $ small root keeps the buffer's load near 8 fF
@@ -49,7 +49,7 @@ Cend2 end2 vss 1f
 * The switch sits on branch0, which rises with the leaf, because an nfet passes only up to vdd minus Vt.
 * On a falling node the step ranged from 17 to 84 ps over the corners.
 Xstep branch0 step hold vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low on resistance against the branch wire
-XCstep hold vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ 29 fF: 40 ps step at tt
+XCstep hold vss sky130_fd_pr__cap_mim_m3_1 w={step_side} l={step_side} $ 29 fF at 3.8 um: 40 ps step at tt
 Chold hold vss 0.5f
 
 * leaf drivers

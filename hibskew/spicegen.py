@@ -122,6 +122,12 @@ def select_powerup(seed, vddl, instance="xcoarse"):
     return "\n".join(lines)
 
 
+def tree_instance(step="0", step_side=None):
+    """The tree stand-in on the chain's nodes, with its step capacitor's side in um where one is given."""
+    side = "" if step_side is None else f" step_side={step_side:g}"
+    return f"Xtree tree_in leaf {step} vtree 0 tree_load{side}"
+
+
 def chain(step="0", divider=True, lean=False):
     """Line, buffer, tree stand-in, detector and divider as in the product.
 
@@ -141,7 +147,7 @@ def chain(step="0", divider=True, lean=False):
                   kit_cell("detectorload", KIT_INVERTER, "mesh", "mesh_load", wire="2f")]
         return "\n".join(lines)
     lines += [
-        f"Xtree tree_in leaf {step} vtree 0 tree_load",
+        tree_instance(step),
         "Xdetector mesh leaf hold early vdd 0 detector",
         kit_cell("earlyload", KIT_BUFFER, "early", "early_load", wire="2f"),
     ]
