@@ -19,50 +19,83 @@ class AgreementError(ValueError):
     pass
 
 
-def _update_means(updates, edges):
-    """Mean skew of every update, each of exactly `edges` finite leaf edges."""
-    means = []
+def edge_codes(codes, edges=EDGES_PER_UPDATE):
+    """The code that every leaf edge carried, from the codes on the pins in each update.
+
+    The codes change at the clk100 edge while the update's first leaf edge is already in the line, so that edge
+    still carries the code of the update before it."""
+    carried = []
+    for index, code in enumerate(codes):
+        if code is None:
+            raise AgreementError(f"update {index} has no code")
+        carried.append([codes[index - 1] if index and edge == 0 else code for edge in range(edges)])
+    return carried
+
+
+def _edge_skews(updates, edges):
+    """Every leaf skew in order, from updates of exactly `edges` finite edges each."""
+    skews = []
     for index, update in enumerate(updates):
         values = np.asarray(update, dtype=float)
         if values.ndim != 1 or len(values) != edges:
             raise AgreementError(f"update {index} holds {values.size} leaf edges, not {edges}")
         if not np.all(np.isfinite(values)):
             raise AgreementError(f"update {index} holds a non-finite skew")
-        means.append(float(values.mean()))
-    return means
+        skews += [float(value) for value in values]
+    return skews
 
 
-def time_to_correct(updates, step_index, step_ps, update_s=UPDATE_S, edges=EDGES_PER_UPDATE):
-    """Seconds from the step until the leaf skew is back within half of it, or None where the trace ends first.
+def plateaus(updates, codes, step_index, step_ps, update_s=UPDATE_S, edges=EDGES_PER_UPDATE):
+    """Code plateaus from the step on, each as (code, seconds after the step, skew toward the step in ps).
 
-    updates holds the leaf skews (ps) of every update from update 0, and the step reaches the tree at the start
-    of update step_index. Each update's mean over its leaf edges is taken against the mean of the updates
-    before the step and placed at the middle of its update, (k - step_index + 1/2) updates after the step. The
-    time is where the straight line between the last mean at or above half the step and the first below it
-    crosses half the step. Model and transistor runs both go through this function."""
+    A plateau is a run of leaf edges that carried one code. Its skew is the mean over those edges, less the mean
+    of every edge before the step and signed with the step, and its time is the mean of those edges' times. The
+    step reaches the tree at the start of update step_index, and edge j of update k lies (j + 1/2) edge periods
+    into the update. The last plateau runs to the end of the trace and is left out, because its hold is cut."""
     if not math.isfinite(step_ps) or step_ps == 0:
         raise AgreementError(f"step of {step_ps} ps cannot be corrected")
     if step_index < 1:
         raise AgreementError("no update before the step gives the starting skew")
+    if len(codes) != len(updates):
+        raise AgreementError(f"{len(codes)} updates of codes for {len(updates)} updates of leaf skews")
     if len(updates) <= step_index + 1:
         raise AgreementError(f"the trace ends at update {len(updates) - 1}, at the step")
-    means = _update_means(updates, edges)
-    before = float(np.mean(means[:step_index]))
-    toward = [(mean - before) * math.copysign(1.0, step_ps) for mean in means]
-    half = abs(step_ps) / 2
+    skews = _edge_skews(updates, edges)
+    carried = [code for update in edge_codes(codes, edges) for code in update]
+    first = step_index * edges
+    before = float(np.mean(skews[:first]))
+    sign = math.copysign(1.0, step_ps)
+    spacing = update_s / edges
 
-    # find the step at the leaf
-    onset = next((k for k in (step_index, step_index + 1) if toward[k] >= half), None)
-    if onset is None:
-        raise AgreementError(f"the {step_ps:.1f} ps step never moved the leaf by half its size "
-                             f"({toward[step_index]:+.1f} and {toward[step_index + 1]:+.1f} ps)")
+    # group the edges after the step by the code they carried
+    runs = []
+    for index in range(first, len(skews)):
+        if not runs or carried[index] != runs[-1][0]:
+            runs.append((carried[index], []))
+        runs[-1][1].append(index)
+    return [(code, (float(np.mean(members)) - first + 0.5) * spacing,
+             (float(np.mean([skews[index] for index in members])) - before) * sign)
+            for code, members in runs[:-1]]
+
+
+def time_to_correct(updates, codes, step_index, step_ps, update_s=UPDATE_S, edges=EDGES_PER_UPDATE):
+    """Seconds from the step until the leaf skew is back within half of it, or None where the trace ends first.
+
+    updates holds the leaf skews (ps) of every edge of every update from update 0, and codes the code on the
+    pins in each update. The time is where the straight line between the centres of the last code plateau at or
+    above half the step and the first below it crosses half the step. Model and transistor runs both go through
+    this function."""
+    held = plateaus(updates, codes, step_index, step_ps, update_s, edges)
+    half = abs(step_ps) / 2
+    if not held or held[0][2] < half:
+        shown = f"{held[0][2]:+.1f} ps" if held else "no whole plateau"
+        raise AgreementError(f"the {step_ps:.1f} ps step never moved the leaf by half its size at the code it "
+                             f"met ({shown})")
 
     # interpolate the crossing of half the step
-    for index in range(onset + 1, len(toward)):
-        if toward[index] < half:
-            above, below = toward[index - 1], toward[index]
-            fraction = (above - half) / (above - below)
-            return (index - 1 - step_index + 0.5 + fraction) * update_s
+    for (_, early, above), (_, late, below) in zip(held, held[1:]):
+        if below < half:
+            return early + (above - half) / (above - below) * (late - early)
     return None
 
 
@@ -185,8 +218,9 @@ def model_run(tables, coarse, fine, gains, step_ps, step_update, updates, tree_p
 
 
 def model_updates(trace):
-    """Leaf skews of a model trace in the form time_to_correct reads, eight equal edges an update."""
-    return [[float(value)] * EDGES_PER_UPDATE for value in trace.skew]
+    """Leaf skews and codes of a model trace in the form time_to_correct reads."""
+    skews = [[float(value) for value in update] for update in trace.edge_skew]
+    return skews, [(int(coarse), int(fine)) for coarse, fine in zip(trace.C, trace.m)]
 
 
 def step_request_update(tree):

@@ -14,6 +14,7 @@ from hibskew.tables import HANDOVER_DOWN_F, HANDOVER_UP_F, LineTables, TablesErr
 UPDATE_S = 10e-9
 UPDATE_US = UPDATE_S * 1e6
 AVERAGE_UPDATES = 8
+EDGES_PER_UPDATE = 8
 
 CONTROL_DITHER = 1
 CONTROL_PRESET = 2
@@ -33,10 +34,11 @@ class Trace:
 
     Entry k holds the codes on the pins, the filter's F and the skew during
     update k, and the decision sampled and the status seen after the clk
-    edge that ends it.
+    edge that ends it. edge_skew holds the skew of each of the update's
+    leaf edges, the first of which still carries the codes of update k - 1.
     """
 
-    FIELDS = ("C", "m", "F", "tree", "line", "skew", "early", "locked", "lock_lost",
+    FIELDS = ("C", "m", "F", "tree", "line", "skew", "edge_skew", "early", "locked", "lock_lost",
               "search_failed", "state")
 
     def __init__(self):
@@ -105,6 +107,7 @@ def run(tables, updates, tree_ps=None, offset_ps=0.0, logic=None, writes=(), pro
             raise ModelError(f"two register writes at update {update}")
         pending[int(update)] = (address, data)
     trace = Trace()
+    previous_line = None
 
     for k in range(updates):
         coarse = logic.coarse_code
@@ -114,6 +117,11 @@ def run(tables, updates, tree_ps=None, offset_ps=0.0, logic=None, writes=(), pro
 
         # Sample the detector on the codes now on the pins
         skew = leaf_skew_ps(line + tree, tables.period_ps)
+
+        # The codes change while the update's first leaf edge is in the line, so it keeps the old ones
+        first_line = line if previous_line is None else previous_line
+        edge_skew = [leaf_skew_ps(first_line + tree, tables.period_ps)] + [skew] * (EDGES_PER_UPDATE - 1)
+        previous_line = line
         early = bool(decisions[k]) if k in decisions else (skew + offset_ps) < 0.0
 
         # A stand-in logic without a fine filter traces F as -1
@@ -129,6 +137,7 @@ def run(tables, updates, tree_ps=None, offset_ps=0.0, logic=None, writes=(), pro
         trace.tree.append(tree)
         trace.line.append(line)
         trace.skew.append(skew)
+        trace.edge_skew.append(edge_skew)
         trace.early.append(early)
         trace.locked.append(logic.locked)
         trace.lock_lost.append(logic.lock_lost)

@@ -3,6 +3,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from hibskew import agreement, closedloop, model
@@ -60,70 +61,118 @@ def test_settling_truncated_trace_fails():
         agreement.settling_verdict(rows, 120)
 
 
-def means_trace(means, edges=8):
-    """Updates of `edges` equal leaf skews, one mean each."""
-    return [[value] * edges for value in means]
+# A staircase of code plateaus after a step at update 2: (updates held, excess over the skew before the step)
+STAIRS = [(3, 40.0), (2, 32.0), (3, 24.0), (2, 16.0), (4, 8.0)]
 
 
-def stepped(before, step, excess):
-    """Two updates at `before`, then the step's excess over it, signed with the step."""
-    return means_trace([before, before] + [before + value * math.copysign(1, step) for value in excess])
+def staircase(before, step, stairs=STAIRS, step_index=2, top=16, edges=8):
+    """Leaf skews and codes of a run that holds fine code top - i for stairs[i], signed with the step.
+
+    The codes before the step are the first plateau's, and the first edge of every update carries the code of
+    the update before, as the leaf's edges do."""
+    codes = [(5, top)] * step_index
+    levels = {}
+    for index, (held, excess) in enumerate(stairs):
+        codes += [(5, top - index)] * held
+        levels[(5, top - index)] = excess
+    sign = math.copysign(1.0, step)
+    updates = []
+    for update, code in enumerate(codes):
+        carried = [codes[update - 1] if update and edge == 0 else code for edge in range(edges)]
+        updates.append([before if update < step_index else before + sign * levels[value] for value in carried])
+    return updates, codes
+
+
+def test_edge_codes_first_edge_keeps_the_old_code():
+    print("edge codes: the first edge of every update carries the code of the update before")
+    carried = agreement.edge_codes([(5, 16), (5, 16), (5, 15), (5, 14)])
+    assert carried[0] == [(5, 16)] * 8 and carried[1] == [(5, 16)] * 8
+    assert carried[2] == [(5, 16)] + [(5, 15)] * 7 and carried[3] == [(5, 15)] + [(5, 14)] * 7
+    with pytest.raises(agreement.AgreementError):
+        agreement.edge_codes([(5, 16), None])
 
 
 @pytest.mark.parametrize("step", [40.0, -40.0])
-def test_time_to_correct_quarter_of_the_way(step):
-    print(f"time to correct: a {step:+.0f} ps step crossing half a quarter of the way from update 4 to 5")
-    # excess 24 ps at update 4 and 8 ps at update 5, half is 20 ps; the means sit mid-update,
-    # so 2.5 updates from the step to the mean of update 4 and a quarter update on
-    updates = stepped(3.0, step, (40, 40, 24, 8, 2, 2))
-    assert agreement.time_to_correct(updates, 2, step) == pytest.approx(2.75 * UPDATE)
+def test_plateaus_known_answer(step):
+    print(f"plateaus: a {step:+.0f} ps step on a staircase held 3, 2, 3 and 2 updates")
+    # plateau of m = 16 holds edges 0 to 24 after the step, m = 15 edges 25 to 40, m = 14 edges 41 to 64 and
+    # m = 13 edges 65 to 80, each placed half an edge past its mean edge; the last plateau runs to the end
+    held = agreement.plateaus(*staircase(3.0, step), 2, step)
+    assert [code for code, _, _ in held] == [(5, 16), (5, 15), (5, 14), (5, 13)]
+    assert [seconds for _, seconds, _ in held] == pytest.approx([15.625e-9, 41.25e-9, 66.25e-9, 91.25e-9])
+    assert [toward for _, _, toward in held] == pytest.approx([40.0, 32.0, 24.0, 16.0])
+
+
+@pytest.mark.parametrize("step", [40.0, -40.0])
+def test_time_to_correct_between_plateau_centres(step):
+    print(f"time to correct: a {step:+.0f} ps step crossing half way from the centre of m = 14 to that of m = 13")
+    # 24 ps at 66.25 ns and 16 ps at 91.25 ns cross 20 ps half way between them
+    assert agreement.time_to_correct(*staircase(3.0, step), 2, step) == pytest.approx(78.75e-9)
 
 
 def test_time_to_correct_takes_half_the_step_from_the_mean_before():
     print("time to correct: the threshold is half the step above the skew before it")
-    assert agreement.time_to_correct(stepped(-12.0, 40.0, (40, 40, 24, 8, 2)), 2, 40.0) == \
-        pytest.approx(2.75 * UPDATE)
-    # taken as a 20 ps step, the same trace crosses 10 ps between 24 and 8, seven eighths on
-    assert agreement.time_to_correct(stepped(3.0, 20.0, (40, 40, 24, 8, 2)), 2, 20.0) == \
-        pytest.approx((2.5 + 14 / 16) * UPDATE)
-    # the mean before the step is taken over every update before it
-    updates = means_trace([0.0, 6.0, 43.0, 43.0, 27.0, 11.0, 5.0])
-    assert agreement.time_to_correct(updates, 2, 40.0) == pytest.approx(2.75 * UPDATE)
+    assert agreement.time_to_correct(*staircase(-12.0, 40.0), 2, 40.0) == pytest.approx(78.75e-9)
+    # taken as a 34 ps step, the same staircase crosses 17 ps seven eighths of the way from m = 14 to m = 13
+    assert agreement.time_to_correct(*staircase(3.0, 34.0), 2, 34.0) == pytest.approx(88.125e-9)
+    # taken as a 60 ps step, it crosses 30 ps a quarter of the way from m = 15 to m = 14
+    assert agreement.time_to_correct(*staircase(3.0, 60.0, STAIRS[:4]), 2, 60.0) == pytest.approx(47.5e-9)
 
 
-def test_time_to_correct_averages_the_eight_edges():
-    print("time to correct: one edge below half does not count, the update's mean does")
-    updates = stepped(0.0, 40.0, (40, 40, 40, 24, 8))
-    updates[4] = [0.0] + [40.0] * 7
-    assert agreement.time_to_correct(updates, 2, 40.0) == pytest.approx(3.75 * UPDATE)
-    updates[4] = [2.0] * 4 + [30.0] * 4
-    assert agreement.time_to_correct(updates, 2, 40.0) == pytest.approx((1.5 + 20 / 24) * UPDATE)
+def test_time_to_correct_averages_each_hold():
+    print("time to correct: one edge below half inside a hold does not count, the hold's mean does")
+    updates, codes = staircase(0.0, 40.0)
+    updates[7][3] = 0.0
+    updates[8] = [value + (6.0 if edge % 2 else -6.0) for edge, value in enumerate(updates[8])]
+    # m = 14 loses 24 ps on one of its 24 edges and reads 23 ps
+    assert agreement.time_to_correct(updates, codes, 2, 40.0) == pytest.approx((66.25 + 25 * 3 / 7) * 1e-9)
 
 
-def test_time_to_correct_step_one_update_late_at_the_leaf():
-    print("time to correct: a step that shows in the update after its own still counts from the step")
-    updates = stepped(0.0, 40.0, (4, 40, 40, 24, 8))
-    assert agreement.time_to_correct(updates, 2, 40.0) == pytest.approx(3.75 * UPDATE)
+def test_time_to_correct_first_edge_belongs_to_the_old_code():
+    print("time to correct: the first edge of the update after a change counts with the old code's plateau")
+    updates, codes = staircase(0.0, 40.0)
+    # update 10 moves to m = 13, and its first edge, still on m = 14, reads 0 ps: m = 14 drops to 23 ps over its
+    # 24 edges while m = 13 stays at 16 ps
+    updates[10][0] = 0.0
+    assert agreement.time_to_correct(updates, codes, 2, 40.0) == pytest.approx((66.25 + 25 * 3 / 7) * 1e-9)
+
+
+def test_time_to_correct_continuous_across_a_plateau_at_half():
+    print("time to correct: a plateau moving through half the step moves the time by a fraction of a ps")
+    times = []
+    for level in np.arange(19.0, 21.0 + 1e-9, 0.01):
+        stairs = [(3, 40.0), (2, 30.0), (3, float(level)), (2, 12.0), (4, 8.0)]
+        times.append(agreement.time_to_correct(*staircase(0.0, 40.0, stairs), 2, 40.0))
+    jumps = np.abs(np.diff(times))
+    print(f"largest change {jumps.max() * 1e9:.3f} ns between neighbouring levels 0.01 ps apart")
+    assert jumps.max() < 0.2e-9
+    # the plateau at exactly half is where both sides meet
+    exact = agreement.time_to_correct(*staircase(0.0, 40.0, [(3, 40.0), (2, 30.0), (3, 20.0), (2, 12.0), (4, 8.0)]),
+                                      2, 40.0)
+    assert exact == pytest.approx(66.25e-9)
 
 
 def test_time_to_correct_never_corrected():
-    print("time to correct: a trace that ends before the correction gives None")
-    assert agreement.time_to_correct(stepped(0.0, 40.0, [40] * 12), 2, 40.0) is None
-    assert agreement.time_to_correct(stepped(0.0, 40.0, (40, 40, 24)), 2, 40.0) is None
+    print("time to correct: a trace that ends before a whole plateau below half gives None")
+    assert agreement.time_to_correct(*staircase(0.0, 40.0, [(3, 40.0), (2, 32.0), (3, 24.0)]), 2, 40.0) is None
+    # the plateau below half runs to the end of the trace, so its hold is cut and it is not used
+    assert agreement.time_to_correct(*staircase(0.0, 40.0, STAIRS[:4]), 2, 40.0) is None
 
 
 def test_time_to_correct_wrong_sign_or_no_step_fails():
     print("time to correct: a step that never shows at the leaf, or shows with the wrong sign, must fail")
     with pytest.raises(agreement.AgreementError):
-        agreement.time_to_correct(stepped(0.0, 40.0, [0] * 8), 2, 40.0)
+        agreement.time_to_correct(*staircase(0.0, 40.0, [(3, 0.0), (2, 0.0), (2, 0.0)]), 2, 40.0)
+    updates, codes = staircase(0.0, -40.0)
     with pytest.raises(agreement.AgreementError):
-        agreement.time_to_correct(stepped(0.0, -40.0, (40, 40, 24, 8)), 2, 40.0)
+        agreement.time_to_correct(updates, codes, 2, 40.0)
 
 
-@pytest.mark.parametrize("garble", ["seven edges", "nine edges", "nan", "inf", "before the step"])
+@pytest.mark.parametrize("garble", ["seven edges", "nine edges", "nan", "inf", "before the step", "short codes",
+                                    "no code"])
 def test_time_to_correct_garbled_fails(garble):
     print(f"time to correct: a trace with {garble} must fail")
-    updates = stepped(0.0, 40.0, (40, 40, 24, 8, 2))
+    updates, codes = staircase(0.0, 40.0)
     if garble == "seven edges":
         updates[5] = updates[5][:7]
     elif garble == "nine edges":
@@ -132,22 +181,26 @@ def test_time_to_correct_garbled_fails(garble):
         updates[5][3] = float("nan")
     elif garble == "inf":
         updates[6][0] = float("inf")
-    else:
+    elif garble == "before the step":
         updates[0] = [0.0] * 6
+    elif garble == "short codes":
+        codes = codes[:-1]
+    else:
+        codes[9] = None
     with pytest.raises(agreement.AgreementError):
-        agreement.time_to_correct(updates, 2, 40.0)
+        agreement.time_to_correct(updates, codes, 2, 40.0)
 
 
 def test_time_to_correct_bad_arguments_fail():
     print("time to correct: a zero or non-finite step, no update before the step or a trace ending at it must fail")
-    updates = stepped(0.0, 40.0, (40, 40, 24, 8, 2))
+    updates, codes = staircase(0.0, 40.0)
     for step in (0.0, float("nan")):
         with pytest.raises(agreement.AgreementError):
-            agreement.time_to_correct(updates, 2, step)
+            agreement.time_to_correct(updates, codes, 2, step)
     with pytest.raises(agreement.AgreementError):
-        agreement.time_to_correct(updates, 0, 40.0)
+        agreement.time_to_correct(updates, codes, 0, 40.0)
     with pytest.raises(agreement.AgreementError):
-        agreement.time_to_correct(updates[:3], 2, 40.0)
+        agreement.time_to_correct(updates[:3], codes[:3], 2, 40.0)
 
 
 @pytest.mark.parametrize("step, moved, right", [(40.0, -25.0, True), (40.0, 25.0, False), (-40.0, 25.0, True),
@@ -220,8 +273,9 @@ def test_model_run_known_answer(step):
     print(f"model run: a {step:+.0f} ps step on 8 ps cells with Ki = 48 and Kp = 24 from the fraction at 64")
     # The integral leaves 64 by 48 an update and the accumulator reads 24 below it, so F moves after 1, 4, 7
     # and 9 late decisions. The first decision is the step's own update, 2, and reaches the pins three updates
-    # later, so m moves at updates 5, 8, 11 and 13. The excess is 24 ps over updates 8 to 10 and 16 ps at 11,
-    # which puts the crossing of 20 ps half way from the middle of update 10 to that of 11.
+    # later, so m moves at updates 5, 8, 11 and 13, each first edge on the old code. The excess is 24 ps on edges
+    # 49 to 72 after the step (centre 76.25 ns) and 16 ps on edges 73 to 88 (101.25 ns), which puts the crossing
+    # of 20 ps half way between them.
     trace = agreement.model_run(uniform_tables(), 5, 15, (48, 24), step, 2, 24)
     sign = -int(math.copysign(1, step))
     moves = [update for update in range(1, 24) if trace.m[update] != trace.m[update - 1]]
@@ -229,8 +283,8 @@ def test_model_run_known_answer(step):
     assert all(trace.m[update] - trace.m[update - 1] == sign for update in moves[:4])
     assert list(trace.C) == [5] * 24
     assert agreement.step_request_update(trace.tree) == 2
-    seconds = agreement.time_to_correct(agreement.model_updates(trace), 2, step)
-    assert seconds == pytest.approx(9.0 * UPDATE)
+    seconds = agreement.time_to_correct(*agreement.model_updates(trace), 2, step)
+    assert seconds == pytest.approx(88.75e-9)
 
 
 def test_model_run_registers_no_decision_before_the_step():
@@ -251,7 +305,7 @@ def test_model_run_offset_moves_only_decisions_near_the_threshold():
     times = []
     for offset in (-3.0, 0.0, 3.0):
         trace = agreement.model_run(tables, 5, 15, (48, 24), 40.0, 2, 24, offset_ps=offset)
-        times.append(agreement.time_to_correct(agreement.model_updates(trace), 2, 40.0))
+        times.append(agreement.time_to_correct(*agreement.model_updates(trace), 2, 40.0))
     assert times[0] == times[1] == times[2]
 
 
@@ -278,7 +332,7 @@ def test_reference_gains_correct_each_corner(corner):
     coarse, m, _ = closedloop.lock_codes(tables.to_dict())
     for step in sorted({40.0, CORNER_STEPS[corner]}):
         trace = agreement.model_run(tables, coarse, m - 1, agreement.GAINS, step, 2, 60)
-        seconds = agreement.time_to_correct(agreement.model_updates(trace), 2, step)
+        seconds = agreement.time_to_correct(*agreement.model_updates(trace), 2, step)
         moves = [update for update in range(3, 60) if trace.m[update] != trace.m[update - 1]]
         gaps = sorted({later - earlier for earlier, later in zip(moves, moves[1:6])})
         print(f"{corner}: C={coarse} m={m}, {step:.0f} ps step corrected in {seconds * 1e9:.1f} ns "
@@ -295,3 +349,40 @@ def test_model_hold_keeps_codes_and_refuses_early_writes():
     assert list(held.m) == [16] * 6 and list(held.F) == [15] * 6 and logic.integral == 15 * 128 + 64
     with pytest.raises(model.ModelError):
         model.run(tables, 6, writes=[(2, 0, 6)], hold=3)
+
+
+def test_model_first_edge_keeps_the_old_code():
+    print("model: the first leaf edge of an update carries the codes of the update before, the rest the new")
+    tables = uniform_tables()
+    trace = agreement.model_run(tables, 5, 15, (48, 24), 40.0, 2, 16)
+    for update in range(len(trace)):
+        edges = list(trace.edge_skew[update])
+        assert len(edges) == agreement.EDGES_PER_UPDATE
+        assert edges[1:] == [trace.skew[update]] * 7
+        old = trace.line[max(update - 1, 0)] + trace.tree[update]
+        assert edges[0] == pytest.approx(old - 1250.0)
+    # the code moves at update 5 by one 8 ps cell, and the step of 40 ps reaches edge 0 of update 2
+    assert trace.edge_skew[5][0] - trace.edge_skew[5][1] == pytest.approx(8.0)
+    assert trace.edge_skew[2][0] - trace.edge_skew[1][7] == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_model_time_to_correct_continuous_in_the_step(corner):
+    print(f"model at {corner}: the step swept from 38 to 42 ps in 0.05 ps, no jump over 2 ns in the time")
+    tables = LineTables.load(CASES / "tables" / f"{corner}.json")
+    coarse, m, _ = closedloop.lock_codes(tables.to_dict())
+    steps = np.round(np.arange(38.0, 42.0 + 1e-9, 0.05), 2)
+    times, single = [], []
+    for step in steps:
+        trace = agreement.model_run(tables, coarse, m - 1, agreement.GAINS, float(step), 2, 40)
+        skews, codes = agreement.model_updates(trace)
+        times.append(agreement.time_to_correct(skews, codes, 2, float(step)))
+        edges = [value - trace.skew[0] for update in skews[2:] for value in update]
+        single.append(next(index for index, value in enumerate(edges) if index > 8 and value < step / 2))
+    assert all(time is not None for time in times)
+    jumps = np.abs(np.diff(times))
+    worst = int(np.argmax(jumps))
+    print(f"{corner}: C={coarse} m={m}, {min(times) * 1e9:.2f} to {max(times) * 1e9:.2f} ns, largest jump "
+          f"{jumps[worst] * 1e9:.3f} ns between {steps[worst]:.2f} and {steps[worst + 1]:.2f} ps; the first single "
+          f"edge below half moves by up to {max(np.abs(np.diff(single)))} edges")
+    assert jumps.max() < 2e-9
