@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from hibskew import agreement, closedloop, ngspice  # noqa: E402
+from hibskew import agreement, closedloop, linesweep, ngspice, spicegen  # noqa: E402
 from hibskew.spicegen import PERIOD  # noqa: E402
 from hibskew.tables import COARSE_CODES, LineTables  # noqa: E402
 
@@ -30,6 +30,75 @@ MODEL_OFFSET_PS = 0.0
 # Update 0 starts at the first clk100 rise after a fall past START, some ten mesh periods after the start-up,
 # by when the leaf skew had settled within 0.1 ps in the reference run at tt
 REFERENCE_START = closedloop.START
+# Side in um of the tree's step capacitor by corner, for a 40 ps step in the whole chain. At 3.8 um the
+# open-loop step read 41.6, 39.3 and 34.5 ps at tt, ss and ff, and about 1.5 ps per um2 at ff in the tree bench.
+STEP_SIDE_UM = {"tt": 3.7, "ss": 3.85, "ff": 4.2}
+# The settled sweep runs from ten fine codes below the lock code to two above it, because the step adds delay
+# and the correction walks the fine code down by five to eight cells.
+SETTLED_BELOW = 10
+SETTLED_ABOVE = 2
+
+
+def step_side(corner):
+    if corner not in STEP_SIDE_UM:
+        raise ValueError(f"no tree step capacitor is sized for corner {corner}")
+    return STEP_SIDE_UM[corner]
+
+
+def sized_tree(deck, side):
+    """The deck with the tree's step capacitor at `side` um."""
+    plain = spicegen.tree_instance("step")
+    if deck.count(plain) != 1:
+        raise ValueError(f"the deck holds {deck.count(plain)} tree instances on the step pin, not 1")
+    return deck.replace(plain, spicegen.tree_instance("step", side))
+
+
+def settled_codes(coarse, lock_m):
+    """Fine codes round the lock code at its coarse code, each held three periods and read at its second edge.
+
+    The first edge after a fine code change reads short, because the fine enables change while that edge is
+    still in the line, so only the second edge of each code is kept."""
+    low, high = max(-1, lock_m - SETTLED_BELOW), min(34, lock_m + SETTLED_ABOVE)
+    fine = [0] + [m for m in range(low, high + 1) if m != 0]
+    return [((coarse, m), linesweep.COARSE_PERIODS) for m in fine]
+
+
+def settled_sweep(folder, header, netlist, corner, vdd, vddl, name="agreement_sweep"):
+    """The near-lock table of the loop's sweep, with the fine codes round lock read from settled edges."""
+    before = closedloop.cpu_minutes()
+    expected = linesweep.probe(folder, header, netlist, vdd, vddl, f"{name}_probe")
+    coarse_rows = closedloop.probed_sweep(
+        folder, header, netlist, corner, vdd, vddl,
+        linesweep.preset_schedule(closedloop.STRIDED_COARSE, closedloop.STRIDED_FINE), expected, f"{name}_coarse")
+    _, coarse, m, target = closedloop.strided_lock(coarse_rows, corner)
+    print(f"{name}: lock near C={coarse} m={m} ({target * 1e-3:.3f} ns) on the strided tables", flush=True)
+
+    # sweep the fine codes round lock on settled edges
+    fine_rows = closedloop.probed_sweep(folder, header, netlist, corner, vdd, vddl, settled_codes(coarse, m),
+                                        expected, f"{name}_fine")
+    table = closedloop.near_lock_table(coarse_rows, fine_rows, corner)
+    swept = [row["fine"] for row in fine_rows]
+    print(f"{name}: lock point C={table['lock_coarse']} m={table['lock_fine_exact']:.2f}, tree "
+          f"{table['tree_ps']:.1f} ps, settled fine codes {min(swept)} to {max(swept)}, smallest fine cell "
+          f"{table['fine_cell_min_ps']:.2f} ps, {closedloop.cpu_minutes() - before:.2f} cpu minutes", flush=True)
+    for row in fine_rows:
+        print(f"{name}: C={row['coarse']} m={row['fine']:3d} line {row['line_ps']:.2f} ps", flush=True)
+    return table
+
+
+def open_loop(folder, header, netlist, vdd, vddl, table, coarse, m, side):
+    """closedloop.open_loop with the tree's step capacitor at `side` um."""
+    step_at = 4 * PERIOD + 8 * PERIOD
+    stop = step_at + 8 * PERIOD + PERIOD / 2
+    print(f"open loop: tree step at C={coarse} m={m}, step capacitor {side:g} um", flush=True)
+    deck = closedloop.open_loop_deck(header, netlist, coarse, m, step_at, stop, waves="open_loop.txt")
+    ngspice.run(sized_tree(deck, side), folder, "open_loop", minutes=closedloop.RUN_MINUTES)
+    line_s = (table["coarse_ps"][coarse] + table["fine_ps"][m + 1]) * 1e-12
+    fit = closedloop.open_loop_fit(Path(folder) / "open_loop.txt", vdd, vddl, step_at, line_s)
+    print(f"open loop: tree {fit['tree_ps']:.1f} ps, with its step {fit['tree_step_ps']:.1f} ps, "
+          f"line {fit['line_ps']:.1f} ps against {line_s * 1e12:.1f} ps swept, {closedloop.cpu_minutes():.1f} "
+          f"cpu minutes so far", flush=True)
+    return fit
 
 
 def model_tables(table):
@@ -47,30 +116,38 @@ def check_swept(codes, table, run):
         raise ValueError(f"the {run} reached C={beyond[0]}, past the swept coarse codes")
 
 
+def edge_list(values):
+    return " ".join(f"{value:6.1f}" for value in values)
+
+
 def print_model(trace):
     for update in range(len(trace)):
         print(f"model run: update {update:3d} C={int(trace.C[update]):2d} m={int(trace.m[update]):3d} "
               f"F={int(trace.F[update]):2d} early={int(trace.early[update])} "
-              f"skew={float(trace.skew[update]):7.1f} ps", flush=True)
+              f"edges {edge_list(trace.edge_skew[update])} ps", flush=True)
 
 
 def print_reference(trace, by_update):
     for row in trace:
-        values = by_update.get(row["update"], [])
-        mean = np.mean(values) * 1e12 if values else float("nan")
+        values = [value * 1e12 for value in by_update.get(row["update"], [])]
         print(f"reference run: update {row['update']:3d} C={row['coarse']:2d} m={row['m']:3d} F={row['fine']:2d} "
-              f"early={int(row['early'])} step={int(row['step'])} edges={len(values)} skew={mean:7.1f} ps",
-              flush=True)
+              f"early={int(row['early'])} step={int(row['step'])} edges {edge_list(values)} ps", flush=True)
+
+
+def print_plateaus(run, skews, codes, step_ps):
+    for code, seconds, toward in agreement.plateaus(skews, codes, STEP_UPDATE, step_ps):
+        print(f"{run}: plateau C={code[0]} m={code[1]} at {seconds * 1e9:6.2f} ns, {toward:+6.2f} ps toward the "
+              f"step", flush=True)
 
 
 def model_run(tables, coarse, fine, fit, updates):
     trace = agreement.model_run(tables, coarse, fine, GAINS, fit["step_ps"], STEP_UPDATE, updates, fit["tree_ps"],
                                 MODEL_OFFSET_PS)
-    seconds = agreement.time_to_correct(agreement.model_updates(trace), STEP_UPDATE, fit["step_ps"])
+    seconds = agreement.time_to_correct(*agreement.model_updates(trace), STEP_UPDATE, fit["step_ps"])
     return trace, seconds
 
 
-def reference_run(folder, header, netlist, vdd, fit, coarse, fine, updates):
+def reference_run(folder, header, netlist, vdd, fit, coarse, fine, updates, side):
     """The whole loop on transistors, held at the preset until the step's update ends."""
     print(f"reference run: whole loop on transistors, C={coarse} F={fine} fraction {agreement.FRACTION}, "
           f"dither off, Ki={GAINS[0]} Kp={GAINS[1]}, {fit['step_ps']:.1f} ps tree step at update {STEP_UPDATE}, "
@@ -86,8 +163,8 @@ def reference_run(folder, header, netlist, vdd, fit, coarse, fine, updates):
     first = closedloop.first_update_time(fit["clock_falls_s"], fit["clock_rises_s"], REFERENCE_START)
     stop = first + (updates + 0.5) * UPDATE + 2 * PERIOD
     before = closedloop.cpu_minutes()
-    closedloop.run_cosim(closedloop.deck(header, netlist, vdd, stop, program, waves="reference.txt"), folder,
-                         "reference", RUN_MINUTES)
+    deck = closedloop.deck(header, netlist, vdd, stop, program, waves="reference.txt")
+    closedloop.run_cosim(sized_tree(deck, side), folder, "reference", RUN_MINUTES)
     (folder / "trace.txt").rename(folder / "reference_trace.txt")
     trace = closedloop.read_trace(folder / "reference_trace.txt")
     by_update = closedloop.skew_by_update(trace, folder / "reference.txt", vdd / 2)
@@ -103,13 +180,14 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     vdd, vddl = ngspice.corner_value("vdd"), ngspice.corner_value("vddl")
     begun = time.time()
+    side = step_side(corner)
     print(f"agreement: {corner}, step limit {ngspice.max_step() * 1e12:.3g} ps", flush=True)
 
     # sweep near the lock codes and measure the step open-loop there
-    _, table = closedloop.near_lock_sweep(folder, header, netlist, corner, vdd, vddl, name="agreement_sweep")
+    table = settled_sweep(folder, header, netlist, corner, vdd, vddl)
     coarse, m = table["lock_coarse"], table["lock_fine"]
     fine = m - 1
-    fit = closedloop.open_loop(folder, header, netlist, vdd, vddl, table, coarse, m)
+    fit = open_loop(folder, header, netlist, vdd, vddl, table, coarse, m, side)
     step_ps = fit["step_ps"]
     tables = model_tables(table)
 
@@ -125,7 +203,7 @@ def main():
           flush=True)
 
     # run the transistors, then the model through the same updates
-    trace, by_update = reference_run(folder, header, netlist, vdd, fit, coarse, fine, updates)
+    trace, by_update = reference_run(folder, header, netlist, vdd, fit, coarse, fine, updates, side)
     model_trace, model_s = model_run(tables, coarse, fine, fit, updates)
     print_model(model_trace)
     check_swept([row["coarse"] for row in trace], table, "reference run")
@@ -149,13 +227,18 @@ def main():
         before = np.mean([np.mean(update) for update in skews[:STEP_UPDATE]])
         print(f"reference run: leaf skew {before:+.2f} ps at the preset before the step, model "
               f"{np.mean(model_trace.skew[:STEP_UPDATE]):+.2f} ps", flush=True)
-        transistor_s = agreement.time_to_correct(skews, STEP_UPDATE, step_ps)
+        codes = [(row["coarse"], row["m"]) for row in trace]
+        print_plateaus("reference run", skews, codes, step_ps)
+        transistor_s = agreement.time_to_correct(skews, codes, STEP_UPDATE, step_ps)
+    print_plateaus("model run", *agreement.model_updates(model_trace), step_ps)
     verdict = agreement.reference_verdict(counts, transistor_s is not None, sign)
     for failure in verdict["failures"]:
         print(f"reference run: {failure}", flush=True)
 
     # report
     print("open-loop run:")
+    print(f"step_capacitor_side_um = {side:g}")
+    print(f"tree_ps = {fit['tree_ps']:.4g}")
     print(f"step_ps = {step_ps:.4g}")
     print("reference run:")
     print(f"edges_per_update_min = {verdict['edges_per_update_min']}")
