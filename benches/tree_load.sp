@@ -32,6 +32,7 @@ Cearly early 0 2f
 Cleaf leaf 0 2f
 
 .param max_step=15p
+* The agreement bench sizes the step capacitor by corner. Run with --at step_side=4.2 for its ff size.
 .param step_side=3.8
 * Run at a fifth of the step limit, because the input charge is integrated over one 40 ps edge.
 .tran 1p 18.5n 0 {max_step/5}

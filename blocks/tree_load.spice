@@ -49,7 +49,7 @@ Cend2 end2 vss 1f
 * The switch sits on branch0, which rises with the leaf, because an nfet passes only up to vdd minus Vt.
 * On a falling node the step ranged from 17 to 84 ps over the corners.
 Xstep branch0 step hold vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low on resistance against the branch wire
-XCstep hold vss sky130_fd_pr__cap_mim_m3_1 w={step_side} l={step_side} $ 29 fF at 3.8 um: 40 ps step at tt
+XCstep hold vss sky130_fd_pr__cap_mim_m3_1 w={step_side} l={step_side} $ 29 fF at 3.8 um, sized by the agreement bench for a 40 ps step at each corner
 Chold hold vss 0.5f
 
 * leaf drivers
