@@ -907,3 +907,26 @@ drawn wiring of the third design. The wide cells' windows open early at every co
 108 ps of start margin at ff), so the next design gives them a third, earlier strobe.
 The line keeps the strobe after the rising edge until then, and the design review's fault stays
 listed in ``signoff/pending`` as ``fine_strobe_window``.
+
+Model agreement flipped on a fraction of a ps
+---------------------------------------------
+
+``model_agreement`` read 12.87 % at ff (74.66 against 85.69 ns, 34.5 ps step) where the run before
+read 0.52 %. Three cells summed to 17.5 ps in the model's table and 16.8 ps on transistors, so the
+model's update means crossed half the step at update 8 and the transistors' at update 10. At
+Ki = 63 every code is held for two updates or more, so both runs are staircases, and a crossing
+read from update means jumps by a whole code plateau when one plateau passes half the step. The
+model also gave every edge of an update the new code, while on transistors the first leaf edge of
+an update still carries the old one, and the near-lock sweep read each fine code at the first edge
+after its change. The tree step was 41.6, 39.3 and 34.5 ps at tt, ss and ff with its 3.8 µm
+capacitor.
+
+Both runs now cross half the step between the centres of successive code plateaus, each at the
+mean skew of the edges that carried its code, and the model puts the first edge of an update on the
+old code. The ``agreement`` bench reads the fine codes round lock at the second of three periods
+each, and sizes the step capacitor by corner (3.7, 3.85 and 4.2 µm), which gave steps of 40.2,
+39.8 and 39.9 ps at tt, ss and ff. A unit test sweeps the step from 38 to 42 ps in 0.05 ps on each corner's
+test tables and finds no jump in the model's time above 0.12 ns, where the first single edge below
+half the step moved by 16 edges at tt and ff. The next ``agreement`` runs read 2.38 % at tt
+(80.96 against 79.08 ns), 0.68 % at ss (64.76 against 65.21 ns) and 3.29 % at ff (98.71 against
+95.57 ns).
