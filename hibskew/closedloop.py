@@ -206,14 +206,15 @@ def dithered_preset(exact):
     return int(fine), int(fraction)
 
 
-def open_loop(folder, header, netlist, vdd, vddl, table, coarse, m):
+def open_loop(folder, header, netlist, vdd, vddl, table, coarse, m, step_side=None):
     """Fit dict of open_loop_fit at C = coarse and fine code m: the tree delay with and without its step,
-    the line delay and the divider's timing."""
+    the line delay and the divider's timing. step_side sizes the tree's step capacitor."""
     step_at = 4 * PERIOD + 8 * PERIOD
     stop = step_at + 8 * PERIOD + PERIOD / 2
-    print(f"open loop: tree step at C={coarse} m={m}", flush=True)
-    ngspice.run(open_loop_deck(header, netlist, coarse, m, step_at, stop, waves="open_loop.txt"),
-                folder, "open_loop", minutes=RUN_MINUTES)
+    sized = "" if step_side is None else f", step capacitor {step_side:g} um"
+    print(f"open loop: tree step at C={coarse} m={m}{sized}", flush=True)
+    ngspice.run(open_loop_deck(header, netlist, coarse, m, step_at, stop, waves="open_loop.txt",
+                               step_side=step_side), folder, "open_loop", minutes=RUN_MINUTES)
     line_s = (table["coarse_ps"][coarse] + table["fine_ps"][m + 1]) * 1e-12
     fit = open_loop_fit(Path(folder) / "open_loop.txt", vdd, vddl, step_at, line_s)
     fit["fine_split_ps"] = fit["fine_base_ps"] - table["fine_ps"][m + 1]
@@ -289,12 +290,13 @@ def transient(stop, probes, measures=(), waves="waves.txt", halt=()):
 
 
 def deck(header, netlist, vdd, stop, program="loop_top.vvp", waves="waves.txt", halt_on_step=False,
-         probes=("v(mesh)", "v(leaf)"), powerup=""):
+         probes=("v(mesh)", "v(leaf)"), powerup="", step_side=None):
     """The whole loop: transistor blocks, the logic through d_cosim, kit inverters on the codes, and the
     logic's line clear through a kit buffer.
 
     With halt_on_step the run ends where the logic requests the tree step, or at stop if it never does, and
-    the currents are averaged to the end. powerup holds initial conditions of the coarse select registers."""
+    the currents are averaged to the end. powerup holds initial conditions of the coarse select registers, and
+    step_side sizes the tree's step capacitor."""
     pins = spicegen.COARSE_PINS + spicegen.FINE_PINS
     end = "" if halt_on_step else f" to={stop:.6g}"
     halt = [f"stop when v(a_step_request) > {vdd / 2:.4g}"] if halt_on_step else []
@@ -304,7 +306,7 @@ def deck(header, netlist, vdd, stop, program="loop_top.vvp", waves="waves.txt", 
         f'.include "{netlist}"',
         spicegen.supplies(),
         spicegen.mesh_driver(),
-        spicegen.chain(step="step", clear=False),
+        spicegen.chain(step="step", clear=False, step_side=step_side),
         step_pin("a_step_request"),
         cosim(vdd, program),
         clear_pin(),
@@ -354,7 +356,7 @@ def settling_deck(header, netlist, vdd, vddl, stop, fit, program="settling_top.v
     ])
 
 
-def open_loop_deck(header, netlist, coarse, m, step_at, stop, waves="waves.txt"):
+def open_loop_deck(header, netlist, coarse, m, step_at, stop, waves="waves.txt", step_side=None):
     """The product chain at fixed codes, with the tree stepped once and kit-buffer probes on hold."""
     return "\n".join([
         "open-loop tree step",
@@ -362,7 +364,7 @@ def open_loop_deck(header, netlist, coarse, m, step_at, stop, waves="waves.txt")
         f'.include "{netlist}"',
         spicegen.supplies(),
         spicegen.mesh_driver(),
-        spicegen.chain(step="step"),
+        spicegen.chain(step="step", step_side=step_side),
         spicegen.code_sources([(coarse, m)], [0.0]),
         f"Vstepsource step_source 0 pwl(0 0 {step_at:.6g} 0 {step_at + 100e-12:.6g} {{vdd}})",
         step_pin("step_source"),

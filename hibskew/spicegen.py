@@ -122,12 +122,18 @@ def select_powerup(seed, vddl, instance="xcoarse"):
     return "\n".join(lines)
 
 
-def chain(step="0", divider=True, lean=False, clear=True):
+def tree_instance(step="0", step_side=None):
+    """The tree stand-in on the chain's nodes, with its step capacitor's side in um where one is given."""
+    side = "" if step_side is None else f" step_side={step_side:g}"
+    return f"Xtree tree_in leaf {step} vtree 0 tree_load{side}"
+
+
+def chain(step="0", divider=True, lean=False, clear=True, step_side=None):
     """Line, buffer, tree stand-in, detector and divider as in the product.
 
     Without the divider the detector loads every mesh edge, as it does with hold tied high. A lean chain ends
     at the buffer, loaded by the tree's kit root cell, for runs that read neither the tree nor the detector.
-    Without clear the deck drives the line_clear node itself."""
+    Without clear the deck drives the line_clear node itself. step_side sizes the tree's step capacitor."""
     sel, en = " ".join(COARSE_PINS), " ".join(FINE_PINS)
     lines = [
         *([line_clear()] if clear else []),
@@ -142,7 +148,7 @@ def chain(step="0", divider=True, lean=False, clear=True):
                   kit_cell("detectorload", KIT_INVERTER, "mesh", "mesh_load", wire="2f")]
         return "\n".join(lines)
     lines += [
-        f"Xtree tree_in leaf {step} vtree 0 tree_load",
+        tree_instance(step, step_side),
         "Xdetector mesh leaf hold early vdd 0 detector",
         kit_cell("earlyload", KIT_BUFFER, "early", "early_load", wire="2f"),
     ]
