@@ -907,3 +907,35 @@ drawn wiring of the third design. The wide cells' windows open early at every co
 108 ps of start margin at ff), so the next design gives them a third, earlier strobe.
 The line keeps the strobe after the rising edge until then, and the design review's fault stays
 listed in ``signoff/pending`` as ``fine_strobe_window``.
+
+Detector offset at the half step
+--------------------------------
+
+At ss the block's static offset reads −2.97, −2.72 and −2.38 ps at the 15 ps step limit with 0, 10
+and 20 fF more on the leaf, but −3.03, −3.08 and −2.53 ps at 7.5 ps, so ``detector_static_offset``
+holds only through the time step's error. At 7.5 ps the block spans −3.08 ps (ss, 10 fF) to +2.97 ps
+(ff, 20 fF), which is wider than the row's 6 ps. Three re-balanced designs with identical, untrimmed
+stages on both inputs were ramped at tt, ss and ff with the three leaf loads (``detector`` bench,
+schematic) and missed a ±2 ps goal:
+
+1. The second-stage pmos at w 0.55, which lightens ``ma`` and ``la``, gave −2.37 to +2.41 ps at the
+   15 ps limit. At 7.5 ps it gave −3.10 to +2.96 ps, the same as the block, so the gain at ss was
+   step error.
+2. The same pmos at the minimum width, 0.42, gave −2.27 to +2.78 ps at 15 ps. Folding the first
+   nmos into two fingers around a shared drain as well raised ss to −1.55 ps but ff with 20 fF to
+   +5.3 ps.
+3. The first nmos at l 0.3 with the lvt pmos at w 1.07 flattened ff (−0.40 to +1.16 ps at 7.5 ps)
+   but left ss at −4.62 ps. With the pmos at w 0.8 ss stayed at −3.97 ps and its hysteresis rose to
+   1.74 ps.
+
+Other single changes at 15 ps were no better: the lvt pmos at w 1.3 (ss −2.47 ps, ff +4.21 ps with
+20 fF), the first nmos at l 0.15 (ss −1.08 ps, ff +7.6 ps), a standard pmos in place of the lvt one
+at w 1.0 and 2.0 (ff up to +5.0 ps), the first stage scaled by 1.3 (ff +4.5 ps) or by 0.75 (ss
+−4.76 ps), and the second-stage pmos at w 1.26 (ss −3.41 ps).
+
+Each of these acts mainly on the first stage's threshold, and every change that raises the offset
+at ss raises it at ff with 20 fF as much or more. The offset at ss hardly follows the
+leaf's slew (about 0.5 ps from 170 to 248 ps), while at ff it grows by 2.5 ps over the 20 fF, so no
+threshold meets both corners. Note that an offset beyond ±2 ps is read on the ramp's coarser steps,
+to 0.5 to 1 ps. The block stays as it was until a design separates ss from ff, and the row is met
+at the 15 ps limit only.

@@ -48,8 +48,8 @@ for `fine_line`.
 | Shortest low phase across code changes (project rows `code_change_low_phase`, `_design`) | at least 35 % | 38.0 % (samples 45.4 to 48.1 %) | **33.8 %**, unmet, in the downward pass (samples 45.2 to 46.8 %) | 40.4 % (46.1 to 48.0 %) | `line` |
 | Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 22.8 ps | 14.9 ps | 27.7 ps | `ripple`, one ripple period |
 | Detector offset sigma (`detector_offset_sigma`) | at most 5 ps | 1.41 ps | 1.79 ps | 1.45 ps | schematic, `detector`, 10 samples |
-| Detector static offset at 0, 10 and 20 fF more on the leaf (project row) | ±3 ps | −1.92, −0.88, −0.31 ps | −2.97, −2.72, −2.38 ps | +0.58, +1.38, +2.44 ps | schematic, `detector`, nominal ramps |
-| Detector hysteresis at the three loads (project row) | ±1 ps | at most 0.004 ps | at most 0.29 ps | at most 0.005 ps | schematic, `detector`, nominal ramps |
+| Detector static offset at 0, 10 and 20 fF more on the leaf (project row) | ±3 ps | −1.92, −0.88, −0.31 ps (7.5 ps step: −0.97, −0.83, −0.32 ps) | −2.97, −2.72, −2.38 ps (7.5 ps step: **−3.03, −3.08**, −2.53 ps, unmet) | +0.58, +1.38, +2.44 ps (7.5 ps step: +0.46, +1.38, +2.97 ps) | schematic, `detector` bench, nominal ramps; 7.5 ps figures from the half-step ramps of commit `d5c5f0b` |
+| Detector hysteresis at the three loads (project row) | ±1 ps | at most 0.004 ps (7.5 ps step: 0.008 ps) | at most 0.29 ps (7.5 ps step: 0.12 ps) | at most 0.005 ps (7.5 ps step: 0.006 ps) | schematic, `detector` bench, nominal ramps; 7.5 ps figures from the half-step ramps of commit `d5c5f0b` |
 | Lock time from reset, worst of 16 tree phases (`lock_time`) | at most 10 us | 2.76 us | 2.50 us | 2.33 us | model on tables swept at the corner, `model` |
 | Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.218 MHz | 0.279 MHz | 0.170 MHz | model on tables swept at the corner, `model` |
 | Logic bench failures, unknowns after reset, line clear failures | 0, 0, 0 | 0, 0, 0 | | | RTL, `logic` |
