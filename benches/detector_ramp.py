@@ -11,8 +11,8 @@ PERIOD = spicegen.PERIOD
 EDGE = 40e-12
 FIRST = PERIOD / 4
 STEP = 0.25e-12
-SPAN = 2e-12
-TAIL = [0.5e-12, 1e-12, 2e-12, 3e-12, 4e-12, 6e-12, 17e-12]
+SPAN = 3.5e-12
+TAIL = [1e-12, 2e-12, 3e-12, 4e-12, 6e-12, 17e-12]
 SETTLE = 1
 HOLD_SKEW = 50e-12
 # The deck delays the leaf source by a period less the leaf path, so race k is judged at mesh edge k + 1
