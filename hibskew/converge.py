@@ -56,7 +56,9 @@ FIGURES = {
     "windows_after_lock": "lock_windows", "phase_error_ps": "limit_cycle", "power_mw": "absolute",
     "fine_cell_min_ps": "step", "step_time_error_pct": "points", "step_time_difference_ns": "model_difference",
     "wall_minutes": "run", "cpu_minutes": "run", "edges_per_update_min": "exact", "updates": "run", "step_time_model_ns": "model",
-    "step_time_transistor_ns": "model",
+    "step_time_transistor_ns": "model", "last_update": "lock_update", "buffer_duty_min_pct": "duty",
+    "buffer_duty_max_pct": "duty", "buffer_edges_lost": "exact", "buffer_edges_added": "exact",
+    "buffer_edge_errors": "exact", "step_capacitor_side_um": "exact",
     # detector
     "offset_ps": "step", "kickback_ps": "step", "early_when_leaf_early": "exact", "early_when_leaf_late": "exact",
     # block benches
