@@ -1016,3 +1016,11 @@ leaf's slew (about 0.5 ps from 170 to 248 ps), while at ff it grows by 2.5 ps ov
 threshold meets both corners. Note that an offset beyond ±2 ps is read on the ramp's coarser steps,
 to 0.5 to 1 ps. The block stays as it was until a design separates ss from ff, and the row is met
 at the 15 ps limit only.
+
+The ramp stepped by 0.25 ps only within ±2 ps and by 0.5 and 1 ps beyond, so these offsets near 3 ps
+were read on the coarser steps. With 0.25 ps steps out to ±3.5 ps (``make converge-corners``, the
+block as above, ``doc/convergence_corners.rst``) the block reads −2.61, −2.68 and −2.32 ps at ss at
+the 15 ps limit and −2.71, −2.78 and −2.75 ps at 7.5 ps, and +0.46, +1.27 and +2.16 ps at ff at 15 ps
+and +0.61, +1.33 and +2.77 ps at 7.5 ps, at 0, 10 and 20 fF. The block therefore meets ±3 ps at both
+step limits with at least 0.22 ps to spare, and the margin at 15 ps exceeds the half-step difference
+at every load. It stays in the loop, and the ±2 ps goal is listed as missed.
