@@ -524,8 +524,10 @@ M5.
        made-up pin timing.
      - medium
      - The probe fails the bench with a clear message.
-     - ``test_probe_without_a_forward_edge_fails`` in ``tests/test_linesweep.py``; the
-       ``coarse_select_reversed`` fault still fails ``lock_time``.
+     - ``test_probe_without_a_forward_edge_fails`` in ``tests/test_linesweep.py``. The
+       ``coarse_select_reversed`` fault now stops the model bench, which signoff does not count as a
+       catch, so it is listed in ``signoff/pending`` and ``coarse_select_swapped`` moves
+       ``lock_time`` in its place (see the design failures).
    * - K11
      - The logic's ``line_clear`` was never simulated with the line.
      - low

@@ -1024,3 +1024,17 @@ the 15 ps limit and −2.71, −2.78 and −2.75 ps at 7.5 ps, and +0.46, +1.27 
 and +0.61, +1.33 and +2.77 ps at 7.5 ps, at 0, 10 and 20 fF. The block therefore meets ±3 ps at both
 step limits with at least 0.22 ps to spare, and the margin at 15 ps exceeds the half-step difference
 at every load. It stays in the loop, and the ±2 ps goal is listed as missed.
+
+Reversed select bus no longer a planted fault that signoff counts
+-----------------------------------------------------------------
+
+With the line probe failing the bench when it sees no forward edge, the planted coarse select bus in
+reverse order stopped the ``model`` bench at every corner ("the coarse line did not pass the probe's
+edge"), because cell 0 takes the select that is always low and turns every edge. The whole CI run of
+commit ``287be26`` therefore ended in SIGNOFF FAIL on ``faults``: a crash is no catch, and
+``lock_time`` went from a value to none, not from pass to fail. The fault stays in the configuration
+and in ``signoff/pending`` as the miss it is. A second circuit slip, ``sel5`` and ``sel7`` swapped in
+the coarse line's port list, passes the probe (which sets both pins) and makes codes 5 to 7 turn at
+cell 5, so code 8 steps by three cells, more than the fine range spans. The model bench at tt with it
+applied could not lock at one tree delay in its 13 us run (``lock_time`` 13 us against 10), and it
+is the fault that moves ``lock_time``.

@@ -27,18 +27,19 @@ the loop model and the measurements are Python under `hibskew/`, and the benches
 
 Every figure of `hibskew` from a transistor bench that holds the fine line is from the fine line's
 extraction with the rest of the line schematic, the detector's figures are from its schematic, and
-the model's are as the table says. The figures come from one whole `.ci/run` of commit `8672533` on
-a fresh clone with an empty HOME (2026-12-23, the machine otherwise idle), which ended in SIGNOFF
-OPEN for `hibskew`, open only on `code_change_low_phase` from the pending list, and SIGNOFF PASS
-for `fine_line`.
+the model's are as the table says. Unless the table names another run, the figures come from one
+whole `.ci/run` of commit `287be26` on a fresh clone with an empty HOME (2026-12-23, the machine
+otherwise idle). That run ended in SIGNOFF FAIL for `hibskew` on its faults alone, because the
+reversed select bus no longer counts as a caught fault (see "Verification"), with the rows open only
+on `code_change_low_phase` from the pending list, and in SIGNOFF PASS for `fine_line`.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lock on transistors (`lock_typical`, `lock_corners`) | locked by update 44, held to 76 | locked from update 23, 3 windows after | locked from update 23, 3 windows after | locked from update 23, 3 windows after | `loop`, every block on transistors, extracted fine line |
-| Static phase error, dither on (`loop_phase_error`) | ±15 ps | +2.11 ps | −3.61 ps | +0.47 ps | `loop`, updates 29 to 60 |
+| Lock on transistors (`lock_typical`, `lock_corners`) | locked by update 44, held to the run's end | locked from update 39, 2 windows after, run to update 70 | locked from update 23, 3 windows after, run to 70 | locked from update 31, 2 windows after, run to 62 | `loop`, every block on transistors, extracted fine line, started one fine cell below the predicted lock point |
+| Leaf phase error, dither on (`loop_phase_error`) | ±15 ps | +3.05 ps | −4.83 ps | +0.15 ps | `loop`, updates 29 to 60 |
 | Power without the tree (`power_loop`) | at most 8 mW with the logic | 2.98 mW | | | `loop` |
-| Pulses at the buffer output in the loop run, dither on (printed, no row yet) | none lost or added, duty 44 to 56 % | 614 pulses, none lost or added, 50.31 to 52.38 % | 614, none, 50.58 to 52.88 % | 614, none, 50.58 to 51.93 % | `loop`, from update 0 |
-| Model against transistors, time to correct the tree step (`model_agreement`) | within 20 % | 2.38 % (80.96 against 79.08 ns, 40.2 ps step) | 0.68 % (64.76 against 65.21 ns, 39.8 ps) | 3.29 % (98.71 against 95.57 ns, 39.9 ps) | `agreement`, model against transistors with the fine line extracted, `signoff sim` runs of commit `f7ae3d6` at each corner (13.3, 11.7 and 16.9 CPU-minutes) |
+| Pulses at the buffer output in the loop run, dither on (project rows `loop_edges`, `loop_pulse_duty_low`, `loop_pulse_duty_high`) | none lost or added, duty 44 to 56 % | 558 pulses, none lost or added, 50.31 to 52.38 % | 558, none, 50.58 to 52.88 % | 494, none, 50.58 to 51.93 % | `loop`, from update 0 |
+| Model against transistors, time to correct the tree step (`model_agreement`) | within 20 % | 2.45 % (80.96 against 79.03 ns, 40.15 ps step) | 0.68 % (64.76 against 65.21 ns, 39.78 ps) | 3.43 % (98.71 against 95.44 ns, 39.94 ps) | `agreement`, model against transistors, plateau-centre crossings |
 | Delay range (`delay_range`) | at least 1.35 ns | 1.92 ns | 2.51 ns | 1.49 ns | `line` |
 | Fine over coarse, with mismatch (`fine_over_coarse`, project row `fine_over_coarse_design` at 1.5) | at least 1.2 | 1.95 (worst of 10 samples) | 1.95 | 1.97 | `line` |
 | Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 49.5 to 54.8 % | 48.0 to 54.9 % | 50.2 to 53.9 % | `line`, 10 samples |
@@ -47,24 +48,33 @@ for `fine_line`.
 | Shortest high phase across code changes (project rows `code_change_high_phase`, `_design`) | at least 35 % | 38.1 % (samples 37.2 to 39.4 %) | 36.2 % (39.9 to 43.1 %) | 37.2 % (36.8 to 38.3 %) | `line` |
 | Shortest low phase across code changes (project rows `code_change_low_phase`, `_design`) | at least 35 % | 38.0 % (samples 45.4 to 48.1 %) | **33.8 %**, unmet, in the downward pass (samples 45.2 to 46.8 %) | 40.4 % (46.1 to 48.0 %) | `line` |
 | Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 22.8 ps | 14.9 ps | 27.7 ps | `ripple`, one ripple period |
-| Detector offset sigma (`detector_offset_sigma`) | at most 5 ps | 1.41 ps | 1.79 ps | 1.45 ps | schematic, `detector`, 10 samples |
-| Detector static offset at 0, 10 and 20 fF more on the leaf (project row) | ±3 ps | −1.92, −0.88, −0.31 ps (7.5 ps step: −0.97, −0.83, −0.32 ps) | −2.97, −2.72, −2.38 ps (7.5 ps step: **−3.03, −3.08**, −2.53 ps, unmet) | +0.58, +1.38, +2.44 ps (7.5 ps step: +0.46, +1.38, +2.97 ps) | schematic, `detector` bench, nominal ramps; 7.5 ps figures from the half-step ramps of commit `d5c5f0b` |
-| Detector hysteresis at the three loads (project row) | ±1 ps | at most 0.004 ps (7.5 ps step: 0.008 ps) | at most 0.29 ps (7.5 ps step: 0.12 ps) | at most 0.005 ps (7.5 ps step: 0.006 ps) | schematic, `detector` bench, nominal ramps; 7.5 ps figures from the half-step ramps of commit `d5c5f0b` |
-| Lock time from reset, worst of 16 tree phases (`lock_time`) | at most 10 us | 2.76 us | 2.50 us | 2.33 us | model on tables swept at the corner, `model` |
+| Detector offset sigma (`detector_offset_sigma`) | at most 5 ps | 1.20 ps | 1.34 ps | 1.46 ps | schematic, `detector`, 10 samples |
+| Detector static offset at 0, 10 and 20 fF more on the leaf (project row) | ±3 ps | −1.55, −0.70, −0.27 ps | −2.61, −2.68, −2.32 ps (7.5 ps step: −2.71, −2.78, −2.75 ps) | +0.46, +1.27, +2.16 ps (7.5 ps step: +0.61, +1.33, +2.77 ps) | schematic, `detector` bench, nominal ramps; 7.5 ps figures from `make converge-corners` at commit `4e15ea0` |
+| Detector hysteresis at the three loads (project row) | ±1 ps | at most 0.002 ps | at most 0.24 ps (7.5 ps step: 0.04 ps) | at most 0.005 ps (7.5 ps step: 0.005 ps) | schematic, `detector` bench, nominal ramps |
+| Lock time from reset, worst of 16 tree phases (`lock_time`) | at most 10 us | 2.76 us | 2.50 us | 2.25 us | model on tables swept at the corner, `model` |
 | Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.218 MHz | 0.279 MHz | 0.170 MHz | model on tables swept at the corner, `model` |
 | Logic bench failures, unknowns after reset, line clear failures | 0, 0, 0 | 0, 0, 0 | | | RTL, `logic` |
-| Logic flow: slow and fast slack, violations | no negative slack, 0 (0.3 ns margin in the architecture) | +0.196 ns, +0.397 ns, 0 | | | routed netlist, `flow` |
-| Logic power at 100 MHz (`power_logic`) | at most 8 mW with the loop | 2.95 mW | | | routed netlist, vectorless (10 % toggle), `flow` |
+| Logic flow: slow and fast slack, violations | no negative slack, 0 (0.3 ns margin in the architecture) | +0.245 ns, +0.393 ns, 0 | | | routed netlist, `flow` |
+| Logic power at 100 MHz (`power_logic`) | at most 8 mW with the loop | 3.32 mW | | | routed netlist, vectorless (10 % toggle), `flow` |
 | Random jitter, stretch (`random_jitter`) | at most 0.8 ps rms | not estimated | | | bench not built |
 
-The goals give a static phase error of 8.99 ps (the worst phase error plus three detector sigmas)
-against 15 ps, and 5.94 mW of power at tt against 8 mW. The slow-corner slack of +0.196 ns is below
-the architecture's 0.3 ns margin.
+The specification's static phase error is the loop's mean phase error plus three detector offset
+sigmas. Corner by corner it is 6.66 ps at tt, 8.84 ps at ss and 4.54 ps at ff, and the goal that
+signoff computes from the worst of each term is 9.22 ps (4.83 ps plus three times 1.46 ps). It
+meets the 15 ps limit at every corner. It misses the stretch's 8 ps at ss and in the goal, so the
+stretch row `loop_phase_error_stretch`, which reads the loop's mean alone and prints as met, is not
+met as the specification defines it. The power goal gives 6.30 mW at tt against 8 mW. The
+slow-corner slack of +0.245 ns is below the architecture's 0.3 ns margin.
+
+At ss the loop locks at update 23, the earliest the logic allows, although it starts one cell below
+the lock point. The dither swings the code by −1 to +2 cells, so from the first update the
+decisions change sign, the first acquisition window passes on its bounded limit cycle and the first
+lock window passes as well. At tt and ff the loop locks at updates 39 and 31.
 
 The shortest line and buffer delay was 326 ps at tt, 429 ps at ss and 248 ps at ff in the whole run
 of commit `ce7d92f`, with the tree stand-in at 493, 715 and 350 ps, so every corner locks one period
-out (`lock_multiple = 1`). The present detector loads the leaf more, and the near-lock sweep of the
-run of `8672533` gives the tree 524.5 ps at tt, still one period out at every corner.
+out (`lock_multiple = 1`). The near-lock sweeps of the run of `287be26` give the tree 524.5 ps at tt,
+752.7 ps at ss and 378.6 ps at ff, still one period out at every corner.
 
 ## Blocks
 
@@ -75,7 +85,7 @@ run of `8672533` gives the tree 524.5 ps at tt, still one period out at every co
 | `fine_line` | `in out en0..en34 vddl vss` | vddl | Four inverting stages, each driven by a base tri-state inverter and its share of 35 graded tri-state cells, pull-up and pull-down balanced stage by stage, enables held in static latches strobed from the line input. Drawn (see "Layout") |
 | `clock_buffer` | `in out vddl vss` | vddl | Two inverters into the tree input, the first with its threshold at mid-supply |
 | `divider` | `mesh clk100 hold vdd vss` | vdd | Synchronous divide-by-8 of static master-slave flip-flops, `hold` decoded from state 6 |
-| `tree_load` | `in leaf step vdd vss` | vdd | Clock-tree stand-in of kit inverters, `res_high_po` and `cap_mim_m3_1`, 0.5 ns at tt, with a switched MIM load on `step` |
+| `tree_load` | `in leaf step vdd vss` | vdd | Clock-tree stand-in of kit inverters, `res_high_po` and `cap_mim_m3_1`, 0.5 ns at tt, with a switched MIM load on `step` whose side (`step_side`, 3.8 µm unless set) the `agreement` bench sets by corner for a 40 ± 2 ps step |
 | `line_decap` | `vddl vss` | vddl | About 20 pF of `cap_mim_m3_1` |
 
 The detector holds its decision for one update. The holding flip-flop loads at the mesh edge that
@@ -232,12 +242,15 @@ dithered `loop` run at tt, ss and ff no edge at the clock buffer output may be l
 `loop_pulse_duty_high`). The logic's reset test must see `line_clear` high in reset and low from the
 second clock edge after the release.
 
-Three planted faults are listed as `[[fault]]` entries, each a patch under `tests/faults/` that
-signoff applies to a copy: a downward handover threshold off by one in the logic (the `logic` bench
-must fail), minimum-size first inverters in the detector's input stages (the detector's offset
-sigma must exceed 5 ps), and a coarse select bus declared in reverse order (the model's lock time
-must fail). A fourth, in `signoff/fine_line.toml`, wires the nmos enable of fine cell 8 to the
-latch of cell 4 in the layout script, and LVS must fail.
+Four planted faults of `hibskew` are listed as `[[fault]]` entries, each a patch under
+`tests/faults/` that signoff applies to a copy: a downward handover threshold off by one in the
+logic (the `logic` bench must fail), minimum-size first inverters in the detector's input stages
+(the detector's offset sigma must exceed 5 ps), select pins 5 and 7 of the coarse line swapped in its
+port list (the model's lock time must fail), and the coarse select bus declared in reverse order.
+The last one turns every edge at cell 0, so the line probe stops each bench that holds the coarse
+line, which signoff does not count as a catch, and it stands in `signoff/pending` as a miss. A fifth,
+in `signoff/fine_line.toml`, wires the nmos enable of fine cell 8 to the latch of cell 4 in the
+layout script, and LVS must fail.
 
 Each bench's CPU in the whole run of commit `8672533` (2026-12-23, fresh clone, empty HOME), from
 its run folders (`make runtimes`, which reads ngspice's own CPU figures, one thread a run; a bench's
