@@ -174,9 +174,8 @@ def test_each_bench_at_half_its_own_step(bench, steps):
     assert converge.step_limits(bench) == steps
 
 
-@pytest.mark.parametrize("bench,half_step", [("line", "6p"), ("loop", "7.5p")])
-def test_half_step_command(bench, half_step, tmp_path, monkeypatch):
-    print(f"converge: the half-step run of {bench} passes --at max_step={half_step}, the nominal run none")
+def stopped_sim(monkeypatch):
+    """Every signoff sim command the converge run makes, each answered with a failure."""
     commands = []
 
     class Done:
@@ -186,6 +185,13 @@ def test_half_step_command(bench, half_step, tmp_path, monkeypatch):
         commands.append(command)
         return Done()
     monkeypatch.setattr(converge.subprocess, "run", fake_run)
+    return commands
+
+
+@pytest.mark.parametrize("bench,half_step", [("line", "6p"), ("loop", "7.5p")])
+def test_half_step_command(bench, half_step, tmp_path, monkeypatch):
+    print(f"converge: the half-step run of {bench} passes --at max_step={half_step}, the nominal run none")
+    commands = stopped_sim(monkeypatch)
     for half in (False, True):
         with pytest.raises(converge.ConvergeError):
             converge.run_bench(bench, tmp_path, half)
@@ -419,21 +425,11 @@ def test_run_at_a_named_corner(tmp_path, monkeypatch):
     print("converge: detector@ss runs signoff sim at ss and keeps its files as detector_ss; a bad corner fails")
     assert converge.split_run("detector") == ("detector", "tt", "detector")
     assert converge.split_run("detector@ss") == ("detector", "ss", "detector_ss")
-    for name in ("detector@nokit", "@ss", "detector@"):
-        if name == "detector@":
-            assert converge.split_run(name) == ("detector", "tt", "detector")
-            continue
+    assert converge.split_run("detector@") == ("detector", "tt", "detector")
+    for name in ("detector@nokit", "@ss"):
         with pytest.raises(converge.ConvergeError):
             converge.split_run(name)
-    commands = []
-
-    class Done:
-        returncode, stdout, stderr = 1, "", "stopped by the test"
-
-    def fake_run(command, **_):
-        commands.append(command)
-        return Done()
-    monkeypatch.setattr(converge.subprocess, "run", fake_run)
+    commands = stopped_sim(monkeypatch)
     with pytest.raises(converge.ConvergeError, match="detector_ss"):
         converge.run_bench("detector", tmp_path, True, "ss", "detector_ss")
     assert commands[0][commands[0].index("--corner") + 1] == "ss"
