@@ -424,10 +424,10 @@ A reading of the changed plan added Q1 to Q5.
        420 CPU-minutes.
      - high
      - Samples carry only the upward code changes. One period a fine code read the duty up to 1.01
-       points off at ss until the fine strobe moves (G4), so samples keep two periods, 4.8 to 6.1
-       CPU-minutes at the 12 ps step limit.
-     - ``make runtimes`` on the whole run of ``8672533``, in the README: 397 CPU-minutes for the
-       whole run. The sample budget is listed in ``signoff/pending`` (``line_sample_budget``).
+       points off at ss, so samples keep two periods (G4 as revised), 3.7 to 5.0 CPU-minutes at the
+       12 ps step limit in the whole run of ``7a91e66`` against the 6 of the budget.
+     - ``make runtimes`` on the whole run of ``7a91e66``, in the README: 344 CPU-minutes and 48
+       minutes for the whole run (470 CPU-minutes and 66 minutes in the run of ``287be26``).
    * - Q5
      - The MASH-1-1 output can step by three cells in one update, so a 20 ps rule on dither steps
        cannot hold.
@@ -544,7 +544,8 @@ M5.
      - On a slower host the loop's ff run was stopped by the bench's 60-minute limit at update 75.
      - medium
      - The loop bench's limit is 85 minutes and the run halts once its last window is judged.
-     - A whole clean-clone CI run, in the README.
+     - The whole clean-clone CI runs of ``287be26`` and ``7a91e66``: loop runs of 36.2 to 38.8 and
+       22.9 to 24.8 minutes of wall time, in the README.
    * - M1
      - From two cells below the lock point many start fractions lock after update 44, and a dithered
        start can fall into a period-6 limit cycle with 2 or 3 sign changes a window that never
@@ -571,7 +572,7 @@ M5.
      - The CPU table summed to about 504 CPU-minutes against the stated 420 to 450.
      - medium
      - The CI's wall time is budgeted at 75 minutes, shown by a whole run.
-     - ``make runtimes`` on the whole run, in the README.
+     - ``make runtimes`` on the whole run of ``7a91e66``, in the README: 48 minutes.
    * - M5
      - A restart walk of bare coarse steps down at the fine centre cuts a phase by a coarse step.
      - medium
