@@ -475,7 +475,9 @@ M5.
        the run halts at the first window judged from update 61 on, the last that update 76 allows.
      - ``tests/test_closedloop.py``: traces stuck from update 8 and from update 30 fail, decisions
        changing every 4 updates pass and every 5 fail, a window skew of 16 ps fails. ``loop`` at tt,
-       ss and ff in CI.
+       ss and ff in CI (run of ``7a91e66``): locked from updates 39, 23 and 31. At ss the dither's
+       swing of −1 to +2 cells crosses the lock point from the first update, so the first windows
+       pass and lock comes at the earliest update the logic allows.
    * - K4
      - The loop's pulse check gated nothing and netted lost against added pulses, so one pulse
        removed and a 60 ps glitch added read 0.
