@@ -7,7 +7,7 @@ import numpy as np
 from hibskew import model
 
 UPDATE_S = 10e-9
-EDGES_PER_UPDATE = 8
+EDGES_PER_UPDATE = model.EDGES_PER_UPDATE
 HOLD_WINDOWS = 4
 FRACTION = 64
 # Ki and Kp of the reference run in both gain registers, for every corner: a cell every two updates in a slew,
