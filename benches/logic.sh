@@ -35,7 +35,7 @@ iverilog -g2012 -o "$build/reset_test.vvp" rtl/hibskew_logic.sv tests/logic/rese
 vvp -n "$build/reset_test.vvp" 2>&1 | tee "$build/reset_test.log"
 status=${PIPESTATUS[0]}
 [ "$status" -eq 0 ] || fail "reset test crashed (exit $status)"
-count='^reset_test: ([0-9]+) unknown output bits in [1-9][0-9]* checks of 71 bits$'
+count='^reset_test: ([0-9]+) unknown output bits in [1-9][0-9]* checks of 72 bits$'
 unknowns=$(grep -E "$count" "$build/reset_test.log" | sed -E "s/$count/\1/")
 [ -n "$unknowns" ] || fail "reset test did not finish (no count in $build/reset_test.log)"
 count='^reset_test: ([0-9]+) line_clear failures$'

@@ -2,6 +2,8 @@
 
 import copy
 
+from hibskew.walk import walk_step
+
 SEARCH, ACQUIRE, TRACK, FAILED = 0, 1, 2, 3
 STATE_NAMES = ("SEARCH", "ACQUIRE", "TRACK", "FAILED")
 
@@ -78,6 +80,11 @@ class HibskewLogic:
         self.last_up = False
         self.search_trial = False
 
+        # Restart walk
+        self.walking = False
+        self.walk_target_coarse = 0
+        self.walk_fine = 0
+
         # Status and its pipeline
         self.locked = self.lock_lost = self.search_failed = False
         self._clear_status_pipeline()
@@ -86,6 +93,7 @@ class HibskewLogic:
         # Modulator and output registers
         self.s1 = self.s2 = self.c2_previous = 0
         self.coarse_sel = 0
+        self.coarse_odd = 0
         self.fine_n = FINE_CELLS - 1
         self.fine_en = thermometer(self.fine_n)
 
@@ -127,6 +135,11 @@ class HibskewLogic:
     def frac(self):
         return self.accumulator & 0x7F
 
+    @property
+    def walk_target(self):
+        fine = self.F if self.state_code == ACQUIRE else 0
+        return self.walk_target_coarse, fine
+
     # Register port
 
     def write(self, addr, data):
@@ -149,7 +162,7 @@ class HibskewLogic:
         if addr == 6:
             return (int(self.locked) | int(self.lock_lost) << 1
                     | int(self.search_failed) << 2 | self.state_code << 3
-                    | self.coarse << 5 | self.F << 9)
+                    | self.coarse << 5 | self.F << 9 | int(self.walking) << 14)
         return (self.fine_m & 0x3F) | self.frac << 6
 
     # One clk edge
@@ -169,10 +182,11 @@ class HibskewLogic:
         if write is not None:
             self._write_register(*write)
         if restart:
-            self._restart()
+            self._restart(old)
+        self.coarse_odd = self.coarse & 1
 
     def _output(self, old):
-        active = old.state_code in (ACQUIRE, TRACK)
+        active = old.state_code in (ACQUIRE, TRACK) and not old.walking
 
         # Run the MASH-1-1 on the fraction
         d = 0
@@ -189,7 +203,9 @@ class HibskewLogic:
             self.s1 = self.s2 = self.c2_previous = 0
 
         # Select the fine code
-        if old.state_code == SEARCH:
+        if old.walking:
+            n = FINE_CELLS - 2 - old.walk_fine
+        elif old.state_code == SEARCH:
             n = FINE_CELLS - 2
         elif active:
             n = FINE_CELLS - 1 - (old.F + 1 + d)
@@ -225,7 +241,9 @@ class HibskewLogic:
             self.run_start = old.integral
         self.run_length = 0 if change else min(old.run_length + 1, 63)
 
-        if old.state_code == SEARCH:
+        if old.walking:
+            self._walk(old)
+        elif old.state_code == SEARCH:
             self.dwell = DWELL
             self._search(old)
         elif old.state_code in (ACQUIRE, TRACK):
@@ -239,6 +257,13 @@ class HibskewLogic:
             self._clear_status_pipeline()
             self.locked = False
             self.end_count = 0
+
+    def _walk(self, old):
+        # Hand the codes to the state on the update that reaches the target
+        target = old.walk_target
+        self.coarse, self.walk_fine = walk_step((old.coarse, old.walk_fine), target,
+                                                old.H_up, old.H_down)
+        self.walking = (self.coarse, self.walk_fine) != target
 
     def _step_up(self, old):
         if old.coarse < COARSE_MAX:
@@ -425,7 +450,7 @@ class HibskewLogic:
             self.override_n = data & 0x3F
             self.override_enable = bool(data & 0x40)
 
-    def _restart(self):
+    def _restart(self, old):
         self.locked = self.lock_lost = self.search_failed = False
         self.pending_up = self.pending_down = False
         self.s1 = self.s2 = self.c2_previous = 0
@@ -438,12 +463,20 @@ class HibskewLogic:
         self.end_count = 0
         self.dwell = DWELL
         self.last_up = self.search_trial = False
+
         if self.preset_mode:
-            self.coarse = self.preset_coarse
+            target = self.preset_coarse, self.preset_fine
             self.integral = self.accumulator = self.preset_fine * 128 + self.preset_fraction
             self.state_code = ACQUIRE
         else:
-            self.coarse = 0
+            target = 0, 0
             self.integral = self.accumulator = ACCUMULATOR_CENTRE
             self.state_code = SEARCH
         self.run_start = self.integral
+
+        # Walk from the codes going to the pins on this edge, with no move when they sit on the
+        # target already
+        start = old.coarse, FINE_CELLS - 2 - self.fine_n
+        self.coarse, self.walk_fine = walk_step(start, target, old.H_up, old.H_down)
+        self.walk_target_coarse = target[0]
+        self.walking = (self.coarse, self.walk_fine) != target

@@ -6,6 +6,7 @@ module hibskew_logic (
     input  logic        early,
     output logic [15:0] coarse_sel,
     output logic [34:0] fine_en,
+    output logic        coarse_odd,
     output logic        line_clear,
     output logic        locked,
     output logic        lock_lost,
@@ -27,6 +28,7 @@ module hibskew_logic (
   localparam logic [5:0] RUN_LIMIT = 6'd48;
   localparam logic [5:0] CHANGE_WINDOW = 6'd8;
   localparam logic [11:0] CELL = 12'd128;
+  localparam logic [5:0] WALK_STEP = 6'd8;
 
   // Step a 12-bit value by amount, saturating at 0 and 4095
   function automatic logic [11:0] saturating_step(input logic [11:0] value,
@@ -129,11 +131,20 @@ module hibskew_logic (
   logic        last_up;
   logic        search_trial;
 
+  // Restart walk
+  // The walk holds its fine code as n, the enabled cells (F = 33 - n), because a walk starts
+  // from whatever code is on the pins, m = -1 to 34 in every state.
+  logic        walking;
+  logic [3:0]  walk_target_coarse;
+  logic [5:0]  walk_n;
+
   // Status pipeline
   logic        window_done, window_locked, window_missed, window_dithered;
   logic        run_check, handover_previous;
 
   // Modulator and output stage
+  // coarse_odd is taken from C as it is written, so it leads coarse_sel by one update and tells
+  // the fine line that a code change is pending.
   logic [6:0] s1, s2;
   logic       c2_previous;
   logic [5:0] fine_n;
@@ -176,6 +187,9 @@ module hibskew_logic (
   logic [6:0]  dwell_next;
   logic        last_up_next;
   logic        search_trial_next;
+  logic        walking_next;
+  logic [3:0]  walk_target_coarse_next;
+  logic [5:0]  walk_n_next;
   logic        locked_next, lock_lost_next, search_failed_next;
   logic        window_done_next, window_locked_next, window_missed_next;
   logic        window_dithered_next;
@@ -199,6 +213,9 @@ module hibskew_logic (
   logic        bounded_cycle;
   logic [4:0]  lock_total;
   logic        long_total;
+  logic [5:0]  walk_from_n, walk_to_n, walk_move_n;
+  logic [3:0]  walk_to_coarse, walk_coarse;
+  logic        walk_arrived;
 
   // Output stage intermediates
   logic [7:0] sum1, sum2;
@@ -248,6 +265,9 @@ module hibskew_logic (
     dwell_next = dwell;
     last_up_next = last_up;
     search_trial_next = search_trial;
+    walking_next = walking;
+    walk_target_coarse_next = walk_target_coarse;
+    walk_n_next = walk_n;
     locked_next = locked;
     lock_lost_next = lock_lost;
     search_failed_next = search_failed;
@@ -296,7 +316,46 @@ module hibskew_logic (
     else
       run_length_next = run_length;
 
-    case (state)
+    // Walk from the present codes, or from the codes going to the pins on a restart edge
+    if (restart) begin
+      walk_from_n = fine_n_next;
+      walk_to_coarse = reg_wdata[1] ? preset_coarse : 4'd0;
+      walk_to_n = reg_wdata[1] ? 6'd33 - {1'b0, preset_fine} : 6'd33;
+    end else begin
+      walk_from_n = walk_n;
+      walk_to_coarse = walk_target_coarse;
+      walk_to_n = (state == SEARCH) ? 6'd33 : 6'd33 - {1'b0, f_now};
+    end
+
+    // Move F by at most 8 cells towards its threshold or the target, or hand over once
+    walk_coarse = coarse;
+    if (coarse > walk_to_coarse) begin
+      if (walk_from_n < 6'd32)
+        walk_move_n = (walk_from_n < 6'd32 - WALK_STEP) ? walk_from_n + WALK_STEP : 6'd32;
+      else begin
+        walk_coarse = coarse - 4'd1;
+        walk_move_n = (walk_from_n - {1'b0, h_down} > 6'd2) ? walk_from_n - {1'b0, h_down} : 6'd2;
+      end
+    end else if (coarse < walk_to_coarse) begin
+      if (walk_from_n > 6'd3)
+        walk_move_n = (walk_from_n > 6'd3 + WALK_STEP) ? walk_from_n - WALK_STEP : 6'd3;
+      else begin
+        walk_coarse = coarse + 4'd1;
+        walk_move_n = (walk_from_n + {1'b0, h_up} < 6'd33) ? walk_from_n + {1'b0, h_up} : 6'd33;
+      end
+    end else if (walk_from_n < walk_to_n) begin
+      walk_move_n = (walk_from_n + WALK_STEP < walk_to_n) ? walk_from_n + WALK_STEP : walk_to_n;
+    end else begin
+      walk_move_n = (walk_from_n > walk_to_n + WALK_STEP) ? walk_from_n - WALK_STEP : walk_to_n;
+    end
+    walk_arrived = walk_coarse == walk_to_coarse && walk_move_n == walk_to_n;
+
+    // Hand the codes to the state on the update that reaches the target
+    if (walking) begin
+      coarse_next = walk_coarse;
+      walk_n_next = walk_move_n;
+      walking_next = !walk_arrived;
+    end else case (state)
       SEARCH: begin
         if (search_count < 3'd4) begin
           search_count_next = search_count + 3'd1;
@@ -542,13 +601,17 @@ module hibskew_logic (
       dwell_next = DWELL;
       last_up_next = 1'b0;
       search_trial_next = 1'b0;
+
+      // Take the first move of the walk, or none when the codes sit on the target already
+      coarse_next = walk_coarse;
+      walk_n_next = walk_move_n;
+      walking_next = !walk_arrived;
+      walk_target_coarse_next = walk_to_coarse;
       if (reg_wdata[1]) begin
-        coarse_next = preset_coarse;
         integral_next = {preset_fine, preset_fraction};
         accumulator_next = {preset_fine, preset_fraction};
         state_next = ACQUIRE;
       end else begin
-        coarse_next = 4'd0;
         integral_next = CENTRE;
         accumulator_next = CENTRE;
         state_next = SEARCH;
@@ -567,7 +630,7 @@ module hibskew_logic (
     fine_m = {1'b0, f_now} + 6'd1;
 
     // Run the MASH-1-1 on the fraction
-    if ((state == ACQUIRE || state == TRACK) && dither_enable) begin
+    if ((state == ACQUIRE || state == TRACK) && !walking && dither_enable) begin
       s1_next = sum1[6:0];
       s2_next = sum2[6:0];
       c2_previous_next = sum2[7];
@@ -576,7 +639,9 @@ module hibskew_logic (
     end
 
     // Select the fine code
-    case (state)
+    if (walking)
+      fine_n_next = walk_n;
+    else case (state)
       SEARCH:  fine_n_next = FINE_CELLS - 6'd2;
       FAILED:  fine_n_next = fine_n;
       default: fine_n_next = FINE_CELLS - 6'd1 - fine_m;
@@ -637,6 +702,9 @@ module hibskew_logic (
       dwell <= DWELL;
       last_up <= 1'b0;
       search_trial <= 1'b0;
+      walking <= 1'b0;
+      walk_target_coarse <= 4'd0;
+      walk_n <= 6'd33;
       locked <= 1'b0;
       lock_lost <= 1'b0;
       search_failed <= 1'b0;
@@ -653,6 +721,7 @@ module hibskew_logic (
       fine_off <= 34'd0;
       fine_top <= 1'b0;
       coarse_sel <= 16'd0;
+      coarse_odd <= 1'b0;
     end else begin
       dither_enable <= dither_enable_next;
       preset_mode <= preset_mode_next;
@@ -694,6 +763,9 @@ module hibskew_logic (
       dwell <= dwell_next;
       last_up <= last_up_next;
       search_trial <= search_trial_next;
+      walking <= walking_next;
+      walk_target_coarse <= walk_target_coarse_next;
+      walk_n <= walk_n_next;
       locked <= locked_next;
       lock_lost <= lock_lost_next;
       search_failed <= search_failed_next;
@@ -709,6 +781,7 @@ module hibskew_logic (
       fine_n <= fine_n_next;
       {fine_top, fine_off} <= fine_thermometer(fine_n_next) ^ {1'b0, {34{1'b1}}};
       coarse_sel <= coarse_sel_next;
+      coarse_odd <= coarse_next[0];
     end
   end
 
@@ -721,7 +794,7 @@ module hibskew_logic (
       3'd3: reg_rdata = {6'd0, h_down, h_up};
       3'd4: reg_rdata = {preset_fraction, preset_fine, preset_coarse};
       3'd5: reg_rdata = {9'd0, override_enable, override_n};
-      3'd6: reg_rdata = {2'd0, f_now, coarse, state, search_failed, lock_lost, locked};
+      3'd6: reg_rdata = {1'b0, walking, f_now, coarse, state, search_failed, lock_lost, locked};
       default: reg_rdata = {3'd0, accumulator[6:0], FINE_CELLS - 6'd1 - fine_n};
     endcase
   end

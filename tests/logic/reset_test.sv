@@ -15,6 +15,7 @@ module reset_test;
   logic        reg_write = 1'b0;
   logic [15:0] coarse_sel;
   logic [34:0] fine_en;
+  logic        coarse_odd;
   logic        line_clear;
   logic        locked, lock_lost, search_failed;
   logic [15:0] reg_rdata;
@@ -26,7 +27,7 @@ module reset_test;
 
   hibskew_logic dut (
       .clk(clk), .rst_n(rst_n), .early(early),
-      .coarse_sel(coarse_sel), .fine_en(fine_en), .line_clear(line_clear),
+      .coarse_sel(coarse_sel), .fine_en(fine_en), .coarse_odd(coarse_odd), .line_clear(line_clear),
       .locked(locked), .lock_lost(lock_lost), .search_failed(search_failed),
       .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_write(reg_write), .reg_rdata(reg_rdata)
   );
@@ -35,9 +36,9 @@ module reset_test;
 
   // Count output bits that are neither 0 nor 1
   task automatic check_outputs(input string phase);
-    logic [70:0] outputs;
+    logic [71:0] outputs;
     int found;
-    outputs = {coarse_sel, fine_en, line_clear, locked, lock_lost, search_failed, reg_rdata};
+    outputs = {coarse_sel, fine_en, coarse_odd, line_clear, locked, lock_lost, search_failed, reg_rdata};
     found = 0;
     for (int i = 0; i < $bits(outputs); i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
@@ -88,7 +89,7 @@ module reset_test;
     rst_n = 1'b0;
     #1 check_clear(1'b1, "on reassertion");
 
-    $display("reset_test: %0d unknown output bits in %0d checks of 71 bits", unknowns, checks);
+    $display("reset_test: %0d unknown output bits in %0d checks of 72 bits", unknowns, checks);
     $display("reset_test: %0d line_clear failures", clear_failures);
     $finish;
   end

@@ -18,6 +18,7 @@ if str(ROOT) not in sys.path:
 from hibskew import logic as logic_module  # noqa: E402
 from hibskew.logic import HibskewLogic, handover_estimate, limited_correction  # noqa: E402
 from hibskew.tables import LineTables, leaf_skew_ps  # noqa: E402
+from hibskew.walk import walk  # noqa: E402
 
 CLOCK_NS = 10
 PERIOD_PS = 1250.0
@@ -98,6 +99,9 @@ class Loop:
         self.model = HibskewLogic()
         self.edges = 0
         self.history = []
+        self.previous_odd = None
+        self.odd_checks = 0
+        self.odd_leads = 0
 
     def log(self, text):
         self.dut._log.info(f"{self.label}: {text}")
@@ -119,6 +123,8 @@ class Loop:
         self.edges = 0
         self.history = []
         self.compare(0)
+        self.previous_odd = int(self.dut.coarse_odd.value)
+        assert self.previous_odd == 0, f"{self.label}: coarse_odd is 1 after reset"
 
     def codes(self):
         coarse = thermometer_count(int(self.dut.coarse_sel.value), "coarse_sel")
@@ -135,6 +141,7 @@ class Loop:
         checks = (
             ("coarse_sel", dut.coarse_sel, model.coarse_sel),
             ("fine_en", dut.fine_en, model.fine_en),
+            ("coarse_odd", dut.coarse_odd, model.coarse_odd),
             ("line_clear", dut.line_clear, 0),
             ("locked", dut.locked, int(model.locked)),
             ("lock_lost", dut.lock_lost, int(model.lock_lost)),
@@ -177,8 +184,28 @@ class Loop:
         await ReadOnly()
         self.edges += 1
         self.compare(address)
+        self.check_coarse_odd()
         self.history.append((self.model.state, self.model.coarse_code, self.model.fine_m,
                              self.model.locked, self.model.lock_lost, skew))
+
+    def check_coarse_odd(self):
+        """coarse_odd one update earlier must give the parity of the coarse code now on the pins."""
+        coarse = self.codes()[0]
+        if coarse % 2 != self.previous_odd:
+            raise Mismatch(f"{self.label}, edge {self.edges}: C {coarse} on the pins, coarse_odd "
+                           f"{self.previous_odd} one update earlier")
+        self.previous_odd = int(self.dut.coarse_odd.value)
+        self.odd_checks += 1
+        self.odd_leads += self.previous_odd != coarse % 2
+
+    async def finish_walk(self, early=None, limit=100):
+        """Step until the restart walk has handed over to the state, and give the pin codes."""
+        codes = []
+        while self.model.walking:
+            await self.step(early=early)
+            codes.append(self.codes())
+            assert len(codes) <= limit, f"{self.label}: walk longer than {limit} updates"
+        return codes
 
     async def run(self, count, until=None, ramp_ps=0.0):
         for index in range(count):
@@ -300,6 +327,7 @@ async def test_pipeline(dut):
     decisions = [True]
     codes = []
     await loop.step(write=(0, 0x6), early=True)
+    await loop.finish_walk(early=True)
     for _ in range(48):
         decisions.append(generator.random() < 0.5)
         await loop.step(early=decisions[-1])
@@ -307,7 +335,7 @@ async def test_pipeline(dut):
     for index in range(1, len(codes)):
         expected = 17 if decisions[index - 1] else 16
         assert codes[index] == (3, expected), \
-            f"{index + 1} edges after restart: codes {codes[index]}, expected (3, {expected})"
+            f"{index + 1} edges after the walk: codes {codes[index]}, expected (3, {expected})"
     loop.log("fine code follows early 2 edges later, early gives the longer delay")
 
 
@@ -342,6 +370,7 @@ async def test_status_pipeline(dut):
         await loop.write(2, 40 | 20 << 6)
         await loop.write(4, 5 | 27 << 4)
         await loop.step((0, 0x7), early=True)
+        await loop.finish_walk(early=True)
 
         # Alternate into lock, then hand over upwards
         early = False
@@ -411,6 +440,7 @@ async def test_status_pipeline(dut):
     await loop.write(3, 1 | 26 << 5)
     await loop.write(4, 5 | 29 << 4)
     await loop.step((0, 0x7), early=True)
+    await loop.finish_walk(early=True)
     while loop.model.coarse == 5:
         await loop.step(early=True)
     assert loop.model.state == "ACQUIRE" and not loop.model.pending_up
@@ -437,15 +467,19 @@ def four_change_windows(tables, updates=400):
     try:
         model = HibskewLogic()
         windows, changes = [], 0
+        walk_end = None
         for update in range(updates):
             if update == 0:
                 model.write(4, TRAPPED_PRESET)
             elif update == 1:
                 model.write(0, 0x7)
             delay = tables.delay_ps(model.coarse_code, model.fine_m)
-            early = update >= 4 and leaf_skew_ps(delay, tables.period_ps) < 0
+            planted = walk_end is not None and update >= walk_end + 3
+            early = planted and leaf_skew_ps(delay, tables.period_ps) < 0
             old = copy.copy(model)
             model.step(early)
+            if update >= 1 and walk_end is None and not model.walking:
+                walk_end = update
             if old.state != "ACQUIRE":
                 continue
             changes = (0 if old.acquire_count == 0 else changes) + (old.early_q != old.early_previous)
@@ -474,6 +508,7 @@ async def test_trapped_start(dut):
     await loop.reset()
     await loop.step((4, TRAPPED_PRESET), early=False)
     await loop.step((0, 0x7), early=False)
+    walked = len(await loop.finish_walk(early=False))
     for _ in range(2):
         await loop.step(early=False)
     tracking = await loop.run(60, until=lambda model: model.state == "TRACK")
@@ -484,7 +519,7 @@ async def test_trapped_start(dut):
     await loop.run(200)
     held = all(entry[3] for entry in loop.history[-200:])
     mean = loop.mean_skew_ps(64)
-    loop.log(f"TRACK after {tracking + 4} updates, locked {locked} updates later, held {held}, "
+    loop.log(f"TRACK after {tracking + 4} updates and a walk of {walked}, locked {locked} updates later, held {held}, "
              f"mean skew {mean:+.1f} ps")
     assert held and not loop.model.lock_lost, "lock not held for 200 updates"
     assert abs(mean) < tables.cell_ps(20), f"mean skew {mean:.1f} ps"
@@ -513,6 +548,7 @@ async def test_acquisition_window(dut):
         await loop.step((1, ki | 8 << 6), early=pattern[0])
         await loop.step((4, 5 | 16 << 4), early=pattern[0])
         await loop.step((0, 0x6), early=pattern[0])
+        await loop.finish_walk(early=pattern[0])
         for decision in pattern[1:] + pattern[-1:]:
             await loop.step(early=decision)
         state = int(dut.state.value)
@@ -566,6 +602,7 @@ async def test_preset_and_track(dut):
     await loop.write(4, 6 | 21 << 4 | 127 << 9)
     await loop.write(0, 0x6)
     assert loop.model.accumulator == 21 * 128 + 127 and loop.model.read(4) == 6 | 21 << 4 | 127 << 9
+    await loop.finish_walk(early=False)
     codes = []
     for early in (True, False, False):
         await loop.step(early=early)
@@ -842,10 +879,10 @@ async def test_random_writes(dut):
         before = copy.copy(loop.model)
 
         # Restart into a search that sees only late decisions, so it fails
-        failing = 1500 <= index < 1630
+        failing = 1500 <= index < 1700
         if failing:
             early = False
-        if index in (1500, 1630):
+        if index in (1500, 1700):
             await loop.step((0, 0x5 if failing else 0x7), early)
             written = 0
         elif not failing and generator.random() < 0.03:
@@ -883,3 +920,131 @@ async def test_random_writes(dut):
     missing = [name for name, count in seen.items() if count == 0]
     assert not missing, f"random run never reached: {missing}"
     assert len(states) == 4, f"states visited: {sorted(states)}"
+
+
+def walk_moves(codes, h_up, h_down, label):
+    """Check that every move of the pin codes (C, m) is a fine move of at most 8 cells or one
+    handover with the present H, and count the handovers."""
+    handovers = 0
+    for before, after in zip(codes, codes[1:]):
+        (coarse, fine_m), (next_coarse, next_m) = before, after
+        if next_coarse == coarse:
+            assert abs(next_m - fine_m) <= 8, f"{label}: fine move of more than 8 from {before} to {after}"
+            continue
+        if next_coarse == coarse - 1:
+            landing = fine_m <= 2 and next_m == min(32, fine_m + h_down)
+        elif next_coarse == coarse + 1:
+            landing = fine_m >= 31 and next_m == max(1, fine_m - h_up)
+        else:
+            landing = False
+        assert landing, f"{label}: bare coarse step from {before} to {after}"
+        handovers += 1
+    return handovers
+
+
+async def restart_walk(loop, control, target, label):
+    """Restart with control on register 0 and check the walk from the pin codes to target."""
+    h_up, h_down = loop.model.H_up, loop.model.H_down
+    await loop.write(0, control)
+    start = loop.codes()
+    walked = await loop.finish_walk()
+    await loop.step()
+    walked.append(loop.codes())
+
+    # Expect walk() from the next update on, with m = F + 1
+    expected = [(coarse, fine + 1) for coarse, fine in
+                walk((start[0], start[1] - 1), target, h_up, h_down)] or [start]
+    assert walked == expected, f"{label}: pins {walked}, walk {expected}"
+    handovers = walk_moves([start] + walked, h_up, h_down, label)
+    assert handovers == abs(start[0] - target[0]), f"{label}: {handovers} handovers"
+    assert walked[-1] == (target[0], target[1] + 1), f"{label}: walk ends at {walked[-1]}"
+    loop.log(f"walk from {start} to {walked[-1]} in {len(walked)} updates, "
+             f"{handovers} handovers with H {h_up}, {h_down}")
+    return walked
+
+
+async def lock_at_preset(loop, coarse, fine_f):
+    presets = table_presets(loop.tables, coarse)
+    await loop.write(3, presets[0] | presets[1] << 5)
+    await loop.write(4, coarse | fine_f << 4)
+    await loop.write(0, 0x7)
+    assert await loop.run(LOCK_LIMIT, until=is_locked) is not None, \
+        f"{loop.label}: no lock at C {coarse}, F {fine_f}"
+    await loop.run(64)
+    loop.log(f"locked at C {loop.model.coarse}, F {loop.model.F}, pins {loop.codes()}")
+
+
+@cocotb.test()
+async def test_restart_walk(dut):
+    """A restart walks from a lock to the search start, then searches and locks again."""
+    await start(dut)
+    for coarse, fine_f in ((6, 17), (15, 29)):
+        tables = place_lock(corner_tables("tt"), coarse, fine_f)
+        loop = Loop(dut, tables, label=f"restart walk from C {coarse}, F {fine_f}")
+        await loop.reset()
+        await lock_at_preset(loop, coarse, fine_f)
+        assert abs(loop.model.coarse - coarse) <= 1, f"{loop.label}: lock at C {loop.model.coarse}"
+
+        # Restart with the dither on and walk to C = 0, m = 1
+        await restart_walk(loop, 0x5, (0, 0), loop.label)
+        assert loop.model.state == "SEARCH" and not loop.model.walking
+
+        # Search and lock again
+        first = len(loop.history)
+        updates = await loop.run(LOCK_LIMIT, until=is_locked)
+        states = []
+        for entry in loop.history[first:]:
+            if not states or states[-1] != entry[0]:
+                states.append(entry[0])
+        assert updates is not None, f"{loop.label}: no lock after the restart ({states})"
+        assert states == ["SEARCH", "ACQUIRE", "TRACK"], f"{loop.label}: states {states}"
+        loop.log(f"search locked {updates} updates after the walk at C {loop.model.coarse}")
+
+
+@cocotb.test()
+async def test_preset_walk(dut):
+    """A preset load walks down and up to the preset codes, then acquires from there."""
+    await start(dut)
+    tables = place_lock(corner_tables("tt"), 6, 17)
+    loop = Loop(dut, tables, label="preset walk")
+    await loop.reset()
+    await lock_at_preset(loop, 6, 17)
+
+    for preset in ((3, 25, 64), (9, 5, 100), (9, 0, 0)):
+        coarse, fine_f, fraction = preset
+        label = f"preset walk to C {coarse}, F {fine_f}"
+        await loop.write(4, coarse | fine_f << 4 | fraction << 9)
+        await restart_walk(loop, 0x7, (coarse, fine_f), label)
+        assert loop.model.state == "ACQUIRE" and not loop.model.walking
+        assert loop.model.read(6) >> 14 & 1 == 0
+
+        # Expect the filter to run on the next update
+        before = loop.model.accumulator
+        await loop.step()
+        assert loop.model.accumulator != before and loop.model.state == "ACQUIRE", \
+            f"{label}: no acquisition update after the walk"
+        await loop.run(16)
+
+
+@cocotb.test()
+async def test_coarse_odd(dut):
+    """coarse_odd leads the coarse parity on the pins by one update through search, lock and walks."""
+    await start(dut)
+    tables = place_lock(corner_tables("ss"), 9, 20)
+    loop = Loop(dut, tables, label="coarse_odd")
+    await loop.reset()
+    assert await loop.run(LOCK_LIMIT, until=is_locked) is not None, "no lock from reset"
+    await loop.write(4, 12 | 20 << 4)
+    await loop.write(0, 0x7)
+    await loop.run(200)
+    await loop.write(0, 0x5)
+    await loop.run(300)
+
+    # Count the coarse changes on the pins, each of one code
+    coarse_trace = [entry[1] for entry in loop.history]
+    changes = sum(1 for a, b in zip(coarse_trace, coarse_trace[1:]) if a != b)
+    assert all(abs(a - b) <= 1 for a, b in zip(coarse_trace, coarse_trace[1:]))
+    loop.log(f"{loop.odd_checks} updates checked, coarse_odd led the pins at {loop.odd_leads} "
+             f"of them, {changes} coarse changes")
+    assert changes >= 20 and loop.odd_leads == changes, \
+        f"{loop.odd_leads} leads for {changes} coarse changes"
