@@ -18,6 +18,8 @@ Port                             Dir   Width Meaning
 ``early``                        in    1     1 when the leaf was already high at the mesh edge
 ``coarse_sel``                   out   16    Thermometer of C on bits 0 to 14, bit 15 always 0
 ``fine_en``                      out   35    Thermometer of n = 34 − m enabled cells
+``coarse_odd``                   out   1     Parity of the coarse code register C, one update
+                                             ahead of ``coarse_sel``
 ``line_clear``                   out   1     Clear of the coarse line's select registers
 ``locked``                       out   1     Lock detected in tracking
 ``lock_lost``                    out   1     Sticky loss of lock
@@ -34,6 +36,14 @@ update on the third rising edge after ``rst_n`` rises. ``line_clear`` is the inv
 the synchroniser's second flip-flop. It rises as soon as ``rst_n`` falls and falls on the second
 rising edge after ``rst_n`` rises.
 
+``coarse_sel``, ``fine_en`` and ``coarse_odd`` change inside a window after the rising edge of
+``clk`` that the flow constrains (from 0.1 ns to 3 ns, see Synthesis). ``coarse_odd`` is 0 from
+reset and is registered from C as it is written at edge k+1, while ``coarse_sel`` shows that C at
+edge k+2. At every edge, ``coarse_odd`` therefore equals the parity of the coarse code that
+``coarse_sel`` shows one update later, and while a coarse change is pending it differs from the
+parity on the line for exactly one update. The fine line compares it with the coarse line's own
+parity to hold its enable latches until the edge that captures the new coarse code.
+
 Pipeline
 --------
 
@@ -43,7 +53,7 @@ A decision takes two edges to reach the pins:
 * At edge k+1, the sequencer, integral I, accumulator A, coarse code C and status update from
   ``early_q``, with e = +1 for early and −1 for late.
 * At edge k+2, ``coarse_sel``, ``fine_en`` and the modulator update from the A, C and state
-  written at edge k+1.
+  written at edge k+1. ``coarse_odd`` took the parity of that C at edge k+1.
 
 I and A are 12-bit and saturate at 0 and 4095. A normal update sets I to I + e·Ki and A to
 I + e·(Ki + Kp), both from the I before the update. This gives exactly the A of a second
@@ -173,23 +183,56 @@ that edge still uses the old register values.
 Addr Name              Fields (reset value)
 ==== ================= ========================================================================
 0    control           [0] dither_enable (1), [1] preset_mode (0), [2] restart (pulse, reads
-                       0), [3] clear_status (pulse, reads 0)
+                       0, walks the codes to the search start or, with [1], to the preset),
+                       [3] clear_status (pulse, reads 0)
 1    acquisition gains [5:0] Ki_acq (16), [11:6] Kp_acq (8)
 2    tracking gains    [5:0] Ki_trk (3), [11:6] Kp_trk (2)
 3    handover          [4:0] H_up (23), [9:5] H_down (22)
 4    preset            [3:0] preset C (0), [8:4] preset F (16), [15:9] preset fraction (0)
 5    fine override     [5:0] n (0), [6] enable (0)
 6    status            [0] locked, [1] lock_lost, [2] search_failed, [4:3] state (0 SEARCH,
-                       1 ACQUIRE, 2 TRACK, 3 FAILED), [8:5] C, [13:9] F (read-only)
+                       1 ACQUIRE, 2 TRACK, 3 FAILED), [8:5] C, [13:9] F, [14] walking
+                       (read-only)
 7    code              [5:0] m as driven, two's complement, [12:6] fraction (read-only)
 ==== ================= ========================================================================
 
+A reset clears every code at once, so the leaf jumps and is not a clean clock until the search is
+done. You must therefore hold the tile in reset, or keep its leaf from the logic it clocks, until
+``locked`` rises. A restart or a preset load never jumps. It walks the codes from those on the pins
+to its target, as described below, and only then starts the state.
+
 A restart clears the status, the pending handover, every window and the modulator. With
 ``preset_mode`` set in the same write, the loop starts in ACQUIRE at the preset C, F and
-fraction (I = A = F·128 + fraction). Otherwise it starts a new search at C = 0. With the dither
+fraction (I = A = F·128 + fraction) once the walk reaches (preset C, preset F). Otherwise it
+walks to the search start (C = 0, F = 0, so m = 1) and starts a new search there. With the dither
 off and the fraction at 127, the fine code sits at m = F + 1, one LSB below the next code, so one
 early decision moves it to F + 2. A clear-status write clears
 ``lock_lost`` and ``search_failed`` only, so a failed search stays in FAILED until a restart.
+
+Restart walk
+------------
+
+The walk starts from the codes that the restart edge puts on the pins, C and F = m − 1 (m from −1
+to 34, so F may lie outside 0 to 31 at the start). Each update then makes one move:
+
+* Below the target coarse code, F rises by at most 8 to 30, and at F ≥ 30 the walk hands over to
+  (C + 1, F − H_up), with F kept at 0 or above.
+* Above it, F falls by at most 8 to 1, and at F ≤ 1 the walk hands over to (C − 1, F + H_down),
+  with F kept at 31 or below.
+* On the target coarse code, F moves by at most 8 towards the target F.
+
+The H registers are read as they stand at each update. The dither is off and the modulator state
+is held at zero, so the pins show m = F + 1. The restart edge makes the first move, and the
+update that reaches the target hands over to the state, so a walk of L moves takes L updates and
+the state's first codes on the pins equal the target (the modulator's first output from zero is
+d = 0). A restart at codes that equal the target makes no move and starts the state at once.
+``hibskew.walk.walk`` gives the same sequence of (C, F) for one H pair, and the testbench compares
+the pins with it. With H_up = 23 and H_down = 22, ``walk`` gives 26 updates from (6, 17) to the
+search start and 64 from (15, 29). During the walk the state field reads the state that follows it, C reads the
+walked code, F reads the target's A, register 7 reads the walked m, and the filter, the search,
+the lock and acquisition windows and the status checks stand still. Register writes, a
+clear-status write and a new restart act as in any other state. The fine override still wins on
+``fine_en``, so with it on the fine moves do not reach the pins.
 
 The fine override drives n from register 5 in every state while the modulator keeps running
 underneath. A value above 35 reads back as written and drives 35 cells.
@@ -215,9 +258,9 @@ follow them alike.
   set it to 64, so the first handover never waits.
 * A write to register 3 wins over an H correction on the same edge. A new ``lock_lost`` or
   ``search_failed`` event wins over a clear-status write on the same edge. A restart overrides
-  the whole update.
+  the whole update, and its C is the first move of the walk from the C before the edge.
 * On a restart edge the outputs still update from the state before the restart, and only the
-  modulator state is cleared.
+  modulator state is cleared. The walk starts from the codes that these outputs take.
 * The end counter saturates at 32, so ``lock_lost`` returns on the next update after a clear
   while the code still sits at the end.
 * In FAILED the fine override still drives ``fine_en``.
@@ -238,9 +281,12 @@ and prints ``failures`` (failed cocotb cases), ``reset_unknowns`` (unknown outpu
 The testbench closes the RTL around the line tables of the model (``hibskew.tables``) with the
 detector as a sign function. At each edge the decision is computed from the codes on the pins
 after the previous edge. After every edge it compares ``coarse_sel``, ``fine_en``, the three
-status outputs, ``reg_rdata`` (the address steps through all eight registers), the internal I
-and A and ``integral_min`` and ``integral_max`` with ``HibskewLogic``, checks that
-``line_clear`` is 0, and stops the case at the first difference.
+status outputs, ``coarse_odd``, ``reg_rdata`` (the address steps through all eight registers),
+the internal I and A and ``integral_min`` and ``integral_max`` with ``HibskewLogic``, checks that
+``line_clear`` is 0, and stops the case at the first difference. In every case it also checks
+after every edge that ``coarse_odd`` from the edge before equals the parity of the coarse code
+now on the pins, and that ``coarse_odd`` is 0 after reset. Cases that preset or restart the loop
+step through the walk before their scripted decisions, with the decision of the restart edge.
 
 ===================== ==========================================================================
 Case                  What it checks
@@ -266,9 +312,10 @@ lock_corner_tables    Lock from reset within 1000 updates with the tt, ss and ff
                       tree phases each, and with a −3 ps cell at two, held for 200 updates.
 trapped_start         Preset C = 5, F = 17, fraction 88 on the tt tables with the lock point at
                       m = 20.07 and late decisions up to the first update on the preset codes.
-                      The model with the 4-change rule alone stays in ACQUIRE for 400 updates
-                      with 2 or 3 changes in every window after the first. The RTL reaches TRACK
-                      within 60 updates and holds ``locked`` for 200.
+                      The model with the 4-change rule alone is still in ACQUIRE 400 updates
+                      after the preset write, with 2 or 3 changes in every window after the
+                      first. The RTL reaches TRACK within 60 updates of the walk's end and holds
+                      ``locked`` for 200.
 acquisition_window    Scripted windows from a preset with the dither off. Two changes pass at a
                       span of 128 and fail at 132, both rising and falling. One change fails and
                       four changes pass at a span of 160.
@@ -291,6 +338,17 @@ handover_in_step_slew −40 ps tree step from a lock at C = 6, F = 29 with I at 
                       at their presets, and lock returns.
 random_writes         6000 updates of random register writes, tree jumps and random decisions,
                       with one forced failed search. Reports the paths reached.
+restart_walk          Restart from lock near (6, 17) and (15, 29) on the tt tables. The pins
+                      follow ``walk`` from the restart edge's codes, every move is a fine move
+                      of at most 8 cells or one handover with the present H (never a bare
+                      coarse step), the walk ends at C = 0, m = 1, and the search then locks
+                      again through SEARCH, ACQUIRE and TRACK.
+preset_walk           Preset loads from lock at (6, 17) down to (3, 25), up to (9, 5) and on to
+                      (9, 0), each checked as in restart_walk, with ACQUIRE and a filter update
+                      on the first update after the walk.
+coarse_odd            Lock from reset on the ss tables, a preset walk to C = 12 and a restart
+                      walk. ``coarse_odd`` leads the pins at exactly one update for each coarse
+                      change, and there are at least 20 of them.
 ===================== ==========================================================================
 
 The cases with the tt, ss and ff tables read them from ``tests/cases/tables/``. Each was made

@@ -9,6 +9,7 @@ import pytest
 from hibskew import logic as logic_module
 from hibskew import model
 from hibskew.logic import HibskewLogic
+from hibskew.walk import walk
 from hibskew.tables import LineTables
 
 PERIOD = 1250.0
@@ -564,6 +565,8 @@ def test_preset_fraction():
     writes = model.preset_writes(4, 20, dither=False, fraction=127)
     trace = model.run(tables, 2, writes=writes)
     logic = trace.logic
+    while logic.walking:
+        logic.step(False)
     assert logic.read(4) == 4 | 20 << 4 | 127 << 9
     assert logic.state == "ACQUIRE" and logic.coarse == 4
     assert logic.integral == logic.accumulator == 20 * 128 + 127
@@ -611,14 +614,17 @@ def place_fraction(tables, coarse, exact):
     return tables
 
 
-LATE_START = {update: False for update in range(4)}
+# The restart walks from the search's codes to the preset, one update fewer than its length after
+# the restart's own update
+WALK_UPDATES = len(walk((0, 0), (5, 17), 23, 22)) - 1
+LATE_START = {update: False for update in range(4 + WALK_UPDATES)}
 
 
 def trapped_start(updates):
     """The dithered start at F 17, fraction 88, with a late first decision and the lock point at m 20.07.
 
-    The decisions of the two register writes, the first update and the first update on the preset
-    codes read late, as the loop bench's burst and a slow first leaf edge give them."""
+    The decisions of the two register writes, the walk, the first update and the first update on the
+    preset codes read late, as the loop bench's burst and a slow first leaf edge give them."""
     tables = place_fraction(corner_tables("tt"), 5, 20.07)
     late = {update: early for update, early in LATE_START.items() if update < updates}
     trace = model.run(tables, updates, writes=model.preset_writes(5, 17, fraction=88), decisions=late)
@@ -654,7 +660,7 @@ def test_trapped_start_cycles_under_the_four_change_rule(monkeypatch):
     assert model.leaf_skew_ps(tables.delay_ps(5, 20)) < 0 < model.leaf_skew_ps(tables.delay_ps(5, 21))
     print("four-change rule alone on the trapped start")
     monkeypatch.setattr(logic_module, "CYCLE_CHANGES", logic_module.ACQUIRE_WINDOW + 1)
-    logic, windows, states = acquisition_windows(400)
+    logic, windows, states = acquisition_windows(400 + WALK_UPDATES)
     print(f"state {logic.state} after 400 updates, {len(windows)} windows, "
           f"changes and spans {windows[:6]} ...")
     assert logic.state == "ACQUIRE" and len(windows) >= 45
@@ -676,8 +682,8 @@ def test_trapped_start_reaches_tracking():
     index = model.lock_index(trace)
     print(f"TRACK from update {track}, locked from update {index}, "
           f"mean skew over the last 64 {trace.skew[-64:].mean():+.2f} ps")
-    assert track is not None and track < 44
-    assert index is not None and index <= 60
+    assert track is not None and track - WALK_UPDATES < 44
+    assert index is not None and index - WALK_UPDATES <= 60
     assert abs(trace.skew[-64:].mean()) < tables.cell_ps(20)
 
 
@@ -688,7 +694,10 @@ def scripted_window(ki, decisions):
         logic.write(address, data)
         logic.step(decisions[0])
     logic.write(0, 0x6)
-    for early in decisions:
+    logic.step(decisions[0])
+    while logic.walking:
+        logic.step(decisions[0])
+    for early in decisions[1:]:
         logic.step(early)
     logic.step(decisions[-1])
     return logic
