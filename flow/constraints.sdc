@@ -29,11 +29,12 @@ set_input_delay 5 -clock clk [get_ports rst_n]
 set_input_delay 2 -clock clk [get_ports {reg_addr[*] reg_wdata[*] reg_write}]
 set_output_delay 2 -clock clk [get_ports {reg_rdata[*]}]
 
-# Line codes settle within 3 ns of the edge
+# Line codes change from 0.1 ns and settle by 3 ns after clk100 at the clk pin
 # The detector's held decision comes from the fifth mesh edge after clk100 rises, whose leaf edge
-# was launched with the codes that the lines registered at the third.
-set_output_delay -max 7 -clock clk [get_ports {coarse_sel[*] fine_en[*]}]
-set_output_delay -min 0 -clock clk [get_ports {coarse_sel[*] fine_en[*]}]
+# was launched with the codes that the lines registered at the third. The early bound keeps every
+# change clear of the clk100 edge itself, and the benches land the codes inside this window.
+set_output_delay -max 7.0 -clock clk [get_ports {coarse_sel[*] fine_en[*] coarse_odd}]
+set_output_delay -min -0.1 -clock clk [get_ports {coarse_sel[*] fine_en[*] coarse_odd}]
 
 # Status outputs
 set_output_delay 2 -clock clk [get_ports {locked lock_lost search_failed}]

@@ -42,6 +42,27 @@ def worst_slack_ns(report):
     return min(slacks.values())
 
 
+def output_window_ns(report):
+    """Earliest and latest change of the code outputs after clk100, from the timing script's
+    sections of the path of least hold slack and the path of least setup slack."""
+    window = {}
+    for kind in ("min", "max"):
+        sections = re.findall(rf"^output_window {kind}\s*\n(.*?)(?=^output_window |\Z)", report,
+                              re.MULTILINE | re.DOTALL)
+        if len(sections) != 1:
+            raise FlowReportError(f"no single {kind} output window section")
+        section = sections[0]
+        if not re.search(rf"^Path Type: {kind}\s*$", section, re.MULTILINE):
+            raise FlowReportError(f"the {kind} output window section holds no {kind} path")
+        arrivals = re.findall(rf"^\s+{NUMBER}\s+data arrival time\s*$", section, re.MULTILINE)
+        if len(arrivals) != 2 or float(arrivals[0]) != -float(arrivals[1]):
+            raise FlowReportError(f"the {kind} output window section has no readable arrival")
+        window[kind] = float(arrivals[0])
+    if not window["min"] <= window["max"]:
+        raise FlowReportError(f"output window from {window['min']} to {window['max']} ns is reversed")
+    return window["min"], window["max"]
+
+
 def total_power_mw(report):
     rows = re.findall(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s", report,
                       re.MULTILINE)
@@ -66,12 +87,19 @@ def figures(drc, route_log, slow, fast, power):
     if drc_count != route_log_violations(log):
         raise FlowReportError(f"{drc} lists {drc_count} violations, the route log "
                               f"{route_log_violations(log)}")
-    return {
-        "violations": drc_count + antenna_violations(log),
-        "slack_slow_ns": worst_slack_ns(read(slow)),
-        "slack_fast_ns": worst_slack_ns(read(fast)),
-        "power_mw": total_power_mw(read(power)),
-    }
+    values = {"violations": drc_count + antenna_violations(log)}
+    windows = {}
+    for corner, path in (("slow", slow), ("fast", fast)):
+        report = read(path)
+        values[f"slack_{corner}_ns"] = worst_slack_ns(report)
+        windows[corner] = output_window_ns(report)
+    for corner, (earliest, latest) in windows.items():
+        values[f"output_window_{corner}_min_ns"] = earliest
+        values[f"output_window_{corner}_max_ns"] = latest
+    values["output_window_min_ns"] = min(earliest for earliest, _ in windows.values())
+    values["output_window_max_ns"] = max(latest for _, latest in windows.values())
+    values["power_mw"] = total_power_mw(read(power))
+    return values
 
 
 def main(argv=None):
@@ -85,9 +113,9 @@ def main(argv=None):
         print(f"flowreport: {error}", file=sys.stderr)
         return 1
     print(f"violations = {values['violations']}")
-    print(f"slack_slow_ns = {values['slack_slow_ns']:.3f}")
-    print(f"slack_fast_ns = {values['slack_fast_ns']:.3f}")
-    print(f"power_mw = {values['power_mw']:.3f}")
+    for name, value in values.items():
+        if name != "violations":
+            print(f"{name} = {value:.3f}")
     return 0
 
 
