@@ -229,7 +229,8 @@ def largest_cell_point(tables, amplitude_ps=20.0):
 
 
 def preset_writes(coarse, fine_f, dither=True, fraction=0):
-    """Register writes that restart the logic in ACQUIRE at I = A = F*128 + fraction."""
+    """Register writes of a preset load: the logic walks its codes to (coarse, F) and then starts
+    ACQUIRE at I = A = F*128 + fraction."""
     if not 0 <= fraction <= 127:
         raise ModelError(f"preset fraction {fraction} outside 0 to 127")
     control = CONTROL_PRESET | CONTROL_RESTART | (CONTROL_DITHER if dither else 0)
