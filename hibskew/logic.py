@@ -474,9 +474,9 @@ class HibskewLogic:
             self.state_code = SEARCH
         self.run_start = self.integral
 
-        # Walk from the codes going to the pins on this edge, with no move when they sit on the
-        # target already
-        start = old.coarse, FINE_CELLS - 2 - self.fine_n
-        self.coarse, self.walk_fine = walk_step(start, target, old.H_up, old.H_down)
+        # Start the walk from the codes going to the pins on this edge, with its first move on the
+        # next update
+        self.coarse = old.coarse
+        self.walk_fine = FINE_CELLS - 2 - self.fine_n
         self.walk_target_coarse = target[0]
-        self.walking = (self.coarse, self.walk_fine) != target
+        self.walking = True

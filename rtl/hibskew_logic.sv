@@ -316,16 +316,10 @@ module hibskew_logic (
     else
       run_length_next = run_length;
 
-    // Walk from the present codes, or from the codes going to the pins on a restart edge
-    if (restart) begin
-      walk_from_n = fine_n_next;
-      walk_to_coarse = reg_wdata[1] ? preset_coarse : 4'd0;
-      walk_to_n = reg_wdata[1] ? 6'd33 - {1'b0, preset_fine} : 6'd33;
-    end else begin
-      walk_from_n = walk_n;
-      walk_to_coarse = walk_target_coarse;
-      walk_to_n = (state == SEARCH) ? 6'd33 : 6'd33 - {1'b0, f_now};
-    end
+    // Walk towards the search start or the preset loaded in A
+    walk_from_n = walk_n;
+    walk_to_coarse = walk_target_coarse;
+    walk_to_n = (state == SEARCH) ? 6'd33 : 6'd33 - {1'b0, f_now};
 
     // Move F by at most 8 cells towards its threshold or the target, or hand over once
     walk_coarse = coarse;
@@ -602,11 +596,13 @@ module hibskew_logic (
       last_up_next = 1'b0;
       search_trial_next = 1'b0;
 
-      // Take the first move of the walk, or none when the codes sit on the target already
-      coarse_next = walk_coarse;
-      walk_n_next = walk_move_n;
-      walking_next = !walk_arrived;
-      walk_target_coarse_next = walk_to_coarse;
+      // Start the walk from the codes going to the pins on this edge
+      // The first move waits for the next update, because a move from fine_n_next would put the
+      // modulator and the walk in one path, which misses the slow corner.
+      coarse_next = coarse;
+      walk_n_next = fine_n_next;
+      walking_next = 1'b1;
+      walk_target_coarse_next = reg_wdata[1] ? preset_coarse : 4'd0;
       if (reg_wdata[1]) begin
         integral_next = {preset_fine, preset_fraction};
         accumulator_next = {preset_fine, preset_fraction};

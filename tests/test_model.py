@@ -614,9 +614,9 @@ def place_fraction(tables, coarse, exact):
     return tables
 
 
-# The restart walks from the search's codes to the preset, one update fewer than its length after
-# the restart's own update
-WALK_UPDATES = len(walk((0, 0), (5, 17), 23, 22)) - 1
+# The restart walks from the search's codes to the preset in one update after the restart's own
+# for every move
+WALK_UPDATES = len(walk((0, 0), (5, 17), 23, 22))
 LATE_START = {update: False for update in range(4 + WALK_UPDATES)}
 
 

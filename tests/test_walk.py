@@ -99,7 +99,7 @@ def test_model_restart_walks():
     logic.step(False)
     seen.append(pins(logic))
     print(f"start {start}, walk {seen}")
-    assert seen == walk(start, (0, 0), 23, 22)
+    assert seen == [start] + walk(start, (0, 0), 23, 22)
     assert seen[-1] == (0, 0) and logic.read(6) >> 14 & 1 == 0
     assert logic.state == "SEARCH" and (logic.coarse, logic.coarse_odd) == (0, 0)
 

@@ -951,14 +951,14 @@ async def restart_walk(loop, control, target, label):
     await loop.step()
     walked.append(loop.codes())
 
-    # Expect walk() from the next update on, with m = F + 1
-    expected = [(coarse, fine + 1) for coarse, fine in
-                walk((start[0], start[1] - 1), target, h_up, h_down)] or [start]
+    # Expect the start held for one update, then walk() with m = F + 1
+    expected = [start] + ([(coarse, fine + 1) for coarse, fine in
+                           walk((start[0], start[1] - 1), target, h_up, h_down)] or [start])
     assert walked == expected, f"{label}: pins {walked}, walk {expected}"
     handovers = walk_moves([start] + walked, h_up, h_down, label)
     assert handovers == abs(start[0] - target[0]), f"{label}: {handovers} handovers"
     assert walked[-1] == (target[0], target[1] + 1), f"{label}: walk ends at {walked[-1]}"
-    loop.log(f"walk from {start} to {walked[-1]} in {len(walked)} updates, "
+    loop.log(f"walk from {start} to {walked[-1]} in {len(walked) - 1} moves, "
              f"{handovers} handovers with H {h_up}, {h_down}")
     return walked
 
