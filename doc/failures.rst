@@ -1038,3 +1038,14 @@ the coarse line's port list, passes the probe (which sets both pins) and makes c
 cell 5, so code 8 steps by three cells, more than the fine range spans. The model bench at tt with it
 applied could not lock at one tree delay in its 13 us run (``lock_time`` 13 us against 10), and it
 is the fault that moves ``lock_time``.
+
+Restart walk moving on the restart edge
+---------------------------------------
+
+The first restart walk took its first move on the restart edge itself, from the fine code that the
+output stage was forming on that edge, so that a restart on the target's codes made no move at all.
+That put the modulator's adders, the fine code's subtraction and the walk's comparisons and clamps
+in one path from the accumulator to the walk registers. One run of the ``flow`` bench outside CI
+gave −1.571 ns of setup slack at the slow corner on that path (into ``walking``). The restart edge
+now only loads the walk with the codes going to the pins, and the first move follows on the next
+update, so the pins hold the restart edge's codes for one more update.

@@ -222,10 +222,14 @@ to 34, so F may lie outside 0 to 31 at the start). Each update then makes one mo
 * On the target coarse code, F moves by at most 8 towards the target F.
 
 The H registers are read as they stand at each update. The dither is off and the modulator state
-is held at zero, so the pins show m = F + 1. The restart edge makes the first move, and the
-update that reaches the target hands over to the state, so a walk of L moves takes L updates and
-the state's first codes on the pins equal the target (the modulator's first output from zero is
-d = 0). A restart at codes that equal the target makes no move and starts the state at once.
+is held at zero, so the pins show m = F + 1. The restart edge only loads the walk, so the pins
+keep the restart edge's codes for one more update, and the first move follows on the next update.
+A move from the codes being formed on the restart edge puts the modulator and the walk in one
+path, which gave −1.571 ns of slack at the slow corner in one run of the ``flow`` bench outside
+CI. The update that reaches the target hands over to
+the state, so a walk of L moves takes L + 1 updates after the restart edge and the state's first
+codes on the pins equal the target (the modulator's first output from zero is d = 0). A restart at
+codes that equal the target makes no move and starts the state one update after the restart edge.
 ``hibskew.walk.walk`` gives the same sequence of (C, F) for one H pair, and the testbench compares
 the pins with it. With H_up = 23 and H_down = 22, ``walk`` gives 26 updates from (6, 17) to the
 search start and 64 from (15, 29). During the walk the state field reads the state that follows it, C reads the
@@ -258,9 +262,10 @@ follow them alike.
   set it to 64, so the first handover never waits.
 * A write to register 3 wins over an H correction on the same edge. A new ``lock_lost`` or
   ``search_failed`` event wins over a clear-status write on the same edge. A restart overrides
-  the whole update, and its C is the first move of the walk from the C before the edge.
+  the whole update.
 * On a restart edge the outputs still update from the state before the restart, and only the
-  modulator state is cleared. The walk starts from the codes that these outputs take.
+  modulator state is cleared. The walk starts from the codes that these outputs take, and C keeps
+  its value on that edge.
 * The end counter saturates at 32, so ``lock_lost`` returns on the next update after a clear
   while the code still sits at the end.
 * In FAILED the fine override still drives ``fine_en``.
@@ -339,7 +344,8 @@ handover_in_step_slew −40 ps tree step from a lock at C = 6, F = 29 with I at 
 random_writes         6000 updates of random register writes, tree jumps and random decisions,
                       with one forced failed search. Reports the paths reached.
 restart_walk          Restart from lock near (6, 17) and (15, 29) on the tt tables. The pins
-                      follow ``walk`` from the restart edge's codes, every move is a fine move
+                      hold the restart edge's codes for one update and then follow ``walk``
+                      from them, every move is a fine move
                       of at most 8 cells or one handover with the present H (never a bare
                       coarse step), the walk ends at C = 0, m = 1, and the search then locks
                       again through SEARCH, ACQUIRE and TRACK.
