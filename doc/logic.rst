@@ -404,3 +404,22 @@ The two span registers of the acquisition window took the flow's synthesis from 
 cells (18 703 to 20 476 µm²). One run of the ``flow`` bench with them, outside CI, gave +0.245 ns
 at the slow corner, +0.393 ns at the fast one, no violation and 3.32 mW, so the slow corner is
 still short of the 0.3 ns margin.
+
+The flow constrains ``coarse_sel``, ``fine_en`` and ``coarse_odd`` to change no earlier than 0.1 ns
+and to settle by 3 ns after the rising edge of ``clk`` at its pin (``set_output_delay`` of −0.1 ns
+for hold and 7 ns for setup, with the clock uncertainty on top). ``flow/timing.tcl`` reports the
+path of least hold slack and the path of least setup slack to these outputs at each corner, and
+``flow/run.sh`` prints their arrivals as ``output_window_slow_min_ns``,
+``output_window_slow_max_ns``, ``output_window_fast_min_ns`` and ``output_window_fast_max_ns``, and
+over both corners as ``output_window_min_ns`` and ``output_window_max_ns``. The early bound is
+kept well below the fast corner's earliest change, because hold buffers on an output would slow the
+same path at the slow corner, where it sets the slack.
+
+One run of the ``flow`` bench outside CI with the restart walk and ``coarse_odd`` (commit
+``eed143a``, 2874 cells after synthesis) gave no violation, +0.115 ns of slack at the slow corner,
++0.393 ns at the fast one and 3.53 mW. The codes changed from 0.807 to 0.967 ns after ``clk`` at
+the fast corner and from 2.179 to 2.686 ns at the slow one, so inside the constrained window with
+0.71 ns to spare at the early end and 0.11 ns at the late end. The slow corner's worst path now
+ends at ``coarse_odd``. Synthesis merges its flip-flop with bit 0 of the coarse code register, which
+also drives the update logic and takes 0.95 ns from clock to Q there, against about 0.82 ns for the
+flip-flops that drive only a code output.
