@@ -62,7 +62,8 @@ endmodule
 module settling_top #(
     parameter int PRESET_COARSE = 0,
     parameter int PRESET_FINE = 16,
-    parameter int START_PS = 5000
+    parameter int START_PS = 5000,
+    parameter int WALK_CLOCKS = -1
 ) (
     input  logic        early,
     output logic [31:0] pins_out
@@ -71,8 +72,11 @@ module settling_top #(
     logic [34:0] fine_en;
     logic locked, lock_lost, search_failed, step, clk100, tree_in, hold;
 
-    loop_logic #(.PRESET_COARSE(PRESET_COARSE), .PRESET_FINE(PRESET_FINE), .START_PS(START_PS)) control (
-        .clk100, .early, .coarse_sel, .fine_en, .locked, .lock_lost, .search_failed, .line_clear(), .step
+    loop_logic #(
+        .PRESET_COARSE(PRESET_COARSE), .PRESET_FINE(PRESET_FINE), .START_PS(START_PS), .WALK_CLOCKS(WALK_CLOCKS)
+    ) control (
+        .clk100, .early, .coarse_sel, .fine_en, .coarse_odd(), .locked, .lock_lost, .search_failed, .line_clear(),
+        .step
     );
 
     line_model line (.coarse_sel, .fine_en, .tree_in, .clk100, .hold);

@@ -186,13 +186,24 @@ def control_word(dither=False):
 
 
 def reference_writes(coarse, fine, fraction, gains, dither=False):
-    """Register writes of the co-simulation's burst for a held logic, one a clock: preset, both gain sets and
-    two restarts, the second of which loads the preset codes into the output registers."""
+    """Register writes of the co-simulation's burst for a held logic, each at its bench clock: preset, both gain
+    sets and a restart, then the clocks of the walk to the preset codes with no write, and a second restart
+    on the last of them.
+
+    On that clock the walk has ended and the preset codes reach the pins, and the second restart loads a walk
+    that already stands on its target, so the held logic keeps them on the pins and takes no filter step."""
     words = [(model.REGISTER_PRESET, preset_word(coarse, fine, fraction))]
     if gains is not None:
         words += [(model.REGISTER_ACQUIRE_GAINS, gain_word(*gains)), (model.REGISTER_TRACK_GAINS, gain_word(*gains))]
-    words += [(model.REGISTER_CONTROL, control_word(dither))] * 2
-    return [(index, address, data) for index, (address, data) in enumerate(words)]
+    words.append((model.REGISTER_CONTROL, control_word(dither)))
+    writes = [(index, address, data) for index, (address, data) in enumerate(words)]
+    writes.append((len(words) - 1 + model.walk_clocks(coarse, fine), model.REGISTER_CONTROL, control_word(dither)))
+    return writes
+
+
+def burst_clocks(writes):
+    """Bench clocks of a burst, from its first write to its last."""
+    return writes[-1][0] + 1
 
 
 def model_run(tables, coarse, fine, gains, step_ps, step_update, updates, tree_ps=None, offset_ps=0.0,
@@ -200,15 +211,17 @@ def model_run(tables, coarse, fine, gains, step_ps, step_update, updates, tree_p
     """The reference run in the model, a model.Trace of updates 0 to updates - 1.
 
     The logic is reset and preset as by the co-simulation's burst, whose decisions are all late, and is then
-    not clocked until the edge that ends update step_update. That edge restarts it from the preset and
-    registers the decision of the step's own update, so both runs take their first decision after the step.
-    The tree steps at the start of update step_update. decisions maps updates to decisions taken in place of
-    the detector's."""
+    not clocked until the edge that ends update step_update. That edge restarts it on the preset codes, which
+    it already drives, and its walk makes no move and hands over on the next edge. The first decision that
+    the filter takes is therefore that of update step_update + 1, in both runs, and the step's own decision
+    only sets the filter's previous decision. The tree steps at the start of update step_update. decisions
+    maps updates to decisions taken in place of the detector's."""
     if not 0 < step_update < updates:
         raise AgreementError(f"the step at update {step_update} lies outside updates 1 to {updates - 1}")
     writes = reference_writes(coarse, fine, fraction, gains)
-    late = {index: False for index in range(len(writes))}
-    logic = model.run(tables, len(writes), writes=writes, decisions=late).logic
+    clocks = burst_clocks(writes)
+    late = {index: False for index in range(clocks)}
+    logic = model.run(tables, clocks, writes=writes, decisions=late).logic
 
     base = tables.tree_ps if tree_ps is None else tree_ps
     tree = [base + (step_ps if update >= step_update else 0.0) for update in range(updates)]

@@ -7,14 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
-from hibskew import linesweep, ngspice, skew, spicegen
+from hibskew import linesweep, model, ngspice, skew, spicegen
 from hibskew.spicegen import PERIOD
 
 ROOT = Path(__file__).resolve().parents[1]
 UPDATE = 10e-9
 OUTPUTS = [f"sel{i}" for i in reversed(range(16))] + [f"en{i}" for i in reversed(range(35))] + \
-          ["locked", "lock_lost", "search_failed", "step_request", "line_clear"]
-PADDING = [f"spare{i}" for i in reversed(range(8))]
+          ["locked", "lock_lost", "search_failed", "step_request", "line_clear", "coarse_odd"]
+PADDING = [f"spare{i}" for i in reversed(range(7))]
 # the two output words of loop_top, as d_cosim hands them over
 WORDS = OUTPUTS + PADDING
 SETTLING_WORD = ["tree_request", "hold_request", "locked"] + [f"spare{i}" for i in reversed(range(29))]
@@ -44,7 +44,7 @@ NEAR_LOCK_CODES = 4
 
 
 SHIM_REVERSAL = re.compile(r"^Error: time reversal \([^)]*\) in Icarus Shim VPI!$", re.M)
-FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|failed!", re.M)
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|failed!", re.M)
 # a run halted by a stop condition prints this in place of its data row count
 HALTED = re.compile(r"^\d+ : condition met: stop\s+when ", re.M)
 
@@ -226,12 +226,16 @@ def open_loop(folder, header, netlist, vdd, vddl, table, coarse, m, step_side=No
 
 
 def compile_logic(folder, coarse, fine, top="loop_top", **parameters):
-    """Build the co-simulated logic with its preset codes and any other loop_logic parameters."""
+    """Build the co-simulated logic with its preset codes and any other loop_logic parameters.
+
+    The burst gives the restart's walk from the search's codes to the preset as many clocks as the model's
+    walk takes."""
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     benches = [str(ROOT / "benches/loop_top.sv")]
     if top == "settling_top":
         benches.append(str(ROOT / "benches/line_model.sv"))
-    settings = {"PRESET_COARSE": coarse, "PRESET_FINE": fine, **parameters}
+    settings = {"PRESET_COARSE": coarse, "PRESET_FINE": fine, "WALK_CLOCKS": model.walk_clocks(coarse, fine),
+                **parameters}
     command = ["iverilog", "-g2012", "-I", str(folder), "-o", f"{top}.vvp", "-s", top,
                *(f"-P{top}.{name}={int(value)}" for name, value in settings.items()), *sources, *benches]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)

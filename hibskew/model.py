@@ -10,6 +10,7 @@ import numpy as np
 from hibskew.logic import HibskewLogic
 from hibskew.skew import correction_updates
 from hibskew.tables import HANDOVER_DOWN_F, HANDOVER_UP_F, LineTables, TablesError, leaf_skew_ps
+from hibskew.walk import walk
 
 UPDATE_S = 10e-9
 UPDATE_US = UPDATE_S * 1e6
@@ -235,6 +236,17 @@ def preset_writes(coarse, fine_f, dither=True, fraction=0):
         raise ModelError(f"preset fraction {fraction} outside 0 to 127")
     control = CONTROL_PRESET | CONTROL_RESTART | (CONTROL_DITHER if dither else 0)
     return [(0, REGISTER_PRESET, coarse | fine_f << 4 | fraction << 9), (1, REGISTER_CONTROL, control)]
+
+
+def walk_clocks(coarse, fine_f):
+    """Clocks after a preset load's restart edge until the preset codes are on the pins, from reset.
+
+    The restart edge in SEARCH puts the search's codes on the pins, the walk starts there with the
+    reset H registers, and a walk of L moves takes L + 1 clocks."""
+    logic = HibskewLogic()
+    logic.step(False)
+    start = (logic.coarse_code, logic.fine_m - 1)
+    return len(walk(start, (coarse, fine_f), logic.H_up, logic.H_down)) + 1
 
 
 def sine_gain(line_ps, start, frequency_mhz, amplitude_ps):

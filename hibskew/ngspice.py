@@ -9,7 +9,7 @@ from pathlib import Path
 
 from hibskew import skew
 
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open|Too (few|many) parameters|could not find a valid modelname", re.M)
 
 

@@ -8,6 +8,7 @@ import pytest
 
 from hibskew import agreement, closedloop, model
 from hibskew.tables import LineTables
+from hibskew.walk import walk
 
 UPDATE = agreement.UPDATE_S
 CASES = Path(__file__).resolve().parent / "cases"
@@ -254,9 +255,14 @@ def test_register_words():
     print("agreement: preset and gain words as the register block reads them, and the held burst")
     assert agreement.preset_word(5, 20, 127) == (127 << 9) | (20 << 4) | 5
     assert agreement.gain_word(48, 24) == (24 << 6) | 48
+    # the walk from the search's codes (0, 0) to (5, 20) makes 23 moves, so the second restart comes 24 clocks
+    # after the first
+    assert len(walk((0, 0), (5, 20), 23, 22)) == 23
     writes = agreement.reference_writes(5, 20, 64, (48, 24))
-    assert [(index, address) for index, address, _ in writes] == [(0, 4), (1, 1), (2, 2), (3, 0), (4, 0)]
+    assert [(index, address) for index, address, _ in writes] == [(0, 4), (1, 1), (2, 2), (3, 0), (27, 0)]
     assert writes[-1][2] == writes[-2][2] == 6
+    assert agreement.burst_clocks(writes) == 28
+    assert [index for index, _, _ in agreement.reference_writes(0, 0, 64, None)] == [0, 1, 2]
     assert agreement.control_word(dither=True) == 7
 
 
@@ -272,31 +278,33 @@ def uniform_tables(skew_before=-2.0, cell=8.0):
 def test_model_run_known_answer(step):
     print(f"model run: a {step:+.0f} ps step on 8 ps cells with Ki = 48 and Kp = 24 from the fraction at 64")
     # The integral leaves 64 by 48 an update and the accumulator reads 24 below it, so F moves after 1, 4, 7
-    # and 9 late decisions. The first decision is the step's own update, 2, and reaches the pins three updates
-    # later, so m moves at updates 5, 8, 11 and 13, each first edge on the old code. The excess is 24 ps on edges
-    # 49 to 72 after the step (centre 76.25 ns) and 16 ps on edges 73 to 88 (101.25 ns), which puts the crossing
-    # of 20 ps half way between them.
+    # and 9 late decisions. The restart at the step's update 2 stands on its target and hands over one update
+    # later, so the first decision is update 3's and reaches the pins three updates later, and m moves at updates
+    # 6, 9, 12 and 14, each first edge on the old code. The excess is 24 ps on edges 57 to 80 after the step
+    # (centre 86.25 ns) and 16 ps on edges 81 to 96 (111.25 ns), which puts the crossing of 20 ps half way
+    # between them.
     trace = agreement.model_run(uniform_tables(), 5, 15, (48, 24), step, 2, 24)
     sign = -int(math.copysign(1, step))
     moves = [update for update in range(1, 24) if trace.m[update] != trace.m[update - 1]]
-    assert moves[:4] == [5, 8, 11, 13]
+    assert moves[:4] == [6, 9, 12, 14]
     assert all(trace.m[update] - trace.m[update - 1] == sign for update in moves[:4])
     assert list(trace.C) == [5] * 24
     assert agreement.step_request_update(trace.tree) == 2
     seconds = agreement.time_to_correct(*agreement.model_updates(trace), 2, step)
-    assert seconds == pytest.approx(88.75e-9)
+    assert seconds == pytest.approx(98.75e-9)
 
 
 def test_model_run_registers_no_decision_before_the_step():
-    print("model run: decisions of the held updates before the step never reach the codes")
+    print("model run: decisions of the held updates and of the restart's walk never reach the codes")
     tables = uniform_tables()
     own = agreement.model_run(tables, 5, 15, (48, 24), 40.0, 3, 20)
     for early in (True, False):
-        forced = agreement.model_run(tables, 5, 15, (48, 24), 40.0, 3, 20, decisions={0: early, 1: early, 2: early})
+        forced = agreement.model_run(tables, 5, 15, (48, 24), 40.0, 3, 20,
+                                     decisions={0: early, 1: early, 2: early, 3: early})
         assert list(forced.m) == list(own.m) and list(forced.F) == list(own.F)
-    # the step's own decision does reach them
-    turned = agreement.model_run(tables, 5, 15, (48, 24), 40.0, 3, 20, decisions={3: True})
-    assert list(turned.m[:6]) == list(own.m[:6]) and turned.m[6] != own.m[6]
+    # the decision of the update after the step's, where the restart's walk hands over, does reach them
+    turned = agreement.model_run(tables, 5, 15, (48, 24), 40.0, 3, 20, decisions={4: True})
+    assert list(turned.m[:7]) == list(own.m[:7]) and turned.m[7] != own.m[7]
 
 
 def test_model_run_offset_moves_only_decisions_near_the_threshold():
@@ -338,13 +346,15 @@ def test_reference_gains_correct_each_corner(corner):
         print(f"{corner}: C={coarse} m={m}, {step:.0f} ps step corrected in {seconds * 1e9:.1f} ns "
               f"({seconds / UPDATE:.2f} updates), first cell at update {moves[0]}, then every {gaps} updates")
         assert seconds is not None and seconds < 20 * UPDATE
-        assert moves[0] == 5 and set(gaps) <= {2, 3}
+        assert moves[0] == 6 and set(gaps) <= {2, 3}
 
 
 def test_model_hold_keeps_codes_and_refuses_early_writes():
     print("model: a held logic keeps its codes and filter, and a register write while held must fail")
     tables = uniform_tables()
-    logic = model.run(tables, 5, writes=agreement.reference_writes(5, 15, 64, (48, 24))).logic
+    writes = agreement.reference_writes(5, 15, 64, (48, 24))
+    logic = model.run(tables, agreement.burst_clocks(writes), writes=writes).logic
+    assert logic.walking
     held = model.run(tables, 6, logic=logic, decisions={k: True for k in range(6)}, hold=6)
     assert list(held.m) == [16] * 6 and list(held.F) == [15] * 6 and logic.integral == 15 * 128 + 64
     with pytest.raises(model.ModelError):
@@ -361,8 +371,8 @@ def test_model_first_edge_keeps_the_old_code():
         assert edges[1:] == [trace.skew[update]] * 7
         old = trace.line[max(update - 1, 0)] + trace.tree[update]
         assert edges[0] == pytest.approx(old - 1250.0)
-    # the code moves at update 5 by one 8 ps cell, and the step of 40 ps reaches edge 0 of update 2
-    assert trace.edge_skew[5][0] - trace.edge_skew[5][1] == pytest.approx(8.0)
+    # the code moves at update 6 by one 8 ps cell, and the step of 40 ps reaches edge 0 of update 2
+    assert trace.edge_skew[6][0] - trace.edge_skew[6][1] == pytest.approx(8.0)
     assert trace.edge_skew[2][0] - trace.edge_skew[1][7] == pytest.approx(40.0)
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from hibskew import agreement, closedloop
+from hibskew import agreement, closedloop, model
 from hibskew.tables import LineTables
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,14 +28,15 @@ def script(seed, head):
     return decisions[:UPDATES]
 
 
-# Each case starts with decisions against the step's, which a held logic must never register
+# Each case starts with decisions against the step's up to the step's own update, which the logic must never
+# register in its filter, because it is held before the step and its restart's walk hands over at the step
 CASES = {
     "slew_both_ways": dict(coarse=5, fine=16, gains=(48, 24), step_update=2,
-                           decisions=script(7, [True, True] + [False] * 12 + [True] * 10)),
+                           decisions=script(7, [True] * 3 + [False] * 12 + [True] * 10)),
     "handover_up": dict(coarse=6, fine=27, gains=(40, 20), step_update=3,
-                        decisions=script(11, [False] * 3 + [True] * 16)),
+                        decisions=script(11, [False] * 4 + [True] * 16)),
     "slow_gains": dict(coarse=9, fine=10, gains=(16, 8), step_update=4,
-                       decisions=script(3, [True] * 4 + [False] * 20)),
+                       decisions=script(3, [True] * 5 + [False] * 20)),
 }
 
 
@@ -48,7 +49,8 @@ def run_icarus(folder, case):
             raise RuntimeError(f"{tool} is missing")
     (folder / "decisions.txt").write_text("".join(f"{int(early)}\n" for early in case["decisions"]))
     settings = {"PRESET_COARSE": case["coarse"], "PRESET_FINE": case["fine"], "PRESET_FRACTION": agreement.FRACTION,
-                "GAINS": agreement.gain_word(*case["gains"]), "STEP_UPDATE": case["step_update"], "UPDATES": UPDATES}
+                "GAINS": agreement.gain_word(*case["gains"]), "STEP_UPDATE": case["step_update"], "UPDATES": UPDATES,
+                "WALK_CLOCKS": model.walk_clocks(case["coarse"], case["fine"])}
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     command = ["iverilog", "-g2012", "-o", "bench.vvp", "-s", "alignment_bench",
                *(f"-Palignment_bench.{name}={value}" for name, value in settings.items()),
@@ -109,7 +111,9 @@ def test_cases_move_the_codes(tmp_path):
     moved = {}
     for name, case in CASES.items():
         trace = model_trace(case)
-        held = case["step_update"] + 3
+        # the first decision that the filter takes is that of the update after the step's, and it reaches the
+        # pins three updates later
+        held = case["step_update"] + 4
         assert set(trace.m[:held]) == {case["fine"] + 1}, f"{name}: codes moved before the step reached them"
         moved[name] = trace
     assert all(len(set(trace.m)) > 3 for trace in moved.values())

@@ -37,7 +37,7 @@ def deck(stop):
     ])
 
 
-@pytest.mark.parametrize("coarse, fine", [(5, 20), (11, 3)])
+@pytest.mark.parametrize("coarse, fine", [(5, 20), (11, 3), (6, 12)])
 def test_code_pins_follow_the_trace(tmp_path, coarse, fine):
     print(f"co-simulation: code pins against the trace, preset C={coarse} F={fine}")
     for tool in ("ngspice", "iverilog"):
@@ -51,7 +51,8 @@ def test_code_pins_follow_the_trace(tmp_path, coarse, fine):
 
     # the logic drives inverted codes, so a low pin is a set bit
     checked = 0
-    for row in trace[:UPDATES]:
+    assert len(trace) > UPDATES
+    for row, following in zip(trace[:UPDATES], trace[1:UPDATES + 1]):
         # the row's codes were set at its clk100 edge and reach the pins within the bridge ramp
         index = np.searchsorted(t, row["time"] + 1e-9)
         sel = [int(pins[f"sel{i}"][index] < VDD / 2) for i in range(16)]
@@ -62,6 +63,8 @@ def test_code_pins_follow_the_trace(tmp_path, coarse, fine):
         assert en == spicegen.fine_bits(row["m"])
         assert int(pins["locked"][index] > VDD / 2) == row["locked"]
         assert pins["step_request"][index] < VDD / 2
+        # coarse_odd leaves true, one update ahead of the coarse code
+        assert int(pins["coarse_odd"][index] > VDD / 2) == following["coarse"] % 2
         checked += 1
     # the clear is high through the 2.5 ns reset and released before the first clk100 edge
     clear = pins["line_clear"]
@@ -69,3 +72,14 @@ def test_code_pins_follow_the_trace(tmp_path, coarse, fine):
     assert np.all(clear[t > 3e-9] < VDD * 0.1), "line_clear is still high 3 ns after the start"
     moved = {row["m"] for row in trace[:UPDATES]}
     assert checked == UPDATES and len(moved) > 2, f"the fine code did not move: {sorted(moved)}"
+
+
+@pytest.mark.parametrize("settings", [{"WALK_CLOCKS": 5}, {"START_PS": 2800}])
+def test_short_or_late_burst_fails(tmp_path, settings):
+    print(f"co-simulation: a burst with {settings} must stop the run")
+    for tool in ("ngspice", "iverilog"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is missing")
+    closedloop.compile_logic(tmp_path, 5, 20, **settings)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck(4 * closedloop.UPDATE), tmp_path, "wiring", minutes=2)

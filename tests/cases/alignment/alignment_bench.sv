@@ -8,7 +8,8 @@ module alignment_bench #(
     parameter int GAINS = 0,
     parameter int STEP_UPDATE = 2,
     parameter int START_PS = 3750,
-    parameter int UPDATES = 40
+    parameter int UPDATES = 40,
+    parameter int WALK_CLOCKS = -1
 );
     logic clk100 = 1'b0;
     logic early = 1'b0;
@@ -19,9 +20,9 @@ module alignment_bench #(
     loop_logic #(
         .PRESET_COARSE(PRESET_COARSE), .PRESET_FINE(PRESET_FINE), .PRESET_FRACTION(PRESET_FRACTION),
         .DITHER(0), .ACQUIRE_GAINS(GAINS), .TRACK_GAINS(GAINS), .STEP_UPDATE(STEP_UPDATE),
-        .BURST_EARLY(0), .START_PS(START_PS), .RESTART_UPDATE(STEP_UPDATE)
+        .BURST_EARLY(0), .START_PS(START_PS), .RESTART_UPDATE(STEP_UPDATE), .WALK_CLOCKS(WALK_CLOCKS)
     ) control (
-        .clk100, .early, .coarse_sel, .fine_en, .locked, .lock_lost, .search_failed, .step
+        .clk100, .early, .coarse_sel, .fine_en, .coarse_odd(), .locked, .lock_lost, .search_failed, .step
     );
 
     // Read one decision an update
