@@ -1049,3 +1049,15 @@ in one path from the accumulator to the walk registers. One run of the ``flow`` 
 gave −1.571 ns of setup slack at the slow corner on that path (into ``walking``). The restart edge
 now only loads the walk with the codes going to the pins, and the first move follows on the next
 update, so the pins hold the restart edge's codes for one more update.
+
+Restart walk on the code pins during the co-simulation burst
+------------------------------------------------------------
+
+The co-simulated logic is reset and preset on a burst of bench clocks before the mesh starts. With
+the restart walk, the burst gives the walk from the search's codes to the preset one clock for each
+move, and the first burst let the walk reach the code pins, one code change every 20 ps. In
+``tests/test_cosim_wiring.py`` at the preset C = 11, F = 3 (47 walk clocks), ngspice then wrote
+40 rows of equal time in the wrdata file, nine of them at 3.172 ns, and the waveform reader refused
+the file. The loop top now keeps the walk off its code outputs until the burst has ended, so the pins
+jump from the search's codes to the preset in one change, and the burst clocks are 16 ps so that the
+longest walk still ends before the mesh's first update.
