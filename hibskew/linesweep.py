@@ -346,7 +346,7 @@ def probe_deck(header, netlist, stop, step=None):
         spicegen.mesh_driver(),
         spicegen.line_clear(),
         "* coarse line alone at C = 15, its output loaded as by the fine line's input",
-        f"Xcoarse mesh coarse_out {' '.join(COARSE_PINS)} line_clear vddl 0 coarse_line",
+        spicegen.line_instances(fine=False),
         f"Cfineinput coarse_out 0 {FINE_INPUT_LOAD}",
         spicegen.code_sources([(15, 0)], [0.0], pins=COARSE_PINS, cell=spicegen.driver_cell(netlist)),
         ".option klu",
