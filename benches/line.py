@@ -24,10 +24,10 @@ def main():
     sample = ngspice.mismatch(header)
     step = linesweep.line_step()
     print(f"line: {corner}, {'mismatch sample' if sample else 'nominal'}, step limit {step * 1e12:.3g} ps", flush=True)
-    # A nominal run steps the coarse code down again for the pulses of the downward changes.
-    record = linesweep.simulate(folder, header, netlist, corner, vdd, vddl,
-                                linesweep.schedule(downward=not sample), lean=sample,
-                                step=step)
+    # A nominal run also steps the coarse code down bare and makes every change of the logic. A sample at ss
+    # carries the restart walks and the search between them.
+    codes = linesweep.schedule(downward=not sample, walks=not sample or corner == "ss", lock=not sample)
+    record = linesweep.simulate(folder, header, netlist, corner, vdd, vddl, codes, lean=sample, step=step)
 
     # count the pulses across every code change
     # A lost or split pulse is counted here, before the delays and duty, which fail on it.

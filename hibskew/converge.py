@@ -95,6 +95,12 @@ FIGURES.update({name: "absolute" for name in (
 FIGURES.update({f"distortion_{stage}_{end}_ps": "step" for stage in ("stage0", "stage1", "stage2", "stage3", "buffer1",
                                                                      "buffer2") for end in ("min", "max")})
 
+# pulses across code changes, in the line and handover benches
+FIGURES.update({"edge_errors": "exact", "edges_lost": "exact", "edges_added": "exact", "shortest_period_ps": "step",
+                "shortest_high_pct": "duty", "shortest_low_pct": "duty", "clk100_delay_ps": "absolute"})
+FIGURES.update({f"{kind}_{part}{item}_move_ps": "step" for kind in ("handover", "search_end", "dither")
+                for part in ("", "release_", "phases_") for item in ("period", "high", "low")})
+
 # the figure that an "of" class takes its tolerance from, read in the half-step run
 REFERENCES = {"step_time_difference_ns": "step_time_transistor_ns"}
 CELL_FIGURE = "fine_cell_min_ps"

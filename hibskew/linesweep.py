@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hibskew import ngspice, pulses, skew, spicegen
+from hibskew import handover, ngspice, pulses, skew, spicegen, walk
 from hibskew.spicegen import COARSE_PINS, FINE_PINS, PERIOD
 
 DELAY_PERIODS = 1
@@ -27,6 +27,13 @@ TREE_ALLOWANCE = 0.9e-9
 # The line bench runs at 12 ps. At 15 ps its smallest coarse step moved by 1.4 ps at half the step (make converge
 # at tt, extracted fine line), and at 12 ps every figure held its tolerance against 6 ps (signoff sim at tt).
 LINE_STEP_LIMIT = 12e-12
+# Codes the logic releases land at once, at this time after clk100 within the flow's window. The handover
+# bench covers the rest of the window and every phase.
+RELEASE = "release"
+RELEASE_AFTER_CLK100 = handover.RELEASE_WINDOW[0]
+# The select thermometer fills one cell a mesh cycle after the clear
+FILL_PER_CELL = 1
+FINE_AND_BUFFER_GUESS = 0.45e-9
 
 
 def line_step():
@@ -34,28 +41,65 @@ def line_step():
     return ngspice.max_step() if os.environ.get("SIGNOFF_MAX_STEP") is not None else LINE_STEP_LIMIT
 
 
-def schedule(fine_coarse=15, fine_stride=1, downward=False):
+def schedule(fine_coarse=15, fine_stride=1, downward=False, walks=False, lock=False):
     """Codes and their periods: every coarse code at m = 0, then every fine code at C = fine_coarse.
 
     Each fine code holds two periods, so the pulse at its first edge gives the duty cycle, and each coarse code
     three, whose second edge is measured. Sweeping the fine codes at the longest coarse code keeps the coarse
     code from ever going down and reaches the far corner (C = 15, m = 34) last. The code (0, 34) sits between
     (0, 0) and (1, 0), so the sweep carries the handover step from the end of the fine line to the next cell.
-    With downward, the coarse code then steps from 14 down to 0 at m = 34, a period a code after the lead that
-    plan() gives a downward step, so the sweep also carries every downward coarse change. The tables take each
+    With downward, the sweep first fills the line to (15, 34) and steps the coarse code from 14 down to 0 at
+    m = 34, a period a code after the lead that plan() gives a downward step, so it also carries every bare
+    downward coarse change, and then steps the fine code down to (0, 2) eight cells at a time. With walks and lock, the changes of logic_changes() follow. The tables take each
     code's first row.
 
     Note that one period a fine code cannot give the duty. The enables land while the falling edge after their
     strobe crosses the line, and at ss that edge still sees the old code in some stages, up to 14 ps off the
     settled edge (line bench at ss, nominal and the first mismatch sample, 12 ps, extracted fine line)."""
-    codes = [((0, 0), COARSE_PERIODS), ((0, 34), DUTY_PERIODS)]
+    codes = []
+    # step every coarse code down from a filled line, for the pulses that carry those changes
+    # The fine code then comes down to 0 in steps of eight cells, as the logic moves it.
+    if downward:
+        codes += [((coarse, 34), DELAY_PERIODS) for coarse in range(fine_coarse, -1, -1)]
+        codes += [((0, m), DELAY_PERIODS) for m in range(26, 0, -8)]
+    codes += [((0, 0), COARSE_PERIODS), ((0, 34), DUTY_PERIODS)]
     codes += [((coarse, 0), COARSE_PERIODS) for coarse in range(1, 16)]
     fine = [m for m in range(-1, 35) if m != 0 and (m < 0 or m % fine_stride == 0 or m == 34)]
     codes += [((fine_coarse, m), DUTY_PERIODS) for m in fine]
-    # step every coarse code down again at m = 34, for the pulses that carry those changes
-    if downward:
-        codes += [((coarse, 34), DELAY_PERIODS) for coarse in range(fine_coarse - 1, -1, -1)]
+    if walks or lock:
+        codes += logic_changes(lock=lock)
     return codes
+
+
+def walk_codes(start):
+    """The restart walk's codes from (C, F) to (0, 0), each (C, m) with m = F + 1, its start first."""
+    return [(coarse, fine + 1) for coarse, fine in [start] + walk.walk(start, (0, 0), handover.HANDOVER_UP, 22)]
+
+
+def logic_changes(lock=True):
+    """Code changes that the logic makes, each released at once after clk100 and held two periods.
+
+    A restart walk from (15, 30) down to (0, 1), the search's climb at m = 1 to (7, 1) and its end at (6, 17)
+    (its coarse steps hold three periods, as the sweep's own), then with lock the dither steps of one, two and
+    three cells both ways at the lock code (6, 17) and a handover up and down there, and a restart walk from
+    (6, 18). The fine moves to (6, 29) and to (6, 18) set up the next change and are no change of the logic."""
+    codes = [(code, DUTY_PERIODS, RELEASE) for code in walk_codes((15, 29))]
+    codes += [((coarse, 1), COARSE_PERIODS, RELEASE) for coarse in range(1, 8)]
+    codes += [(handover.LOCK_CODE, DUTY_PERIODS, RELEASE)]
+    if lock:
+        coarse, fine = handover.LOCK_CODE
+        dither = [fine + 1, fine - 1, fine + 2, fine - 1, fine + 1, fine]
+        codes += [((coarse, m), DUTY_PERIODS, RELEASE) for m in dither]
+        up = handover.HANDOVER_FINE - handover.HANDOVER_UP
+        codes += [((coarse, handover.HANDOVER_FINE), DUTY_PERIODS, RELEASE),
+                  ((coarse + 1, up), DUTY_PERIODS, RELEASE), ((coarse, up + 22), DUTY_PERIODS, RELEASE)]
+    codes += [(code, DUTY_PERIODS, RELEASE) for code in walk_codes((6, 17))]
+    return codes
+
+
+def released(entry):
+    """Whether a schedule entry is released at once at the logic's timing."""
+    return len(entry) > 2 and entry[2] == RELEASE
 
 
 def preset_schedule(coarse_codes=11, fine_stride=6):
@@ -87,16 +131,22 @@ def plan(codes, expected=None):
     Where the coarse code goes down, the code is applied early by the old code's delay in whole periods and one
     more, so that every edge of the longer code has left the line before the measured edge enters."""
     blocks, edge = [], 0
-    for k, (code, periods) in enumerate(codes):
+    for k, entry in enumerate(codes):
+        code, periods, release = entry[0], entry[1], released(entry)
         if periods not in (DELAY_PERIODS, DUTY_PERIODS, COARSE_PERIODS):
             raise ValueError(f"code {code} holds {periods} periods, not {DELAY_PERIODS}, {DUTY_PERIODS} or "
                              f"{COARSE_PERIODS}")
         lead = 0
-        if k and code[0] < codes[k - 1][0][0]:
+        if k and code[0] < codes[k - 1][0][0] and not release:
             old = expected["coarse"][codes[k - 1][0][0]] if expected else 3 * PERIOD
             lead = math.ceil(old / PERIOD) + 1
-        measured = edge + lead + (1 if periods == COARSE_PERIODS else 0)
-        blocks.append({"code": code, "periods": periods, "lead": lead, "first": edge, "edge": measured})
+        # a released code's window ends at its last edge, the furthest from both of its changes
+        if release:
+            measured = edge + periods - 1
+        else:
+            measured = edge + lead + (1 if periods == COARSE_PERIODS else 0)
+        blocks.append({"code": code, "periods": periods, "lead": lead, "first": edge, "edge": measured,
+                       "release": release})
         edge += lead + periods
     return blocks, edge
 
@@ -110,6 +160,11 @@ def window_starts(codes, start, expected=None):
 def settle_periods(code):
     """Periods before the first measured edge, enough for the first code to reach every select it uses."""
     return 3 + code[0] // 2
+
+
+def fill_periods(code):
+    """Periods before the line sweep's first edge, one a cell as the thermometer fills after the clear."""
+    return 3 + FILL_PER_CELL * code[0]
 
 
 def pin_changes(codes, expected, start):
@@ -129,6 +184,13 @@ def pin_changes(codes, expected, start):
 
     changes = [0.0]
     for block in blocks[1:]:
+        # land every pin at once after the clk100 rise that the mesh edge before the code's first starts
+        if block["release"]:
+            if "clk100_lag" not in expected:
+                raise ValueError(f"code {block['code']} is released after clk100, and the divider was not probed")
+            changes.append(start + expected["mesh_offset"] + (block["first"] - 1) * PERIOD +
+                           expected["clk100_lag"] + RELEASE_AFTER_CLK100)
+            continue
         last_old = block["first"] - 2
         mesh = start + expected["mesh_offset"] + last_old * PERIOD
         times = {}
@@ -158,6 +220,10 @@ def track(codes, mesh_rise, out_rise, start, expected=None):
     output edge near any of its own launches gives None."""
     blocks, _ = plan(codes, expected)
     found, delay, coarse = [], None, None
+    # a first code past the first cell takes more than a period, so its edge is found from the probe
+    if expected is not None and blocks[0]["code"][0] > 0:
+        delay = expected["coarse"][blocks[0]["code"][0]] + FINE_AND_BUFFER_GUESS
+        coarse = blocks[0]["code"][0]
     for block in blocks:
         code = block["code"]
         guess = delay
@@ -198,6 +264,9 @@ def measure(codes, mesh_rise, out_rise, out_fall, leaf_rise, start, expected=Non
     rows, tree_delay = [], None
     for k, (block, edge) in enumerate(zip(blocks, track(codes, mesh_rise, out_rise, start, expected))):
         code = block["code"]
+        # a released code is judged by its pulses alone
+        if block["release"]:
+            continue
         if edge is None or edge["index"] != block["edge"]:
             if k == 0:
                 raise ValueError(f"no output edge within a period of the first launch ({code})")
@@ -318,7 +387,7 @@ def figures(rows, table):
     steps = np.diff(coarse)
     # fine steps over the codes that the loop uses, m = 0 to 34
     fine_steps = np.diff(fine[1:])
-    far = next(r["line_ps"] for r in rows if (r["coarse"], r["fine"]) == (15, 34))
+    far = [r["line_ps"] for r in rows if (r["coarse"], r["fine"]) == (15, 34)][-1]
     fine_range = fine[35] - fine[1]
     result = {
         "range_ns": (far - coarse[0]) / 1000,
@@ -417,7 +486,7 @@ def deck(header, netlist, codes, start, stop, expected, lean=False, step=None, p
         spicegen.mesh_driver(),
         spicegen.chain(divider=False, lean=lean),
         powerup,
-        spicegen.code_sources([code for code, _ in codes], pin_changes(codes, expected, start),
+        spicegen.code_sources([entry[0] for entry in codes], pin_changes(codes, expected, start),
                               cell=spicegen.driver_cell(netlist)),
         ".option klu",
         f".tran 10p {stop:.6g} 0 {step or ngspice.max_step():.3g}",
@@ -437,7 +506,9 @@ def simulate(folder, header, netlist, corner, vdd, vddl, codes=None, name="line"
     codes = codes or schedule()
     step = step or ngspice.max_step()
     expected = probe(folder, header, netlist, vdd, vddl, f"{name}_probe", step)
-    start = PERIOD / 4 + settle_periods(codes[0][0]) * PERIOD
+    if any(released(entry) for entry in codes):
+        expected["clk100_lag"] = handover.divider_probe(folder, header, netlist, vdd, step)["lag"]
+    start = PERIOD / 4 + fill_periods(codes[0][0]) * PERIOD
     _, end = plan(codes, expected)
     # run on until the last edge that the last code needs has left the buffer and the tree
     stop = start + (end - 1) * PERIOD + expected["coarse"][codes[-1][0][0]] + FINE_AND_BUFFER + \

@@ -104,7 +104,7 @@ def test_every_transient_bench_is_in_the_make_target():
         for bench in tomllib.loads(config.read_text()).get("bench", []):
             benches.add(bench["name"])
     # the logic bench and the flow run no transient
-    assert benches - {"logic", "flow"} == {"line", "ripple", "model", "loop", "agreement", "settling", "detector",
+    assert benches - {"logic", "flow"} == {"line", "handover", "ripple", "model", "loop", "agreement", "settling", "detector",
                                            "fine", "coarse", "buffer", "tree", "divider", "liberty_corner"}
     assert set(line.split(":=")[1].split()) == benches - {"logic", "flow"}
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from hibskew import linesweep, spicegen
+from hibskew import linesweep, spicegen, walk
 from hibskew.spicegen import COARSE_PINS, FINE_PINS, PERIOD
 
 START = PERIOD / 4 + 3 * PERIOD
@@ -499,11 +499,79 @@ def test_changes_on_a_short_record_fail():
 
 
 def test_downward_pass_steps_every_coarse_code_down():
-    print("line sweep: the nominal schedule steps the coarse code from 15 down to 0 at m = 34 after the fine sweep")
+    print("line sweep: the nominal schedule fills the line to (15, 34) and steps the coarse code down to 0 first")
     plain, down = linesweep.schedule(), linesweep.schedule(downward=True)
-    assert down[:len(plain)] == plain and plain[-1][0] == (15, 34)
-    assert [code for code, _ in down[len(plain):]] == [(c, 34) for c in range(14, -1, -1)]
-    assert all(periods == linesweep.DELAY_PERIODS for _, periods in down[len(plain):])
+    assert down[20:] == plain and plain[-1][0] == (15, 34)
+    assert [code for code, _ in down[:20]] == [(c, 34) for c in range(15, -1, -1)] + [(0, m) for m in (26, 18, 10, 2)]
+    assert all(periods == linesweep.DELAY_PERIODS for _, periods in down[:20])
+    assert linesweep.fill_periods((15, 34)) >= 18 and linesweep.fill_periods((0, 0)) == 3
+
+
+def test_logic_changes_follow_the_walk_and_the_search():
+    print("line sweep: the logic's changes, two restart walks, the search's climb and end, dither and handovers")
+    codes = linesweep.schedule(downward=True, walks=True, lock=True)
+    added = codes[len(linesweep.schedule(downward=True)):]
+    assert all(linesweep.released(entry) for entry in added)
+    assert not any(linesweep.released(entry) for entry in codes[:len(codes) - len(added)])
+    found = [entry[0] for entry in added]
+    first = [(15, 30)] + [(c, f + 1) for c, f in walk.walk((15, 29), (0, 0), 23, 22)]
+    second = [(6, 18)] + [(c, f + 1) for c, f in walk.walk((6, 17), (0, 0), 23, 22)]
+    assert found[:len(first)] == first and found[-len(second):] == second
+    middle = found[len(first):-len(second)]
+    assert middle[:8] == [(c, 1) for c in range(1, 8)] + [(6, 17)]
+    steps = [b[1] - a[1] for a, b in zip(middle[7:14], middle[8:14])]
+    assert sorted(steps) == [-3, -2, -1, 1, 2, 3]
+    assert middle[14:] == [(6, 29), (7, 6), (6, 28)]
+    assert all(entry[1] == linesweep.DUTY_PERIODS for entry in added if entry[0][1] != 1)
+    sample = linesweep.schedule(walks=True)
+    assert [entry[0] for entry in sample[len(plain_schedule()):]] == first + middle[:8] + second
+
+
+def plain_schedule():
+    return linesweep.schedule()
+
+
+def test_released_codes_land_together_after_clk100():
+    print("line sweep: a released code's pins change at once, 0.1 ns after clk100, with no lead going down")
+    codes = [((3, 0), 3), ((3, 10), 2, linesweep.RELEASE), ((2, 32), 2, linesweep.RELEASE)]
+    expected = dict(expected_delays(), clk100_lag=0.4e-9)
+    blocks, end = linesweep.plan(codes, expected)
+    assert [b["lead"] for b in blocks] == [0, 0, 0] and [b["edge"] for b in blocks] == [1, 4, 6] and end == 7
+    changes = linesweep.pin_changes(codes, expected, START)
+    assert changes[1] == pytest.approx(START + 80e-12 + 2 * PERIOD + 0.4e-9 + 0.1e-9)
+    assert changes[2] == pytest.approx(changes[1] + 2 * PERIOD)
+    with pytest.raises(ValueError, match="divider"):
+        linesweep.pin_changes(codes, expected_delays(), START)
+
+
+def test_released_codes_are_judged_by_their_pulses_alone():
+    print("line sweep: the logic's changes on a clean line lose no edge and add no row to the tables")
+    codes = linesweep.schedule(downward=True, walks=True, lock=True)
+    expected = expected_delays()
+    blocks, end = linesweep.plan(codes, expected)
+    mesh = START + PERIOD * np.arange(-3, end + 6)
+
+    def code_at(index):
+        return max([b for b in blocks if b["first"] <= index] or [blocks[0]], key=lambda b: b["first"])["code"]
+
+    out_rise = np.array([launch + line_delay(code_at(int(round((launch - START) / PERIOD)))) for launch in mesh])
+    out_fall = out_rise + 0.5 * PERIOD
+    windows, figures = count(codes, mesh, out_rise, out_fall, expected)
+    assert len(windows) == len(codes) - 1 and figures["edge_errors"] == 0
+    rows = linesweep.measure(codes, mesh, out_rise, out_fall, None, START, expected)
+    assert len(rows) == len(codes) - sum(linesweep.released(entry) for entry in codes)
+    table = linesweep.tables(rows, "tt")
+    assert table["fine_ps"][31] == pytest.approx(6 * 30, abs=1e-6)
+    assert linesweep.figures(rows, table)["range_ns"] == pytest.approx((line_delay((15, 34)) - 250e-12) * 1e9)
+
+    # the steps down shorten a period by a coarse step at the most
+    assert figures["shortest_period_ps"] == pytest.approx(PERIOD * 1e12 - 125, abs=1e-6)
+
+    # a handover edge 200 ps late shows in the shortest period
+    late = [b for b in blocks if b["code"] == (7, 6)][0]["first"]
+    out_rise[int(round((START + late * PERIOD - mesh[0]) / PERIOD))] += 200e-12
+    _, figures = count(codes, mesh, out_rise, out_fall, expected)
+    assert figures["shortest_period_ps"] == pytest.approx(PERIOD * 1e12 - 200, abs=1e-6)
 
 
 def test_downward_steps_shorten_one_period_by_the_step():
