@@ -26,7 +26,7 @@ def main():
     timing = handover.divider_probe(folder, header, netlist, vdd, step)
 
     # run every change in one transient
-    events, end = handover.schedule(timing["lag"])
+    events, end = handover.schedule(timing["lag"], expected["coarse"])
     offset = PERIOD / 4 + expected["mesh_offset"]
     stop = offset + end + expected["coarse"][15] + FINE_AND_BUFFER
     judged = sum(event["kind"] is not None for event in events)

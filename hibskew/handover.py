@@ -1,5 +1,7 @@
 """Code changes at the logic's release timing"""
 
+import math
+
 import numpy as np
 
 from hibskew import ngspice, pulses, skew, spicegen
@@ -16,13 +18,12 @@ SEARCH_END_COARSE = 6
 LOCK_CODE = (6, 17)
 # The modulator's largest swing, d from -1 to +2
 DITHER_SWING = (-1, 2)
-# A change holds at least two periods before the next, so that the capture, within a period of the pins, and
-# the edges it launches are done.
+# A change holds at least two periods before the next. A change touches the edges launched from the coarse
+# line's delay before its pins to half a period after them, so changes follow each other by that span and a
+# period more, and two changes never meet on neighbouring edges as they never do in the product, where the
+# codes change once an update. At ss that takes three periods at C = 6 and four at C = 14.
 CHANGE_PERIODS = 2
-# Holds that give a code's settled delays, by whether the group reaches past C = 7. A settled edge is
-# launched 1.5 periods after the pins and reaches the fine line before the next change's pins, and the span
-# must hold a rising and a falling launch when the release lands 0.9 ns late, which at C = 14 and ss takes six.
-REFERENCE_PERIODS = {False: 5, True: 6}
+SETTLED_AFTER = 1.5 * PERIOD
 # The select thermometer fills one cell a mesh cycle, and a deck starts cleared
 FILL_PERIODS = 10
 FINE_AND_BUFFER_GUESS = 0.45e-9
@@ -83,14 +84,27 @@ def divider_probe(folder, header, netlist, vdd, step=None):
     return timing
 
 
-def schedule(lag, phases=PHASES):
+def change_periods(coarse_delay):
+    """Whole periods between two changes of a code whose coarse line takes coarse_delay."""
+    return max(CHANGE_PERIODS, math.ceil((SETTLED_AFTER + coarse_delay) / PERIOD))
+
+
+def reference_periods(coarse_delay):
+    """Periods of a hold that gives settled delays: its edges launched from SETTLED_AFTER after the pins until
+    the coarse delay and a quarter period before the next pins must span a period, with the release landing
+    up to the window's width late."""
+    span = SETTLED_AFTER + PERIOD + PERIOD / 4 + coarse_delay + RELEASE_WINDOW[1] - RELEASE_WINDOW[0]
+    return math.ceil(span / PERIOD)
+
+
+def schedule(lag, coarse_delays, phases=PHASES):
     """Every code change of the bench, in order, each a dict of code, time, label and role.
 
-    Times count from the nominal mesh rising edge 0 at the source, and lag is clk100's delay after a rising
-    mesh edge. A group's four changes at the release timing land at the window's ends, two before and two after
+    Times count from the nominal mesh rising edge 0 at the source, lag is clk100's delay after a rising mesh
+    edge and coarse_delays[C] the coarse line's delay at C, which set the holds. A group's four changes at the release timing land at the window's ends, two before and two after
     its phase sweep, and their holds give both codes' settled delays. A phase sweep changes the code every
     two periods and a 32nd, so its changes there arrive at 16 phases a sixteenth of a period apart, and those
-    back at the 16 between. A change marked as setup is no change that the logic makes and is not judged."""
+    back at the 16 between, change_periods() apart. A change marked as setup is no change that the logic makes and is not judged."""
     events, cursor = [], 0
 
     def add(code, time, kind=None, label="", reference=False, phase=None):
@@ -102,7 +116,8 @@ def schedule(lag, phases=PHASES):
 
     def group(kind, old, new, back_judged=True, phases=phases):
         nonlocal cursor
-        hold = REFERENCE_PERIODS[max(old[0], new[0]) > 7]
+        longest = coarse_delays[max(old[0], new[0])]
+        hold, spacing = reference_periods(longest), change_periods(longest)
         back_kind = kind if back_judged else None
         name = f"{old} -> {new}"
         back = f"{new} -> {old}"
@@ -119,10 +134,10 @@ def schedule(lag, phases=PHASES):
             for i in range(2 * phases):
                 there = i % 2 == 0
                 share = i / (2 * phases)
-                add(new if there else old, base + i * (CHANGE_PERIODS + 1 / (2 * phases)) * PERIOD,
+                add(new if there else old, base + i * (spacing + 1 / (2 * phases)) * PERIOD,
                     kind if there else back_kind, f"{name if there else back} at phase {share:.4g} T",
                     phase=share)
-            cursor += CHANGE_PERIODS * 2 * phases + 2
+            cursor += spacing * 2 * phases + 2
         # two more changes at the release timing
         add(new, release(cursor, 1), kind, f"{name} released {RELEASE_WINDOW[1] * 1e9:g} ns after clk100", True)
         cursor += hold
@@ -141,15 +156,15 @@ def schedule(lag, phases=PHASES):
     for coarse in HANDOVER_COARSE:
         old, new = (coarse, HANDOVER_FINE), (coarse + 1, HANDOVER_FINE - HANDOVER_UP)
         if events[-1]["code"] != old:
-            setup(old, FILL_PERIODS if coarse > 7 else REFERENCE_PERIODS[False])
+            setup(old, FILL_PERIODS if coarse > 7 else reference_periods(coarse_delays[coarse]))
         group("handover", old, new)
         if coarse == SEARCH_END_COARSE:
             # the search's end, and the lock code's largest dither swing
             top = (SEARCH_END_COARSE + 1, 1)
-            setup(top, REFERENCE_PERIODS[False])
+            setup(top, reference_periods(coarse_delays[top[0]]))
             group("search_end", top, (SEARCH_END_COARSE, 17), back_judged=False)
             low, high = (LOCK_CODE[0], LOCK_CODE[1] + DITHER_SWING[0]), (LOCK_CODE[0], LOCK_CODE[1] + DITHER_SWING[1])
-            setup(low, REFERENCE_PERIODS[False])
+            setup(low, reference_periods(coarse_delays[low[0]]))
             group("dither", low, high, phases=0)
     return events, cursor * PERIOD
 
@@ -285,7 +300,7 @@ def measure(events, end, mesh_rise, mesh_fall, out_rise, out_fall, coarse_delays
         if not event["reference"]:
             continue
         code = event["code"]
-        begin = times[k] + 1.5 * PERIOD
+        begin = times[k] + SETTLED_AFTER
         finish = times[k + 1] - coarse_delays[code[0]] - PERIOD / 4
         figures = settled(mesh_rise, mesh_fall, out_rise, out_fall, begin, finish,
                           coarse_delays[code[0]] + FINE_AND_BUFFER_GUESS)

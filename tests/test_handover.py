@@ -145,7 +145,7 @@ def synthetic_run(events, end, hazard=0.0):
 
 def test_the_schedule_reads_clean_on_a_clean_line():
     print("handover: the whole schedule on a line that changes cleanly reads no move, edge or short phase")
-    events, end = handover.schedule(0.4e-9)
+    events, end = handover.schedule(0.4e-9, COARSE)
     results, codes = handover.measure(events, end, *synthetic_run(events, end), COARSE)
     assert len(results) == sum(event["kind"] is not None for event in events)
     assert set(codes) >= {(5, 29), (6, 6), (14, 29), (15, 6), (7, 1), (6, 17), (6, 16), (6, 19)}
@@ -162,7 +162,7 @@ def test_the_schedule_reads_clean_on_a_clean_line():
 
 def test_the_schedule_finds_a_100_ps_hazard():
     print("handover: a 100 ps late edge at every handover reads about 100 ps and spares the dither")
-    events, end = handover.schedule(0.4e-9)
+    events, end = handover.schedule(0.4e-9, COARSE)
     results, _ = handover.measure(events, end, *synthetic_run(events, end, hazard=100e-12), COARSE)
     figures, notes = handover.report(results)
     assert figures["handover_period_move_ps"] == pytest.approx(100, abs=1)
@@ -173,12 +173,20 @@ def test_the_schedule_finds_a_100_ps_hazard():
 
 def test_the_schedule_arrives_at_16_phases_both_ways():
     print("handover: each group's phase sweep arrives at 16 phases each way, two periods apart at least")
-    events, _ = handover.schedule(0.4e-9)
+    events, _ = handover.schedule(0.4e-9, COARSE)
     for kind in ("handover", "search_end"):
         phases = [event["phase"] for event in events if event["kind"] == kind and event["phase"] is not None]
         assert len(phases) == 16 * (3 if kind == "handover" else 1) * (2 if kind == "handover" else 1)
     times = [event["time"] for event in events]
     assert min(np.diff(times)) >= 2 * PERIOD
+
+    # changes follow each other by four periods at C = 14 and three at C = 5 where the line takes 2.3 ns at C = 15
+    slow = [2.3e-9 * c / 15 for c in range(16)]
+    events, _ = handover.schedule(0.4e-9, slow)
+    far = [e["time"] for e in events if e["phase"] is not None and e["label"].startswith("(14, 29)")]
+    assert min(np.diff(far)) == pytest.approx((8 + 2 / 32) * PERIOD)
+    near = [e["time"] for e in events if e["phase"] is not None and e["label"].startswith("(5, 29)")]
+    assert min(np.diff(near)) == pytest.approx((6 + 2 / 32) * PERIOD)
     there = sorted(e["phase"] for e in events if e["label"].startswith("(5, 29) -> (6, 6) at"))
     assert there == pytest.approx([k / 16 for k in range(16)])
 
@@ -186,7 +194,7 @@ def test_the_schedule_arrives_at_16_phases_both_ways():
 def test_release_lands_inside_the_window():
     print("handover: every change at the release timing lands at an end of the window after clk100")
     lag = 0.4e-9
-    events, _ = handover.schedule(lag)
+    events, _ = handover.schedule(lag, COARSE)
     released = [event for event in events[1:] if event["phase"] is None]
     assert len(released) == 4 * 5 + 4
     for event in released:
