@@ -46,7 +46,7 @@ line:
 	signoff sim signoff/hibskew.toml line --corner tt
 
 # every transient bench at tt, again at half the step limit, compared and recorded
-CONVERGE_BENCHES := line handover ripple model loop agreement settling detector fine coarse buffer tree divider liberty_corner
+CONVERGE_BENCHES := line handover ripple model loop agreement settling detector fine coarse buffer tree divider liberty_corner code_timing
 converge:
 	$(PYTHON) -m hibskew.converge $(CONVERGE_BENCHES)
 

@@ -458,14 +458,23 @@ M5.
        and 73 ps at ff in the check outside the project), because an edge in flight takes the old
        coarse and the new fine code.
      - high
-     - The codes travel with the edge. Not built yet.
-     - The handover bench, not built yet (``handover_bench`` in ``signoff/pending``).
+     - Three designs were measured and none meets 20 ps (see "Designs tried" in "Code changes"): the
+       codes registered at their own points (kept), the codes travelling with the edge through a
+       parity chain and a gated strobe after every edge, and a release phase chosen for each C. The
+       handover rows stand in ``signoff/pending`` with their best figures, and the README gives the
+       worst period change at a handover and how often tracking hands over under a 1 ps/us drift.
+     - ``handover`` at tt, ss and ff in CI, with rows ``handover_period_move`` to
+       ``handover_low_phase``: 114.8, 148.1 and 89.7 ps at tt, ss and ff (signoff sim before the
+       whole run). The timing table in "Code changes" (``code_timing`` bench).
    * - K2
      - A restart, a preset load or a reset jumps the codes in one update, and from the ff lock code
        (6, 18) one phase loses about 620 ps of a 625 ps half period.
      - high
-     - Restart and preset walk the codes. Not built yet.
-     - Line cases restarting from (6, 18) and (15, 30), not built yet (``restart_walk``).
+     - Restart and preset load walk the codes by fine moves of at most eight cells and handovers, in
+       the RTL and the model bit for bit. The register table says that a reset must hold the tile.
+     - cocotb ``restart_walk`` and ``preset_walk``, ``tests/test_walk.py``. The nominal ``line`` runs at
+       tt, ss and ff and the ss mismatch samples walk from (15, 30) and (6, 18): no edge lost and
+       every phase at least 35 % at tt and ss (signoff sim before the whole run).
    * - K3
      - The loop run started on its own lock point and asserted ``locked`` at update 23, and a trace
        whose decisions stop changing after update 8 still passed.
@@ -491,8 +500,11 @@ M5.
      - Every code output may arrive 0 to 3 ns after ``clk100``, while every bench lands the pins at
        one chosen moment.
      - medium
-     - The codes reach the line at a fixed phase of the mesh. Not built yet.
-     - Not built yet (``code_phase``).
+     - The flow constrains every code output and ``coarse_odd`` to change no earlier than 0.1 ns and
+       settle by 3 ns after clk100 and reports the window (0.807 to 0.967 ns fast, 2.179 to 2.686 ns
+       slow), so the codes land at one phase of the mesh at each corner.
+     - ``flow`` prints the window; the ``handover`` bench and the line sweep land the pins inside it
+       after the divider's clk100, and the handover bench also at 16 phases.
    * - K6
      - ``detector_static_offset`` read −2.97 ps at ss at the 15 ps step limit and −3.026 ps at 7.5
        ps, against ±3 ps.
@@ -512,8 +524,10 @@ M5.
      - The sweep's pulse rows miss most of the changes that the loop makes, and the samples carry
        upward changes only.
      - medium
-     - The nominal sweep makes every kind of change that the logic makes. Not built yet.
-     - Not built yet (``line_sweep_changes``).
+     - The nominal sweep makes the search's climb and end, handovers both ways, dither steps of up to
+       three cells both ways and both restart walks at the logic's release timing. The ss samples
+       carry the walks as well; the README says which changes the samples carry.
+     - ``line`` at tt, ss and ff and its samples in CI.
    * - K9
      - The stretch phase-error row read the loop's mean alone, while the specification's figure adds
        three detector sigmas.
@@ -568,8 +582,11 @@ M5.
      - At an even C the first edge through the new turn is a rising edge while the new fine code
        reaches the falling edge before it, so no release phase serves.
      - high
-     - The codes travel with the edge. Not built yet.
-     - The handover bench, not built yet (``handover_bench``).
+     - Confirmed by the timing table in "Code changes" (every even C is unsafe at every arrival
+       phase) and by the handover bench at 16 phases. The design that made the codes travel with the
+       edge missed on its parity chain's timing and its latches' settling (design failures,
+       "Handovers that move the period by a coarse step").
+     - ``handover`` at tt, ss and ff, listed with its figures.
    * - M4
      - The CPU table summed to about 504 CPU-minutes against the stated 420 to 450.
      - medium
@@ -578,5 +595,6 @@ M5.
    * - M5
      - A restart walk of bare coarse steps down at the fine centre cuts a phase by a coarse step.
      - medium
-     - The walk is judged at every corner with mismatch. Not built yet.
-     - Not built yet (``restart_walk``).
+     - The walk goes down through fine steps and handovers and never makes a bare coarse step, so the
+       bare downward steps of the sweep are a change the logic no longer makes.
+     - The restart walks in ``line`` at tt, ss and ff and in the ss samples.

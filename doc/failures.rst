@@ -1061,3 +1061,110 @@ move, and the first burst let the walk reach the code pins, one code change ever
 the file. The loop top now keeps the walk off its code outputs until the burst has ended, so the pins
 jump from the search's codes to the preset in one change, and the burst clocks are 16 ps so that the
 longest walk still ends before the mesh's first update.
+
+Handovers that move the period by a coarse step
+-----------------------------------------------
+
+A handover or the search's end moves a period, a high phase or a low phase by a whole coarse step
+beyond the change's own amount: 114.8, 148.1 and 89.7 ps at tt, ss and ff in the ``handover`` bench,
+against 20 ps. An edge that has passed the capturing cell when the codes arrive, but not yet the fine
+strobe, takes one code old and the other new (see "Code changes"). Three designs were measured, and
+none meets 20 ps: the codes registered at their own points (kept), the codes travelling with the
+edge through a parity chain and a gated strobe after every edge (155.5 ps at tt and 220.4 ps at ss
+in the ``handover`` bench, not kept), and a release phase chosen for each C (87.9, 143.4 and 81.2 ps
+at its best phase). The rows stand in the pending list with these figures. The entries below record
+the parity chain and the strobe of the second design, each measured on that design's blocks, which
+are not in the product.
+
+
+Parity stage of pass gates and inverters at the standard threshold
+------------------------------------------------------------------
+
+The coarse line's parity chain was first drawn as a dual-rail stage of four transmission gates, which
+swap the rails when the select register holds 1, and an inverter on each rail, all at the standard
+threshold. In a 16-stage chain alone (schematic, signoff sim at tt, ss and ff) the stage took 100 ps
+at minimum size and no less than 69 ps at tt at 1.68 um gates and 2.52/5.04 um inverters, and 1.35 to
+1.46 times that at ss, against about 51 ps of the line's return gate. The gate's series resistance
+into the next inverter sets a floor that wider devices do not lower. Low-threshold nmos in the pass
+gates and inverters brought the stage to 57 ps at tt, 79 ps at ss and 41 ps at ff.
+
+Parity stage as a pair of AND-OR-invert gates
+---------------------------------------------
+
+A dual-rail stage of two AND-OR-invert gates (each rail the gate of q with one rail and of its
+complement with the other) took 84 to 108 ps at tt from 0.42/0.84 to 1.0/2.0 um devices, because
+both networks stack two devices and each rail drives two gates of the next stage. The pass gate stage
+was kept.
+
+Parity chain switched by both register outputs
+----------------------------------------------
+
+The first parity chain in the line (stages of low-threshold pass gates and inverters switched by the
+register's q and qb, two inverters to the pin) flipped ``par`` up to 88 ps after the strobe of edge K
+at tt with the present strobe delay of 294 ps (parity timing bench, schematic coarse line, extracted fine
+line). The register's qb follows q behind the turn gate's load, and both pass gates of a rail conduct
+until it arrives, so a falling q took 234 ps to the pin against 142 ps for a rising one. Each stage
+now has its own select inverter on q, and one inverter drives the pin.
+
+Parity chain of equal stages with inverters
+-------------------------------------------
+
+With its own select inverter in every stage, a chain of equal stages (pass gates of 1.68 um
+low-threshold nmos and 0.84 um pmos, rail inverters of 3.36/6.72 um) took 58.7, 85.0 and 40.7 ps a
+stage at tt, ss and ff, against 50.8, 65.8 and 39.1 ps of the line's return gate in the same runs
+(parity timing bench). The flip therefore fell behind edge K by 20 ps a cell at ss, and its worst
+margin to the strobe of edge K was -105, -274 and -48 ps at tt, ss and ff. Stages of pass gates
+alone were placed in every other cell, so two stages share one pair of inverters.
+
+Parity chain with unbalanced pass stages
+----------------------------------------
+
+The chain of alternating stages kept pace with the return gate at tt (52.3 against 50.7 ps a cell) but
+not at ss (79.0 against 65.8 ps), and its margins rose and fell with a period of four cells by up to
+140 ps at tt, because the pass-only stages, with pmos half as wide as the nmos, passed a falling rail
+faster than a rising one, and the direction of each rail's change at those stages alternates every
+other pair. Its worst margin to the strobe of edge K was -110 ps at tt and -199 ps at ss. The pass
+stage's pmos was widened to the nmos width.
+
+
+Enable latches too slow for the strobe after every edge
+-------------------------------------------------------
+
+The fine line's strobe now follows every edge at its input and loads only while ``par`` equals
+``odd`` (design 2 of "Code changes"). It must open once the edge has left the line at m = 34, and
+the latches must have settled before the next edge, 625 ps later, reaches the stage they drive.
+Four generators failed on the extracted line on the way to the one in the block, each checked with
+a window deck outside the project's benches that strobes a full code change on both edges and reads
+the enables and the stage nodes.
+
+1. The comparison latch closed by ``busy``, the strobe two inverters later and a three-high strobe
+   gate. The loaded gates took 290 ps from ``busy`` to the strobe at tt, so it opened 564 ps after a
+   rising edge, and the falling edge's ``busy`` (200 ps) ended before the delayed copy rose, so no
+   strobe followed a falling edge. ``busy`` now comes from chain taps two stages ahead of the
+   strobe's own pulse, through the same depth of gates.
+2. Long-channel first-level gates to delay the opening. Their weak pull-ups ended each pulse about
+   200 ps late at ss, the falling edge's ``busy`` overlapped the next rising edge's, so the comparison
+   latch never opened, and the two strobes merged. The gates are minimum length with wide pmos, and
+   the chain from ``in`` to ``tail`` is short enough to leave ``busy`` low for about 130 ps at ss.
+3. A short strobe, 140 ps at tt. No latch changed state.
+4. ``strobe_b`` from a minimum predriver into the 18 µm driver. It took 145 ps at ss and ``strobe_b``
+   fell for only 36 ps, so no latch wrote. The predriver is now 2 and 4 µm wide.
+
+The block keeps the fifth generator, which opens the strobe 51, 56 and 33 ps after the rising edge
+has left the line at m = 34 at tt, ss and ff (89, 112 and 71 ps for the falling edge). The latches do
+not meet their half. From the opening to the last enable that settles takes about 570 ps at tt, 700
+ps at ss and 440 ps at ff: about 80 ps from ``strobe`` to ``strobe_b``, 75 ps to write the storage node
+through the minimum pass gate, and 70 to 110 ps (tt) for each of the minimum inverters behind it. In
+the window deck the edge after a strobe that changed m from 34 to −1 took 300 ps at tt against 396
+and 158 ps for the two codes, 497 ps at ss (521 and 207 ps) and 161 ps at ff (313 and 122 ps), so it
+saw a code between the two. Settling before the next edge reaches stage 0 (621 ps) after an opening
+past the line at m = 34 (365 ps at tt, 482 ps at ss) leaves the latches under 260 ps at tt and 140 ps
+at ss. Because the first enable moves only 350, 515 and 250 ps after the opening, an opening right
+after the edge would keep every enable still until the edge has left the line and settle in time
+at tt and ff, but at ss the spread from the first enable to the last (190 ps) exceeds the 140 ps
+between the edge leaving the line and the next one reaching stage 0. Either way the latch bank must
+get faster, so the design was not kept.
+
+The second strobe doubles the strobe's switching, and the ``fine`` bench's power rose from 1.87 to
+3.00 mW at tt, 1.73 to 2.71 mW at ss and 2.03 to 3.30 mW at ff (whole ``signoff run
+signoff/fine_line.toml``, extracted line, before and after).

@@ -105,7 +105,8 @@ def test_every_transient_bench_is_in_the_make_target():
             benches.add(bench["name"])
     # the logic bench and the flow run no transient
     assert benches - {"logic", "flow"} == {"line", "handover", "ripple", "model", "loop", "agreement", "settling", "detector",
-                                           "fine", "coarse", "buffer", "tree", "divider", "liberty_corner"}
+                                           "fine", "coarse", "buffer", "tree", "divider", "liberty_corner",
+                                           "code_timing"}
     assert set(line.split(":=")[1].split()) == benches - {"logic", "flow"}
 
 
