@@ -96,7 +96,26 @@ comes from the fifth mesh edge of the update, whose leaf edge was launched with 
 lines registered at the third, so the codes must reach the lines within 3 ns of clk100. This adds
 the `hold` port to the detector and the divider.
 
-The logic is described in `doc/logic.rst`.
+The logic is described in `doc/logic.rst`. Its code outputs and `coarse_odd` (the parity of the
+coarse code register, one update ahead of the pins) are constrained by the flow to change no
+earlier than 0.1 ns and settle by 3 ns after clk100, and the flow reports 0.807 to 0.967 ns at the
+fast corner and 2.179 to 2.686 ns at the slow corner, so the codes land at one phase of the mesh at
+each corner. A restart or a preset load walks the codes to their target by fine moves of at most
+eight cells and handovers. A reset clears every code at once, so a tile must be held while the loop
+resets.
+
+## Code changes
+
+A handover or the search's end still moves one period or phase by about a coarse step, because an
+edge that has passed the capturing coarse cell when the codes arrive, but not yet the fine strobe,
+takes one code old and the other new. `doc/code_changes.rst` gives the timing of every cell at
+every corner, generated from the `code_timing` bench, and the three designs measured against the
+20 ps rows. The worst move of a period at a handover is 114.8, 148.1 and 89.7 ps at tt, ss and ff
+(`handover` bench, signoff sim before the whole run), and tracking hands over once every 126.6,
+171.3 and 97.2 us at tt, ss and ff under a steady tree drift of 1 ps/us (the model, `python3 -m
+hibskew.drift`), so a tile sees one such period about every 100 us of drift. The handover bench's
+release figures land the codes 0.1 to 1.0 ns after clk100; the slow corner's reported window lies
+later, and the 16 arrival phases, which every row takes the worst of, cover it.
 
 ## Layout
 
