@@ -1168,3 +1168,12 @@ get faster, so the design was not kept.
 The second strobe doubles the strobe's switching, and the ``fine`` bench's power rose from 1.87 to
 3.00 mW at tt, 1.73 to 2.71 mW at ss and 2.03 to 3.30 mW at ff (whole ``signoff run
 signoff/fine_line.toml``, extracted line, before and after).
+
+Line sweep at ff cut by its own wall-clock limit
+------------------------------------------------
+
+In the whole CI run of commit ``4a9064e`` the nominal line sweep at ff, 181 codes and 520 ns with
+every change that the logic makes, was stopped by the 30-minute wall-clock limit that the project's
+ngspice wrapper set on every run, while other simulations loaded the machine, so every ``line`` row
+at ff got no value. A run's length is a count of simulated nanoseconds, so the wrapper now sets no
+wall-clock limit of its own, and the line bench's signoff limit is 60 minutes.

@@ -70,11 +70,11 @@ def max_step():
     return value
 
 
-def run(deck_text, folder, name, minutes=30):
+def run(deck_text, folder, name, minutes=None):
     """Run one deck in batch mode and return its log; any ngspice error raises.
 
-    minutes=None sets no wall-clock limit of its own, for runs whose length is a count of updates and whose
-    bench signoff already times out."""
+    A run's length is set by its deck's simulated time, and signoff times out the bench as a whole, so
+    by default a run sets no wall-clock limit of its own; minutes sets one."""
     folder = Path(folder)
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(deck_text)
