@@ -19,25 +19,11 @@ KIT_DRAIN = {KIT_BUFFER: "1f", KIT_INVERTER: "1f", KIT_TREE_ROOT: "6f", MESH_DRI
 PIN_WIRE = "4f"
 
 
-def extra_pins():
-    """Pins of the coarse and fine line beyond their select and enable buses, in port order, by block, and the
-    pins among them that the logic drives. Every deck instantiates both lines through line_instances(), so a
-    new pin is added here alone. The present blocks have none."""
-    return {"coarse_line": [], "fine_line": [], "driven": []}
-
-
-def extra_bits(code):
-    """Levels of the driven extra pins at one (C, m) code, by pin name. None while there are no such pins."""
-    return {}
-
-
 def line_instances(source="mesh", coarse_out="coarse_out", fine_out="fine_out", fine=True):
     """The coarse line, and the fine line after it, with every pin the blocks carry."""
-    pins = extra_pins()
-    coarse = " ".join(COARSE_PINS + ["line_clear"] + pins["coarse_line"])
-    lines = [f"Xcoarse {source} {coarse_out} {coarse} vddl 0 coarse_line"]
+    lines = [f"Xcoarse {source} {coarse_out} {' '.join(COARSE_PINS)} line_clear vddl 0 coarse_line"]
     if fine:
-        lines.append(f"Xfine {coarse_out} {fine_out} {' '.join(FINE_PINS + pins['fine_line'])} vddl 0 fine_line")
+        lines.append(f"Xfine {coarse_out} {fine_out} {' '.join(FINE_PINS)} vddl 0 fine_line")
     return "\n".join(lines)
 
 
@@ -53,9 +39,7 @@ def fine_bits(m):
 
 def code_bits(code):
     """Pin levels of one (C, m) code, by pin name."""
-    bits = dict(zip(COARSE_PINS + FINE_PINS, coarse_bits(code[0]) + fine_bits(code[1])))
-    bits.update(extra_bits(code))
-    return bits
+    return dict(zip(COARSE_PINS + FINE_PINS, coarse_bits(code[0]) + fine_bits(code[1])))
 
 
 def kit_cell(name, cell, source, output, supply="vdd", wire=PIN_WIRE):
@@ -204,7 +188,7 @@ def code_sources(schedule, changes, edge=100e-12, pins=None, cell=KIT_INVERTER):
     code."""
     lines = [f"* code pins, each driven by a {cell}"]
     inverted = cell == KIT_INVERTER
-    for pin in pins or COARSE_PINS + FINE_PINS + extra_pins()["driven"]:
+    for pin in pins or COARSE_PINS + FINE_PINS:
         def level(code):
             return "0" if bool(code_bits(code)[pin]) == inverted else "{vdd}"
         points = [(0, level(schedule[0]))]
