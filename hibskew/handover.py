@@ -5,14 +5,15 @@ import math
 import numpy as np
 
 from hibskew import ngspice, pulses, skew, spicegen
+from hibskew.logic import HibskewLogic
 from hibskew.spicegen import PERIOD
 
 # The logic's code outputs land at the line pins within this window after clk100 rises.
 RELEASE_WINDOW = (0.1e-9, 1.0e-9)
 PHASES = 16
-# The handover codes of the design, H_up = 23
+# The handover codes of the design, with the logic's reset H registers
 HANDOVER_FINE = 29
-HANDOVER_UP = 23
+HANDOVER_UP, HANDOVER_DOWN = HibskewLogic().H_up, HibskewLogic().H_down
 HANDOVER_COARSE = (5, 6, 14)
 SEARCH_END_COARSE = 6
 LOCK_CODE = (6, 17)

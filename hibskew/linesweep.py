@@ -73,7 +73,8 @@ def schedule(fine_coarse=15, fine_stride=1, downward=False, walks=False, lock=Fa
 
 def walk_codes(start):
     """The restart walk's codes from (C, F) to (0, 0), each (C, m) with m = F + 1, its start first."""
-    return [(coarse, fine + 1) for coarse, fine in [start] + walk.walk(start, (0, 0), handover.HANDOVER_UP, 22)]
+    codes = [start] + walk.walk(start, (0, 0), handover.HANDOVER_UP, handover.HANDOVER_DOWN)
+    return [(coarse, fine + 1) for coarse, fine in codes]
 
 
 def logic_changes(lock=True):
@@ -92,7 +93,7 @@ def logic_changes(lock=True):
         codes += [((coarse, m), DUTY_PERIODS, RELEASE) for m in dither]
         up = handover.HANDOVER_FINE - handover.HANDOVER_UP
         codes += [((coarse, handover.HANDOVER_FINE), DUTY_PERIODS, RELEASE),
-                  ((coarse + 1, up), DUTY_PERIODS, RELEASE), ((coarse, up + 22), DUTY_PERIODS, RELEASE)]
+                  ((coarse + 1, up), DUTY_PERIODS, RELEASE), ((coarse, up + handover.HANDOVER_DOWN), DUTY_PERIODS, RELEASE)]
     codes += [(code, DUTY_PERIODS, RELEASE) for code in walk_codes((6, 17))]
     return codes
 
