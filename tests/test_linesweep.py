@@ -544,10 +544,8 @@ def test_released_codes_land_together_after_clk100():
         linesweep.pin_changes(codes, expected_delays(), START)
 
 
-def test_released_codes_are_judged_by_their_pulses_alone():
-    print("line sweep: the logic's changes on a clean line lose no edge and add no row to the tables")
-    codes = linesweep.schedule(downward=True, walks=True, lock=True)
-    expected = expected_delays()
+def clean_line(codes, expected):
+    """Mesh edges and the rising output edges of a clean line through the planned codes."""
     blocks, end = linesweep.plan(codes, expected)
     mesh = START + PERIOD * np.arange(-3, end + 6)
 
@@ -555,6 +553,14 @@ def test_released_codes_are_judged_by_their_pulses_alone():
         return max([b for b in blocks if b["first"] <= index] or [blocks[0]], key=lambda b: b["first"])["code"]
 
     out_rise = np.array([launch + line_delay(code_at(int(round((launch - START) / PERIOD)))) for launch in mesh])
+    return blocks, mesh, out_rise
+
+
+def test_released_codes_are_judged_by_their_pulses_alone():
+    print("line sweep: the logic's changes on a clean line lose no edge and add no row to the tables")
+    codes = linesweep.schedule(downward=True, walks=True, lock=True)
+    expected = expected_delays()
+    blocks, mesh, out_rise = clean_line(codes, expected)
     out_fall = out_rise + 0.5 * PERIOD
     windows, figures = count(codes, mesh, out_rise, out_fall, expected)
     assert len(windows) == len(codes) - 1 and figures["edge_errors"] == 0
@@ -578,13 +584,7 @@ def test_downward_steps_shorten_one_period_by_the_step():
     print("line sweep: a clean line stepped down keeps every edge, one period shorter by a coarse step")
     codes = linesweep.schedule(downward=True)
     expected = expected_delays()
-    blocks, end = linesweep.plan(codes, expected)
-    mesh = START + PERIOD * np.arange(-3, end + 6)
-
-    def code_at(index):
-        return max([b for b in blocks if b["first"] <= index] or [blocks[0]], key=lambda b: b["first"])["code"]
-
-    out_rise = np.array([launch + line_delay(code_at(int(round((launch - START) / PERIOD)))) for launch in mesh])
+    blocks, mesh, out_rise = clean_line(codes, expected)
     out_fall = out_rise + 0.55 * PERIOD
     windows, figures = count(codes, mesh, out_rise, out_fall, expected)
     down = [w for w in windows if w["codes"][-1][0] < w["codes"][0][0]]
