@@ -13,7 +13,7 @@ fail() {
 }
 
 # Check the tools
-for tool in python3 iverilog vvp; do
+for tool in python3 iverilog vvp yosys; do
     command -v "$tool" > /dev/null || fail "$tool not found"
 done
 
@@ -42,6 +42,16 @@ count='^reset_test: ([0-9]+) line_clear failures$'
 clear_failures=$(grep -E "$count" "$build/reset_test.log" | sed -E "s/$count/\1/")
 [ -n "$clear_failures" ] || fail "reset test did not finish (no line_clear count in $build/reset_test.log)"
 
+# Run the RTL and its kit-cell netlist in lockstep
+echo "logic: comparing the RTL with its gate netlist"
+python3 -m hibskew.netlistmatch --build "$build/netlist" 2>&1 | tee "$build/netlist.log"
+status=${PIPESTATUS[0]}
+[ "$status" -eq 0 ] || fail "netlist comparison did not run (exit $status)"
+count='^netlist: ([0-9]+) mismatching updates, [1-9][0-9]* of [0-9]+ runs locked in the netlist$'
+netlist_mismatches=$(grep -E "$count" "$build/netlist.log" | sed -E "s/$count/\1/")
+[ -n "$netlist_mismatches" ] || fail "netlist comparison gave no count (see $build/netlist.log)"
+
 echo "failures = $failures"
 echo "reset_unknowns = $unknowns"
 echo "line_clear_failures = $clear_failures"
+echo "netlist_mismatches = $netlist_mismatches"
