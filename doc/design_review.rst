@@ -598,3 +598,9 @@ M5.
      - The walk goes down through fine steps and handovers and never makes a bare coarse step, so the
        bare downward steps of the sweep are a change the logic no longer makes.
      - The restart walks in ``line`` at tt, ss and ff and in the ss samples.
+   * - M6
+     - A netlist check found the update block reading the integral bounds before computing them, so
+       with dither off the RTL never locked at tree delays where its netlist did.
+     - high
+     - Bounds assigned after computing.
+     - ``logic_netlist_match`` in ``logic``.

@@ -1177,3 +1177,21 @@ every change that the logic makes, was stopped by the 30-minute wall-clock limit
 ngspice wrapper set on every run, while other simulations loaded the machine, so every ``line`` row
 at ff got no value. A run's length is a count of simulated nanoseconds, so the wrapper now sets no
 wall-clock limit of its own, and the line bench's signoff limit is 60 minutes.
+
+RTL and netlist disagreed on the acquisition window
+---------------------------------------------------
+
+The update block of ``rtl/hibskew_logic.sv`` set ``integral_min_next`` and ``integral_max_next``
+from ``integral_low`` and ``integral_high`` about forty lines before it computed them. A simulator
+does not wake an ``always @*`` block on its own writes, so in Icarus the acquisition window's
+integral bounds took the values of the block's previous evaluation, while synthesis wires the values
+of the same pass. Every figure that involves the logic simulates the RTL, so the chip's netlist
+behaved differently from what was verified. The cocotb testbench did not see it, because it drives
+``reg_addr`` on every cycle, which wakes the block a second time before each edge.
+
+The ``logic`` bench now runs the RTL and its kit-cell netlist in lockstep over 38 closed-loop runs
+and compares every output on every update. Before the fix 2457 of 48800 updates differed (``signoff
+sim`` of ``logic``, commit ``d8a06e4``). With dither off at a tree of 1016 ps the RTL stayed in
+ACQUIRE in a four-update limit cycle with two sign changes a window, where the netlist locked from
+update 247, and after a preset restart it locked at update 978 against 130. The two assignments now
+follow the computation of the bounds, and no update differs.

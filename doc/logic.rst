@@ -278,10 +278,12 @@ Verification
 ------------
 
 ``benches/logic.sh`` runs the cocotb testbench (``tests/logic/test_logic.py``, started by
-``tests/logic/run_logic.py`` on Icarus) and the Icarus reset test (``tests/logic/reset_test.sv``),
-and prints ``failures`` (failed cocotb cases), ``reset_unknowns`` (unknown output bits) and
-``line_clear_failures`` (failed checks of ``line_clear`` in the reset test). It builds into
-``build/logic/`` and exits with status 2 when either run cannot complete.
+``tests/logic/run_logic.py`` on Icarus), the Icarus reset test (``tests/logic/reset_test.sv``) and
+the lockstep comparison of the RTL with its gate netlist (``hibskew.netlistmatch``). It prints
+``failures`` (failed cocotb cases), ``reset_unknowns`` (unknown output bits),
+``line_clear_failures`` (failed checks of ``line_clear`` in the reset test) and
+``netlist_mismatches`` (updates on which the RTL and the netlist differ). It builds into
+``build/logic/`` and exits with status 2 when any run cannot complete.
 
 The testbench closes the RTL around the line tables of the model (``hibskew.tables``) with the
 detector as a sign function. At each edge the decision is computed from the codes on the pins
@@ -361,6 +363,18 @@ The cases with the tt, ss and ff tables read them from ``tests/cases/tables/``. 
 once by the ``model`` bench's own transistor sweep of the schematic at its corner, and its
 ``generated`` field names the command. They are test inputs, not figures of the design.
 
+The lockstep comparison maps the RTL on sky130_fd_sc_hd cells with Yosys (the flow's ``read_slang``
+front end and the kit's tt Liberty) and runs the netlist, on the kit's functional cell models,
+beside the RTL in one Icarus bench (``tests/logic/netlist_test.sv``). Both copies take one stream
+of decisions, computed from the RTL's codes on a behavioural line with the detector as a sign
+function. The bench runs 38 closed-loop runs from reset: 16 tree phases over one period with
+dither on and off for 1400 updates each (a 40 ps tree step at update 900), a preset restart in
+each mode, and four runs of a line too short for one period, two of which end in FAILED. Every
+output is compared on every update, unknown bits included. The read address stays at the status
+register except during writes, as in the co-simulation, because a change of ``reg_addr`` wakes the
+update block a second time and hides an ordering fault there. The comparison fails when it
+cannot finish or when no run locks in the netlist.
+
 The reset test holds ``rst_n`` low for four cycles, releases it and runs 300 cycles on
 pseudo-random decisions while the read address steps through every register. It counts every
 output bit that is not 0 or 1, during reset and after every edge. It also counts every check
@@ -372,12 +386,12 @@ Synthesis
 
 The RTL compiles without warnings in Icarus (``iverilog -g2012 -Wall``) and through Yosys with
 ``read_slang``. The combinational blocks use ``always @*`` instead of ``always_comb``, because
-Icarus warns for every constant bit select inside ``always_comb``. One message remains from
+Icarus warns for every constant bit select inside ``always_comb``. A simulator does not wake an
+``always @*`` block on its own writes, so every intermediate is assigned before the block reads
+it, or the RTL would differ from its netlist. One message remains from
 Yosys's ``synth``: ``ABC: Warning: The network is combinational``. ABC prints it from its
 sequential sweep when Yosys hands it the logic between flip-flops without the flip-flops, and it
-has no effect on the netlist. The netlist from ``synth`` (Yosys's generic cells, simulated with
-its ``simcells.v``) passed the twelve cocotb cases of that time and the reset test in one run outside
-the bench. It was not run again after the thirteenth case and ``line_clear`` were added.
+has no effect on the netlist.
 
 The status pipeline exists for the slow corner. The clock tree takes about 1.4 ns of the 3 ns
 code budget at the slow corner before the flip-flop launches. Enables 0 to 33 are therefore held

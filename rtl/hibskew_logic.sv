@@ -250,8 +250,6 @@ module hibskew_logic (
     accumulator_next = accumulator;
     acquire_count_next = acquire_count;
     acquire_changes_next = acquire_changes;
-    integral_min_next = integral_low;
-    integral_max_next = integral_high;
     lock_count_next = lock_count;
     lock_changes_next = lock_changes;
     window_long_next = window_long;
@@ -294,6 +292,8 @@ module hibskew_logic (
     acquire_total = acquire_changes + {3'b000, change};
     integral_low = (acquire_count == 3'd0 || integral < integral_min) ? integral : integral_min;
     integral_high = (acquire_count == 3'd0 || integral > integral_max) ? integral : integral_max;
+    integral_min_next = integral_low;
+    integral_max_next = integral_high;
     bounded_cycle = acquire_total >= 4'd2 && {1'b0, integral_high} <= {1'b0, integral_low} + {1'b0, CELL};
     lock_total = lock_changes + {4'b0000, change};
     long_total = window_long || run_length >= RUN_LIMIT;

@@ -1,9 +1,15 @@
 # Lockstep comparison tests
 
+import shutil
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from hibskew import netlistmatch
 from hibskew.netlistmatch import NetlistMatchError
+
+CASES = Path(__file__).parent / "cases" / "netlist"
 
 SUMMARY = ("netlist_test: 38 runs, 35 locked in RTL and 36 in the netlist\n"
            "netlist_test: 2457 mismatching updates in 48800 compared\n")
@@ -58,3 +64,17 @@ def test_rtl_against_itself(tmp_path):
     netlistmatch.renamed_copy(netlistmatch.RTL, copy)
     text = netlistmatch.simulate(netlistmatch.RTL, copy, tmp_path)
     assert netlistmatch.mismatches(text)[0] == 0
+
+
+def test_planted_stale_bounds(tmp_path):
+    print("the deliberate test bug stale_integral_bounds.patch must differ from the RTL")
+    package = tmp_path / "package"
+    (package / "rtl").mkdir(parents=True)
+    shutil.copy(netlistmatch.RTL, package / "rtl")
+    done = subprocess.run(["patch", "-p1", "-d", str(package), "-i", str(CASES / "stale_integral_bounds.patch")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, f"the patch does not apply: {done.stdout}{done.stderr}"
+    copy = tmp_path / "copy.sv"
+    netlistmatch.renamed_copy(package / "rtl" / "hibskew_logic.sv", copy)
+    text = netlistmatch.simulate(netlistmatch.RTL, copy, tmp_path)
+    assert netlistmatch.mismatches(text)[0] > 0
