@@ -54,6 +54,7 @@ for `fine_line`. The run of commit `287be26` before it gave the same figures.
 | Lock time from reset, worst of 16 tree phases (`lock_time`) | at most 10 us | 2.76 us | 2.50 us | 2.25 us | model on tables swept at the corner, `model` |
 | Tracking bandwidth (`tracking_bandwidth`) | below 1 MHz | 0.218 MHz | 0.279 MHz | 0.170 MHz | model on tables swept at the corner, `model` |
 | Logic bench failures, unknowns after reset, line clear failures | 0, 0, 0 | 0, 0, 0 | | | RTL, `logic` |
+| Updates on which the RTL and its kit-cell netlist differ (project row `logic_netlist_match`) | 0 | 0 of 48800, 36 of 38 runs locked in both | | | RTL and Yosys netlist in lockstep, `logic` (signoff sim, commit `316a349`) |
 | Logic flow: slow and fast slack, violations | no negative slack, 0 (0.3 ns margin in the architecture) | +0.245 ns, +0.393 ns, 0 | | | routed netlist, `flow` |
 | Logic power at 100 MHz (`power_logic`) | at most 8 mW with the loop | 3.32 mW | | | routed netlist, vectorless (10 % toggle), `flow` |
 | Random jitter, stretch (`random_jitter`) | at most 0.8 ps rms | not estimated | | | bench not built |
