@@ -155,10 +155,12 @@ The sign-change condition is needed because ``locked`` stays asserted through th
 step, where a window still passes on a run of up to 48 equal decisions. In the model on the tt, ss
 and ff tables (``test_handover_in_step_slew_leaves_h``), a loop locked at C = 6 and F = 29 with I
 at 3775 hands over 23 updates after a −40 ps tree step, in one run of early decisions, and H_up
-must keep its preset. H_up and H_down start from their register presets (23 and 22 cells). The tt,
-ss and ff tables in ``tests/cases/tables/`` give 20 to 25 cells for H_up and 20 to 24 for H_down
-over every coarse code, so a preset is at most 3 cells off at any corner. You can load presets for
-other tables through register 3.
+must keep its preset. H_up and H_down start from their register presets (23 and 22 cells). The
+presets were set on the tables of an earlier line, whose fine range was 1.37 to 1.58 of its largest
+coarse step. The line as built spans about 1.95 of its largest coarse step over 34 cells
+(``fine_over_coarse`` in the README's results), about 17 cells a step, so a preset can be several
+cells off the present line. Until H has adapted, the first handovers at a corner move the leaf by
+several cells and can drop ``locked``. You can load presets for other tables through register 3.
 
 ``locked`` is judged over non-overlapping windows of 16 tracking updates. A window passes when F
 spans at most 3 codes and either it holds at least 4 sign changes or no run of equal decisions

@@ -33,13 +33,22 @@ otherwise idle), which ended in SIGNOFF OPEN for `hibskew`, open only on `code_c
 the `coarse_select_reversed` fault from the pending list (see "Verification"), and in SIGNOFF PASS
 for `fine_line`. The run of commit `287be26` before it gave the same figures.
 
+The figures assume the mesh clock that the benches build at the IP's `mesh` pin: a source of 50 %
+duty with 40 ps edges through a kit clkbuf_8 on its own supply, loaded by the driver's drains, 20 fF
+of wire and the IP. Its rising edge there takes 94 ps at tt, 117 ps at ss and 88 ps at ff from 20 to
+80 % (`mesh_slew_ps` of the `detector` bench, in the records of `make converge` at tt and `make
+converge-corners` at ss and ff). No bench prints the duty at the pin itself. The detector's offset,
+the static phase error and the duty figures hold for a mesh like this one. The line passes the
+mesh's own duty error on to the buffer output, enlarged, so that error adds to every duty figure
+below.
+
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Lock on transistors (`lock_typical`, `lock_corners`) | locked by update 44, held to the run's end | locked from update 39, 2 windows after, run to update 70 | locked from update 23, 3 windows after, run to 70 | locked from update 31, 2 windows after, run to 62 | `loop`, every block on transistors, extracted fine line, started one fine cell below the predicted lock point |
 | Leaf phase error, dither on (`loop_phase_error`) | ±15 ps | +3.05 ps | −4.83 ps | +0.15 ps | `loop`, updates 29 to 60 |
 | Power without the tree (`power_loop`) | at most 8 mW with the logic | 2.98 mW | | | `loop` |
 | Pulses at the buffer output in the loop run, dither on (project rows `loop_edges`, `loop_pulse_duty_low`, `loop_pulse_duty_high`) | none lost or added, duty 44 to 56 % | 558 pulses, none lost or added, 50.31 to 52.38 % | 558, none, 50.58 to 52.88 % | 494, none, 50.58 to 51.93 % | `loop`, from update 0 |
-| Model against transistors, time to correct the tree step (`model_agreement`) | within 20 % | 2.45 % (80.96 against 79.03 ns, 40.15 ps step) | 0.68 % (64.76 against 65.21 ns, 39.78 ps) | 3.43 % (98.71 against 95.44 ns, 39.94 ps) | `agreement`, model against transistors, plateau-centre crossings |
+| Model against transistors, time to correct the tree step (`model_agreement`) | within 20 % | 2.45 % (80.96 against 79.03 ns, 40.15 ps step, at Ki = 63 and Kp = 32) | 0.68 % (64.76 against 65.21 ns, 39.78 ps) | 3.43 % (98.71 against 95.44 ns, 39.94 ps) | `agreement` at Ki = 63 and Kp = 32, model against transistors, plateau-centre crossings |
 | Delay range (`delay_range`) | at least 1.35 ns | 1.92 ns | 2.51 ns | 1.49 ns | `line` |
 | Fine over coarse, with mismatch (`fine_over_coarse`, project row `fine_over_coarse_design` at 1.5) | at least 1.2 | 1.95 (worst of 10 samples) | 1.95 | 1.97 | `line` |
 | Duty cycle at every code, with mismatch (`duty_cycle`) | 44 to 56 % | 49.5 to 54.8 % | 48.0 to 54.9 % | 50.2 to 53.9 % | `line`, 10 samples |
@@ -47,7 +56,7 @@ for `fine_line`. The run of commit `287be26` before it gave the same figures.
 | Edges lost or added at any code change (project rows `code_change_edges`, `_design`) | 0 | 0, and 0 in 10 samples | 0, 0 | 0, 0 | `line` |
 | Shortest high phase across code changes (project rows `code_change_high_phase`, `_design`) | at least 35 % | 38.1 % (samples 37.2 to 39.4 %) | 36.2 % (39.9 to 43.1 %) | 37.2 % (36.8 to 38.3 %) | `line` |
 | Shortest low phase across code changes (project rows `code_change_low_phase`, `_design`) | at least 35 % | 38.0 % (samples 45.4 to 48.1 %) | **33.8 %**, unmet, in the downward pass (samples 45.2 to 46.8 %) | 40.4 % (46.1 to 48.0 %) | `line` |
-| Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 22.8 ps | 14.9 ps | 27.7 ps | `ripple`, one ripple period |
+| Ripple jitter, 20 mV at 10 MHz (`ripple_jitter`) | at most 40 ps | 22.8 ps | 14.9 ps | 27.7 ps | `ripple`, one ripple period, at the locked codes one period out |
 | Detector offset sigma (`detector_offset_sigma`) | at most 5 ps | 1.20 ps | 1.34 ps | 1.46 ps | schematic, `detector`, 10 samples |
 | Detector static offset at 0, 10 and 20 fF more on the leaf (project row) | ±3 ps | −1.55, −0.70, −0.27 ps | −2.61, −2.68, −2.32 ps (7.5 ps step: −2.71, −2.78, −2.75 ps) | +0.46, +1.27, +2.16 ps (7.5 ps step: +0.61, +1.33, +2.77 ps) | schematic, `detector` bench, nominal ramps; 7.5 ps figures from `make converge-corners` at commit `4e15ea0` |
 | Detector hysteresis at the three loads (project row) | ±1 ps | at most 0.002 ps | at most 0.24 ps (7.5 ps step: 0.04 ps) | at most 0.005 ps (7.5 ps step: 0.005 ps) | schematic, `detector` bench, nominal ramps |
@@ -64,8 +73,15 @@ sigmas. Corner by corner it is 6.66 ps at tt, 8.84 ps at ss and 4.54 ps at ff, a
 signoff computes from the worst of each term is 9.22 ps (4.83 ps plus three times 1.46 ps). It
 meets the 15 ps limit at every corner. It misses the stretch's 8 ps at ss and in the goal, so the
 stretch row `loop_phase_error_stretch`, which reads the loop's mean alone and prints as met, is not
-met as the specification defines it. The power goal gives 6.30 mW at tt against 8 mW. The
+met as the specification defines it. A sharper mesh edge than the benches' moves the detector's
+offset negative, so a mesh driven harder, such as a kit clkbuf_8 on the `mesh` pin with no wire, can
+fail the 15 ps limit at ss and at ss with −40 °C (a check outside the project's benches). The power
+goal gives 6.30 mW at tt against 8 mW. The
 slow-corner slack of +0.245 ns is below the architecture's 0.3 ns margin.
+
+The times to correct hold at the `agreement` bench's gains, Ki = 63 and Kp = 32. At the tracking
+gains that the logic runs in lock (Ki = 3, Kp = 2) the loop slews about 3/128 of a cell an update, so
+the same step takes far longer to correct.
 
 At ss the loop locks at update 23, the earliest the logic allows, although it starts one cell below
 the lock point. The dither swings the code by −1 to +2 cells, so from the first update the
@@ -73,9 +89,15 @@ decisions change sign, the first acquisition window passes on its bounded limit 
 lock window passes as well. At tt and ff the loop locks at updates 39 and 31.
 
 The shortest line and buffer delay was 326 ps at tt, 429 ps at ss and 248 ps at ff in the whole run
-of commit `ce7d92f`, with the tree stand-in at 493, 715 and 350 ps, so every corner locks one period
-out (`lock_multiple = 1`). The near-lock sweeps of the run of `7a91e66` give the tree 524.5 ps at tt,
-752.7 ps at ss and 378.6 ps at ff, still one period out at every corner.
+of commit `ce7d92f`, with the tree stand-in at 493, 715 and 350 ps. The near-lock sweeps of the run
+of `7a91e66` give the tree 524.5 ps at tt, 752.7 ps at ss and 378.6 ps at ff. Every corner locks one
+period out (`lock_multiple = 1`) with the stand-in as simulated, on the kit's plain standard-cell
+netlists, which carry none of the drain and wiring capacitance of the cells' layouts. The margin to
+one period is small. At ss, 429 ps of line and buffer and 753 ps of tree leave about 68 ps of the
+1250 ps period, and at ss cold 44 ps (Crossings, "Divider and tree stand-in"). The ripple figures
+hold only where the loop locks one period out, with little line. A tree whose delay puts the lock
+two periods out at ss fails the `ripple_jitter` row, where the design review gives 58 to 79 ps of
+ripple jitter (Design review, case 6).
 
 ## Blocks
 
@@ -203,7 +225,7 @@ lock window of 16 updates.
 | `agreement` | command, `benches/agreement.py` | A sweep near the lock codes whose fine codes round the lock code hold three periods each and are read at their second, settled edge, the tree's step measured open-loop with its capacitor sized for the corner, then the whole loop on transistors held at the preset (the lock code, fraction 64, dither off, Ki = 63 and Kp = 32 at every corner) until the update of the step, for twice the model's time to correct, and the model through the same step from the same state. The open-loop step, both times to correct and their difference |
 | `line` | command, `benches/line.py` | Every coarse code at m = 0 (with (0, 34) between (0, 0) and (1, 0)) and every fine code at C = 15 in one transient, three periods a coarse code and two a fine code, each code pin changed for its own register after a short probe of the coarse line. A nominal run first fills the line to (15, 34) and steps every coarse code down bare at m = 34, a period a code, and brings the fine code down to 0 eight cells at a time. After the fine codes it makes the logic's own changes, each released at once 0.1 ns after the clk100 rise that the divider probe places and held two periods: the restart walk from (15, 30) to (0, 1), the search's climb at m = 1 to (7, 1) and its end at (6, 17), dither steps of one, two and three cells both ways at (6, 17), a handover up (6, 29) to (7, 6) and down to (6, 28), and the restart walk from (6, 18). The select registers start from random power-up levels (seeded by the run's seed) and are cleared as by the logic's reset. The delay range, fine range over the largest coarse step, smallest and largest fine step, duty cycle at every swept code and the lock multiple, and across every code change the rising edges counted against the mesh periods, the shortest period and the shortest high and low phase at the buffer output. A mismatch sample runs a lean deck with kit-cell loads in place of the tree stand-in and the detector, and carries the upward coarse steps and the fine steps, and at ss also both restart walks with the search's climb and end between them |
 | `handover` | command, `benches/handover.py` | On a lean deck (line and buffer, kit-cell loads), the handovers (C, 29) to (C + 1, 6) and back at C = 5, 6 and 14, the search's end (7, 1) to (6, 17), and the modulator's largest swing (6, 16) to (6, 19) and back, in one transient. Each change lands its pins at once through kit cells, at both ends of the logic's release window (0.1 to 1.0 ns after the clk100 rise, which a short run of the divider places) and, except the dither, at 16 arrival phases across the mesh period each way, two periods and a 32nd apart. Every period, high phase and low phase at the buffer output across each change, its move beyond what the settled delays of both codes give it, the edges lost and added, and the shortest high and low phase |
-| `detector` | deck, `benches/detector.sp` | The skew ramped up and then down in one transient on the loop's own mesh node (the mesh driver, the coarse line's input cells and the divider), with the leaf loaded by the tree stand-in alone and by 10 and 20 fF more (generated by `benches/detector_ramp.py`); both switching points, hysteresis, offset and the leaf's slew. Mismatch samples ramp at the stand-in's own load |
+| `detector` | deck, `benches/detector.sp` | The skew ramped up and then down in one transient on the loop's own mesh node (the kit clkbuf_8 mesh driver with its drains and 20 fF of wire, the coarse line's input cells and the divider), with the leaf loaded by the tree stand-in alone and by 10 and 20 fF more (generated by `benches/detector_ramp.py`); both switching points, hysteresis, offset, and the leaf's and the mesh's 20 to 80 % rise (`mesh_slew_ps`). Mismatch samples ramp at the stand-in's own load |
 | `logic` | command, `benches/logic.sh` | cocotb testbench that closes the logic around the model, the Icarus reset test, and the RTL against its kit-cell netlist in lockstep over 38 closed-loop runs |
 | `model` | command, `benches/model.py` | The corner's delay tables from a transistor sweep, then the model's worst lock time from reset over 16 tree phases and the tracking bandwidth on the largest cell |
 | `ripple` | command, `benches/ripple.py` | Line and buffer delay at the locked codes over one period of 20 mV peak at 10 MHz on vddl, peak to peak |
