@@ -426,7 +426,7 @@ A reading of the changed plan added Q1 to Q5.
      - Samples carry only the upward code changes. One period a fine code read the duty up to 1.01
        points off at ss, so samples keep two periods (G4 as revised), 3.7 to 5.0 CPU-minutes at the
        12 ps step limit in the whole run of ``7a91e66`` against the 6 of the budget.
-     - ``make runtimes`` on the whole run of ``7a91e66``, in the README: 344 CPU-minutes and 48
+     - ``make runtimes`` on the whole run of ``7a91e66``: 344 CPU-minutes and 48
        minutes for the whole run (470 CPU-minutes and 66 minutes in the run of ``287be26``).
    * - Q5
      - The MASH-1-1 output can step by three cells in one update, so a 20 ps rule on dither steps
@@ -591,7 +591,8 @@ M5.
      - The CPU table summed to about 504 CPU-minutes against the stated 420 to 450.
      - medium
      - The CI's wall time is budgeted at 75 minutes, shown by a whole run.
-     - ``make runtimes`` on the whole run of ``7a91e66``, in the README: 48 minutes.
+     - ``make runtimes`` on the whole run of ``7a91e66``: 48 minutes. The whole run of ``7823423``
+       took 122 minutes on a slower host (README), listed as ``ci_wall_time``.
    * - M5
      - A restart walk of bare coarse steps down at the fine centre cuts a phase by a coarse step.
      - medium

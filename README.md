@@ -300,31 +300,32 @@ line, which signoff does not count as a catch, and it stands in `signoff/pending
 in `signoff/fine_line.toml`, wires the nmos enable of fine cell 8 to the latch of cell 4 in the
 layout script, and LVS must fail.
 
-Each bench's CPU in the whole run of commit `7a91e66` (2026-12-23, fresh clone, empty HOME), from
-its run folders (`make runtimes`, which reads ngspice's own CPU figures, one thread a run; a bench's
-Python is not counted):
+Each bench's CPU in the whole run of commit `7823423` (2026-12-24, fresh clone, empty HOME, nothing
+else running), from its run folders (`make runtimes`, which reads ngspice's own CPU figures, one
+thread a run; a bench's Python is not counted):
 
 | Bench | Runs | CPU a run | CPU in all | Started |
 |---|---|---|---|---|
-| `loop` | 3 | 21.8 to 23.6 min with its sweep | 68 min | first |
-| `agreement` | 3 | 7.6 to 11.9 min with its settled sweep | 30 min | first |
-| `line` | 3 nominal, 30 samples | 3.7 to 5.0 min a sample, 7.4 to 7.8 min nominal | 157 min | first |
-| `ripple` | 3 | 4.8 to 5.5 min | 15 min | after 31 min |
-| `model` | 3 | 2.7 to 3.1 min | 9 min | after 34 min |
-| `detector` | 9 nominal ramps, 30 samples | 0.4 to 0.5 min | 18 min | after 36 min |
-| `flow`, `logic` | 1 each | not printed | | after 31 and 39 min |
+| `loop` | 3 | 30.4 to 33.8 min with its sweep | 96 min | first |
+| `agreement` | 3 | 12.9 to 18.5 min with its settled sweep | 47 min | first |
+| `line` | 3 nominal, 30 samples | 24.3 to 27.9 min nominal, 6.4 to 8.0 min a sample at tt, 8.4 to 9.5 min at ff, 19.9 to 21.9 min at ss with the restart walks | 449 min | first |
+| `ripple` | 3 | 8.0 to 9.7 min | 26 min | after 74 min |
+| `model` | 3 | 4.8 to 5.3 min | 15 min | after 77 min |
+| `detector` | 9 nominal ramps, 30 samples | 0.5 to 0.8 min | 22 min | after 80 min |
+| `handover` | 3 | 23.3 to 24.4 min | 72 min | after 86 min |
+| `flow`, `logic` | 1 each | not printed | | after 72 and 85 min |
 
-The whole `.ci/run` took 48 minutes (2878 s) on this 8-core machine, with `fine_line` (DRC, LVS,
+The whole `.ci/run` took 122 minutes (7295 s) on this 8-core machine, with `fine_line` (DRC, LVS,
 extraction, its three `fine` runs and its layout fault) beside the rows of `hibskew`, and ended in
-SIGNOFF OPEN for `hibskew`, open only on `code_change_low_phase` and the `coarse_select_reversed`
-fault from the pending list, and SIGNOFF PASS for `fine_line`. The shell's count for the whole run,
-which also holds the faults, the fine line, the flow, the tests and the Python of every bench, was
-344 CPU-minutes, within the architecture's table of about 500. The whole run of commit `287be26` on
-the same machine, an hour earlier, gave the same figures but counted 470 CPU-minutes and took 66
-minutes, with loop runs of 34.2 to 36.8 CPU-minutes, so the same runs cost up to 1.6 times as much
-from one run to the next and the margin is not wide. The longest ngspice run, a loop transistor
-run, took 23.6 CPU-minutes with its sweep in the run of `7a91e66`, within the 35 of the budget and
-the 40 allowed.
+SIGNOFF OPEN for `hibskew`, open only on rows and the fault of the pending list, and SIGNOFF PASS
+for `fine_line`. signoff gives 6666 s for the rows of `hibskew` and 567 s for its faults, which run
+after the rows (30 CPU-minutes of ngspice). The rows' ngspice runs count 727 CPU-minutes, against
+the architecture's table of about 500, and the shell's count for the whole run was not taken. The
+run is over the budget's 75 minutes and the CI's 7200 s, and stands in `signoff/pending`
+(`ci_wall_time`). The same loop runs took 21.8 to 23.6 CPU-minutes in the whole run of commit
+`7a91e66` on another host, so this host runs these decks about 1.4 times slower. The longest ngspice
+run, a loop transistor run at ff, took 33.8 CPU-minutes with its sweep, within the 40 allowed and
+the 35 of the budget.
 
 The plots in `doc/` are drawn by `make plots` (Matplotlib). `doc/tuning.png` and
 `doc/lock_transient.png` were last drawn from earlier runs (the tuning curves from the `line` runs
