@@ -36,8 +36,8 @@ for `fine_line`. The run of commit `287be26` before it gave the same figures.
 The figures assume the mesh clock that the benches build at the IP's `mesh` pin: a source of 50 %
 duty with 40 ps edges through a kit clkbuf_8 on its own supply, loaded by the driver's drains, 20 fF
 of wire and the IP. Its rising edge there takes 94 ps at tt, 117 ps at ss and 88 ps at ff from 20 to
-80 % (`mesh_slew_ps` of the `detector` bench, in the records of `make converge` at tt and `make
-converge-corners` at ss and ff). No bench prints the duty at the pin itself. The detector's offset,
+80 % (`mesh_slew_ps` of the `detector` bench on the schematic, in the records of `make converge` at
+tt and `make converge-corners` at ss and ff). No bench prints the duty at the pin itself. The detector's offset,
 the static phase error and the duty figures hold for a mesh like this one. The line passes the
 mesh's own duty error on to the buffer output, enlarged, so that error adds to every duty figure
 below.
