@@ -605,3 +605,9 @@ M5.
      - high
      - Bounds assigned after computing.
      - ``logic_netlist_match`` in ``logic``.
+   * - M7
+     - The documents read as if the duty at ss cold with mismatch failed only with an unwired mesh
+       driver; it fails the 56 % limit on the benches' own mesh node too.
+     - medium
+     - Documents corrected.
+     - ``duty_ss_cold`` in ``signoff/pending``.

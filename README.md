@@ -38,7 +38,9 @@ duty with 40 ps edges through a kit clkbuf_8 on its own supply, loaded by the dr
 of wire and the IP. Its rising edge there takes 94 ps at tt, 117 ps at ss and 88 ps at ff from 20 to
 80 % (`mesh_slew_ps` of the `detector` bench on the schematic, in the records of `make converge` at
 tt and `make converge-corners` at ss and ff). No bench prints the duty at the pin itself. The detector's offset,
-the static phase error and the duty figures hold for a mesh like this one. The line passes the
+the static phase error and the duty figures hold for a mesh like this one, except the duty at ss
+with 1.71 V and −40 °C with mismatch, which fails the 56 % limit on this mesh (`duty_ss_cold` in
+the pending list). The line passes the
 mesh's own duty error on to the buffer output, enlarged, so that error adds to every duty figure
 below.
 
