@@ -21,7 +21,8 @@ test:
 	$(PYTHON) -m pytest -q
 
 # run every sign-off configuration whole
-# The short configurations run beside hibskew's, whose runs take over an hour, and their logs follow its own.
+# The other configurations run beside hibskew's, whose runs take over an hour, and their logs follow its own.
+# The handover bench has a configuration of its own for this, so that its long runs start at once.
 signoff: pending layout
 	@mkdir -p $(BUILD)/logs
 	@others=""; for config in $(filter-out signoff/hibskew.toml,$(CONFIGS)); do \
@@ -55,9 +56,9 @@ CONVERGE_CORNERS := detector@ss detector@ff
 converge-corners:
 	$(PYTHON) -m hibskew.converge $(CONVERGE_CORNERS) --record doc/convergence_corners.rst
 
-# start, wall time and CPU of every run of the last whole signoff run, in the order the runs started
+# start, wall time and CPU of every run of the last whole signoff runs of hibskew and handover, in the order the runs started
 runtimes:
-	$(PYTHON) -m hibskew.runtimes $(BUILD)/signoff/hibskew/spec
+	$(PYTHON) -m hibskew.runtimes $(BUILD)/signoff/hibskew/spec $(BUILD)/signoff/handover/spec
 
 plots:
 	$(PYTHON) doc/plots.py $(RUNS)

@@ -473,8 +473,9 @@ M5.
      - Restart and preset load walk the codes by fine moves of at most eight cells and handovers, in
        the RTL and the model bit for bit. The register table says that a reset must hold the tile.
      - cocotb ``restart_walk`` and ``preset_walk``, ``tests/test_walk.py``. The nominal ``line`` runs at
-       tt, ss and ff and the ss mismatch samples walk from (15, 30) and (6, 18): no edge lost and
-       every phase at least 35 % at tt and ss (signoff sim before the whole run).
+       tt, ss and ff and the ss mismatch samples walk from (15, 30) to (0, 1) and from (6, 18) to
+       (6, 2): no edge lost and every phase at least 35 % at tt and ss (signoff sim before the whole
+       run).
    * - K3
      - The loop run started on its own lock point and asserted ``locked`` at update 23, and a trace
        whose decisions stop changing after update 8 still passed.
@@ -525,7 +526,7 @@ M5.
        upward changes only.
      - medium
      - The nominal sweep makes the search's climb and end, handovers both ways, dither steps of up to
-       three cells both ways and both restart walks at the logic's release timing. The ss samples
+       three cells both ways and two restart walks at the logic's release timing. The ss samples
        carry the walks as well; the README says which changes the samples carry.
      - ``line`` at tt, ss and ff and its samples in CI.
    * - K9

@@ -12,7 +12,7 @@ from hibskew.ngspice import STEP_LIMIT
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/hibskew.toml"
-BENCH_CONFIGS = {"fine": "signoff/fine_line.toml"}
+BENCH_CONFIGS = {"fine": "signoff/fine_line.toml", "handover": "signoff/handover.toml"}
 # Step limit of each bench that does not run at max_step itself. A deck scales max_step where it runs tighter
 # (the fine bench at a half, buffer, tree and liberty_corner at a fifth), so halving max_step halves its own.
 STEP_LIMITS = {"line": LINE_STEP_LIMIT}

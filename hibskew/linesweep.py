@@ -77,14 +77,27 @@ def walk_codes(start):
     return [(coarse, fine + 1) for coarse, fine in codes]
 
 
+def until_met(codes, walked):
+    """codes up to and with the first one that walked holds.
+
+    A walk's next code follows from its present code alone, and every released code lands at the same time
+    after clk100, so from a code of walked on a walk makes walked's changes again, code for code."""
+    for k, code in enumerate(codes):
+        if code in walked:
+            return codes[:k + 1]
+    return list(codes)
+
+
 def logic_changes(lock=True):
     """Code changes that the logic makes, each released at once after clk100 and held two periods.
 
     A restart walk from (15, 30) down to (0, 1), the search's climb at m = 1 to (7, 1) and its end at (6, 17)
     (its coarse steps hold three periods, as the sweep's own), then with lock the dither steps of one, two and
     three cells both ways at the lock code (6, 17) and a handover up and down there, and a restart walk from
-    (6, 18). The fine moves to (6, 29) and to (6, 18) set up the next change and are no change of the logic."""
-    codes = [(code, DUTY_PERIODS, RELEASE) for code in walk_codes((15, 29))]
+    (6, 18) until it reaches (6, 2), a code of the first walk, after which it would repeat the first walk's
+    changes. The fine moves to (6, 29) and to (6, 18) set up the next change and are no change of the logic."""
+    first = walk_codes((15, 29))
+    codes = [(code, DUTY_PERIODS, RELEASE) for code in first]
     codes += [((coarse, 1), COARSE_PERIODS, RELEASE) for coarse in range(1, 8)]
     codes += [(handover.LOCK_CODE, DUTY_PERIODS, RELEASE)]
     if lock:
@@ -94,7 +107,7 @@ def logic_changes(lock=True):
         up = handover.HANDOVER_FINE - handover.HANDOVER_UP
         codes += [((coarse, handover.HANDOVER_FINE), DUTY_PERIODS, RELEASE),
                   ((coarse + 1, up), DUTY_PERIODS, RELEASE), ((coarse, up + handover.HANDOVER_DOWN), DUTY_PERIODS, RELEASE)]
-    codes += [(code, DUTY_PERIODS, RELEASE) for code in walk_codes((6, 17))]
+    codes += [(code, DUTY_PERIODS, RELEASE) for code in until_met(walk_codes((6, 17)), set(first))]
     return codes
 
 

@@ -1,4 +1,4 @@
-"""Start, wall time and CPU of every bench run of one signoff run, from its run folders
+"""Start, wall time and CPU of every bench run of the signoff runs of one make check, from their run folders
 
 signoff gives each run a folder under spec/BENCH/POINT with the command line in a *.log.cmd file, written
 when the run starts. A command bench's ngspice calls print "NAME: ngspice done in W s wall, C s cpu so
@@ -39,9 +39,21 @@ def run_cpu_s(folder):
     return None
 
 
-def collect(spec):
-    """One record a run: bench, point, start (s from the first run's start), wall (s) and CPU (s or None)."""
-    spec = Path(spec)
+def collect(*specs):
+    """One record a run: bench, point, start (s from the first run's start in any of specs), wall (s) and CPU
+    (s or None). Configurations run side by side share one time base; each folder must hold a run."""
+    if not specs:
+        raise RuntimesError("no folder of runs was given")
+    runs = []
+    for spec in specs:
+        runs += _collect_one(Path(spec))
+    first = min(run["start"] for run in runs)
+    for run in runs:
+        run["start"] -= first
+    return sorted(runs, key=lambda run: (run["start"], run["bench"], run["point"]))
+
+
+def _collect_one(spec):
     if not spec.is_dir():
         raise RuntimesError(f"{spec} is not a folder of runs")
     runs = []
@@ -55,10 +67,7 @@ def collect(spec):
                      "cpu": run_cpu_s(folder)})
     if not runs:
         raise RuntimesError(f"{spec} holds no run folder with a command line")
-    first = min(run["start"] for run in runs)
-    for run in runs:
-        run["start"] -= first
-    return sorted(runs, key=lambda run: (run["start"], run["bench"], run["point"]))
+    return runs
 
 
 def by_bench(runs):
@@ -92,10 +101,10 @@ def report(runs):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        sys.exit("usage: python3 -m hibskew.runtimes build/signoff/NAME/spec")
+    if not argv:
+        sys.exit("usage: python3 -m hibskew.runtimes build/signoff/NAME/spec [build/signoff/OTHER/spec ...]")
     try:
-        print(report(collect(argv[0])), end="")
+        print(report(collect(*argv)), end="")
     except (RuntimesError, OSError) as error:
         sys.exit(f"runtimes: {error}")
 

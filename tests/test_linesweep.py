@@ -515,7 +515,12 @@ def test_logic_changes_follow_the_walk_and_the_search():
     assert not any(linesweep.released(entry) for entry in codes[:len(codes) - len(added)])
     found = [entry[0] for entry in added]
     first = [(15, 30)] + [(c, f + 1) for c, f in walk.walk((15, 29), (0, 0), 23, 22)]
-    second = [(6, 18)] + [(c, f + 1) for c, f in walk.walk((6, 17), (0, 0), 23, 22)]
+    # the walk from (6, 18) ends at (6, 2), where it meets the first walk's codes
+    whole = [(6, 18)] + [(c, f + 1) for c, f in walk.walk((6, 17), (0, 0), 23, 22)]
+    second = whole[:whole.index((6, 2)) + 1]
+    assert second == [(6, 18), (6, 10), (6, 2)] and (6, 2) in first
+    assert all(code not in first for code in second[:-1])
+    assert whole[whole.index((6, 2)):] == first[first.index((6, 2)):]
     assert found[:len(first)] == first and found[-len(second):] == second
     middle = found[len(first):-len(second)]
     assert middle[:8] == [(c, 1) for c in range(1, 8)] + [(6, 17)]
@@ -622,3 +627,10 @@ def test_probe_without_a_forward_edge_fails(tmp_path, monkeypatch):
     probe_waves(tmp_path / "probe.txt", broken_at=3)
     with pytest.raises(ValueError, match="did not pass the probe's edge"):
         linesweep.probe(tmp_path, "header", "netlist", VDDL, VDDL, "line_probe")
+
+
+def test_a_walk_ends_where_it_meets_the_codes_already_walked():
+    print("line sweep: a walk is cut at the first code already walked, and kept whole where it meets none")
+    assert linesweep.until_met([(3, 9), (3, 1), (2, 23), (2, 15)], {(2, 23), (2, 15)}) == [(3, 9), (3, 1), (2, 23)]
+    assert linesweep.until_met([(3, 9), (3, 1)], {(5, 5)}) == [(3, 9), (3, 1)]
+    assert linesweep.until_met([(3, 9), (3, 1)], {(3, 9)}) == [(3, 9)]

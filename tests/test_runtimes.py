@@ -72,3 +72,20 @@ def test_missing_garbled_or_silent_runs(tmp_path):
     runs = runtimes.collect(silent)
     assert runs[0]["cpu"] is None
     assert runtimes.by_bench(runs)["model"]["unknown"] == 1
+
+
+def test_configurations_side_by_side_share_one_time_base(tmp_path):
+    print("runtimes: runs of two configurations started side by side count from the first start of either")
+    hibskew, handover = tmp_path / "hibskew", tmp_path / "handover"
+    make_run(hibskew, "loop", "tt", 1000 + 30, 1000 + 2000, log="loop: ngspice done in 9 s wall, 1800 s cpu so far\n")
+    make_run(handover, "handover", "tt", 1000, 1000 + 1500,
+             log="handover: ngspice done in 9 s wall, 1200 s cpu so far\n")
+    for order in ((hibskew, handover), (handover, hibskew)):
+        runs = runtimes.collect(*order)
+        assert [(run["bench"], run["start"], run["cpu"]) for run in runs] == [("handover", 0, 1200),
+                                                                              ("loop", 30, 1800)]
+    # a folder of either that holds no run fails the whole report
+    with pytest.raises(runtimes.RuntimesError):
+        runtimes.collect(hibskew, tmp_path / "missing")
+    with pytest.raises(runtimes.RuntimesError):
+        runtimes.collect()
