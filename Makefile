@@ -22,12 +22,15 @@ test:
 
 # run every sign-off configuration whole
 # The other configurations run beside hibskew's, whose runs take over an hour, and their logs follow its own.
-# The handover bench has a configuration of its own for this, so that its long runs start at once.
+# The handover bench has a configuration of its own for this, so that its long runs start at once. They go one
+# at a time: an ngspice run of these decks holds 1.4 GB and more, and fourteen at once ran out of memory.
+SIDE_CORES_handover := 1
 signoff: pending layout
 	@mkdir -p $(BUILD)/logs
 	@others=""; for config in $(filter-out signoff/hibskew.toml,$(CONFIGS)); do \
 		name=$$(basename $$config .toml); echo "signoff: $$config started beside hibskew"; \
-		signoff run $$config > $(BUILD)/logs/$$name.log 2>&1 & others="$$others $$!:$$name"; \
+		cores=""; case "$$name" in handover) cores="-j $(SIDE_CORES_handover)";; esac; \
+		signoff run $$cores $$config > $(BUILD)/logs/$$name.log 2>&1 & others="$$others $$!:$$name"; \
 	done; \
 	status=0; echo "signoff: signoff/hibskew.toml"; signoff run signoff/hibskew.toml || status=1; \
 	for entry in $$others; do \

@@ -189,6 +189,8 @@ def deck(header, netlist, events, stop, step=None, powerup="", offset=0.0):
         spicegen.chain(divider=False, lean=True),
         powerup,
         spicegen.code_sources([event["code"] for event in events], times, cell=spicegen.driver_cell(netlist)),
+        "* keep only the probed nodes, so the long run holds megabytes and not gigabytes",
+        ".save v(mesh) v(tree_in)",
         ".option klu",
         f".tran 10p {stop:.6g} 0 {step or ngspice.max_step():.3g}",
         ".control",

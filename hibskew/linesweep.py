@@ -502,6 +502,8 @@ def deck(header, netlist, codes, start, stop, expected, lean=False, step=None, p
         powerup,
         spicegen.code_sources([entry[0] for entry in codes], pin_changes(codes, expected, start),
                               cell=spicegen.driver_cell(netlist)),
+        "* keep only the probed nodes, so a long sweep holds megabytes and not gigabytes",
+        f".save {probes}",
         ".option klu",
         f".tran 10p {stop:.6g} 0 {step or ngspice.max_step():.3g}",
         ".control",

@@ -209,9 +209,12 @@ LVS match, the capacitance-only extraction, and the `fine` bench on that extract
 ff, which must hold the duty cycle at every fine code. signoff checks no antenna rules, and the
 density rules are not run, because the fine line is a block inside a tile and not a finished tile
 (`density` is not set), so neither is claimed. `signoff/handover.toml` (kind models, at the locked
-limits' corners) holds the `handover` bench and its rows, so that its three long runs start at once
-and do not wait for every run of `hibskew`'s rows, which signoff starts in row order with the locked
-rows first. `make check` builds the layout first and runs both configurations beside `hibskew`'s.
+limits' corners) holds the `handover` bench and its rows, so that its long runs start at once and
+do not wait for every run of `hibskew`'s rows, which signoff starts in row order with the locked
+rows first. `make check` builds the layout first and runs both configurations beside `hibskew`'s,
+the handover runs one at a time (`signoff run -j 1`): an ngspice run of these decks holds 1.4 GB
+and more, and with all three beside `hibskew`'s eight runs and the fine line's, the 23 GB machine
+ran out of memory. The line and handover decks keep only their probed nodes (`.save`).
 
 Every transient bench runs trap with KLU at a step limit of 15 ps, set by the `max_step`
 parameter, except the `line` bench, which runs at 12 ps because its smallest coarse step moved by
