@@ -1195,3 +1195,25 @@ sim`` of ``logic``, commit ``d8a06e4``). With dither off at a tree of 1016 ps th
 ACQUIRE in a four-update limit cycle with two sign changes a window, where the netlist locked from
 update 247, and after a preset restart it locked at update 978 against 130. The two assignments now
 follow the computation of the bounds, and no update differs.
+
+Handover runs started last
+--------------------------
+
+In the whole CI run of commit ``4d9db85`` the three ``handover`` runs, 29 to 31 CPU-minutes each,
+started 115 minutes in, after every run of the locked rows, because signoff starts a configuration's
+runs in the order of its rows and the locked rows come first. They ended the rows 30 minutes after
+the rest, and the whole run took 9525 s against the CI's 7200 s. The handover bench and its rows now
+have a configuration of their own, ``signoff/handover.toml``, which ``make check`` starts beside
+``hibskew``'s. The line sweep's second restart walk, from (6, 18), also ends at (6, 2), where it
+meets the first walk's codes and would repeat its changes, which takes 59 ns from each ss sample.
+
+Whole CI ran out of memory
+--------------------------
+
+The first whole run with the handover configuration beside ``hibskew``'s (commit ``c029d9b``) ran
+fourteen ngspice runs at once, and the kernel killed the nominal line runs at tt and ss and the
+handover run at ss (exit -9), about 2.6 GB each by then, so their rows got no value. A run of these
+decks holds about 1.4 GB for the models alone and about 3 MB more for every simulated nanosecond,
+because ngspice stores every node. The line and handover decks now keep only the nodes that they
+write out (``.save``; a 30 ns cut of an ss sample's deck wrote the same waves file byte for byte),
+and the handover configuration runs one run at a time.

@@ -307,32 +307,31 @@ line, which signoff does not count as a catch, and it stands in `signoff/pending
 in `signoff/fine_line.toml`, wires the nmos enable of fine cell 8 to the latch of cell 4 in the
 layout script, and LVS must fail.
 
-Each bench's CPU in the whole run of commit `7823423` (2026-12-24, fresh clone, empty HOME, nothing
+Each bench's CPU in the whole run of commit `4a6dd91` (2026-12-24, fresh clone, empty HOME, nothing
 else running), from its run folders (`make runtimes`, which reads ngspice's own CPU figures, one
 thread a run; a bench's Python is not counted):
 
 | Bench | Runs | CPU a run | CPU in all | Started |
 |---|---|---|---|---|
-| `loop` | 3 | 30.4 to 33.8 min with its sweep | 96 min | first |
-| `agreement` | 3 | 12.9 to 18.5 min with its settled sweep | 47 min | first |
-| `line` | 3 nominal, 30 samples | 24.3 to 27.9 min nominal, 6.4 to 8.0 min a sample at tt, 8.4 to 9.5 min at ff, 19.9 to 21.9 min at ss with the restart walks | 449 min | first |
-| `ripple` | 3 | 8.0 to 9.7 min | 26 min | after 74 min |
-| `model` | 3 | 4.8 to 5.3 min | 15 min | after 77 min |
-| `detector` | 9 nominal ramps, 30 samples | 0.5 to 0.8 min | 22 min | after 80 min |
-| `handover` | 3 | 23.3 to 24.4 min | 72 min | after 86 min |
-| `flow`, `logic` | 1 each | not printed | | after 72 and 85 min |
+| `loop` | 3 | 36.0 to 40.0 min with its sweep | 114 min | first |
+| `agreement` | 3 | 15.8 to 23.4 min with its settled sweep | 59 min | first |
+| `line` | 3 nominal, 30 samples | 26.1 to 27.6 min nominal, 6.6 to 7.6 min a sample at tt, 9.2 to 9.8 min at ff, 16.4 to 18.9 min at ss with the restart walks | 419 min | first |
+| `handover` | 3, one at a time in `signoff/handover.toml` | 25.6 to 30.3 min | 86 min | first |
+| `ripple` | 3 | 8.6 to 10.1 min | 28 min | after 82 min |
+| `model` | 3 | 4.8 to 5.4 min | 15 min | after 90 min |
+| `detector` | 9 nominal ramps, 30 samples | 0.6 to 1.0 min | 29 min | after 91 min |
+| `flow`, `logic` | 1 each | not printed | | after 80 and 98 min |
 
-The whole `.ci/run` took 122 minutes (7295 s) on this 8-core machine, with `fine_line` (DRC, LVS,
-extraction, its three `fine` runs and its layout fault) beside the rows of `hibskew`, and ended in
-SIGNOFF OPEN for `hibskew`, open only on rows and the fault of the pending list, and SIGNOFF PASS
-for `fine_line`. signoff gives 6666 s for the rows of `hibskew` and 567 s for its faults, which run
-after the rows (30 CPU-minutes of ngspice). The rows' ngspice runs count 727 CPU-minutes, against
-the architecture's table of about 500, and the shell's count for the whole run was not taken. The
-run is over the budget's 75 minutes and the CI's 7200 s, and stands in `signoff/pending`
-(`ci_wall_time`). The same loop runs took 21.8 to 23.6 CPU-minutes in the whole run of commit
-`7a91e66` on another host, so this host runs these decks about 1.4 times slower. The longest ngspice
-run, a loop transistor run at ff, took 33.8 CPU-minutes with its sweep, within the 40 allowed and
-the 35 of the budget.
+The whole `.ci/run` took 111 minutes (6681 s) on this 8-core machine, with `fine_line` and
+`handover` beside the rows of `hibskew`, and ended in SIGNOFF OPEN for `hibskew` and `handover`,
+open only on rows and the fault of the pending list, and SIGNOFF PASS for `fine_line`. signoff gives
+5980 s for the rows of `hibskew`, 5998 s for those of `handover` and 646 s for the faults of
+`hibskew`, which run after its rows. The rows' ngspice runs count 750 CPU-minutes, against the
+architecture's table of about 500. The run is within the CI's 7200 s but over the budget's 75
+minutes, and stands in `signoff/pending` (`ci_wall_time`). The longest ngspice run, a loop
+transistor run at ff, took 40.0 CPU-minutes with its sweep, at the 40 allowed. The queued handover
+runs' folders are written when signoff queues them, so `make runtimes` gives the tt and ff handover
+runs an early start.
 
 The plots in `doc/` are drawn by `make plots` (Matplotlib). `doc/tuning.png` and
 `doc/lock_transient.png` were last drawn from earlier runs (the tuning curves from the `line` runs
