@@ -25,8 +25,9 @@ def main():
     step = linesweep.line_step()
     print(f"line: {corner}, {'mismatch sample' if sample else 'nominal'}, step limit {step * 1e12:.3g} ps", flush=True)
     # A nominal run also steps the coarse code down bare and makes every change of the logic. A sample at ss
-    # carries the restart walks and the search between them.
-    codes = linesweep.schedule(downward=not sample, walks=not sample or corner == "ss", lock=not sample)
+    # first makes the restart walk from the lock code at ff.
+    restart = linesweep.SAMPLE_RESTART if sample and corner == "ss" else None
+    codes = linesweep.schedule(downward=not sample, logic=not sample, restart=restart)
     record = linesweep.simulate(folder, header, netlist, corner, vdd, vddl, codes, lean=sample, step=step)
 
     # count the pulses across every code change

@@ -473,9 +473,10 @@ M5.
      - Restart and preset load walk the codes by fine moves of at most eight cells and handovers, in
        the RTL and the model bit for bit. The register table says that a reset must hold the tile.
      - cocotb ``restart_walk`` and ``preset_walk``, ``tests/test_walk.py``. The nominal ``line`` runs at
-       tt, ss and ff and the ss mismatch samples walk from (15, 30) to (0, 1) and from (6, 18) to
-       (6, 2): no edge lost and every phase at least 35 % at tt and ss (signoff sim before the whole
-       run).
+       tt, ss and ff walk from (15, 30) to (0, 1) and from (6, 18) to (6, 2): no edge lost and every
+       phase at least 35 % at tt and ss (signoff sim before the whole run). The ss mismatch samples
+       walk from (6, 18) to (0, 1); their shortest low phase is the pending
+       ``code_change_low_phase_design``.
    * - K3
      - The loop run started on its own lock point and asserted ``locked`` at update 23, and a trace
        whose decisions stop changing after update 8 still passed.
@@ -527,7 +528,7 @@ M5.
      - medium
      - The nominal sweep makes the search's climb and end, handovers both ways, dither steps of up to
        three cells both ways and two restart walks at the logic's release timing. The ss samples
-       carry the walks as well; the README says which changes the samples carry.
+       carry the restart walk from (6, 18); the README says which changes the samples carry.
      - ``line`` at tt, ss and ff and its samples in CI.
    * - K9
      - The stretch phase-error row read the loop's mean alone, while the specification's figure adds
@@ -599,7 +600,7 @@ M5.
      - medium
      - The walk goes down through fine steps and handovers and never makes a bare coarse step, so the
        bare downward steps of the sweep are a change the logic no longer makes.
-     - The restart walks in ``line`` at tt, ss and ff and in the ss samples.
+     - The restart walks in ``line`` at tt, ss and ff, and the walk from (6, 18) in the ss samples.
    * - M6
      - A netlist check found the update block reading the integral bounds before computing them, so
        with dither off the RTL never locked at tree delays where its netlist did.

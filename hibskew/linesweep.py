@@ -33,6 +33,9 @@ RELEASE = "release"
 RELEASE_AFTER_CLK100 = handover.RELEASE_WINDOW[0]
 # The select thermometer fills one cell a mesh cycle after the clear
 FILL_PER_CELL = 1
+# A mismatch sample at ss restarts from the lock code at ff, (C, F) = (6, 17) with m = 18, the highest code
+# that the loop's runs lock at, and walks down to (0, 1) before its sweep.
+SAMPLE_RESTART = (6, 17)
 FINE_AND_BUFFER_GUESS = 0.45e-9
 
 
@@ -41,7 +44,7 @@ def line_step():
     return ngspice.max_step() if os.environ.get("SIGNOFF_MAX_STEP") is not None else LINE_STEP_LIMIT
 
 
-def schedule(fine_coarse=15, fine_stride=1, downward=False, walks=False, lock=False):
+def schedule(fine_coarse=15, fine_stride=1, downward=False, logic=False, restart=None):
     """Codes and their periods: every coarse code at m = 0, then every fine code at C = fine_coarse.
 
     Each fine code holds two periods, so the pulse at its first edge gives the duty cycle, and each coarse code
@@ -50,13 +53,17 @@ def schedule(fine_coarse=15, fine_stride=1, downward=False, walks=False, lock=Fa
     (0, 0) and (1, 0), so the sweep carries the handover step from the end of the fine line to the next cell.
     With downward, the sweep first fills the line to (15, 34) and steps the coarse code from 14 down to 0 at
     m = 34, a period a code after the lead that plan() gives a downward step, so it also carries every bare
-    downward coarse change, and then steps the fine code down to (0, 2) eight cells at a time. With walks and lock, the changes of logic_changes() follow. The tables take each
-    code's first row.
+    downward coarse change, and then steps the fine code down to (0, 2) eight cells at a time. With logic, the
+    changes of logic_changes() follow. With restart (C, F), the run starts at that code and first makes the
+    restart walk from it down to (0, 1), released as the logic releases it, whose last code is one fine cell
+    from the sweep's first. The tables take each code's first row.
 
     Note that one period a fine code cannot give the duty. The enables land while the falling edge after their
     strobe crosses the line, and at ss that edge still sees the old code in some stages, up to 14 ps off the
     settled edge (line bench at ss, nominal and the first mismatch sample, 12 ps, extracted fine line)."""
     codes = []
+    if restart is not None:
+        codes += [(code, DUTY_PERIODS, RELEASE) for code in walk_codes(restart)]
     # step every coarse code down from a filled line, for the pulses that carry those changes
     # The fine code then comes down to 0 in steps of eight cells, as the logic moves it.
     if downward:
@@ -66,8 +73,8 @@ def schedule(fine_coarse=15, fine_stride=1, downward=False, walks=False, lock=Fa
     codes += [((coarse, 0), COARSE_PERIODS) for coarse in range(1, 16)]
     fine = [m for m in range(-1, 35) if m != 0 and (m < 0 or m % fine_stride == 0 or m == 34)]
     codes += [((fine_coarse, m), DUTY_PERIODS) for m in fine]
-    if walks or lock:
-        codes += logic_changes(lock=lock)
+    if logic:
+        codes += logic_changes()
     return codes
 
 
@@ -88,11 +95,11 @@ def until_met(codes, walked):
     return list(codes)
 
 
-def logic_changes(lock=True):
+def logic_changes():
     """Code changes that the logic makes, each released at once after clk100 and held two periods.
 
     A restart walk from (15, 30) down to (0, 1), the search's climb at m = 1 to (7, 1) and its end at (6, 17)
-    (its coarse steps hold three periods, as the sweep's own), then with lock the dither steps of one, two and
+    (its coarse steps hold three periods, as the sweep's own), then the dither steps of one, two and
     three cells both ways at the lock code (6, 17) and a handover up and down there, and a restart walk from
     (6, 18) until it reaches (6, 2), a code of the first walk, after which it would repeat the first walk's
     changes. The fine moves to (6, 29) and to (6, 18) set up the next change and are no change of the logic."""
@@ -100,13 +107,12 @@ def logic_changes(lock=True):
     codes = [(code, DUTY_PERIODS, RELEASE) for code in first]
     codes += [((coarse, 1), COARSE_PERIODS, RELEASE) for coarse in range(1, 8)]
     codes += [(handover.LOCK_CODE, DUTY_PERIODS, RELEASE)]
-    if lock:
-        coarse, fine = handover.LOCK_CODE
-        dither = [fine + 1, fine - 1, fine + 2, fine - 1, fine + 1, fine]
-        codes += [((coarse, m), DUTY_PERIODS, RELEASE) for m in dither]
-        up = handover.HANDOVER_FINE - handover.HANDOVER_UP
-        codes += [((coarse, handover.HANDOVER_FINE), DUTY_PERIODS, RELEASE),
-                  ((coarse + 1, up), DUTY_PERIODS, RELEASE), ((coarse, up + handover.HANDOVER_DOWN), DUTY_PERIODS, RELEASE)]
+    coarse, fine = handover.LOCK_CODE
+    dither = [fine + 1, fine - 1, fine + 2, fine - 1, fine + 1, fine]
+    codes += [((coarse, m), DUTY_PERIODS, RELEASE) for m in dither]
+    up = handover.HANDOVER_FINE - handover.HANDOVER_UP
+    codes += [((coarse, handover.HANDOVER_FINE), DUTY_PERIODS, RELEASE),
+              ((coarse + 1, up), DUTY_PERIODS, RELEASE), ((coarse, up + handover.HANDOVER_DOWN), DUTY_PERIODS, RELEASE)]
     codes += [(code, DUTY_PERIODS, RELEASE) for code in until_met(walk_codes((6, 17)), set(first))]
     return codes
 

@@ -509,7 +509,7 @@ def test_downward_pass_steps_every_coarse_code_down():
 
 def test_logic_changes_follow_the_walk_and_the_search():
     print("line sweep: the logic's changes, two restart walks, the search's climb and end, dither and handovers")
-    codes = linesweep.schedule(downward=True, walks=True, lock=True)
+    codes = linesweep.schedule(downward=True, logic=True)
     added = codes[len(linesweep.schedule(downward=True)):]
     assert all(linesweep.released(entry) for entry in added)
     assert not any(linesweep.released(entry) for entry in codes[:len(codes) - len(added)])
@@ -528,12 +528,28 @@ def test_logic_changes_follow_the_walk_and_the_search():
     assert sorted(steps) == [-3, -2, -1, 1, 2, 3]
     assert middle[14:] == [(6, 29), (7, 6), (6, 28)]
     assert all(entry[1] == linesweep.DUTY_PERIODS for entry in added if entry[0][1] != 1)
-    sample = linesweep.schedule(walks=True)
-    assert [entry[0] for entry in sample[len(plain_schedule()):]] == first + middle[:8] + second
 
 
-def plain_schedule():
-    return linesweep.schedule()
+def test_a_restart_sample_walks_down_before_its_sweep():
+    print("line sweep: an ss sample starts at (6, 18) and walks down to (0, 1), released, before the plain sweep")
+    plain = linesweep.schedule()
+    codes = linesweep.schedule(restart=linesweep.SAMPLE_RESTART)
+    walked = [(6, 18)] + [(c, f + 1) for c, f in walk.walk((6, 17), (0, 0), 23, 22)]
+    assert codes[len(walked):] == plain
+    assert [entry[0] for entry in codes[:len(walked)]] == walked and walked[-1] == (0, 1)
+    assert all(linesweep.released(entry) and entry[1] == linesweep.DUTY_PERIODS for entry in codes[:len(walked)])
+    # every change of the walk is a fine move of at most eight cells or a handover down
+    for (c0, m0), (c1, m1) in zip(walked, walked[1:]):
+        assert (c1 == c0 and 0 < m0 - m1 <= 8) or (c1 == c0 - 1 and m1 - m0 == 22)
+    # the cleared line fills to the walk's first coarse code before the first measured edge
+    assert linesweep.fill_periods(codes[0][0]) == 9
+    # the walk's codes are judged by their pulses alone and leave the tables to the sweep
+    expected = expected_delays()
+    _, mesh, out_rise = clean_line(codes, expected)
+    windows, figures = count(codes, mesh, out_rise, out_rise + 0.5 * PERIOD, expected)
+    assert len(windows) == len(codes) - 1 and figures["edge_errors"] == 0
+    rows = linesweep.measure(codes, mesh, out_rise, out_rise + 0.5 * PERIOD, None, START, expected)
+    assert [(r["coarse"], r["fine"]) for r in rows] == [entry[0] for entry in plain]
 
 
 def test_released_codes_land_together_after_clk100():
@@ -563,7 +579,7 @@ def clean_line(codes, expected):
 
 def test_released_codes_are_judged_by_their_pulses_alone():
     print("line sweep: the logic's changes on a clean line lose no edge and add no row to the tables")
-    codes = linesweep.schedule(downward=True, walks=True, lock=True)
+    codes = linesweep.schedule(downward=True, logic=True)
     expected = expected_delays()
     blocks, mesh, out_rise = clean_line(codes, expected)
     out_fall = out_rise + 0.5 * PERIOD

@@ -230,7 +230,7 @@ lock window of 16 updates.
 |---|---|---|
 | `loop` | command, `benches/loop.py` | The specification's loop run. A sweep near the lock codes predicts the lock point, then every block runs on transistors (the extracted fine line, the rest schematic) with the logic co-simulated in Icarus, from a preset one fine cell below that point, with the dither on and the logic's own acquisition and tracking, until the last lock window judged by update 76. The coarse select registers start from seeded power-up levels and are cleared by the logic's `line_clear` through a kit buffer. Lock, phase error over updates 29 to 60, power, and every pulse at the clock buffer output |
 | `agreement` | command, `benches/agreement.py` | A sweep near the lock codes whose fine codes round the lock code hold three periods each and are read at their second, settled edge, the tree's step measured open-loop with its capacitor sized for the corner, then the whole loop on transistors held at the preset (the lock code, fraction 64, dither off, Ki = 63 and Kp = 32 at every corner) until the update of the step, for twice the model's time to correct, and the model through the same step from the same state. The open-loop step, both times to correct and their difference |
-| `line` | command, `benches/line.py` | Every coarse code at m = 0 (with (0, 34) between (0, 0) and (1, 0)) and every fine code at C = 15 in one transient, three periods a coarse code and two a fine code, each code pin changed for its own register after a short probe of the coarse line. A nominal run first fills the line to (15, 34) and steps every coarse code down bare at m = 34, a period a code, and brings the fine code down to 0 eight cells at a time. After the fine codes it makes the logic's own changes, each released at once 0.1 ns after the clk100 rise that the divider probe places and held two periods: the restart walk from (15, 30) to (0, 1), the search's climb at m = 1 to (7, 1) and its end at (6, 17), dither steps of one, two and three cells both ways at (6, 17), a handover up (6, 29) to (7, 6) and down to (6, 28), and the restart walk from (6, 18) to (6, 2), where it meets the first walk's codes and would make its changes again. The select registers start from random power-up levels (seeded by the run's seed) and are cleared as by the logic's reset. The delay range, fine range over the largest coarse step, smallest and largest fine step, duty cycle at every swept code and the lock multiple, and across every code change the rising edges counted against the mesh periods, the shortest period and the shortest high and low phase at the buffer output. A mismatch sample runs a lean deck with kit-cell loads in place of the tree stand-in and the detector, and carries the upward coarse steps and the fine steps, and at ss also the restart walks with the search's climb and end between them |
+| `line` | command, `benches/line.py` | Every coarse code at m = 0 (with (0, 34) between (0, 0) and (1, 0)) and every fine code at C = 15 in one transient, three periods a coarse code and two a fine code, each code pin changed for its own register after a short probe of the coarse line. A nominal run first fills the line to (15, 34) and steps every coarse code down bare at m = 34, a period a code, and brings the fine code down to 0 eight cells at a time. After the fine codes it makes the logic's own changes, each released at once 0.1 ns after the clk100 rise that the divider probe places and held two periods: the restart walk from (15, 30) to (0, 1), the search's climb at m = 1 to (7, 1) and its end at (6, 17), dither steps of one, two and three cells both ways at (6, 17), a handover up (6, 29) to (7, 6) and down to (6, 28), and the restart walk from (6, 18) to (6, 2), where it meets the first walk's codes and would make its changes again. The select registers start from random power-up levels (seeded by the run's seed) and are cleared as by the logic's reset. The delay range, fine range over the largest coarse step, smallest and largest fine step, duty cycle at every swept code and the lock multiple, and across every code change the rising edges counted against the mesh periods, the shortest period and the shortest high and low phase at the buffer output. A mismatch sample runs a lean deck with kit-cell loads in place of the tree stand-in and the detector, and carries the upward coarse steps and the fine steps; at ss it starts at (6, 18), the lock code at ff, and first makes the restart walk from there to (0, 1) |
 | `handover` | command, `benches/handover.py` | On a lean deck (line and buffer, kit-cell loads), the handovers (C, 29) to (C + 1, 6) and back at C = 5, 6 and 14, the search's end (7, 1) to (6, 17), and the modulator's largest swing (6, 16) to (6, 19) and back, in one transient. Each change lands its pins at once through kit cells, at both ends of the logic's release window (0.1 to 1.0 ns after the clk100 rise, which a short run of the divider places) and, except the dither, at 16 arrival phases across the mesh period each way, two periods and a 32nd apart. Every period, high phase and low phase at the buffer output across each change, its move beyond what the settled delays of both codes give it, the edges lost and added, and the shortest high and low phase |
 | `detector` | deck, `benches/detector.sp` | The skew ramped up and then down in one transient on the loop's own mesh node (the kit clkbuf_8 mesh driver with its drains and 20 fF of wire, the coarse line's input cells and the divider), with the leaf loaded by the tree stand-in alone and by 10 and 20 fF more (generated by `benches/detector_ramp.py`); both switching points, hysteresis, offset, and the leaf's and the mesh's 20 to 80 % rise (`mesh_slew_ps`). Mismatch samples ramp at the stand-in's own load |
 | `logic` | command, `benches/logic.sh` | cocotb testbench that closes the logic around the model, the Icarus reset test, and the RTL against its kit-cell netlist in lockstep over 38 closed-loop runs |
@@ -288,8 +288,8 @@ its code changes, and no high or low phase there may be shorter than 35 % of the
 nominal runs and in every mismatch sample at every corner. The nominal runs carry every kind of
 change that the logic makes, and also step every coarse code down bare at m = 34, a change that the
 logic no longer makes, because a restart walks down through fine steps and handovers. The mismatch
-samples carry the upward coarse steps and the fine steps, and at ss also the restart walks and the
-search's climb and end. The handover bench's rows allow no period, high or low phase to move by more
+samples carry the upward coarse steps and the fine steps, and at ss also the restart walk from
+(6, 18), the lock code at ff, to (0, 1). The handover bench's rows allow no period, high or low phase to move by more
 than 20 ps beyond the change's own amount at a handover or the search's end, and a dither step no
 more than its own code step, with no edge lost or added and no phase under 35 % of the period, at
 tt, ss and ff. In the dithered `loop` run at tt, ss and ff no edge at the clock buffer output may be
