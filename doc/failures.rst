@@ -1221,12 +1221,12 @@ and the handover configuration runs one run at a time.
 Whole CI past the CI's limit on its host
 ----------------------------------------
 
-The whole CI run of commit ``3f3ace3`` took 6681 s here (the run of ``4a6dd91``, the same decks), and
-did not finish within 7200 s on the CI's own host, so the same work runs at least 8 % slower there.
-The rows' ngspice runs took 750 CPU-minutes against the architecture's 500, and the line bench 419
-of them: each ss mismatch sample carried both restart walks, from (15, 30) and from (6, 18), and the
-search's climb and end between them, 354 ns and 16.4 to 18.9 CPU-minutes a sample. An ss sample now
-starts at (6, 18), the lock code at ff, and walks down to (0, 1) before its sweep, 231 ns. The
-handovers that miss 35 % in samples 5 and 6, (3, 2) to (2, 24) and (1, 2) to (0, 24), stay in the
-run; a sample took 9.0 to 9.4 CPU-minutes (``signoff sim`` of ``line`` at ss, samples 1 to 6, seven
-runs at once).
+The whole CI run of commit ``4a6dd91`` took 6681 s here, and the CI's own run of commit ``3f3ace3``,
+the same decks, did not finish within 7200 s on its host, which therefore runs them at least 8 %
+slower. The rows' ngspice runs took 750 CPU-minutes against the architecture's 500, and the line
+bench 419 of them: each ss mismatch sample carried both restart walks, from (15, 30) and from
+(6, 18), and the search's climb and end between them, 354 ns and 16.4 to 18.9 CPU-minutes a sample.
+An ss sample now starts at (6, 18), the lock code at ff, and walks down to (0, 1) before its sweep,
+231 ns and 10.2 to 10.9 CPU-minutes. The handovers that miss 35 % in samples 5, 6 and 9, (3, 2) to
+(2, 24) and (1, 2) to (0, 24), stay in the run. The whole CI run of commit ``79e12a7`` took 5773 s,
+with 656 CPU-minutes in the rows, still over the budget's 75 minutes.

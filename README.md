@@ -307,31 +307,32 @@ line, which signoff does not count as a catch, and it stands in `signoff/pending
 in `signoff/fine_line.toml`, wires the nmos enable of fine cell 8 to the latch of cell 4 in the
 layout script, and LVS must fail.
 
-Each bench's CPU in the whole run of commit `4a6dd91` (2026-12-24, fresh clone, empty HOME, nothing
+Each bench's CPU in the whole run of commit `79e12a7` (2026-12-25, fresh clone, empty HOME, nothing
 else running), from its run folders (`make runtimes`, which reads ngspice's own CPU figures, one
 thread a run; a bench's Python is not counted):
 
 | Bench | Runs | CPU a run | CPU in all | Started |
 |---|---|---|---|---|
-| `loop` | 3 | 36.0 to 40.0 min with its sweep | 114 min | first |
-| `agreement` | 3 | 15.8 to 23.4 min with its settled sweep | 59 min | first |
-| `line` | 3 nominal, 30 samples | 26.1 to 27.6 min nominal, 6.6 to 7.6 min a sample at tt, 9.2 to 9.8 min at ff, 16.4 to 18.9 min at ss with the restart walks | 419 min | first |
-| `handover` | 3, one at a time in `signoff/handover.toml` | 25.6 to 30.3 min | 86 min | first |
-| `ripple` | 3 | 8.6 to 10.1 min | 28 min | after 82 min |
-| `model` | 3 | 4.8 to 5.4 min | 15 min | after 90 min |
-| `detector` | 9 nominal ramps, 30 samples | 0.6 to 1.0 min | 29 min | after 91 min |
-| `flow`, `logic` | 1 each | not printed | | after 80 and 98 min |
+| `loop` | 3 | 35.7 to 39.4 min with its sweep | 113 min | first |
+| `agreement` | 3 | 15.4 to 22.7 min with its settled sweep | 57 min | first |
+| `line` | 3 nominal, 30 samples | 25.9 to 26.5 min nominal, 7.0 to 7.7 min a sample at tt, 8.0 to 8.3 min at ff, 10.2 to 10.9 min at ss with the restart walk from (6, 18) | 339 min | first |
+| `handover` | 3, one at a time in `signoff/handover.toml` | 26.4 to 28.4 min | 81 min | first |
+| `ripple` | 3 | 7.5 to 9.3 min | 25 min | after 70 min |
+| `model` | 3 | 4.4 to 5.0 min | 14 min | after 78 min |
+| `detector` | 9 nominal ramps, 30 samples | 0.5 to 0.9 min | 28 min | after 78 min |
+| `flow`, `logic` | 1 each | not printed | | after 70 and 85 min |
 
-The whole `.ci/run` took 111 minutes (6681 s) on this 8-core machine, with `fine_line` and
+The whole `.ci/run` took 96 minutes (5773 s) on this 8-core machine, with `fine_line` and
 `handover` beside the rows of `hibskew`, and ended in SIGNOFF OPEN for `hibskew` and `handover`,
 open only on rows and the fault of the pending list, and SIGNOFF PASS for `fine_line`. signoff gives
-5980 s for the rows of `hibskew`, 5998 s for those of `handover` and 646 s for the faults of
-`hibskew`, which run after its rows. The rows' ngspice runs count 750 CPU-minutes, against the
+5188 s for the rows of `hibskew`, 5625 s for those of `handover` and 527 s for the faults of
+`hibskew`, which run after its rows. The rows' ngspice runs count 656 CPU-minutes, against the
 architecture's table of about 500. The run is within the CI's 7200 s but over the budget's 75
-minutes, and stands in `signoff/pending` (`ci_wall_time`). The longest ngspice run, a loop
-transistor run at ff, took 40.0 CPU-minutes with its sweep, at the 40 allowed. The queued handover
-runs' folders are written when signoff queues them, so `make runtimes` gives the tt and ff handover
-runs an early start.
+minutes, and stands in `signoff/pending` (`ci_wall_time`); the run of commit `4a6dd91`, with both
+restart walks and the search in every ss sample, took 111 minutes here and did not finish within
+7200 s on the CI's own host. The longest ngspice run, a loop transistor run at ff, took 39.4
+CPU-minutes with its sweep, under the 40 allowed. The queued handover runs' folders are written
+when signoff queues them, so `make runtimes` gives the ss and ff handover runs an early start.
 
 The plots in `doc/` are drawn by `make plots` (Matplotlib). `doc/tuning.png` and
 `doc/lock_transient.png` were last drawn from earlier runs (the tuning curves from the `line` runs
