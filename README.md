@@ -289,11 +289,11 @@ nominal runs and in every mismatch sample at every corner. The nominal runs carr
 change that the logic makes, and also step every coarse code down bare at m = 34, a change that the
 logic no longer makes, because a restart walks down through fine steps and handovers. The mismatch
 samples carry the upward coarse steps and the fine steps, and at ss also the restart walk from
-(6, 18), the lock code at ff, to (0, 1). The handover bench's rows allow no period, high or low phase to move by more
-than 20 ps beyond the change's own amount at a handover or the search's end, and a dither step no
-more than its own code step, with no edge lost or added and no phase under 35 % of the period, at
-tt, ss and ff. In the dithered `loop` run at tt, ss and ff no edge at the clock buffer output may be
-lost or added (`loop_edges`), and every pulse's duty must lie within 44 to 56 %
+(6, 18), the lock code at ff, to (0, 1). The handover bench's rows allow no period, high or low
+phase to move by more than 20 ps beyond the change's own amount at a handover or the search's end,
+and a dither step no more than its own code step, with no edge lost or added and no phase under
+35 % of the period, at tt, ss and ff. In the dithered `loop` run at tt, ss and ff no edge at the
+clock buffer output may be lost or added (`loop_edges`), and every pulse's duty must lie within 44 to 56 %
 (`loop_pulse_duty_low` and `loop_pulse_duty_high`). The logic's reset test must see `line_clear`
 high in reset and low from the second clock edge after the release.
 
@@ -328,9 +328,9 @@ open only on rows and the fault of the pending list, and SIGNOFF PASS for `fine_
 5188 s for the rows of `hibskew`, 5625 s for those of `handover` and 527 s for the faults of
 `hibskew`, which run after its rows. The rows' ngspice runs count 656 CPU-minutes, against the
 architecture's table of about 500. The run is within the CI's 7200 s but over the budget's 75
-minutes, and stands in `signoff/pending` (`ci_wall_time`); the run of commit `4a6dd91`, with both
-restart walks and the search in every ss sample, took 111 minutes here and did not finish within
-7200 s on the CI's own host. The longest ngspice run, a loop transistor run at ff, took 39.4
+minutes, and stands in `signoff/pending` (`ci_wall_time`). The decks of commit `4a6dd91`, with both
+restart walks and the search in every ss sample, took 111 minutes here, and the CI's own run of them
+(commit `3f3ace3`) did not finish within 7200 s on its host. The longest ngspice run, a loop transistor run at ff, took 39.4
 CPU-minutes with its sweep, under the 40 allowed. The queued handover runs' folders are written
 when signoff queues them, so `make runtimes` gives the ss and ff handover runs an early start.
 
