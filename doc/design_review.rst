@@ -561,7 +561,9 @@ M5.
    * - K13
      - On a slower host the loop's ff run was stopped by the bench's 60-minute limit at update 75.
      - medium
-     - The loop bench's limit is 85 minutes and the run halts once its last window is judged.
+     - The loop bench's limit is 85 minutes and the run halts once its last window is judged. The
+       agreement bench's limit is 60 minutes, against 27.8 minutes of wall time at ff in the whole
+       CI run of ``79e12a7``.
      - The whole clean-clone CI runs of ``287be26`` and ``7a91e66``: loop runs of 36.2 to 38.8 and
        22.9 to 24.8 minutes of wall time, in the README.
    * - M1
