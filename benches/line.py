@@ -26,7 +26,7 @@ def main():
     print(f"line: {corner}, {'mismatch sample' if sample else 'nominal'}, step limit {step * 1e12:.3g} ps", flush=True)
     # A nominal run also steps the coarse code down bare and makes every change of the logic. A sample at ss
     # first makes the restart walk from the lock code at ff.
-    restart = linesweep.SAMPLE_RESTART if sample and corner == "ss" else None
+    restart = linesweep.FF_LOCK_RESTART if sample and corner == "ss" else None
     codes = linesweep.schedule(downward=not sample, logic=not sample, restart=restart)
     record = linesweep.simulate(folder, header, netlist, corner, vdd, vddl, codes, lean=sample, step=step)
 

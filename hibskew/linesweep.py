@@ -33,9 +33,10 @@ RELEASE = "release"
 RELEASE_AFTER_CLK100 = handover.RELEASE_WINDOW[0]
 # The select thermometer fills one cell a mesh cycle after the clear
 FILL_PER_CELL = 1
-# A mismatch sample at ss restarts from the lock code at ff, (C, F) = (6, 17) with m = 18, the highest code
-# that the loop's runs lock at, and walks down to (0, 1) before its sweep.
-SAMPLE_RESTART = (6, 17)
+# The restart from the lock code at ff, (C, F) = (6, 17) with m = 18, the highest code that the loop's runs
+# lock at. The nominal sweep's second walk starts there, and a mismatch sample at ss walks from there down to
+# (0, 1) before its sweep.
+FF_LOCK_RESTART = (6, 17)
 FINE_AND_BUFFER_GUESS = 0.45e-9
 
 
@@ -113,7 +114,7 @@ def logic_changes():
     up = handover.HANDOVER_FINE - handover.HANDOVER_UP
     codes += [((coarse, handover.HANDOVER_FINE), DUTY_PERIODS, RELEASE),
               ((coarse + 1, up), DUTY_PERIODS, RELEASE), ((coarse, up + handover.HANDOVER_DOWN), DUTY_PERIODS, RELEASE)]
-    codes += [(code, DUTY_PERIODS, RELEASE) for code in until_met(walk_codes((6, 17)), set(first))]
+    codes += [(code, DUTY_PERIODS, RELEASE) for code in until_met(walk_codes(FF_LOCK_RESTART), set(first))]
     return codes
 
 

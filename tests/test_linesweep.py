@@ -533,7 +533,7 @@ def test_logic_changes_follow_the_walk_and_the_search():
 def test_a_restart_sample_walks_down_before_its_sweep():
     print("line sweep: an ss sample starts at (6, 18) and walks down to (0, 1), released, before the plain sweep")
     plain = linesweep.schedule()
-    codes = linesweep.schedule(restart=linesweep.SAMPLE_RESTART)
+    codes = linesweep.schedule(restart=linesweep.FF_LOCK_RESTART)
     walked = [(6, 18)] + [(c, f + 1) for c, f in walk.walk((6, 17), (0, 0), 23, 22)]
     assert codes[len(walked):] == plain
     assert [entry[0] for entry in codes[:len(walked)]] == walked and walked[-1] == (0, 1)
